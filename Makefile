@@ -1,0 +1,41 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CORNER ?= tt
+
+cells := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
+
+.PHONY: all netlist bench lock vco test signoff plots clean
+
+all: netlist
+
+netlist: $(cells)
+
+# xschem wants a writable HOME with its own folder, and many at once need the undo stack in memory
+build/cells/%.spice: cells/%.sch | build/home/.xschem
+	@mkdir -p build/cells
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/cells -N $*.spice $<
+	@test -s $@
+
+build/home/.xschem:
+	mkdir -p $@
+
+# one deck by hand at one corner: make bench B=cp CORNER=tt
+bench: netlist
+	benches/run benches/$(B).sp $(CORNER)
+
+vco: netlist
+	signoff sim signoff/alcove.toml vco --corner $(CORNER)
+
+lock: netlist
+	signoff sim signoff/alcove.toml lock --corner $(CORNER)
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,159 @@
+import numpy
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _waveform(time, value):
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError(f"time {time.shape} and value {value.shape} must be 1-D of equal length")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two samples")
+    if not (numpy.isfinite(time).all() and numpy.isfinite(value).all()):
+        raise MeasureError("waveform holds NaN or inf")
+    if (numpy.diff(time) <= 0).any():
+        raise MeasureError("time must be strictly increasing")
+    return time, value
+
+
+def _edges(edges, name):
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasureError(f"{name} edges must be 1-D")
+    if not numpy.isfinite(edges).all():
+        raise MeasureError(f"{name} edges hold NaN or inf")
+    if (numpy.diff(edges) <= 0).any():
+        raise MeasureError(f"{name} edges must be strictly increasing")
+    return edges
+
+
+def crossings(time, value, level, rising=True) -> numpy.ndarray:
+    """Times (s) where value crosses level upwards (rising) or downwards.
+
+    A sample equal to level counts as above it, so rising and falling
+    crossings always alternate.
+    """
+    time, value = _waveform(time, value)
+    above = value >= level
+    if rising:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _rising_after(time, value, level, start):
+    edges = crossings(time, value, level, rising=True)
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} rising crossings of {level:g} at or after {start:g} s, need two")
+    return edges
+
+
+def frequency(time, value, level, start=0.0) -> float:
+    """Frequency (Hz) over the whole periods between the first and last rising crossing at or after start."""
+    edges = _rising_after(time, value, level, start)
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def duty_cycle(time, value, level, start=0.0) -> float:
+    """High time over period (fraction), over the whole periods from the first rising crossing at or after start."""
+    time, value = _waveform(time, value)
+    rises = _rising_after(time, value, level, start)
+    falls = crossings(time, value, level, rising=False)
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+
+    # crossings alternate, so every whole period holds exactly one fall
+    high = numpy.sum(falls - rises[:-1])
+    return float(high / (rises[-1] - rises[0]))
+
+
+def _nearest(ref, fb):
+    if fb.size == 0:
+        raise MeasureError("no fb edges")
+    after = numpy.clip(numpy.searchsorted(fb, ref), 0, fb.size - 1)
+    before = numpy.clip(after - 1, 0, fb.size - 1)
+    late = fb[after] - ref
+    early = fb[before] - ref
+    return numpy.where(numpy.abs(late) < numpy.abs(early), late, early)
+
+
+def phase_errors(ref_edges, fb_edges) -> numpy.ndarray:
+    """fb minus ref (s) at each ref edge, taking the nearest fb edge; positive when fb lags ref.
+
+    Raises MeasureError when a ref edge has no fb edge within half the mean ref period.
+    """
+    ref = _edges(ref_edges, "ref")
+    fb = _edges(fb_edges, "fb")
+    if ref.size < 2:
+        raise MeasureError("need two ref edges for the ref period")
+
+    half = numpy.mean(numpy.diff(ref)) / 2
+    errors = _nearest(ref, fb)
+    lost = numpy.abs(errors) > half
+    if lost.any():
+        first = ref[numpy.argmax(lost)]
+        raise MeasureError(f"{lost.sum()} ref edges without an fb edge within half a period, first at {first:g} s")
+    return errors
+
+
+def cycle_counts(ref_edges, out_edges) -> numpy.ndarray:
+    """Number of out edges in each ref interval [ref_k, ref_k+1)."""
+    ref = _edges(ref_edges, "ref")
+    out = _edges(out_edges, "out")
+    if ref.size < 2:
+        raise MeasureError("need two ref edges for one interval")
+    return numpy.diff(numpy.searchsorted(out, ref, side="left")).astype(int)
+
+
+def lock_report(ref_edges, fb_edges, out_edges, ratio=32, cycles=20, band=2e-12) -> dict:
+    """Lock verdict over the last `cycles` ref cycles, from rising edge times in seconds.
+
+    Each cycle runs from one ref edge to the next, its phase error is taken at
+    its opening ref edge and is fb minus ref (positive when fb lags). Keys:
+
+    locked          1 when every cycle holds `ratio` out edges and the phase
+                    errors span no more than `band`, else 0
+    phase_error_ps  mean phase error (ps)
+    band_ps         max minus min phase error (ps)
+    settle_ns       time from the first ref edge to the last one whose phase
+                    error lies outside the final mean +- band/2 (ns), 0 when none does
+    miscounts       cycles whose out edge count differs from `ratio`
+
+    Here a ref edge with no fb edge within half a period takes the nearest fb
+    edge anyway, so an unlocked loop is reported rather than raised.
+    """
+    ref = _edges(ref_edges, "ref")
+    fb = _edges(fb_edges, "fb")
+    out = _edges(out_edges, "out")
+    if cycles < 1:
+        raise MeasureError("cycles must be at least one")
+    if ref.size < cycles + 1:
+        raise MeasureError(f"{ref.size} ref edges, need {cycles + 1} for {cycles} cycles")
+
+    openings = ref[:-1]
+    errors = _nearest(openings, fb)
+    window = errors[-cycles:]
+    counts = cycle_counts(ref, out)[-cycles:]
+
+    mean = float(numpy.mean(window))
+    spread = float(window.max() - window.min())
+    miscounts = int(numpy.count_nonzero(counts != ratio))
+
+    # settling
+    outside = numpy.nonzero(numpy.abs(errors - mean) > band / 2)[0]
+    settle = openings[outside[-1]] - ref[0] if outside.size else 0.0
+
+    return {
+        "locked": int(miscounts == 0 and spread <= band),
+        "phase_error_ps": mean * 1e12,
+        "band_ps": spread * 1e12,
+        "settle_ns": float(settle) * 1e9,
+        "miscounts": miscounts,
+    }
