@@ -7,7 +7,7 @@ CORNER ?= tt
 
 cells := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all netlist bench lock vco test signoff plots clean
+.PHONY: all netlist bench lock lock-full vco test clean
 
 all: netlist
 
@@ -32,6 +32,10 @@ vco: netlist
 
 lock: netlist
 	signoff sim signoff/alcove.toml lock --corner $(CORNER)
+
+# the whole 600 ns on transistors, about an hour and a half of one core at tt
+lock-full: netlist
+	signoff sim signoff/alcove.toml lock_full --corner $(CORNER)
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

@@ -7,6 +7,7 @@ corner, and ten reference cycles of the whole IP on transistors, started in lock
 600 ns run is made on transistors alone.
 """
 
+import re
 import resource
 import sys
 from pathlib import Path
@@ -27,6 +28,8 @@ SETTLE = 600e-9
 CHECK_CYCLES = 10
 RELEASE = 3e-9
 STEP_MAX = 2e-12
+
+COMMON_MODE = {}
 
 TRIM_IQ = "100000"
 TRIM_DUTY = "10000"
@@ -69,7 +72,21 @@ def reference(vdd, delay):
     return [f"vref ref_drive 0 pulse(0 {vdd} {delay - 15e-12} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})", "rref ref_drive ref 100"]
 
 
+def tank_common_mode(corner):
+    """The tank's own DC level, so that the start-up kick is differential and disturbs no bias node."""
+    if corner.name not in COMMON_MODE:
+        text = whole_ip(corner, 16, corner.vdd / 2, stop=None, probes=["v(xdut.tankp)", "v(xdut.tankn)"], title="tank level")
+        log = run(text, corner.folder / "common_mode", "op")
+        found = [float(value) for value in re.findall(r"(?m)^v\(xdut\.tank[pn]\)\s*=\s*(\S+)", log)]
+        if len(found) != 2:
+            raise SimulationError("the operating point printed no tank level")
+        COMMON_MODE[corner.name] = sum(found) / 2
+    return COMMON_MODE[corner.name]
+
+
 def control(stop, probes, step_max):
+    if stop is None:
+        return [".control", "set num_threads=1", "op", f"print {' '.join(probes)}", ".endc", ".end"]
     return [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             f"save {' '.join(probes)}", f"tran {step_max} {stop} 0 {step_max}",
             f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end"]
@@ -86,8 +103,15 @@ def whole_ip(corner, band, vtune, *, stop, probes, ref_delay=None, pfd_on=None, 
     lines += [f"xload_{name} {name} 0 cap_cmim w=10u l=10u" for name in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
     lines += [f"xdut {PORTS} alcove"]
     lines += [preset_filter(vtune, "xdut."),
-              f".ic v(xdut.tankp)={vdd / 2 + 0.05:.4f} v(xdut.tankn)={vdd / 2 - 0.05:.4f}"]
+              kick(corner)]
     return "\n".join(lines + control(stop, probes, STEP_MAX)) + "\n"
+
+
+def kick(corner):
+    if corner.name not in COMMON_MODE:
+        return "* no kick for the operating point"
+    level = COMMON_MODE[corner.name]
+    return f".ic v(xdut.tankp)={level + 0.05:.4f} v(xdut.tankn)={level - 0.05:.4f}"
 
 
 def tank_frequency(folder, start):
@@ -100,36 +124,45 @@ def oscillator_at(corner, band, vtune):
     """Free-running frequency of the whole IP's oscillator, pump idle, vtune held by the filter."""
     label = f"band{band}_v{vtune:.4f}"
     folder = corner.folder / "fit" / label
-    run(whole_ip(corner, band, vtune, stop=6e-9, probes=["v(xdut.tankp)", "v(xdut.tankn)"], title=f"fit {label}"),
+    run(whole_ip(corner, band, vtune, stop=4e-9, probes=["v(xdut.tankp)", "v(xdut.tankn)"], title=f"fit {label}"),
         folder, "fit")
-    return tank_frequency(folder, 3e-9)
+    return tank_frequency(folder, 2e-9)
 
 
 def fit(corner):
     """The band nearest 7.68 GHz at vmid, the vtune that gives it, and a quadratic through vtune ± 0.1 V."""
     vmid = corner.vdd / 2
-    low, high = 0, 31
-    f_low, f_high = oscillator_at(corner, low, vmid), oscillator_at(corner, high, vmid)
-    rising = f_high > f_low
-    while high - low > 1:
-        middle = (low + high) // 2
-        f_middle = oscillator_at(corner, middle, vmid)
-        if (f_middle < F_VCO) == rising:
-            low, f_low = middle, f_middle
-        else:
-            high, f_high = middle, f_middle
-    band, f_band = min(((low, f_low), (high, f_high)), key=lambda pair: abs(pair[1] - F_VCO))
+    tank_common_mode(corner)
+    found = {band: oscillator_at(corner, band, vmid) for band in (0, 31)}
+
+    # the bank adds capacitance in equal steps, so 1/f^2 is nearly linear in the code
+    inverse = {band: frequency ** -2 for band, frequency in found.items()}
+    guess = round(31 * (F_VCO ** -2 - inverse[0]) / (inverse[31] - inverse[0]))
+    band = min(max(guess, 0), 31)
+    while True:
+        if band not in found:
+            found[band] = oscillator_at(corner, band, vmid)
+        step = 1 if (found[band] > F_VCO) == (found[31] < found[0]) else -1
+        neighbour = band + step
+        if not 0 <= neighbour <= 31:
+            break
+        if neighbour not in found:
+            found[neighbour] = oscillator_at(corner, neighbour, vmid)
+        if (found[neighbour] - F_VCO) * (found[band] - F_VCO) <= 0:
+            break
+        band = neighbour
+    low, high = sorted((band, min(max(band + step, 0), 31)))
+    band, f_band = min(((low, found[low]), (high, found[high])), key=lambda pair: abs(pair[1] - F_VCO))
 
     points = [(vmid, f_band)]
-    probe = vmid + 0.05 * (1 if (f_band < F_VCO) == rising else -1)
-    points.append((probe, oscillator_at(corner, band, probe)))
+    points.append((vmid + 0.05, oscillator_at(corner, band, vmid + 0.05)))
     for _ in range(4):
         (v0, f0), (v1, f1) = points[-2:]
         if f1 == f0:
             raise SimulationError("the oscillator does not tune")
         guess = min(max(v1 + (F_VCO - f1) * (v1 - v0) / (f1 - f0), 0.2), corner.vdd - 0.2)
         points.append((guess, oscillator_at(corner, band, guess)))
-        if abs(points[-1][1] - F_VCO) < 2e-4 * F_VCO:
+        if abs(points[-1][1] - F_VCO) < 5e-5 * F_VCO:
             break
     vtune = points[-1][0]
     for offset in (-0.1, 0.1):

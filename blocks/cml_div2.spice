@@ -1,0 +1,13 @@
+.subckt cml_div2 ckp ckn outp outn ibias rst vdd vss
+xclock ckp ckn cp cn ibias vdd vss cml_clkin
+xmaster outn outp cp cn q1p q1n rst vdd vss cml_latch
+xslave q1p q1n cn cp outp outn rst vdd vss cml_latch
+
+* wire loads
+xwcp cp vss cparasitic C=4f
+xwcn cn vss cparasitic C=4f
+xwq1p q1p vss cparasitic C=3f
+xwq1n q1n vss cparasitic C=3f
+xwoutp outp vss cparasitic C=5f
+xwoutn outn vss cparasitic C=5f
+.ends cml_div2
