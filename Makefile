@@ -7,7 +7,7 @@ CORNER ?= tt
 
 cells := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all netlist bench lock lock-full vco test clean
+.PHONY: all netlist bench lock lock-full vco test plots clean
 
 all: netlist
 
@@ -40,6 +40,13 @@ lock-full: netlist
 test: netlist
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+
+# the committed plots, from the runs that make vco and make lock leave in build/signoff
+plots:
+	$(PYTHON) doc/plots.py tuning build/signoff/alcove.sim.vco/spec/vco/tt/tuning.csv doc/tuning_tt.png \
+	  "tuning curves, vco bench at tt, schematic"
+	$(PYTHON) doc/plots.py lock build/signoff/alcove.sim.lock/spec/lock/tt/settle/wave.txt doc/lock_tt.png \
+	  "lock bench settling run at tt: transistor pump, detector, filter, bias; fitted oscillator and dividers"
 
 clean:
 	rm -rf build

@@ -177,18 +177,26 @@ def edges(table, name, level):
     return measure.crossings(table["time"], table[name], level)
 
 
-def first_feedback_edge(corner, band, vtune):
+def steady_feedback_edge(corner, band, vtune):
+    """The first feedback edge after the divider's release that a full reference period follows.
+
+    The TSPC stages leave reset with one early edge, so the first edge of all is not a divided one.
+    """
     folder = corner.folder / "release"
-    run(whole_ip(corner, band, vtune, stop=RELEASE + 12e-9, probes=["v(fb)"], title="release"), folder, "release")
+    run(whole_ip(corner, band, vtune, stop=RELEASE + 14e-9, probes=["v(fb)"], title="release"), folder, "release")
     found = edges(waveform.read_table(folder / "wave.txt"), "v(fb)", corner.vdd / 2)
-    if found.size < 1:
-        raise SimulationError("no feedback edge after the divider's release")
-    return found[0]
+    for this, following in zip(found, found[1:]):
+        if abs(following - this - PERIOD) < 0.01 * PERIOD:
+            return this
+    return None
 
 
 def transistor_run(corner, band, vtune, cycles, label):
     """The whole IP on transistors, the reference STEP ahead of the feedback from its first cycle."""
-    target = first_feedback_edge(corner, band, vtune) - STEP
+    steady = steady_feedback_edge(corner, band, vtune)
+    if steady is None:
+        return None
+    target = steady - STEP
     ref_delay, pfd_on = target % PERIOD, target - PERIOD / 2
     probes = ["v(ref)", "v(fb)", "v(xdut.tankp)", "v(xdut.tankn)", "v(vtune)", "i(vsupply)"]
     folder = corner.folder / label
@@ -206,7 +214,7 @@ def settling_run(corner, vtune, curve):
     """Pump, detector, filter, bias and vtune monitor on transistors around the fitted oscillator and dividers."""
     vdd = corner.vdd
     k2, k1, f0 = curve / RATIO
-    codes = {"en": 1, "preset": 0, "gain1": int(GAIN[0]), "gain0": int(GAIN[1]), "pfd_en": 1}
+    codes = {"en": 1, "preset": 0, "gain1": int(GAIN[0]), "gain0": int(GAIN[1])}
     lines = ["settling run, behavioural oscillator and dividers", corner.includes(blocks=[]),
              f'.include "{ROOT / "benches" / "fbchain.spice"}"', "", "vsupply vdd 0 {vdd}"]
     lines += [f"r_{name} {name} {'vdd' if level else '0'} 1k" for name, level in codes.items()]
@@ -214,6 +222,10 @@ def settling_run(corner, vtune, curve):
     # the fitted model's first rising edge comes half a feedback period after the start
     first = 0.5 / f0
     lines += reference(vdd, first - STEP)
+
+    # the detector leaves reset just before the first reference edge, as in the transistor run,
+    # because flip-flops that power up set would dump charge on vtune before any edge
+    lines += step_source("pfd_en", vdd, first - STEP - 0.3e-9, rising=True)
     lines += ["xbias en ibias_cp ibias_vtmon ibias_vco ibias_div2 ibias_bufi ibias_bufq ibias_cmldiv ibias_cmldum "
               "ibias_c2c ibias_iqdet vmid vdd 0 bias",
               "xpfd ref fb up upb dn dnb pfd_en vdd 0 pfd",
@@ -251,7 +263,10 @@ def main(argv):
 
     if "--full" in argv:
         before = cpu_seconds()
-        table, ref, fb, oscillator = transistor_run(corner, band, vtune, round(SETTLE / PERIOD), "loop")
+        found = transistor_run(corner, band, vtune, round(SETTLE / PERIOD), "loop")
+        if found is None:
+            raise SimulationError("the feedback divider never divided after its release")
+        table, ref, fb, oscillator = found
         report = measure.lock_report(ref, fb, oscillator, ratio=RATIO, cycles=20, band=2e-12)
         window = table["time"] >= ref[-21]
         current = -np.trapezoid(table["i(vsupply)"][window], table["time"][window]) / (table["time"][window][-1] - ref[-21])
@@ -276,15 +291,28 @@ def main(argv):
 
     # ten reference cycles on transistors, started in lock with the same step
     before = cpu_seconds()
-    table, ref, fb, oscillator = transistor_run(corner, band, vtune, CHECK_CYCLES, "cycles")
-    counts = measure.cycle_counts(ref[:CHECK_CYCLES + 1], oscillator)
+    found = transistor_run(corner, band, vtune, CHECK_CYCLES, "cycles")
+
+    # a divider chain that never settles into division is the circuit's failure, not the bench's
+    print(f"cycles_divides = {int(found is not None)}")
+    if found is None:
+        print("cycles_count_ok = 0")
+        print("locked = 0")
+        print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
+        return
+    table, ref, fb, oscillator = found
     errors = measure.phase_errors(ref[:CHECK_CYCLES], fb)
+
+    # the count is the divider's, oscillator periods in each feedback period: while the loop pulls
+    # the phase in, a reference cycle can hold one oscillator edge more without any miscount
+    first = fb[np.argmin(np.abs(fb - ref[0]))]
+    counts = measure.cycle_counts(fb[fb >= first][:CHECK_CYCLES + 1], oscillator)
     vtune_path = np.interp(ref[:CHECK_CYCLES], table["time"], table["v(vtune)"])
 
     # the reference leads, so the pump must raise the frequency: vtune moves along Kvco's sign
     moved = (vtune_path[-1] - vtune_path[0]) * np.sign(kvco)
     right_sign = int(moved > 0 and abs(errors[-1]) < abs(errors[0]))
-    right_count = int(np.all(counts == RATIO))
+    right_count = int(counts.size == CHECK_CYCLES and np.all(counts == RATIO))
     window = (table["time"] >= ref[0]) & (table["time"] <= ref[CHECK_CYCLES])
     current = -np.trapezoid(table["i(vsupply)"][window], table["time"][window]) / (ref[CHECK_CYCLES] - ref[0])
     print(f"cycles_count_ok = {right_count}")

@@ -50,9 +50,10 @@ def deck(corner, vtune):
     lines += [
         "xvco vtune band4 band3 band2 band1 band0 outp outn ibias en vdd 0 vco",
         "",
-        "* 25 fF kit capacitors stand in for the divide-by-two clock inputs",
-        "xloadp outp 0 cap_cmim w=4.03u l=4.03u",
-        "xloadn outn 0 cap_cmim w=4.03u l=4.03u",
+        "* 106 fF kit capacitors stand in for the divide-by-two clock inputs with their own loads,",
+        "* as an AC run of the divider with both cml_buf and both cml_div2 gave at tt",
+        "xloadp outp 0 cap_cmim w=8.3u l=8.3u",
+        "xloadn outn 0 cap_cmim w=8.3u l=8.3u",
         "",
         "* about 100 fC pushed from outn to outp starts the oscillation without loading the tank or stepping",
         "* the common mode, a capacitor kick was too small to settle in time at ss",

@@ -21,7 +21,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - An exact search still leaves up to one step (54 MHz at ss) to be reached inside ±0.27 V, where Kvco falls to 0.4 of its mid value. A DC-coupled varactor puts its C-V step outside the window.
      - serious
      - ``vtmon`` flags vtune outside vmid ± 0.15 V and the sequencer steps the band toward vmid. The varactor is AC-coupled with its C-V midpoint at vmid.
-     - ``vco`` bench prints Kvco at vmid and at both window edges at every corner. ``vtmon`` is built and has its own bench. The model run with the lock point a full step off is not built (pending ``model``).
+     - ``vco`` bench prints Kvco at vmid and at both window edges at every corner (window average 0.85 to 0.89 of the mid value). The varactor is AC-coupled with its C-V midpoint at vmid. ``vtmon`` trips at vmid +148/-151 mV at tt in its bench. The model run with the lock point a full step off is not built (pending ``model``).
    * - 3
      - The first loop values gave 6.3 MHz of bandwidth, and 8.3 MHz at 1.3 times the loop gain.
      - serious
@@ -36,7 +36,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The Gilbert cell loads its two ports unequally, and swapping them moves 2 to 3.5° between I and Q.
      - serious
      - Four identical sense buffers, always on, feed ``iqdet``. ``swap``, ``sel`` and ``en`` sit behind them.
-     - ``iqdet`` bench prints the change of each output's load between swap states. The ``iq`` bench, which must show under 0.05° between swap states at the mixer load, is not built (pending ``iq``).
+     - ``iqdet`` bench prints the change of each output's load between swap states (0.0013 fF at tt). The ``iq`` bench, which must show under 0.05° between swap states at the mixer load, is not built (pending ``iq``).
    * - 6
      - The detector tapped the divider, so the skew of the two ``cml_buf`` chains was never trimmed.
      - serious
@@ -56,7 +56,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - Two ``cml_buf`` at 7.0 mA can't give 40 ps edges into 150 fF.
      - minor
      - 9.5 mA for the two, 25.2 mW in all.
-     - ``cml_buf`` bench prints its edges. The ``power`` row is not built (pending).
+     - ``cml_buf`` bench prints its edges, which at 43 to 50 ps over the three corners still miss the 40 ps target. The ``power`` row is not built (pending).
    * - 10
      - The runs came to about 45 minutes of CI, and 68 with faults rerunning long rows.
      - minor
@@ -66,12 +66,12 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - A reset pulse of 120 to 200 ps can't come from kit flip-flops.
      - minor
      - Target 250 to 500 ps.
-     - ``pfd`` bench.
+     - ``pfd`` bench (354 ps at tt, 497 ps at ss, 257 ps at ff).
    * - 12
      - The divider was sized below its own input limit, and the paper's eq. 1 understates R_on when the oscillator drives the gates.
      - minor
      - f0 = 4.45 GHz, R_on from a bench driven by the oscillator's waveform at ss.
-     - ``div2`` range bench at 8.9 GHz input at ss.
+     - ``div2`` range bench at 8.9 GHz input at ss, and the sizing checks written beside the devices.
    * - 13
      - One duty code couldn't correct I and Q apart, and the duty legs moved the trimmed I/Q spacing.
      - minor
@@ -96,4 +96,4 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - ``swap`` acted after the sense buffers, so their skew (1.1° for 0.8 ps) shifted both trip codes the same way and survived the averaging.
      - serious
      - ``swap`` acts ahead of the sense buffers and exchanges the paths that I and Q take. Every output keeps one on switch, one off switch and one active buffer, so its load doesn't change.
-     - ``iqdet`` is built this way. The ``iq`` bench with sense-buffer mismatch is not built (pending ``iq``).
+     - ``iqdet`` is built this way, and its bench shows the decision flip sign with ``swap``. The ``iq`` bench with sense-buffer mismatch is not built (pending ``iq``).

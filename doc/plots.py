@@ -5,7 +5,6 @@
     doc/plots.py lock RUN/wave.txt doc/lock_tt.png "title"
 """
 
-import csv
 import sys
 from pathlib import Path
 
@@ -18,17 +17,14 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from alcove import measure, waveform  # noqa: E402
+from alcove.tuning import read_table as read_tuning  # noqa: E402
 
 
 def tuning(source, target, title):
-    with open(source) as stream:
-        rows = list(csv.DictReader(stream))
-    bands = sorted({int(row["band"]) for row in rows})
+    bands, vtune, frequency = read_tuning(source)
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
-    for band in bands:
-        points = sorted((float(row["vtune_v"]), float(row["f_ghz"])) for row in rows if int(row["band"]) == band)
-        volts, gigahertz = zip(*points)
-        axes.plot(volts, gigahertz, color="tab:blue", linewidth=0.8)
+    for row in frequency:
+        axes.plot(vtune, row / 1e9, color="tab:blue", linewidth=0.8)
     axes.axhline(7.68, color="tab:red", linewidth=0.8, linestyle="--")
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("oscillator frequency (GHz)")

@@ -52,9 +52,11 @@ Coil
    centre tap ``ct`` is left open because the complementary pairs set the common mode.
 
 Loads
-   Until the divide-by-two exists, each output is loaded in the benches by a 25 fF kit capacitor
-   (``cap_cmim`` 4.03 µm by 4.03 µm). The block adds 12 fF of wire load on each tank node and 5 fF on
-   ``vtune``.
+   In the sign-off bench each output is loaded by a 106 fF kit capacitor (``cap_cmim`` 8.3 µm by 8.3 µm),
+   the small-signal input capacitance of one clock input of the divide-by-two with both ``cml_buf`` and
+   both ``cml_div2`` behind it, from an AC run of those blocks at tt at the tank's own level of 0.73 V.
+   Before the divider existed a 25 fF stand-in was used, and ``vco_tb.sp`` still uses it. The block adds
+   12 fF of wire load on each tank node and 5 fF on ``vtune``.
 
 Targets
 -------
@@ -91,7 +93,27 @@ Results
 
 All figures come from the schematic (pre-layout, kit models, no extracted parasitics).
 
-Sign-off bench, ``signoff sim signoff/alcove.toml vco`` at each corner:
+Sign-off bench, ``signoff sim signoff/alcove.toml vco`` at each corner, with the 106 fF loads:
+
+=========================  ======================  =======  =======  =======
+Figure                     Target                  tt       ss       ff
+=========================  ======================  =======  =======  =======
+margin_low_pct             at least 2              12.18    12.45    12.11
+margin_high_pct            at least 2              6.64     8.70     4.41
+band_overlap_pct           at least 30             70.6     64.5     75.5
+kvco_mid_mhz_per_v         300                     293.3    313.0    294.8
+kvco_low_edge_mhz_per_v                            231.9    257.9    173.4
+kvco_high_edge_mhz_per_v                           209.1    221.3    209.2
+kvco_avg_ratio             at least 0.7            0.896    0.899    0.856
+band_step_pct              0.59 at tt              0.565    0.638    0.493
+band_width_steps           at least 2.3            3.12     2.70     3.68
+f_min_ghz                                          6.745    6.724    6.750
+f_max_ghz                                          8.190    8.348    8.018
+current_ma                 3.5 at tt               3.29     2.96     3.47
+=========================  ======================  =======  =======  =======
+
+The divider's load moves the bank down by about 3% from the plan's 7.0 to 8.4 GHz at tt, and 7.68 GHz
+stays inside with the margins above. The same bench with the earlier 25 fF stand-in gave:
 
 =========================  ======================  =======  =======  =======
 Figure                     Target                  tt       ss       ff
@@ -136,7 +158,8 @@ Open items
   (1.47 V at tt). Gate oxide stress has not been checked against the kit's reliability rules.
 * The tail is close to the edge of saturation (0.2 V to 0.31 V across it in oscillation), so the supply
   current follows the corner rather than the mirror alone.
-* The 25 fF output loads must be replaced by the divide-by-two clock inputs once they exist.
+* The sign-off bench loads the tank with a capacitor equal to the divider's small-signal input, not with
+  the divider itself, to keep its run short. The lock bench runs the oscillator with the real divider.
 * No phase noise run has been made.
 
 Design failures

@@ -1,0 +1,294 @@
+div2 testbench: 7.68 GHz oscillator drive, trim ranges and sizing checks
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include build/cells/div2_latch.spice
+.include build/cells/div2_bias.spice
+.include build/cells/div2_inv.spice
+.include blocks/div2.spice
+
+.param vdd=1.2
+.param fin=7.68e9
+.param amp=0.45
+.param code_iq=32
+.param code_i=16
+.param code_q=16
+.options method=trap
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vdut vdd vdd_dut 0
+ibias vdd ibias 20u
+ven en 0 {vdd}
+
+* oscillator drive, 50 ohm per side stands for the tank
+vckp srcp 0 sin({vdd/2} {amp} {fin} 0 0 0)
+vckn srcn 0 sin({vdd/2} {amp} {fin} 0 0 180)
+rckp srcp ckp 50
+rckn srcn ckn 50
+
+* trim codes
+vt_iq5 s_iq5 0 {vdd*(floor(code_iq/32)%2)}
+vt_iq4 s_iq4 0 {vdd*(floor(code_iq/16)%2)}
+vt_iq3 s_iq3 0 {vdd*(floor(code_iq/8)%2)}
+vt_iq2 s_iq2 0 {vdd*(floor(code_iq/4)%2)}
+vt_iq1 s_iq1 0 {vdd*(floor(code_iq/2)%2)}
+vt_iq0 s_iq0 0 {vdd*(code_iq%2)}
+vt_i4 s_i4 0 {vdd*(floor(code_i/16)%2)}
+vt_i3 s_i3 0 {vdd*(floor(code_i/8)%2)}
+vt_i2 s_i2 0 {vdd*(floor(code_i/4)%2)}
+vt_i1 s_i1 0 {vdd*(floor(code_i/2)%2)}
+vt_i0 s_i0 0 {vdd*(code_i%2)}
+vt_q4 s_q4 0 {vdd*(floor(code_q/16)%2)}
+vt_q3 s_q3 0 {vdd*(floor(code_q/8)%2)}
+vt_q2 s_q2 0 {vdd*(floor(code_q/4)%2)}
+vt_q1 s_q1 0 {vdd*(floor(code_q/2)%2)}
+vt_q0 s_q0 0 {vdd*(code_q%2)}
+rt_iq5 s_iq5 trim_iq5 1k
+rt_iq4 s_iq4 trim_iq4 1k
+rt_iq3 s_iq3 trim_iq3 1k
+rt_iq2 s_iq2 trim_iq2 1k
+rt_iq1 s_iq1 trim_iq1 1k
+rt_iq0 s_iq0 trim_iq0 1k
+rt_i4 s_i4 trim_duty_i4 1k
+rt_i3 s_i3 trim_duty_i3 1k
+rt_i2 s_i2 trim_duty_i2 1k
+rt_i1 s_i1 trim_duty_i1 1k
+rt_i0 s_i0 trim_duty_i0 1k
+rt_q4 s_q4 trim_duty_q4 1k
+rt_q3 s_q3 trim_duty_q3 1k
+rt_q2 s_q2 trim_duty_q2 1k
+rt_q1 s_q1 trim_duty_q1 1k
+rt_q0 s_q0 trim_duty_q0 1k
+
+xdut ckp ckn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
++ trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
++ trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias en vdd_dut vss div2
+
+* I feeds one cml_buf and the cml_div2 clock input, Q one cml_buf and the
+* dummy cml_div2. Each output is loaded with an estimated 30 fF input
+* capacitance (MIM, 4.42 um square) and 5 fF of wire.
+xload_ip ip vss cap_cmim w=4.42u l=4.42u
+xload_in in vss cap_cmim w=4.42u l=4.42u
+xload_qp qp vss cap_cmim w=4.42u l=4.42u
+xload_qn qn vss cap_cmim w=4.42u l=4.42u
+xwire_ip ip vss cparasitic C=5f
+xwire_in in vss cparasitic C=5f
+xwire_qp qp vss cparasitic C=5f
+xwire_qn qn vss cparasitic C=5f
+
+* load resistance probe: a spare latch with both tails off (vbias at vss) and
+* both outputs held 0.1 V below vdd, so that the hold source carries only the
+* load current. Its clocks come from their own copy of the drive, and its
+* load legs are wired at the centre code (16 on each side).
+vmidsupply midsupply 0 {vdd/2}
+vprobep probe_srcp 0 sin({vdd/2} {amp} {fin} 0 0 0)
+vproben probe_srcn 0 sin({vdd/2} {amp} {fin} 0 0 180)
+rprobep probe_srcp probe_ck 50
+rproben probe_srcn probe_ckb 50
+vhold_q vdd_hold probe_q 0
+vhold_qb vdd_hold probe_qb 0
+vhold vdd_hold 0 {vdd-0.1}
+xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss midsupply
++ trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
++ vss vdd vdd vdd vdd vdd vss vss vss vss vdd vss div2_latch
+
+* regeneration probe: a spare latch at the balanced point of its latching half.
+* At DC the coupling capacitors leave its gates at vbias and pbias, so .ic holds
+* them at the extremes measured in the running divider and the devices are read
+* at t = 0 of a short transient. Load legs as in the load probe.
+* vgm_balance ties the outputs together because the operating point otherwise
+* lands in a latched state at ss. It carries only the leg mismatch current.
+.param gm_vbias=0.56
+.param gm_regen=0.8
+.param gm_pck=0.2
+.param gm_pckb=1.0
+vgm_ck gm_srck 0 {vdd/2-amp}
+vgm_ckb gm_srckb 0 {vdd/2+amp}
+rgm_ck gm_srck gm_ck 50
+rgm_ckb gm_srckb gm_ckb 50
+vgm_bias gm_bias 0 {gm_vbias}
+xgm vss vss gm_q gm_qb gm_ck gm_ckb gm_bias midsupply
++ trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
++ vss vdd vdd vdd vdd vdd vss vss vss vss vdd vss div2_latch
+vgm_balance gm_q gm_qb 0
+.ic v(xgm.gate_regen)={gm_regen} v(xgm.pck)={gm_pck} v(xgm.pckb)={gm_pckb}
+
+.control
+set f0 = 4.45e9
+let failed = 0
+let case = 0
+
+* centre, trim_iq 0 and 63, trim_duty_i 0 and 31
+while case < 5
+  if case = 1
+    alterparam code_iq = 0
+  end
+  if case = 2
+    alterparam code_iq = 63
+  end
+  if case = 3
+    alterparam code_iq = 32
+    alterparam code_i = 0
+  end
+  if case = 4
+    alterparam code_i = 31
+  end
+  reset
+  tran 0.5p 9n 0 0.5p
+
+  let vi = v(ip) - v(in)
+  let vq = v(qp) - v(qn)
+  let tr1 = -1
+  let tf1 = -1
+  let tr2 = -1
+  let tq1 = -1
+  let tqf = -1
+  let tq2 = -1
+  let isup = -1
+  let vmax = -1
+  let vmin = -1
+  meas tran tr1 when vi=0 rise=1 td=6.5n
+  meas tran tf1 when vi=0 fall=1 td=tr1
+  meas tran tr2 when vi=0 rise=1 td=tf1
+  meas tran tq1 when vq=0 rise=1 td=tr1
+  meas tran tqf when vq=0 fall=1 td=tq1
+  meas tran tq2 when vq=0 rise=1 td=tqf
+  meas tran isup avg i(vdut) from=6.5n to=9n
+  meas tran vmax max v(ip) from=6.5n to=9n
+  meas tran vmin min v(ip) from=6.5n to=9n
+  if (tr1 < 0) | (tf1 < 0) | (tr2 < 0) | (tq1 < 0) | (tqf < 0) | (tq2 < 0) | (isup < 0) | (vmin < 0)
+    echo "case $&case: a measurement failed"
+    let failed = failed + 1
+  else
+    let period = tr2 - tr1
+    let fout_mhz = 1e-6 / period
+    let iq_error_deg = 360 * (tq1 - tr1) / period - 90
+    let duty_i_pct = 100 * (tf1 - tr1) / period
+    let duty_q_pct = 100 * (tqf - tq1) / (tq2 - tq1)
+    let swing_mv = 1000 * (vmax - vmin)
+    let current_ma = 1000 * isup
+    if case = 0
+      print fout_mhz iq_error_deg duty_i_pct duty_q_pct swing_mv current_ma
+      let common_mode_mv = 500 * (vmax + vmin)
+      print common_mode_mv
+    end
+    if case = 1
+      echo "iq_error_deg_code0 = $&iq_error_deg"
+    end
+    if case = 2
+      echo "iq_error_deg_code63 = $&iq_error_deg"
+    end
+    if case = 3
+      echo "duty_i_pct_code0 = $&duty_i_pct"
+      echo "iq_error_deg_duty_code0 = $&iq_error_deg"
+    end
+    if case = 4
+      echo "duty_i_pct_code31 = $&duty_i_pct"
+      echo "iq_error_deg_duty_code31 = $&iq_error_deg"
+    end
+  end
+
+  * load on-resistance over each half period, from the probe latch
+  if case = 0
+    let half = v(vdd) / 2
+    let track = v(probe_ckb) lt half
+    let hold = v(probe_ck) lt half
+    let itrack = -i(vhold_q) * track
+    let ihold = -i(vhold_q) * hold
+    let qtrack = -1
+    let ttrack = -1
+    let qhold = -1
+    let thold = -1
+    meas tran qtrack integ itrack from=6.5n to=9n
+    meas tran ttrack integ track from=6.5n to=9n
+    meas tran qhold integ ihold from=6.5n to=9n
+    meas tran thold integ hold from=6.5n to=9n
+    if (qtrack <= 0) | (ttrack <= 0) | (qhold <= 0) | (thold <= 0)
+      echo "load probe: a measurement failed"
+      let failed = failed + 1
+    else
+      let ron23_ohm = 0.1 * ttrack / qtrack
+      let ron14_ohm = 0.1 * thold / qhold
+      print ron23_ohm ron14_ohm
+    end
+
+    * master gate levels at the latching peak, kept for the regeneration probe
+    let vbias_avg = -1
+    let pbias_avg = -1
+    let gate_peak = -1
+    let pck_low = -1
+    let pckb_high = -1
+    meas tran vbias_avg avg v(xdut.vbias) from=6.5n to=9n
+    meas tran pbias_avg avg v(xdut.pbias) from=6.5n to=9n
+    meas tran gate_peak max v(xdut.xmaster.gate_regen) from=6.5n to=9n
+    meas tran pck_low min v(xdut.xmaster.pck) from=6.5n to=9n
+    meas tran pckb_high max v(xdut.xmaster.pckb) from=6.5n to=9n
+    if (vbias_avg <= 0) | (pbias_avg <= 0) | (gate_peak <= 0) | (pck_low <= 0) | (pckb_high <= 0)
+      echo "gate levels: a measurement failed"
+      let failed = failed + 1
+    else
+      let vbias_mv = 1000 * vbias_avg
+      let pbias_mv = 1000 * pbias_avg
+      let gate_peak_mv = 1000 * gate_peak
+      let pck_low_mv = 1000 * pck_low
+      let pckb_high_mv = 1000 * pckb_high
+      print vbias_mv pbias_mv gate_peak_mv pck_low_mv pckb_high_mv
+      set vbias_v = $&vbias_avg
+      set gate_peak_v = $&gate_peak
+      set pck_low_v = $&pck_low
+      set pckb_high_v = $&pckb_high
+    end
+  end
+  let case = case + 1
+end
+
+* load capacitance: 30 fF input, 5 fF wire, the slave input gate with overlaps
+alterparam code_i = 16
+reset
+op
+let cgate = @n.xdut.xslave.xm7.nsg13_lv_nmos[cgg] + @n.xdut.xslave.xm7.nsg13_lv_nmos[cgsol] + @n.xdut.xslave.xm7.nsg13_lv_nmos[cgdol]
+let cload_ff = 35 + 1e15 * cgate
+let ron23_limit_ohm = 1 / (2 * 3.14159265 * $f0 * cload_ff * 1e-15)
+print cload_ff ron23_limit_ohm
+
+* regeneration check at the balanced point, centre codes
+* The levels travel in shell variables because their vectors go with the plot
+* of the first transient.
+if $?gate_peak_v
+  alterparam gm_vbias = $vbias_v
+  alterparam gm_regen = $gate_peak_v
+  alterparam gm_pck = $pck_low_v
+  alterparam gm_pckb = $pckb_high_v
+  reset
+  save gm_q gm_qb i(vgm_balance) xgm.gate_regen xgm.pck xgm.pckb
+  save @n.xgm.xm5.nsg13_lv_nmos[gm] @n.xgm.xm1.nsg13_lv_pmos[gds]
+  tran 0.5p 2p 0 0.5p
+  let gm5 = @n.xgm.xm5.nsg13_lv_nmos[gm]
+  let gds1 = @n.xgm.xm1.nsg13_lv_pmos[gds]
+  let gm_regen_mv = 1000 * v(xgm.gate_regen)[0]
+  let gm_pck_mv = 1000 * v(xgm.pck)[0]
+  let gm_pckb_mv = 1000 * v(xgm.pckb)[0]
+  let gm_output_mv = 1000 * v(gm_q)[0]
+  let gm_balance_ua = 1e6 * i(vgm_balance)[0]
+  print gm_regen_mv gm_pck_mv gm_pckb_mv gm_output_mv gm_balance_ua
+  if (length(gm5) < 2) | (length(gds1) < 2)
+    echo "regeneration probe: gm or gds not saved"
+    let failed = failed + 1
+  end
+  if (gm5[0] <= 0) | (gds1[0] <= 0)
+    echo "regeneration probe: no gm or gds"
+    let failed = failed + 1
+  else
+    let gm56_ms = 1000 * gm5[0]
+    let ron14_balanced_ohm = 1 / gds1[0]
+    let gm56_ron14 = gm5[0] / gds1[0]
+    print gm56_ms ron14_balanced_ohm gm56_ron14
+  end
+else
+  echo "regeneration probe: no gate levels"
+  let failed = failed + 1
+end
+echo "failed_checks = $&failed"
+.endc
+.end

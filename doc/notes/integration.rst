@@ -1,0 +1,16 @@
+Closing the loop
+================
+
+The loop was first closed with a behavioural oscillator and feedback divider (``benches/fbchain.spice``) around the transistor detector, pump, filter, bias and vtune monitor. That settling run is the first of the two runs that the ``lock`` bench makes at every corner. The oscillator, the divide-by-two, the CML buffers and dividers, the CML-to-CMOS buffer, the TSPC dividers and the I/Q detector were then put in as transistors, and the second run takes the whole IP on transistors. The failures below each broke the loop when a block went in, and each was mended at its cause.
+
+Divide-by-two stopped when the oscillator drove it
+   An open-loop chain at tt (oscillator in band 9 at vtune 0.605 V, divide-by-two, both ``cml_buf``, both ``cml_div2``, ``cml2cmos`` and ``fbdiv``, with ideal 20 µA bias sources) gave no feedback edges after the first, and the I output showed only the 7.7 GHz clock. The divider's clocked PMOS loads took the clock DC-coupled and had been sized with the clock centred at vdd/2, but the complementary tank sits at 0.73 V at tt. The same chain with a 0.475 V sine drive through 50 Ω divided with the drive centred at 0.60 V and at 0.68 V, and settled in its balanced state at 0.73 V. The PMOS gates are now AC-coupled through MIM capacitors and biased at vdd/2 from a divider in ``div2_bias``, so the tank level no longer sets their on-resistance. The chain then divided with the real oscillator, and the sine drive gave the same output at 0.60 and 0.73 V.
+
+Early feedback edge after the divider's release
+   The TSPC stages leave reset with one edge 0.4 ns after ``fb_rstb`` rises, and the next divided edge follows 5.5 ns later, not 4.17 ns. A reference aligned to the first edge therefore started the run 1.4 ns out of phase. The ``lock`` bench now aligns the reference with the first feedback edge that a full reference period follows.
+
+Oscillator kick from the wrong level
+   The first fit runs started the tank from ``.ic`` values around vdd/2, while its own level is 0.73 V, and the common-mode step reached the varactor bias and the tail gate. The bench now takes the tank level from an operating point at the same corner and kicks the tank by ±50 mV about it.
+
+Pump stand-in
+   Before the pump existed, a first settling run used an ideal current source as a stand-in, outside the project. That run locked. With the transistor pump, detector and bias the settling run at tt also locked (band of 1.35 ps over the last 20 cycles) but with a static phase error of -19 ps, the feedback edge leading. Its cause is not traced yet. It does not move the lock verdict, which is judged on the band.

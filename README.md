@@ -11,24 +11,39 @@ Alcove-IQ is a 3.84 GHz quadrature LO clock IP for the mixers of a wideband radi
  clk 60M = ref/4 ─► ctrl (SystemVerilog) ◄── iqdet (phase, duty I, duty Q) ◄────────────────────────┘
 ```
 
-This release holds every analog block as first-cut transistors, closed into a loop that locks at the typical corner. The logic, the loop model, the jitter budget, the spur and I/Q benches and the drawn divider are not built yet, and `signoff/pending` lists each of them.
+Every analog block exists as first-cut transistors, and the loop locks at the typical corner. The logic, the loop model, the jitter budget, the spur and I/Q benches and the drawn divider are not built yet, and `signoff/pending` lists each of them with every row that is not met.
 
 ## Results
 
+Every figure below comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), none from a model or an extracted layout.
+
 RESULTS
+
+### Lock runs
+
+The whole 600 ns on transistors is too slow for CI. The transistor runs of the `lock` bench took 14 CPU seconds per simulated nanosecond at tt (973 CPU seconds for 68 ns, `signoff sim signoff/alcove.toml lock --corner tt`), so 600 ns would take about 140 minutes of one core against the 30 minutes allowed. The `lock` bench therefore makes two runs at every corner, and each figure names its run.
+
+| Run | What is transistors | What it shows |
+|---|---|---|
+| settling run (`settle_*`, `phase_error_ps`, `band_ps`) | detector, pump, filter, bias, vtune monitor | 600 ns after the 100 ps step around the oscillator and feedback dividers as a behavioural model, fitted at the same corner to five runs of the whole IP's oscillator at its band; locked when the phase error stays in a band 2 ps wide over the last 20 reference cycles |
+| ten cycles (`cycles_*`) | the whole IP, with the mixer load | ten reference cycles started in lock with the same 100 ps step; every feedback period holds 32 oscillator periods, vtune moves along the sign of Kvco and the phase error shrinks |
+
+`lock.locked` is 1 only when both runs pass. `make lock-full` runs the 600 ns on transistors outside CI.
 
 ## Setting up and running
 
-The project needs the machine's EDA image: ngspice, xschem, the IHP SG13G2 PDK under `PDK_ROOT` and the sign-off command `signoff`. Only `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the machine's EDA image: ngspice, xschem, the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`. Only `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make lock` | netlists the schematics and runs the closed loop at the typical corner (two-run form) |
+| `bash .ci/run` | installs the Python packages, checks for the tools, then runs `make test` |
+| `make lock` | netlists the schematics and runs the `lock` bench at the typical corner |
 | `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` |
-| `make lock-full` | the whole 600 ns loop on transistors at the typical corner, outside CI |
-| `make bench B=cp_tb CORNER=ss` | one block bench by hand at one corner |
+| `make bench B=cp_tb CORNER=ss` | one block testbench by hand at one corner |
+| `make lock-full` | the whole 600 ns loop on transistors at the typical corner |
+| `make plots` | redraws the plots in `doc/` from the runs of `make vco` and `make lock` |
 
-`bash .ci/run` installs the Python packages, checks for the tools and runs `make test`. CI_TIME
+CI_TIME
 
 ## Layout of the project
 
@@ -36,8 +51,8 @@ The project needs the machine's EDA image: ngspice, xschem, the IHP SG13G2 PDK u
 |---|---|
 | `cells/` | leaf cells, xschem schematics |
 | `blocks/` | SPICE levels above the leaf cells, and the top level `alcove` |
-| `benches/` | block testbenches, the sign-off command benches (`vco.py`, `lock.py`) and the bench runner |
-| `alcove/` | measurement code (waveforms, frequency, phase error, cycle counts, tuning curves) |
+| `benches/` | block testbenches, the sign-off command benches (`vco.py`, `lock.py`), the fitted feedback model of the settling run and the bench runner |
+| `alcove/` | measurement code (waveforms, frequency, phase error, cycle counts, tuning tables) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design notes with the failures met on the way, plots and their generator |
 | `tests/` | pytest tests of the measurement code, with their hand-made cases |
