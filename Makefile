@@ -41,12 +41,12 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
-# the committed plots, from the runs that make vco and make lock leave in build/signoff
+# the committed plots, from the typical-corner runs that make test leaves in build/signoff
 plots:
-	$(PYTHON) doc/plots.py tuning build/signoff/alcove.sim.vco/spec/vco/tt/tuning.csv doc/tuning_tt.png \
-	  "tuning curves, vco bench at tt, schematic"
-	$(PYTHON) doc/plots.py lock build/signoff/alcove.sim.lock/spec/lock/tt/settle/wave.txt doc/lock_tt.png \
-	  "lock bench settling run at tt: transistor pump, detector, filter, bias; fitted oscillator and dividers"
+	$(PYTHON) doc/plots.py tuning build/signoff/alcove/spec/vco/tt/tuning.csv doc/tuning_tt.png \
+	  "tuning curves, vco bench at tt, schematic, 106 fF divider load"
+	$(PYTHON) doc/plots.py lock build/signoff/alcove/spec/lock/tt/settle/wave.txt doc/lock_tt.png \
+	  "lock bench settling run at tt, fitted oscillator and dividers"
 
 clean:
 	rm -rf build

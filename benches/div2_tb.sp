@@ -77,10 +77,11 @@ xwire_in in vss cparasitic C=5f
 xwire_qp qp vss cparasitic C=5f
 xwire_qn qn vss cparasitic C=5f
 
-* load resistance probe: a spare latch with both tails off (vbias at vss) and
-* both outputs held 0.1 V below vdd, so that the hold source carries only the
-* load current. Its clocks come from their own copy of the drive, and its
-* load legs are wired at the centre code (16 on each side).
+* load resistance probe: a spare latch with both tails off (vbias at vss), its
+* load gates biased at vdd/2 and both outputs held 0.1 V below vdd, so that
+* the hold source carries only the load current. Its clocks come from their
+* own copy of the drive, and its load legs are wired at the centre code
+* (16 on each side).
 vmidsupply midsupply 0 {vdd/2}
 vprobep probe_srcp 0 sin({vdd/2} {amp} {fin} 0 0 0)
 vproben probe_srcn 0 sin({vdd/2} {amp} {fin} 0 0 180)
@@ -96,7 +97,8 @@ xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss midsupply
 * regeneration probe: a spare latch at the balanced point of its latching half.
 * At DC the coupling capacitors leave its gates at vbias and pbias, so .ic holds
 * them at the extremes measured in the running divider and the devices are read
-* at t = 0 of a short transient. Load legs as in the load probe.
+* at t = 0 of a short transient, and the values below are only placeholders.
+* Load legs as in the load probe.
 * vgm_balance ties the outputs together because the operating point otherwise
 * lands in a latched state at ss. It carries only the leg mismatch current.
 .param gm_vbias=0.56
@@ -116,6 +118,8 @@ vgm_balance gm_q gm_qb 0
 
 .control
 set f0 = 4.45e9
+* two input periods, must follow fin
+let period_expected = 2 / 7.68e9
 let failed = 0
 let case = 0
 
@@ -168,6 +172,10 @@ while case < 5
     let duty_q_pct = 100 * (tqf - tq1) / (tq2 - tq1)
     let swing_mv = 1000 * (vmax - vmin)
     let current_ma = 1000 * isup
+    if (abs(period / period_expected - 1) > 0.005) | (abs((tq2 - tq1) / period_expected - 1) > 0.005)
+      echo "case $&case: output period off by more than 0.5%"
+      let failed = failed + 1
+    end
     if case = 0
       print fout_mhz iq_error_deg duty_i_pct duty_q_pct swing_mv current_ma
       let common_mode_mv = 500 * (vmax + vmin)

@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {1.5u: vbias 565 mV at tt, 545 mV at ff, tails swing around it} 40 -40 0 0 0.2 0.2 {}
+T {1.5u: vbias 558 mV at tt, 540 mV at ff while dividing, tails swing around it} 40 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=ibias}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=en}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 1100 -70 0 0 {name=l31 lab=pbias}
 C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=R2 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 70 0 0 {name=l32 lab=pbias}
 C {lab_pin.sym} 1100 130 0 0 {name=l33 lab=pdiv}
-T {two 30 kohm halves put the load gates at vdd/2, 20 uA} 1140 -140 0 0 0.2 0.2 {}
+T {two 30 kohm halves put the load gates at vdd/2 (604 mV at tt), 20 uA} 1140 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 70 0 0 {name=l34 lab=pdiv}
 C {lab_pin.sym} 1340 100 0 0 {name=l35 lab=en}

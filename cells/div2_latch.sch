@@ -62,7 +62,7 @@ C {lab_pin.sym} -180 -110 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -220 -80 0 0 {name=l18 lab=pckb}
 C {lab_pin.sym} -180 -50 0 0 {name=l19 lab=qb}
 C {lab_pin.sym} -180 -80 0 0 {name=l20 lab=vdd}
-T {R_on,23 358 ohm at ss < 1/(2 pi f0 C_L) = 684 ohm, C_L 52 fF} -160 -120 0 0 0.2 0.2 {}
+T {R_on,23 377 ohm at ss < 1/(2 pi f0 C_L) = 685 ohm, C_L 52 fF} -160 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -80 0 0 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -110 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 40 -80 0 0 {name=l22 lab=pckb}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 340 -110 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 300 -80 0 0 {name=l26 lab=pck}
 C {lab_pin.sym} 340 -50 0 0 {name=l27 lab=qb}
 C {lab_pin.sym} 340 -80 0 0 {name=l28 lab=vdd}
-T {S14 28, gm56 R_on,14 = 1.28 mS x 988 ohm = 1.27 > 1 at tt} 360 -120 0 0 0.2 0.2 {}
+T {S14 28, gm56 R_on,14 = 1.26 mS x 1310 ohm = 1.65 > 1 at tt} 360 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -80 0 0 {name=M4 l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 -110 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 560 -80 0 0 {name=l30 lab=pck}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 860 -110 0 0 {name=l33 lab=qb}
 C {lab_pin.sym} 820 -80 0 0 {name=l34 lab=q}
 C {lab_pin.sym} 860 -50 0 0 {name=l35 lab=regen}
 C {lab_pin.sym} 860 -80 0 0 {name=l36 lab=vss}
-T {S56 20 smallest, gm 1.28 mS at the balanced point} 880 -120 0 0 0.2 0.2 {}
+T {S56 20 smallest, gm 1.26 mS at the balanced point} 880 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -80 0 0 {name=M6 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -110 0 0 {name=l37 lab=q}
 C {lab_pin.sym} 1080 -80 0 0 {name=l38 lab=qb}
@@ -190,7 +190,7 @@ C {lab_pin.sym} -180 770 0 0 {name=l109 lab=pull_q4}
 C {lab_pin.sym} -220 800 0 0 {name=l110 lab=pckb}
 C {lab_pin.sym} -180 830 0 0 {name=l111 lab=q}
 C {lab_pin.sym} -180 800 0 0 {name=l112 lab=vdd}
-T {unit 0.15u, full code moves I duty 45.7 to 54.0%} -160 760 0 0 0.2 0.2 {}
+T {unit 0.15u, full code moves I duty 45.5 to 54.2% at tt} -160 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 580 0 0 {name=M42 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 550 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 40 580 0 0 {name=l114 lab=load_q3}

@@ -86,7 +86,7 @@ Each latch carries six binary-weighted legs on its regeneration tail, each a
 legs follow ``trim_iq`` and the slave's follow its complement. The slave also
 has one fixed unit leg, so both tails hold 32 units at code 32. A higher code
 strengthens the master's regeneration, which delays I and narrows the I-to-Q
-spacing by about 0.22 degrees per step.
+spacing by about 0.24 degrees per step at tt ((7.58 + 7.46) / 63).
 
 The tracking loads carry five binary-weighted PMOS legs on each output (unit
 0.15 um, switch 0.3 um). ``trim_duty_i`` switches legs onto ``ip`` and its
@@ -94,7 +94,7 @@ complement onto ``in``, with one fixed unit on ``in``, so both sides hold 16
 units at code 16. A higher code lowers the load on ``ip`` and lengthens the
 time that I spends high. ``trim_duty_q`` works the same way on Q. Note that a
 duty code also moves the I/Q spacing measured at rising edges, by up to
-3.4 degrees at tt and 6.1 degrees at ff at the ends of the range.
+1.4 degrees at tt and 7.0 degrees at ff at the ends of the range.
 
 Sizing
 ------
@@ -121,24 +121,33 @@ on the schematic.
 C_L is the 30 fF estimated for the next stage, 5 fF of wire and the input gate
 of the other latch (M7 gate capacitance with overlaps, read from the operating
 point). R_on,23 is measured on a spare latch driven by the same 0.45 V sine
-through 50 ohm, with both tails off and both outputs held 0.1 V below vdd. It
-is the hold voltage divided by the mean load current over the tracking half,
-with the centre-code legs on. The gate is never pulled to a rail, so this is
-larger than the paper's equation 1 would give.
+through 50 ohm, with both tails off, ``pbias`` at vdd/2 from a bench source
+and both outputs held 0.1 V below vdd. It is the hold voltage divided by the
+mean load current over the tracking half, with the centre-code legs on. The
+gate is never pulled to a rail, so this is larger than the paper's equation 1
+would give.
 
-g_m,56 and R_on,14 are taken at the balanced operating point of a second spare
-latch held at the latching clock levels (0.15 V and 1.05 V at tt), with the
-M10 gate at its peak in the running divider. R_on,14 is 1/g_ds of M1.
+g_m,56 and R_on,14 are taken at the balanced point of a second spare latch in
+its latching half. Its gates are AC-coupled, so a plain operating point would
+leave them at ``vbias`` and ``pbias``. The deck therefore holds the M10 gate,
+``pck`` and ``pckb`` with ``.ic`` at the extremes that the master's own nodes
+reach in the running divider at the same corner, and reads the devices at
+t = 0 of a short transient. A 0 V source ties the two outputs together to keep
+the point balanced (it carries under 0.1 nA at every corner). R_on,14 is
+1/g_ds of M1.
 
 ============== ==== ==== ==== ===========================
 Check          tt   ss   ff   Limit
 ============== ==== ==== ==== ===========================
-C_L (fF)       53.7 52.3 55.4
-R_on,23 (ohm)  253  358  170  < 1/(2 pi f0 C_L)
-R_on,23 limit  666  684  646
-g_m,56 (mS)    1.28 0.91 1.64
-R_on,14 (ohm)  988  1363 654
-g_m,56 R_on,14 1.27 1.25 1.07 > 1
+C_L (fF)       53.7 52.2 55.3
+R_on,23 (ohm)  266  377  179  < 1/(2 pi f0 C_L)
+R_on,23 limit  666  685  646
+M10 gate (mV)  827  866  789
+pck (mV)       218  186  256
+pckb (mV)      1003 980  1025
+g_m,56 (mS)    1.26 0.89 1.62
+R_on,14 (ohm)  1310 1833 857
+g_m,56 R_on,14 1.65 1.63 1.39 > 1
 ============== ==== ==== ==== ===========================
 
 Results
@@ -152,26 +161,32 @@ inputs.
 ============================== ====== ====== ====== ===========
 Figure                         tt     ss     ff     Target
 ============================== ====== ====== ====== ===========
-I frequency at 7.68 GHz (MHz)  3839.9 3840.0 3839.7 3840
-I/Q error (deg)                0.04   0.02   0.04   0
-I duty (%)                     50.02  50.01  50.03  50
-Q duty (%)                     50.01  50.03  50.01  50
-I swing, single-ended p-p (mV) 530    385    450
-I common mode (mV)             887    813    1048
-Current (mA)                   1.82   1.40   2.14   < 2.0 at tt
-I/Q error, trim_iq 0 (deg)     +7.61  +5.19  +8.89  > +3
-I/Q error, trim_iq 63 (deg)    -7.36  -5.04  -8.57  < -3
-I duty, trim_duty_i 0 (%)      45.73  47.72  46.12  < 47 at tt
-I duty, trim_duty_i 31 (%)     53.99  52.19  53.66  > 53 at tt
-I frequency at 6.6 GHz (MHz)   3299.8 3300.0 3299.6 3300
-I frequency at 8.9 GHz (MHz)   4449.9 4450.1 4449.6 4450
-I swing at 6.6 GHz (mV)        613    486    487
-I swing at 8.9 GHz (mV)        445    276    416
+I frequency at 7.68 GHz (MHz)  3839.9 3840.2 3839.8 3840
+I/Q error (deg)                -0.04  -0.02  -0.01  0
+I duty (%)                     50.00  50.01  50.02  50
+Q duty (%)                     50.01  50.02  50.01  50
+I swing, single-ended p-p (mV) 541    360    529
+I common mode (mV)             854    787    1004
+``vbias`` while dividing (mV)  558    575    540
+``pbias`` while dividing (mV)  604    576    632    vdd/2
+Current (mA)                   1.79   1.34   2.16   < 2.0 at tt
+I/Q error, trim_iq 0 (deg)     +7.58  +4.52  +9.85  > +3
+I/Q error, trim_iq 63 (deg)    -7.46  -4.42  -9.63  < -3
+I duty, trim_duty_i 0 (%)      45.53  fail   45.76  < 47 at tt
+I duty, trim_duty_i 31 (%)     54.19  fail   53.97  > 53 at tt
+I frequency at 6.6 GHz (MHz)   3299.9 3300.0 3299.8 3300
+I frequency at 8.9 GHz (MHz)   4449.9 4450.0 4449.8 4450
+I swing at 6.6 GHz (mV)        631    468    574
+I swing at 8.9 GHz (mV)        448    243    476
 ============================== ====== ====== ====== ===========
 
-The current excludes the 20 uA ``ibias``. ``div2_range_tb.sp`` also reports the
-Q frequency, which agrees with I within 0.1 MHz at every corner. At ss the duty
-trim reaches 47.7% to 52.2%, short of 3%, which is required at tt only.
+The current includes the 20 uA of the ``pbias`` divider and excludes the
+20 uA ``ibias``. ``div2_range_tb.sp`` also reports the Q frequency, which
+agrees with I within 0.1 MHz at every corner.
+
+At ss, ``trim_duty_i`` at 0 and at 31 leaves I with alternating periods, and
+``div2_tb.sp`` counts both cases as failed (see the design notes). The duty
+trim is required at tt only, where both ends meet their targets.
 
 Design notes
 ------------
@@ -214,7 +229,7 @@ Regeneration probe at a fixed gate
   the log and the probe stayed at its netlist value of 0.9 V. The check then
   read 1.48 at tt instead of the value at the real peak (0.81 V with the old
   bias). The peak is now kept in a shell variable, the probe gate is printed
-  as ``gm_gate_mv``, and a missing peak counts as a failed check.
+  as ``gm_regen_mv``, and a missing peak counts as a failed check.
 
 No division at ff
   ``div2_range_tb.sp`` at ff (1.26 V, -40 C) gave 3292.2 MHz at I and
@@ -236,3 +251,56 @@ No division at ff
   were not kept. M2/M3 at 8 um divided at ff, but the I swing at 8.9 GHz at ss
   fell from 205 mV to 137 mV. M5/M6 at 3.0 um with M10 at 2.6 um gave only
   256 mV of swing at 6.6 GHz at ff.
+
+No division when the oscillator drove the divider
+  In the loop the real oscillator drove the divider, and the divider did not
+  divide. The tank sits at about 0.73 V at tt, set by the oscillator's
+  complementary pairs, while M1 to M4 and the duty legs took the clock
+  DC-coupled and had been sized for a clock centred at vdd/2. A 0.475 V sine
+  through 50 ohm with the real loads divided at a clock common mode of 0.60 V
+  and 0.68 V and left the divider in its balanced state at 0.73 V. The PMOS
+  gates were AC-coupled through C3 and C4 and biased through R3 and R4 from
+  the new ``pbias`` of ``div2_bias``. The same drive then gave 3839.87 MHz
+  from 7.68 GHz at both 0.60 V and 0.73 V, and the oscillator-driven chain
+  divided at tt.
+  A copy of ``div2_range_tb.sp`` at tt with a 0.475 V sine at 0.73 V common
+  mode and 7.68 GHz gave 3839.91 MHz at I and 565 mV of swing.
+
+Regeneration probe with AC-coupled gates
+  After the change above, a DC operating point leaves every clocked gate of
+  the regeneration probe at ``vbias`` or ``pbias``. A probe whose clocks
+  stepped from vdd/2 to vdd/2 -/+ 0.45 V at 20 ps was tried first, in a copy of
+  ``div2_tb.sp`` at tt. The M10 gate fell from 840 mV to 787 mV between 43 ps
+  and 153 ps, the outputs were still falling (1.043 V at 153 ps, 1.026 V at
+  303 ps), and the mismatch of the load legs tipped the latch soon after
+  (7 mV between the outputs at 303 ps, 24 mV at 403 ps). No read time gave
+  settled outputs with the gates at their running levels, so the gates are
+  now held with ``.ic`` as described under Sizing.
+
+Latched regeneration probe at ss
+  The first held-gate probe had no tie between its outputs. ``div2_tb.sp`` at
+  ss found a latched operating point with the outputs 780 mV apart and
+  reported g_m,56 R_on,14 = 9.50, which says nothing about regeneration. The
+  balanced point is unstable whenever the loop gain exceeds one, so the
+  solver can land on either latched point. ``vgm_balance`` now ties the
+  outputs. Because the two halves match, the tie leaves the balanced point
+  in place and carries 18 pA at ss.
+
+Start-up inside the measurement window at ss
+  With its measurements starting at 3.5 ns, ``div2_tb.sp`` at ss reported
+  3847.5 MHz from 7.68 GHz. A 12 ns copy of the same run showed successive
+  I periods alternating by up to 0.45% between 2.6 ns and 4 ns and settling
+  within 0.03% of 260.4 ps after 5 ns. The windows now start at 6.5 ns in
+  ``div2_tb.sp`` and at 6 ns in ``div2_range_tb.sp``.
+
+Alternating I period at ss with end duty codes
+  ``div2_tb.sp`` at ss measured single I periods of 270.5 ps at
+  ``trim_duty_i`` 0 and 246.7 ps at 31 instead of 260.4 ps, and reported
+  duties of 45.41% and 49.77%. A 16 ns copy of the run at code 31 showed the
+  I period alternating between about 274 ps and 247 ps from 5 ns to the end,
+  each pair adding up to four input periods, so the division holds but I
+  carries a half-rate component. The alternation decayed only from 3647.1
+  and 4054.8 MHz at 5 ns to 3657.6 and 4040.4 MHz at 15 ns. The cause has not
+  been found, and no fix has been tried. The deck now fails any case whose I
+  or Q period is more than 0.5% off two input periods, which the earlier
+  version did not check.

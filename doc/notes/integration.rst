@@ -12,5 +12,14 @@ Early feedback edge after the divider's release
 Oscillator kick from the wrong level
    The first fit runs started the tank from ``.ic`` values around vdd/2, while its own level is 0.73 V, and the common-mode step reached the varactor bias and the tail gate. The bench now takes the tank level from an operating point at the same corner and kicks the tank by ±50 mV about it.
 
+Divide-by-two stuck at ss in the whole IP
+   The ``lock`` bench at ss (``signoff sim signoff/alcove.toml lock --corner ss``) fitted band 12 and its settling run locked, but the release run gave only the early TSPC edge. A 6 ns rerun of that deck with the divider's nodes saved showed both I outputs falling within 1 ns of the start to 0.29 to 0.42 V and staying there, with the clock, the tail gates and the load gates all swinging normally. The open-loop chain at ss with ideal bias sources, whose tank started 90 mV above its own level, divided. The divider seems to have a stable balanced state at ss that the start selects. This is not mended yet, and ``lock_every_corner`` stays pending. The bench now reports a chain that never divides as ``cycles_divides = 0`` and ``locked = 0`` instead of failing.
+
+Count during the phase pull-in
+   The first ten-cycle run at tt counted 33 oscillator edges in one reference cycle. While the loop pulls a 100 ps error in, the oscillator runs about 0.3% fast, so a reference cycle can hold one more edge with no fault in the divider. The count is now taken over each feedback period, which is the divider's own ratio, and it was 32 in each of the ten.
+
+Detector state at the start
+   The first settling run at tt peaked at 196 ps of phase error from a 100 ps step, because the detector's flip-flops came out of the operating point set and dumped charge on vtune before the first edge. The settling run now holds the detector in reset until 0.3 ns before the first reference edge, as the transistor run does. The peak then stayed at the 100 ps of the step.
+
 Pump stand-in
    Before the pump existed, a first settling run used an ideal current source as a stand-in, outside the project. That run locked. With the transistor pump, detector and bias the settling run at tt also locked (band of 1.35 ps over the last 20 cycles) but with a static phase error of -19 ps, the feedback edge leading. Its cause is not traced yet. It does not move the lock verdict, which is judged on the band.
