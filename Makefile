@@ -23,9 +23,9 @@ build/cells/%.spice: cells/%.sch | build/home/.xschem
 build/home/.xschem:
 	mkdir -p $@
 
-# one deck by hand at one corner: make bench B=cp CORNER=tt
+# one bench at one corner while designing: make bench B=cp_tb CORNER=ss
 bench: netlist
-	benches/run benches/$(B).sp $(CORNER)
+	signoff sim signoff/alcove.toml $(B) --corner $(CORNER)
 
 vco: netlist
 	signoff sim signoff/alcove.toml vco --corner $(CORNER)
@@ -43,6 +43,7 @@ test: netlist
 
 # the committed plots, from the typical-corner runs that make test leaves in build/signoff
 plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check ".[plots]"
 	$(PYTHON) doc/plots.py tuning build/signoff/alcove/spec/vco/tt/tuning.csv doc/tuning_tt.png \
 	  "tuning curves, vco bench at tt, schematic, 106 fF divider load"
 	$(PYTHON) doc/plots.py lock build/signoff/alcove/spec/lock/tt/settle/wave.txt doc/lock_tt.png \

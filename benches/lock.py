@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from alcove import measure, waveform  # noqa: E402
+from alcove import loopcheck, measure, waveform  # noqa: E402
 from alcove.ngspice import ROOT, Corner, SimulationError, run  # noqa: E402
 
 F_REF = 240e6
@@ -29,7 +29,16 @@ CHECK_CYCLES = 10
 RELEASE = 3e-9
 STEP_MAX = 2e-12
 
-COMMON_MODE = {}
+# the oscillator starts from its enabled operating point and runs this long with the pump idle
+# before any reference edge reaches the detector, so the loop sees its running common mode and swing
+WARM_UP = 20e-9
+
+# vtune offsets of the long chain run after the warm-up, each held for LEVEL and measured over its
+# last MEASURE; the order puts time and vtune apart, so that a slow drift of the oscillator can be fitted
+LEVELS = (0.05, -0.05, 0.10, -0.10, 0.0)
+LEVEL = 6e-9
+MEASURE = 3e-9
+BAND_RUN = 5e-9
 
 TRIM_IQ = "100000"
 TRIM_DUTY = "10000"
@@ -41,10 +50,10 @@ PORTS = ("ref en vco_en pfd_en preset fb_rst fb_rstb band4 band3 band2 band1 ban
          "trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 "
          "gain1 gain0 swap sel1 sel0 lo_ip lo_in lo_qp lo_qn fb clk hi lo iqout vtune vdd 0")
 
-
-def preset_filter(vtune, inside=""):
-    """vtune and the filter's inner node both start at the preset, so the start holds no charge step."""
-    return f".ic v(vtune)={vtune:.6f} v({inside}xlpf.mid)={vtune:.6f}"
+# the oscillator, the divide-by-two and everything it drives, without detector, pump, filter,
+# vtune monitor, reference divider and I/Q detector
+CHAIN = {"xbias", "xvco", "xdiv2", "xbufi", "xbufq", "xfbcml", "xdumcml", "xc2c", "xfbdiv"}
+CHAIN_UNUSED_BIAS = ("ibias_cp", "ibias_vtmon", "ibias_iqdet")
 
 
 def cpu_seconds():
@@ -67,262 +76,342 @@ def step_source(name, vdd, at, rising):
     return [f"v{name} {name}_drive 0 pwl(0 {start} {at} {start} {at + 30e-12} {end})", f"r{name} {name}_drive {name} 200"]
 
 
-def reference(vdd, delay):
-    # the pulse source crosses mid-supply half its 30 ps edge after its delay
-    return [f"vref ref_drive 0 pulse(0 {vdd} {delay - 15e-12} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})", "rref ref_drive ref 100"]
+def reference(vdd, first):
+    """240 MHz through 100 ohm with 30 ps edges, crossing mid-supply rising at first + k periods."""
+    delay = first % PERIOD - 15e-12
+    return [f"vref ref_drive 0 pulse(0 {vdd} {delay} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})", "rref ref_drive ref 100"]
 
 
-def tank_common_mode(corner):
-    """The tank's own DC level, so that the start-up kick is differential and disturbs no bias node."""
-    if corner.name not in COMMON_MODE:
-        text = whole_ip(corner, 16, corner.vdd / 2, stop=None, probes=["v(xdut.tankp)", "v(xdut.tankn)"], title="tank level")
-        log = run(text, corner.folder / "common_mode", "op")
-        found = [float(value) for value in re.findall(r"(?m)^v\(xdut\.tank[pn]\)\s*=\s*(\S+)", log)]
-        if len(found) != 2:
-            raise SimulationError("the operating point printed no tank level")
-        COMMON_MODE[corner.name] = sum(found) / 2
-    return COMMON_MODE[corner.name]
+def chain_netlist():
+    """The top level cut down to the chain: its own instance lines, and the wire loads of its nets."""
+    text = (ROOT / "blocks" / "alcove.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    header = next(line for line in lines if line.lower().startswith(".subckt alcove "))
+    instances = [line for line in lines if line[0].lower() == "x"]
+    kept = [line for line in instances if line.split()[0] in CHAIN]
+    nets = {net for line in kept for net in line.split()[1:]}
+    wires = [line for line in instances if line.split()[0].startswith("xw_") and line.split()[1] in nets]
+    diodes = [f"xdiode_{name} {name} {name} vss vss sg13_lv_nmos w=2u l=1u" for name in CHAIN_UNUSED_BIAS]
+    body = [header.replace(".subckt alcove ", ".subckt alcove_chain ", 1)] + kept + wires + diodes + [".ends alcove_chain"]
+    return "\n".join(body) + "\n"
 
 
-def control(stop, probes, step_max):
-    if stop is None:
-        return [".control", "set num_threads=1", "op", f"print {' '.join(probes)}", ".endc", ".end"]
+def control(stop, probes, step_max=STEP_MAX, start=0.0):
     return [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"save {' '.join(probes)}", f"tran {step_max} {stop} 0 {step_max}",
+            f"save {' '.join(probes)}", f"tran {step_max} {stop} {start} {step_max}",
             f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end"]
 
 
-def whole_ip(corner, band, vtune, *, stop, probes, ref_delay=None, pfd_on=None, title):
-    """The IP with its mixer load, static codes through 1 kohm, the reference through 100 ohm."""
+def common(corner, band):
+    """Supply, static codes through 1 kohm, divider release, mixer load and the oscillator's start."""
     vdd = corner.vdd
-    lines = [title, corner.includes(), "", "vsupply vdd 0 {vdd}"]
+    lines = ["vsupply vdd 0 {vdd}"]
     lines += [f"r_{name} {name} {'vdd' if level else '0'} 1k" for name, level in static_codes(band).items()]
     lines += step_source("fb_rst", vdd, RELEASE, rising=False) + step_source("fb_rstb", vdd, RELEASE, rising=True)
-    lines += ["rpfd_en pfd_en 0 1k"] if pfd_on is None else step_source("pfd_en", vdd, pfd_on, rising=True)
-    lines += reference(vdd, PERIOD / 2 if ref_delay is None else ref_delay)
     lines += [f"xload_{name} {name} 0 cap_cmim w=10u l=10u" for name in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
-    lines += [f"xdut {PORTS} alcove"]
-    lines += [preset_filter(vtune, "xdut."),
-              kick(corner)]
-    return "\n".join(lines + control(stop, probes, STEP_MAX)) + "\n"
+
+    # about 60 fC across the tank breaks the symmetry of the enabled operating point
+    lines += ["ikick xdut.tankn xdut.tankp pulse(0 2m 10p 10p 10p 10p 1)"]
+    return lines
 
 
-def kick(corner):
-    if corner.name not in COMMON_MODE:
-        return "* no kick for the operating point"
-    level = COMMON_MODE[corner.name]
-    return f".ic v(xdut.tankp)={level + 0.05:.4f} v(xdut.tankn)={level - 0.05:.4f}"
+def chain_deck(corner, band, vtune_wave, stop, probes, title):
+    chain = corner.folder / "chain.spice"
+    if not chain.exists():
+        chain.write_text(chain_netlist())
+    lines = [title, corner.includes(), f'.include "{chain}"', ""]
+    lines += common(corner, band)
+    lines += ["rpfd_en pfd_en 0 1k", "rref ref 0 1k", f"vtune_source vtune 0 {vtune_wave}"]
+    lines += [f"xdut {PORTS} alcove_chain"]
+    return "\n".join(lines + control(stop, probes)) + "\n"
 
 
-def tank_frequency(folder, start):
-    table = waveform.read_table(folder / "wave.txt")
-    difference = table["v(xdut.tankp)"] - table["v(xdut.tankn)"]
-    return measure.frequency(table["time"], difference, 0.0, start)
+def whole_ip(corner, band, vtune, *, stop, probes, ref_first, pfd_on, title, start=0.0):
+    """The IP with its mixer load; vtune and the filter's inner node start at the preset."""
+    lines = [title, corner.includes(), ""]
+    lines += common(corner, band)
+    lines += step_source("pfd_en", corner.vdd, pfd_on, rising=True)
+    lines += reference(corner.vdd, ref_first)
+    lines += [f"xdut {PORTS} alcove", f".ic v(vtune)={vtune:.6f} v(xdut.xlpf.mid)={vtune:.6f}"]
+    return "\n".join(lines + control(stop, probes, start=start)) + "\n"
 
 
-def oscillator_at(corner, band, vtune):
-    """Free-running frequency of the whole IP's oscillator, pump idle, vtune held by the filter."""
+def tank_edges(table):
+    return measure.crossings(table["time"], table["v(xdut.tankp)"] - table["v(xdut.tankn)"], 0.0)
+
+
+def whole_periods(edges, start, end):
+    """The first and last oscillator edge inside [start, end], so that averages span whole periods."""
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < 8:
+        raise SimulationError(f"{inside.size} oscillator edges between {start:g} and {end:g} s")
+    return inside
+
+
+def frequency_between(edges, start, end):
+    inside = whole_periods(edges, start, end)
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def average_between(time, value, start, end):
+    window = (time >= start) & (time <= end)
+    return np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def band_frequency(corner, band, vtune):
+    """Oscillator frequency in a short chain run, used only to choose the band."""
     label = f"band{band}_v{vtune:.4f}"
-    folder = corner.folder / "fit" / label
-    run(whole_ip(corner, band, vtune, stop=4e-9, probes=["v(xdut.tankp)", "v(xdut.tankn)"], title=f"fit {label}"),
-        folder, "fit")
-    return tank_frequency(folder, 2e-9)
+    folder = corner.folder / "bands" / label
+    probes = ["v(xdut.tankp)", "v(xdut.tankn)"]
+    run(chain_deck(corner, band, f"dc {vtune:.6f}", BAND_RUN, probes, f"band run {label}"), folder, "band")
+    edges = tank_edges(waveform.read_table(folder / "wave.txt"))
+    return frequency_between(edges, BAND_RUN - 3e-9, BAND_RUN)
 
 
-def fit(corner):
-    """The band nearest 7.68 GHz at vmid, the vtune that gives it, and a quadratic through vtune ± 0.1 V."""
+def choose_band(corner):
+    """The band nearest 7.68 GHz at vmid, and the vtune that a straight line through two points puts on it."""
     vmid = corner.vdd / 2
-    tank_common_mode(corner)
-    found = {band: oscillator_at(corner, band, vmid) for band in (0, 31)}
+    found = {band: band_frequency(corner, band, vmid) for band in (0, 31)}
 
     # the bank adds capacitance in equal steps, so 1/f^2 is nearly linear in the code
     inverse = {band: frequency ** -2 for band, frequency in found.items()}
     guess = round(31 * (F_VCO ** -2 - inverse[0]) / (inverse[31] - inverse[0]))
     band = min(max(guess, 0), 31)
-    while True:
+    for _ in range(32):
         if band not in found:
-            found[band] = oscillator_at(corner, band, vmid)
+            found[band] = band_frequency(corner, band, vmid)
         step = 1 if (found[band] > F_VCO) == (found[31] < found[0]) else -1
         neighbour = band + step
         if not 0 <= neighbour <= 31:
             break
         if neighbour not in found:
-            found[neighbour] = oscillator_at(corner, neighbour, vmid)
+            found[neighbour] = band_frequency(corner, neighbour, vmid)
         if (found[neighbour] - F_VCO) * (found[band] - F_VCO) <= 0:
             break
         band = neighbour
     low, high = sorted((band, min(max(band + step, 0), 31)))
-    band, f_band = min(((low, found[low]), (high, found[high])), key=lambda pair: abs(pair[1] - F_VCO))
-
-    points = [(vmid, f_band)]
-    points.append((vmid + 0.05, oscillator_at(corner, band, vmid + 0.05)))
-    for _ in range(4):
-        (v0, f0), (v1, f1) = points[-2:]
-        if f1 == f0:
-            raise SimulationError("the oscillator does not tune")
-        guess = min(max(v1 + (F_VCO - f1) * (v1 - v0) / (f1 - f0), 0.2), corner.vdd - 0.2)
-        points.append((guess, oscillator_at(corner, band, guess)))
-        if abs(points[-1][1] - F_VCO) < 5e-5 * F_VCO:
-            break
-    vtune = points[-1][0]
-    for offset in (-0.1, 0.1):
-        points.append((vtune + offset, oscillator_at(corner, band, vtune + offset)))
-    volts, hertz = np.array(points).T
-    near = np.abs(volts - vtune) < 0.15
-    curve = np.polyfit(volts[near] - vtune, hertz[near], 2)
-    return band, vtune, curve
+    band = min((low, high), key=lambda code: abs(found[code] - F_VCO))
+    upper = band_frequency(corner, band, vmid + 0.05)
+    if upper == found[band]:
+        raise SimulationError("the oscillator does not tune")
+    vtune = vmid + 0.05 * (F_VCO - found[band]) / (upper - found[band])
+    return band, min(max(vtune, 0.3), corner.vdd - 0.3)
 
 
-def edges(table, name, level):
-    return measure.crossings(table["time"], table[name], level)
+def fit(corner, band, vtune):
+    """One long chain run: the warm-up at the preset vtune, then a staircase of vtune levels.
 
-
-def steady_feedback_edge(corner, band, vtune):
-    """The first feedback edge after the divider's release that a full reference period follows.
-
-    The TSPC stages leave reset with one early edge, so the first edge of all is not a divided one.
+    Each level gives the frequency and the oscillator's own current through vtune over whole
+    periods in its last MEASURE, and each step the charge that vtune delivers, from which the
+    capacitance that the oscillator puts on vtune follows. The frequency and current are fitted
+    with a term linear in time as well, because the oscillator is still drifting slowly after the
+    warm-up. The run also gives the feedback edges that the whole-IP run will see after the same start.
     """
-    folder = corner.folder / "release"
-    run(whole_ip(corner, band, vtune, stop=RELEASE + 14e-9, probes=["v(fb)"], title="release"), folder, "release")
-    found = edges(waveform.read_table(folder / "wave.txt"), "v(fb)", corner.vdd / 2)
-    for this, following in zip(found, found[1:]):
-        if abs(following - this - PERIOD) < 0.01 * PERIOD:
-            return this
-    return None
-
-
-def transistor_run(corner, band, vtune, cycles, label):
-    """The whole IP on transistors, the reference STEP ahead of the feedback from its first cycle."""
-    steady = steady_feedback_edge(corner, band, vtune)
-    if steady is None:
-        return None
-    target = steady - STEP
-    ref_delay, pfd_on = target % PERIOD, target - PERIOD / 2
-    probes = ["v(ref)", "v(fb)", "v(xdut.tankp)", "v(xdut.tankn)", "v(vtune)", "i(vsupply)"]
-    folder = corner.folder / label
-    run(whole_ip(corner, band, vtune, stop=target + cycles * PERIOD + PERIOD / 4, probes=probes, ref_delay=ref_delay,
-                 pfd_on=pfd_on, title=f"closed loop on transistors, {label}"), folder, label)
+    levels = [vtune] + [vtune + offset for offset in LEVELS]
+    points = [f"0 {vtune:.6f}"]
+    for index, level in enumerate(levels[1:], 1):
+        at = WARM_UP + (index - 1) * LEVEL
+        points += [f"{at:.4e} {levels[index - 1]:.6f}", f"{at + 50e-12:.4e} {level:.6f}"]
+    stop = WARM_UP + (len(levels) - 1) * LEVEL
+    probes = ["v(xdut.tankp)", "v(xdut.tankn)", "v(fb)", "i(vtune_source)"]
+    folder = corner.folder / "fit"
+    run(chain_deck(corner, band, f"pwl({' '.join(points)})", stop, probes, "fit run"), folder, "fit")
     table = waveform.read_table(folder / "wave.txt")
-    ref = edges(table, "v(ref)", corner.vdd / 2)
-    ref = ref[ref > pfd_on]
-    fb = edges(table, "v(fb)", corner.vdd / 2)
-    oscillator = measure.crossings(table["time"], table["v(xdut.tankp)"] - table["v(xdut.tankn)"], 0.0)
-    return table, ref, fb, oscillator
+    time, drawn = table["time"], -table["i(vtune_source)"]
+    edges = tank_edges(table)
+
+    ends = np.array([WARM_UP + index * LEVEL for index in range(len(levels))])
+    frequency, current, middle = [], [], []
+    for end in ends:
+        inside = whole_periods(edges, end - MEASURE, end)
+        frequency.append((inside.size - 1) / (inside[-1] - inside[0]))
+        current.append(average_between(time, drawn, inside[0], inside[-1]))
+        middle.append((inside[0] + inside[-1]) / 2)
+
+    # charge into vtune beyond the new level's steady current, from the last edge before the step
+    charges = []
+    for index in range(1, len(levels)):
+        inside = whole_periods(edges, ends[index - 1] - MEASURE, ends[index])
+        before = inside[inside <= ends[index - 1]][-1]
+        window = (time >= before) & (time <= inside[-1])
+        moved = np.trapezoid(drawn[window] - current[index], time[window])
+        charges.append(moved / (levels[index] - levels[index - 1]))
+
+    offset = np.array(levels) - vtune
+    elapsed = np.array(middle) - middle[0]
+    basis = np.column_stack([offset ** 2, offset, np.ones_like(offset), elapsed])
+    quadratic, linear, constant, drift = np.linalg.lstsq(basis, np.array(frequency), rcond=None)[0]
+    leak = np.linalg.lstsq(basis[:, 1:], np.array(current), rcond=None)[0]
+    fb = measure.crossings(time, table["v(fb)"], corner.vdd / 2)
+    roots = np.roots([quadratic, linear, constant - F_VCO]).real
+    lock_offset = roots[np.argmin(np.abs(roots))]
+    return {"curve": np.array([quadratic, linear, constant]), "drift": drift, "current": leak[:2],
+            "lock_vtune": vtune + lock_offset,
+            "capacitance": float(np.median(charges)), "fb": fb, "warm_frequency": frequency[0],
+            "levels": np.array(levels), "frequencies": np.array(frequency), "currents": np.array(current)}
 
 
-def settling_run(corner, vtune, curve):
-    """Pump, detector, filter, bias and vtune monitor on transistors around the fitted oscillator and dividers."""
+def settling_run(corner, vtune, found):
+    """Pump, detector, filter, bias and vtune monitor on transistors around the fitted oscillator and dividers.
+
+    The fitted curves are taken about the fit run's vtune; vtune and the filter start at the lock
+    point of the fitted curve, so the run starts with the phase step alone.
+    """
     vdd = corner.vdd
-    k2, k1, f0 = curve / RATIO
+    k2, k1, f0 = found["curve"] / RATIO
+    slope, offset = found["current"]
     codes = {"en": 1, "preset": 0, "gain1": int(GAIN[0]), "gain0": int(GAIN[1])}
     lines = ["settling run, behavioural oscillator and dividers", corner.includes(blocks=[]),
              f'.include "{ROOT / "benches" / "fbchain.spice"}"', "", "vsupply vdd 0 {vdd}"]
     lines += [f"r_{name} {name} {'vdd' if level else '0'} 1k" for name, level in codes.items()]
 
-    # the fitted model's first rising edge comes half a feedback period after the start
-    first = 0.5 / f0
-    lines += reference(vdd, first - STEP)
-
-    # the detector leaves reset just before the first reference edge, as in the transistor run,
-    # because flip-flops that power up set would dump charge on vtune before any edge
-    lines += step_source("pfd_en", vdd, first - STEP - 0.3e-9, rising=True)
+    # the model's first edge comes half a feedback period after the start, its second one period later;
+    # the detector leaves reset half a reference period ahead of the first reference edge it sees
+    target = 1.5 / f0
+    first = target - STEP
+    lines += reference(vdd, first)
+    lines += step_source("pfd_en", vdd, first - PERIOD / 2, rising=True)
     lines += ["xbias en ibias_cp ibias_vtmon ibias_vco ibias_div2 ibias_bufi ibias_bufq ibias_cmldiv ibias_cmldum "
               "ibias_c2c ibias_iqdet vmid vdd 0 bias",
               "xpfd ref fb up upb dn dnb pfd_en vdd 0 pfd",
               "xcp up upb dn dnb vtune ibias_cp en preset vmid gain1 gain0 vdd 0 cp",
               "xlpf vtune 0 lpf",
               "xvtmon vtune vmid hi lo ibias_vtmon en vdd 0 vtmon",
-              f"xchain vtune fb vdd 0 fbchain f0={f0:.6e} v0={vtune:.6f} k1={k1:.6e} k2={k2:.6e}"]
+              f"xchain vtune fb vdd 0 fbchain f0={f0:.6e} v0={vtune:.6f} k1={k1:.6e} k2={k2:.6e} "
+              f"i0={offset:.6e} i1={slope:.6e} cvt={found['capacitance']:.6e}"]
 
     # the bias outputs that feed no block here sink into the diodes that the blocks would be
     for name in ("vco", "div2", "bufi", "bufq", "cmldiv", "cmldum", "c2c", "iqdet"):
         lines += [f"xdiode_{name} ibias_{name} ibias_{name} 0 0 sg13_lv_nmos w=2u l=1u"]
     lines += ["xw_vtune vtune 0 cparasitic C=20f", "xw_fb fb 0 cparasitic C=10f",
-              preset_filter(vtune),
+              f".ic v(vtune)={found['lock_vtune']:.6f} v(xlpf.mid)={found['lock_vtune']:.6f}",
               ".ic v(xchain.x)=-1 v(xchain.y)=0"]
     probes = ["v(ref)", "v(fb)", "v(vtune)"]
     folder = corner.folder / "settle"
     run("\n".join(lines + control(first + SETTLE, probes, 10e-12)) + "\n", folder, "settle")
     table = waveform.read_table(folder / "wave.txt")
-    ref = edges(table, "v(ref)", vdd / 2)
-    fb = edges(table, "v(fb)", vdd / 2)
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2)
+    ref = ref[ref > first - PERIOD / 2]
+    fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
 
     # the model has no oscillator waveform, so each cycle is counted from its own feedback edge
     report = measure.lock_report(ref, fb, fb, ratio=1, cycles=20, band=2e-12)
-    return report, table
+    errors = measure.phase_errors(ref[:-1], fb)
+    after = table["time"] >= first
+    report["peak_error_ps"] = float(errors[np.argmax(np.abs(errors))]) * 1e12
+    report["vtune_min_v"] = float(table["v(vtune)"][after].min())
+    report["vtune_max_v"] = float(table["v(vtune)"][after].max())
+    report["vtune_end_v"] = float(table["v(vtune)"][-1])
+    return report
+
+
+def transistor_run(corner, band, vtune, fb_chain, cycles, label):
+    """The whole IP on transistors after the warm-up, the reference STEP ahead of the feedback.
+
+    The chain run with the same start gives the feedback edges; the first steady one half a
+    reference period after the warm-up becomes the target of the first reference edge. The chain
+    ran at the fit's vtune and this run starts at the lock point, a few MHz apart, so the step that
+    the detector sees differs from STEP by some ps; the run prints the error it measures.
+    """
+    target = loopcheck.steady_edge(fb_chain, PERIOD, after=WARM_UP + PERIOD / 2 + STEP)
+    if target is None:
+        return None
+    first = target - STEP
+    pfd_on = first - PERIOD / 2
+    probes = ["v(ref)", "v(fb)", "v(xdut.tankp)", "v(xdut.tankn)", "v(vtune)", "i(vsupply)"]
+    folder = corner.folder / label
+    stop = first + cycles * PERIOD + PERIOD / 4
+    run(whole_ip(corner, band, vtune, stop=stop, probes=probes, ref_first=first, pfd_on=pfd_on,
+                 title=f"closed loop on transistors, {label}", start=pfd_on - 1e-9), folder, label)
+    table = waveform.read_table(folder / "wave.txt")
+    ref = measure.crossings(table["time"], table["v(ref)"], corner.vdd / 2)
+    ref = ref[ref > pfd_on]
+    fb = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2)
+    return table, ref, fb, tank_edges(table)
+
+
+def supply_power(corner, table, start, end):
+    window = (table["time"] >= start) & (table["time"] <= end)
+    current = -np.trapezoid(table["i(vsupply)"][window], table["time"][window]) / (end - start)
+    return current * corner.vdd * 1e3
 
 
 def main(argv):
     corner = Corner()
     started = cpu_seconds()
-    band, vtune, curve = fit(corner)
-    kvco = curve[1]
+    band, vtune = choose_band(corner)
+    found = fit(corner, band, vtune)
+    kvco = found["curve"][1]
     print(f"band_code = {band}")
-    print(f"vtune_start_v = {vtune:.4f}")
+    print(f"vtune_fit_v = {vtune:.4f}")
+    print(f"vtune_start_v = {found['lock_vtune']:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"fit_offset_mhz = {(found['warm_frequency'] - F_VCO) / 1e6:.3f}")
+    print(f"fit_drift_mhz_per_us = {found['drift'] / 1e3:.1f}")
+    print(f"vtune_current_ua = {found['current'][1] * 1e6:.4f}")
+    print(f"vtune_capacitance_ff = {found['capacitance'] * 1e15:.1f}")
+    print(f"fit_cpu_s = {cpu_seconds() - started:.0f}")
 
     if "--full" in argv:
         before = cpu_seconds()
-        found = transistor_run(corner, band, vtune, round(SETTLE / PERIOD), "loop")
-        if found is None:
-            raise SimulationError("the feedback divider never divided after its release")
-        table, ref, fb, oscillator = found
+        found_run = transistor_run(corner, band, found["lock_vtune"], found["fb"], round(SETTLE / PERIOD), "loop")
+        if found_run is None:
+            raise SimulationError("the chain run gave no steady feedback edge after the warm-up")
+        table, ref, fb, oscillator = found_run
         report = measure.lock_report(ref, fb, oscillator, ratio=RATIO, cycles=20, band=2e-12)
-        window = table["time"] >= ref[-21]
-        current = -np.trapezoid(table["i(vsupply)"][window], table["time"][window]) / (table["time"][window][-1] - ref[-21])
+        errors = measure.phase_errors(ref[:-1], fb)
         print(f"locked = {report['locked']}")
         print(f"settle_ns = {report['settle_ns']:.3f}")
         print(f"phase_error_ps = {report['phase_error_ps']:.3f}")
         print(f"band_ps = {report['band_ps']:.3f}")
+        print(f"peak_error_ps = {errors[np.argmax(np.abs(errors))] * 1e12:.3f}")
         print(f"miscounts = {report['miscounts']}")
-        print(f"power_mw = {current * corner.vdd * 1e3:.3f}")
+        print(f"power_mw = {supply_power(corner, table, ref[-21], ref[-1]):.3f}")
         print(f"vtune_end_v = {table['v(vtune)'][-1]:.4f}")
         print(f"loop_cpu_s = {cpu_seconds() - before:.0f}")
         print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
         return
 
     # settling run, fitted oscillator and dividers
-    settle, settled = settling_run(corner, vtune, curve)
+    before = cpu_seconds()
+    settle = settling_run(corner, vtune, found)
     print(f"settle_locked = {settle['locked']}")
     print(f"settle_ns = {settle['settle_ns']:.3f}")
     print(f"phase_error_ps = {settle['phase_error_ps']:.3f}")
     print(f"band_ps = {settle['band_ps']:.3f}")
-    print(f"settle_vtune_end_v = {settled['v(vtune)'][-1]:.4f}")
+    print(f"peak_error_ps = {settle['peak_error_ps']:.3f}")
+    print(f"settle_vtune_min_v = {settle['vtune_min_v']:.4f}")
+    print(f"settle_vtune_max_v = {settle['vtune_max_v']:.4f}")
+    print(f"settle_vtune_end_v = {settle['vtune_end_v']:.4f}")
+    print(f"settle_cpu_s = {cpu_seconds() - before:.0f}")
 
     # ten reference cycles on transistors, started in lock with the same step
     before = cpu_seconds()
-    found = transistor_run(corner, band, vtune, CHECK_CYCLES, "cycles")
+    found_run = transistor_run(corner, band, found["lock_vtune"], found["fb"], CHECK_CYCLES, "cycles")
 
     # a divider chain that never settles into division is the circuit's failure, not the bench's
-    print(f"cycles_divides = {int(found is not None)}")
-    if found is None:
+    print(f"cycles_divides = {int(found_run is not None)}")
+    if found_run is None:
         print("cycles_count_ok = 0")
         print("locked = 0")
         print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
         return
-    table, ref, fb, oscillator = found
-    errors = measure.phase_errors(ref[:CHECK_CYCLES], fb)
-
-    # the count is the divider's, oscillator periods in each feedback period: while the loop pulls
-    # the phase in, a reference cycle can hold one oscillator edge more without any miscount
-    first = fb[np.argmin(np.abs(fb - ref[0]))]
-    counts = measure.cycle_counts(fb[fb >= first][:CHECK_CYCLES + 1], oscillator)
+    table, ref, fb, oscillator = found_run
     vtune_path = np.interp(ref[:CHECK_CYCLES], table["time"], table["v(vtune)"])
-
-    # the reference leads, so the pump must raise the frequency: vtune moves along Kvco's sign
-    moved = (vtune_path[-1] - vtune_path[0]) * np.sign(kvco)
-    right_sign = int(moved > 0 and abs(errors[-1]) < abs(errors[0]))
-    right_count = int(counts.size == CHECK_CYCLES and np.all(counts == RATIO))
-    window = (table["time"] >= ref[0]) & (table["time"] <= ref[CHECK_CYCLES])
-    current = -np.trapezoid(table["i(vsupply)"][window], table["time"][window]) / (ref[CHECK_CYCLES] - ref[0])
-    print(f"cycles_count_ok = {right_count}")
-    print(f"cycles_sign_ok = {right_sign}")
-    print(f"cycles_first_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"cycles_last_error_ps = {errors[-1] * 1e12:.2f}")
-    print(f"cycles_vtune_change_mv = {(vtune_path[-1] - vtune_path[0]) * 1e3:.3f}")
-    print(f"cycles_power_mw = {current * corner.vdd * 1e3:.3f}")
+    verdict = loopcheck.correction(ref, fb, oscillator, vtune_path, kvco, CHECK_CYCLES, RATIO)
+    print(f"cycles_count_ok = {verdict['count_ok']}")
+    print(f"cycles_sign_ok = {verdict['sign_ok']}")
+    print(f"cycles_first_error_ps = {verdict['first_error'] * 1e12:.2f}")
+    print(f"cycles_last_error_ps = {verdict['last_error'] * 1e12:.2f}")
+    print(f"cycles_vtune_change_mv = {verdict['vtune_change'] * 1e3:.3f}")
+    print(f"cycles_power_mw = {supply_power(corner, table, ref[0], ref[CHECK_CYCLES]):.3f}")
     print(f"cycles_cpu_s = {cpu_seconds() - before:.0f}")
-    print(f"locked = {int(settle['locked'] and right_count and right_sign)}")
+    print(f"locked = {int(settle['locked'] and verdict['count_ok'] and verdict['sign_ok'])}")
     print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
 
 

@@ -4,7 +4,7 @@ Closing the loop
 The loop was first closed with a behavioural oscillator and feedback divider (``benches/fbchain.spice``) around the transistor detector, pump, filter, bias and vtune monitor. That settling run is the first of the two runs that the ``lock`` bench makes at every corner. The oscillator, the divide-by-two, the CML buffers and dividers, the CML-to-CMOS buffer, the TSPC dividers and the I/Q detector were then put in as transistors, and the second run takes the whole IP on transistors. The failures below each broke the loop when a block went in, and each was mended at its cause.
 
 Divide-by-two stopped when the oscillator drove it
-   An open-loop chain at tt (oscillator in band 9 at vtune 0.605 V, divide-by-two, both ``cml_buf``, both ``cml_div2``, ``cml2cmos`` and ``fbdiv``, with ideal 20 µA bias sources) gave no feedback edges after the first, and the I output showed only the 7.7 GHz clock. The divider's clocked PMOS loads took the clock DC-coupled and had been sized with the clock centred at vdd/2, but the complementary tank sits at 0.73 V at tt. The same chain with a 0.475 V sine drive through 50 Ω divided with the drive centred at 0.60 V and at 0.68 V, and settled in its balanced state at 0.73 V. The PMOS gates are now AC-coupled through MIM capacitors and biased at vdd/2 from a divider in ``div2_bias``, so the tank level no longer sets their on-resistance. The chain then divided with the real oscillator, and the sine drive gave the same output at 0.60 and 0.73 V.
+   With the oscillator driving the divide-by-two in an open-loop chain at tt, the divider gave no feedback edges after the first, and I showed only the oscillator's clock. The divider's clocked PMOS loads took the clock DC-coupled and had been sized with the clock centred at vdd/2, but the complementary tank sits about 0.13 V higher. A sine drive through 50 Ω divided with its centre near vdd/2 and stopped at the tank's own level. The PMOS gates are now AC-coupled through MIM capacitors, so the tank level no longer sets their on-resistance. The deck of that chain was not kept, so its figures are not quoted here. The ``lock`` bench's chain run now covers the same path at every corner.
 
 Early feedback edge after the divider's release
    The TSPC stages leave reset with one edge 0.4 ns after ``fb_rstb`` rises, and the next divided edge follows 5.5 ns later, not 4.17 ns. A reference aligned to the first edge therefore started the run 1.4 ns out of phase. The ``lock`` bench now aligns the reference with the first feedback edge that a full reference period follows.
@@ -13,7 +13,7 @@ Oscillator kick from the wrong level
    The first fit runs started the tank from ``.ic`` values around vdd/2, while its own level is 0.73 V, and the common-mode step reached the varactor bias and the tail gate. The bench now takes the tank level from an operating point at the same corner and kicks the tank by ±50 mV about it.
 
 Divide-by-two stuck at ss in the whole IP
-   The ``lock`` bench at ss (``signoff sim signoff/alcove.toml lock --corner ss``) fitted band 12 and its settling run locked, but the release run gave only the early TSPC edge. A 6 ns rerun of that deck with the divider's nodes saved showed both I outputs falling within 1 ns of the start to 0.29 to 0.42 V and staying there, with the clock, the tail gates and the load gates all swinging normally. The open-loop chain at ss with ideal bias sources, whose tank started 90 mV above its own level, divided. The divider seems to have a stable balanced state at ss that the start selects. This is not mended yet, and ``lock_every_corner`` stays pending. The bench now reports a chain that never divides as ``cycles_divides = 0`` and ``locked = 0`` instead of failing.
+   The ``lock`` bench at ss fitted band 12 and its settling run locked, but the release run gave only the early TSPC edge. A rerun of that deck with the divider's nodes saved showed both I outputs falling within 1 ns of the start to a balanced state and staying there, while the clock and every bias node swung normally. The deck of that rerun was not kept, so its other figures are not quoted. The cause was the common-mode rise of the tank at start-up, carried onto the high-impedance ``pbias`` node of the divider's loads, and it is mended in the divider (``doc/notes/div2.rst``).
 
 Count during the phase pull-in
    The first ten-cycle run at tt counted 33 oscillator edges in one reference cycle. While the loop pulls a 100 ps error in, the oscillator runs about 0.3% fast, so a reference cycle can hold one more edge with no fault in the divider. The count is now taken over each feedback period, which is the divider's own ratio, and it was 32 in each of the ten.
