@@ -1,4 +1,4 @@
-pfd testbench: reset pulse, pulse widths at +-100 ps and +-10 ps phase error
+pfd testbench: reset pulse, pulse widths at +-100 ps and +-10 ps phase error, recovery after en
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -40,6 +40,24 @@ xpfd2 ref2 fb2 up2 upb2 dn2 dnb2 en vdd vss pfd
 xpfd3 ref3 fb3 up3 upb3 dn3 dnb3 en vdd vss pfd
 xpfd4 ref4 fb4 up4 upb4 dn4 dnb4 en vdd vss pfd
 
+* recovery after en: en rises a set time before the second rising ref edge (7.25 ns), fb 100 ps later
+.subckt release en vdd vss ahead=1n second=7.25n
+vsrc raw 0 pwl(0 {vdd} {second-ahead-30p} {vdd} {second-ahead} 0)
+x1 en raw vdd vss sg13g2_inv_1
+.ends
+xen5 en5 vdd vss release ahead=2.08n
+xen6 en6 vdd vss release ahead=1n
+xen7 en7 vdd vss release ahead=0.6n
+xen8 en8 vdd vss release ahead=0.3n
+xen9 en9 vdd vss release ahead=0.15n
+xref5 ref5 vdd vss drive
+xfb5 fb5 vdd vss drive delay=100p
+xpfd5 ref5 fb5 up5 upb5 dn5 dnb5 en5 vdd vss pfd
+xpfd6 ref5 fb5 up6 upb6 dn6 dnb6 en6 vdd vss pfd
+xpfd7 ref5 fb5 up7 upb7 dn7 dnb7 en7 vdd vss pfd
+xpfd8 ref5 fb5 up8 upb8 dn8 dnb8 en8 vdd vss pfd
+xpfd9 ref5 fb5 up9 upb9 dn9 dnb9 en9 vdd vss pfd
+
 * 12 fF on each output stands for the estimated gate load of the pump switches
 .subckt load a vss
 xc a vss cap_cmim w=2.83u l=2.83u
@@ -64,6 +82,26 @@ xl4a up4 vss load
 xl4b upb4 vss load
 xl4c dn4 vss load
 xl4d dnb4 vss load
+xl5a up5 vss load
+xl5b upb5 vss load
+xl5c dn5 vss load
+xl5d dnb5 vss load
+xl6a up6 vss load
+xl6b upb6 vss load
+xl6c dn6 vss load
+xl6d dnb6 vss load
+xl7a up7 vss load
+xl7b upb7 vss load
+xl7c dn7 vss load
+xl7d dnb7 vss load
+xl8a up8 vss load
+xl8b upb8 vss load
+xl8c dn8 vss load
+xl8d dnb8 vss load
+xl9a up9 vss load
+xl9b upb9 vss load
+xl9c dn9 vss load
+xl9d dnb9 vss load
 
 .options method=trap
 .tran 2p 30n
@@ -170,6 +208,37 @@ echo up_upb_skew_ps = $&up_upb_skew_ps
 echo dn_dnb_skew_ps = $&dn_dnb_skew_ps
 echo enlow_up_max_v = $&enlow_up_max_v
 echo enlow_dn_max_v = $&enlow_dn_max_v
+
+* recovery: the answer is correct when up rises within 0.5 ns of the ref edge and dn falls within 1.5 ns
+let edge_after = 7n
+let recovery_ps = -1
+let ref5r = -1
+meas tran ref5r when v(ref5)=half rise=1 td=edge_after
+foreach k 9 8 7 6 5
+  let ent = -1
+  let upt = -1
+  let dnf = -1
+  meas tran ent when v(en$k)=half rise=1
+  meas tran upt when v(up$k)=half rise=1 td=edge_after
+  meas tran dnf when v(dn$k)=half fall=1 td=edge_after
+  if ent < 0 | ref5r < 0
+    echo recovery measurement $k failed
+    let failed = failed + 1
+  end
+  let ahead_ps = (ref5r - ent)*1e12
+  let answered = 0
+  if upt > 0 & dnf > 0
+    if upt - ref5r < 0.5n & dnf - ref5r < 1.5n
+      let answered = 1
+    end
+  end
+  echo en_to_ref_ps_$k = $&ahead_ps
+  echo answered_$k = $&answered
+  if answered = 1 & recovery_ps < 0
+    let recovery_ps = ahead_ps
+  end
+end
+echo recovery_ps = $&recovery_ps
 echo failed_checks = $&failed
 .endc
 .end
