@@ -1,37 +1,59 @@
-cml_buf testbench: 3.84 GHz into the mixer load
+cml_buf testbench: 3.84 GHz from a divider-like source into the mixer load
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include build/cells/bias.spice
 .include build/cells/cml_buf.spice
 
 .param vdd=1.2
 .param period=260.4167p
 .param edge=30p
-.param incm=0.7
-.param inswing=0.5
+* the divide-by-two's I output at tt, ss and ff (div2_tb), picked by the supply; R_on,23 of its loads as the source
+.param inswing={vdd < 1.17 ? 0.360 : (vdd > 1.23 ? 0.529 : 0.541)}
+.param incm={vdd < 1.17 ? 0.787 : (vdd > 1.23 ? 1.004 : 0.854)}
+.param rsource={vdd < 1.17 ? 377 : (vdd > 1.23 ? 179 : 266)}
 .options method=trap
 .csparam period={period}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd ibias 20u
+* the bias block has its own supply, so current_ma is the buffer's alone
+vddbias vddbias 0 {vdd}
 
-* divide-by-two output, 150 ohm source
+* bias block, the outputs of the other blocks into their own diodes
+ren en vddbias 1k
+xbias en ibias_cp ibias_vtmon ibias_vco ibias_div2 ibias ibias_bufq ibias_cmldiv ibias_cmldum ibias_c2c ibias_iqdet vmid vddbias vss bias
+xw_bias ibias vss cparasitic C=15f
+xd_cp ibias_cp ibias_cp vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+xd_vtmon ibias_vtmon ibias_vtmon vss vss sg13_lv_nmos w=2u l=1u
+xd_vco ibias_vco ibias_vco vss vss sg13_lv_nmos w=1u l=0.26u
+xd_div2 ibias_div2 ibias_div2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd_bufq ibias_bufq ibias_bufq vss vss sg13_lv_nmos w=1u l=0.13u
+xd_cmldiv ibias_cmldiv ibias_cmldiv vss vss sg13_lv_nmos w=1u l=0.13u
+xd_cmldum ibias_cmldum ibias_cmldum vss vss sg13_lv_nmos w=1u l=0.13u
+xd_c2c ibias_c2c ibias_c2c vss vss sg13_lv_nmos w=1u l=0.13u
+xd_iqdet ibias_iqdet ibias_iqdet vss vss sg13_lv_nmos w=2u l=0.5u ng=2
+
+* divide-by-two output
 vinp srcp 0 pulse({incm-inswing/2} {incm+inswing/2} 0 {edge} {edge} {period/2-edge} {period})
 vinn srcn 0 pulse({incm+inswing/2} {incm-inswing/2} 0 {edge} {edge} {period/2-edge} {period})
-rsp srcp inp 150
-rsn srcn inn 150
+rsp srcp inp {rsource}
+rsn srcn inn {rsource}
+xw_inp inp vss cparasitic C=5f
+xw_inn inn vss cparasitic C=5f
 
 xdut inp inn outp outn ibias vdd vss cml_buf
 
-* mixer input, 10 um x 10 um MIM (about 150 fF)
+* mixer input, 10 um x 10 um MIM (about 150 fF), its wire, and one iqdet sense buffer per output (about 10 fF)
 xmixp outp vss cap_cmim w=10u l=10u
 xmixn outn vss cap_cmim w=10u l=10u
-* one iqdet sense buffer per output, estimated 10 fF
+xw_outp outp vss cparasitic C=10f
+xw_outn outn vss cparasitic C=10f
 xsensep outp vss cap_cmim w=2.6u l=2.6u
 xsensen outn vss cap_cmim w=2.6u l=2.6u
 
 .control
+set num_threads=1
 tran 0.5p 10.4167n 0 0.5p
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
@@ -48,13 +70,16 @@ meas tran delay_up trig vin val=0 td=$&start rise=1 targ vout val=0 td=$&start r
 meas tran delay_down trig vin val=0 td=$&start fall=1 targ vout val=0 td=$&start fall=1
 meas tran supply avg i(vdd) from=$&start to=$&stop
 meas tran cm avg v(outp) from=$&start to=$&stop
+meas tran inhigh max v(inp) from=$&start to=$&stop
+meas tran inlow min v(inp) from=$&start to=$&stop
 
 let swing_mv = 1000 * (high - low)
+let in_swing_mv = 1000 * (inhigh - inlow)
 let rise_ps = 1e12 * rise
 let fall_ps = 1e12 * fall
 let delay_ps = 0.5e12 * (delay_up + delay_down)
 let current_ma = -1000 * supply
 let out_cm_mv = 1000 * cm
-print swing_mv rise_ps fall_ps delay_ps current_ma out_cm_mv
+print swing_mv in_swing_mv rise_ps fall_ps delay_ps current_ma out_cm_mv
 .endc
 .end

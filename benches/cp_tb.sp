@@ -1,17 +1,23 @@
-cp testbench: up and down currents over vout, mismatch, preset settling
+cp testbench: up and down currents over vout, mismatch, preset settling, from the bias block
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
+.include build/cells/bias.spice
+.include build/cells/pfd.spice
 .include build/cells/cp.spice
 .include build/cells/lpf.spice
 
 .param vdd=1.2
 
 vdd vdd 0 {vdd}
+* the first pump has its own supply for idd_ua
+vddcp vddcp 0 {vdd}
 vss vss 0 0
 
-* static controls through kit inverters, sources give the inverse level
+* The current figures need a switch held on. The detector holds one only during a pulse, and a pulse
+* long enough to settle lets the dummy node run away (see the design notes), so static controls through
+* kit inverters drive the first pump. Sources give the inverse level.
 vupn upn 0 0
 vupp upp 0 {vdd}
 vdnn dnn 0 {vdd}
@@ -29,25 +35,52 @@ xg0 gain0 g0n vdd vss sg13g2_inv_1
 vpre pre 0 {vdd}
 xpre preset pre vdd vss sg13g2_inv_1
 
-* bias block stand-in and vmid through the divider impedance of the bias block
-ibias vdd ibias 20u
-vmidsrc vmidraw 0 {vdd/2}
-rmid vmidraw vmid 50k
+* bias block, the outputs of the other blocks into their own diodes
+ren enbias vdd 1k
+xbias enbias ibias ibias_vtmon ibias_vco ibias_div2 ibias_bufi ibias_bufq ibias_cmldiv ibias_cmldum ibias_c2c ibias_iqdet vmid vdd vss bias
+xw_bcp ibias vss cparasitic C=15f
+xw_vmid vmid vss cparasitic C=20f
+xd_vtmon ibias_vtmon ibias_vtmon vss vss sg13_lv_nmos w=2u l=1u
+xd_vco ibias_vco ibias_vco vss vss sg13_lv_nmos w=1u l=0.26u
+xd_div2 ibias_div2 ibias_div2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd_bufi ibias_bufi ibias_bufi vss vss sg13_lv_nmos w=1u l=0.13u
+xd_bufq ibias_bufq ibias_bufq vss vss sg13_lv_nmos w=1u l=0.13u
+xd_cmldiv ibias_cmldiv ibias_cmldiv vss vss sg13_lv_nmos w=1u l=0.13u
+xd_cmldum ibias_cmldum ibias_cmldum vss vss sg13_lv_nmos w=1u l=0.13u
+xd_c2c ibias_c2c ibias_c2c vss vss sg13_lv_nmos w=1u l=0.13u
+xd_iqdet ibias_iqdet ibias_iqdet vss vss sg13_lv_nmos w=2u l=0.5u ng=2
 
 * pump into a forced output for the current figures
 vout vout 0 0.6
-xcp up upb dn dnb vout ibias en preset vmid gain1 gain0 vdd vss cp
+xcp up upb dn dnb vout ibias en preset vmid gain1 gain0 vddcp vss cp
 
-* second pump for preset: output on the loop filter, starting from 0 V
+* second pump for preset: output on the loop filter, starting from 0 V, with its own bias block and the
+* detector held off as the sequence holds it
 vpre2 pre2 0 pulse({vdd} 0 20n 30p 30p 10u 20u)
 xpre2 preset2 pre2 vdd vss sg13g2_inv_1
-ibias2 vdd ibias2 20u
-xcp2 upb2 up2 dnb2 dn2 vtune ibias2 en preset2 vmid gain1 gain0 vdd vss cp
-vupb2 upb2 0 0
-vup2 up2 0 {vdd}
-vdn2 dnb2 0 0
-vdnb2 dn2 0 {vdd}
+xbias2 enbias ibias2 b2vt b2vco b2div2 b2bi b2bq b2cd b2cm b2c2 b2iq vmid2 vdd vss bias
+xw_b2 ibias2 vss cparasitic C=15f
+xw_vmid2 vmid2 vss cparasitic C=20f
+xd2vt b2vt b2vt vss vss sg13_lv_nmos w=2u l=1u
+xd2vco b2vco b2vco vss vss sg13_lv_nmos w=1u l=0.26u
+xd2div2 b2div2 b2div2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd2bi b2bi b2bi vss vss sg13_lv_nmos w=1u l=0.13u
+xd2bq b2bq b2bq vss vss sg13_lv_nmos w=1u l=0.13u
+xd2cd b2cd b2cd vss vss sg13_lv_nmos w=1u l=0.13u
+xd2cm b2cm b2cm vss vss sg13_lv_nmos w=1u l=0.13u
+xd2c2 b2c2 b2c2 vss vss sg13_lv_nmos w=1u l=0.13u
+xd2iq b2iq b2iq vss vss sg13_lv_nmos w=2u l=0.5u ng=2
+rref2 ref2 vss 1k
+rfb2 fb2 vss 1k
+rpfd_en2 pfd_en2 vss 1k
+xpfd2 ref2 fb2 up2 upb2 dn2 dnb2 pfd_en2 vdd vss pfd
+xw_up2 up2 vss cparasitic C=3f
+xw_upb2 upb2 vss cparasitic C=3f
+xw_dn2 dn2 vss cparasitic C=3f
+xw_dnb2 dnb2 vss cparasitic C=3f
+xcp2 up2 upb2 dn2 dnb2 vtune ibias2 en preset2 vmid2 gain1 gain0 vdd vss cp
 xlpf vtune vss lpf
+xw_vtune vtune vss cparasitic C=20f
 * the oscillator varactors and the monitor inputs stand as 0.38 pF on vtune
 xcvt vtune vss cap_cmim w=15.9u l=15.9u
 .ic v(vtune)=0 v(xlpf.mid)=0
@@ -55,6 +88,7 @@ xcvt vtune vss cap_cmim w=15.9u l=15.9u
 .options method=trap
 
 .control
+set num_threads=1
 op
 let supply = v(vdd)
 set high = "$&supply"
@@ -142,7 +176,7 @@ alter vdnn dc = $high
 alter vdnp dc = 0
 op
 let idle_out_ua = i(vout)*1e6
-let idd_ua = -i(vdd)*1e6
+let idd_ua = -i(vddcp)*1e6
 
 let failed = 0
 let worst = 0
@@ -205,14 +239,14 @@ echo idle_out_ua = $&idle_out_ua
 echo idd_ua = $&idd_ua
 set failed_now = "$&failed"
 
-tran 0.2n 3u uic
+tran 0.2n 3u
 * a failed meas leaves the sentinel in place
 let tpre = -1
 let tset = -1
 let tcap = -1
 let vend = -1
 let vmidv = -1
-meas tran vmidv find v(vmid) at=2.9u
+meas tran vmidv find v(vmid2) at=2.9u
 let goal = vmidv - 0.01
 meas tran tpre when v(preset2)=0.5 rise=1
 meas tran tset when v(vtune)=$&goal rise=1

@@ -18,9 +18,22 @@ pulse inside the 250 to 500 ps window at both slow and fast corners. Because
 the pulse is made of gate delays alone, its ratio from ss to ff is about 1.93
 and the margin is small at both ends.
 
-Each output pair is made from Q_N. The true output goes through two inverters
-and the complement through a pass gate (M*1, M*2) and one inverter, so that
-both edges of ``up`` and ``upb`` cross within 1 ps of each other.
+Each output pair is made from Q_N. The complement goes through two inverters
+and the true output through a pass gate (M*1, M*2) and one inverter, which
+stands in for the missing inverter delay. A cross-coupled pair of ``inv_2``
+cells (xk*1, xk*2) joins each true output to its complement, so that the two
+cross together near mid-supply on both edges and the steering pair in the
+pump is never both off or both on for long. The pair keeps the widths of
+``up`` and ``upb`` within 3 ps of each other at every corner, where they
+differed by 22 ps without it. ``upb`` still leads ``up`` by 6 to 12 ps on
+both edges (pfd_tb).
+
+The detector needs time to leave reset after ``en`` rises, because the AOI
+gate must release ``rstb`` and the flops must recover. A ``ref`` edge 2.1 ns
+after ``en`` is answered at every corner, and one 0.22 ns after it is missed
+at ss (pfd_tb, ``en_to_ref_ps_*`` and ``answered_*``). The sequence must
+therefore release ``pfd_en`` half a reference period (2.08 ns) away from the
+``ref`` edges.
 
 Charge pump
 -----------
@@ -103,8 +116,10 @@ admittance reaches half of its high-frequency value.
 Results
 -------
 
-All figures come from the schematic (pre-layout). Benches are run with
-``benches/run``.
+All figures come from the schematic (pre-layout). The detector, pump and
+offset figures come from ``signoff sim signoff/alcove.toml BENCH --corner C``
+(the crossings with ``--at``), after the cross-coupled output pairs were
+added. The filter figures are from the earlier runner and were not rerun.
 
 .. list-table:: Detector (pfd_tb)
    :header-rows: 1
@@ -115,32 +130,100 @@ All figures come from the schematic (pre-layout). Benches are run with
      - ff
      - Target
    * - reset_pulse_ps
-     - 354
-     - 497
-     - 257
+     - 348
+     - 490
+     - 254
      - 250 to 500
    * - up_width_ps (+100 ps)
-     - 453
-     - 595
-     - 357
+     - 447
+     - 587
+     - 354
      -
    * - dn_width_ps (-100 ps)
-     - 448
-     - 589
-     - 353
+     - 442
+     - 581
+     - 350
      -
    * - net width at +10 ps / -10 ps
      - 10.4 / -10.5
-     - 10.4 / -10.4
-     - 10.4 / -10.4
+     - 10.5 / -10.4
+     - 10.4 / -10.5
      - no dead zone
-   * - up to upb skew (ps)
-     - -0.3
-     - 0.7
-     - 0.3
+   * - upb ahead of up, leading / trailing edge (ps)
+     - 9.3 / 6.3
+     - 11.6 / 10.3
+     - 6.0 / 5.6
+     -
+   * - en to ref edge, answered (ps)
+     - TT_ANSWERED
+     - 372, 672, 1072, 2152
+     - 202, 352, 652, 1052, 2132
+     -
+   * - en to ref edge, missed (ps)
+     - TT_MISSED
+     - 222
+     - none
      -
 
-.. list-table:: Pump at gain 01 (cp_tb)
+.. list-table:: Static phase error with ref and fb aligned (offset_tb)
+   :header-rows: 1
+
+   * - Point
+     - vout 0.3 V
+     - vout vdd/2
+     - vout vdd - 0.3 V
+     - Run
+   * - before the change, tt
+     - -9.4
+     - -12.8
+     - +2.0
+     - 2 ps steps, 6 periods
+   * - before the change, ss
+     - -12.7
+     - -11.2
+     - +13.1
+     -
+   * - before the change, ff
+     - -11.0
+     - -13.9
+     - -6.2
+     -
+   * - tt
+     - -0.4
+     - -4.5
+     - +5.3
+     -
+   * - ss
+     - -5.7
+     - -0.3
+     - +21.2
+     -
+   * - ff
+     - -1.0
+     - -5.7
+     - -5.2
+     -
+   * - ss at -40 °C
+     - +0.3
+     - -2.0
+     - +8.7
+     - ``--corner ss --at temp=-40``
+   * - ff at 125 °C and 1.14 V
+     - -8.4
+     - -2.2
+     - +7.0
+     - ``--corner ff --at temp=125 --at vdd=1.14``
+
+The figures are in ps, ``static_error_ps = -I_net / 250 µA × 4.1667 ns``,
+where I_net is the net current into vout averaged over four whole reference
+periods and positive when it raises vtune. A positive net current makes the
+loop settle with the feedback edge ahead of the reference edge, which the
+lock bench reports as a negative phase error, so the sign here follows the
+lock bench. The target is under 5 ps at every point. It is met at vdd/2 at
+every corner and crossing except ff (-5.7 ps), and missed at the ends of the
+vout range, worst at ss and vdd - 0.3 V (+21.2 ps, -1.27 µA).
+
+.. list-table:: Pump at gain 01, bias from the bias block (cp_tb)
    :header-rows: 1
 
    * - Figure
@@ -149,40 +232,43 @@ All figures come from the schematic (pre-layout). Benches are run with
      - ff
      - Target
    * - icp_up_ua / icp_dn_ua at 0.3 V
-     - 233.8 / 233.1
-     - 227.3 / 227.1
-     - 239.1 / 237.1
+     - 240.6 / 239.9
+     - 206.3 / 206.0
+     - 259.3 / 257.5
      -
    * - icp_up_ua / icp_dn_ua at 0.6 V
-     - 256.1 / 256.0
-     - 244.8 / 244.9
-     - 268.9 / 268.6
+     - 263.2 / 263.1
+     - 222.4 / 222.4
+     - 290.4 / 290.1
      - 250
-   * - icp_up_ua / icp_dn_ua at 0.9 V
-     - 259.4 / 260.3
-     - 229.5 / 248.5
-     - 275.0 / 275.0
+   * - icp_up_ua / icp_dn_ua at vdd - 0.3 V
+     - 266.5 / 267.5
+     - 223.0 / 225.3
+     - 297.0 / 297.4
      -
    * - mismatch_max_pct (0.3 V to vdd - 0.3 V)
-     - 0.32
-     - 1.62
-     - 0.84
+     - 0.36
+     - 1.01
+     - 0.72
      - under 2
    * - preset_settle_ns
-     - 837
-     - 1198
-     - 580
+     - 836
+     - 1206
+     - 571
      -
    * - preset_cap_settle_ns
-     - 1225
-     - 1649
-     - 910
+     - 1226
+     - 1652
+     - 905
      -
 
-At ss, 0.9 V lies above vdd - 0.3 V (0.84 V) and the mismatch there is
--7.9%. The settling figures are taken from preset to within 10 mV of
-``vmid``, at the pump output and at C1, with the filter and 0.38 pF on the
-output. They follow the filter time constant R1·C1 (0.22 µs at tt).
+Icp follows the bias block, a Vgs/R reference. It is 263 µA at 0.6 V at tt
+(256 µA with the ideal 20 µA source), 222 µA at ss and 290 µA at ff, which
+is -11% and +16% against 250 µA. At ss, 0.9 V lies above vdd - 0.3 V
+(0.84 V) and the mismatch there is -5.9%. The settling figures are taken
+from preset to within 10 mV of ``vmid``, at the pump output and at C1, with
+the filter, 20 fF of wire and 0.38 pF on the output. They follow the filter
+time constant R1·C1 (0.22 µs at tt).
 
 .. list-table:: Filter (lpf_tb)
    :header-rows: 1
@@ -259,3 +345,46 @@ Preset check at ss
    never reaches at ss, and the failed measurement was not counted. The
    target is now ``vmid`` - 10 mV, and every measurement starts from a
    negative sentinel that is checked after the run.
+
+Static phase error from the output drivers
+   With ``ref`` and ``fb`` aligned, offset_tb at tt gave +0.77 µA into vout
+   at vdd/2 (-12.8 ps), and -11.2 and -13.9 ps at ss and ff. In a copy of the
+   deck at tt, ``up`` was 353 ps wide and ``upb`` 332 ps, so the up steering
+   pair spent 21 ps of every pulse with both switches off. A cross-coupled
+   ``inv_2`` pair on each output pair brought the widths within 3 ps and the
+   error at vdd/2 to -4.5 ps at tt. An ``inv_1`` pair left +0.40 µA. Half-size
+   dummy switches on vout and on the dummy node, driven by the opposite phase,
+   moved the net current by only -0.06 µA in the same copy, so they were not
+   kept.
+
+Static phase error over vout (open)
+   The error still changes with vout, by 9.8 ps from 0.3 V to vdd - 0.3 V at
+   tt and by 27 ps at ss, where it reaches +21.2 ps (-1.27 µA) at 0.84 V.
+   In copies of offset_tb, the dummy node sat 8.6 mV above vout at 0.3 V and
+   8.9 mV below it at 0.9 V at tt, and 6.5 mV above and 12.7 mV below at ss.
+   The switch transitions carry that step onto vout through the capacitance
+   of ``pup`` and ``ndn``. With the dummy node tied to vout by an ideal
+   source in a diagnostic copy at ss, the net current was +0.20, +0.02 and
+   -0.80 µA at the three points, against +0.34, +0.02 and -1.27 µA. The
+   remaining -0.80 µA at the top comes from the up source near the end of its
+   headroom, where the static mismatch is already -1.0% (cp_tb, ss). Longer
+   devices (1 µm) in the dummy amplifier reduced its error only to 7.5 mV at
+   tt, and four times its tail current made it larger. The fix needs a
+   dummy amplifier that holds vout within about 2 mV over the range, and
+   more headroom for the up source at vdd - 0.3 V at ss. It is not done, so
+   the static error row is not added to the sign-off.
+
+Pump currents from long detector pulses
+   A first cp_tb drove the current figures from the detector, which held
+   ``up`` on for 4 ns and then ``dn`` for 4 ns. It gave a mismatch of -23% at
+   0.3 V at tt, because the dummy amplifier can source or sink only about
+   20 µA and the dummy node ran away during each one-sided pulse. The static
+   figures are therefore taken with kit inverters holding the switches, and
+   the detector drives the preset pump and offset_tb.
+
+Offset bench run time
+   The first offset_tb ran 50 ns in 2 ps steps and took 378 CPU seconds at
+   tt. In a copy at vdd/2, 10 ps steps gave the same average within 2 nA in
+   a fifth of the time, and after the first cycle the net current of
+   single periods stayed within 0.06 µA of the mean. The deck now runs 27 ns in 10 ps steps and averages four
+   periods.
