@@ -35,10 +35,18 @@ by a rhigh divider, so it takes any input common mode from 0.5 V to 0.9 V
 Results
 -------
 
-All figures come from the schematics, one run of each deck in ``benches/`` per
-corner with ``benches/run``.
+All figures come from the schematics. The ``cml_buf``, ``cml_div2`` and
+``cml2cmos`` figures come from one run of each deck per corner with
+``signoff sim signoff/alcove.toml BENCH --corner C``. Each deck takes its
+bias from the ``bias`` block, whose other outputs sink into diodes of the
+size of their own blocks. The divider-like source is a pulse at the
+divide-by-two's own I swing and common mode at each corner (541 mV at
+854 mV, 360 mV at 787 mV, 529 mV at 1004 mV, from div2_tb), chosen by the
+supply, behind R_on,23 of the divider's loads (266, 377 and 179 ohm). A
+crossing at 1.14 V takes the ss values. Swings are single-ended
+peak-to-peak, edges 20 to 80%.
 
-.. list-table:: cml_buf_tb.sp (3.84 GHz, 0.5 V input swing, 162 fF load per output)
+.. list-table:: cml_buf_tb.sp (3.84 GHz, mixer MIM, 10 fF wire and sense load per output)
    :header-rows: 1
 
    * - Figure
@@ -46,28 +54,39 @@ corner with ``benches/run``.
      - tt
      - ss
      - ff
+     - ff, 125 °C, 1.14 V
+   * - in_swing_mv (at the buffer input)
+     -
+     - 532
+     - 351
+     - 523
+     - 348
    * - swing_mv
      - 500
-     - 478
-     - 407
-     - 490
+     - 493
+     - 299
+     - 532
+     - 285
    * - rise_ps / fall_ps
      - < 40
-     - 47 / 46
-     - 50 / 50
-     - 43 / 43
+     - 47.6 / 47.0
+     - 52.1 / 51.7
+     - 43.8 / 43.2
+     - 44.2 / 43.6
    * - delay_ps
      -
-     - 39
-     - 44
-     - 35
+     - 40
+     - 45
+     - 36
+     - 36
    * - current_ma
      - 4.75
-     - 5.13
-     - 4.67
-     - 5.46
+     - 5.22
+     - 4.26
+     - 5.81
+     - 4.90
 
-.. list-table:: cml_div2_tb.sp (3.84 GHz in, cml2cmos load, rst released at 3 ns)
+.. list-table:: cml_div2_tb.sp (3.84 GHz in, I buffer on the same input, cml2cmos load, rst released at 3 ns)
    :header-rows: 1
 
    * - Figure
@@ -78,28 +97,43 @@ corner with ``benches/run``.
    * - fout_mhz
      - 1920
      - 1919.9
-     - 1920.0
+     - 1920.2
      - 1919.9
+   * - in_swing_mv
+     -
+     - 526
+     - 346
+     - 519
    * - swing_mv
      -
-     - 466
-     - 411
-     - 464
+     - 479
+     - 196
+     - 488
+   * - rise_ps / fall_ps
+     -
+     - 73.5 / 52.4
+     - 69.4 / 55.1
+     - 70.2 / 48.0
    * - current_ma
      - 1.2
-     - 1.13
-     - 0.99
-     - 1.20
+     - 1.14
+     - 0.74
+     - 1.26
    * - outp - outn in reset (mV)
      - < 0
-     - -1005 to -1040
-     - -914 to -943
-     - -1067 to -1109
+     - -1010 to -1041
+     - -904 to -922
+     - -1073 to -1111
+   * - release_to_edge_ps
+     -
+     - 322
+     - 328
+     - 313
 
-At tt the divider draws 0.99 mA with a 0.4 V clock swing and 1.29 mA with
-0.6 V (swing_mv 369 and 566).
+At ss the divider still divides, with 196 mV of swing, because its current
+follows the clock swing, which is 360 mV there.
 
-.. list-table:: cml2cmos_tb.sp, fbdiv_tb.sp and refdiv_tb.sp
+.. list-table:: cml2cmos_tb.sp (cml_div2-like source through 820 ohm, first TSPC stage as load), fbdiv_tb.sp and refdiv_tb.sp
    :header-rows: 1
 
    * - Figure
@@ -109,19 +143,29 @@ At tt the divider draws 0.99 mA with a 0.4 V clock swing and 1.29 mA with
      - ff
    * - cml2cmos duty_pct
      - 45 to 55
-     - 50.6
-     - 49.5
-     - 50.6
+     - 50.9
+     - 50.5
+     - 50.4
    * - cml2cmos delay_ps
      -
-     - 142
-     - 187
-     - 112
+     - 153
+     - 206
+     - 118
+   * - cml2cmos swing_mv
+     -
+     - 1266
+     - 1237
+     - 1325
+   * - cml2cmos rise_ps / fall_ps
+     -
+     - 52.2 / 44.6
+     - 81.0 / 71.5
+     - 34.3 / 35.7
    * - cml2cmos current_ma
      -
-     - 0.183
-     - 0.172
-     - 0.193
+     - 0.176
+     - 0.153
+     - 0.194
    * - fbdiv fout_mhz
      - 240
      - 240.0
@@ -153,14 +197,17 @@ At tt the divider draws 0.99 mA with a 0.4 V clock swing and 1.29 mA with
      - 0.0082
      - 0.0089
 
-At tt, cml2cmos, fbdiv and refdiv draw 0.263 mA together (0.183 + 0.071 +
-0.0085) against 0.8 mA. The 20 uA into each ``ibias`` pin is not included.
+The fbdiv and refdiv rows are from the earlier runner and were not rerun.
+At tt, cml2cmos, fbdiv and refdiv draw 0.256 mA together (0.176 + 0.071 +
+0.0085) against 0.8 mA. The bias current into each ``ibias`` pin is not
+included.
 
 Open issues
 -----------
 
 ``cml_buf`` misses its edge target at every corner and its current budget at
-tt and ff, and its swing is 407 mV at ss. The output time constant alone is
+tt and ff. Driven at the divider's own swing, it gives 299 mV at ss and
+285 mV at ff, 125 °C and 1.14 V. The output time constant alone is
 close to the limit: 140 ohm with about 184 fF (151.6 fF mixer MIM and
 10.6 fF sense load from an AC run, 17 fF of output pair drain scaled from
 25 fF measured on 48 um, 5 fF of wire) gives 25.8 ps, or 36 ps from 20 to
@@ -203,3 +250,17 @@ Duty measurements
    ``refdiv_tb.sp`` first reported 12.9% and -12.4% duty because the rise and
    fall searches both started at ``td``. The fall search now starts at the
    measured rise.
+
+CML decks with ideal stand-ins
+   The first decks took 20 uA from an ideal source and drove each block
+   from a 0.5 V pulse through 150 ohm, so their figures did not follow the
+   bias block or the divider over corners. Each deck now takes its bias
+   from the ``bias`` block and its input from a source at the divider's (or
+   the CML divider's) own swing, and loads the block with its real next
+   stage. The ss figures dropped most (cml_buf swing 407 to 299 mV,
+   cml_div2 swing 411 to 196 mV).
+
+cml2cmos edge search
+   The first cml2cmos_tb with edge figures gave a fall time of -446 ps at ss,
+   because the window opened between the two crossings of one edge. Each
+   edge is now searched from the end of the edge before.
