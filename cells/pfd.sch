@@ -68,6 +68,7 @@ N 240 120 380 120 {lab=qdn}
 N 380 120 380 200 {lab=qdn}
 N 380 200 420 200 {lab=qdn}
 T {0.8u stack sets the reset pulse, 250 to 500 ps over corners} 260 510 0 0 0.2 0.2 {}
+T {M3 holds rstb low while en is low, outside the reset loop} 540 420 0 0 0.2 0.2 {}
 N 90 0 700 0 {lab=qupb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 780 -80 0 0 {name=xup1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 900 -80 0 0 {name=xup2 VDD=vdd VSS=vss prefix=sg13g2_}

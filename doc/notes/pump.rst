@@ -155,12 +155,12 @@ added. The filter figures are from the earlier runner and were not rerun.
      - 6.0 / 5.6
      -
    * - en to ref edge, answered (ps)
-     - TT_ANSWERED
+     - 211, 361, 661, 1061, 2141
      - 372, 672, 1072, 2152
      - 202, 352, 652, 1052, 2132
      -
    * - en to ref edge, missed (ps)
-     - TT_MISSED
+     - none
      - 222
      - none
      -
@@ -320,7 +320,10 @@ Up and upb skew
    With ``up`` and ``upb`` taken through one inverter each from Q_N and Q,
    ``upb`` lagged ``up`` by 32 ps at tt and 37 ps at ss (pfd_tb), which
    briefly turns off both up switches. Q_N leads Q by one internal stage. A
-   pass gate now stands in for the missing stage, and the skew is under 1 ps.
+   pass gate stands in for the missing stage, which brought the rising edges
+   within 1 ps, but left the falling edges 22 ps apart (see the static phase
+   error below). With the cross-coupled pair, ``upb`` leads ``up`` by 6 to
+   12 ps on both edges and the widths match within 3 ps.
 
 Pump mismatch from finger widths
    The first pump had a mismatch of -3.3% at 0.9 V (cp_tb, tt). The output
@@ -369,7 +372,12 @@ Static phase error over vout (open)
    remaining -0.80 µA at the top comes from the up source near the end of its
    headroom, where the static mismatch is already -1.0% (cp_tb, ss). Longer
    devices (1 µm) in the dummy amplifier reduced its error only to 7.5 mV at
-   tt, and four times its tail current made it larger. The fix needs a
+   tt, and four times its tail current made it larger. The same error is
+   present at the operating point before the first pulse, and 1 µA forced
+   into the dummy node in a diagnostic copy moved it by 3.5 to 4.3 mV, so
+   part of it is the static up and down mismatch flowing through the
+   amplifier's output resistance and the rest is its own systematic
+   offset. The fix needs a
    dummy amplifier that holds vout within about 2 mV over the range, and
    more headroom for the up source at vdd - 0.3 V at ss. It is not done, so
    the static error row is not added to the sign-off.
