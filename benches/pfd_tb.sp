@@ -194,6 +194,8 @@ let net_m10_ps = ((uf4 - ur4) - (df4 - dr4))*1e12
 let up_dn_skew_ps = (ur0 - dr0)*1e12
 let up_upb_skew_ps = (ur0 - ubf0)*1e12
 let dn_dnb_skew_ps = (dr0 - dbf0)*1e12
+let up_upb_trail_ps = (uf0 - ubr0)*1e12
+let dn_dnb_trail_ps = (df0 - dbr0)*1e12
 let enlow_up_max_v = enlow_up_max
 let enlow_dn_max_v = enlow_dn_max
 echo reset_pulse_ps = $&reset_pulse_ps
@@ -206,6 +208,8 @@ echo net_m10_ps = $&net_m10_ps
 echo up_dn_skew_ps = $&up_dn_skew_ps
 echo up_upb_skew_ps = $&up_upb_skew_ps
 echo dn_dnb_skew_ps = $&dn_dnb_skew_ps
+echo up_upb_trail_ps = $&up_upb_trail_ps
+echo dn_dnb_trail_ps = $&dn_dnb_trail_ps
 echo enlow_up_max_v = $&enlow_up_max_v
 echo enlow_dn_max_v = $&enlow_dn_max_v
 
