@@ -31,14 +31,14 @@ STEP_MAX = 2e-12
 
 # the oscillator starts from its enabled operating point and runs this long with the pump idle
 # before any reference edge reaches the detector, so the loop sees its running common mode and swing
-WARM_UP = 20e-9
+WARM_UP = 12e-9
 
 # vtune offsets of the long chain run after the warm-up, each held for LEVEL and measured over its
 # last MEASURE; the order puts time and vtune apart, so that a slow drift of the oscillator can be fitted
 LEVELS = (0.05, -0.05, 0.10, -0.10, 0.0)
 LEVEL = 6e-9
 MEASURE = 3e-9
-BAND_RUN = 5e-9
+BAND_RUN = 4e-9
 
 TRIM_IQ = "100000"
 TRIM_DUTY = "10000"
@@ -170,7 +170,7 @@ def band_frequency(corner, band, vtune):
     probes = ["v(xdut.tankp)", "v(xdut.tankn)"]
     run(chain_deck(corner, band, f"dc {vtune:.6f}", BAND_RUN, probes, f"band run {label}"), folder, "band")
     edges = tank_edges(waveform.read_table(folder / "wave.txt"))
-    return frequency_between(edges, BAND_RUN - 3e-9, BAND_RUN)
+    return frequency_between(edges, BAND_RUN - 2.5e-9, BAND_RUN)
 
 
 def choose_band(corner):
