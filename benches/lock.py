@@ -352,7 +352,7 @@ def main(argv):
     print(f"vtune_start_v = {found['lock_vtune']:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"fit_offset_mhz = {(found['warm_frequency'] - F_VCO) / 1e6:.3f}")
-    print(f"fit_drift_mhz_per_us = {found['drift'] / 1e3:.1f}")
+    print(f"fit_drift_mhz_per_us = {found['drift'] / 1e12:.1f}")
     print(f"vtune_current_ua = {found['current'][1] * 1e6:.4f}")
     print(f"vtune_capacitance_ff = {found['capacitance'] * 1e15:.1f}")
     print(f"fit_cpu_s = {cpu_seconds() - started:.0f}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). Each fault below is fixed in the plan, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``.
+The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), and the changes that followed were reviewed again (C1 to C5). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,98 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - serious
      - ``swap`` acts ahead of the sense buffers and exchanges the paths that I and Q take. Every output keeps one on switch, one off switch and one active buffer, so its load doesn't change.
      - ``iqdet`` is built this way, and its bench shows the decision flip sign with ``swap``. The ``iq`` bench with sense-buffer mismatch is not built (pending ``iq``).
+   * - R1
+     - At ss the divide-by-two in the whole IP settled into a balanced state and never divided. Differential kicks of 50 to 243 mV died out, so the state is attracting. The tank's common-mode rise at start-up reached the high-impedance ``pbias`` node of the loads, and the weak loads at ss and 125 °C let the chain lock up in common mode.
+     - serious
+     - ``pbias`` comes from a PMOS diode fed by a mirror of the tail reference (about 3 kΩ), so it follows the PMOS threshold and is stiff. @R1_FIX
+     - @R1_COVER
+   * - R2
+     - With ``ref`` and ``fb`` aligned the pump netted +0.84 µA on vtune at tt, a static phase error of -18 ps. The detector's true outputs were 22 ps wider than their complements, and the switches injected charge.
+     - serious
+     - Each steering pair is driven from matched complementary stages (a cross-coupled inverter pair on ``up``/``upb`` and ``dn``/``dnb``). @R2_FIX
+     - @R2_COVER
+   * - R3
+     - S10 > S56 held only near the centre codes, and the legs loaded the coupling capacitor, so the regeneration tail's clock fell with the code. At ss the duty codes 0 and 31 gave I periods alternating between 274 and 247 ps.
+     - serious
+     - M10 widened to 2.8 µm, M1/M4 to 4.4 µm, the tail legs lengthened to 1.0 µm, and the coupling capacitors resized, so the size order and g_m,56·R_on,14 > 1 hold at codes 0, centre and full scale at every corner.
+     - ``div2_tb`` at codes 0, centre and full scale of each trim at tt, ss and ff prints the size order, g_m,56·R_on,14 and the largest step between successive periods (@R3_COVER). It has no row yet, because it takes about 4 CPU minutes a corner.
+   * - R4
+     - The varactor gates peaked at 1.47 V at tt and 1.52 V at ff.
+     - serious
+     - The limit is the 1.65 V for VGS at 125 °C of the SG13G2 Process Specification (section 2.1, NMOS), applied to gate-to-bulk as well. The faster varactor bias keeps the settled peaks below it.
+     - ``vco`` bench prints ``varactor_peak_gc_v`` and ``varactor_peak_gb_v`` at every corner (@R4_COVER). No row judges them yet.
+   * - R5
+     - The ``vco`` bench used an ideal 20 µA and 106 fF loads, and several block decks used ideal bias sources.
+     - serious
+     - The ``vco`` bench takes its bias from the ``bias`` block and loads the tank with the divide-by-two and its loads. ``cp_tb``, ``cml_buf_tb``, ``cml_div2_tb``, ``cml2cmos_tb``, ``offset_tb``, ``div2_range_tb`` and ``wakeup_tb`` take their bias from the ``bias`` block and their loads from the next stage.
+     - The benches themselves. ``vco_tb`` and ``div2_tb`` still use an ideal 20 µA as quick design decks, and no row reads them.
+   * - R6
+     - Fifteen block decks have no row, so ``signoff run`` never runs them, and the README's block table came from a runner of the project's own.
+     - serious
+     - The runner is removed, and block decks are run with ``signoff sim``. Rows for each block's key figure are not written yet.
+     - Partly: rows ``div2_wakeup``, ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` @R6_ROWS. The other block figures have no row yet (pending ``block_rows``).
+   * - R7
+     - At ss the settling run released ``pfd_en`` 0.3 ns before the first reference edge, inside the detector's recovery, so the edge was missed and vtune fell to 0.16 V.
+     - serious
+     - Every bench releases ``pfd_en`` half a reference period ahead of the first reference edge it must answer. ``pfd_tb`` shows the recovery after ``en`` (an edge 222 ps after ``en`` is missed at ss, 372 ps is answered, 2.1 ns is answered at every corner). ``ctrl`` will release it the same way.
+     - ``lock`` bench settling run prints its peak error and vtune range at every corner (@R7_COVER). The logic bench is not built (pending ``logic``).
+   * - R8
+     - The lock bench's judgement had no test, figures were quoted from decks that were not committed, the settling run's figures were labelled as schematic, and the 600 ns transistor run had never finished.
+     - minor
+     - The judgement is in ``alcove/loopcheck.py``. The figures from uncommitted decks are dropped. The README labels the settling run as the model's. ``make lock-full`` was run at tt.
+     - ``tests/test_loopcheck.py`` with hand-made edge lists in ``tests/cases`` (pull-in, wrong sign, growing error, miscount, release edge, garbled input). @R8_COVER
+   * - R9
+     - At slow-cold and fast-hot-low the divider only followed the clock, because the loads' fixed vdd/2 gate bias and the tails' mirror bias did not track each other.
+     - serious
+     - The same tracking bias as R1: the PMOS loads' gate is set by a diode fed from the tails' own reference.
+     - Rows ``div2_range_slow_cold`` (ss at -40 °C) and ``div2_range_fast_hot_low`` (ff at 125 °C and 1.14 V) on ``div2_range_tb`` (@R9_COVER).
+   * - R10
+     - The ``cml_buf`` output pair never fully switches, so its swing falls to 371 mV at fast-hot-low and 335 mV at ss.
+     - serious
+     - A redesign for 500 mV and 40 ps edges is planned.
+     - Nothing yet. ``cml_buf_tb`` prints the swing and edges (@R10_COVER).
+   * - R11
+     - The detector's offset at ss (about 9 to 10 mV sigma, an estimate) exceeds the range of ``trim_iq`` in one swap state.
+     - serious
+     - A preamplifier or comparator for about 2 mV sigma and an offset trim applied before the first search.
+     - Nothing yet (pending ``iq`` and ``iq_offset_trim``).
+   * - R12
+     - The detector nulls the spacing of pulse centres, which differs from the spacing of rising edges when the duty cycles differ.
+     - serious
+     - I/Q error is defined as the phase difference of the 3.84 GHz fundamentals at the mixer load, duty reported apart.
+     - Nothing yet (pending ``iq``).
+   * - R13
+     - With ``vco_en`` low, ``cml_buf``, both ``cml_div2`` and ``cml2cmos`` still draw about 12 mA.
+     - minor
+     - An enable on each, driven by the sequencer.
+     - Nothing yet (pending ``power``).
+   * - R14
+     - The whole 600 ns loop on transistors at tt did not lock: the phase error was still moving at -47 ps after 592 ns. In oscillation the oscillator drew an average of 3.8 µA through vtune.
+     - serious
+     - The current was the charge of the varactor following its AC-coupled gate bias back to ``vref`` after the swing built up. The gate resistors and the bias divider were made faster (1 kΩ, 83 µA), and the steady current is under 4 nA. The settling run's oscillator takes the vtune current and capacitance measured in the fit run at its corner, and the fit holds each vtune level long enough to settle and fits the remaining drift.
+     - ``vco`` bench prints ``vtune_current_ua`` at every corner; ``lock`` bench prints the fit's ``vtune_current_ua``, ``vtune_capacitance_ff`` and ``fit_drift_mhz_per_us``; @R14_COVER
+   * - C1
+     - The released feedback divider gives an early edge and a long first period, so each band comparison is biased by about one band step.
+     - serious
+     - Reset only the TSPC stages, skip the early edge, and compensate the measured release latency.
+     - Nothing yet (pending ``logic``). The ``lock`` bench already skips the early edge after the release (``alcove.loopcheck.steady_edge``).
+   * - C2
+     - The duty decision meant the same in both ``swap`` states, so the duty sensor's offset stayed in the mean code.
+     - serious
+     - ``swap`` also crosses the duty sensor's lines.
+     - Nothing yet (pending ``iq``).
+   * - C3
+     - Starting the ten-cycle transistor run from ``vco_en`` would put the oscillator's start-up inside it and cost 14 to 23 more CPU minutes.
+     - serious
+     - The ten-cycle run starts with the oscillator enabled at its operating point, and its first 12 ns run with the detector held in reset, so the ten cycles begin from the oscillator's running common mode and swing. A restart from a saved state was tried and does not work in ngspice with the kit's models, whose internal nodes take no initial condition. The chain run with the same start gives the feedback edges, so no separate release run is needed. The wake-up bench alone shows the start from ``vco_en``.
+     - ``lock`` and ``wakeup_tb`` benches.
+   * - C4
+     - A diode for ``pbias`` moves its DC level only by a few mV, so the fix of R1 was doubted.
+     - open
+     - @C4_FIX
+     - ``wakeup_tb`` at every corner and ``div2_range_tb`` at ff (@C4_COVER).
+   * - C5
+     - During relock the feedback edge is about 1.7 ns late, so lock is declared a window or more late.
+     - minor
+     - Follows from C1.
+     - Nothing yet (pending ``logic``).
