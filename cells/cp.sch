@@ -4,374 +4,483 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -580 0 0 {name=p1 lab=up}
-C {ipin.sym} -400 -560 0 0 {name=p2 lab=upb}
-C {ipin.sym} -400 -540 0 0 {name=p3 lab=dn}
-C {ipin.sym} -400 -520 0 0 {name=p4 lab=dnb}
-C {opin.sym} -400 -500 0 0 {name=p5 lab=vout}
-C {ipin.sym} -400 -480 0 0 {name=p6 lab=ibias}
-C {ipin.sym} -400 -460 0 0 {name=p7 lab=en}
-C {ipin.sym} -400 -440 0 0 {name=p8 lab=preset}
-C {ipin.sym} -400 -420 0 0 {name=p9 lab=vmid}
-C {ipin.sym} -400 -400 0 0 {name=p10 lab=gain1}
-C {ipin.sym} -400 -380 0 0 {name=p11 lab=gain0}
-C {iopin.sym} -400 -360 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -400 -340 0 0 {name=p13 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=xen VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 0 0 0 {name=l1 lab=en}
-C {lab_pin.sym} 40 0 0 0 {name=l2 lab=enb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 260 0 0 0 {name=xgain1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 220 0 0 0 {name=l3 lab=gain1}
-C {lab_pin.sym} 300 0 0 0 {name=l4 lab=gain1b}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 0 0 0 {name=xgain0 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 480 0 0 0 {name=l5 lab=gain0}
-C {lab_pin.sym} 560 0 0 0 {name=l6 lab=gain0b}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 780 0 0 0 {name=xpreset VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 0 0 0 {name=l7 lab=preset}
-C {lab_pin.sym} 820 0 0 0 {name=l8 lab=presetb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MB1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 0 {name=l9 lab=ibias}
-C {lab_pin.sym} -20 160 0 0 {name=l10 lab=ibias}
-C {lab_pin.sym} 20 190 0 0 {name=l11 lab=bsrc}
-C {lab_pin.sym} 20 160 0 0 {name=l12 lab=vss}
-T {20 uA, 1/6.25 of a 125 uA unit} -40 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 160 0 0 {name=MB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 130 0 0 {name=l13 lab=bsrc}
-C {lab_pin.sym} 240 160 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 280 190 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 280 160 0 0 {name=l16 lab=vss}
-T {copies the drop of the unit switches} 220 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 160 0 0 {name=MB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 130 0 0 {name=l17 lab=vbn}
-C {lab_pin.sym} 500 160 0 0 {name=l18 lab=en}
-C {lab_pin.sym} 540 190 0 0 {name=l19 lab=ibias}
-C {lab_pin.sym} 540 160 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 160 0 0 {name=MB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 130 0 0 {name=l21 lab=vbn}
-C {lab_pin.sym} 760 160 0 0 {name=l22 lab=enb}
-C {lab_pin.sym} 800 190 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 800 160 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=MB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 0 {name=l25 lab=vbp}
-C {lab_pin.sym} 1020 160 0 0 {name=l26 lab=en}
-C {lab_pin.sym} 1060 130 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 1060 160 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=MB6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 130 0 0 {name=l29 lab=vbpt}
-C {lab_pin.sym} 1280 160 0 0 {name=l30 lab=vbn}
-C {lab_pin.sym} 1320 190 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 1320 160 0 0 {name=l32 lab=vss}
-T {10 uA for the pmos tails} 1260 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 160 0 0 {name=MB7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 190 0 0 {name=l33 lab=vbpt}
-C {lab_pin.sym} 1540 160 0 0 {name=l34 lab=vbpt}
-C {lab_pin.sym} 1580 130 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 1580 160 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MN0 l=0.5u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l37 lab=ndn}
-C {lab_pin.sym} -20 320 0 0 {name=l38 lab=vbn}
-C {lab_pin.sym} 20 350 0 0 {name=l39 lab=ns0}
-C {lab_pin.sym} 20 320 0 0 {name=l40 lab=vss}
-T {6.25 times MB1 for 125 uA, long for output resistance} -40 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 320 0 0 {name=MNS0 l=0.13u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 290 0 0 {name=l41 lab=ns0}
-C {lab_pin.sym} 240 320 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} 280 350 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 280 320 0 0 {name=l44 lab=vss}
-T {series switch, wide so it stays deep in triode} 220 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 320 0 0 {name=MP0 l=0.5u w=32u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 350 0 0 {name=l45 lab=pup}
-C {lab_pin.sym} 500 320 0 0 {name=l46 lab=vbp}
-C {lab_pin.sym} 540 290 0 0 {name=l47 lab=ps0}
-C {lab_pin.sym} 540 320 0 0 {name=l48 lab=vdd}
-T {wide for low vsg, headroom at vout 0.9 V} 480 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 320 0 0 {name=MPS0 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 350 0 0 {name=l49 lab=ps0}
-C {lab_pin.sym} 760 320 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 800 290 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 800 320 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=MRN0 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 290 0 0 {name=l53 lab=rdn}
-C {lab_pin.sym} 1020 320 0 0 {name=l54 lab=vbn}
-C {lab_pin.sym} 1060 350 0 0 {name=l55 lab=rns0}
-C {lab_pin.sym} 1060 320 0 0 {name=l56 lab=vss}
-T {replica, 1/10 of the unit} 1000 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 320 0 0 {name=MRNS0 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 290 0 0 {name=l57 lab=rns0}
-C {lab_pin.sym} 1280 320 0 0 {name=l58 lab=vdd}
-C {lab_pin.sym} 1320 350 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1320 320 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 320 0 0 {name=MRP0 l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 350 0 0 {name=l61 lab=rup}
-C {lab_pin.sym} 1540 320 0 0 {name=l62 lab=vbp}
-C {lab_pin.sym} 1580 290 0 0 {name=l63 lab=rps0}
-C {lab_pin.sym} 1580 320 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 320 0 0 {name=MRPS0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 350 0 0 {name=l65 lab=rps0}
-C {lab_pin.sym} 1800 320 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 1840 290 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 1840 320 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MN1 l=0.5u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 0 {name=l69 lab=ndn}
-C {lab_pin.sym} -20 480 0 0 {name=l70 lab=vbn}
-C {lab_pin.sym} 20 510 0 0 {name=l71 lab=ns1}
-C {lab_pin.sym} 20 480 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 480 0 0 {name=MNS1 l=0.13u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 450 0 0 {name=l73 lab=ns1}
-C {lab_pin.sym} 240 480 0 0 {name=l74 lab=gain0}
-C {lab_pin.sym} 280 510 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 280 480 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=MP1 l=0.5u w=32u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 510 0 0 {name=l77 lab=pup}
-C {lab_pin.sym} 500 480 0 0 {name=l78 lab=vbp}
-C {lab_pin.sym} 540 450 0 0 {name=l79 lab=ps1}
-C {lab_pin.sym} 540 480 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=MPS1 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 510 0 0 {name=l81 lab=ps1}
-C {lab_pin.sym} 760 480 0 0 {name=l82 lab=gain0b}
-C {lab_pin.sym} 800 450 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 800 480 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MRN1 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 450 0 0 {name=l85 lab=rdn}
-C {lab_pin.sym} 1020 480 0 0 {name=l86 lab=vbn}
-C {lab_pin.sym} 1060 510 0 0 {name=l87 lab=rns1}
-C {lab_pin.sym} 1060 480 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 480 0 0 {name=MRNS1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 450 0 0 {name=l89 lab=rns1}
-C {lab_pin.sym} 1280 480 0 0 {name=l90 lab=gain0}
-C {lab_pin.sym} 1320 510 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1320 480 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 480 0 0 {name=MRP1 l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 510 0 0 {name=l93 lab=rup}
-C {lab_pin.sym} 1540 480 0 0 {name=l94 lab=vbp}
-C {lab_pin.sym} 1580 450 0 0 {name=l95 lab=rps1}
-C {lab_pin.sym} 1580 480 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 480 0 0 {name=MRPS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 510 0 0 {name=l97 lab=rps1}
-C {lab_pin.sym} 1800 480 0 0 {name=l98 lab=gain0b}
-C {lab_pin.sym} 1840 450 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 1840 480 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MN2 l=0.5u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 610 0 0 {name=l101 lab=ndn}
-C {lab_pin.sym} -20 640 0 0 {name=l102 lab=vbn}
-C {lab_pin.sym} 20 670 0 0 {name=l103 lab=ns2}
-C {lab_pin.sym} 20 640 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 640 0 0 {name=MNS2 l=0.13u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 610 0 0 {name=l105 lab=ns2}
-C {lab_pin.sym} 240 640 0 0 {name=l106 lab=gain1}
-C {lab_pin.sym} 280 670 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 280 640 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 640 0 0 {name=MP2 l=0.5u w=64u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 670 0 0 {name=l109 lab=pup}
-C {lab_pin.sym} 500 640 0 0 {name=l110 lab=vbp}
-C {lab_pin.sym} 540 610 0 0 {name=l111 lab=ps2}
-C {lab_pin.sym} 540 640 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 640 0 0 {name=MPS2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 670 0 0 {name=l113 lab=ps2}
-C {lab_pin.sym} 760 640 0 0 {name=l114 lab=gain1b}
-C {lab_pin.sym} 800 610 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 800 640 0 0 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=MRN2 l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 610 0 0 {name=l117 lab=rdn}
-C {lab_pin.sym} 1020 640 0 0 {name=l118 lab=vbn}
-C {lab_pin.sym} 1060 670 0 0 {name=l119 lab=rns2}
-C {lab_pin.sym} 1060 640 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 640 0 0 {name=MRNS2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 610 0 0 {name=l121 lab=rns2}
-C {lab_pin.sym} 1280 640 0 0 {name=l122 lab=gain1}
-C {lab_pin.sym} 1320 670 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 1320 640 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 640 0 0 {name=MRP2 l=0.5u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 670 0 0 {name=l125 lab=rup}
-C {lab_pin.sym} 1540 640 0 0 {name=l126 lab=vbp}
-C {lab_pin.sym} 1580 610 0 0 {name=l127 lab=rps2}
-C {lab_pin.sym} 1580 640 0 0 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 640 0 0 {name=MRPS2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 670 0 0 {name=l129 lab=rps2}
-C {lab_pin.sym} 1800 640 0 0 {name=l130 lab=gain1b}
-C {lab_pin.sym} 1840 610 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 1840 640 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MSP1 l=0.13u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=l133 lab=vout}
-C {lab_pin.sym} -20 800 0 0 {name=l134 lab=upb}
-C {lab_pin.sym} 20 770 0 0 {name=l135 lab=pup}
-C {lab_pin.sym} 20 800 0 0 {name=l136 lab=vdd}
-T {R_on kept small next to the source output resistance} -40 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 800 0 0 {name=MSP2 l=0.13u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 830 0 0 {name=l137 lab=dummy}
-C {lab_pin.sym} 240 800 0 0 {name=l138 lab=up}
-C {lab_pin.sym} 280 770 0 0 {name=l139 lab=pup}
-C {lab_pin.sym} 280 800 0 0 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MSN1 l=0.13u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 770 0 0 {name=l141 lab=vout}
-C {lab_pin.sym} 500 800 0 0 {name=l142 lab=dn}
-C {lab_pin.sym} 540 830 0 0 {name=l143 lab=ndn}
-C {lab_pin.sym} 540 800 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=MSN2 l=0.13u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=l145 lab=dummy}
-C {lab_pin.sym} 760 800 0 0 {name=l146 lab=dnb}
-C {lab_pin.sym} 800 830 0 0 {name=l147 lab=ndn}
-C {lab_pin.sym} 800 800 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MSP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 0 {name=l149 lab=replica}
-C {lab_pin.sym} 1020 800 0 0 {name=l150 lab=vss}
-C {lab_pin.sym} 1060 770 0 0 {name=l151 lab=rup}
-C {lab_pin.sym} 1060 800 0 0 {name=l152 lab=vdd}
-T {always on, 1/10 of the steering switch} 1000 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MSN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 0 {name=l153 lab=replica}
-C {lab_pin.sym} 1280 800 0 0 {name=l154 lab=vdd}
-C {lab_pin.sym} 1320 830 0 0 {name=l155 lab=rdn}
-C {lab_pin.sym} 1320 800 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=C1 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 770 0 0 {name=l157 lab=dummy}
-C {lab_pin.sym} 1560 830 0 0 {name=l158 lab=vss}
-T {1 pF holds the dummy node during one-sided pulses} 1520 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 800 0 0 {name=C2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 0 {name=l159 lab=vbp}
-C {lab_pin.sym} 1820 830 0 0 {name=l160 lab=vdd}
-T {2 pF, dominant pole of the replica loop} 1780 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MAN1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l161 lab=MAda}
-C {lab_pin.sym} -20 960 0 0 {name=l162 lab=replica}
-C {lab_pin.sym} 20 990 0 0 {name=l163 lab=MAtn}
-C {lab_pin.sym} 20 960 0 0 {name=l164 lab=vss}
-T {both pairs so that one conducts over 0.3 to 0.9 V} -40 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 960 0 0 {name=MAN2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 930 0 0 {name=l165 lab=vbp}
-C {lab_pin.sym} 240 960 0 0 {name=l166 lab=vout}
-C {lab_pin.sym} 280 990 0 0 {name=l167 lab=MAtn}
-C {lab_pin.sym} 280 960 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 960 0 0 {name=MAN3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 930 0 0 {name=l169 lab=MAtn}
-C {lab_pin.sym} 500 960 0 0 {name=l170 lab=vbn}
-C {lab_pin.sym} 540 990 0 0 {name=l171 lab=vss}
-C {lab_pin.sym} 540 960 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 960 0 0 {name=MAP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 990 0 0 {name=l173 lab=MAda}
-C {lab_pin.sym} 760 960 0 0 {name=l174 lab=MAda}
-C {lab_pin.sym} 800 930 0 0 {name=l175 lab=vdd}
-C {lab_pin.sym} 800 960 0 0 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 960 0 0 {name=MAP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 990 0 0 {name=l177 lab=vbp}
-C {lab_pin.sym} 1020 960 0 0 {name=l178 lab=MAda}
-C {lab_pin.sym} 1060 930 0 0 {name=l179 lab=vdd}
-C {lab_pin.sym} 1060 960 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 960 0 0 {name=MAP3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 990 0 0 {name=l181 lab=MAdb}
-C {lab_pin.sym} 1280 960 0 0 {name=l182 lab=replica}
-C {lab_pin.sym} 1320 930 0 0 {name=l183 lab=MAtp}
-C {lab_pin.sym} 1320 960 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 960 0 0 {name=MAP4 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 990 0 0 {name=l185 lab=vbp}
-C {lab_pin.sym} 1540 960 0 0 {name=l186 lab=vout}
-C {lab_pin.sym} 1580 930 0 0 {name=l187 lab=MAtp}
-C {lab_pin.sym} 1580 960 0 0 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 960 0 0 {name=MAP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 990 0 0 {name=l189 lab=MAtp}
-C {lab_pin.sym} 1800 960 0 0 {name=l190 lab=vbpt}
-C {lab_pin.sym} 1840 930 0 0 {name=l191 lab=vdd}
-C {lab_pin.sym} 1840 960 0 0 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MAN4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1090 0 0 {name=l193 lab=MAdb}
-C {lab_pin.sym} -20 1120 0 0 {name=l194 lab=MAdb}
-C {lab_pin.sym} 20 1150 0 0 {name=l195 lab=vss}
-C {lab_pin.sym} 20 1120 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1120 0 0 {name=MAN5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1090 0 0 {name=l197 lab=vbp}
-C {lab_pin.sym} 240 1120 0 0 {name=l198 lab=MAdb}
-C {lab_pin.sym} 280 1150 0 0 {name=l199 lab=vss}
-C {lab_pin.sym} 280 1120 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MDN1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1250 0 0 {name=l201 lab=MDda}
-C {lab_pin.sym} -20 1280 0 0 {name=l202 lab=vout}
-C {lab_pin.sym} 20 1310 0 0 {name=l203 lab=MDtn}
-C {lab_pin.sym} 20 1280 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1280 0 0 {name=MDN2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1250 0 0 {name=l205 lab=dummy}
-C {lab_pin.sym} 240 1280 0 0 {name=l206 lab=dummy}
-C {lab_pin.sym} 280 1310 0 0 {name=l207 lab=MDtn}
-C {lab_pin.sym} 280 1280 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1280 0 0 {name=MDN3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1250 0 0 {name=l209 lab=MDtn}
-C {lab_pin.sym} 500 1280 0 0 {name=l210 lab=vbn}
-C {lab_pin.sym} 540 1310 0 0 {name=l211 lab=vss}
-C {lab_pin.sym} 540 1280 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1280 0 0 {name=MDP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1310 0 0 {name=l213 lab=MDda}
-C {lab_pin.sym} 760 1280 0 0 {name=l214 lab=MDda}
-C {lab_pin.sym} 800 1250 0 0 {name=l215 lab=vdd}
-C {lab_pin.sym} 800 1280 0 0 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1280 0 0 {name=MDP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1310 0 0 {name=l217 lab=dummy}
-C {lab_pin.sym} 1020 1280 0 0 {name=l218 lab=MDda}
-C {lab_pin.sym} 1060 1250 0 0 {name=l219 lab=vdd}
-C {lab_pin.sym} 1060 1280 0 0 {name=l220 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1280 0 0 {name=MDP3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1310 0 0 {name=l221 lab=MDdb}
-C {lab_pin.sym} 1280 1280 0 0 {name=l222 lab=vout}
-C {lab_pin.sym} 1320 1250 0 0 {name=l223 lab=MDtp}
-C {lab_pin.sym} 1320 1280 0 0 {name=l224 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1280 0 0 {name=MDP4 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1310 0 0 {name=l225 lab=dummy}
-C {lab_pin.sym} 1540 1280 0 0 {name=l226 lab=dummy}
-C {lab_pin.sym} 1580 1250 0 0 {name=l227 lab=MDtp}
-C {lab_pin.sym} 1580 1280 0 0 {name=l228 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1280 0 0 {name=MDP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 1310 0 0 {name=l229 lab=MDtp}
-C {lab_pin.sym} 1800 1280 0 0 {name=l230 lab=vbpt}
-C {lab_pin.sym} 1840 1250 0 0 {name=l231 lab=vdd}
-C {lab_pin.sym} 1840 1280 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MDN4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 0 {name=l233 lab=MDdb}
-C {lab_pin.sym} -20 1440 0 0 {name=l234 lab=MDdb}
-C {lab_pin.sym} 20 1470 0 0 {name=l235 lab=vss}
-C {lab_pin.sym} 20 1440 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=MDN5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1410 0 0 {name=l237 lab=dummy}
-C {lab_pin.sym} 240 1440 0 0 {name=l238 lab=MDdb}
-C {lab_pin.sym} 280 1470 0 0 {name=l239 lab=vss}
-C {lab_pin.sym} 280 1440 0 0 {name=l240 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MQN1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l241 lab=qda}
-C {lab_pin.sym} -20 1600 0 0 {name=l242 lab=vmid}
-C {lab_pin.sym} 20 1630 0 0 {name=l243 lab=qtn}
-C {lab_pin.sym} 20 1600 0 0 {name=l244 lab=vss}
-T {nmos pair, vmid is near vdd/2} -40 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1600 0 0 {name=MQN2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1570 0 0 {name=l245 lab=pbuf}
-C {lab_pin.sym} 240 1600 0 0 {name=l246 lab=pbuf}
-C {lab_pin.sym} 280 1630 0 0 {name=l247 lab=qtn}
-C {lab_pin.sym} 280 1600 0 0 {name=l248 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=MQN3 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1570 0 0 {name=l249 lab=qtn}
-C {lab_pin.sym} 500 1600 0 0 {name=l250 lab=vbn}
-C {lab_pin.sym} 540 1630 0 0 {name=l251 lab=qts}
-C {lab_pin.sym} 540 1600 0 0 {name=l252 lab=vss}
-T {60 uA tail, on only during preset} 480 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1600 0 0 {name=MQN4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1570 0 0 {name=l253 lab=qts}
-C {lab_pin.sym} 760 1600 0 0 {name=l254 lab=preset}
-C {lab_pin.sym} 800 1630 0 0 {name=l255 lab=vss}
-C {lab_pin.sym} 800 1600 0 0 {name=l256 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1600 0 0 {name=MQP1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1630 0 0 {name=l257 lab=qda}
-C {lab_pin.sym} 1020 1600 0 0 {name=l258 lab=qda}
-C {lab_pin.sym} 1060 1570 0 0 {name=l259 lab=vdd}
-C {lab_pin.sym} 1060 1600 0 0 {name=l260 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1600 0 0 {name=MQP2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1630 0 0 {name=l261 lab=pbuf}
-C {lab_pin.sym} 1280 1600 0 0 {name=l262 lab=qda}
-C {lab_pin.sym} 1320 1570 0 0 {name=l263 lab=vdd}
-C {lab_pin.sym} 1320 1600 0 0 {name=l264 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1600 0 0 {name=MQS1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1570 0 0 {name=l265 lab=vout}
-C {lab_pin.sym} 1540 1600 0 0 {name=l266 lab=preset}
-C {lab_pin.sym} 1580 1630 0 0 {name=l267 lab=pbuf}
-C {lab_pin.sym} 1580 1600 0 0 {name=l268 lab=vss}
-T {transmission gate, both halves conduct at vmid} 1520 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1600 0 0 {name=MQS2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 1630 0 0 {name=l269 lab=vout}
-C {lab_pin.sym} 1800 1600 0 0 {name=l270 lab=presetb}
-C {lab_pin.sym} 1840 1570 0 0 {name=l271 lab=pbuf}
-C {lab_pin.sym} 1840 1600 0 0 {name=l272 lab=vdd}
+C {ipin.sym} -900 -700 0 0 {name=p1 lab=up}
+C {ipin.sym} -900 -680 0 0 {name=p2 lab=upb}
+C {ipin.sym} -900 -660 0 0 {name=p3 lab=dn}
+C {ipin.sym} -900 -640 0 0 {name=p4 lab=dnb}
+C {opin.sym} -900 -620 0 0 {name=p5 lab=vout}
+C {ipin.sym} -900 -600 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -900 -580 0 0 {name=p7 lab=en}
+C {ipin.sym} -900 -560 0 0 {name=p8 lab=preset}
+C {ipin.sym} -900 -540 0 0 {name=p9 lab=vmid}
+C {ipin.sym} -900 -520 0 0 {name=p10 lab=gain1}
+C {ipin.sym} -900 -500 0 0 {name=p11 lab=gain0}
+C {iopin.sym} -900 -480 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -900 -460 0 0 {name=p13 lab=vss}
+T {control inverters} -900 -380 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -800 -300 0 0 {name=xen VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -840 -300 0 1 {name=l1 lab=en}
+C {lab_pin.sym} -760 -300 0 0 {name=l2 lab=enb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 -300 0 0 {name=xgain1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -640 -300 0 1 {name=l3 lab=gain1}
+C {lab_pin.sym} -560 -300 0 0 {name=l4 lab=gain1b}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 -300 0 0 {name=xgain0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -440 -300 0 1 {name=l5 lab=gain0}
+C {lab_pin.sym} -360 -300 0 0 {name=l6 lab=gain0b}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 -300 0 0 {name=xpreset VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -240 -300 0 1 {name=l7 lab=preset}
+C {lab_pin.sym} -160 -300 0 0 {name=l8 lab=presetb}
+T {bias mirror} -900 -120 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 0 0 0 {name=MB1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 0 0 0 {name=l9 lab=vss}
+T {20 uA, 1/6.25 of a 125 uA unit} -760 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 100 0 0 {name=MB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -820 100 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} -780 130 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -780 100 0 0 {name=l12 lab=vss}
+T {copies the drop of the unit switches} -760 110 0 0 0.2 0.2 {}
+N -780 30 -780 70 {lab=bsrc}
+N -820 0 -820 -50 {lab=ibias}
+N -820 -50 -780 -50 {lab=ibias}
+N -780 -50 -780 -30 {lab=ibias}
+N -780 -30 -780 -80 {lab=ibias}
+C {lab_pin.sym} -780 -80 0 0 {name=l13 lab=ibias}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 0 0 0 {name=MB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -530 -30 0 0 {name=l14 lab=vbn}
+C {lab_pin.sym} -570 0 0 1 {name=l15 lab=en}
+C {lab_pin.sym} -530 0 0 0 {name=l16 lab=vss}
+T {passes the diode gate to vbn} -510 10 0 0 0.2 0.2 {}
+N -530 30 -530 60 {lab=ibias}
+C {lab_pin.sym} -530 60 0 0 {name=l17 lab=ibias}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 160 0 0 {name=MB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -530 130 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} -570 160 0 1 {name=l19 lab=enb}
+C {lab_pin.sym} -530 190 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} -530 160 0 0 {name=l21 lab=vss}
+T {holds vbn low when off} -510 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=MB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 30 0 0 {name=l22 lab=vbp}
+C {lab_pin.sym} -320 0 0 1 {name=l23 lab=en}
+C {lab_pin.sym} -280 -30 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} -280 0 0 0 {name=l25 lab=vdd}
+T {holds vbp high when off} -260 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -50 0 0 0 {name=MB7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -30 -30 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} -30 0 0 0 {name=l27 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 100 0 0 {name=MB6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -70 100 0 1 {name=l28 lab=vbn}
+C {lab_pin.sym} -30 130 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} -30 100 0 0 {name=l30 lab=vss}
+T {10 uA for the pmos tails} -10 110 0 0 0.2 0.2 {}
+N -30 30 -30 70 {lab=vbpt}
+N -70 0 -70 50 {lab=vbpt}
+N -70 50 -30 50 {lab=vbpt}
+N -30 50 30 50 {lab=vbpt}
+C {lab_pin.sym} 30 50 0 0 {name=l31 lab=vbpt}
+T {cascode gate bias} 150 -120 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MC2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 0 0 1 {name=l32 lab=vbpt}
+C {lab_pin.sym} 220 -30 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 220 0 0 0 {name=l34 lab=vdd}
+T {5 uA} 240 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MC1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 130 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 220 100 0 0 {name=l36 lab=vss}
+T {narrow diode, vcn one vdsat above a cascode vgs} 240 110 0 0 0.2 0.2 {}
+N 220 30 220 70 {lab=vcn}
+N 180 100 180 50 {lab=vcn}
+N 180 50 220 50 {lab=vcn}
+N 220 50 280 50 {lab=vcn}
+C {lab_pin.sym} 280 50 0 0 {name=l37 lab=vcn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 0 0 0 {name=MC3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 570 -30 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 570 0 0 0 {name=l39 lab=vdd}
+T {wide diode, vcp one vdsat below a cascode vsg} 590 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 100 0 0 {name=MC4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 100 0 1 {name=l40 lab=vbn}
+C {lab_pin.sym} 570 130 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 570 100 0 0 {name=l42 lab=vss}
+T {5 uA} 590 110 0 0 0.2 0.2 {}
+N 570 30 570 70 {lab=vcp}
+N 530 0 530 50 {lab=vcp}
+N 530 50 570 50 {lab=vcp}
+N 570 50 630 50 {lab=vcp}
+C {lab_pin.sym} 630 50 0 0 {name=l43 lab=vcp}
+T {output units} -900 330 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 500 0 0 {name=MPS0 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -820 500 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} -780 470 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} -780 500 0 0 {name=l46 lab=vdd}
+T {series switch, wide so it stays deep in triode} -760 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 600 0 0 {name=MP0 l=0.5u w=32u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -820 600 0 1 {name=l47 lab=vbp}
+C {lab_pin.sym} -780 600 0 0 {name=l48 lab=vdd}
+T {wide for low vsg, headroom at vout 0.9 V} -760 610 0 0 0.2 0.2 {}
+N -780 530 -780 570 {lab=ps0}
+N -780 630 -780 680 {lab=pup}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1020 0 0 {name=MN0 l=0.5u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -820 1020 0 1 {name=l49 lab=vbn}
+C {lab_pin.sym} -780 1020 0 0 {name=l50 lab=vss}
+T {6.25 times MB1 for 125 uA, long for output resistance} -760 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1120 0 0 {name=MNS0 l=0.13u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -820 1120 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} -780 1150 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} -780 1120 0 0 {name=l53 lab=vss}
+T {series switch, wide so it stays deep in triode} -760 1130 0 0 0.2 0.2 {}
+N -780 1050 -780 1090 {lab=ns0}
+N -780 990 -780 950 {lab=ndn}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 500 0 0 {name=MPS1 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -560 500 0 1 {name=l54 lab=gain0b}
+C {lab_pin.sym} -520 470 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} -520 500 0 0 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 600 0 0 {name=MP1 l=0.5u w=32u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -560 600 0 1 {name=l57 lab=vbp}
+C {lab_pin.sym} -520 600 0 0 {name=l58 lab=vdd}
+N -520 530 -520 570 {lab=ps1}
+N -520 630 -520 680 {lab=pup}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 1020 0 0 {name=MN1 l=0.5u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -560 1020 0 1 {name=l59 lab=vbn}
+C {lab_pin.sym} -520 1020 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 1120 0 0 {name=MNS1 l=0.13u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -560 1120 0 1 {name=l61 lab=gain0}
+C {lab_pin.sym} -520 1150 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} -520 1120 0 0 {name=l63 lab=vss}
+N -520 1050 -520 1090 {lab=ns1}
+N -520 990 -520 950 {lab=ndn}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 500 0 0 {name=MPS2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -300 500 0 1 {name=l64 lab=gain1b}
+C {lab_pin.sym} -260 470 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} -260 500 0 0 {name=l66 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 600 0 0 {name=MP2 l=0.5u w=64u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -300 600 0 1 {name=l67 lab=vbp}
+C {lab_pin.sym} -260 600 0 0 {name=l68 lab=vdd}
+N -260 530 -260 570 {lab=ps2}
+N -260 630 -260 680 {lab=pup}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 1020 0 0 {name=MN2 l=0.5u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -300 1020 0 1 {name=l69 lab=vbn}
+C {lab_pin.sym} -260 1020 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 1120 0 0 {name=MNS2 l=0.13u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -300 1120 0 1 {name=l71 lab=gain1}
+C {lab_pin.sym} -260 1150 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} -260 1120 0 0 {name=l73 lab=vss}
+N -260 1050 -260 1090 {lab=ns2}
+N -260 990 -260 950 {lab=ndn}
+T {steering switches} 20 330 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 740 0 0 {name=MSP1 l=0.13u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 740 0 1 {name=l74 lab=upb}
+C {lab_pin.sym} 20 740 0 0 {name=l75 lab=vdd}
+T {R_on kept small next to the source output resistance} 40 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 740 0 0 {name=MSP2 l=0.13u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 740 0 1 {name=l76 lab=up}
+C {lab_pin.sym} 320 740 0 0 {name=l77 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 860 0 0 {name=MSN1 l=0.13u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 860 0 1 {name=l78 lab=dn}
+C {lab_pin.sym} 20 860 0 0 {name=l79 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 860 0 0 {name=MSN2 l=0.13u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 860 0 1 {name=l80 lab=dnb}
+C {lab_pin.sym} 320 860 0 0 {name=l81 lab=vss}
+N -780 680 320 680 {lab=pup}
+N 20 680 20 710 {lab=pup}
+N 320 680 320 710 {lab=pup}
+N -780 950 320 950 {lab=ndn}
+N 20 890 20 950 {lab=ndn}
+N 320 890 320 950 {lab=ndn}
+N 20 770 20 830 {lab=vout}
+N 20 800 120 800 {lab=vout}
+C {lab_pin.sym} 120 800 0 0 {name=l82 lab=vout}
+N 320 770 320 830 {lab=dummy}
+N 320 800 420 800 {lab=dummy}
+C {lab_pin.sym} 420 800 0 0 {name=l83 lab=dummy}
+C {sg13g2_pr/cap_cmim.sym} 520 860 0 0 {name=C1 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+N 420 800 520 800 {lab=dummy}
+N 520 800 520 830 {lab=dummy}
+C {lab_pin.sym} 520 890 0 0 {name=l84 lab=vss}
+T {1 pF holds the dummy node during one-sided pulses} 560 860 0 0 0.2 0.2 {}
+T {replica branch, 1/10} 800 330 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MRPS0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 500 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 820 470 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 820 500 0 0 {name=l87 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MRP0 l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 600 0 1 {name=l88 lab=vbp}
+C {lab_pin.sym} 820 600 0 0 {name=l89 lab=vdd}
+T {finger widths of the unit} 840 610 0 0 0.2 0.2 {}
+N 820 530 820 570 {lab=rps0}
+N 820 630 820 680 {lab=rup}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1020 0 0 {name=MRN0 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1020 0 1 {name=l90 lab=vbn}
+C {lab_pin.sym} 820 1020 0 0 {name=l91 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1120 0 0 {name=MRNS0 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1120 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} 820 1150 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 820 1120 0 0 {name=l94 lab=vss}
+N 820 1050 820 1090 {lab=rns0}
+N 820 990 820 950 {lab=rdn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MRPS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 500 0 1 {name=l95 lab=gain0b}
+C {lab_pin.sym} 1020 470 0 0 {name=l96 lab=vdd}
+C {lab_pin.sym} 1020 500 0 0 {name=l97 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MRP1 l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 600 0 1 {name=l98 lab=vbp}
+C {lab_pin.sym} 1020 600 0 0 {name=l99 lab=vdd}
+N 1020 530 1020 570 {lab=rps1}
+N 1020 630 1020 680 {lab=rup}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1020 0 0 {name=MRN1 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1020 0 1 {name=l100 lab=vbn}
+C {lab_pin.sym} 1020 1020 0 0 {name=l101 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1120 0 0 {name=MRNS1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1120 0 1 {name=l102 lab=gain0}
+C {lab_pin.sym} 1020 1150 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 1020 1120 0 0 {name=l104 lab=vss}
+N 1020 1050 1020 1090 {lab=rns1}
+N 1020 990 1020 950 {lab=rdn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MRPS2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 500 0 1 {name=l105 lab=gain1b}
+C {lab_pin.sym} 1220 470 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 1220 500 0 0 {name=l107 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MRP2 l=0.5u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 1 {name=l108 lab=vbp}
+C {lab_pin.sym} 1220 600 0 0 {name=l109 lab=vdd}
+N 1220 530 1220 570 {lab=rps2}
+N 1220 630 1220 680 {lab=rup}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1020 0 0 {name=MRN2 l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1020 0 1 {name=l110 lab=vbn}
+C {lab_pin.sym} 1220 1020 0 0 {name=l111 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1120 0 0 {name=MRNS2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1120 0 1 {name=l112 lab=gain1}
+C {lab_pin.sym} 1220 1150 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 1220 1120 0 0 {name=l114 lab=vss}
+N 1220 1050 1220 1090 {lab=rns2}
+N 1220 990 1220 950 {lab=rdn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 740 0 0 {name=MSP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 740 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1420 740 0 0 {name=l116 lab=vdd}
+T {always on, 1/10 of the steering switch} 1440 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 860 0 0 {name=MSN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 860 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 1420 860 0 0 {name=l118 lab=vss}
+N 820 680 1420 680 {lab=rup}
+N 1420 680 1420 710 {lab=rup}
+N 820 950 1420 950 {lab=rdn}
+N 1420 950 1420 890 {lab=rdn}
+N 1420 770 1420 830 {lab=replica}
+N 1420 800 1520 800 {lab=replica}
+C {lab_pin.sym} 1520 800 0 0 {name=l119 lab=replica}
+C {sg13g2_pr/cap_cmim.sym} 1600 560 0 0 {name=C2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 530 0 0 {name=l120 lab=vbp}
+C {lab_pin.sym} 1600 590 0 0 {name=l121 lab=vdd}
+T {2 pF, dominant pole of the replica loop} 1640 560 0 0 0.2 0.2 {}
+T {dummy amplifier} -700 1380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1500 0 0 {name=MDP4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 1500 0 1 {name=l122 lab=vbpt}
+C {lab_pin.sym} -380 1470 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} -380 1500 0 0 {name=l124 lab=vdd}
+T {10 uA, twice the pair share} -360 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1620 0 0 {name=MDP6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 1620 0 1 {name=l125 lab=vcp}
+C {lab_pin.sym} -380 1620 0 0 {name=l126 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1500 0 0 {name=MDP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 1500 0 1 {name=l127 lab=vbpt}
+C {lab_pin.sym} -80 1470 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} -80 1500 0 0 {name=l129 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1620 0 0 {name=MDP7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 1620 0 1 {name=l130 lab=vcp}
+C {lab_pin.sym} -80 1620 0 0 {name=l131 lab=vdd}
+N -380 1530 -380 1590 {lab=MDft1}
+N -80 1530 -80 1590 {lab=MDft2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1760 0 0 {name=MDN4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -420 1760 0 1 {name=l132 lab=vcn}
+C {lab_pin.sym} -380 1760 0 0 {name=l133 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1760 0 0 {name=MDN5 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 1760 0 1 {name=l134 lab=vcn}
+C {lab_pin.sym} -80 1760 0 0 {name=l135 lab=vss}
+N -380 1650 -380 1730 {lab=MDo1}
+N -80 1650 -80 1730 {lab=dummy}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1880 0 0 {name=MDN6 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 1910 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} -380 1880 0 0 {name=l137 lab=vss}
+T {low-voltage cascode mirror} -360 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1880 0 0 {name=MDN7 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 1910 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} -80 1880 0 0 {name=l139 lab=vss}
+N -380 1790 -380 1850 {lab=MDfb1}
+N -80 1790 -80 1850 {lab=MDfb2}
+N -380 1690 -460 1690 {lab=MDo1}
+N -460 1690 -460 1930 {lab=MDo1}
+N -460 1930 -140 1930 {lab=MDo1}
+N -140 1930 -140 1880 {lab=MDo1}
+N -140 1880 -120 1880 {lab=MDo1}
+N -460 1880 -420 1880 {lab=MDo1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 2060 0 0 {name=MDN1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -620 2060 0 1 {name=l140 lab=vout}
+C {lab_pin.sym} -580 2060 0 0 {name=l141 lab=vss}
+T {nmos and pmos pairs, one conducts over 0.3 to 0.9 V} -560 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2060 0 0 {name=MDN2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 2060 0 1 {name=l142 lab=dummy}
+C {lab_pin.sym} 120 2060 0 0 {name=l143 lab=vss}
+N -580 2030 -580 1560 {lab=MDft1}
+N -580 1560 -380 1560 {lab=MDft1}
+N 120 2030 120 1560 {lab=MDft2}
+N 120 1560 -80 1560 {lab=MDft2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 2200 0 0 {name=MDN3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -270 2200 0 1 {name=l144 lab=vbn}
+C {lab_pin.sym} -230 2230 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} -230 2200 0 0 {name=l146 lab=vss}
+T {10 uA tail} -210 2210 0 0 0.2 0.2 {}
+N -580 2090 -580 2140 {lab=MDtn}
+N -580 2140 120 2140 {lab=MDtn}
+N 120 2140 120 2090 {lab=MDtn}
+N -230 2140 -230 2170 {lab=MDtn}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 1800 0 0 {name=MDP1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -820 1800 0 1 {name=l147 lab=vout}
+C {lab_pin.sym} -780 1800 0 0 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=MDP2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1800 0 1 {name=l149 lab=dummy}
+C {lab_pin.sym} 320 1800 0 0 {name=l150 lab=vdd}
+N -780 1830 -780 1850 {lab=MDfb1}
+N -780 1850 -380 1850 {lab=MDfb1}
+N 320 1830 320 1850 {lab=MDfb2}
+N 320 1850 -80 1850 {lab=MDfb2}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 1340 0 0 {name=MDP3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -270 1340 0 1 {name=l151 lab=vbpt}
+C {lab_pin.sym} -230 1310 0 0 {name=l152 lab=vdd}
+C {lab_pin.sym} -230 1340 0 0 {name=l153 lab=vdd}
+T {10 uA tail} -210 1350 0 0 0.2 0.2 {}
+N -780 1770 -780 1420 {lab=MDtp}
+N -780 1420 320 1420 {lab=MDtp}
+N 320 1420 320 1770 {lab=MDtp}
+N -230 1370 -230 1420 {lab=MDtp}
+T {cascodes give the gain, dummy within 1.5 mV} -60 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 1650 0 0 {name=l154 lab=dummy}
+T {replica amplifier} 1000 1380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1500 0 0 {name=MAP4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1500 0 1 {name=l155 lab=vbpt}
+C {lab_pin.sym} 1320 1470 0 0 {name=l156 lab=vdd}
+C {lab_pin.sym} 1320 1500 0 0 {name=l157 lab=vdd}
+T {10 uA, twice the pair share} 1340 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1620 0 0 {name=MAP6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1620 0 1 {name=l158 lab=vcp}
+C {lab_pin.sym} 1320 1620 0 0 {name=l159 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=MAP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1500 0 1 {name=l160 lab=vbpt}
+C {lab_pin.sym} 1620 1470 0 0 {name=l161 lab=vdd}
+C {lab_pin.sym} 1620 1500 0 0 {name=l162 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1620 0 0 {name=MAP7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1620 0 1 {name=l163 lab=vcp}
+C {lab_pin.sym} 1620 1620 0 0 {name=l164 lab=vdd}
+N 1320 1530 1320 1590 {lab=MAft1}
+N 1620 1530 1620 1590 {lab=MAft2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1760 0 0 {name=MAN4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1760 0 1 {name=l165 lab=vcn}
+C {lab_pin.sym} 1320 1760 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1760 0 0 {name=MAN5 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1760 0 1 {name=l167 lab=vcn}
+C {lab_pin.sym} 1620 1760 0 0 {name=l168 lab=vss}
+N 1320 1650 1320 1730 {lab=MAo1}
+N 1620 1650 1620 1730 {lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1880 0 0 {name=MAN6 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1910 0 0 {name=l169 lab=vss}
+C {lab_pin.sym} 1320 1880 0 0 {name=l170 lab=vss}
+T {low-voltage cascode mirror} 1340 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1880 0 0 {name=MAN7 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1910 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 1620 1880 0 0 {name=l172 lab=vss}
+N 1320 1790 1320 1850 {lab=MAfb1}
+N 1620 1790 1620 1850 {lab=MAfb2}
+N 1320 1690 1240 1690 {lab=MAo1}
+N 1240 1690 1240 1930 {lab=MAo1}
+N 1240 1930 1560 1930 {lab=MAo1}
+N 1560 1930 1560 1880 {lab=MAo1}
+N 1560 1880 1580 1880 {lab=MAo1}
+N 1240 1880 1280 1880 {lab=MAo1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2060 0 0 {name=MAN1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 2060 0 1 {name=l173 lab=replica}
+C {lab_pin.sym} 1120 2060 0 0 {name=l174 lab=vss}
+T {same amplifier, output on vbp} 1140 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2060 0 0 {name=MAN2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 2060 0 1 {name=l175 lab=vout}
+C {lab_pin.sym} 1820 2060 0 0 {name=l176 lab=vss}
+N 1120 2030 1120 1560 {lab=MAft1}
+N 1120 1560 1320 1560 {lab=MAft1}
+N 1820 2030 1820 1560 {lab=MAft2}
+N 1820 1560 1620 1560 {lab=MAft2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 2200 0 0 {name=MAN3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1430 2200 0 1 {name=l177 lab=vbn}
+C {lab_pin.sym} 1470 2230 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 1470 2200 0 0 {name=l179 lab=vss}
+T {10 uA tail} 1490 2210 0 0 0.2 0.2 {}
+N 1120 2090 1120 2140 {lab=MAtn}
+N 1120 2140 1820 2140 {lab=MAtn}
+N 1820 2140 1820 2090 {lab=MAtn}
+N 1470 2140 1470 2170 {lab=MAtn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MAP1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 1800 0 1 {name=l180 lab=replica}
+C {lab_pin.sym} 920 1800 0 0 {name=l181 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=MAP2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 1800 0 1 {name=l182 lab=vout}
+C {lab_pin.sym} 2020 1800 0 0 {name=l183 lab=vdd}
+N 920 1830 920 1850 {lab=MAfb1}
+N 920 1850 1320 1850 {lab=MAfb1}
+N 2020 1830 2020 1850 {lab=MAfb2}
+N 2020 1850 1620 1850 {lab=MAfb2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 1340 0 0 {name=MAP3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1430 1340 0 1 {name=l184 lab=vbpt}
+C {lab_pin.sym} 1470 1310 0 0 {name=l185 lab=vdd}
+C {lab_pin.sym} 1470 1340 0 0 {name=l186 lab=vdd}
+T {10 uA tail} 1490 1350 0 0 0.2 0.2 {}
+N 920 1770 920 1420 {lab=MAtp}
+N 920 1420 2020 1420 {lab=MAtp}
+N 2020 1420 2020 1770 {lab=MAtp}
+N 1470 1370 1470 1420 {lab=MAtp}
+T {single stage, pole on the 2 pF of vbp} 1640 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1650 0 0 {name=l187 lab=vbp}
+T {preset follower} -900 2450 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 2600 0 0 {name=MQN1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -820 2600 0 1 {name=l188 lab=vmid}
+C {lab_pin.sym} -780 2600 0 0 {name=l189 lab=vss}
+T {nmos pair, vmid is near vdd/2} -760 2610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 2600 0 0 {name=MQN2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 2600 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -650 2740 0 0 {name=MQN3 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -670 2740 0 1 {name=l191 lab=vbn}
+C {lab_pin.sym} -630 2740 0 0 {name=l192 lab=vss}
+T {60 uA tail, on only during preset} -610 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -650 2840 0 0 {name=MQN4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -670 2840 0 1 {name=l193 lab=preset}
+C {lab_pin.sym} -630 2870 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} -630 2840 0 0 {name=l195 lab=vss}
+N -780 2630 -780 2660 {lab=qtn}
+N -780 2660 -480 2660 {lab=qtn}
+N -480 2660 -480 2630 {lab=qtn}
+N -630 2660 -630 2710 {lab=qtn}
+N -630 2770 -630 2810 {lab=qts}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 2460 0 0 {name=MQP1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 2430 0 0 {name=l196 lab=vdd}
+C {lab_pin.sym} -780 2460 0 0 {name=l197 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 2460 0 0 {name=MQP2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 2430 0 0 {name=l198 lab=vdd}
+C {lab_pin.sym} -480 2460 0 0 {name=l199 lab=vdd}
+N -780 2490 -780 2570 {lab=qda}
+N -480 2490 -480 2570 {lab=pbuf}
+N -820 2460 -820 2410 {lab=qda}
+N -820 2410 -700 2410 {lab=qda}
+N -700 2410 -700 2520 {lab=qda}
+N -700 2520 -780 2520 {lab=qda}
+N -700 2460 -520 2460 {lab=qda}
+N -520 2600 -540 2560 {lab=pbuf}
+N -540 2560 -480 2560 {lab=pbuf}
+N -480 2560 -300 2560 {lab=pbuf}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 2590 0 0 {name=MQS1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 2560 0 0 {name=l200 lab=vout}
+C {lab_pin.sym} -220 2590 0 1 {name=l201 lab=preset}
+C {lab_pin.sym} -180 2590 0 0 {name=l202 lab=vss}
+T {transmission gate, both halves conduct at vmid} -160 2600 0 0 0.2 0.2 {}
+N -300 2560 -300 2660 {lab=pbuf}
+N -300 2660 -180 2660 {lab=pbuf}
+N -180 2660 -180 2620 {lab=pbuf}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2800 0 0 {name=MQS2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2830 0 0 {name=l203 lab=vout}
+C {lab_pin.sym} 80 2800 0 1 {name=l204 lab=presetb}
+C {lab_pin.sym} 120 2800 0 0 {name=l205 lab=vdd}
+N -180 2660 120 2660 {lab=pbuf}
+N 120 2660 120 2770 {lab=pbuf}
