@@ -77,6 +77,13 @@ let to = from + 4*period
 let icp = 250e-6
 let worst = 0
 let failed = 0
+
+* an aborted run leaves a short time vector and zero averages
+let stop = time[length(time) - 1]
+if stop < 26.9e-9
+  echo transient stopped early
+  let failed = failed + 1
+end
 foreach point low middle high
   let net_current = 1
   meas tran net_current avg i(v$point) from=$&from to=$&to
