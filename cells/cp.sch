@@ -279,6 +279,7 @@ T {10 uA, twice the pair share} -285 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1620 0 0 {name=MDP6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 1620 0 0 {name=l103 lab=vcp}
 C {lab_pin.sym} -380 1620 0 1 {name=l104 lab=vdd}
+T {wide for low vdsat} -285 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1500 0 0 {name=MDP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -80 1500 -80 1470 {lab=vdd}
 C {lab_pin.sym} -120 1500 0 0 {name=l105 lab=vbpt}
@@ -291,6 +292,7 @@ N -80 1530 -80 1590 {lab=MDft2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1760 0 0 {name=MDN4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 1760 0 0 {name=l109 lab=vcn}
 C {lab_pin.sym} -380 1760 0 1 {name=l110 lab=vss}
+T {output down to 0.3 V} -285 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 1760 0 0 {name=MDN5 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 1760 0 0 {name=l111 lab=vcn}
 C {lab_pin.sym} -80 1760 0 1 {name=l112 lab=vss}
@@ -350,7 +352,7 @@ N -780 1770 -780 1420 {lab=MDtp}
 N -780 1420 320 1420 {lab=MDtp}
 N 320 1420 320 1770 {lab=MDtp}
 N -230 1370 -230 1420 {lab=MDtp}
-T {cascodes give the gain, about 1 mV from vout} -60 1700 0 0 0.2 0.2 {}
+T {cascodes give the gain, within 2.2 mV of vout} -60 1700 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 1650 0 1 {name=l127 lab=dummy}
 T {replica amplifier} 1000 1380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1500 0 0 {name=MAP4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -361,6 +363,7 @@ T {10 uA, twice the pair share} 1415 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1620 0 0 {name=MAP6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1620 0 0 {name=l130 lab=vcp}
 C {lab_pin.sym} 1320 1620 0 1 {name=l131 lab=vdd}
+T {wide for low vdsat} 1415 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=MAP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1500 1620 1470 {lab=vdd}
 C {lab_pin.sym} 1580 1500 0 0 {name=l132 lab=vbpt}
@@ -373,6 +376,7 @@ N 1620 1530 1620 1590 {lab=MAft2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1760 0 0 {name=MAN4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1760 0 0 {name=l136 lab=vcn}
 C {lab_pin.sym} 1320 1760 0 1 {name=l137 lab=vss}
+T {output down to 0.3 V} 1415 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1760 0 0 {name=MAN5 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1760 0 0 {name=l138 lab=vcn}
 C {lab_pin.sym} 1620 1760 0 1 {name=l139 lab=vss}
