@@ -167,17 +167,17 @@ N -260 1050 -260 1090 {lab=ns2}
 N -260 990 -260 950 {lab=ndn}
 T {steering switches} 20 330 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 740 0 0 {name=MSP1 l=0.13u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 740 0 0 {name=l59 lab=upb}
+C {lab_pin.sym} -20 740 0 0 {name=l59 lab=upb_d}
 C {lab_pin.sym} 20 740 0 1 {name=l60 lab=vdd}
 T {R_on kept small next to the source output resistance} 115 730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 740 0 0 {name=MSP2 l=0.13u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 740 0 0 {name=l61 lab=up}
+C {lab_pin.sym} 280 740 0 0 {name=l61 lab=up_d}
 C {lab_pin.sym} 320 740 0 1 {name=l62 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 860 0 0 {name=MSN1 l=0.13u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 860 0 0 {name=l63 lab=dn}
+C {lab_pin.sym} -20 860 0 0 {name=l63 lab=dn_d}
 C {lab_pin.sym} 20 860 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 860 0 0 {name=MSN2 l=0.13u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 860 0 0 {name=l65 lab=dnb}
+C {lab_pin.sym} 280 860 0 0 {name=l65 lab=dnb_d}
 C {lab_pin.sym} 320 860 0 1 {name=l66 lab=vss}
 N -780 680 320 680 {lab=pup}
 N 20 680 20 710 {lab=pup}
@@ -270,41 +270,69 @@ C {sg13g2_pr/cap_cmim.sym} 1600 560 0 0 {name=C2 model=cap_cmim w=36.5u l=36.5u 
 C {lab_pin.sym} 1600 530 0 0 {name=l99 lab=vbp}
 C {lab_pin.sym} 1600 590 0 0 {name=l100 lab=vdd}
 T {2 pF, dominant pole of the replica loop} 1640 560 0 0 0.2 0.2 {}
+T {switch drivers} 1900 330 0 0 0.4 0.4 {}
+C {lab_pin.sym} 1960 500 0 0 {name=l101 lab=up}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 2000 500 0 0 {name=xdup1 VDD=vdd VSS=vss prefix=sg13g2_}
+N 2040 500 2120 500 {lab=up_m}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 2160 500 0 0 {name=xdup2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2200 500 0 1 {name=l102 lab=up_d}
+C {lab_pin.sym} 1960 600 0 0 {name=l103 lab=upb}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 2000 600 0 0 {name=xdupb1 VDD=vdd VSS=vss prefix=sg13g2_}
+N 2040 600 2120 600 {lab=upb_m}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 2160 600 0 0 {name=xdupb2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2200 600 0 1 {name=l104 lab=upb_d}
+C {lab_pin.sym} 1960 700 0 0 {name=l105 lab=dn}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 2000 700 0 0 {name=xddn1 VDD=vdd VSS=vss prefix=sg13g2_}
+N 2040 700 2120 700 {lab=dn_m}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 2160 700 0 0 {name=xddn2 VDD=vdd VSS=vss prefix=sg13g2_}
+N 2200 700 2280 700 {lab=dn_n}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 2320 700 0 0 {name=xddn3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2360 700 0 1 {name=l106 lab=dnb_d}
+C {lab_pin.sym} 1960 800 0 0 {name=l107 lab=dnb}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 2000 800 0 0 {name=xddnb1 VDD=vdd VSS=vss prefix=sg13g2_}
+N 2040 800 2120 800 {lab=dnb_m}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 2160 800 0 0 {name=xddnb2 VDD=vdd VSS=vss prefix=sg13g2_}
+N 2200 800 2280 800 {lab=dnb_n}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 2320 800 0 0 {name=xddnb3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2360 800 0 1 {name=l108 lab=dn_d}
+T {inv_8 edges keep the switching points of each pair fixed over vout} 2000 920 0 0 0.2 0.2 {}
+T {three inversions on dn: each pair closes and opens its vout switch first,} 2000 950 0 0 0.2 0.2 {}
+T {so the lead of the detector complement costs up and down the same charge} 2000 975 0 0 0.2 0.2 {}
 T {dummy amplifier} -700 1380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1500 0 0 {name=MDP4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -380 1500 -380 1470 {lab=vdd}
-C {lab_pin.sym} -420 1500 0 0 {name=l101 lab=vbpt}
-C {lab_pin.sym} -380 1470 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} -420 1500 0 0 {name=l109 lab=vbpt}
+C {lab_pin.sym} -380 1470 0 1 {name=l110 lab=vdd}
 T {10 uA, twice the pair share} -285 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1620 0 0 {name=MDP6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -420 1620 0 0 {name=l103 lab=vcp}
-C {lab_pin.sym} -380 1620 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} -420 1620 0 0 {name=l111 lab=vcp}
+C {lab_pin.sym} -380 1620 0 1 {name=l112 lab=vdd}
 T {wide for low vdsat} -285 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1500 0 0 {name=MDP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -80 1500 -80 1470 {lab=vdd}
-C {lab_pin.sym} -120 1500 0 0 {name=l105 lab=vbpt}
-C {lab_pin.sym} -80 1470 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} -120 1500 0 0 {name=l113 lab=vbpt}
+C {lab_pin.sym} -80 1470 0 1 {name=l114 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1620 0 0 {name=MDP7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -120 1620 0 0 {name=l107 lab=vcp}
-C {lab_pin.sym} -80 1620 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} -120 1620 0 0 {name=l115 lab=vcp}
+C {lab_pin.sym} -80 1620 0 1 {name=l116 lab=vdd}
 N -380 1530 -380 1590 {lab=MDft1}
 N -80 1530 -80 1590 {lab=MDft2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1760 0 0 {name=MDN4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -420 1760 0 0 {name=l109 lab=vcn}
-C {lab_pin.sym} -380 1760 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} -420 1760 0 0 {name=l117 lab=vcn}
+C {lab_pin.sym} -380 1760 0 1 {name=l118 lab=vss}
 T {output down to 0.3 V} -285 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 1760 0 0 {name=MDN5 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 1760 0 0 {name=l111 lab=vcn}
-C {lab_pin.sym} -80 1760 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} -120 1760 0 0 {name=l119 lab=vcn}
+C {lab_pin.sym} -80 1760 0 1 {name=l120 lab=vss}
 N -380 1650 -380 1730 {lab=MDo1}
 N -80 1650 -80 1730 {lab=dummy}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1880 0 0 {name=MDN6 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -380 1880 -380 1910 {lab=vss}
-C {lab_pin.sym} -380 1910 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} -380 1910 0 1 {name=l121 lab=vss}
 T {low-voltage cascode mirror} -285 1870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 1880 0 0 {name=MDN7 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -80 1880 -80 1910 {lab=vss}
-C {lab_pin.sym} -80 1910 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} -80 1910 0 1 {name=l122 lab=vss}
 N -380 1790 -380 1850 {lab=MDfb1}
 N -80 1790 -80 1850 {lab=MDfb2}
 N -380 1690 -460 1690 {lab=MDo1}
@@ -314,81 +342,81 @@ N -140 1930 -140 1880 {lab=MDo1}
 N -140 1880 -120 1880 {lab=MDo1}
 N -460 1880 -420 1880 {lab=MDo1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 2060 0 0 {name=MDN1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -620 2060 0 0 {name=l115 lab=vout}
-C {lab_pin.sym} -580 2060 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} -620 2060 0 0 {name=l123 lab=vout}
+C {lab_pin.sym} -580 2060 0 1 {name=l124 lab=vss}
 T {nmos and pmos pairs, one conducts over 0.3 to 0.9 V} -485 2050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2060 0 0 {name=MDN2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 2060 0 0 {name=l117 lab=dummy}
-C {lab_pin.sym} 120 2060 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 80 2060 0 0 {name=l125 lab=dummy}
+C {lab_pin.sym} 120 2060 0 1 {name=l126 lab=vss}
 N -580 2030 -580 1560 {lab=MDft1}
 N -580 1560 -380 1560 {lab=MDft1}
 N 120 2030 120 1560 {lab=MDft2}
 N 120 1560 -80 1560 {lab=MDft2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -250 2200 0 0 {name=MDN3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -230 2200 -230 2230 {lab=vss}
-C {lab_pin.sym} -270 2200 0 0 {name=l119 lab=vbn}
-C {lab_pin.sym} -230 2230 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} -270 2200 0 0 {name=l127 lab=vbn}
+C {lab_pin.sym} -230 2230 0 1 {name=l128 lab=vss}
 T {10 uA tail} -135 2190 0 0 0.15 0.15 {}
 N -580 2090 -580 2140 {lab=MDtn}
 N -580 2140 120 2140 {lab=MDtn}
 N 120 2140 120 2090 {lab=MDtn}
 N -230 2140 -230 2170 {lab=MDtn}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 1800 0 0 {name=MDP1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -820 1800 0 0 {name=l121 lab=vout}
-C {lab_pin.sym} -780 1800 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} -820 1800 0 0 {name=l129 lab=vout}
+C {lab_pin.sym} -780 1800 0 1 {name=l130 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=MDP2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1800 0 0 {name=l123 lab=dummy}
-C {lab_pin.sym} 320 1800 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} 280 1800 0 0 {name=l131 lab=dummy}
+C {lab_pin.sym} 320 1800 0 1 {name=l132 lab=vdd}
 N -780 1830 -780 1850 {lab=MDfb1}
 N -780 1850 -380 1850 {lab=MDfb1}
 N 320 1830 320 1850 {lab=MDfb2}
 N 320 1850 -80 1850 {lab=MDfb2}
 C {sg13g2_pr/sg13_lv_pmos.sym} -250 1340 0 0 {name=MDP3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -230 1340 -230 1310 {lab=vdd}
-C {lab_pin.sym} -270 1340 0 0 {name=l125 lab=vbpt}
-C {lab_pin.sym} -230 1310 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} -270 1340 0 0 {name=l133 lab=vbpt}
+C {lab_pin.sym} -230 1310 0 1 {name=l134 lab=vdd}
 T {10 uA tail} -135 1330 0 0 0.15 0.15 {}
 N -780 1770 -780 1420 {lab=MDtp}
 N -780 1420 320 1420 {lab=MDtp}
 N 320 1420 320 1770 {lab=MDtp}
 N -230 1370 -230 1420 {lab=MDtp}
 T {cascodes give the gain, within 2.2 mV of vout} -60 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} -80 1650 0 1 {name=l127 lab=dummy}
+C {lab_pin.sym} -80 1650 0 1 {name=l135 lab=dummy}
 T {replica amplifier} 1000 1380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1500 0 0 {name=MAP4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 1500 1320 1470 {lab=vdd}
-C {lab_pin.sym} 1280 1500 0 0 {name=l128 lab=vbpt}
-C {lab_pin.sym} 1320 1470 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 1280 1500 0 0 {name=l136 lab=vbpt}
+C {lab_pin.sym} 1320 1470 0 1 {name=l137 lab=vdd}
 T {10 uA, twice the pair share} 1415 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1620 0 0 {name=MAP6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1620 0 0 {name=l130 lab=vcp}
-C {lab_pin.sym} 1320 1620 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 1280 1620 0 0 {name=l138 lab=vcp}
+C {lab_pin.sym} 1320 1620 0 1 {name=l139 lab=vdd}
 T {wide for low vdsat} 1415 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=MAP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1500 1620 1470 {lab=vdd}
-C {lab_pin.sym} 1580 1500 0 0 {name=l132 lab=vbpt}
-C {lab_pin.sym} 1620 1470 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 1580 1500 0 0 {name=l140 lab=vbpt}
+C {lab_pin.sym} 1620 1470 0 1 {name=l141 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1620 0 0 {name=MAP7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1620 0 0 {name=l134 lab=vcp}
-C {lab_pin.sym} 1620 1620 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 1580 1620 0 0 {name=l142 lab=vcp}
+C {lab_pin.sym} 1620 1620 0 1 {name=l143 lab=vdd}
 N 1320 1530 1320 1590 {lab=MAft1}
 N 1620 1530 1620 1590 {lab=MAft2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1760 0 0 {name=MAN4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1760 0 0 {name=l136 lab=vcn}
-C {lab_pin.sym} 1320 1760 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1280 1760 0 0 {name=l144 lab=vcn}
+C {lab_pin.sym} 1320 1760 0 1 {name=l145 lab=vss}
 T {output down to 0.3 V} 1415 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1760 0 0 {name=MAN5 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1760 0 0 {name=l138 lab=vcn}
-C {lab_pin.sym} 1620 1760 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1580 1760 0 0 {name=l146 lab=vcn}
+C {lab_pin.sym} 1620 1760 0 1 {name=l147 lab=vss}
 N 1320 1650 1320 1730 {lab=MAo1}
 N 1620 1650 1620 1730 {lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1880 0 0 {name=MAN6 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 1880 1320 1910 {lab=vss}
-C {lab_pin.sym} 1320 1910 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 1320 1910 0 1 {name=l148 lab=vss}
 T {low-voltage cascode mirror} 1415 1870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1880 0 0 {name=MAN7 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1620 1880 1620 1910 {lab=vss}
-C {lab_pin.sym} 1620 1910 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 1620 1910 0 1 {name=l149 lab=vss}
 N 1320 1790 1320 1850 {lab=MAfb1}
 N 1620 1790 1620 1850 {lab=MAfb2}
 N 1320 1690 1240 1690 {lab=MAo1}
@@ -398,61 +426,61 @@ N 1560 1930 1560 1880 {lab=MAo1}
 N 1560 1880 1580 1880 {lab=MAo1}
 N 1240 1880 1280 1880 {lab=MAo1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2060 0 0 {name=MAN1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 2060 0 0 {name=l142 lab=replica}
-C {lab_pin.sym} 1120 2060 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 1080 2060 0 0 {name=l150 lab=replica}
+C {lab_pin.sym} 1120 2060 0 1 {name=l151 lab=vss}
 T {same amplifier, output on vbp} 1215 2050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2060 0 0 {name=MAN2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 2060 0 0 {name=l144 lab=vout}
-C {lab_pin.sym} 1820 2060 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 1780 2060 0 0 {name=l152 lab=vout}
+C {lab_pin.sym} 1820 2060 0 1 {name=l153 lab=vss}
 N 1120 2030 1120 1560 {lab=MAft1}
 N 1120 1560 1320 1560 {lab=MAft1}
 N 1820 2030 1820 1560 {lab=MAft2}
 N 1820 1560 1620 1560 {lab=MAft2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 2200 0 0 {name=MAN3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1470 2200 1470 2230 {lab=vss}
-C {lab_pin.sym} 1430 2200 0 0 {name=l146 lab=vbn}
-C {lab_pin.sym} 1470 2230 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 1430 2200 0 0 {name=l154 lab=vbn}
+C {lab_pin.sym} 1470 2230 0 1 {name=l155 lab=vss}
 T {10 uA tail} 1565 2190 0 0 0.15 0.15 {}
 N 1120 2090 1120 2140 {lab=MAtn}
 N 1120 2140 1820 2140 {lab=MAtn}
 N 1820 2140 1820 2090 {lab=MAtn}
 N 1470 2140 1470 2170 {lab=MAtn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MAP1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 1800 0 0 {name=l148 lab=replica}
-C {lab_pin.sym} 920 1800 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 880 1800 0 0 {name=l156 lab=replica}
+C {lab_pin.sym} 920 1800 0 1 {name=l157 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=MAP2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 1800 0 0 {name=l150 lab=vout}
-C {lab_pin.sym} 2020 1800 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 1980 1800 0 0 {name=l158 lab=vout}
+C {lab_pin.sym} 2020 1800 0 1 {name=l159 lab=vdd}
 N 920 1830 920 1850 {lab=MAfb1}
 N 920 1850 1320 1850 {lab=MAfb1}
 N 2020 1830 2020 1850 {lab=MAfb2}
 N 2020 1850 1620 1850 {lab=MAfb2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 1340 0 0 {name=MAP3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1470 1340 1470 1310 {lab=vdd}
-C {lab_pin.sym} 1430 1340 0 0 {name=l152 lab=vbpt}
-C {lab_pin.sym} 1470 1310 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 1430 1340 0 0 {name=l160 lab=vbpt}
+C {lab_pin.sym} 1470 1310 0 1 {name=l161 lab=vdd}
 T {10 uA tail} 1565 1330 0 0 0.15 0.15 {}
 N 920 1770 920 1420 {lab=MAtp}
 N 920 1420 2020 1420 {lab=MAtp}
 N 2020 1420 2020 1770 {lab=MAtp}
 N 1470 1370 1470 1420 {lab=MAtp}
 T {single stage, pole on the 2 pF of vbp} 1640 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1650 0 1 {name=l154 lab=vbp}
+C {lab_pin.sym} 1620 1650 0 1 {name=l162 lab=vbp}
 T {preset follower} -900 2300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 2600 0 0 {name=MQN1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -820 2600 0 0 {name=l155 lab=vmid}
-C {lab_pin.sym} -780 2600 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} -820 2600 0 0 {name=l163 lab=vmid}
+C {lab_pin.sym} -780 2600 0 1 {name=l164 lab=vss}
 T {nmos pair, vmid is near vdd/2} -685 2590 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 2600 0 0 {name=MQN2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -480 2600 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} -480 2600 0 1 {name=l165 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -650 2740 0 0 {name=MQN3 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -670 2740 0 0 {name=l158 lab=vbn}
-C {lab_pin.sym} -630 2740 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} -670 2740 0 0 {name=l166 lab=vbn}
+C {lab_pin.sym} -630 2740 0 1 {name=l167 lab=vss}
 T {60 uA tail, on only during preset} -535 2730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -650 2840 0 0 {name=MQN4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -630 2840 -630 2870 {lab=vss}
-C {lab_pin.sym} -670 2840 0 0 {name=l160 lab=preset}
-C {lab_pin.sym} -630 2870 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} -670 2840 0 0 {name=l168 lab=preset}
+C {lab_pin.sym} -630 2870 0 1 {name=l169 lab=vss}
 N -780 2630 -780 2660 {lab=qtn}
 N -780 2660 -480 2660 {lab=qtn}
 N -480 2660 -480 2630 {lab=qtn}
@@ -460,10 +488,10 @@ N -630 2660 -630 2710 {lab=qtn}
 N -630 2770 -630 2810 {lab=qts}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 2460 0 0 {name=MQP1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -780 2460 -780 2430 {lab=vdd}
-C {lab_pin.sym} -780 2430 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} -780 2430 0 1 {name=l170 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 2460 0 0 {name=MQP2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -480 2460 -480 2430 {lab=vdd}
-C {lab_pin.sym} -480 2430 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} -480 2430 0 1 {name=l171 lab=vdd}
 N -780 2490 -780 2570 {lab=qda}
 N -480 2490 -480 2570 {lab=pbuf}
 N -820 2460 -820 2410 {lab=qda}
@@ -475,16 +503,16 @@ N -520 2600 -540 2560 {lab=pbuf}
 N -540 2560 -480 2560 {lab=pbuf}
 N -480 2560 -300 2560 {lab=pbuf}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 2590 0 0 {name=MQS1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 2560 0 1 {name=l164 lab=vout}
-C {lab_pin.sym} -220 2590 0 0 {name=l165 lab=preset}
-C {lab_pin.sym} -180 2590 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} -180 2560 0 1 {name=l172 lab=vout}
+C {lab_pin.sym} -220 2590 0 0 {name=l173 lab=preset}
+C {lab_pin.sym} -180 2590 0 1 {name=l174 lab=vss}
 T {transmission gate, both halves conduct at vmid} -85 2580 0 0 0.15 0.15 {}
 N -300 2560 -300 2660 {lab=pbuf}
 N -300 2660 -180 2660 {lab=pbuf}
 N -180 2660 -180 2620 {lab=pbuf}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2800 0 0 {name=MQS2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2830 0 1 {name=l167 lab=vout}
-C {lab_pin.sym} 80 2800 0 0 {name=l168 lab=presetb}
-C {lab_pin.sym} 120 2800 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 120 2830 0 1 {name=l175 lab=vout}
+C {lab_pin.sym} 80 2800 0 0 {name=l176 lab=presetb}
+C {lab_pin.sym} 120 2800 0 1 {name=l177 lab=vdd}
 N -180 2660 120 2660 {lab=pbuf}
 N 120 2660 120 2770 {lab=pbuf}
