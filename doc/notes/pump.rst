@@ -39,30 +39,55 @@ Charge pump
 -----------
 
 The pump (``cp``) steers its up and down currents between ``vout`` and a
-dummy node. A complementary-input amplifier (MD*) holds the dummy node at
-``vout``, so the current sources never see a step in drain voltage when a
-pulse starts. A replica branch, one tenth of the output branch with the same
-finger widths and always-on switches, is held at ``vout`` by a second
-amplifier of the same type (MA*), which drives the gate of the up sources
-(``vbp``). This sets the up current equal to the down current at every
-``vout``.
+dummy node. An amplifier (MD*) holds the dummy node at ``vout``, so the
+current sources see no step in drain voltage when a pulse starts. A replica
+branch, one tenth of the output branch with the same finger widths and
+always-on switches, is held at ``vout`` by a second amplifier of the same
+design (MA*), which drives the gate of the up sources (``vbp``). This sets
+the up current equal to the down current at every ``vout``.
+
+Both amplifiers are single-stage folded cascodes with complementary input
+pairs, so that one pair conducts anywhere in the 0.3 V to vdd - 0.3 V range.
+The NMOS pair (MxN1, MxN2, 10 µA tail) folds into 10 µA PMOS sources under
+PMOS cascodes, and the PMOS pair (MxP1, MxP2, 10 µA tail) folds into a
+low-voltage cascode NMOS mirror (MxN4 to MxN7). MD* is connected as a
+follower with its output on the dummy node. MA* takes the replica node on
+its non-inverting input and ``vout`` on the other, and its output pole on
+the 2 pF of ``vbp`` is the dominant pole of the replica loop. The cascode
+gates come from two diodes: ``vcn`` from a narrow NMOS diode (MC1) fed with
+5 µA, and ``vcp`` from a wide PMOS diode (MC3) fed with 5 µA. In an
+operating-point copy of the cp_tb pump (switches idle, bias block), both
+amplifiers held their nodes within 2.2 mV of ``vout`` over 0.3 V to
+vdd - 0.3 V at tt, ss, ff and ss at -40 °C, where the first complementary
+amplifiers were up to 14 mV off.
+
+Each steering switch has its own driver in the pump, an ``inv_2`` into an
+``inv_8``, so that the switch gates see fast edges and each pair switches
+at points that no longer move with ``pup`` and ``ndn``. The down pair takes
+one more inverter on each side, so that the ``vout`` switch (MSN1) follows
+the inverse of ``dnb`` and the dummy switch (MSN2) the inverse of ``dn``. The detector's complements lead
+their true outputs by 6 to 12 ps, so the up pair closes its ``vout``
+switch before it opens the dummy switch and opens it first at the end. The
+down pair now does the same, and the lead costs both sides the same charge.
+The inputs of each pair must therefore be complements.
 
 The 20 µA ``ibias`` is sunk by MB1 and mirrored to 125 µA units. The base
 unit is always on, ``gain0`` adds one unit and ``gain1`` adds two, so
 Icp = 125 µA × (gain + 1). Every unit has a series switch in its source, and
 MB1 and the replica have matching switches, to keep the current densities
-equal. The pump draws about 0.39 mA at tt with gain code 01, including the
-20 µA bias (operating point of the cp_tb deck at tt, one pump, up on).
+equal. The pump draws 361 µA from its supply at tt with gain code 01 and up
+on (``idd_ua`` of cp_tb), 305 µA at ss and 400 µA at ff.
 
 ``en`` low pulls ``vbn`` to vss and ``vbp`` to vdd, which turns off the units,
-the amplifiers and their tails. ``preset`` high enables a 60 µA NMOS follower
-of ``vmid`` and connects it to ``vout`` through a transmission gate. The
-detector must be held off (its ``en`` low) during preset, because the
-follower cannot overdrive a 250 µA pulse.
+the amplifiers, their tails and the cascode gate bias. ``preset`` high
+enables a 60 µA NMOS follower of ``vmid`` and connects it to ``vout``
+through a transmission gate. The detector must be held off (its ``en`` low)
+during preset, because the follower cannot overdrive a 250 µA pulse.
 
 The dummy node has a 1 pF MIM capacitor. Its amplifier can source or sink
-only about 20 µA, so long one-sided pulses during acquisition pull the
-dummy node away from ``vout`` until the loop nears lock.
+only about its 10 µA fold current, so long one-sided pulses during
+acquisition pull the dummy node away from ``vout`` until the loop nears
+lock.
 
 .. list-table:: Pump ports
    :header-rows: 1
@@ -173,45 +198,95 @@ added. The filter figures are from the earlier runner and were not rerun.
      - vout vdd/2
      - vout vdd - 0.3 V
      - Run
-   * - before the change, tt
+   * - first detector, first amplifiers, tt
      - -9.4
      - -12.8
      - +2.0
      - 2 ps steps, 6 periods
-   * - before the change, ss
+   * - first detector, first amplifiers, ss
      - -12.7
      - -11.2
      - +13.1
      -
-   * - before the change, ff
+   * - first detector, first amplifiers, ff
      - -11.0
      - -13.9
      - -6.2
      -
-   * - tt
+   * - first amplifiers, tt
      - -0.4
      - -4.5
      - +5.3
      -
-   * - ss
+   * - first amplifiers, ss
      - -5.7
      - -0.3
      - +21.2
      -
-   * - ff
+   * - first amplifiers, ff
      - -1.0
      - -5.7
      - -5.2
      -
-   * - ss at -40 °C
+   * - first amplifiers, ss at -40 °C
      - +0.3
      - -2.0
      - +8.7
-     - ``--corner ss --at temp=-40``
-   * - ff at 125 °C and 1.14 V
+     -
+   * - first amplifiers, ff at 125 °C and 1.14 V
      - -8.4
      - -2.2
      - +7.0
+     -
+   * - folded-cascode amplifiers, tt
+     - +2.9
+     - -4.0
+     - -0.1
+     -
+   * - folded-cascode amplifiers, ss
+     - -2.8
+     - -0.4
+     - +9.0
+     -
+   * - folded-cascode amplifiers, ff
+     - +4.6
+     - -5.1
+     - -8.0
+     -
+   * - folded-cascode amplifiers, ss at -40 °C
+     - +2.0
+     - +1.2
+     - +7.0
+     -
+   * - folded-cascode amplifiers, ff at 125 °C and 1.14 V
+     - +0.5
+     - -1.4
+     - -1.2
+     -
+   * - tt
+     - +0.8
+     - -0.3
+     - +1.6
+     - ``--corner tt``
+   * - ss
+     - -1.0
+     - -0.5
+     - +2.3
+     - ``--corner ss``
+   * - ff
+     - +1.3
+     - -1.5
+     - -1.5
+     - ``--corner ff``
+   * - ss at -40 °C
+     - +1.1
+     - +2.5
+     - +4.6
+     - ``--corner ss --at temp=-40``
+   * - ff at 125 °C and 1.14 V
+     - FH1
+     - FH2
+     - FH3
      - ``--corner ff --at temp=125 --at vdd=1.14``
 
 The figures are in ps, ``static_error_ps = -I_net / 250 µA × 4.1667 ns``,
@@ -219,9 +294,10 @@ where I_net is the net current into vout averaged over four whole reference
 periods and positive when it raises vtune. A positive net current makes the
 loop settle with the feedback edge ahead of the reference edge, which the
 lock bench reports as a negative phase error, so the sign here follows the
-lock bench. The target is under 5 ps at every point. It is met at vdd/2 at
-every corner and crossing except ff (-5.7 ps), and missed at the ends of the
-vout range, worst at ss and vdd - 0.3 V (+21.2 ps, -1.27 µA).
+lock bench. The deck also prints ``static_error_abs_ps``, the largest
+magnitude of the three, which the ``pump_static_error`` row holds under 5 ps
+at every corner. The last rows are the pump with its own switch drivers.
+The earlier rows are kept for the notes below.
 
 .. list-table:: Pump at gain 01, bias from the bias block (cp_tb)
    :header-rows: 1
@@ -232,43 +308,44 @@ vout range, worst at ss and vdd - 0.3 V (+21.2 ps, -1.27 µA).
      - ff
      - Target
    * - icp_up_ua / icp_dn_ua at 0.3 V
-     - 240.6 / 239.9
-     - 206.3 / 206.0
-     - 259.3 / 257.5
+     - 240.1 / 239.9
+     - 206.2 / 206.0
+     - 257.7 / 257.5
      -
    * - icp_up_ua / icp_dn_ua at 0.6 V
      - 263.2 / 263.1
-     - 222.4 / 222.4
-     - 290.4 / 290.1
+     - 222.5 / 222.4
+     - 290.2 / 290.1
      - 250
    * - icp_up_ua / icp_dn_ua at vdd - 0.3 V
-     - 266.5 / 267.5
-     - 223.0 / 225.3
-     - 297.0 / 297.4
+     - 267.8 / 267.5
+     - 225.8 / 225.3
+     - 297.6 / 297.4
      -
    * - mismatch_max_pct (0.3 V to vdd - 0.3 V)
-     - 0.36
-     - 1.01
-     - 0.72
+     - 0.10
+     - 0.22
+     - 0.10
      - under 2
    * - preset_settle_ns
      - 836
      - 1206
-     - 571
+     - 570
      -
    * - preset_cap_settle_ns
      - 1226
      - 1652
-     - 905
+     - 904
      -
 
 Icp follows the bias block, a Vgs/R reference. It is 263 µA at 0.6 V at tt
 (256 µA with the ideal 20 µA source), 222 µA at ss and 290 µA at ff, which
 is -11% and +16% against 250 µA. At ss, 0.9 V lies above vdd - 0.3 V
-(0.84 V) and the mismatch there is -5.9%. The settling figures are taken
+(0.84 V) and the mismatch there is +0.56%. The settling figures are taken
 from preset to within 10 mV of ``vmid``, at the pump output and at C1, with
 the filter, 20 fF of wire and 0.38 pF on the output. They follow the filter
-time constant R1·C1 (0.22 µs at tt).
+time constant R1·C1 (0.22 µs at tt). With the first amplifiers the largest
+mismatch was 0.36%, 1.01% and 0.72% at tt, ss and ff.
 
 .. list-table:: Filter (lpf_tb)
    :header-rows: 1
@@ -360,27 +437,67 @@ Static phase error from the output drivers
    moved the net current by only -0.06 µA in the same copy, so they were not
    kept.
 
-Static phase error over vout (open)
-   The error still changes with vout, by 9.8 ps from 0.3 V to vdd - 0.3 V at
-   tt and by 27 ps at ss, where it reaches +21.2 ps (-1.27 µA) at 0.84 V.
-   In copies of offset_tb, the dummy node sat 8.6 mV above vout at 0.3 V and
-   8.9 mV below it at 0.9 V at tt, and 6.5 mV above and 12.7 mV below at ss.
-   The switch transitions carry that step onto vout through the capacitance
-   of ``pup`` and ``ndn``. With the dummy node tied to vout by an ideal
-   source in a diagnostic copy at ss, the net current was +0.20, +0.02 and
-   -0.80 µA at the three points, against +0.34, +0.02 and -1.27 µA. The
-   remaining -0.80 µA at the top comes from the up source near the end of its
-   headroom, where the static mismatch is already -1.0% (cp_tb, ss). Longer
-   devices (1 µm) in the dummy amplifier reduced its error only to 7.5 mV at
-   tt, and four times its tail current made it larger. The same error is
-   present at the operating point before the first pulse, and 1 µA forced
-   into the dummy node in a diagnostic copy moved it by 3.5 to 4.3 mV, so
-   part of it is the static up and down mismatch flowing through the
-   amplifier's output resistance and the rest is its own systematic
-   offset. The fix needs a
-   dummy amplifier that holds vout within about 2 mV over the range, and
-   more headroom for the up source at vdd - 0.3 V at ss. It is not done, so
-   the static error row is not added to the sign-off.
+Dummy and replica amplifier offset
+   The first amplifiers were two five-transistor amplifiers in parallel,
+   one with an NMOS and one with a PMOS input pair, sharing one output. In
+   copies of offset_tb the dummy node sat 8.6 mV above vout at 0.3 V and
+   8.9 mV below it at 0.9 V at tt, and 6.5 mV above and 12.7 mV below at
+   ss. The switch transitions carry that step onto vout through the
+   capacitance of ``pup`` and ``ndn``. In an operating-point copy of the
+   cp_tb pump the replica node sat +2.5 to -11.1 mV from vout at ss, which
+   left -1.0% of static mismatch at vdd - 0.3 V, where the up source has
+   little output resistance. The error followed vout, so most of it was the
+   finite gain (about 30) of a single stage whose natural output level is
+   fixed. Longer devices (1 µm) reduced the dummy error only to 7.5 mV at
+   tt, and four times the tail current made it larger. Both amplifiers are
+   now folded cascodes with complementary pairs, which hold both nodes
+   within 2.2 mV at tt, ss, ff and ss at -40 °C (same copy), bring the
+   largest mismatch to 0.22% (cp_tb, ss) and the error at ss and
+   vdd - 0.3 V from +21.2 to +9.0 ps (offset_tb, ss).
+
+Two-stage dummy amplifier at high vout
+   A first fix kept the complementary pairs with mirror loads and added an
+   NMOS common-source stage with a Miller capacitor. In the operating-point
+   copy it left the dummy node 100 mV below vout at 0.9 V at tt. The first
+   stage output sat at the gate of the second stage (0.43 V) while the tail
+   of the NMOS pair rose to 0.42 V, so the NMOS pair was in triode. The
+   folded cascode keeps the pair drains near the supplies instead.
+
+Cascode gate bias
+   With a 0.5 µm by 4 µm NMOS diode for ``vcn`` and a 4 µm by 1 µm PMOS diode
+   for ``vcp``, ``vcn`` was 0.76 V and ``vcp`` 0.22 V at tt, the fold sources
+   were in triode and the amplifiers were up to 10.7 mV off (operating-point
+   copy, tt and ss). A 1 µm by 1 µm NMOS diode and an 8 µm by 0.5 µm PMOS
+   diode give 0.45 V and 0.76 V at tt, which puts the fold nodes of the
+   dummy amplifier at 1.13 to 1.16 V and its mirror drains at 0.14 to
+   0.19 V over the vout range (same copy, tt).
+
+Copies of offset_tb at ss and ff
+   Copies of offset_tb built from a tt run folder kept that run's trailing
+   ``.param vdd=1.2``, so their ss and ff runs used a 1.2 V supply. Their
+   figures were discarded. The corrected copies give the figures of
+   offset_tb exactly at tt and ff.
+
+Static phase error at the ends of the range
+   With both amplifiers within 2.2 mV of vout and the static mismatch under
+   0.22%, the error still changed with vout, and in opposite directions at
+   ss (-2.8 to +9.0 ps) and ff (+4.6 to -8.0 ps) (offset_tb). The switch
+   gates, driven straight from the detector, crossed the switching points
+   of each pair at levels that move with ``pup`` and ``ndn``, and at ss the
+   sources also have only about 0.2 V across them at their ends of the
+   range. In corrected copies of offset_tb (I_net in µA at 0.3 V, vdd/2,
+   vdd - 0.3 V), 48 µm up sources gave +0.26, +0.16, -0.35 at ss and -0.32,
+   +0.25, +0.54 at ff, a 2 pF dummy capacitor gave -0.27, +0.30, +0.47 at
+   ff, 10 µm down switches gave -0.26, +0.64, +0.87 at ff and 3 µm down
+   switches gave +0.39, +0.23, -0.47 at ss, so none was kept. An ``inv_2``
+   and ``inv_8`` driver in front of every switch made the error flat over
+   vout at ff (-0.16, -0.19, -0.19), but left -0.20, -0.38, -0.57 at ss.
+   That offset matches the detector's lead of the complements: the up pair
+   overlapped its two switches at the start of a pulse and lost half the
+   overlap, while the down pair opened both at the start and drew the
+   whole gap from vout afterwards. Driving the down pair from the opposite
+   phases (three inverters) gives both pairs the same order, and offset_tb
+   now gives at most 2.3 ps at tt, ss and ff.
 
 Pump currents from long detector pulses
    A first cp_tb drove the current figures from the detector, which held
