@@ -284,9 +284,9 @@ added. The filter figures are from the earlier runner and were not rerun.
      - +4.6
      - ``--corner ss --at temp=-40``
    * - ff at 125 °C and 1.14 V
-     - FH1
-     - FH2
-     - FH3
+     - -1.0
+     - -2.2
+     - -3.6
      - ``--corner ff --at temp=125 --at vdd=1.14``
 
 The figures are in ps, ``static_error_ps = -I_net / 250 µA × 4.1667 ns``,
@@ -446,9 +446,8 @@ Dummy and replica amplifier offset
    capacitance of ``pup`` and ``ndn``. In an operating-point copy of the
    cp_tb pump the replica node sat +2.5 to -11.1 mV from vout at ss, which
    left -1.0% of static mismatch at vdd - 0.3 V, where the up source has
-   little output resistance. The error followed vout, so most of it was the
-   finite gain (about 30) of a single stage whose natural output level is
-   fixed. Longer devices (1 µm) reduced the dummy error only to 7.5 mV at
+   little output resistance. The error followed vout, as the finite gain of a
+   single stage whose natural output level is fixed would make it. Longer devices (1 µm) reduced the dummy error only to 7.5 mV at
    tt, and four times the tail current made it larger. Both amplifiers are
    now folded cascodes with complementary pairs, which hold both nodes
    within 2.2 mV at tt, ss, ff and ss at -40 °C (same copy), bring the
@@ -482,7 +481,7 @@ Static phase error at the ends of the range
    With both amplifiers within 2.2 mV of vout and the static mismatch under
    0.22%, the error still changed with vout, and in opposite directions at
    ss (-2.8 to +9.0 ps) and ff (+4.6 to -8.0 ps) (offset_tb). The switch
-   gates, driven straight from the detector, crossed the switching points
+   gates, driven straight from the detector, probably crossed the switching points
    of each pair at levels that move with ``pup`` and ``ndn``, and at ss the
    sources also have only about 0.2 V across them at their ends of the
    range. In corrected copies of offset_tb (I_net in µA at 0.3 V, vdd/2,
@@ -497,7 +496,7 @@ Static phase error at the ends of the range
    overlap, while the down pair opened both at the start and drew the
    whole gap from vout afterwards. Driving the down pair from the opposite
    phases (three inverters) gives both pairs the same order, and offset_tb
-   now gives at most 2.3 ps at tt, ss and ff.
+   now gives at most 2.3 ps at tt, ss and ff and 4.6 ps at ss and -40 °C.
 
 Pump currents from long detector pulses
    A first cp_tb drove the current figures from the detector, which held
