@@ -33,7 +33,7 @@ vco: netlist
 lock: netlist
 	signoff sim signoff/alcove.toml lock --corner $(CORNER)
 
-# the whole 600 ns on transistors, about two and a half hours of one core at tt
+# the whole 600 ns on transistors after the warm-up, about three hours of one core at tt
 lock-full: netlist
 	signoff sim signoff/alcove.toml lock_full --corner $(CORNER)
 

@@ -27,7 +27,7 @@ STEP = 100e-12
 SETTLE = 600e-9
 CHECK_CYCLES = 10
 RELEASE = 3e-9
-STEP_MAX = 2e-12
+STEP_MAX = 2.5e-12
 
 # the oscillator starts from its enabled operating point and runs this long with the pump idle
 # before any reference edge reaches the detector, so the loop sees its running common mode and swing
