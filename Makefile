@@ -45,9 +45,9 @@ test: netlist
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check ".[plots]"
 	$(PYTHON) doc/plots.py tuning build/signoff/alcove/spec/vco/tt/tuning.csv doc/tuning_tt.png \
-	  "tuning curves, vco bench at tt, schematic, 106 fF divider load"
+	  "band edges, vco bench at tt, schematic, bias block and divider load"
 	$(PYTHON) doc/plots.py lock build/signoff/alcove/spec/lock/tt/settle/wave.txt doc/lock_tt.png \
-	  "lock bench settling run at tt, fitted oscillator and dividers"
+	  "lock bench settling run at tt, model oscillator and dividers, transistor pump"
 
 clean:
 	rm -rf build
