@@ -4,55 +4,85 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -400 0 0 {name=p1 lab=ibias}
-C {ipin.sym} -600 -380 0 0 {name=p2 lab=en}
-C {opin.sym} -600 -360 0 0 {name=p3 lab=vbias}
-C {opin.sym} -600 -350 0 0 {name=p3a lab=pbias}
-C {iopin.sym} -600 -340 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -600 -320 0 0 {name=p5 lab=vss}
+C {ipin.sym} -200 -120 0 0 {name=p1 lab=ibias}
+C {ipin.sym} -200 350 0 0 {name=p2 lab=en}
+C {opin.sym} 640 20 1 0 {name=p3 lab=vbias}
+C {opin.sym} 1100 0 0 0 {name=p4 lab=pbias}
+C {iopin.sym} 1200 -200 0 0 {name=p5 lab=vdd}
+C {iopin.sym} 1200 -170 0 0 {name=p6 lab=vss}
+T {tail reference} -120 -220 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {1.5u: vbias 558 mV at tt, 540 mV at ff while dividing, tails swing around it} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=ibias}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=en}
-C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vbias}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=vbias}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=en_b}
-C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 190 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 240 220 0 0 {name=l14 lab=en}
-C {lab_pin.sym} 280 250 0 0 {name=l15 lab=en_b}
-C {lab_pin.sym} 280 220 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 190 0 0 {name=l17 lab=en_b}
-C {lab_pin.sym} 500 220 0 0 {name=l18 lab=en}
-C {lab_pin.sym} 540 250 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 540 220 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 780 -30 0 0 {name=l21 lab=vbias}
-C {lab_pin.sym} 780 30 0 0 {name=l22 lab=vss}
-T {soaks up clock feedthrough from the gate resistors} 820 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=R1 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -130 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 1100 -70 0 0 {name=l31 lab=pbias}
-C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=R2 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 70 0 0 {name=l32 lab=pbias}
-C {lab_pin.sym} 1100 130 0 0 {name=l33 lab=pdiv}
-T {two 30 kohm halves put the load gates at vdd/2 (604 mV at tt), 20 uA} 1140 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 70 0 0 {name=l34 lab=pdiv}
-C {lab_pin.sym} 1340 100 0 0 {name=l35 lab=en}
-C {lab_pin.sym} 1380 130 0 0 {name=l36 lab=vss}
-C {lab_pin.sym} 1380 100 0 0 {name=l37 lab=vss}
-T {opens the divider with en low, so pbias rises to vdd and the loads turn off} 1420 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1620 0 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l38 lab=pbias}
-C {lab_pin.sym} 1620 30 0 0 {name=l39 lab=vss}
+N -200 -120 20 -120 {lab=ibias}
+N 20 -120 20 -60 {lab=ibias}
+N 20 -30 20 -60 {lab=ibias}
+N -20 0 -20 -60 {lab=ibias}
+N -20 -60 20 -60 {lab=ibias}
+C {lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 0 2 0 {name=l8 lab=vss}
+T {1.5u: vbias near 0.56 V, tails} -180 40 0 0 0.2 0.2 {}
+T {swing around it with the clock} -180 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 -60 180 -60 {lab=ibias}
+N 180 -60 180 -30 {lab=ibias}
+C {lab_pin.sym} 140 0 0 0 {name=l9 lab=en}
+C {lab_pin.sym} 180 0 2 0 {name=l10 lab=vss}
+N 180 30 180 90 {lab=vbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 180 90 320 90 {lab=vbias}
+N 320 90 320 90 {lab=vbias}
+C {lab_pin.sym} 280 120 0 0 {name=l11 lab=en_b}
+C {lab_pin.sym} 320 150 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 320 120 2 0 {name=l13 lab=vss}
+T {M2 passes, M3 grounds vbias with en low} 340 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 440 120 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+N 320 90 440 90 {lab=vbias}
+C {lab_pin.sym} 440 150 0 0 {name=l14 lab=vss}
+T {soaks up clock feedthrough} 460 160 0 0 0.2 0.2 {}
+N 440 90 640 90 {lab=vbias}
+N 640 20 640 90 {lab=vbias}
+T {load reference} 620 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=M7 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 640 90 640 120 {lab=vbias}
+N 640 120 680 120 {lab=vbias}
+C {lab_pin.sym} 720 150 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 720 120 2 0 {name=l16 lab=vss}
+T {3u: twice M1, 40 uA into M8} 740 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=M8 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -90 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 720 -60 2 0 {name=l18 lab=vdd}
+N 720 -30 720 0 {lab=pbias}
+N 680 -60 660 -60 {lab=pbias}
+N 660 -60 660 0 {lab=pbias}
+N 660 0 720 0 {lab=pbias}
+N 720 0 720 90 {lab=pbias}
+T {3u at 40 uA: vsg 0.60 V at tt, so each load} 740 -140 0 0 0.2 0.2 {}
+T {sits at a fixed multiple of this diode's current} 740 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -60 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -90 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 880 -60 2 0 {name=l20 lab=vdd}
+C {lab_pin.sym} 840 -60 0 0 {name=l21 lab=en}
+N 880 -30 880 0 {lab=pbias}
+N 720 0 880 0 {lab=pbias}
+T {en low: pbias to vdd, loads off} 900 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 30 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+N 880 0 1000 0 {lab=pbias}
+C {lab_pin.sym} 1000 60 0 0 {name=l22 lab=vss}
+T {600 fF: holds pbias against} 1020 60 0 0 0.2 0.2 {}
+T {the clock through R3, R4} 1020 80 0 0 0.2 0.2 {}
+N 1000 0 1100 0 {lab=pbias}
+T {enable inverter} -120 250 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 20 300 2 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 20 430 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 20 400 2 0 {name=l26 lab=vss}
+N 20 330 20 350 {lab=en_b}
+N 20 350 20 370 {lab=en_b}
+N 20 350 100 350 {lab=en_b}
+C {lab_pin.sym} 100 350 2 0 {name=l27 lab=en_b}
+N -20 300 -60 300 {lab=en}
+N -60 300 -60 350 {lab=en}
+N -60 350 -60 400 {lab=en}
+N -60 400 -20 400 {lab=en}
+N -200 350 -60 350 {lab=en}
