@@ -11,7 +11,7 @@ C {opin.sym} 1100 0 0 0 {name=p4 lab=pbias}
 C {iopin.sym} 1200 -200 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 1200 -170 0 0 {name=p6 lab=vss}
 T {tail reference} -120 -220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -200 -120 20 -120 {lab=ibias}
 N 20 -120 20 -60 {lab=ibias}
 N 20 -30 20 -60 {lab=ibias}
@@ -41,13 +41,13 @@ T {soaks up clock feedthrough} 460 160 0 0 0.2 0.2 {}
 N 440 90 640 90 {lab=vbias}
 N 640 20 640 90 {lab=vbias}
 T {load reference} 620 -220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=M7 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=M7 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 640 90 640 120 {lab=vbias}
 N 640 120 680 120 {lab=vbias}
 C {lab_pin.sym} 720 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 720 120 2 0 {name=l16 lab=vss}
 T {3u: twice M1, 40 uA into M8} 740 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=M8 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=M8 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -90 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 720 -60 2 0 {name=l18 lab=vdd}
 N 720 -30 720 0 {lab=pbias}
