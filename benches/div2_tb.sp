@@ -13,13 +13,14 @@ div2 testbench: 7.68 GHz oscillator drive, trim ranges and sizing checks
 .param code_iq=32
 .param code_i=16
 .param code_q=16
+.param en_on=1
 .options method=trap
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vdut vdd vdd_dut 0
 ibias vdd ibias 20u
-ven en 0 {vdd}
+ven en 0 {vdd*en_on}
 
 * oscillator drive, 50 ohm per side stands for the tank
 vckp srcp 0 sin({vdd/2} {amp} {fin} 0 0 0)
@@ -78,11 +79,12 @@ xwire_qp qp vss cparasitic C=5f
 xwire_qn qn vss cparasitic C=5f
 
 * load resistance probe: a spare latch with both tails off (vbias at vss), its
-* load gates biased at vdd/2 and both outputs held 0.1 V below vdd, so that
+* load gates biased from a div2_bias of its own and both outputs held 0.1 V below vdd, so that
 * the hold source carries only the load current. Its clocks come from their
 * own copy of the drive, and its load legs are wired at the centre code
 * (16 on each side).
-vmidsupply midsupply 0 {vdd/2}
+ibias_probe vdd ibias_probe 20u
+xprobe_bias ibias_probe vdd probe_vbias probe_pbias vdd vss div2_bias
 vprobep probe_srcp 0 sin({vdd/2} {amp} {fin} 0 0 0)
 vproben probe_srcn 0 sin({vdd/2} {amp} {fin} 0 0 180)
 rprobep probe_srcp probe_ck 50
@@ -90,7 +92,7 @@ rproben probe_srcn probe_ckb 50
 vhold_q vdd_hold probe_q 0
 vhold_qb vdd_hold probe_qb 0
 vhold vdd_hold 0 {vdd-0.1}
-xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss midsupply
+xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss probe_pbias
 + trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
 + vss vdd vdd vdd vdd vdd vss vss vss vss vdd vss div2_latch
 
@@ -110,7 +112,7 @@ vgm_ckb gm_srckb 0 {vdd/2+amp}
 rgm_ck gm_srck gm_ck 50
 rgm_ckb gm_srckb gm_ckb 50
 vgm_bias gm_bias 0 {gm_vbias}
-xgm vss vss gm_q gm_qb gm_ck gm_ckb gm_bias midsupply
+xgm vss vss gm_q gm_qb gm_ck gm_ckb gm_bias probe_pbias
 + trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
 + vss vdd vdd vdd vdd vdd vss vss vss vss vdd vss div2_latch
 vgm_balance gm_q gm_qb 0
@@ -123,8 +125,11 @@ let period_expected = 2 / 7.68e9
 let failed = 0
 let case = 0
 
-* centre, trim_iq 0 and 63, trim_duty_i 0 and 31
-while case < 5
+let step_max = 0
+let tstep = 1 / (50 * 7.68e9)
+
+* centre, trim_iq 0 and 63, trim_duty_i 0 and 31, trim_duty_q 0 and 31
+while case < 7
   if case = 1
     alterparam code_iq = 0
   end
@@ -138,8 +143,15 @@ while case < 5
   if case = 4
     alterparam code_i = 31
   end
+  if case = 5
+    alterparam code_i = 16
+    alterparam code_q = 0
+  end
+  if case = 6
+    alterparam code_q = 31
+  end
   reset
-  tran 0.5p 9n 0 0.5p
+  tran $&tstep 9n 0 $&tstep
 
   let vi = v(ip) - v(in)
   let vq = v(qp) - v(qn)
@@ -161,6 +173,38 @@ while case < 5
   meas tran isup avg i(vdut) from=6.5n to=9n
   meas tran vmax max v(ip) from=6.5n to=9n
   meas tran vmin min v(ip) from=6.5n to=9n
+  * largest step between successive I and Q periods over six periods
+  let ti = vector(7)
+  let tq = vector(7)
+  let k = 0
+  let missing = 0
+  while k < 7
+    let kk = k + 1
+    let tx = -1
+    let ty = -1
+    meas tran tx when vi=0 rise=$&kk td=6.5n
+    meas tran ty when vq=0 rise=$&kk td=6.5n
+    if (tx < 0) | (ty < 0)
+      let missing = 1
+    end
+    let ti[k] = tx
+    let tq[k] = ty
+    let k = k + 1
+  end
+  if missing = 0
+    let pi_all = ti[1,6] - ti[0,5]
+    let pq_all = tq[1,6] - tq[0,5]
+    let step_case = maximum(abs(pi_all[1,5] - pi_all[0,4]))
+    let step_q = maximum(abs(pq_all[1,5] - pq_all[0,4]))
+    if step_q > step_case
+      let step_case = step_q
+    end
+    if step_case > step_max
+      let step_max = step_case
+    end
+  else
+    let step_max = 1
+  end
   if (tr1 < 0) | (tf1 < 0) | (tr2 < 0) | (tq1 < 0) | (tqf < 0) | (tq2 < 0) | (isup < 0) | (vmin < 0)
     echo "case $&case: a measurement failed"
     let failed = failed + 1
@@ -194,6 +238,12 @@ while case < 5
     if case = 4
       echo "duty_i_pct_code31 = $&duty_i_pct"
       echo "iq_error_deg_duty_code31 = $&iq_error_deg"
+    end
+    if case = 5
+      echo "duty_q_pct_code0 = $&duty_q_pct"
+    end
+    if case = 6
+      echo "duty_q_pct_code31 = $&duty_q_pct"
     end
   end
 
@@ -251,8 +301,30 @@ while case < 5
   let case = case + 1
 end
 
+let period_step_max_ps = 1e12 * step_max
+print period_step_max_ps
+* every output period within 1 ps of the one before, at every code
+if step_max > 1e-12
+  let failed = failed + 1
+end
+
+* disabled, clock running, then clock stopped
+alterparam code_q = 16
+alterparam en_on = 0
+reset
+tran $&tstep 3n 0 $&tstep
+let ioff = -1
+meas tran ioff avg i(vdut) from=1n to=3n
+let off_running_ua = 1e6 * ioff
+alterparam amp = 0
+reset
+op
+let off_stopped_ua = 1e6 * i(vdut)
+print off_running_ua off_stopped_ua
+alterparam amp = 0.45
+alterparam en_on = 1
+
 * load capacitance: 30 fF input, 5 fF wire, the slave input gate with overlaps
-alterparam code_i = 16
 reset
 op
 let cgate = @n.xdut.xslave.xm7.nsg13_lv_nmos[cgg] + @n.xdut.xslave.xm7.nsg13_lv_nmos[cgsol] + @n.xdut.xslave.xm7.nsg13_lv_nmos[cgdol]
