@@ -127,6 +127,8 @@ let case = 0
 
 let step_max = 0
 let tstep = 1 / (50 * 7.68e9)
+let gm_ron_min = 100
+let probe = 0
 
 * centre, trim_iq 0 and 63, trim_duty_i 0 and 31, trim_duty_q 0 and 31
 while case < 7
@@ -247,6 +249,31 @@ while case < 7
     end
   end
 
+  * regeneration gate peak at centre code and at trim_iq 0 and 63
+  if case < 3
+    let gate_peak = -1
+    meas tran gate_peak max v(xdut.xmaster.gate_regen) from=6.5n to=9n
+    let ck_peak = -1
+    meas tran ck_peak max v(ckp) from=6.5n to=9n
+    let ck_mean = -1
+    meas tran ck_mean avg v(ckp) from=6.5n to=9n
+    let gate_mean = -1
+    meas tran gate_mean avg v(xdut.xmaster.gate_regen) from=6.5n to=9n
+    let regen_share = (gate_peak - gate_mean) / (ck_peak - ck_mean)
+    if case = 0
+      set gate_peak_v0 = $&gate_peak
+      echo "regen_clock_share_code32 = $&regen_share"
+    end
+    if case = 1
+      set gate_peak_v1 = $&gate_peak
+      echo "regen_clock_share_code0 = $&regen_share"
+    end
+    if case = 2
+      set gate_peak_v2 = $&gate_peak
+      echo "regen_clock_share_code63 = $&regen_share"
+    end
+  end
+
   * load on-resistance over each half period, from the probe latch
   if case = 0
     let half = v(vdd) / 2
@@ -274,26 +301,22 @@ while case < 7
     * master gate levels at the latching peak, kept for the regeneration probe
     let vbias_avg = -1
     let pbias_avg = -1
-    let gate_peak = -1
     let pck_low = -1
     let pckb_high = -1
     meas tran vbias_avg avg v(xdut.vbias) from=6.5n to=9n
     meas tran pbias_avg avg v(xdut.pbias) from=6.5n to=9n
-    meas tran gate_peak max v(xdut.xmaster.gate_regen) from=6.5n to=9n
     meas tran pck_low min v(xdut.xmaster.pck) from=6.5n to=9n
     meas tran pckb_high max v(xdut.xmaster.pckb) from=6.5n to=9n
-    if (vbias_avg <= 0) | (pbias_avg <= 0) | (gate_peak <= 0) | (pck_low <= 0) | (pckb_high <= 0)
+    if (vbias_avg <= 0) | (pbias_avg <= 0) | (pck_low <= 0) | (pckb_high <= 0)
       echo "gate levels: a measurement failed"
       let failed = failed + 1
     else
       let vbias_mv = 1000 * vbias_avg
       let pbias_mv = 1000 * pbias_avg
-      let gate_peak_mv = 1000 * gate_peak
       let pck_low_mv = 1000 * pck_low
       let pckb_high_mv = 1000 * pckb_high
-      print vbias_mv pbias_mv gate_peak_mv pck_low_mv pckb_high_mv
+      print vbias_mv pbias_mv pck_low_mv pckb_high_mv
       set vbias_v = $&vbias_avg
-      set gate_peak_v = $&gate_peak
       set pck_low_v = $&pck_low
       set pckb_high_v = $&pckb_high
     end
@@ -316,11 +339,12 @@ tran $&tstep 3n 0 $&tstep
 let ioff = -1
 meas tran ioff avg i(vdut) from=1n to=3n
 let off_running_ua = 1e6 * ioff
+echo "off_running_ua = $&off_running_ua"
 alterparam amp = 0
 reset
 op
 let off_stopped_ua = 1e6 * i(vdut)
-print off_running_ua off_stopped_ua
+echo "off_stopped_ua = $&off_stopped_ua"
 alterparam amp = 0.45
 alterparam en_on = 1
 
@@ -331,44 +355,102 @@ let cgate = @n.xdut.xslave.xm7.nsg13_lv_nmos[cgg] + @n.xdut.xslave.xm7.nsg13_lv_
 let cload_ff = 35 + 1e15 * cgate
 let ron23_limit_ohm = 1 / (2 * 3.14159265 * $f0 * cload_ff * 1e-15)
 print cload_ff ron23_limit_ohm
+let w9 = @n.xdut.xmaster.xm9.nsg13_lv_nmos[w]
+let w78 = @n.xdut.xmaster.xm7.nsg13_lv_nmos[w]
+let w23 = @n.xdut.xmaster.xm2.nsg13_lv_pmos[w]
+let w14 = @n.xdut.xmaster.xm1.nsg13_lv_pmos[w]
+let w56 = @n.xdut.xmaster.xm5.nsg13_lv_nmos[w]
+let w10 = @n.xdut.xmaster.xm10.nsg13_lv_nmos[w]
+let l_min = @n.xdut.xmaster.xm9.nsg13_lv_nmos[l]
+let l_tail_leg = @n.xdut.xmaster.xm20.nsg13_lv_nmos[l]
 
-* regeneration check at the balanced point, centre codes
+* size order of the large-signal method at every code, S = W/L, a leg and its
+* switch in series counted as 1 / (1/S_leg + 1/S_switch)
+let s9 = w9 / l_min
+let s78 = w78 / l_min
+let s14 = w14 / l_min
+let s56 = w56 / l_min
+let unit_tail = 1 / (l_tail_leg / 0.15e-6 + l_min / 0.3e-6)
+let unit_load = 1 / (l_min / 0.15e-6 + l_min / 0.3e-6)
+let s10_low = w10 / l_min
+let s10_high = w10 / l_min + 64 * unit_tail
+let s23_low = w23 / l_min
+let s23_high = w23 / l_min + 32 * unit_load
+print s9 s78 s23_low s23_high s14 s10_low s10_high s56
+let order_ok = (s9 gt s78) & (s78 gt s23_high) & (s23_low gt s14) & (s14 gt s10_high) & (s10_low gt s56)
+echo "size_order_ok = $&order_ok"
+if order_ok = 0
+  let failed = failed + 1
+end
+
+* regeneration check at the balanced point, at trim_iq 32, 0 and 63
 * The levels travel in shell variables because their vectors go with the plot
 * of the first transient.
-if $?gate_peak_v
+if $?gate_peak_v2 & $?pck_low_v
   alterparam gm_vbias = $vbias_v
-  alterparam gm_regen = $gate_peak_v
   alterparam gm_pck = $pck_low_v
   alterparam gm_pckb = $pckb_high_v
-  reset
-  save gm_q gm_qb i(vgm_balance) xgm.gate_regen xgm.pck xgm.pckb
-  save @n.xgm.xm5.nsg13_lv_nmos[gm] @n.xgm.xm1.nsg13_lv_pmos[gds]
-  tran 0.5p 2p 0 0.5p
-  let gm5 = @n.xgm.xm5.nsg13_lv_nmos[gm]
-  let gds1 = @n.xgm.xm1.nsg13_lv_pmos[gds]
-  let gm_regen_mv = 1000 * v(xgm.gate_regen)[0]
-  let gm_pck_mv = 1000 * v(xgm.pck)[0]
-  let gm_pckb_mv = 1000 * v(xgm.pckb)[0]
-  let gm_output_mv = 1000 * v(gm_q)[0]
-  let gm_balance_ua = 1e6 * i(vgm_balance)[0]
-  print gm_regen_mv gm_pck_mv gm_pckb_mv gm_output_mv gm_balance_ua
-  if (length(gm5) < 2) | (length(gds1) < 2)
-    echo "regeneration probe: gm or gds not saved"
-    let failed = failed + 1
-  end
-  if (gm5[0] <= 0) | (gds1[0] <= 0)
-    echo "regeneration probe: no gm or gds"
-    let failed = failed + 1
-  else
-    let gm56_ms = 1000 * gm5[0]
-    let ron14_balanced_ohm = 1 / gds1[0]
-    let gm56_ron14 = gm5[0] / gds1[0]
-    print gm56_ms ron14_balanced_ohm gm56_ron14
+  while probe < 3
+    if probe = 0
+      alterparam code_iq = 32
+      alterparam gm_regen = $gate_peak_v0
+    end
+    if probe = 1
+      alterparam code_iq = 0
+      alterparam gm_regen = $gate_peak_v1
+    end
+    if probe = 2
+      alterparam code_iq = 63
+      alterparam gm_regen = $gate_peak_v2
+    end
+    reset
+    save gm_q gm_qb i(vgm_balance) xgm.gate_regen xgm.pck xgm.pckb
+    save @n.xgm.xm5.nsg13_lv_nmos[gm] @n.xgm.xm1.nsg13_lv_pmos[gds]
+    tran 0.5p 2p 0 0.5p
+    let gm5 = @n.xgm.xm5.nsg13_lv_nmos[gm]
+    let gds1 = @n.xgm.xm1.nsg13_lv_pmos[gds]
+    if (length(gm5) < 2) | (length(gds1) < 2)
+      echo "regeneration probe: gm or gds not saved"
+      let failed = failed + 1
+    else
+      if (gm5[0] <= 0) | (gds1[0] <= 0)
+        echo "regeneration probe: no gm or gds"
+        let failed = failed + 1
+      else
+        let gm56_ron14 = gm5[0] / gds1[0]
+        if gm56_ron14 < gm_ron_min
+          let gm_ron_min = gm56_ron14
+        end
+        if probe = 0
+          let gm_regen_mv = 1000 * v(xgm.gate_regen)[0]
+          let gm_pck_mv = 1000 * v(xgm.pck)[0]
+          let gm_pckb_mv = 1000 * v(xgm.pckb)[0]
+          let gm_output_mv = 1000 * v(gm_q)[0]
+          let gm_balance_ua = 1e6 * i(vgm_balance)[0]
+          print gm_regen_mv gm_pck_mv gm_pckb_mv gm_output_mv gm_balance_ua
+          let gm56_ms = 1000 * gm5[0]
+          let ron14_balanced_ohm = 1 / gds1[0]
+          print gm56_ms ron14_balanced_ohm gm56_ron14
+        end
+        if probe = 1
+          echo "gm56_ron14_code0 = $&gm56_ron14"
+        end
+        if probe = 2
+          echo "gm56_ron14_code63 = $&gm56_ron14"
+        end
+      end
+    end
+    let probe = probe + 1
   end
 else
   echo "regeneration probe: no gate levels"
   let failed = failed + 1
 end
+echo "gm56_ron14_min = $&gm_ron_min"
+if gm_ron_min <= 1
+  let failed = failed + 1
+end
+
 echo "failed_checks = $&failed"
 .endc
 .end

@@ -19,7 +19,7 @@ N -20 0 -20 -60 {lab=ibias}
 N -20 -60 20 -60 {lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 2 0 {name=l8 lab=vss}
-T {1.5u: vbias near 0.56 V, tails} -180 40 0 0 0.2 0.2 {}
+T {1.2u: vbias 0.58 V at tt, the tails} -180 40 0 0 0.2 0.2 {}
 T {swing around it with the clock} -180 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -60 180 -60 {lab=ibias}
@@ -40,47 +40,53 @@ C {lab_pin.sym} 440 150 0 0 {name=l14 lab=vss}
 T {soaks up clock feedthrough} 460 160 0 0 0.2 0.2 {}
 N 440 90 640 90 {lab=vbias}
 N 640 20 640 90 {lab=vbias}
-T {load reference} 620 -220 0 0 0.4 0.4 {}
+T {load reference} 620 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=M7 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 640 90 640 120 {lab=vbias}
 N 640 120 680 120 {lab=vbias}
 C {lab_pin.sym} 720 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 720 120 2 0 {name=l16 lab=vss}
-T {3u: twice M1, 40 uA into M8} 740 160 0 0 0.2 0.2 {}
+T {2.4u: twice M1, 40 uA into M8} 740 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=M8 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -90 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 720 -60 2 0 {name=l18 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -160 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -190 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 720 -160 2 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 680 -160 2 0 {name=l19 lab=en_b}
+N 720 -130 720 -90 {}
+C {lab_wire.sym} 720 -130 0 0 {name=w20 sig_type=std_logic lab=diode_top}
+C {lab_pin.sym} 720 -60 2 0 {name=l21 lab=vdd}
+T {M6 opens the diode with en low} 740 -200 0 0 0.2 0.2 {}
 N 720 -30 720 0 {lab=pbias}
 N 680 -60 660 -60 {lab=pbias}
 N 660 -60 660 0 {lab=pbias}
 N 660 0 720 0 {lab=pbias}
 N 720 0 720 90 {lab=pbias}
-T {3u at 40 uA: vsg 0.60 V at tt, so each load} 740 -140 0 0 0.2 0.2 {}
-T {sits at a fixed multiple of this diode's current} 740 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -60 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 -90 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 880 -60 2 0 {name=l20 lab=vdd}
-C {lab_pin.sym} 840 -60 0 0 {name=l21 lab=en}
-N 880 -30 880 0 {lab=pbias}
+T {2u: vsg 0.64 V at tt, strong enough for 8.9 GHz at slow-cold} 740 -100 0 0 0.2 0.2 {}
+T {and the loads follow the PMOS threshold as mirrors of this diode} 740 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 120 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 150 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 880 120 2 0 {name=l23 lab=vss}
+C {lab_pin.sym} 840 120 2 0 {name=l24 lab=en_b}
+N 880 90 880 0 {lab=pbias}
 N 720 0 880 0 {lab=pbias}
-T {en low: pbias to vdd, loads off} 900 -40 0 0 0.2 0.2 {}
+T {en low: pbias to vss, loads fully on, outputs at vdd} 900 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 30 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 N 880 0 1000 0 {lab=pbias}
-C {lab_pin.sym} 1000 60 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 1000 60 0 0 {name=l25 lab=vss}
 T {600 fF: holds pbias against} 1020 60 0 0 0.2 0.2 {}
 T {the clock through R3, R4} 1020 80 0 0 0.2 0.2 {}
 N 1000 0 1100 0 {lab=pbias}
 T {enable inverter} -120 250 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 20 300 2 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 20 430 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} 20 400 2 0 {name=l26 lab=vss}
+C {lab_pin.sym} 20 270 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 20 300 2 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 20 430 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 20 400 2 0 {name=l29 lab=vss}
 N 20 330 20 350 {lab=en_b}
 N 20 350 20 370 {lab=en_b}
 N 20 350 100 350 {lab=en_b}
-C {lab_pin.sym} 100 350 2 0 {name=l27 lab=en_b}
+C {lab_pin.sym} 100 350 2 0 {name=l30 lab=en_b}
 N -20 300 -60 300 {lab=en}
 N -60 300 -60 350 {lab=en}
 N -60 350 -60 400 {lab=en}

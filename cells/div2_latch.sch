@@ -4,306 +4,407 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -400 0 0 {name=p1 lab=d}
-C {ipin.sym} -600 -380 0 0 {name=p2 lab=db}
-C {opin.sym} -600 -360 0 0 {name=p3 lab=q}
-C {opin.sym} -600 -340 0 0 {name=p4 lab=qb}
-C {ipin.sym} -600 -320 0 0 {name=p5 lab=ck}
-C {ipin.sym} -600 -300 0 0 {name=p6 lab=ckb}
-C {ipin.sym} -600 -280 0 0 {name=p7 lab=vbias}
-C {ipin.sym} -600 -270 0 0 {name=p7a lab=pbias}
-C {ipin.sym} -600 -260 0 0 {name=p8 lab=trim5}
-C {ipin.sym} -600 -240 0 0 {name=p9 lab=trim4}
-C {ipin.sym} -600 -220 0 0 {name=p10 lab=trim3}
-C {ipin.sym} -600 -200 0 0 {name=p11 lab=trim2}
-C {ipin.sym} -600 -180 0 0 {name=p12 lab=trim1}
-C {ipin.sym} -600 -160 0 0 {name=p13 lab=trim0}
-C {ipin.sym} -600 -140 0 0 {name=p14 lab=trim_fix}
-C {ipin.sym} -600 -120 0 0 {name=p15 lab=load_q4}
-C {ipin.sym} -600 -100 0 0 {name=p16 lab=load_q3}
-C {ipin.sym} -600 -80 0 0 {name=p17 lab=load_q2}
-C {ipin.sym} -600 -60 0 0 {name=p18 lab=load_q1}
-C {ipin.sym} -600 -40 0 0 {name=p19 lab=load_q0}
-C {ipin.sym} -600 -20 0 0 {name=p20 lab=load_qb4}
-C {ipin.sym} -600 0 0 0 {name=p21 lab=load_qb3}
-C {ipin.sym} -600 20 0 0 {name=p22 lab=load_qb2}
-C {ipin.sym} -600 40 0 0 {name=p23 lab=load_qb1}
-C {ipin.sym} -600 60 0 0 {name=p24 lab=load_qb0}
-C {iopin.sym} -600 80 0 0 {name=p25 lab=vdd}
-C {iopin.sym} -600 100 0 0 {name=p26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=M7 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -330 0 0 {name=l1 lab=qb}
-C {lab_pin.sym} -220 -300 0 0 {name=l2 lab=d}
-C {lab_pin.sym} -180 -270 0 0 {name=l3 lab=tail}
-C {lab_pin.sym} -180 -300 0 0 {name=l4 lab=vss}
-T {S78 123 > S23 111 for gain into the loads} -160 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -300 0 0 {name=M8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 -330 0 0 {name=l5 lab=q}
-C {lab_pin.sym} 40 -300 0 0 {name=l6 lab=db}
-C {lab_pin.sym} 80 -270 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} 80 -300 0 0 {name=l8 lab=vss}
-T {matches M7} 100 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -300 0 0 {name=M9 l=0.13u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -330 0 0 {name=l9 lab=tail}
-C {lab_pin.sym} 300 -300 0 0 {name=l10 lab=gate_track}
-C {lab_pin.sym} 340 -270 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 340 -300 0 0 {name=l12 lab=vss}
-T {S9 138 largest, divides 8.9 GHz at ss} 360 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 580 -300 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 580 -330 0 0 {name=l13 lab=ck}
-C {lab_pin.sym} 580 -270 0 0 {name=l14 lab=gate_track}
-T {97 fF couples most of the clock onto M9} 620 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 -300 0 0 {name=R1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 -330 0 0 {name=l15 lab=vbias}
-C {lab_pin.sym} 840 -270 0 0 {name=l16 lab=gate_track}
-T {about 16 kohm, R1 C1 = 1.5 ns >> input period} 880 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -80 0 0 {name=M2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 -110 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} -220 -80 0 0 {name=l18 lab=pckb}
-C {lab_pin.sym} -180 -50 0 0 {name=l19 lab=qb}
-C {lab_pin.sym} -180 -80 0 0 {name=l20 lab=vdd}
-T {R_on,23 377 ohm at ss < 1/(2 pi f0 C_L) = 685 ohm, C_L 52 fF} -160 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -80 0 0 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 -110 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 40 -80 0 0 {name=l22 lab=pckb}
-C {lab_pin.sym} 80 -50 0 0 {name=l23 lab=q}
-C {lab_pin.sym} 80 -80 0 0 {name=l24 lab=vdd}
-T {matches M2} 100 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=M1 l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -110 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 300 -80 0 0 {name=l26 lab=pck}
-C {lab_pin.sym} 340 -50 0 0 {name=l27 lab=qb}
-C {lab_pin.sym} 340 -80 0 0 {name=l28 lab=vdd}
-T {S14 28, gm56 R_on,14 = 1.26 mS x 1310 ohm = 1.65 > 1 at tt} 360 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -80 0 0 {name=M4 l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 -110 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 560 -80 0 0 {name=l30 lab=pck}
-C {lab_pin.sym} 600 -50 0 0 {name=l31 lab=q}
-C {lab_pin.sym} 600 -80 0 0 {name=l32 lab=vdd}
-T {matches M1} 620 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -80 0 0 {name=M5 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -110 0 0 {name=l33 lab=qb}
-C {lab_pin.sym} 820 -80 0 0 {name=l34 lab=q}
-C {lab_pin.sym} 860 -50 0 0 {name=l35 lab=regen}
-C {lab_pin.sym} 860 -80 0 0 {name=l36 lab=vss}
-T {S56 20 smallest, gm 1.26 mS at the balanced point} 880 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -80 0 0 {name=M6 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -110 0 0 {name=l37 lab=q}
-C {lab_pin.sym} 1080 -80 0 0 {name=l38 lab=qb}
-C {lab_pin.sym} 1120 -50 0 0 {name=l39 lab=regen}
-C {lab_pin.sym} 1120 -80 0 0 {name=l40 lab=vss}
-T {matches M5} 1140 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M10 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -330 0 0 {name=l41 lab=regen}
-C {lab_pin.sym} 1080 -300 0 0 {name=l42 lab=gate_regen}
-C {lab_pin.sym} 1120 -270 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1120 -300 0 0 {name=l44 lab=vss}
-T {S10 = 18.5 + 32 x 0.19 = 24.6, between S14 and S56} 1140 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 -300 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 -330 0 0 {name=l45 lab=ckb}
-C {lab_pin.sym} 1360 -270 0 0 {name=l46 lab=gate_regen}
-T {as C1} 1400 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1620 -300 0 0 {name=R2 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1620 -330 0 0 {name=l47 lab=vbias}
-C {lab_pin.sym} 1620 -270 0 0 {name=l48 lab=gate_regen}
-T {as R1} 1660 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 140 0 0 {name=M20 l=0.78u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 110 0 0 {name=l49 lab=regen}
-C {lab_pin.sym} -220 140 0 0 {name=l50 lab=gate_regen}
-C {lab_pin.sym} -180 170 0 0 {name=l51 lab=leg5}
-C {lab_pin.sym} -180 140 0 0 {name=l52 lab=vss}
-T {unit 0.15u/0.78u, 0.24 deg a step} -160 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 360 0 0 {name=M21 l=0.13u w=9.6u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 330 0 0 {name=l53 lab=leg5}
-C {lab_pin.sym} -220 360 0 0 {name=l54 lab=trim5}
-C {lab_pin.sym} -180 390 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} -180 360 0 0 {name=l56 lab=vss}
-T {switch 2x the leg} -160 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 140 0 0 {name=M22 l=0.78u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 110 0 0 {name=l57 lab=regen}
-C {lab_pin.sym} 40 140 0 0 {name=l58 lab=gate_regen}
-C {lab_pin.sym} 80 170 0 0 {name=l59 lab=leg4}
-C {lab_pin.sym} 80 140 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 360 0 0 {name=M23 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 330 0 0 {name=l61 lab=leg4}
-C {lab_pin.sym} 40 360 0 0 {name=l62 lab=trim4}
-C {lab_pin.sym} 80 390 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 80 360 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 140 0 0 {name=M24 l=0.78u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 110 0 0 {name=l65 lab=regen}
-C {lab_pin.sym} 300 140 0 0 {name=l66 lab=gate_regen}
-C {lab_pin.sym} 340 170 0 0 {name=l67 lab=leg3}
-C {lab_pin.sym} 340 140 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 360 0 0 {name=M25 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 330 0 0 {name=l69 lab=leg3}
-C {lab_pin.sym} 300 360 0 0 {name=l70 lab=trim3}
-C {lab_pin.sym} 340 390 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 340 360 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 140 0 0 {name=M26 l=0.78u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 110 0 0 {name=l73 lab=regen}
-C {lab_pin.sym} 560 140 0 0 {name=l74 lab=gate_regen}
-C {lab_pin.sym} 600 170 0 0 {name=l75 lab=leg2}
-C {lab_pin.sym} 600 140 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 360 0 0 {name=M27 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 330 0 0 {name=l77 lab=leg2}
-C {lab_pin.sym} 560 360 0 0 {name=l78 lab=trim2}
-C {lab_pin.sym} 600 390 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 600 360 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 140 0 0 {name=M28 l=0.78u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 110 0 0 {name=l81 lab=regen}
-C {lab_pin.sym} 820 140 0 0 {name=l82 lab=gate_regen}
-C {lab_pin.sym} 860 170 0 0 {name=l83 lab=leg1}
-C {lab_pin.sym} 860 140 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 360 0 0 {name=M29 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 330 0 0 {name=l85 lab=leg1}
-C {lab_pin.sym} 820 360 0 0 {name=l86 lab=trim1}
-C {lab_pin.sym} 860 390 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 860 360 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 140 0 0 {name=M30 l=0.78u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 110 0 0 {name=l89 lab=regen}
-C {lab_pin.sym} 1080 140 0 0 {name=l90 lab=gate_regen}
-C {lab_pin.sym} 1120 170 0 0 {name=l91 lab=leg0}
-C {lab_pin.sym} 1120 140 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 360 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 330 0 0 {name=l93 lab=leg0}
-C {lab_pin.sym} 1080 360 0 0 {name=l94 lab=trim0}
-C {lab_pin.sym} 1120 390 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1120 360 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 140 0 0 {name=M32 l=0.78u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 110 0 0 {name=l97 lab=regen}
-C {lab_pin.sym} 1340 140 0 0 {name=l98 lab=gate_regen}
-C {lab_pin.sym} 1380 170 0 0 {name=l99 lab=leg_fix}
-C {lab_pin.sym} 1380 140 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 360 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 330 0 0 {name=l101 lab=leg_fix}
-C {lab_pin.sym} 1340 360 0 0 {name=l102 lab=trim_fix}
-C {lab_pin.sym} 1380 390 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1380 360 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 580 0 0 {name=M40 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 550 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} -220 580 0 0 {name=l106 lab=load_q4}
-C {lab_pin.sym} -180 610 0 0 {name=l107 lab=pull_q4}
-C {lab_pin.sym} -180 580 0 0 {name=l108 lab=vdd}
-T {switch 2x the leg} -160 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 800 0 0 {name=M41 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 770 0 0 {name=l109 lab=pull_q4}
-C {lab_pin.sym} -220 800 0 0 {name=l110 lab=pckb}
-C {lab_pin.sym} -180 830 0 0 {name=l111 lab=q}
-C {lab_pin.sym} -180 800 0 0 {name=l112 lab=vdd}
-T {unit 0.15u, full code moves I duty 45.5 to 54.2% at tt} -160 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 580 0 0 {name=M42 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 550 0 0 {name=l113 lab=vdd}
-C {lab_pin.sym} 40 580 0 0 {name=l114 lab=load_q3}
-C {lab_pin.sym} 80 610 0 0 {name=l115 lab=pull_q3}
-C {lab_pin.sym} 80 580 0 0 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 800 0 0 {name=M43 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 770 0 0 {name=l117 lab=pull_q3}
-C {lab_pin.sym} 40 800 0 0 {name=l118 lab=pckb}
-C {lab_pin.sym} 80 830 0 0 {name=l119 lab=q}
-C {lab_pin.sym} 80 800 0 0 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 580 0 0 {name=M44 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 550 0 0 {name=l121 lab=vdd}
-C {lab_pin.sym} 300 580 0 0 {name=l122 lab=load_q2}
-C {lab_pin.sym} 340 610 0 0 {name=l123 lab=pull_q2}
-C {lab_pin.sym} 340 580 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 800 0 0 {name=M45 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 770 0 0 {name=l125 lab=pull_q2}
-C {lab_pin.sym} 300 800 0 0 {name=l126 lab=pckb}
-C {lab_pin.sym} 340 830 0 0 {name=l127 lab=q}
-C {lab_pin.sym} 340 800 0 0 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 580 0 0 {name=M46 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 550 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 560 580 0 0 {name=l130 lab=load_q1}
-C {lab_pin.sym} 600 610 0 0 {name=l131 lab=pull_q1}
-C {lab_pin.sym} 600 580 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 800 0 0 {name=M47 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 770 0 0 {name=l133 lab=pull_q1}
-C {lab_pin.sym} 560 800 0 0 {name=l134 lab=pckb}
-C {lab_pin.sym} 600 830 0 0 {name=l135 lab=q}
-C {lab_pin.sym} 600 800 0 0 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 580 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 550 0 0 {name=l137 lab=vdd}
-C {lab_pin.sym} 820 580 0 0 {name=l138 lab=load_q0}
-C {lab_pin.sym} 860 610 0 0 {name=l139 lab=pull_q0}
-C {lab_pin.sym} 860 580 0 0 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 800 0 0 {name=M49 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 770 0 0 {name=l141 lab=pull_q0}
-C {lab_pin.sym} 820 800 0 0 {name=l142 lab=pckb}
-C {lab_pin.sym} 860 830 0 0 {name=l143 lab=q}
-C {lab_pin.sym} 860 800 0 0 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 1020 0 0 {name=M50 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 990 0 0 {name=l145 lab=vdd}
-C {lab_pin.sym} -220 1020 0 0 {name=l146 lab=load_qb4}
-C {lab_pin.sym} -180 1050 0 0 {name=l147 lab=pull_qb4}
-C {lab_pin.sym} -180 1020 0 0 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 1240 0 0 {name=M51 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 1210 0 0 {name=l149 lab=pull_qb4}
-C {lab_pin.sym} -220 1240 0 0 {name=l150 lab=pckb}
-C {lab_pin.sym} -180 1270 0 0 {name=l151 lab=qb}
-C {lab_pin.sym} -180 1240 0 0 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1020 0 0 {name=M52 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 990 0 0 {name=l153 lab=vdd}
-C {lab_pin.sym} 40 1020 0 0 {name=l154 lab=load_qb3}
-C {lab_pin.sym} 80 1050 0 0 {name=l155 lab=pull_qb3}
-C {lab_pin.sym} 80 1020 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1240 0 0 {name=M53 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 1210 0 0 {name=l157 lab=pull_qb3}
-C {lab_pin.sym} 40 1240 0 0 {name=l158 lab=pckb}
-C {lab_pin.sym} 80 1270 0 0 {name=l159 lab=qb}
-C {lab_pin.sym} 80 1240 0 0 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1020 0 0 {name=M54 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 990 0 0 {name=l161 lab=vdd}
-C {lab_pin.sym} 300 1020 0 0 {name=l162 lab=load_qb2}
-C {lab_pin.sym} 340 1050 0 0 {name=l163 lab=pull_qb2}
-C {lab_pin.sym} 340 1020 0 0 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1240 0 0 {name=M55 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1210 0 0 {name=l165 lab=pull_qb2}
-C {lab_pin.sym} 300 1240 0 0 {name=l166 lab=pckb}
-C {lab_pin.sym} 340 1270 0 0 {name=l167 lab=qb}
-C {lab_pin.sym} 340 1240 0 0 {name=l168 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 1020 0 0 {name=M56 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 990 0 0 {name=l169 lab=vdd}
-C {lab_pin.sym} 560 1020 0 0 {name=l170 lab=load_qb1}
-C {lab_pin.sym} 600 1050 0 0 {name=l171 lab=pull_qb1}
-C {lab_pin.sym} 600 1020 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 1240 0 0 {name=M57 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 1210 0 0 {name=l173 lab=pull_qb1}
-C {lab_pin.sym} 560 1240 0 0 {name=l174 lab=pckb}
-C {lab_pin.sym} 600 1270 0 0 {name=l175 lab=qb}
-C {lab_pin.sym} 600 1240 0 0 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1020 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 990 0 0 {name=l177 lab=vdd}
-C {lab_pin.sym} 820 1020 0 0 {name=l178 lab=load_qb0}
-C {lab_pin.sym} 860 1050 0 0 {name=l179 lab=pull_qb0}
-C {lab_pin.sym} 860 1020 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1240 0 0 {name=M59 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1210 0 0 {name=l181 lab=pull_qb0}
-C {lab_pin.sym} 820 1240 0 0 {name=l182 lab=pckb}
-C {lab_pin.sym} 860 1270 0 0 {name=l183 lab=qb}
-C {lab_pin.sym} 860 1240 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1020 0 0 {name=M60 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 990 0 0 {name=l185 lab=vdd}
-C {lab_pin.sym} 1080 1020 0 0 {name=l186 lab=vss}
-C {lab_pin.sym} 1120 1050 0 0 {name=l187 lab=load_qb_fix}
-C {lab_pin.sym} 1120 1020 0 0 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1240 0 0 {name=M61 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1210 0 0 {name=l189 lab=load_qb_fix}
-C {lab_pin.sym} 1080 1240 0 0 {name=l190 lab=pckb}
-C {lab_pin.sym} 1120 1270 0 0 {name=l191 lab=qb}
-C {lab_pin.sym} 1120 1240 0 0 {name=l192 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2100 -300 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -330 0 0 {name=l900 lab=ckb}
-C {lab_pin.sym} 2100 -270 0 0 {name=l901 lab=pckb}
-T {about 600 fF against 85 fF of load gates, so 88% of the clock reaches them} 2140 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -100 0 0 {name=R3 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 -130 0 0 {name=l902 lab=pbias}
-C {lab_pin.sym} 2100 -70 0 0 {name=l903 lab=pckb}
-T {16 kohm, 9 ns with C3, far below the clock} 2140 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 -300 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 2500 -330 0 0 {name=l904 lab=ck}
-C {lab_pin.sym} 2500 -270 0 0 {name=l905 lab=pck}
-T {97 fF against 20 fF of M1/M4 gates} 2540 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2500 -100 0 0 {name=R4 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 -130 0 0 {name=l906 lab=pbias}
-C {lab_pin.sym} 2500 -70 0 0 {name=l907 lab=pck}
-T {load gates AC-coupled, so the oscillator's common mode never sets their on-resistance} 2100 -420 0 0 0.2 0.2 {}
+C {ipin.sym} -1900 -700 0 0 {name=p1 lab=d}
+N -1900 -700 -1840 -700 {lab=d}
+C {lab_pin.sym} -1840 -700 2 0 {name=l2 lab=d}
+C {ipin.sym} -1900 -670 0 0 {name=p3 lab=db}
+N -1900 -670 -1840 -670 {lab=db}
+C {lab_pin.sym} -1840 -670 2 0 {name=l4 lab=db}
+C {opin.sym} 640 -220 0 0 {name=p5 lab=q}
+C {opin.sym} -240 -220 2 0 {name=p6 lab=qb}
+C {ipin.sym} -1900 -580 0 0 {name=p7 lab=ck}
+N -1900 -580 -1840 -580 {lab=ck}
+C {lab_pin.sym} -1840 -580 2 0 {name=l8 lab=ck}
+C {ipin.sym} -1900 -550 0 0 {name=p9 lab=ckb}
+N -1900 -550 -1840 -550 {lab=ckb}
+C {lab_pin.sym} -1840 -550 2 0 {name=l10 lab=ckb}
+C {ipin.sym} -1900 -520 0 0 {name=p11 lab=vbias}
+N -1900 -520 -1840 -520 {lab=vbias}
+C {lab_pin.sym} -1840 -520 2 0 {name=l12 lab=vbias}
+C {ipin.sym} -1900 -490 0 0 {name=p13 lab=pbias}
+N -1900 -490 -1840 -490 {lab=pbias}
+C {lab_pin.sym} -1840 -490 2 0 {name=l14 lab=pbias}
+C {ipin.sym} -1900 -460 0 0 {name=p15 lab=trim5}
+N -1900 -460 -1840 -460 {lab=trim5}
+C {lab_pin.sym} -1840 -460 2 0 {name=l16 lab=trim5}
+C {ipin.sym} -1900 -430 0 0 {name=p17 lab=trim4}
+N -1900 -430 -1840 -430 {lab=trim4}
+C {lab_pin.sym} -1840 -430 2 0 {name=l18 lab=trim4}
+C {ipin.sym} -1900 -400 0 0 {name=p19 lab=trim3}
+N -1900 -400 -1840 -400 {lab=trim3}
+C {lab_pin.sym} -1840 -400 2 0 {name=l20 lab=trim3}
+C {ipin.sym} -1900 -370 0 0 {name=p21 lab=trim2}
+N -1900 -370 -1840 -370 {lab=trim2}
+C {lab_pin.sym} -1840 -370 2 0 {name=l22 lab=trim2}
+C {ipin.sym} -1900 -340 0 0 {name=p23 lab=trim1}
+N -1900 -340 -1840 -340 {lab=trim1}
+C {lab_pin.sym} -1840 -340 2 0 {name=l24 lab=trim1}
+C {ipin.sym} -1900 -310 0 0 {name=p25 lab=trim0}
+N -1900 -310 -1840 -310 {lab=trim0}
+C {lab_pin.sym} -1840 -310 2 0 {name=l26 lab=trim0}
+C {ipin.sym} -1900 -280 0 0 {name=p27 lab=trim_fix}
+N -1900 -280 -1840 -280 {lab=trim_fix}
+C {lab_pin.sym} -1840 -280 2 0 {name=l28 lab=trim_fix}
+C {ipin.sym} -1900 -250 0 0 {name=p29 lab=load_q4}
+N -1900 -250 -1840 -250 {lab=load_q4}
+C {lab_pin.sym} -1840 -250 2 0 {name=l30 lab=load_q4}
+C {ipin.sym} -1900 -220 0 0 {name=p31 lab=load_q3}
+N -1900 -220 -1840 -220 {lab=load_q3}
+C {lab_pin.sym} -1840 -220 2 0 {name=l32 lab=load_q3}
+C {ipin.sym} -1900 -190 0 0 {name=p33 lab=load_q2}
+N -1900 -190 -1840 -190 {lab=load_q2}
+C {lab_pin.sym} -1840 -190 2 0 {name=l34 lab=load_q2}
+C {ipin.sym} -1900 -160 0 0 {name=p35 lab=load_q1}
+N -1900 -160 -1840 -160 {lab=load_q1}
+C {lab_pin.sym} -1840 -160 2 0 {name=l36 lab=load_q1}
+C {ipin.sym} -1900 -130 0 0 {name=p37 lab=load_q0}
+N -1900 -130 -1840 -130 {lab=load_q0}
+C {lab_pin.sym} -1840 -130 2 0 {name=l38 lab=load_q0}
+C {ipin.sym} -1900 -100 0 0 {name=p39 lab=load_qb4}
+N -1900 -100 -1840 -100 {lab=load_qb4}
+C {lab_pin.sym} -1840 -100 2 0 {name=l40 lab=load_qb4}
+C {ipin.sym} -1900 -70 0 0 {name=p41 lab=load_qb3}
+N -1900 -70 -1840 -70 {lab=load_qb3}
+C {lab_pin.sym} -1840 -70 2 0 {name=l42 lab=load_qb3}
+C {ipin.sym} -1900 -40 0 0 {name=p43 lab=load_qb2}
+N -1900 -40 -1840 -40 {lab=load_qb2}
+C {lab_pin.sym} -1840 -40 2 0 {name=l44 lab=load_qb2}
+C {ipin.sym} -1900 -10 0 0 {name=p45 lab=load_qb1}
+N -1900 -10 -1840 -10 {lab=load_qb1}
+C {lab_pin.sym} -1840 -10 2 0 {name=l46 lab=load_qb1}
+C {ipin.sym} -1900 20 0 0 {name=p47 lab=load_qb0}
+N -1900 20 -1840 20 {lab=load_qb0}
+C {lab_pin.sym} -1840 20 2 0 {name=l48 lab=load_qb0}
+C {iopin.sym} -1900 50 0 0 {name=p49 lab=vdd}
+N -1900 50 -1840 50 {lab=vdd}
+C {lab_pin.sym} -1840 50 2 0 {name=l50 lab=vdd}
+C {iopin.sym} -1900 80 0 0 {name=p51 lab=vss}
+N -1900 80 -1840 80 {lab=vss}
+C {lab_pin.sym} -1840 80 2 0 {name=l52 lab=vss}
+T {load gate coupling} -140 -560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -300 0 0 {name=M2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -300 0 0 {name=M1 l=0.13u w=4.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 1 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -300 0 1 {name=M4 l=0.13u w=4.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -120 0 0 {name=M7 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -120 0 1 {name=M8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -120 0 0 {name=M5 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -120 0 1 {name=M6 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=M9 l=0.13u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 60 0 0 {name=M10 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 -330 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} -120 -300 2 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 0 -330 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 0 -300 2 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 400 -330 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 400 -300 2 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 520 -330 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 520 -300 2 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 80 -120 2 0 {name=l61 lab=vss}
+C {lab_pin.sym} 320 -120 2 0 {name=l62 lab=vss}
+C {lab_pin.sym} 0 -120 2 0 {name=l63 lab=vss}
+C {lab_pin.sym} 400 -120 2 0 {name=l64 lab=vss}
+C {lab_pin.sym} 200 0 2 0 {name=l65 lab=vss}
+C {lab_pin.sym} 300 60 2 0 {name=l66 lab=vss}
+C {lab_pin.sym} 200 30 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 300 90 0 0 {name=l68 lab=vss}
+N 0 -270 0 -220 {lab=qb}
+N 0 -220 0 -210 {lab=qb}
+N 0 -210 0 -200 {lab=qb}
+N 0 -200 0 -150 {lab=qb}
+N -120 -270 -120 -220 {lab=qb}
+N -120 -220 0 -220 {lab=qb}
+N -240 -220 -120 -220 {lab=qb}
+N 400 -270 400 -220 {lab=q}
+N 400 -220 400 -200 {lab=q}
+N 400 -200 400 -180 {lab=q}
+N 400 -180 400 -150 {lab=q}
+N 520 -270 520 -220 {lab=q}
+N 520 -220 400 -220 {lab=q}
+N 640 -220 520 -220 {lab=q}
+N 0 -200 80 -200 {lab=qb}
+N 80 -200 80 -150 {lab=qb}
+N 40 -120 40 -180 {lab=q}
+N 40 -180 400 -180 {lab=q}
+N 360 -120 360 -210 {lab=qb}
+N 360 -210 0 -210 {lab=qb}
+N 320 -150 320 -200 {lab=q}
+N 320 -200 400 -200 {lab=q}
+N -40 -120 -100 -120 {}
+C {lab_pin.sym} -100 -120 2 0 {name=l69 lab=d}
+N 440 -120 500 -120 {}
+C {lab_pin.sym} 500 -120 0 0 {name=l70 lab=db}
+N 0 -90 0 -60 {lab=tail}
+N 0 -60 200 -60 {lab=tail}
+N 400 -90 400 -60 {lab=tail}
+N 400 -60 200 -60 {lab=tail}
+N 200 -60 200 -30 {lab=tail}
+N 80 -90 80 -75 {lab=regen}
+N 80 -75 300 -75 {lab=regen}
+N 320 -90 320 -75 {lab=regen}
+N 320 -75 300 -75 {lab=regen}
+N 300 -75 300 0 {lab=regen}
+N 300 0 300 30 {lab=regen}
+N 160 0 120 0 {lab=gate_track}
+N 120 0 120 120 {lab=gate_track}
+C {sg13g2_pr/cap_cmim.sym} 120 150 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 40 150 0 0 {name=R1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 120 120 40 120 {lab=gate_track}
+C {lab_pin.sym} 120 180 0 0 {name=l71 lab=ck}
+C {lab_pin.sym} 40 180 0 0 {name=l72 lab=vbias}
+N 260 60 240 60 {lab=gate_regen}
+N 240 60 240 120 {lab=gate_regen}
+C {sg13g2_pr/cap_cmim.sym} 240 150 0 0 {name=C2 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 340 150 0 0 {name=R2 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 240 120 340 120 {lab=gate_regen}
+C {lab_pin.sym} 240 180 0 0 {name=l73 lab=ckb}
+C {lab_pin.sym} 340 180 0 0 {name=l74 lab=vbias}
+N -40 -300 -40 -400 {lab=pckb}
+N 440 -300 440 -400 {lab=pckb}
+N -160 -300 -160 -440 {lab=pck}
+N 560 -300 560 -440 {lab=pck}
+C {sg13g2_pr/cap_cmim.sym} -300 -370 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -380 -370 0 0 {name=R3 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -300 -470 0 0 {name=C4 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -380 -470 0 0 {name=R4 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 -340 0 0 {name=l75 lab=ckb}
+C {lab_pin.sym} -380 -340 0 0 {name=l76 lab=pbias}
+C {lab_pin.sym} -300 -500 0 0 {name=l77 lab=ck}
+C {lab_pin.sym} -380 -500 0 0 {name=l78 lab=pbias}
+N -380 -400 -300 -400 {lab=pckb}
+N -300 -400 -40 -400 {lab=pckb}
+N -40 -400 440 -400 {lab=pckb}
+N -380 -440 -300 -440 {lab=pck}
+N -300 -440 -160 -440 {lab=pck}
+N -160 -440 560 -440 {lab=pck}
+N 300 0 600 0 {lab=regen}
+N 340 120 560 120 {lab=gate_regen}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 60 0 0 {name=M20 l=1.0u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 160 0 0 {name=M21 l=0.13u w=9.6u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 600 0 600 30 {lab=regen}
+N 600 90 600 130 {lab=leg5}
+C {lab_wire.sym} 600 90 0 0 {name=w79 sig_type=std_logic lab=leg5}
+N 560 60 560 120 {lab=gate_regen}
+C {lab_pin.sym} 560 160 2 0 {name=l80 lab=trim5}
+C {lab_pin.sym} 600 190 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 600 60 2 0 {name=l82 lab=vss}
+C {lab_pin.sym} 600 160 2 0 {name=l83 lab=vss}
+N 600 0 740 0 {lab=regen}
+N 560 120 700 120 {lab=gate_regen}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 60 0 0 {name=M22 l=1.0u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 160 0 0 {name=M23 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 740 0 740 30 {lab=regen}
+N 740 90 740 130 {lab=leg4}
+C {lab_wire.sym} 740 90 0 0 {name=w84 sig_type=std_logic lab=leg4}
+N 700 60 700 120 {lab=gate_regen}
+C {lab_pin.sym} 700 160 2 0 {name=l85 lab=trim4}
+C {lab_pin.sym} 740 190 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 740 60 2 0 {name=l87 lab=vss}
+C {lab_pin.sym} 740 160 2 0 {name=l88 lab=vss}
+N 740 0 880 0 {lab=regen}
+N 700 120 840 120 {lab=gate_regen}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 60 0 0 {name=M24 l=1.0u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 160 0 0 {name=M25 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 880 0 880 30 {lab=regen}
+N 880 90 880 130 {lab=leg3}
+C {lab_wire.sym} 880 90 0 0 {name=w89 sig_type=std_logic lab=leg3}
+N 840 60 840 120 {lab=gate_regen}
+C {lab_pin.sym} 840 160 2 0 {name=l90 lab=trim3}
+C {lab_pin.sym} 880 190 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 880 60 2 0 {name=l92 lab=vss}
+C {lab_pin.sym} 880 160 2 0 {name=l93 lab=vss}
+N 880 0 1020 0 {lab=regen}
+N 840 120 980 120 {lab=gate_regen}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M26 l=1.0u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 160 0 0 {name=M27 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1020 0 1020 30 {lab=regen}
+N 1020 90 1020 130 {lab=leg2}
+C {lab_wire.sym} 1020 90 0 0 {name=w94 sig_type=std_logic lab=leg2}
+N 980 60 980 120 {lab=gate_regen}
+C {lab_pin.sym} 980 160 2 0 {name=l95 lab=trim2}
+C {lab_pin.sym} 1020 190 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 1020 60 2 0 {name=l97 lab=vss}
+C {lab_pin.sym} 1020 160 2 0 {name=l98 lab=vss}
+N 1020 0 1160 0 {lab=regen}
+N 980 120 1120 120 {lab=gate_regen}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 60 0 0 {name=M28 l=1.0u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 160 0 0 {name=M29 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1160 0 1160 30 {lab=regen}
+N 1160 90 1160 130 {lab=leg1}
+C {lab_wire.sym} 1160 90 0 0 {name=w99 sig_type=std_logic lab=leg1}
+N 1120 60 1120 120 {lab=gate_regen}
+C {lab_pin.sym} 1120 160 2 0 {name=l100 lab=trim1}
+C {lab_pin.sym} 1160 190 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} 1160 60 2 0 {name=l102 lab=vss}
+C {lab_pin.sym} 1160 160 2 0 {name=l103 lab=vss}
+N 1160 0 1300 0 {lab=regen}
+N 1120 120 1260 120 {lab=gate_regen}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 60 0 0 {name=M30 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 160 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1300 0 1300 30 {lab=regen}
+N 1300 90 1300 130 {lab=leg0}
+C {lab_wire.sym} 1300 90 0 0 {name=w104 sig_type=std_logic lab=leg0}
+N 1260 60 1260 120 {lab=gate_regen}
+C {lab_pin.sym} 1260 160 2 0 {name=l105 lab=trim0}
+C {lab_pin.sym} 1300 190 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 1300 60 2 0 {name=l107 lab=vss}
+C {lab_pin.sym} 1300 160 2 0 {name=l108 lab=vss}
+N 1300 0 1440 0 {lab=regen}
+N 1260 120 1400 120 {lab=gate_regen}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 60 0 0 {name=M32 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 160 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1440 0 1440 30 {lab=regen}
+N 1440 90 1440 130 {lab=leg_fix}
+C {lab_wire.sym} 1440 90 0 0 {name=w109 sig_type=std_logic lab=leg_fix}
+N 1400 60 1400 120 {lab=gate_regen}
+C {lab_pin.sym} 1400 160 2 0 {name=l110 lab=trim_fix}
+C {lab_pin.sym} 1440 190 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1440 60 2 0 {name=l112 lab=vss}
+C {lab_pin.sym} 1440 160 2 0 {name=l113 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -460 0 0 {name=M40 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -360 0 0 {name=M41 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -490 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} 720 -460 2 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 720 -360 2 0 {name=l116 lab=vdd}
+C {lab_pin.sym} 680 -460 2 0 {name=l117 lab=load_q4}
+N 720 -430 720 -390 {lab=pull_q4}
+C {lab_wire.sym} 720 -430 0 0 {name=w118 sig_type=std_logic lab=pull_q4}
+N 720 -330 720 -220 {lab=q}
+N 640 -220 720 -220 {lab=q}
+N 680 -360 680 -400 {lab=pckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -460 0 0 {name=M42 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -360 0 0 {name=M43 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -490 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 860 -460 2 0 {name=l120 lab=vdd}
+C {lab_pin.sym} 860 -360 2 0 {name=l121 lab=vdd}
+C {lab_pin.sym} 820 -460 2 0 {name=l122 lab=load_q3}
+N 860 -430 860 -390 {lab=pull_q3}
+C {lab_wire.sym} 860 -430 0 0 {name=w123 sig_type=std_logic lab=pull_q3}
+N 860 -330 860 -220 {lab=q}
+N 720 -220 860 -220 {lab=q}
+N 820 -360 820 -400 {lab=pckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -460 0 0 {name=M44 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -360 0 0 {name=M45 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -490 0 0 {name=l124 lab=vdd}
+C {lab_pin.sym} 1000 -460 2 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 1000 -360 2 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 960 -460 2 0 {name=l127 lab=load_q2}
+N 1000 -430 1000 -390 {lab=pull_q2}
+C {lab_wire.sym} 1000 -430 0 0 {name=w128 sig_type=std_logic lab=pull_q2}
+N 1000 -330 1000 -220 {lab=q}
+N 860 -220 1000 -220 {lab=q}
+N 960 -360 960 -400 {lab=pckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -460 0 0 {name=M46 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -360 0 0 {name=M47 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 -490 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 1140 -460 2 0 {name=l130 lab=vdd}
+C {lab_pin.sym} 1140 -360 2 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 1100 -460 2 0 {name=l132 lab=load_q1}
+N 1140 -430 1140 -390 {lab=pull_q1}
+C {lab_wire.sym} 1140 -430 0 0 {name=w133 sig_type=std_logic lab=pull_q1}
+N 1140 -330 1140 -220 {lab=q}
+N 1000 -220 1140 -220 {lab=q}
+N 1100 -360 1100 -400 {lab=pckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -460 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -360 0 0 {name=M49 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -490 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} 1280 -460 2 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 1280 -360 2 0 {name=l136 lab=vdd}
+C {lab_pin.sym} 1240 -460 2 0 {name=l137 lab=load_q0}
+N 1280 -430 1280 -390 {lab=pull_q0}
+C {lab_wire.sym} 1280 -430 0 0 {name=w138 sig_type=std_logic lab=pull_q0}
+N 1280 -330 1280 -220 {lab=q}
+N 1140 -220 1280 -220 {lab=q}
+N 1240 -360 1240 -400 {lab=pckb}
+N 440 -400 680 -400 {lab=pckb}
+N 680 -400 820 -400 {lab=pckb}
+N 820 -400 960 -400 {lab=pckb}
+N 960 -400 1100 -400 {lab=pckb}
+N 1100 -400 1240 -400 {lab=pckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -580 -460 0 0 {name=M50 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -580 -360 0 0 {name=M51 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -560 -490 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} -560 -460 2 0 {name=l140 lab=vdd}
+C {lab_pin.sym} -560 -360 2 0 {name=l141 lab=vdd}
+C {lab_pin.sym} -600 -460 2 0 {name=l142 lab=load_qb4}
+N -560 -430 -560 -390 {lab=pull_qb4}
+C {lab_wire.sym} -560 -430 0 0 {name=w143 sig_type=std_logic lab=pull_qb4}
+N -560 -330 -560 -220 {lab=qb}
+N -240 -220 -560 -220 {lab=qb}
+N -600 -360 -600 -400 {lab=pckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -720 -460 0 0 {name=M52 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -720 -360 0 0 {name=M53 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -700 -490 0 0 {name=l144 lab=vdd}
+C {lab_pin.sym} -700 -460 2 0 {name=l145 lab=vdd}
+C {lab_pin.sym} -700 -360 2 0 {name=l146 lab=vdd}
+C {lab_pin.sym} -740 -460 2 0 {name=l147 lab=load_qb3}
+N -700 -430 -700 -390 {lab=pull_qb3}
+C {lab_wire.sym} -700 -430 0 0 {name=w148 sig_type=std_logic lab=pull_qb3}
+N -700 -330 -700 -220 {lab=qb}
+N -560 -220 -700 -220 {lab=qb}
+N -740 -360 -740 -400 {lab=pckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 -460 0 0 {name=M54 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 -360 0 0 {name=M55 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -840 -490 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} -840 -460 2 0 {name=l150 lab=vdd}
+C {lab_pin.sym} -840 -360 2 0 {name=l151 lab=vdd}
+C {lab_pin.sym} -880 -460 2 0 {name=l152 lab=load_qb2}
+N -840 -430 -840 -390 {lab=pull_qb2}
+C {lab_wire.sym} -840 -430 0 0 {name=w153 sig_type=std_logic lab=pull_qb2}
+N -840 -330 -840 -220 {lab=qb}
+N -700 -220 -840 -220 {lab=qb}
+N -880 -360 -880 -400 {lab=pckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -460 0 0 {name=M56 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -360 0 0 {name=M57 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 -490 0 0 {name=l154 lab=vdd}
+C {lab_pin.sym} -980 -460 2 0 {name=l155 lab=vdd}
+C {lab_pin.sym} -980 -360 2 0 {name=l156 lab=vdd}
+C {lab_pin.sym} -1020 -460 2 0 {name=l157 lab=load_qb1}
+N -980 -430 -980 -390 {lab=pull_qb1}
+C {lab_wire.sym} -980 -430 0 0 {name=w158 sig_type=std_logic lab=pull_qb1}
+N -980 -330 -980 -220 {lab=qb}
+N -840 -220 -980 -220 {lab=qb}
+N -1020 -360 -1020 -400 {lab=pckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -460 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -360 0 0 {name=M59 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1120 -490 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} -1120 -460 2 0 {name=l160 lab=vdd}
+C {lab_pin.sym} -1120 -360 2 0 {name=l161 lab=vdd}
+C {lab_pin.sym} -1160 -460 2 0 {name=l162 lab=load_qb0}
+N -1120 -430 -1120 -390 {lab=pull_qb0}
+C {lab_wire.sym} -1120 -430 0 0 {name=w163 sig_type=std_logic lab=pull_qb0}
+N -1120 -330 -1120 -220 {lab=qb}
+N -980 -220 -1120 -220 {lab=qb}
+N -1160 -360 -1160 -400 {lab=pckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1280 -460 0 0 {name=M60 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1280 -360 0 0 {name=M61 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1260 -490 0 0 {name=l164 lab=vdd}
+C {lab_pin.sym} -1260 -460 2 0 {name=l165 lab=vdd}
+C {lab_pin.sym} -1260 -360 2 0 {name=l166 lab=vdd}
+C {lab_pin.sym} -1300 -460 2 0 {name=l167 lab=vss}
+N -1260 -430 -1260 -390 {lab=load_qb_fix}
+C {lab_wire.sym} -1260 -430 0 0 {name=w168 sig_type=std_logic lab=load_qb_fix}
+N -1260 -330 -1260 -220 {lab=qb}
+N -1120 -220 -1260 -220 {lab=qb}
+N -1300 -360 -1300 -400 {lab=pckb}
+N -380 -400 -600 -400 {lab=pckb}
+N -600 -400 -740 -400 {lab=pckb}
+N -740 -400 -880 -400 {lab=pckb}
+N -880 -400 -1020 -400 {lab=pckb}
+N -1020 -400 -1160 -400 {lab=pckb}
+N -1160 -400 -1300 -400 {lab=pckb}
+C {lab_wire.sym} 200 -60 0 0 {name=w169 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 300 -75 0 0 {name=w170 sig_type=std_logic lab=regen}
+C {lab_wire.sym} 120 120 0 0 {name=w171 sig_type=std_logic lab=gate_track}
+C {lab_wire.sym} 240 120 0 0 {name=w172 sig_type=std_logic lab=gate_regen}
+C {lab_wire.sym} -40 -400 0 0 {name=w173 sig_type=std_logic lab=pckb}
+C {lab_wire.sym} -160 -440 0 0 {name=w174 sig_type=std_logic lab=pck}
+T {input pair} -160 -20 0 0 0.4 0.4 {}
+T {coupling of the load gates} -170 -620 0 0 0.4 0.4 {}
+T {tracking loads M2, M3} -40 -530 0 0 0.3 0.3 {}
+T {holding loads M1, M4} -200 -510 0 0 0.3 0.3 {}
+T {regenerative pair} 60 -260 0 0 0.4 0.4 {}
+T {tail coupling} 20 220 0 0 0.4 0.4 {}
+T {I/Q trim legs on the regeneration tail} 560 240 0 0 0.4 0.4 {}
+T {duty trim legs on q} 700 -620 0 0 0.4 0.4 {}
+T {duty trim legs on qb, fixed unit last} -1300 -620 0 0 0.4 0.4 {}
