@@ -69,7 +69,7 @@ C {lab_pin.sym} 880 120 2 0 {name=l23 lab=vss}
 C {lab_pin.sym} 840 120 2 0 {name=l24 lab=en_b}
 N 880 90 880 0 {lab=pbias}
 N 720 0 880 0 {lab=pbias}
-T {en low: pbias to vss, loads fully on, outputs at vdd} 900 160 0 0 0.2 0.2 {}
+T {en low: pbias to vss, loads fully on, outputs at vdd} 900 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 30 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 N 880 0 1000 0 {lab=pbias}
 C {lab_pin.sym} 1000 60 0 0 {name=l25 lab=vss}

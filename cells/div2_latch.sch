@@ -399,6 +399,22 @@ C {lab_wire.sym} 120 120 0 0 {name=w171 sig_type=std_logic lab=gate_track}
 C {lab_wire.sym} 240 120 0 0 {name=w172 sig_type=std_logic lab=gate_regen}
 C {lab_wire.sym} -40 -400 0 0 {name=w173 sig_type=std_logic lab=pckb}
 C {lab_wire.sym} -160 -440 0 0 {name=w174 sig_type=std_logic lab=pck}
+T {M7, M8 16u: S78 123 above S23} -200 -80 0 0 0.18 0.18 {}
+T {with every duty leg on (117)} -200 -64 0 0 0.18 0.18 {}
+T {M9 18u: S9 138, the largest} 220 30 0 0 0.18 0.18 {}
+T {tracking tail} 220 46 0 0 0.18 0.18 {}
+T {M2, M3 12u: R_on,23 under 1/(2 pi f0 C_L)} -20 -350 0 0 0.18 0.18 {}
+T {M1, M4 4.4u: S14 34 above} -330 -330 0 0 0.18 0.18 {}
+T {S10 at code 63 (30.5)} -330 -314 0 0 0.18 0.18 {}
+T {M5, M6 2.6u: S56 20, the smallest} 100 -160 0 0 0.18 0.18 {}
+T {M10 2.8u: S10 21.5 at code 0, above S56} 320 90 0 0 0.18 0.18 {}
+T {C1 97 fF onto M9} 140 190 0 0 0.18 0.18 {}
+T {C2 180 fF: the legs' gates take less of the clock} 260 200 0 0 0.18 0.18 {}
+T {C3 600 fF against 85 fF of load gates} -300 -300 0 0 0.18 0.18 {}
+T {C4 25 fF: a small clock share on M1, M4 keeps R_on,14 high} -300 -540 0 0 0.18 0.18 {}
+T {R1 to R4 16 kohm: RC far above the clock period} -430 -280 0 0 0.18 0.18 {}
+T {unit 0.15u/1.0u with a 0.3u switch, S 0.14 a unit} 560 260 0 0 0.18 0.18 {}
+T {unit 0.15u with a 0.3u switch, S 0.77 a unit} 700 -600 0 0 0.18 0.18 {}
 T {input pair} -160 -20 0 0 0.4 0.4 {}
 T {coupling of the load gates} -170 -620 0 0 0.4 0.4 {}
 T {tracking loads M2, M3} -40 -530 0 0 0.3 0.3 {}
