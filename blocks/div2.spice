@@ -42,4 +42,5 @@ xw_qn qn vss cparasitic C=2f
 xw_ckp ckp vss cparasitic C=3f
 xw_ckn ckn vss cparasitic C=3f
 xw_vbias vbias vss cparasitic C=1f
+xw_pbias pbias vss cparasitic C=2f
 .ends div2
