@@ -97,7 +97,7 @@ save tankp tankn ip in qp qn vco_en xvco.xcore.gate
 
 * The oscillator's tail gate carries 2.3 pF that only its 20 uA bias charges,
 * so the run must reach past its start.
-let tstop = 80e-9
+let tstop = 100e-9
 tran 2.6p $&tstop 0 2.6p
 
 let vt = v(tankp) - v(tankn)

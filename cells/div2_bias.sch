@@ -47,7 +47,7 @@ N 640 120 680 120 {lab=vbias}
 C {lab_pin.sym} 720 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 720 120 2 0 {name=l16 lab=vss}
 T {2.4u: twice M1, 40 uA into M8} 740 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=M8 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=M8 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -160 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -190 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 720 -160 2 0 {name=l18 lab=vdd}
@@ -61,7 +61,7 @@ N 680 -60 660 -60 {lab=pbias}
 N 660 -60 660 0 {lab=pbias}
 N 660 0 720 0 {lab=pbias}
 N 720 0 720 90 {lab=pbias}
-T {2u: vsg 0.64 V at tt, strong enough for 8.9 GHz at slow-cold} 740 -100 0 0 0.2 0.2 {}
+T {2.5u: strong enough for 8.9 GHz at slow-cold, weak enough for gain at ss} 740 -100 0 0 0.2 0.2 {}
 T {and the loads follow the PMOS threshold as mirrors of this diode} 740 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 120 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 150 0 0 {name=l22 lab=vss}
