@@ -81,7 +81,6 @@ C {lab_pin.sym} -1840 50 2 0 {name=l50 lab=vdd}
 C {iopin.sym} -1900 80 0 0 {name=p51 lab=vss}
 N -1900 80 -1840 80 {lab=vss}
 C {lab_pin.sym} -1840 80 2 0 {name=l52 lab=vss}
-T {load gate coupling} -140 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -300 0 0 {name=M2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -140 -300 0 0 {name=M1 l=0.13u w=4.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 1 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -399,10 +398,10 @@ C {lab_wire.sym} 120 120 0 0 {name=w171 sig_type=std_logic lab=gate_track}
 C {lab_wire.sym} 240 120 0 0 {name=w172 sig_type=std_logic lab=gate_regen}
 C {lab_wire.sym} -40 -400 0 0 {name=w173 sig_type=std_logic lab=pckb}
 C {lab_wire.sym} -160 -440 0 0 {name=w174 sig_type=std_logic lab=pck}
-T {M7, M8 16u: S78 123 above S23} -200 -80 0 0 0.18 0.18 {}
-T {with every duty leg on (117)} -200 -64 0 0 0.18 0.18 {}
-T {M9 18u: S9 138, the largest} 220 30 0 0 0.18 0.18 {}
-T {tracking tail} 220 46 0 0 0.18 0.18 {}
+T {M7, M8 16u: S78 123 above S23} -260 -80 0 0 0.18 0.18 {}
+T {with every duty leg on (117)} -260 -64 0 0 0.18 0.18 {}
+T {M9 18u: S9 138, the largest} -60 20 0 0 0.18 0.18 {}
+T {tracking tail} -60 36 0 0 0.18 0.18 {}
 T {M2, M3 12u: R_on,23 under 1/(2 pi f0 C_L)} -20 -350 0 0 0.18 0.18 {}
 T {M1, M4 4.4u: S14 34 above} -330 -330 0 0 0.18 0.18 {}
 T {S10 at code 63 (30.5)} -330 -314 0 0 0.18 0.18 {}
@@ -415,7 +414,7 @@ T {C4 25 fF: a small clock share on M1, M4 keeps R_on,14 high} -300 -540 0 0 0.1
 T {R1 to R4 16 kohm: RC far above the clock period} -430 -280 0 0 0.18 0.18 {}
 T {unit 0.15u/1.0u with a 0.3u switch, S 0.14 a unit} 560 260 0 0 0.18 0.18 {}
 T {unit 0.15u with a 0.3u switch, S 0.77 a unit} 700 -600 0 0 0.18 0.18 {}
-T {input pair} -160 -20 0 0 0.4 0.4 {}
+T {input pair} -200 -30 0 0 0.4 0.4 {}
 T {coupling of the load gates} -170 -620 0 0 0.4 0.4 {}
 T {tracking loads M2, M3} -40 -530 0 0 0.3 0.3 {}
 T {holding loads M1, M4} -200 -510 0 0 0.3 0.3 {}
