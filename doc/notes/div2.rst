@@ -157,6 +157,20 @@ Stuck in the balanced state at ss (R1)
   mirror, which moves ``pbias`` with the PMOS threshold rather than by a few
   millivolts.
 
+  This is not mended at ss. ``wakeup_tb`` at ss with these changes still
+  leaves all four outputs balanced to the end of the 100 ns run, 23 ns after
+  the tank reached 90% of its swing (``divide_ns`` = 1000), while tt and ff
+  divide within 10 ns of the oscillator's start. The bias is settled by then
+  (``vbias`` 0.54 V, ``pbias`` 0.51 V), and the tank's common mode ripples by
+  only 12 mV. Because the range deck divides at ss with a fast start and the
+  wake-up does not, the balanced state and the dividing state both seem to be
+  stable at ss, and g_m,56 R_on,14 at ss (1.16 at code 32, 0.98 at code 0
+  with M8 at 2 um) is too close to one to make the balanced state unstable.
+  A larger regeneration gain at ss is the next step, for example less clock
+  on M1/M4 or M1/M4 as plain mirrors of ``pbias``. Note that the slow-start
+  run of the range deck does not reproduce this, so only ``wakeup_tb`` can
+  show a fix.
+
 Dead at slow-cold and fast-hot-low (R9)
   ``div2_tb`` at ss with -40 C and at ff with 125 C and 1.14 V only followed
   the clock, and 40 ns runs of ``div2_range_tb`` gave no division at 6.6 GHz
