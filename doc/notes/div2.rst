@@ -126,12 +126,96 @@ and code, and reads the devices at t = 0 of a short transient. A 0 V source
 ties the two outputs together to keep the point balanced. R_on,14 is 1/g_ds
 of M1. Code 0 gives the least regeneration current and the smallest product.
 
-SIZING_TABLE
+The figures below come from ``div2_tb`` at each corner
+(``signoff sim signoff/alcove.toml div2_tb --corner CORNER``).
+
+====================== ====== ====== ====== ===========================
+Check                  tt     ss     ff     Limit
+====================== ====== ====== ====== ===========================
+C_L (fF)               54.2   52.9   55.7
+R_on,23 (ohm)          252    327    191    < 1/(2 pi f0 C_L)
+R_on,23 limit (ohm)    660    676    643
+``vbias`` (mV)         577    585    558
+``pbias`` (mV)         549    461    648
+M10 clock share, 0     0.85   0.87   0.83
+M10 clock share, 32    0.74   0.78   0.70
+M10 clock share, 63    0.65   0.70   0.59
+g_m,56 (mS), code 32   1.33   0.96   1.65
+R_on,14 (ohm), code 32 1452   1340   1650
+g_m,56 R_on,14, 32     1.93   1.29   2.73   > 1
+g_m,56 R_on,14, 0      1.43   1.07   1.60   > 1
+g_m,56 R_on,14, 63     2.31   1.45   3.56   > 1
+size order holds       yes    yes    yes
+====================== ====== ====== ====== ===========================
 
 Results
 -------
 
-RESULTS_TABLE
+All figures come from the schematic, from one run of each deck per corner
+with ``signoff sim``. ``div2_tb`` takes a 0.45 V sine at 7.68 GHz through
+50 ohm and an ideal 20 uA bias, and loads each output with a 30 fF MIM
+capacitor and 5 fF of wire in place of the CML inputs.
+
+============================== ====== ====== ====== ===========
+``div2_tb``                    tt     ss     ff     Target
+============================== ====== ====== ====== ===========
+I frequency (MHz)              3839.6 3839.7 3839.6 3840
+I/Q error (deg)                -0.07  -0.03  -0.08  0
+I duty (%)                     50.02  50.03  50.01  50
+I swing, single-ended (mV)     532    348    652
+I common mode (mV)             901    910    923
+Current (mA)                   2.03   1.65   2.36   < 2.0 at tt
+I/Q error, trim_iq 0 (deg)     +6.35  +3.70  +9.15  > +3
+I/Q error, trim_iq 63 (deg)    -6.30  -3.67  -9.00  < -3
+I duty, trim_duty_i 0 (%)      45.46  46.54  44.90
+I duty, trim_duty_i 31 (%)     54.25  53.26  54.75
+Q duty, trim_duty_q 0 (%)      45.47  46.54  44.91
+Q duty, trim_duty_q 31 (%)     54.21  53.24  54.71
+Largest period step (ps)       0.004  0.002  0.003  < 1
+Off, clock running (uA)        8.5    9.9    13.3
+Off, clock stopped (uA)        0.006  0.033  0.006  leakage
+Failed checks                  0      0      0      0
+CPU time (s)                   246    253    211
+============================== ====== ====== ====== ===========
+
+``div2_range_tb`` prints the largest deviation of eight I and Q periods from
+two input periods and the largest step between successive periods. It fails a
+case above 1% or below 150 mV of swing at I. The clock amplitude is the one
+reached at ``ckp``.
+
+==================== ======== ======== ======== ======== ====== =========
+Corner               ck (mV)  6.6 GHz  8.9 GHz  swing    failed CPU (s)
+                     6.6/8.9  err, %   err, %   6.6/8.9
+==================== ======== ======== ======== ======== ====== =========
+tt                   411/363  0.02     0.05     651/441  0      74
+ss                   414/369  0.02     2.05     506/283  1      82
+ff                   408/360  0.02     0.05     763/543  0      79
+ss, -40 C            406/358  0.03     0.19     603/388  0      84
+ff, 125 C, 1.14 V    413/368  0.72     1.15     504/293  1      34
+ss, bcs passives     418/374  2.87     1.27     504/294  2      35
+ff, wcs passives     404/354  0.02     0.03     777/506  0      37
+==================== ======== ======== ======== ======== ====== =========
+
+The three failures are alternating I periods (largest steps 4.5 ps, 1.7 ps
+and 8.4 ps) that had not died out 3 ns after the start, at the hot corners.
+With M8 at 2 um and the latch before the R3 changes, the same deck divided
+at all seven corners (largest error 0.21%, at ss 8.9 GHz and at slow-cold
+8.9 GHz). With M8 at 2 um and the present latch it failed at ss (3.1% at
+6.6 GHz), so the hot-corner failures come with the R3 changes (C2 and C4
+load the clock to 369 mV at 8.9 GHz, against 391 mV before).
+
+``wakeup_tb`` (``signoff sim signoff/alcove.toml wakeup_tb --corner CORNER``):
+
+==================== ====== ====== ======
+Figure               tt     ss     ff
+==================== ====== ====== ======
+osc_mhz              WTT_F  7897.5 7519.2
+osc_start_ns         WTT_O  76.6   57.9
+divide_ns            WTT_D  1000   67.8
+CPU time (s)         WTT_C  580    637
+==================== ====== ====== ======
+
+At ss I never divides within the run, see the design notes.
 
 Design notes
 ------------
@@ -164,8 +248,8 @@ Stuck in the balanced state at ss (R1)
   (``vbias`` 0.54 V, ``pbias`` 0.51 V), and the tank's common mode ripples by
   only 12 mV. Because the range deck divides at ss with a fast start and the
   wake-up does not, the balanced state and the dividing state both seem to be
-  stable at ss, and g_m,56 R_on,14 at ss (1.16 at code 32, 0.98 at code 0
-  with M8 at 2 um) is too close to one to make the balanced state unstable.
+  stable at ss, and g_m,56 R_on,14 at ss (1.29 at code 32, 1.07 at code 0)
+  is too close to one to make the balanced state unstable.
   A larger regeneration gain at ss is the next step, for example less clock
   on M1/M4 or M1/M4 as plain mirrors of ``pbias``. Note that the slow-start
   run of the range deck does not reproduce this, so only ``wakeup_tb`` can
@@ -183,7 +267,10 @@ Dead at slow-cold and fast-hot-low (R9)
   residue at 8.9 GHz at fast-hot-low, and M8 at 4 um failed at slow-cold. More
   tail current (M1 1.2 um, M7 2.4 um) with M8 at 2 um divided at all seven
   corners and crossings, and M8 went to 2.5 um for R1 (see above). M1 at
-  1.0 um gave alternating periods at slow-cold 8.9 GHz again (3.9%).
+  1.0 um gave alternating periods at slow-cold 8.9 GHz again (3.9%). With
+  M8 at 2.5 um and the latch of R3 below, the hot corners fail instead (see
+  the results), so the load reference has no size yet that serves slow-cold
+  8.9 GHz, the hot corners and the slow start at ss together.
 
 Regeneration order only at centre codes (R3)
   With M10 at 2.4 um (S 18.5) and legs of 0.15 um / 0.78 um, S10 ran from 18.5
