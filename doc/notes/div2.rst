@@ -209,10 +209,10 @@ load the clock to 369 mV at 8.9 GHz, against 391 mV before).
 ==================== ====== ====== ======
 Figure               tt     ss     ff
 ==================== ====== ====== ======
-osc_mhz              WTT_F  7897.5 7519.2
-osc_start_ns         WTT_O  76.6   57.9
-divide_ns            WTT_D  1000   67.8
-CPU time (s)         WTT_C  580    637
+osc_mhz              7703.7 7897.5 7519.2
+osc_start_ns         65.1   76.6   57.9
+divide_ns            80.9   1000   67.8
+CPU time (s)         461    580    637
 ==================== ====== ====== ======
 
 At ss I never divides within the run, see the design notes.
@@ -244,7 +244,7 @@ Stuck in the balanced state at ss (R1)
   This is not mended at ss. ``wakeup_tb`` at ss with these changes still
   leaves all four outputs balanced to the end of the 100 ns run, 23 ns after
   the tank reached 90% of its swing (``divide_ns`` = 1000), while tt and ff
-  divide within 10 ns of the oscillator's start. The bias is settled by then
+  divide 16 ns and 10 ns after the oscillator reaches 90% of its swing. The bias is settled by then
   (``vbias`` 0.54 V, ``pbias`` 0.51 V), and the tank's common mode ripples by
   only 12 mV. Because the range deck divides at ss with a fast start and the
   wake-up does not, the balanced state and the dividing state both seem to be
