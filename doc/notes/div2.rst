@@ -244,9 +244,11 @@ Stuck in the balanced state at ss (R1)
   This is not mended at ss. ``wakeup_tb`` at ss with these changes still
   leaves all four outputs balanced to the end of the 100 ns run, 23 ns after
   the tank reached 90% of its swing (``divide_ns`` = 1000), while tt and ff
-  divide 16 ns and 10 ns after the oscillator reaches 90% of its swing. The bias is settled by then
-  (``vbias`` 0.54 V, ``pbias`` 0.51 V), and the tank's common mode ripples by
-  only 12 mV. Because the range deck divides at ss with a fast start and the
+    divide 16 ns and 10 ns after the oscillator reaches 90% of its swing. In a
+  copy of the run with M8 at 2 um and the divider's nodes written out, the
+  bias was settled by then (``vbias`` 0.54 V, ``pbias`` 0.51 V), and the
+  tank's common mode rippled by only 12 mV. Because the range deck divides at
+  ss at 6.6 GHz with a fast start and the
   wake-up does not, the balanced state and the dividing state both seem to be
   stable at ss, and g_m,56 R_on,14 at ss (1.29 at code 32, 1.07 at code 0)
   is too close to one to make the balanced state unstable.
