@@ -43,9 +43,9 @@ xw_bcd ibias_cmldiv vss cparasitic C=15f
 xw_bcm ibias_cmldum vss cparasitic C=15f
 
 * Full swing from the first cycle, through the coil's loss resistance per
-* side. amp gives 0.43 V at the divider's input, the smallest swing of the
-* vco bench. The sine starts at its zero crossing, so the operating point
-* sees both clock inputs equal.
+* side. amp gives 0.34 V at the divider's input, below the 0.37 V that the
+* tank reaches at ss in wakeup_tb. The sine starts at its zero crossing, so
+* the operating point sees both clock inputs equal.
 vckp srcp 0 sin({vcm} {amp} {fin} 0 0 0)
 vckn srcn 0 sin({vcm} {amp} {fin} 0 0 180)
 rckp srcp ckp {rtank}
@@ -125,7 +125,7 @@ set num_threads=1
 save ip in qp qn ckp
 let tstep = 1 / (50 * 7.68e9)
 let tin = 1 / 7.68e9
-let tstop = 16e-9
+let tstop = 8e-9
 let escape_max = 0
 let failed = 0
 let case = 0

@@ -105,7 +105,6 @@ xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss probe_pbias
 * lands in a latched state at ss. It carries only the leg mismatch current.
 .param gm_vbias=0.56
 .param gm_regen=0.8
-.param gm_pck=0.2
 .param gm_pckb=1.0
 vgm_ck gm_srck 0 {vdd/2-amp}
 vgm_ckb gm_srckb 0 {vdd/2+amp}
@@ -116,7 +115,7 @@ xgm vss vss gm_q gm_qb gm_ck gm_ckb gm_bias probe_pbias
 + trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
 + vss vdd vdd vdd vdd vdd vss vss vss vss vdd vss div2_latch
 vgm_balance gm_q gm_qb 0
-.ic v(xgm.gate_regen)={gm_regen} v(xgm.pck)={gm_pck} v(xgm.pckb)={gm_pckb}
+.ic v(xgm.gate_regen)={gm_regen} v(xgm.pckb)={gm_pckb}
 
 .control
 set f0 = 4.45e9
@@ -301,23 +300,19 @@ while case < 7
     * master gate levels at the latching peak, kept for the regeneration probe
     let vbias_avg = -1
     let pbias_avg = -1
-    let pck_low = -1
     let pckb_high = -1
     meas tran vbias_avg avg v(xdut.vbias) from=6.5n to=9n
     meas tran pbias_avg avg v(xdut.pbias) from=6.5n to=9n
-    meas tran pck_low min v(xdut.xmaster.pck) from=6.5n to=9n
     meas tran pckb_high max v(xdut.xmaster.pckb) from=6.5n to=9n
-    if (vbias_avg <= 0) | (pbias_avg <= 0) | (pck_low <= 0) | (pckb_high <= 0)
+    if (vbias_avg <= 0) | (pbias_avg <= 0) | (pckb_high <= 0)
       echo "gate levels: a measurement failed"
       let failed = failed + 1
     else
       let vbias_mv = 1000 * vbias_avg
       let pbias_mv = 1000 * pbias_avg
-      let pck_low_mv = 1000 * pck_low
       let pckb_high_mv = 1000 * pckb_high
-      print vbias_mv pbias_mv pck_low_mv pckb_high_mv
+      print vbias_mv pbias_mv pckb_high_mv
       set vbias_v = $&vbias_avg
-      set pck_low_v = $&pck_low
       set pckb_high_v = $&pckb_high
     end
   end
@@ -386,9 +381,8 @@ end
 * regeneration check at the balanced point, at trim_iq 32, 0 and 63
 * The levels travel in shell variables because their vectors go with the plot
 * of the first transient.
-if $?gate_peak_v2 & $?pck_low_v
+if $?gate_peak_v2 & $?vbias_v
   alterparam gm_vbias = $vbias_v
-  alterparam gm_pck = $pck_low_v
   alterparam gm_pckb = $pckb_high_v
   while probe < 3
     if probe = 0
@@ -404,7 +398,7 @@ if $?gate_peak_v2 & $?pck_low_v
       alterparam gm_regen = $gate_peak_v2
     end
     reset
-    save gm_q gm_qb i(vgm_balance) xgm.gate_regen xgm.pck xgm.pckb
+    save gm_q gm_qb i(vgm_balance) xgm.gate_regen xgm.pckb
     save @n.xgm.xm5.nsg13_lv_nmos[gm] @n.xgm.xm1.nsg13_lv_pmos[gds]
     tran 0.5p 2p 0 0.5p
     let gm5 = @n.xgm.xm5.nsg13_lv_nmos[gm]
@@ -423,11 +417,10 @@ if $?gate_peak_v2 & $?pck_low_v
         end
         if probe = 0
           let gm_regen_mv = 1000 * v(xgm.gate_regen)[0]
-          let gm_pck_mv = 1000 * v(xgm.pck)[0]
           let gm_pckb_mv = 1000 * v(xgm.pckb)[0]
           let gm_output_mv = 1000 * v(gm_q)[0]
           let gm_balance_ua = 1e6 * i(vgm_balance)[0]
-          print gm_regen_mv gm_pck_mv gm_pckb_mv gm_output_mv gm_balance_ua
+          print gm_regen_mv gm_pckb_mv gm_output_mv gm_balance_ua
           let gm56_ms = 1000 * gm5[0]
           let ron14_balanced_ohm = 1 / gds1[0]
           print gm56_ms ron14_balanced_ohm gm56_ron14

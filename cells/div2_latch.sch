@@ -160,22 +160,18 @@ C {lab_pin.sym} 240 180 0 0 {name=l73 lab=ckb}
 C {lab_pin.sym} 340 180 0 0 {name=l74 lab=vbias}
 N -40 -300 -40 -400 {lab=pckb}
 N 440 -300 440 -400 {lab=pckb}
-N -160 -300 -160 -440 {lab=pck}
-N 560 -300 560 -440 {lab=pck}
+N -160 -300 -160 -440 {lab=pbias}
+N 560 -300 560 -440 {lab=pbias}
 C {sg13g2_pr/cap_cmim.sym} -300 -370 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -380 -370 0 0 {name=R3 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -300 -470 0 0 {name=C4 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -380 -470 0 0 {name=R4 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -340 0 0 {name=l75 lab=ckb}
 C {lab_pin.sym} -380 -340 0 0 {name=l76 lab=pbias}
-C {lab_pin.sym} -300 -500 0 0 {name=l77 lab=ck}
-C {lab_pin.sym} -380 -500 0 0 {name=l78 lab=pbias}
 N -380 -400 -300 -400 {lab=pckb}
 N -300 -400 -40 -400 {lab=pckb}
 N -40 -400 440 -400 {lab=pckb}
-N -380 -440 -300 -440 {lab=pck}
-N -300 -440 -160 -440 {lab=pck}
-N -160 -440 560 -440 {lab=pck}
+N -300 -440 -160 -440 {lab=pbias}
+C {lab_pin.sym} -300 -440 0 0 {name=l77 lab=pbias}
+N -160 -440 560 -440 {lab=pbias}
 N 300 0 600 0 {lab=regen}
 N 340 120 560 120 {lab=gate_regen}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 60 0 0 {name=M20 l=1.0u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -397,7 +393,6 @@ C {lab_wire.sym} 300 -75 0 0 {name=w170 sig_type=std_logic lab=regen}
 C {lab_wire.sym} 120 120 0 0 {name=w171 sig_type=std_logic lab=gate_track}
 C {lab_wire.sym} 240 120 0 0 {name=w172 sig_type=std_logic lab=gate_regen}
 C {lab_wire.sym} -40 -400 0 0 {name=w173 sig_type=std_logic lab=pckb}
-C {lab_wire.sym} -160 -440 0 0 {name=w174 sig_type=std_logic lab=pck}
 T {M7, M8 16u: S78 123 above S23} -260 -80 0 0 0.18 0.18 {}
 T {with every duty leg on (117)} -260 -64 0 0 0.18 0.18 {}
 T {M9 18u: S9 138, the largest} -60 20 0 0 0.18 0.18 {}
@@ -410,7 +405,7 @@ T {M10 2.8u: S10 21.5 at code 0, above S56} 320 90 0 0 0.18 0.18 {}
 T {C1 97 fF onto M9} 140 190 0 0 0.18 0.18 {}
 T {C2 180 fF: the legs' gates take less of the clock} 260 200 0 0 0.18 0.18 {}
 T {C3 600 fF against 85 fF of load gates} -300 -300 0 0 0.18 0.18 {}
-T {C4 25 fF: a small clock share on M1, M4 keeps R_on,14 high} -300 -540 0 0 0.18 0.18 {}
+T {M1, M4 on pbias without clock: R_on,14 stays high while latching} -300 -540 0 0 0.18 0.18 {}
 T {R1 to R4 16 kohm: RC far above the clock period} -430 -280 0 0 0.18 0.18 {}
 T {unit 0.15u/1.0u with a 0.3u switch, S 0.14 a unit} 560 260 0 0 0.18 0.18 {}
 T {unit 0.15u with a 0.3u switch, S 0.77 a unit} 700 -600 0 0 0.18 0.18 {}
