@@ -82,9 +82,9 @@ C {iopin.sym} -1900 80 0 0 {name=p51 lab=vss}
 N -1900 80 -1840 80 {lab=vss}
 C {lab_pin.sym} -1840 80 2 0 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -300 0 0 {name=M2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 -300 0 0 {name=M1 l=0.13u w=4.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -300 0 0 {name=M1 l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 1 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -300 0 1 {name=M4 l=0.13u w=4.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -300 0 1 {name=M4 l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -120 0 0 {name=M7 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -120 0 1 {name=M8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -120 0 0 {name=M5 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -146,7 +146,7 @@ N 300 -75 300 0 {lab=regen}
 N 300 0 300 30 {lab=regen}
 N 160 0 120 0 {lab=gate_track}
 N 120 0 120 120 {lab=gate_track}
-C {sg13g2_pr/cap_cmim.sym} 120 150 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 150 0 0 {name=C1 model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 40 150 0 0 {name=R1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 120 120 40 120 {lab=gate_track}
 C {lab_pin.sym} 120 180 0 0 {name=l71 lab=ck}
@@ -398,11 +398,11 @@ T {with every duty leg on (117)} -260 -64 0 0 0.18 0.18 {}
 T {M9 18u: S9 138, the largest} -60 20 0 0 0.18 0.18 {}
 T {tracking tail} -60 36 0 0 0.18 0.18 {}
 T {M2, M3 12u: R_on,23 under 1/(2 pi f0 C_L)} -20 -350 0 0 0.18 0.18 {}
-T {M1, M4 4.4u: S14 34 above} -330 -330 0 0 0.18 0.18 {}
-T {S10 at code 63 (30.5)} -330 -314 0 0 0.18 0.18 {}
+T {M1, M4 6u: S14 46 above S10 at code 63 (30.5);} -330 -330 0 0 0.18 0.18 {}
+T {restore the high level within 56 ps at slow-cold} -330 -314 0 0 0.18 0.18 {}
 T {M5, M6 2.6u: S56 20, the smallest} 100 -160 0 0 0.18 0.18 {}
 T {M10 2.8u: S10 21.5 at code 0, above S56} 320 90 0 0 0.18 0.18 {}
-T {C1 97 fF onto M9} 140 190 0 0 0.18 0.18 {}
+T {C1 137 fF: tracking gain at 8.9 GHz, 125 C} 140 190 0 0 0.18 0.18 {}
 T {C2 180 fF: the legs' gates take less of the clock} 260 200 0 0 0.18 0.18 {}
 T {C3 600 fF against 85 fF of load gates} -300 -300 0 0 0.18 0.18 {}
 T {M1, M4 on pbias without clock: R_on,14 stays high while latching} -300 -540 0 0 0.18 0.18 {}
