@@ -398,21 +398,22 @@ T {with every duty leg on (117)} -260 -64 0 0 0.18 0.18 {}
 T {M9 18u: S9 138, the largest} -60 20 0 0 0.18 0.18 {}
 T {tracking tail} -60 36 0 0 0.18 0.18 {}
 T {M2, M3 12u: R_on,23 under 1/(2 pi f0 C_L)} -20 -350 0 0 0.18 0.18 {}
-T {M1, M4 6u: S14 46 above S10 at code 63 (30.5);} -330 -330 0 0 0.18 0.18 {}
-T {restore the high level within 56 ps at slow-cold} -330 -314 0 0 0.18 0.18 {}
+T {M1, M4 6u on pbias, no clock:} -330 -200 0 0 0.18 0.18 {}
+T {R_on,14 high while latching,} -330 -184 0 0 0.18 0.18 {}
+T {S14 46 above S10 at code 63 (30.5),} -330 -168 0 0 0.18 0.18 {}
+T {high level restored at slow-cold 8.9 GHz} -330 -152 0 0 0.18 0.18 {}
 T {M5, M6 2.6u: S56 20, the smallest} 100 -160 0 0 0.18 0.18 {}
 T {M10 2.8u: S10 21.5 at code 0, above S56} 320 90 0 0 0.18 0.18 {}
 T {C1 137 fF: tracking gain at 8.9 GHz, 125 C} 140 190 0 0 0.18 0.18 {}
 T {C2 180 fF: the legs' gates take less of the clock} 260 200 0 0 0.18 0.18 {}
 T {C3 600 fF against 85 fF of load gates} -300 -300 0 0 0.18 0.18 {}
-T {M1, M4 on pbias without clock: R_on,14 stays high while latching} -300 -540 0 0 0.18 0.18 {}
-T {R1 to R4 16 kohm: RC far above the clock period} -430 -280 0 0 0.18 0.18 {}
+T {R1 to R3 16 kohm: RC far above the clock period} -430 -280 0 0 0.18 0.18 {}
 T {unit 0.15u/1.0u with a 0.3u switch, S 0.14 a unit} 560 260 0 0 0.18 0.18 {}
 T {unit 0.15u with a 0.3u switch, S 0.77 a unit} 700 -600 0 0 0.18 0.18 {}
 T {input pair} -200 -30 0 0 0.4 0.4 {}
-T {coupling of the load gates} -170 -620 0 0 0.4 0.4 {}
-T {tracking loads M2, M3} -40 -530 0 0 0.3 0.3 {}
-T {holding loads M1, M4} -200 -510 0 0 0.3 0.3 {}
+T {coupling of the load gates} -470 -530 0 0 0.4 0.4 {}
+T {tracking loads M2, M3} 130 -305 0 0 0.3 0.3 {}
+T {holding loads M1, M4} -300 -470 0 0 0.3 0.3 {}
 T {regenerative pair} 60 -260 0 0 0.4 0.4 {}
 T {tail coupling} 20 220 0 0 0.4 0.4 {}
 T {I/Q trim legs on the regeneration tail} 560 240 0 0 0.4 0.4 {}
