@@ -15,15 +15,18 @@ the output period.
 
 In each latch the input pair M7/M8 and its tail M9 work in the tracking half
 with the clocked PMOS loads M2/M3. In the latching half M2/M3 turn off, and
-the cross-coupled pair M5/M6 with its tail M10 holds the state against the
-clocked PMOS devices M1/M4, which also replace the charge lost to leakage.
-M10 is off while the latch tracks.
+the cross-coupled pair M5/M6 with its tail M10 holds the state against
+M1/M4, which also replace the charge lost to leakage. M10 is off while the
+latch tracks.
 
 Every clocked gate is AC-coupled to the oscillator through a MIM capacitor and
 biased through a 16 kohm rppd resistor. The tails M9 and M10 take their DC level
-from ``vbias``, the loads M1 to M4 and the duty legs from ``pbias``. The
+from ``vbias``, the tracking loads M2/M3 and the duty legs from ``pbias``. The
 oscillator's common mode (0.64 to 0.75 V, depending on the corner and on the
-start-up) therefore never sets a device's operating point.
+start-up) therefore never sets a device's operating point. M1/M4 take no
+clock. Their gates sit on ``pbias`` itself, so they are plain mirrors of the
+load reference and keep a high, steady R_on,14 through the latching half,
+which makes the balanced state regenerate at every corner.
 
 Bias
 ----
@@ -34,8 +37,8 @@ the loads follow one reference.
 * ``vbias`` is the gate of the diode M1 (1.2 um), and M9, M10 and the tail
   legs are its mirrors, with the clock on their gates.
 * M7 (2.4 um, twice M1) mirrors 40 uA into the PMOS diode M8 (2.5 um), whose
-  gate is ``pbias``. The loads are then PMOS mirrors of M8, with the clock on
-  their gates. ``pbias`` follows the PMOS threshold over process, supply and
+  gate is ``pbias``. The tracking loads and the duty legs are then PMOS mirrors of
+  M8 with the clock on their gates, and M1/M4 are mirrors of M8 without it. ``pbias`` follows the PMOS threshold over process, supply and
   temperature, and it is a low-impedance node (1/g_m of M8, about 3 kohm,
   with C2 of 600 fF).
 
@@ -101,16 +104,25 @@ Device W (um)   S            Reason
 M9     18       138          largest, tracking tail
 M7, M8 16       123          above S23 with every duty leg on
 M2, M3 12       92 to 117    R_on,23 below 1/(2 pi f0 C_L); 117 with 32 legs
-M1, M4 4.4      34           above S10 with 64 tail units on
+M1, M4 6.0      46           above S10 with 64 tail units on, see below
 M10    2.8      21.5 to 30.5 above S56 at code 0, below S14 at full code
 M5, M6 2.6      20           smallest, g_m,56 R_on,14 > 1
+C1     9.5x9.5  137 fF       clock on M9, tracking gain at 8.9 GHz, 125 C
 C2     11 x 11  180 fF       keeps 0.65 to 0.85 of the clock on M10 at tt
-C4     4 x 4    25 fF        small clock share on M1/M4 keeps R_on,14 high
 ====== ======== ============ ==============================================
 
 The order S9 > S78 > S23 > S14 > S10 > S56 of section 3.2 of the same paper
 holds at every code, with f0 = 4.45 GHz, half the highest input frequency.
 ``div2_tb`` computes it from the instance sizes and prints ``size_order_ok``.
+
+M1/M4 and C1 are set against two limits. Without clock, M1/M4 must be weak
+enough that g_m,56 beats their conductance at the balanced point at 125 C,
+and strong enough to restore the high output within the 56 ps latching half
+at 8.9 GHz and slow-cold, where too weak a load leaves the I periods ringing
+after the start. More clock on M9 raises the tracking gain, which the escape
+from the balanced state needs at ss with bcs passives at 8.9 GHz, and more
+of it brings back the ringing at slow-cold. The range runs that fixed the
+present values are listed under the design notes.
 
 C_L is the 30 fF estimated for the next stage, 5 fF of wire and the input gate
 of the other latch. R_on,23 comes from a spare latch driven by the 0.45 V sine
@@ -119,8 +131,8 @@ of its own and both outputs held 0.1 V below vdd. It is the hold voltage
 divided by the mean load current over the tracking half.
 
 g_m,56 and R_on,14 are taken at the balanced point of a second spare latch in
-its latching half, at trim_iq 32, 0 and 63. Its gates are AC-coupled, so the
-deck holds the M10 gate, ``pck`` and ``pckb`` with ``.ic`` at the extremes
+its latching half, at trim_iq 32, 0 and 63. Its clocked gates are AC-coupled, so the
+deck holds the M10 gate and ``pckb`` with ``.ic`` at the extremes
 that the master's own nodes reach in the running divider at the same corner
 and code, and reads the devices at t = 0 of a short transient. A 0 V source
 ties the two outputs together to keep the point balanced. R_on,14 is 1/g_ds
@@ -183,26 +195,30 @@ two input periods and the largest step between successive periods. It fails a
 case above 1% or below 150 mV of swing at I. The clock amplitude is the one
 reached at ``ckp``.
 
+Each row is one run of ``signoff sim CONFIG div2_range_tb --corner CORNER``
+on a configuration copy that holds the seven corners and crossings with
+their own names and no rows, because the rows' crossings make ``signoff sim``
+start a second run beside each corner. Its corners are those of
+``signoff/alcove.toml`` and the two passives crossings.
+
 ==================== ======== ======== ======== ======== ====== =========
 Corner               ck (mV)  6.6 GHz  8.9 GHz  swing    failed CPU (s)
                      6.6/8.9  err, %   err, %   6.6/8.9
 ==================== ======== ======== ======== ======== ====== =========
-tt                   411/363  0.02     0.05     651/441  0      74
-ss                   414/369  0.02     2.05     506/283  1      82
-ff                   408/360  0.02     0.05     763/543  0      79
-ss, -40 C            406/358  0.03     0.19     603/388  0      84
-ff, 125 C, 1.14 V    413/368  0.72     1.15     504/293  1      34
-ss, bcs passives     418/374  2.87     1.27     504/294  2      35
-ff, wcs passives     404/354  0.02     0.03     777/506  0      37
+tt                   416/372  0.01     0.04     761/517  0      45
+ss                   421/378  0.02     0.16     570/349  0      40
+ff                   413/368  0.01     0.03     888/632  0      40
+ss, -40 C            412/367  0.02     0.60     686/444  0      46
+ff, 125 C, 1.14 V    419/377  0.02     0.21     607/428  0      45
+ss, bcs passives     424/382  0.02     0.11     563/380  0      44
+ff, wcs passives     409/361  0.02     0.09     875/561  0      42
 ==================== ======== ======== ======== ======== ====== =========
 
-The three failures are alternating I periods (largest steps 4.5 ps, 1.7 ps
-and 8.4 ps) that had not died out 3 ns after the start, at the hot corners.
-With M8 at 2 um and the latch before the R3 changes, the same deck divided
-at all seven corners (largest error 0.21%, at ss 8.9 GHz and at slow-cold
-8.9 GHz). With M8 at 2 um and the present latch it failed at ss (3.1% at
-6.6 GHz), so the hot-corner failures come with the R3 changes (C2 and C4
-load the clock to 369 mV at 8.9 GHz, against 391 mV before).
+The largest step between successive periods is 1.9 ps at slow-cold 8.9 GHz
+and at most 0.52 ps elsewhere. The slow-cold case holds the least margin.
+Before the present latch three cases failed (ss 2.05% and fast-hot-low
+1.15% at 8.9 GHz, ss with bcs passives 2.87% at 6.6 GHz), see the design
+notes.
 
 ``wakeup_tb`` (``signoff sim signoff/alcove.toml wakeup_tb --corner CORNER``):
 
@@ -216,6 +232,31 @@ CPU time (s)         461    580    637
 ==================== ====== ====== ======
 
 At ss I never divides within the run, see the design notes.
+
+``div2_kick_tb`` starts the divider balanced at 7.68 GHz and full swing and
+prints the time until I divides (``escape_ns``, the worst of the three code
+sets), from ``signoff sim signoff/alcove.toml div2_kick_tb --corner CORNER``,
+with ``--at temp=-40`` for slow-cold and ``--at temp=125 --at vdd=1.14`` for
+fast-hot-low:
+
+======================== ====== ====== ====== ========= =============
+Figure                   tt     ss     ff     ss, -40 C ff, 125 C,
+                                                        1.14 V
+======================== ====== ====== ====== ========= =============
+clock at ``ckp`` (mV)    344    349    340    342       347
+balanced level (mV)      1097   1039   1156   1025      1049
+escape, centre (ns)      1.35   2.39   1.09   1.09      4.99
+escape, codes 0 (ns)     0.70   0.95   0.56   0.96      2.51
+escape, full codes (ns)  0.56   1.09   0.56   0.57      2.12
+I peak, centre (mV)      433    279    530    410       250
+CPU time (s)             140    120    142    133       139
+======================== ====== ====== ====== ========= =============
+
+Fast-hot-low misses the 4 ns of ``div2_balanced_escape`` at centre codes
+(the row itself is judged at tt, ss and ff). Its growth is about 1.5 times
+an output period, close to the 1.35 of the latch that stayed balanced in the
+wake-up at ss. The latch before this change took 5.5 ns at ss in the same
+deck (ORIG_SS).
 
 Design notes
 ------------
@@ -241,21 +282,21 @@ Stuck in the balanced state at ss (R1)
   mirror, which moves ``pbias`` with the PMOS threshold rather than by a few
   millivolts.
 
-  This is not mended at ss. ``wakeup_tb`` at ss with these changes still
-  leaves all four outputs balanced to the end of the 100 ns run, 23 ns after
-  the tank reached 90% of its swing (``divide_ns`` = 1000), while tt and ff
-    divide 16 ns and 10 ns after the oscillator reaches 90% of its swing. In a
-  copy of the run with M8 at 2 um and the divider's nodes written out, the
-  bias was settled by then (``vbias`` 0.54 V, ``pbias`` 0.51 V), and the
-  tank's common mode rippled by only 12 mV. Because the range deck divides at
-  ss at 6.6 GHz with a fast start and the
-  wake-up does not, the balanced state and the dividing state both seem to be
-  stable at ss, and g_m,56 R_on,14 at ss (1.29 at code 32, 1.07 at code 0)
-  is too close to one to make the balanced state unstable.
-  A larger regeneration gain at ss is the next step, for example less clock
-  on M1/M4 or M1/M4 as plain mirrors of ``pbias``. Note that the slow-start
-  run of the range deck does not reproduce this, so only ``wakeup_tb`` can
-  show a fix.
+  With these changes ``wakeup_tb`` at ss still left all four outputs
+  balanced to the end of the 100 ns run, 23 ns after the tank reached 90% of
+  its swing (``divide_ns`` = 1000), with the bias settled (``vbias`` 0.54 V,
+  ``pbias`` 0.51 V in a copy with M8 at 2 um). ``div2_kick_tb`` shows the
+  cause directly. With the clock on M1/M4 through C4 (25 fF), the latch
+  started balanced at ss with 0.34 V of clock took 5.5 ns to divide, and its
+  differential grew only 1.35 times an output period (0.31 V of clock took
+  8.1 ns). That loop gain is too close to one, and in the wake-up at 7.9 GHz
+  it stayed below one. The clock that C4 put on M1/M4 turned them on harder
+  in exactly the latching half, so R_on,14 at the balanced point was low
+  (g_m,56 R_on,14 1.07 at code 0 at ss). M1/M4 now sit on ``pbias`` with no
+  clock. The same run then escaped in 2.1 ns (2.5 times an output period),
+  and ``wakeup_tb`` at ss divides at 90.8 ns, 14 ns after the tank reaches
+  90% of its swing. The held probe of ``div2_tb`` still reads the balanced
+  point, but only the kick deck and the wake-up judge the escape.
 
 Dead at slow-cold and fast-hot-low (R9)
   ``div2_tb`` at ss with -40 C and at ff with 125 C and 1.14 V only followed
@@ -270,9 +311,47 @@ Dead at slow-cold and fast-hot-low (R9)
   tail current (M1 1.2 um, M7 2.4 um) with M8 at 2 um divided at all seven
   corners and crossings, and M8 went to 2.5 um for R1 (see above). M1 at
   1.0 um gave alternating periods at slow-cold 8.9 GHz again (3.9%). With
-  M8 at 2.5 um and the latch of R3 below, the hot corners fail instead (see
-  the results), so the load reference has no size yet that serves slow-cold
-  8.9 GHz, the hot corners and the slow start at ss together.
+  M8 at 2.5 um and the latch of R3 below, the hot corners failed instead, see
+  the next note for how the latch now serves all seven.
+
+Ringing and late division at 8.9 GHz with unclocked M1/M4
+  With M1/M4 at 4.4 um on ``pbias`` and C1 at 97 fF, ``div2_range_tb`` passed
+  at ss (0.18% at 8.9 GHz) and at fast-hot-low (0.09%), which had failed
+  before, but failed at slow-cold (1.51%, steps of 5.0 ps) and at ss with
+  bcs passives (2.72%), both at 8.9 GHz. A copy of the deck with only the
+  8.9 GHz case, run for 8 ns with the waveforms written out, showed two
+  causes. At slow-cold the divider divided from 0.8 ns, but its I periods
+  rang (249, 208, 233 ps) for about 4 ns, because the weak unclocked loads
+  left each latched high level short of its rail and so carried it into the
+  next period. At ss with bcs passives the divider stayed balanced until
+  about 2.9 ns and then divided. Its differential grew 3.5 times an output
+  period, but the deck gives no noise, so it starts from a numerical seed of
+  microvolts.
+
+  The two corners pull the sizes in opposite directions. In that copy, with
+  the ss-bcs and slow-cold errors at 8.9 GHz:
+
+  =========================================== ========= =========
+  Change from the above                       ss, bcs   slow-cold
+  =========================================== ========= =========
+  M1/M4 5.6 um                                2.25%     0.30%
+  M1/M4 6.6 um                                1.65%     0.09%
+  M1/M4 5.6 um, M2/M3 9 um                    0.16%     10.6%
+  M1/M4 6.0 um, M2/M3 10 um                   2.77%     6.56%
+  C4 of 10 fF back on M1/M4                               0.49%
+  C4 of 10 fF, M2/M3 10 um                    0.18%     8.14%
+  M1/M4 5.6 um, C1 9 x 9 um                   0.15%     0.73%
+  M1/M4 5.6 um, C1 10 x 10 um                 0.03%     1.22%
+  M1/M4 5.0 um, C1 8.5 x 8.5 um               0.26%     0.90%
+  M1/M4 6.6 um, C1 9 x 9 um                   2.17%     0.20%
+  M1/M4 6.0 um, C1 9.5 x 9.5 um (kept)        0.11%     0.60%
+  =========================================== ========= =========
+
+  Scaling the whole latching section by 1.4 (M5/M6 3.6 um, M10 3.9 um, legs
+  0.21 um, M1/M4 6.2 um, C2 13 x 13 um) made the divider divide by three at
+  slow-cold 8.9 GHz, and M9 at 24 um with C1 at 9.5 x 9.5 um stopped it
+  dividing there. Both make the latch too strong for the input pair to
+  overturn within 56 ps.
 
 Regeneration order only at centre codes (R3)
   With M10 at 2.4 um (S 18.5) and legs of 0.15 um / 0.78 um, S10 ran from 18.5
@@ -351,6 +430,12 @@ Deck                What it runs
                     a source of the tank's loss resistance (145 ohm per side)
                     whose swing and common mode (0.64 to 0.70 V) grow over
                     0.5 ns; eight I and Q periods from 3 ns
+``div2_kick_tb``    ``bias`` block and the loads of ``div2_range_tb``; 7.68 GHz at
+                    full swing through 145 ohm per side from the first cycle,
+                    all four outputs held at their operating-point mean by
+                    ``.ic`` and released, thermal noise of the loads (1.4 uA
+                    rms across each output pair) as the only seed; centre,
+                    all-zero and full-scale codes, 8 ns each
 ``wakeup_tb``       ``bias``, ``vco`` in band 9 with vtune at ``vmid``, the
                     divider and all its loads with ``cml2cmos``; ``vco_en``
                     rises at 0.5 ns from the disabled state and the tank starts
