@@ -137,6 +137,11 @@ that the master's own nodes reach in the running divider at the same corner
 and code, and reads the devices at t = 0 of a short transient. A 0 V source
 ties the two outputs together to keep the point balanced. R_on,14 is 1/g_ds
 of M1. Code 0 gives the least regeneration current and the smallest product.
+Note that with M1/M4 unclocked the tied outputs settle where the M10
+current pulls them down until M1/M4 saturate (0.68 V at ss), far below the
+1.0 V that the running divider holds when balanced, so the product reads
+about 14 and overstates the margin. The escape from the balanced state is
+judged by ``div2_kick_tb`` and ``wakeup_tb`` instead.
 
 The figures below come from ``div2_tb`` at each corner
 (``signoff sim signoff/alcove.toml div2_tb --corner CORNER``).
@@ -145,20 +150,24 @@ The figures below come from ``div2_tb`` at each corner
 Check                  tt     ss     ff     Limit
 ====================== ====== ====== ====== ===========================
 C_L (fF)               54.2   52.9   55.7
-R_on,23 (ohm)          252    327    191    < 1/(2 pi f0 C_L)
+R_on,23 (ohm)          263    340    199    < 1/(2 pi f0 C_L)
 R_on,23 limit (ohm)    660    676    643
-``vbias`` (mV)         577    585    558
+R_on,14 in hold (ohm)  1763   2110   1426
+``vbias`` (mV)         577    584    557
 ``pbias`` (mV)         549    461    648
 M10 clock share, 0     0.85   0.87   0.83
 M10 clock share, 32    0.74   0.78   0.70
-M10 clock share, 63    0.65   0.70   0.59
-g_m,56 (mS), code 32   1.33   0.96   1.65
-R_on,14 (ohm), code 32 1452   1340   1650
-g_m,56 R_on,14, 32     1.93   1.29   2.73   > 1
-g_m,56 R_on,14, 0      1.43   1.07   1.60   > 1
-g_m,56 R_on,14, 63     2.31   1.45   3.56   > 1
+M10 clock share, 63    0.65   0.71   0.60
+g_m,56 (mS), code 32   0.62   0.54   0.68
+R_on,14 (kohm), 32     25.4   26.8   23.5
+g_m,56 R_on,14, 32     15.6   14.5   15.9   > 1
+g_m,56 R_on,14, 0      15.5   14.2   15.8   > 1
+g_m,56 R_on,14, 63     15.7   14.6   16.0   > 1
 size order holds       yes    yes    yes
 ====================== ====== ====== ====== ===========================
+
+R_on,14 in hold is the load probe's hold voltage over its mean load current
+in the latching half, with the load gates at ``pbias``.
 
 Results
 -------
@@ -172,23 +181,27 @@ capacitor and 5 fF of wire in place of the CML inputs.
 ``div2_tb``                    tt     ss     ff     Target
 ============================== ====== ====== ====== ===========
 I frequency (MHz)              3839.6 3839.7 3839.6 3840
-I/Q error (deg)                -0.07  -0.03  -0.08  0
-I duty (%)                     50.02  50.03  50.01  50
-I swing, single-ended (mV)     532    348    652
-I common mode (mV)             901    910    923
-Current (mA)                   2.03   1.65   2.36   < 2.0 at tt
-I/Q error, trim_iq 0 (deg)     +6.35  +3.70  +9.15  > +3
-I/Q error, trim_iq 63 (deg)    -6.30  -3.67  -9.00  < -3
-I duty, trim_duty_i 0 (%)      45.46  46.54  44.90
-I duty, trim_duty_i 31 (%)     54.25  53.26  54.75
-Q duty, trim_duty_q 0 (%)      45.47  46.54  44.91
-Q duty, trim_duty_q 31 (%)     54.21  53.24  54.71
-Largest period step (ps)       0.004  0.002  0.003  < 1
-Off, clock running (uA)        8.5    9.9    13.3
-Off, clock stopped (uA)        0.006  0.033  0.006  leakage
+I/Q error (deg)                -0.05  -0.02  -0.06  0
+I duty (%)                     50.01  50.02  50.01  50
+I swing, single-ended (mV)     630    438    771
+I common mode (mV)             857    884    865
+Current (mA)                   2.12   1.71   2.48   < 2.0 at tt
+I/Q error, trim_iq 0 (deg)     +6.12  +4.05  +8.33  > +3
+I/Q error, trim_iq 63 (deg)    -6.06  -4.00  -8.21  < -3
+I duty, trim_duty_i 0 (%)      45.33  46.49  44.93
+I duty, trim_duty_i 31 (%)     54.36  53.30  54.70
+Q duty, trim_duty_q 0 (%)      45.35  46.49  44.95
+Q duty, trim_duty_q 31 (%)     54.33  53.28  54.67
+Largest period step (ps)       0.002  0.002  0.004  < 1
+Off, clock running (uA)        10.0   12.4   15.1
+Off, clock stopped (uA)        0.007  0.033  0.006  leakage
 Failed checks                  0      0      0      0
-CPU time (s)                   246    253    211
+CPU time (s)                   227    298    284
 ============================== ====== ====== ====== ===========
+
+The current at tt misses its 2.0 mA target by 0.12 mA (2.03 mA before this
+change). M1/M4 now conduct through the tracking half as well, and C1 puts
+more clock on M9.
 
 ``div2_range_tb`` prints the largest deviation of eight I and Q periods from
 two input periods and the largest step between successive periods. It fails a
@@ -225,13 +238,16 @@ notes.
 ==================== ====== ====== ======
 Figure               tt     ss     ff
 ==================== ====== ====== ======
-osc_mhz              7703.7 7897.5 7519.2
-osc_start_ns         65.1   76.6   57.9
-divide_ns            80.9   1000   67.8
-CPU time (s)         461    580    637
+osc_mhz              7726.1 7922.9 7540.6
+osc_start_ns         64.9   76.7   57.8
+divide_ns            78.4   90.8   65.7
+i_peak_final_mv      585    232    767
+CPU time (s)         614    526    535
 ==================== ====== ====== ======
 
-At ss I never divides within the run, see the design notes.
+I divides 13.5 ns, 14.1 ns and 7.9 ns after the tank reaches 90% of its
+swing. Most of ``divide_ns`` is the oscillator's start, so the 100 ns of
+``div2_wakeup`` leaves 9 ns of margin at ss.
 
 ``div2_kick_tb`` starts the divider balanced at 7.68 GHz and full swing and
 prints the time until I divides (``escape_ns``, the worst of the three code
