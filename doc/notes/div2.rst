@@ -271,8 +271,10 @@ CPU time (s)             140    120    142    133       139
 Fast-hot-low misses the 4 ns of ``div2_balanced_escape`` at centre codes
 (the row itself is judged at tt, ss and ff). Its growth is about 1.5 times
 an output period, close to the 1.35 of the latch that stayed balanced in the
-wake-up at ss. The latch before this change took 5.5 ns at ss in the same
-deck (ORIG_SS).
+wake-up at ss. The latch before this change, in the same deck at ss, took
+4.99 ns at centre codes (2.26 and 2.13 ns at the end codes, 131 CPU seconds),
+exactly as long as fast-hot-low takes now, and that latch stayed balanced in
+the wake-up at ss. Fast-hot-low is therefore the corner at risk.
 
 Design notes
 ------------
@@ -303,16 +305,19 @@ Stuck in the balanced state at ss (R1)
   its swing (``divide_ns`` = 1000), with the bias settled (``vbias`` 0.54 V,
   ``pbias`` 0.51 V in a copy with M8 at 2 um). ``div2_kick_tb`` shows the
   cause directly. With the clock on M1/M4 through C4 (25 fF), the latch
-  started balanced at ss with 0.34 V of clock took 5.5 ns to divide, and its
+  started balanced at ss with 0.34 V of clock took 4.99 ns to divide at
+  centre codes, and in a 16 ns copy with the waveforms written out its
   differential grew only 1.35 times an output period (0.31 V of clock took
-  8.1 ns). That loop gain is too close to one, and in the wake-up at 7.9 GHz
-  it stayed below one. The clock that C4 put on M1/M4 turned them on harder
+  8.1 ns there). That loop gain is too close to one, and in the wake-up at
+  7.9 GHz it stayed below one. The clock that C4 put on M1/M4 turned them on harder
   in exactly the latching half, so R_on,14 at the balanced point was low
   (g_m,56 R_on,14 1.07 at code 0 at ss). M1/M4 now sit on ``pbias`` with no
-  clock. The same run then escaped in 2.1 ns (2.5 times an output period),
-  and ``wakeup_tb`` at ss divides at 90.8 ns, 14 ns after the tank reaches
-  90% of its swing. The held probe of ``div2_tb`` still reads the balanced
-  point, but only the kick deck and the wake-up judge the escape.
+  clock. The 16 ns copy then escaped in 2.1 ns (2.5 times an output period)
+  with M1/M4 at 4.4 um, and the final sizes of the next note give 2.39 ns in
+  the deck itself. ``wakeup_tb`` at ss divides at 90.8 ns with either size,
+  14 ns after the tank reaches 90% of its swing. The held probe of
+  ``div2_tb`` still reads the balanced point, but only the kick deck and the
+  wake-up judge the escape.
 
 Dead at slow-cold and fast-hot-low (R9)
   ``div2_tb`` at ss with -40 C and at ff with 125 C and 1.14 V only followed
@@ -420,7 +425,8 @@ Regeneration probe at a fixed gate
 No division when the oscillator drove the divider
   The tank sits at about 0.73 V at tt, while M1 to M4 had taken the clock
   DC-coupled and had been sized for a clock centred at vdd/2. The PMOS gates
-  were AC-coupled through C3 and C4.
+  were AC-coupled through C3 and C4. C4 has since gone, and M1/M4 take no
+  clock (see R1).
 
 Latched regeneration probe at ss
   The first held-gate probe had no tie between its outputs and found a
