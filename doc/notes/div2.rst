@@ -274,7 +274,10 @@ an output period, close to the 1.35 of the latch that stayed balanced in the
 wake-up at ss. The latch before this change, in the same deck at ss, took
 4.99 ns at centre codes (2.26 and 2.13 ns at the end codes, 131 CPU seconds),
 exactly as long as fast-hot-low takes now, and that latch stayed balanced in
-the wake-up at ss. Fast-hot-low is therefore the corner at risk.
+the wake-up at ss. Fast-hot-low is therefore the corner with the least
+margin. In ``wakeup_tb`` there (``--corner ff --at temp=125 --at vdd=1.14``)
+I still divides at 80.6 ns, 15.0 ns after the tank reaches 90% of its swing
+at 7629 MHz, in 566 CPU seconds.
 
 Design notes
 ------------
