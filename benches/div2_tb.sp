@@ -13,13 +13,14 @@ div2 testbench: 7.68 GHz oscillator drive, trim ranges and sizing checks
 .param code_iq=32
 .param code_i=16
 .param code_q=16
+.param en_on=1
 .options method=trap
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vdut vdd vdd_dut 0
 ibias vdd ibias 20u
-ven en 0 {vdd}
+ven en 0 {vdd*en_on}
 
 * oscillator drive, 50 ohm per side stands for the tank
 vckp srcp 0 sin({vdd/2} {amp} {fin} 0 0 0)
@@ -78,11 +79,12 @@ xwire_qp qp vss cparasitic C=5f
 xwire_qn qn vss cparasitic C=5f
 
 * load resistance probe: a spare latch with both tails off (vbias at vss), its
-* load gates biased at vdd/2 and both outputs held 0.1 V below vdd, so that
+* load gates biased from a div2_bias of its own and both outputs held 0.1 V below vdd, so that
 * the hold source carries only the load current. Its clocks come from their
 * own copy of the drive, and its load legs are wired at the centre code
 * (16 on each side).
-vmidsupply midsupply 0 {vdd/2}
+ibias_probe vdd ibias_probe 20u
+xprobe_bias ibias_probe vdd probe_vbias probe_pbias vdd vss div2_bias
 vprobep probe_srcp 0 sin({vdd/2} {amp} {fin} 0 0 0)
 vproben probe_srcn 0 sin({vdd/2} {amp} {fin} 0 0 180)
 rprobep probe_srcp probe_ck 50
@@ -90,7 +92,7 @@ rproben probe_srcn probe_ckb 50
 vhold_q vdd_hold probe_q 0
 vhold_qb vdd_hold probe_qb 0
 vhold vdd_hold 0 {vdd-0.1}
-xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss midsupply
+xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss probe_pbias
 + trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
 + vss vdd vdd vdd vdd vdd vss vss vss vss vdd vss div2_latch
 
@@ -103,18 +105,17 @@ xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss midsupply
 * lands in a latched state at ss. It carries only the leg mismatch current.
 .param gm_vbias=0.56
 .param gm_regen=0.8
-.param gm_pck=0.2
 .param gm_pckb=1.0
 vgm_ck gm_srck 0 {vdd/2-amp}
 vgm_ckb gm_srckb 0 {vdd/2+amp}
 rgm_ck gm_srck gm_ck 50
 rgm_ckb gm_srckb gm_ckb 50
 vgm_bias gm_bias 0 {gm_vbias}
-xgm vss vss gm_q gm_qb gm_ck gm_ckb gm_bias midsupply
+xgm vss vss gm_q gm_qb gm_ck gm_ckb gm_bias probe_pbias
 + trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
 + vss vdd vdd vdd vdd vdd vss vss vss vss vdd vss div2_latch
 vgm_balance gm_q gm_qb 0
-.ic v(xgm.gate_regen)={gm_regen} v(xgm.pck)={gm_pck} v(xgm.pckb)={gm_pckb}
+.ic v(xgm.gate_regen)={gm_regen} v(xgm.pckb)={gm_pckb}
 
 .control
 set f0 = 4.45e9
@@ -123,8 +124,13 @@ let period_expected = 2 / 7.68e9
 let failed = 0
 let case = 0
 
-* centre, trim_iq 0 and 63, trim_duty_i 0 and 31
-while case < 5
+let step_max = 0
+let tstep = 1 / (50 * 7.68e9)
+let gm_ron_min = 100
+let probe = 0
+
+* centre, trim_iq 0 and 63, trim_duty_i 0 and 31, trim_duty_q 0 and 31
+while case < 7
   if case = 1
     alterparam code_iq = 0
   end
@@ -138,8 +144,15 @@ while case < 5
   if case = 4
     alterparam code_i = 31
   end
+  if case = 5
+    alterparam code_i = 16
+    alterparam code_q = 0
+  end
+  if case = 6
+    alterparam code_q = 31
+  end
   reset
-  tran 0.5p 9n 0 0.5p
+  tran $&tstep 9n 0 $&tstep
 
   let vi = v(ip) - v(in)
   let vq = v(qp) - v(qn)
@@ -161,6 +174,38 @@ while case < 5
   meas tran isup avg i(vdut) from=6.5n to=9n
   meas tran vmax max v(ip) from=6.5n to=9n
   meas tran vmin min v(ip) from=6.5n to=9n
+  * largest step between successive I and Q periods over six periods
+  let ti = vector(7)
+  let tq = vector(7)
+  let k = 0
+  let missing = 0
+  while k < 7
+    let kk = k + 1
+    let tx = -1
+    let ty = -1
+    meas tran tx when vi=0 rise=$&kk td=6.5n
+    meas tran ty when vq=0 rise=$&kk td=6.5n
+    if (tx < 0) | (ty < 0)
+      let missing = 1
+    end
+    let ti[k] = tx
+    let tq[k] = ty
+    let k = k + 1
+  end
+  if missing = 0
+    let pi_all = ti[1,6] - ti[0,5]
+    let pq_all = tq[1,6] - tq[0,5]
+    let step_case = maximum(abs(pi_all[1,5] - pi_all[0,4]))
+    let step_q = maximum(abs(pq_all[1,5] - pq_all[0,4]))
+    if step_q > step_case
+      let step_case = step_q
+    end
+    if step_case > step_max
+      let step_max = step_case
+    end
+  else
+    let step_max = 1
+  end
   if (tr1 < 0) | (tf1 < 0) | (tr2 < 0) | (tq1 < 0) | (tqf < 0) | (tq2 < 0) | (isup < 0) | (vmin < 0)
     echo "case $&case: a measurement failed"
     let failed = failed + 1
@@ -195,6 +240,37 @@ while case < 5
       echo "duty_i_pct_code31 = $&duty_i_pct"
       echo "iq_error_deg_duty_code31 = $&iq_error_deg"
     end
+    if case = 5
+      echo "duty_q_pct_code0 = $&duty_q_pct"
+    end
+    if case = 6
+      echo "duty_q_pct_code31 = $&duty_q_pct"
+    end
+  end
+
+  * regeneration gate peak at centre code and at trim_iq 0 and 63
+  if case < 3
+    let gate_peak = -1
+    meas tran gate_peak max v(xdut.xmaster.gate_regen) from=6.5n to=9n
+    let ck_peak = -1
+    meas tran ck_peak max v(ckp) from=6.5n to=9n
+    let ck_mean = -1
+    meas tran ck_mean avg v(ckp) from=6.5n to=9n
+    let gate_mean = -1
+    meas tran gate_mean avg v(xdut.xmaster.gate_regen) from=6.5n to=9n
+    let regen_share = (gate_peak - gate_mean) / (ck_peak - ck_mean)
+    if case = 0
+      set gate_peak_v0 = $&gate_peak
+      echo "regen_clock_share_code32 = $&regen_share"
+    end
+    if case = 1
+      set gate_peak_v1 = $&gate_peak
+      echo "regen_clock_share_code0 = $&regen_share"
+    end
+    if case = 2
+      set gate_peak_v2 = $&gate_peak
+      echo "regen_clock_share_code63 = $&regen_share"
+    end
   end
 
   * load on-resistance over each half period, from the probe latch
@@ -224,79 +300,150 @@ while case < 5
     * master gate levels at the latching peak, kept for the regeneration probe
     let vbias_avg = -1
     let pbias_avg = -1
-    let gate_peak = -1
-    let pck_low = -1
     let pckb_high = -1
     meas tran vbias_avg avg v(xdut.vbias) from=6.5n to=9n
     meas tran pbias_avg avg v(xdut.pbias) from=6.5n to=9n
-    meas tran gate_peak max v(xdut.xmaster.gate_regen) from=6.5n to=9n
-    meas tran pck_low min v(xdut.xmaster.pck) from=6.5n to=9n
     meas tran pckb_high max v(xdut.xmaster.pckb) from=6.5n to=9n
-    if (vbias_avg <= 0) | (pbias_avg <= 0) | (gate_peak <= 0) | (pck_low <= 0) | (pckb_high <= 0)
+    if (vbias_avg <= 0) | (pbias_avg <= 0) | (pckb_high <= 0)
       echo "gate levels: a measurement failed"
       let failed = failed + 1
     else
       let vbias_mv = 1000 * vbias_avg
       let pbias_mv = 1000 * pbias_avg
-      let gate_peak_mv = 1000 * gate_peak
-      let pck_low_mv = 1000 * pck_low
       let pckb_high_mv = 1000 * pckb_high
-      print vbias_mv pbias_mv gate_peak_mv pck_low_mv pckb_high_mv
+      print vbias_mv pbias_mv pckb_high_mv
       set vbias_v = $&vbias_avg
-      set gate_peak_v = $&gate_peak
-      set pck_low_v = $&pck_low
       set pckb_high_v = $&pckb_high
     end
   end
   let case = case + 1
 end
 
+let period_step_max_ps = 1e12 * step_max
+print period_step_max_ps
+* every output period within 1 ps of the one before, at every code
+if step_max > 1e-12
+  let failed = failed + 1
+end
+
+* disabled, clock running, then clock stopped
+alterparam code_q = 16
+alterparam en_on = 0
+reset
+tran $&tstep 3n 0 $&tstep
+let ioff = -1
+meas tran ioff avg i(vdut) from=1n to=3n
+let off_running_ua = 1e6 * ioff
+echo "off_running_ua = $&off_running_ua"
+alterparam amp = 0
+reset
+op
+let off_stopped_ua = 1e6 * i(vdut)
+echo "off_stopped_ua = $&off_stopped_ua"
+alterparam amp = 0.45
+alterparam en_on = 1
+
 * load capacitance: 30 fF input, 5 fF wire, the slave input gate with overlaps
-alterparam code_i = 16
 reset
 op
 let cgate = @n.xdut.xslave.xm7.nsg13_lv_nmos[cgg] + @n.xdut.xslave.xm7.nsg13_lv_nmos[cgsol] + @n.xdut.xslave.xm7.nsg13_lv_nmos[cgdol]
 let cload_ff = 35 + 1e15 * cgate
 let ron23_limit_ohm = 1 / (2 * 3.14159265 * $f0 * cload_ff * 1e-15)
 print cload_ff ron23_limit_ohm
+let w9 = @n.xdut.xmaster.xm9.nsg13_lv_nmos[w]
+let w78 = @n.xdut.xmaster.xm7.nsg13_lv_nmos[w]
+let w23 = @n.xdut.xmaster.xm2.nsg13_lv_pmos[w]
+let w14 = @n.xdut.xmaster.xm1.nsg13_lv_pmos[w]
+let w56 = @n.xdut.xmaster.xm5.nsg13_lv_nmos[w]
+let w10 = @n.xdut.xmaster.xm10.nsg13_lv_nmos[w]
+let l_min = @n.xdut.xmaster.xm9.nsg13_lv_nmos[l]
+let l_tail_leg = @n.xdut.xmaster.xm20.nsg13_lv_nmos[l]
 
-* regeneration check at the balanced point, centre codes
+* size order of the large-signal method at every code, S = W/L, a leg and its
+* switch in series counted as 1 / (1/S_leg + 1/S_switch)
+let s9 = w9 / l_min
+let s78 = w78 / l_min
+let s14 = w14 / l_min
+let s56 = w56 / l_min
+let unit_tail = 1 / (l_tail_leg / 0.15e-6 + l_min / 0.3e-6)
+let unit_load = 1 / (l_min / 0.15e-6 + l_min / 0.3e-6)
+let s10_low = w10 / l_min
+let s10_high = w10 / l_min + 64 * unit_tail
+let s23_low = w23 / l_min
+let s23_high = w23 / l_min + 32 * unit_load
+print s9 s78 s23_low s23_high s14 s10_low s10_high s56
+let order_ok = (s9 gt s78) & (s78 gt s23_high) & (s23_low gt s14) & (s14 gt s10_high) & (s10_low gt s56)
+echo "size_order_ok = $&order_ok"
+if order_ok = 0
+  let failed = failed + 1
+end
+
+* regeneration check at the balanced point, at trim_iq 32, 0 and 63
 * The levels travel in shell variables because their vectors go with the plot
 * of the first transient.
-if $?gate_peak_v
+if $?gate_peak_v2 & $?vbias_v
   alterparam gm_vbias = $vbias_v
-  alterparam gm_regen = $gate_peak_v
-  alterparam gm_pck = $pck_low_v
   alterparam gm_pckb = $pckb_high_v
-  reset
-  save gm_q gm_qb i(vgm_balance) xgm.gate_regen xgm.pck xgm.pckb
-  save @n.xgm.xm5.nsg13_lv_nmos[gm] @n.xgm.xm1.nsg13_lv_pmos[gds]
-  tran 0.5p 2p 0 0.5p
-  let gm5 = @n.xgm.xm5.nsg13_lv_nmos[gm]
-  let gds1 = @n.xgm.xm1.nsg13_lv_pmos[gds]
-  let gm_regen_mv = 1000 * v(xgm.gate_regen)[0]
-  let gm_pck_mv = 1000 * v(xgm.pck)[0]
-  let gm_pckb_mv = 1000 * v(xgm.pckb)[0]
-  let gm_output_mv = 1000 * v(gm_q)[0]
-  let gm_balance_ua = 1e6 * i(vgm_balance)[0]
-  print gm_regen_mv gm_pck_mv gm_pckb_mv gm_output_mv gm_balance_ua
-  if (length(gm5) < 2) | (length(gds1) < 2)
-    echo "regeneration probe: gm or gds not saved"
-    let failed = failed + 1
-  end
-  if (gm5[0] <= 0) | (gds1[0] <= 0)
-    echo "regeneration probe: no gm or gds"
-    let failed = failed + 1
-  else
-    let gm56_ms = 1000 * gm5[0]
-    let ron14_balanced_ohm = 1 / gds1[0]
-    let gm56_ron14 = gm5[0] / gds1[0]
-    print gm56_ms ron14_balanced_ohm gm56_ron14
+  while probe < 3
+    if probe = 0
+      alterparam code_iq = 32
+      alterparam gm_regen = $gate_peak_v0
+    end
+    if probe = 1
+      alterparam code_iq = 0
+      alterparam gm_regen = $gate_peak_v1
+    end
+    if probe = 2
+      alterparam code_iq = 63
+      alterparam gm_regen = $gate_peak_v2
+    end
+    reset
+    save gm_q gm_qb i(vgm_balance) xgm.gate_regen xgm.pckb
+    save @n.xgm.xm5.nsg13_lv_nmos[gm] @n.xgm.xm1.nsg13_lv_pmos[gds]
+    tran 0.5p 2p 0 0.5p
+    let gm5 = @n.xgm.xm5.nsg13_lv_nmos[gm]
+    let gds1 = @n.xgm.xm1.nsg13_lv_pmos[gds]
+    if (length(gm5) < 2) | (length(gds1) < 2)
+      echo "regeneration probe: gm or gds not saved"
+      let failed = failed + 1
+    else
+      if (gm5[0] <= 0) | (gds1[0] <= 0)
+        echo "regeneration probe: no gm or gds"
+        let failed = failed + 1
+      else
+        let gm56_ron14 = gm5[0] / gds1[0]
+        if gm56_ron14 < gm_ron_min
+          let gm_ron_min = gm56_ron14
+        end
+        if probe = 0
+          let gm_regen_mv = 1000 * v(xgm.gate_regen)[0]
+          let gm_pckb_mv = 1000 * v(xgm.pckb)[0]
+          let gm_output_mv = 1000 * v(gm_q)[0]
+          let gm_balance_ua = 1e6 * i(vgm_balance)[0]
+          print gm_regen_mv gm_pckb_mv gm_output_mv gm_balance_ua
+          let gm56_ms = 1000 * gm5[0]
+          let ron14_balanced_ohm = 1 / gds1[0]
+          print gm56_ms ron14_balanced_ohm gm56_ron14
+        end
+        if probe = 1
+          echo "gm56_ron14_code0 = $&gm56_ron14"
+        end
+        if probe = 2
+          echo "gm56_ron14_code63 = $&gm56_ron14"
+        end
+      end
+    end
+    let probe = probe + 1
   end
 else
   echo "regeneration probe: no gate levels"
   let failed = failed + 1
 end
+echo "gm56_ron14_min = $&gm_ron_min"
+if gm_ron_min <= 1
+  let failed = failed + 1
+end
+
 echo "failed_checks = $&failed"
 .endc
 .end
