@@ -95,21 +95,21 @@ C {lab_pin.sym} 3020 -30 0 0 {name=l53 lab=vtune}
 C {lab_pin.sym} 2980 0 0 0 {name=l54 lab=varn}
 C {lab_pin.sym} 3020 30 0 0 {name=l55 lab=vtune}
 C {lab_pin.sym} 3020 0 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=RV1 w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=RV1 w=0.5u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 -30 0 0 {name=l57 lab=varp}
 C {lab_pin.sym} 3200 30 0 0 {name=l58 lab=vref}
 T {2.2 kohm: bias settles in ns, far above 1/(w C) of the varactor} 3240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3400 0 0 0 {name=RV2 w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3400 0 0 0 {name=RV2 w=0.5u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 -30 0 0 {name=l59 lab=varn}
 C {lab_pin.sym} 3400 30 0 0 {name=l60 lab=vref}
-C {sg13g2_pr/rppd.sym} 3600 0 0 0 {name=RV3 w=0.5u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3600 0 0 0 {name=RV3 w=2u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -30 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 3600 30 0 0 {name=l62 lab=vref}
 T {vref = 0.9 vdd: C-V midpoint at vtune = vdd/2} 3640 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3800 0 0 0 {name=RV4 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3800 0 0 0 {name=RV4 w=2u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 -30 0 0 {name=l63 lab=vref}
 C {lab_pin.sym} 3800 30 0 0 {name=l64 lab=foot}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MB8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MB8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 0 {name=l65 lab=foot}
 C {lab_pin.sym} 3980 0 0 0 {name=l66 lab=en}
 C {lab_pin.sym} 4020 30 0 0 {name=l67 lab=vss}
