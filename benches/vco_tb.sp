@@ -39,8 +39,8 @@ vkick kick 0 pulse(0 {vdd} 10p 20p 20p 10n 20n)
 xkick kick outp cap_cmim w=2u l=2u
 
 .control
-save outp outn vsup#branch xvco.xcore.tail xvco.xcore.varp
-tran 1p 6n 0 1p
+save outp outn vtune vsup#branch vtune#branch xvco.xcore.tail xvco.xcore.varp xvco.xcore.varn
+tran 1p 10n 0 1p
 let vdiff = v(outp) - v(outn)
 let isup = -i(vsup)
 
@@ -58,6 +58,31 @@ let tail_mv = tail_v * 1e3
 meas tran gate_v max v(xvco.xcore.varp) from=3n to=6n
 let varactor_gate_max_mv = gate_v * 1e3
 
+* vtune current over whole periods once the varactor bias has settled
+meas tran hold_start when vdiff=0 rise=1 from=6n
+meas tran hold_end when vdiff=0 rise=25 from=6n
+meas tran itune_a avg vtune#branch from=hold_start to=hold_end
+let vtune_current_ua = -itune_a * 1e6
+
+* gate peaks to bulk (vss) and to channel (vtune) on both varactors
+meas tran peakp max v(xvco.xcore.varp) from=3n to=10n
+meas tran peakn max v(xvco.xcore.varn) from=3n to=10n
+meas tran lowp min v(xvco.xcore.varp) from=3n to=10n
+meas tran lown min v(xvco.xcore.varn) from=3n to=10n
+meas tran vtune_v avg v(vtune) from=3n to=10n
+let varactor_peak_gb_v = peakp
+if peakn > peakp
+  let varactor_peak_gb_v = peakn
+end
+let lowest = lowp
+if lown < lowp
+  let lowest = lown
+end
+let varactor_peak_gc_v = varactor_peak_gb_v - vtune_v
+if vtune_v - lowest > varactor_peak_gc_v
+  let varactor_peak_gc_v = vtune_v - lowest
+end
+
 * start-up: first time the swing reaches 90 % of its final peak
 let threshold = 0.45 * swing_v
 meas tran reached_s when vdiff=$&threshold rise=1
@@ -69,6 +94,9 @@ echo "swing_diff_mv = $&swing_diff_mv"
 echo "startup_ps = $&startup_ps"
 echo "tail_mv = $&tail_mv"
 echo "varactor_gate_max_mv = $&varactor_gate_max_mv"
+echo "vtune_current_ua = $&vtune_current_ua"
+echo "varactor_peak_gb_v = $&varactor_peak_gb_v"
+echo "varactor_peak_gc_v = $&varactor_peak_gc_v"
 
 * en low
 destroy all

@@ -16,244 +16,386 @@ C {ipin.sym} -400 -240 0 0 {name=p9 lab=ibias}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=en}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN1 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=outp}
-C {lab_pin.sym} 180 0 0 0 {name=l2 lab=outn}
-C {lab_pin.sym} 220 30 0 0 {name=l3 lab=tail}
-C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
-T {96u: about 3.3 mA through the pairs with 0.24 V left across the tail} 240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=outn}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=outp}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=0.13u w=256u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l9 lab=outp}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=outn}
-C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {256u: 2.7x NMOS width, equal drive up and down} 640 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP2 l=0.13u w=256u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=l13 lab=outn}
-C {lab_pin.sym} 780 0 0 0 {name=l14 lab=outp}
-C {lab_pin.sym} 820 -30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 820 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MB1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l17 lab=ibias}
-C {lab_pin.sym} 980 0 0 0 {name=l18 lab=ibias}
-C {lab_pin.sym} 1020 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=vss}
-T {1u/0.26u: 20 uA at about 0.53 V} 1040 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MB2 l=0.26u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l21 lab=tail}
-C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=gate}
-C {lab_pin.sym} 1220 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l24 lab=vss}
-T {150x MB1: about 3.3 mA in oscillation at tt} 1240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l25 lab=ibias}
-C {lab_pin.sym} 1380 0 0 0 {name=l26 lab=en}
-C {lab_pin.sym} 1420 30 0 0 {name=l27 lab=gate}
-C {lab_pin.sym} 1420 0 0 0 {name=l28 lab=vss}
-T {pass gate of the mirror, en low pulls the tail gate down} 1440 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l29 lab=gate}
-C {lab_pin.sym} 1580 0 0 0 {name=l30 lab=enb}
-C {lab_pin.sym} 1620 30 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 1620 0 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MB5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 0 {name=l33 lab=enb}
-C {lab_pin.sym} 1780 0 0 0 {name=l34 lab=en}
-C {lab_pin.sym} 1820 -30 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 1820 0 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MB6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l37 lab=enb}
-C {lab_pin.sym} 1980 0 0 0 {name=l38 lab=en}
-C {lab_pin.sym} 2020 30 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 2020 0 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MB7 l=10u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 2180 0 0 0 {name=l42 lab=gate}
-C {lab_pin.sym} 2220 30 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 2220 0 0 0 {name=l44 lab=vss}
-T {2.3 pF at 0.53 V: the tail gate rides out the start-up of the swing} 2240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CV1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 0 {name=l45 lab=outp}
-C {lab_pin.sym} 2400 30 0 0 {name=l46 lab=varp}
-T {600 fF, 3x the varactor: keeps most of its C swing} 2440 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 0 0 0 {name=CV2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 -30 0 0 {name=l47 lab=outn}
-C {lab_pin.sym} 2600 30 0 0 {name=l48 lab=varn}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 0 0 0 {name=MV1 l=0.2u w=1u ng=1 m=46 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 0 {name=l49 lab=vtune}
-C {lab_pin.sym} 2780 0 0 0 {name=l50 lab=varp}
-C {lab_pin.sym} 2820 30 0 0 {name=l51 lab=vtune}
-C {lab_pin.sym} 2820 0 0 0 {name=l52 lab=vss}
-T {46 small devices: rfmode adds 40 ohm gate resistance per device, m puts them in parallel} 2840 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3000 0 0 0 {name=MV2 l=0.2u w=1u ng=1 m=46 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 0 {name=l53 lab=vtune}
-C {lab_pin.sym} 2980 0 0 0 {name=l54 lab=varn}
-C {lab_pin.sym} 3020 30 0 0 {name=l55 lab=vtune}
-C {lab_pin.sym} 3020 0 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=RV1 w=0.5u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3200 -30 0 0 {name=l57 lab=varp}
-C {lab_pin.sym} 3200 30 0 0 {name=l58 lab=vref}
-T {2.2 kohm: bias settles in ns, far above 1/(w C) of the varactor} 3240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3400 0 0 0 {name=RV2 w=0.5u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3400 -30 0 0 {name=l59 lab=varn}
-C {lab_pin.sym} 3400 30 0 0 {name=l60 lab=vref}
-C {sg13g2_pr/rppd.sym} 3600 0 0 0 {name=RV3 w=2u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 -30 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 3600 30 0 0 {name=l62 lab=vref}
-T {vref = 0.9 vdd: C-V midpoint at vtune = vdd/2} 3640 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3800 0 0 0 {name=RV4 w=2u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3800 -30 0 0 {name=l63 lab=vref}
-C {lab_pin.sym} 3800 30 0 0 {name=l64 lab=foot}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MB8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 -30 0 0 {name=l65 lab=foot}
-C {lab_pin.sym} 3980 0 0 0 {name=l66 lab=en}
-C {lab_pin.sym} 4020 30 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 4020 0 0 0 {name=l68 lab=vss}
-T {en low stops the 20 uA of the divider} 4040 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 0 0 0 {name=CV3 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 -30 0 0 {name=l69 lab=vref}
-C {lab_pin.sym} 4200 30 0 0 {name=l70 lab=vss}
-T {decouples vref} 4240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=C01 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 370 0 0 {name=l71 lab=outp}
-C {lab_pin.sym} 200 430 0 0 {name=l72 lab=bankp0}
-T {unit 22 fF, 6u switch: 0.59 % a step, swing held at band 31} 240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C02 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l73 lab=outn}
-C {lab_pin.sym} 400 430 0 0 {name=l74 lab=bankn0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M01 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 0 {name=l75 lab=bankp0}
-C {lab_pin.sym} 580 400 0 0 {name=l76 lab=band0}
-C {lab_pin.sym} 620 430 0 0 {name=l77 lab=bankn0}
-C {lab_pin.sym} 620 400 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=R01 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l79 lab=bankp0}
-C {lab_pin.sym} 800 430 0 0 {name=l80 lab=off0}
-T {10 kohm: an open switch sits at vdd} 840 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=R02 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 370 0 0 {name=l81 lab=bankn0}
-C {lab_pin.sym} 1000 430 0 0 {name=l82 lab=off0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M02 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 430 0 0 {name=l83 lab=off0}
-C {lab_pin.sym} 1180 400 0 0 {name=l84 lab=band0}
-C {lab_pin.sym} 1220 370 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 1220 400 0 0 {name=l86 lab=vdd}
-T {static, minimum size} 1240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M03 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 0 {name=l87 lab=off0}
-C {lab_pin.sym} 1380 400 0 0 {name=l88 lab=band0}
-C {lab_pin.sym} 1420 430 0 0 {name=l89 lab=vss}
-C {lab_pin.sym} 1420 400 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=C11 model=cap_cmim w=3.8u l=3.8u m=2 spiceprefix=X}
-C {lab_pin.sym} 1600 770 0 0 {name=l91 lab=outp}
-C {lab_pin.sym} 1600 830 0 0 {name=l92 lab=bankp1}
-C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=C12 model=cap_cmim w=3.8u l=3.8u m=2 spiceprefix=X}
-C {lab_pin.sym} 1800 770 0 0 {name=l93 lab=outn}
-C {lab_pin.sym} 1800 830 0 0 {name=l94 lab=bankn1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=M11 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 0 {name=l95 lab=bankp1}
-C {lab_pin.sym} 1980 800 0 0 {name=l96 lab=band1}
-C {lab_pin.sym} 2020 830 0 0 {name=l97 lab=bankn1}
-C {lab_pin.sym} 2020 800 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/rppd.sym} 2200 800 0 0 {name=R11 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 770 0 0 {name=l99 lab=bankp1}
-C {lab_pin.sym} 2200 830 0 0 {name=l100 lab=off1}
-C {sg13g2_pr/rppd.sym} 2400 800 0 0 {name=R12 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 770 0 0 {name=l101 lab=bankn1}
-C {lab_pin.sym} 2400 830 0 0 {name=l102 lab=off1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 800 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 830 0 0 {name=l103 lab=off1}
-C {lab_pin.sym} 2580 800 0 0 {name=l104 lab=band1}
-C {lab_pin.sym} 2620 770 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 2620 800 0 0 {name=l106 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 770 0 0 {name=l107 lab=off1}
-C {lab_pin.sym} 2780 800 0 0 {name=l108 lab=band1}
-C {lab_pin.sym} 2820 830 0 0 {name=l109 lab=vss}
-C {lab_pin.sym} 2820 800 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3000 1200 0 0 {name=C21 model=cap_cmim w=3.8u l=3.8u m=4 spiceprefix=X}
-C {lab_pin.sym} 3000 1170 0 0 {name=l111 lab=outp}
-C {lab_pin.sym} 3000 1230 0 0 {name=l112 lab=bankp2}
-C {sg13g2_pr/cap_cmim.sym} 3200 1200 0 0 {name=C22 model=cap_cmim w=3.8u l=3.8u m=4 spiceprefix=X}
-C {lab_pin.sym} 3200 1170 0 0 {name=l113 lab=outn}
-C {lab_pin.sym} 3200 1230 0 0 {name=l114 lab=bankn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1200 0 0 {name=M21 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 1170 0 0 {name=l115 lab=bankp2}
-C {lab_pin.sym} 3380 1200 0 0 {name=l116 lab=band2}
-C {lab_pin.sym} 3420 1230 0 0 {name=l117 lab=bankn2}
-C {lab_pin.sym} 3420 1200 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/rppd.sym} 3600 1200 0 0 {name=R21 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 1170 0 0 {name=l119 lab=bankp2}
-C {lab_pin.sym} 3600 1230 0 0 {name=l120 lab=off2}
-C {sg13g2_pr/rppd.sym} 3800 1200 0 0 {name=R22 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3800 1170 0 0 {name=l121 lab=bankn2}
-C {lab_pin.sym} 3800 1230 0 0 {name=l122 lab=off2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1200 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 1230 0 0 {name=l123 lab=off2}
-C {lab_pin.sym} 3980 1200 0 0 {name=l124 lab=band2}
-C {lab_pin.sym} 4020 1170 0 0 {name=l125 lab=vdd}
-C {lab_pin.sym} 4020 1200 0 0 {name=l126 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1200 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1170 0 0 {name=l127 lab=off2}
-C {lab_pin.sym} 4180 1200 0 0 {name=l128 lab=band2}
-C {lab_pin.sym} 4220 1230 0 0 {name=l129 lab=vss}
-C {lab_pin.sym} 4220 1200 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4400 1600 0 0 {name=C31 model=cap_cmim w=3.8u l=3.8u m=8 spiceprefix=X}
-C {lab_pin.sym} 4400 1570 0 0 {name=l131 lab=outp}
-C {lab_pin.sym} 4400 1630 0 0 {name=l132 lab=bankp3}
-C {sg13g2_pr/cap_cmim.sym} 4600 1600 0 0 {name=C32 model=cap_cmim w=3.8u l=3.8u m=8 spiceprefix=X}
-C {lab_pin.sym} 4600 1570 0 0 {name=l133 lab=outn}
-C {lab_pin.sym} 4600 1630 0 0 {name=l134 lab=bankn3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1600 0 0 {name=M31 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 1570 0 0 {name=l135 lab=bankp3}
-C {lab_pin.sym} 4780 1600 0 0 {name=l136 lab=band3}
-C {lab_pin.sym} 4820 1630 0 0 {name=l137 lab=bankn3}
-C {lab_pin.sym} 4820 1600 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/rppd.sym} 5000 1600 0 0 {name=R31 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5000 1570 0 0 {name=l139 lab=bankp3}
-C {lab_pin.sym} 5000 1630 0 0 {name=l140 lab=off3}
-C {sg13g2_pr/rppd.sym} 5200 1600 0 0 {name=R32 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 1570 0 0 {name=l141 lab=bankn3}
-C {lab_pin.sym} 5200 1630 0 0 {name=l142 lab=off3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 1600 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 1630 0 0 {name=l143 lab=off3}
-C {lab_pin.sym} 5380 1600 0 0 {name=l144 lab=band3}
-C {lab_pin.sym} 5420 1570 0 0 {name=l145 lab=vdd}
-C {lab_pin.sym} 5420 1600 0 0 {name=l146 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1600 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 1570 0 0 {name=l147 lab=off3}
-C {lab_pin.sym} 5580 1600 0 0 {name=l148 lab=band3}
-C {lab_pin.sym} 5620 1630 0 0 {name=l149 lab=vss}
-C {lab_pin.sym} 5620 1600 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5800 2000 0 0 {name=C41 model=cap_cmim w=3.8u l=3.8u m=16 spiceprefix=X}
-C {lab_pin.sym} 5800 1970 0 0 {name=l151 lab=outp}
-C {lab_pin.sym} 5800 2030 0 0 {name=l152 lab=bankp4}
-C {sg13g2_pr/cap_cmim.sym} 6000 2000 0 0 {name=C42 model=cap_cmim w=3.8u l=3.8u m=16 spiceprefix=X}
-C {lab_pin.sym} 6000 1970 0 0 {name=l153 lab=outn}
-C {lab_pin.sym} 6000 2030 0 0 {name=l154 lab=bankn4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6200 2000 0 0 {name=M41 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6220 1970 0 0 {name=l155 lab=bankp4}
-C {lab_pin.sym} 6180 2000 0 0 {name=l156 lab=band4}
-C {lab_pin.sym} 6220 2030 0 0 {name=l157 lab=bankn4}
-C {lab_pin.sym} 6220 2000 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/rppd.sym} 6400 2000 0 0 {name=R41 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6400 1970 0 0 {name=l159 lab=bankp4}
-C {lab_pin.sym} 6400 2030 0 0 {name=l160 lab=off4}
-C {sg13g2_pr/rppd.sym} 6600 2000 0 0 {name=R42 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6600 1970 0 0 {name=l161 lab=bankn4}
-C {lab_pin.sym} 6600 2030 0 0 {name=l162 lab=off4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6800 2000 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6820 2030 0 0 {name=l163 lab=off4}
-C {lab_pin.sym} 6780 2000 0 0 {name=l164 lab=band4}
-C {lab_pin.sym} 6820 1970 0 0 {name=l165 lab=vdd}
-C {lab_pin.sym} 6820 2000 0 0 {name=l166 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7000 2000 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7020 1970 0 0 {name=l167 lab=off4}
-C {lab_pin.sym} 6980 2000 0 0 {name=l168 lab=band4}
-C {lab_pin.sym} 7020 2030 0 0 {name=l169 lab=vss}
-C {lab_pin.sym} 7020 2000 0 0 {name=l170 lab=vss}
+T {cross-coupled pairs} 160 -420 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MP1 l=0.13u w=256u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MP2 l=0.13u w=256u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MN1 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MN2 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 220 -330 520 -330 {lab=vdd}
+C {lab_pin.sym} 220 -330 2 1 {name=l1 lab=vdd}
+N 220 -300 240 -300 {lab=vdd}
+C {lab_pin.sym} 240 -300 0 0 {name=l2 lab=vdd}
+N 520 -300 540 -300 {lab=vdd}
+C {lab_pin.sym} 540 -300 0 0 {name=l3 lab=vdd}
+N 220 -100 240 -100 {lab=vss}
+C {lab_pin.sym} 240 -100 0 0 {name=l4 lab=vss}
+N 520 -100 540 -100 {lab=vss}
+C {lab_pin.sym} 540 -100 0 0 {name=l5 lab=vss}
+N 220 -270 220 -210 {lab=outp}
+N 220 -210 220 -130 {lab=outp}
+N 220 -210 460 -210 {lab=outp}
+N 460 -300 460 -210 {lab=outp}
+N 460 -210 460 -100 {lab=outp}
+N 480 -300 460 -300 {lab=outp}
+N 480 -100 460 -100 {lab=outp}
+N 460 -210 640 -210 {lab=outp}
+C {lab_pin.sym} 640 -210 0 0 {name=l6 lab=outp}
+N 520 -270 520 -190 {lab=outn}
+N 520 -190 520 -130 {lab=outn}
+N 160 -190 520 -190 {lab=outn}
+N 160 -300 160 -190 {lab=outn}
+N 160 -190 160 -100 {lab=outn}
+N 180 -300 160 -300 {lab=outn}
+N 180 -100 160 -100 {lab=outn}
+N 520 -190 640 -190 {lab=outn}
+C {lab_pin.sym} 640 -190 0 0 {name=l7 lab=outn}
+T {96u: about 3.3 mA through the pairs with 0.24 V left across the tail} 250 -60 0 0 0.2 0.2 {}
+T {256u: 2.7x NMOS width, equal drive up and down} 250 -380 0 0 0.2 0.2 {}
+T {tail mirror and enable} -120 0 0 0 0.4 0.4 {}
+N 220 -70 370 -70 {lab=tail}
+N 370 -70 520 -70 {lab=tail}
+N 370 -70 370 30 {lab=tail}
+C {lab_wire.sym} 370 -70 0 0 {name=l8 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 60 0 0 {name=MB2 l=0.26u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 370 90 0 0 {name=l9 lab=vss}
+N 370 60 390 60 {lab=vss}
+C {lab_pin.sym} 390 60 0 0 {name=l10 lab=vss}
+T {150x MB1: about 3.3 mA in oscillation at tt} 400 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MB1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -100 60 2 1 {name=l11 lab=ibias}
+N -100 60 20 60 {lab=ibias}
+N 20 60 20 100 {lab=ibias}
+N 20 100 20 130 {lab=ibias}
+N -20 160 -40 160 {lab=ibias}
+N -40 160 -40 100 {lab=ibias}
+N -40 100 20 100 {lab=ibias}
+N 20 60 170 60 {lab=ibias}
+N 170 60 170 130 {lab=ibias}
+C {lab_pin.sym} 20 190 0 0 {name=l12 lab=vss}
+N 20 160 40 160 {lab=vss}
+C {lab_pin.sym} 40 160 0 0 {name=l13 lab=vss}
+T {1u/0.26u: 20 uA at about 0.53 V} -160 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 160 0 0 {name=MB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 130 160 110 160 {lab=en}
+C {lab_pin.sym} 110 160 2 1 {name=l14 lab=en}
+N 170 160 190 160 {lab=vss}
+C {lab_pin.sym} 190 160 0 0 {name=l15 lab=vss}
+T {pass gate of the mirror} 60 120 0 0 0.2 0.2 {}
+N 170 190 170 220 {lab=gate}
+N 170 220 240 220 {lab=gate}
+N 240 220 310 220 {lab=gate}
+N 310 220 310 60 {lab=gate}
+N 310 60 330 60 {lab=gate}
+N 240 220 240 300 {lab=gate}
+C {lab_wire.sym} 240 220 0 0 {name=l16 lab=gate}
+N 310 220 420 220 {lab=gate}
+N 420 220 420 270 {lab=gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=MB7 l=10u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 280 270 280 300 {lab=vss}
+N 280 300 280 330 {lab=vss}
+C {lab_pin.sym} 280 330 0 0 {name=l17 lab=vss}
+T {2.3 pF at 0.53 V: the tail gate rides out the start-up of the swing} 100 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 330 0 0 {name=l18 lab=vss}
+N 420 300 440 300 {lab=vss}
+C {lab_pin.sym} 440 300 0 0 {name=l19 lab=vss}
+T {en low pulls the tail gate down} 450 340 0 0 0.2 0.2 {}
+N 380 300 360 300 {lab=enb}
+N 360 300 360 260 {lab=enb}
+N 360 260 570 260 {lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 200 0 0 {name=MB5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 320 0 0 {name=MB6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 570 230 570 260 {lab=enb}
+N 570 260 570 290 {lab=enb}
+C {lab_wire.sym} 570 260 0 0 {name=l20 lab=enb}
+N 530 200 510 200 {lab=en}
+N 510 200 510 320 {lab=en}
+N 510 320 530 320 {lab=en}
+C {lab_pin.sym} 510 200 2 1 {name=l21 lab=en}
+C {lab_pin.sym} 570 170 0 0 {name=l22 lab=vdd}
+N 570 200 590 200 {lab=vdd}
+C {lab_pin.sym} 590 200 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 570 350 0 0 {name=l24 lab=vss}
+N 570 320 590 320 {lab=vss}
+C {lab_pin.sym} 590 320 0 0 {name=l25 lab=vss}
+T {static, minimum size} 600 250 0 0 0.2 0.2 {}
+T {varactors} 880 -320 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CV1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 -80 0 0 {name=MV1 l=0.2u w=1u ng=1 m=46 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RV1 w=0.5u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 900 -250 900 -230 {lab=outp}
+C {lab_pin.sym} 900 -250 0 0 {name=l26 lab=outp}
+N 900 -170 900 -80 {lab=varp}
+N 900 -80 900 -30 {lab=varp}
+N 900 -80 980 -80 {lab=varp}
+C {lab_wire.sym} 900 -80 0 0 {name=l27 lab=varp}
+N 1020 -110 1050 -110 {lab=vtune}
+N 1050 -110 1050 -50 {lab=vtune}
+N 1050 -50 1020 -50 {lab=vtune}
+N 1050 -110 1050 -150 {lab=vtune}
+C {lab_pin.sym} 1050 -150 0 0 {name=l28 lab=vtune}
+N 1020 -80 1040 -80 {lab=vss}
+C {lab_pin.sym} 1040 -80 0 0 {name=l29 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=CV2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1400 -80 0 0 {name=MV2 l=0.2u w=1u ng=1 m=46 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RV2 w=0.5u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1300 -250 1300 -230 {lab=outn}
+C {lab_pin.sym} 1300 -250 0 0 {name=l30 lab=outn}
+N 1300 -170 1300 -80 {lab=varn}
+N 1300 -80 1300 -30 {lab=varn}
+N 1300 -80 1380 -80 {lab=varn}
+C {lab_wire.sym} 1300 -80 0 0 {name=l31 lab=varn}
+N 1420 -110 1450 -110 {lab=vtune}
+N 1450 -110 1450 -50 {lab=vtune}
+N 1450 -50 1420 -50 {lab=vtune}
+N 1450 -110 1450 -150 {lab=vtune}
+C {lab_pin.sym} 1450 -150 0 0 {name=l32 lab=vtune}
+N 1420 -80 1440 -80 {lab=vss}
+C {lab_pin.sym} 1440 -80 0 0 {name=l33 lab=vss}
+T {600 fF, 3x the varactor: keeps most of its C swing} 940 -250 0 0 0.2 0.2 {}
+T {46 small devices: rfmode adds 40 ohm gate resistance per device, m puts them in parallel} 1080 -170 0 0 0.2 0.2 {}
+T {1 kohm: gate bias settles in about 1 ns, still far above 1/(w C)} 940 20 0 0 0.2 0.2 {}
+N 900 30 900 60 {lab=vref}
+N 900 60 1100 60 {lab=vref}
+N 1100 60 1200 60 {lab=vref}
+N 1200 60 1300 60 {lab=vref}
+N 1300 60 1300 30 {lab=vref}
+C {lab_wire.sym} 1100 60 0 0 {name=l34 lab=vref}
+C {sg13g2_pr/rppd.sym} 1100 10 0 0 {name=RV3 w=2u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -20 0 0 {name=l35 lab=vdd}
+N 1100 40 1100 60 {lab=vref}
+N 1100 60 1100 90 {lab=vref}
+C {sg13g2_pr/rppd.sym} 1100 120 0 0 {name=RV4 w=2u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1100 150 1100 170 {lab=foot}
+C {lab_wire.sym} 1100 170 0 0 {name=l36 lab=foot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 200 0 0 {name=MB8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1060 200 1040 200 {lab=en}
+C {lab_pin.sym} 1040 200 2 1 {name=l37 lab=en}
+C {lab_pin.sym} 1100 230 0 0 {name=l38 lab=vss}
+N 1100 200 1120 200 {lab=vss}
+C {lab_pin.sym} 1120 200 0 0 {name=l39 lab=vss}
+N 1200 60 1200 90 {lab=vref}
+C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=CV3 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 150 0 0 {name=l40 lab=vss}
+T {varactor bias} 1000 270 0 0 0.4 0.4 {}
+T {vref = 0.9 vdd from 83 uA: the gates settle in a few ns after the swing or vtune moves} 1140 310 0 0 0.2 0.2 {}
+T {8u: little drop at 83 uA} 1140 180 0 0 0.2 0.2 {}
+T {decouples vref} 1230 110 0 0 0.2 0.2 {}
+T {band bank} -100 520 0 0 0.4 0.4 {}
+T {unit 22 fF, 6u switch: 0.59 % a step, swing held at band 31} -100 560 0 0 0.2 0.2 {}
+T {10 kohm: an open switch sits at vdd} -100 580 0 0 0.2 0.2 {}
+T {bit 0} -20 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C01 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 700 0 0 {name=C02 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=M01 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 920 0 0 {name=R01 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 920 0 0 {name=R02 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 950 0 0 {name=M02 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1050 0 0 {name=M03 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 0 650 0 670 {lab=outp}
+C {lab_pin.sym} 0 650 0 0 {name=l41 lab=outp}
+N 240 650 240 670 {lab=outn}
+C {lab_pin.sym} 240 650 0 0 {name=l42 lab=outn}
+N 0 730 0 750 {lab=bankp0}
+N 0 750 120 750 {lab=bankp0}
+N 120 750 120 770 {lab=bankp0}
+N 0 750 0 890 {lab=bankp0}
+C {lab_wire.sym} 0 750 0 0 {name=l43 lab=bankp0}
+N 240 730 240 850 {lab=bankn0}
+N 240 850 240 890 {lab=bankn0}
+N 240 850 120 850 {lab=bankn0}
+N 120 850 120 830 {lab=bankn0}
+C {lab_wire.sym} 240 850 0 0 {name=l44 lab=bankn0}
+N 80 800 60 800 {lab=band0}
+C {lab_pin.sym} 60 800 2 1 {name=l45 lab=band0}
+N 120 800 140 800 {lab=vss}
+C {lab_pin.sym} 140 800 0 0 {name=l46 lab=vss}
+N 0 950 0 1000 {lab=off0}
+N 0 1000 240 1000 {lab=off0}
+N 240 1000 320 1000 {lab=off0}
+N 240 950 240 1000 {lab=off0}
+C {lab_wire.sym} 240 1000 0 0 {name=l47 lab=off0}
+N 320 980 320 1000 {lab=off0}
+N 320 1000 320 1020 {lab=off0}
+N 280 950 260 950 {lab=band0}
+N 260 950 260 1050 {lab=band0}
+N 260 1050 280 1050 {lab=band0}
+C {lab_pin.sym} 260 950 2 1 {name=l48 lab=band0}
+C {lab_pin.sym} 320 920 0 0 {name=l49 lab=vdd}
+N 320 950 340 950 {lab=vdd}
+C {lab_pin.sym} 340 950 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 320 1080 0 0 {name=l51 lab=vss}
+N 320 1050 340 1050 {lab=vss}
+C {lab_pin.sym} 340 1050 0 0 {name=l52 lab=vss}
+T {bit 1} 430 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 450 700 0 0 {name=C11 model=cap_cmim w=3.8u l=3.8u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 690 700 0 0 {name=C12 model=cap_cmim w=3.8u l=3.8u m=2 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 800 0 0 {name=M11 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 450 920 0 0 {name=R11 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 690 920 0 0 {name=R12 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 950 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1050 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 450 650 450 670 {lab=outp}
+C {lab_pin.sym} 450 650 0 0 {name=l53 lab=outp}
+N 690 650 690 670 {lab=outn}
+C {lab_pin.sym} 690 650 0 0 {name=l54 lab=outn}
+N 450 730 450 750 {lab=bankp1}
+N 450 750 570 750 {lab=bankp1}
+N 570 750 570 770 {lab=bankp1}
+N 450 750 450 890 {lab=bankp1}
+C {lab_wire.sym} 450 750 0 0 {name=l55 lab=bankp1}
+N 690 730 690 850 {lab=bankn1}
+N 690 850 690 890 {lab=bankn1}
+N 690 850 570 850 {lab=bankn1}
+N 570 850 570 830 {lab=bankn1}
+C {lab_wire.sym} 690 850 0 0 {name=l56 lab=bankn1}
+N 530 800 510 800 {lab=band1}
+C {lab_pin.sym} 510 800 2 1 {name=l57 lab=band1}
+N 570 800 590 800 {lab=vss}
+C {lab_pin.sym} 590 800 0 0 {name=l58 lab=vss}
+N 450 950 450 1000 {lab=off1}
+N 450 1000 690 1000 {lab=off1}
+N 690 1000 770 1000 {lab=off1}
+N 690 950 690 1000 {lab=off1}
+C {lab_wire.sym} 690 1000 0 0 {name=l59 lab=off1}
+N 770 980 770 1000 {lab=off1}
+N 770 1000 770 1020 {lab=off1}
+N 730 950 710 950 {lab=band1}
+N 710 950 710 1050 {lab=band1}
+N 710 1050 730 1050 {lab=band1}
+C {lab_pin.sym} 710 950 2 1 {name=l60 lab=band1}
+C {lab_pin.sym} 770 920 0 0 {name=l61 lab=vdd}
+N 770 950 790 950 {lab=vdd}
+C {lab_pin.sym} 790 950 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 770 1080 0 0 {name=l63 lab=vss}
+N 770 1050 790 1050 {lab=vss}
+C {lab_pin.sym} 790 1050 0 0 {name=l64 lab=vss}
+T {bit 2} 880 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 900 700 0 0 {name=C21 model=cap_cmim w=3.8u l=3.8u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 700 0 0 {name=C22 model=cap_cmim w=3.8u l=3.8u m=4 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=M21 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 920 0 0 {name=R21 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 920 0 0 {name=R22 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 950 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1050 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 900 650 900 670 {lab=outp}
+C {lab_pin.sym} 900 650 0 0 {name=l65 lab=outp}
+N 1140 650 1140 670 {lab=outn}
+C {lab_pin.sym} 1140 650 0 0 {name=l66 lab=outn}
+N 900 730 900 750 {lab=bankp2}
+N 900 750 1020 750 {lab=bankp2}
+N 1020 750 1020 770 {lab=bankp2}
+N 900 750 900 890 {lab=bankp2}
+C {lab_wire.sym} 900 750 0 0 {name=l67 lab=bankp2}
+N 1140 730 1140 850 {lab=bankn2}
+N 1140 850 1140 890 {lab=bankn2}
+N 1140 850 1020 850 {lab=bankn2}
+N 1020 850 1020 830 {lab=bankn2}
+C {lab_wire.sym} 1140 850 0 0 {name=l68 lab=bankn2}
+N 980 800 960 800 {lab=band2}
+C {lab_pin.sym} 960 800 2 1 {name=l69 lab=band2}
+N 1020 800 1040 800 {lab=vss}
+C {lab_pin.sym} 1040 800 0 0 {name=l70 lab=vss}
+N 900 950 900 1000 {lab=off2}
+N 900 1000 1140 1000 {lab=off2}
+N 1140 1000 1220 1000 {lab=off2}
+N 1140 950 1140 1000 {lab=off2}
+C {lab_wire.sym} 1140 1000 0 0 {name=l71 lab=off2}
+N 1220 980 1220 1000 {lab=off2}
+N 1220 1000 1220 1020 {lab=off2}
+N 1180 950 1160 950 {lab=band2}
+N 1160 950 1160 1050 {lab=band2}
+N 1160 1050 1180 1050 {lab=band2}
+C {lab_pin.sym} 1160 950 2 1 {name=l72 lab=band2}
+C {lab_pin.sym} 1220 920 0 0 {name=l73 lab=vdd}
+N 1220 950 1240 950 {lab=vdd}
+C {lab_pin.sym} 1240 950 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 1220 1080 0 0 {name=l75 lab=vss}
+N 1220 1050 1240 1050 {lab=vss}
+C {lab_pin.sym} 1240 1050 0 0 {name=l76 lab=vss}
+T {bit 3} 1330 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1350 700 0 0 {name=C31 model=cap_cmim w=3.8u l=3.8u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1590 700 0 0 {name=C32 model=cap_cmim w=3.8u l=3.8u m=8 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 800 0 0 {name=M31 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1350 920 0 0 {name=R31 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1590 920 0 0 {name=R32 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 950 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1050 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1350 650 1350 670 {lab=outp}
+C {lab_pin.sym} 1350 650 0 0 {name=l77 lab=outp}
+N 1590 650 1590 670 {lab=outn}
+C {lab_pin.sym} 1590 650 0 0 {name=l78 lab=outn}
+N 1350 730 1350 750 {lab=bankp3}
+N 1350 750 1470 750 {lab=bankp3}
+N 1470 750 1470 770 {lab=bankp3}
+N 1350 750 1350 890 {lab=bankp3}
+C {lab_wire.sym} 1350 750 0 0 {name=l79 lab=bankp3}
+N 1590 730 1590 850 {lab=bankn3}
+N 1590 850 1590 890 {lab=bankn3}
+N 1590 850 1470 850 {lab=bankn3}
+N 1470 850 1470 830 {lab=bankn3}
+C {lab_wire.sym} 1590 850 0 0 {name=l80 lab=bankn3}
+N 1430 800 1410 800 {lab=band3}
+C {lab_pin.sym} 1410 800 2 1 {name=l81 lab=band3}
+N 1470 800 1490 800 {lab=vss}
+C {lab_pin.sym} 1490 800 0 0 {name=l82 lab=vss}
+N 1350 950 1350 1000 {lab=off3}
+N 1350 1000 1590 1000 {lab=off3}
+N 1590 1000 1670 1000 {lab=off3}
+N 1590 950 1590 1000 {lab=off3}
+C {lab_wire.sym} 1590 1000 0 0 {name=l83 lab=off3}
+N 1670 980 1670 1000 {lab=off3}
+N 1670 1000 1670 1020 {lab=off3}
+N 1630 950 1610 950 {lab=band3}
+N 1610 950 1610 1050 {lab=band3}
+N 1610 1050 1630 1050 {lab=band3}
+C {lab_pin.sym} 1610 950 2 1 {name=l84 lab=band3}
+C {lab_pin.sym} 1670 920 0 0 {name=l85 lab=vdd}
+N 1670 950 1690 950 {lab=vdd}
+C {lab_pin.sym} 1690 950 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 1670 1080 0 0 {name=l87 lab=vss}
+N 1670 1050 1690 1050 {lab=vss}
+C {lab_pin.sym} 1690 1050 0 0 {name=l88 lab=vss}
+T {bit 4} 1780 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=C41 model=cap_cmim w=3.8u l=3.8u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2040 700 0 0 {name=C42 model=cap_cmim w=3.8u l=3.8u m=16 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 800 0 0 {name=M41 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1800 920 0 0 {name=R41 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2040 920 0 0 {name=R42 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 950 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1050 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1800 650 1800 670 {lab=outp}
+C {lab_pin.sym} 1800 650 0 0 {name=l89 lab=outp}
+N 2040 650 2040 670 {lab=outn}
+C {lab_pin.sym} 2040 650 0 0 {name=l90 lab=outn}
+N 1800 730 1800 750 {lab=bankp4}
+N 1800 750 1920 750 {lab=bankp4}
+N 1920 750 1920 770 {lab=bankp4}
+N 1800 750 1800 890 {lab=bankp4}
+C {lab_wire.sym} 1800 750 0 0 {name=l91 lab=bankp4}
+N 2040 730 2040 850 {lab=bankn4}
+N 2040 850 2040 890 {lab=bankn4}
+N 2040 850 1920 850 {lab=bankn4}
+N 1920 850 1920 830 {lab=bankn4}
+C {lab_wire.sym} 2040 850 0 0 {name=l92 lab=bankn4}
+N 1880 800 1860 800 {lab=band4}
+C {lab_pin.sym} 1860 800 2 1 {name=l93 lab=band4}
+N 1920 800 1940 800 {lab=vss}
+C {lab_pin.sym} 1940 800 0 0 {name=l94 lab=vss}
+N 1800 950 1800 1000 {lab=off4}
+N 1800 1000 2040 1000 {lab=off4}
+N 2040 1000 2120 1000 {lab=off4}
+N 2040 950 2040 1000 {lab=off4}
+C {lab_wire.sym} 2040 1000 0 0 {name=l95 lab=off4}
+N 2120 980 2120 1000 {lab=off4}
+N 2120 1000 2120 1020 {lab=off4}
+N 2080 950 2060 950 {lab=band4}
+N 2060 950 2060 1050 {lab=band4}
+N 2060 1050 2080 1050 {lab=band4}
+C {lab_pin.sym} 2060 950 2 1 {name=l96 lab=band4}
+C {lab_pin.sym} 2120 920 0 0 {name=l97 lab=vdd}
+N 2120 950 2140 950 {lab=vdd}
+C {lab_pin.sym} 2140 950 0 0 {name=l98 lab=vdd}
+C {lab_pin.sym} 2120 1080 0 0 {name=l99 lab=vss}
+N 2120 1050 2140 1050 {lab=vss}
+C {lab_pin.sym} 2140 1050 0 0 {name=l100 lab=vss}
