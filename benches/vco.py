@@ -27,7 +27,9 @@ BITS = 5
 STEP = 0.02
 EDGE_TIME = 50e-12
 HOLD_WAVE = "hold.txt"
-HOLDS = [(8e-9, 3e-9), (4e-9, 1.5e-9), (4e-9, 1.5e-9), (6e-9, 2e-9), (6e-9, 2e-9)]
+# the dividers draw from the tank at a quarter of its frequency, so currents average over multiples of four
+DIVIDED = 4
+HOLDS = [(12e-9, 4e-9), (4e-9, 1.5e-9), (4e-9, 1.5e-9), (6e-9, 2e-9), (6e-9, 2e-9)]
 
 GATES = ("v(xvco.xcore.varp)", "v(xvco.xcore.varn)")
 
@@ -208,10 +210,12 @@ def charge_at(table, instants):
 
 
 def whole_periods(edges, start, end):
+    """First and last edge of a whole number of feedback periods inside start to end."""
     inside = edges[(edges >= start) & (edges <= end)]
-    if inside.size < PERIODS + 1:
+    count = (inside.size - 1) // DIVIDED * DIVIDED
+    if count < PERIODS:
         raise measure.MeasureError(f"fewer than {PERIODS} periods between {start:g} and {end:g} s")
-    return inside[0], inside[-1]
+    return inside[0], inside[count]
 
 
 def hold_figures(path, vtune, middle):
