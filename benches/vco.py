@@ -182,9 +182,8 @@ def load(path, stop):
     return table
 
 
-def gate_peaks(table, start, channel):
-    """Highest gate voltage to bulk (vss) and to channel (vtune), over both varactors after start."""
-    late = table["time"] >= start
+def gate_peaks(table, late, channel):
+    """Highest gate voltage to bulk (vss) and to channel (vtune), over both varactors where late is true."""
     channel = numpy.broadcast_to(channel, table["time"].shape)[late]
     gates = numpy.concatenate([table["gatep"][late], table["gaten"][late]])
     return gates.max(), numpy.abs(gates - numpy.concatenate([channel, channel])).max()
@@ -199,7 +198,7 @@ def point(path, vtune):
     frequency = measure.frequency(time, vdiff, 0.0, start)
     late = time >= start
     current = numpy.trapezoid(table["isup"][late], time[late]) / (time[late][-1] - time[late][0])
-    return frequency, current, *gate_peaks(table, start, vtune)
+    return frequency, current, *gate_peaks(table, late, vtune)
 
 
 def charge_at(table, instants):
@@ -224,7 +223,9 @@ def hold_figures(path, vtune, middle):
     table = load(path, spans[-1][1])
     edges = measure.crossings(table["time"], table["vdiff"], 0.0)
     frequency, current, marks = [], [], []
+    settled = numpy.zeros(table["time"].shape, dtype=bool)
     for (start, end, _), (_, stretch) in zip(spans, HOLDS):
+        settled |= (table["time"] >= end - stretch) & (table["time"] <= end)
         first, last = whole_periods(edges, end - stretch, end)
         periods = numpy.count_nonzero((edges >= first) & (edges <= last)) - 1
         frequency.append(periods / (last - first))
@@ -237,7 +238,8 @@ def hold_figures(path, vtune, middle):
     up = (drawn[1] - drawn[0] - current[1] * (marks[1] - marks[0])) / STEP
     down = (drawn[2] - drawn[1] - current[2] * (marks[2] - marks[1])) / (-2 * STEP)
     channel = numpy.interp(table["time"], *corners(spans))
-    return frequency, current, (up, down), gate_peaks(table, spans[0][1] - HOLDS[0][1], channel)
+    # peaks over the settled stretches only: no pump moves vtune by 0.66 V in 50 ps as these steps do
+    return frequency, current, (up, down), gate_peaks(table, settled, channel)
 
 
 def main():

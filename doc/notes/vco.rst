@@ -27,7 +27,8 @@ Circuit
 
 Tail and enable
    ``ibias`` is sunk by the diode MB1 and reaches the tail gate through the pass device MB3. When ``en`` is
-   low, MB4 pulls the tail gate to vss and MB8 opens the foot of the varactor divider. The tail gate
+   low, MB4 pulls the tail gate to vss and MB8 (8 µm, so that the divider's 83 µA drops little across it)
+   opens the foot of the varactor divider. The tail gate
    carries a MOS decoupling capacitor (MB7, 2.3 pF at 0.534 V). It must be large because the start-up of
    the swing on the tail node disturbs the gate through MB2. With 340 fF on the gate, the gate took
    several nanoseconds to recover and the frequency drifted by tens of MHz.
@@ -35,9 +36,19 @@ Tail and enable
 Varactor
    Each tank node is coupled through 600 fF (CV1, CV2) to the gates of 46 NMOS devices of 1 µm by 0.2 µm
    (MV1, MV2, ``rfmode=1``) whose sources and drains are tied to ``vtune``. The gates are biased through
-   2.2 kΩ from ``vref``, which a divider sets to 0.9 vdd (1.08 V at 1.2 V) so that the middle of the
-   large-signal C-V curve falls at vtune = vdd/2. Many small devices are used because the RF model adds a
-   fixed 40 Ω gate resistance to every device, and ``m`` places those resistances in parallel.
+   1 kΩ (RV1, RV2) from ``vref``, which a divider of 83 µA (RV3, RV4) sets to 0.9 vdd (1.08 V at 1.2 V) so
+   that the middle of the large-signal C-V curve falls at vtune = vdd/2. Many small devices are used
+   because the RF model adds a fixed 40 Ω gate resistance to every device, and ``m`` places those
+   resistances in parallel.
+
+Current through vtune
+   The varactor conducts no DC from its gate to ``vtune`` beyond leakage, but its charge averaged over a
+   cycle depends on the swing and on the mean gate level, because its C-V curve is not linear. The gates
+   are AC-coupled, so when the swing builds up or ``vtune`` moves, the mean gate level is displaced and
+   then returns to ``vref`` through RV1, RV2 and the divider. While it returns, the varactor's channel
+   charge changes and the difference flows through ``vtune``, where the pump must supply it. The bias
+   resistors and the divider are therefore sized for a short return (about 1 ns through RV1 and RV2, a
+   few ns through the divider), not only for a small load on the tank.
 
 Band bank
    Bit i switches 2^i unit capacitors of 3.8 µm by 3.8 µm (about 22 fF) on each side through one NMOS of
@@ -52,11 +63,10 @@ Coil
    centre tap ``ct`` is left open because the complementary pairs set the common mode.
 
 Loads
-   In the sign-off bench each output is loaded by a 106 fF kit capacitor (``cap_cmim`` 8.3 µm by 8.3 µm),
-   the small-signal input capacitance of one clock input of the divide-by-two with both ``cml_buf`` and
-   both ``cml_div2`` behind it, from an AC run of those blocks at tt at the tank's own level of 0.73 V.
-   Before the divider existed a 25 fF stand-in was used, and ``vco_tb.sp`` still uses it. The block adds
-   12 fF of wire load on each tank node and 5 fF on ``vtune``.
+   In the sign-off bench the tank drives the divide-by-two itself at its centre trim codes, with both
+   ``cml_buf`` and their 150 fF mixer loads, the feedback ``cml_div2`` with ``cml2cmos``, the dummy
+   ``cml_div2`` and the wire loads of the top level. ``vco_tb.sp`` still uses a 25 fF stand-in per side.
+   The block adds 12 fF of wire load on each tank node and 5 fF on ``vtune``.
 
 Targets
 -------
@@ -73,18 +83,34 @@ At every corner, over the window 0.3 V to vdd - 0.3 V:
 Benches
 -------
 
-``benches/vco.py`` is the sign-off bench. It runs all 32 bands at seven vtune points spread evenly over the
-window in one ngspice process, with a 2.8 ns transient per point and a 2 ps maximum step. A differential
-current pulse of about 100 fC starts each run. The frequency is averaged over whole periods from the time
-the swing first reaches 90 % of its final peak (never before 1 ns), and the run fails if fewer than six
-periods remain. The table is written to ``tuning.csv`` in the run folder, with vtune in volts across the
-header and one row of frequencies in GHz per band code. The arithmetic is in ``alcove/tuning.py``. Band
-steps and band widths are taken as natural-log ratios. Kvco is a central difference at vdd/2 and a
-one-sided difference at each edge of the window.
+``benches/vco.py`` is the sign-off bench. The oscillator takes its 20 µA from the ``bias`` block, whose
+other outputs are sunk by the blocks above or, for the pump, the vtune monitor and the I/Q detector, by
+diodes sized like their input devices. The oscillator has a supply source of its own, so ``current_ma`` is
+its current alone.
 
-``benches/vco_tb.sp`` runs band 16 at vdd/2 for 6 ns, started by a 20 ps edge through a 6 fF kit
-capacitor. It prints the frequency over 20 periods after 3 ns, the supply current, the differential swing,
-the time the swing takes to reach 90 % of its final peak, and the supply current with ``en`` low.
+The bench runs all 32 bands at three vtune points (0.3 V, vdd/2 and vdd - 0.3 V) in one ngspice process,
+with a 2 ns transient per point and a 2.6 ps maximum step. A differential current pulse of about 400 fC
+starts each run. The frequency is averaged over whole periods from the time the swing first reaches 90 %
+of its final peak (never before 1 ns), and the run fails if fewer than six periods remain. The table is
+written to ``tuning.csv`` in the run folder, with vtune in volts across the header and one row of
+frequencies in GHz per band code. The arithmetic is in ``alcove/tuning.py``. Band steps and band widths
+are taken as natural-log ratios. The margins and the overlap need only each band's lowest and highest
+frequency in the window, which the two edges give because every band tunes monotonically.
+
+A second run holds the reference band (the band nearest 7.68 GHz at vdd/2) at vdd/2 for 12 ns, steps
+``vtune`` by +20 mV and then to -20 mV (4 ns each), and then holds it at each edge of the window for 6 ns.
+From this run come Kvco at vdd/2 (from the two steps), the average current drawn through ``vtune`` over
+the last 4 ns at vdd/2 and the last 2 ns at each edge, and the charge each step draws, net of that
+current, per volt (``vtune_cap_up_ff``, ``vtune_cap_down_ff``). Currents are averaged over whole multiples
+of four tank periods, since the feedback divider draws from the tank at a quarter of its frequency. The
+varactor peaks are the highest gate voltage against vss and against ``vtune`` over every settled part of
+both runs. ``kvco_avg_ratio`` is the slope over the whole window in the reference band against Kvco at
+vdd/2.
+
+``benches/vco_tb.sp`` runs band 16 at vdd/2 for 10 ns with an ideal 20 µA bias, started by a 20 ps edge
+through a 6 fF kit capacitor. It prints the frequency over 20 periods after 3 ns, the supply current, the
+differential swing, the time the swing takes to reach 90 % of its final peak, the average current drawn
+through ``vtune`` over 24 periods from 6 ns, the varactor peaks, and the supply current with ``en`` low.
 
 ``benches/coil_tb.sp`` prints the differential inductance and Q of the coil model at 7.68 GHz.
 
