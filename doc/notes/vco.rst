@@ -119,73 +119,104 @@ Results
 
 All figures come from the schematic (pre-layout, kit models, no extracted parasitics).
 
-Sign-off bench, ``signoff sim signoff/alcove.toml vco`` at each corner, with the 106 fF loads:
+Sign-off bench, ``signoff sim signoff/alcove.toml vco --corner tt`` (and ``ss``, ``ff``), with the bias
+block and the divider's real load:
 
 =========================  ======================  =======  =======  =======
 Figure                     Target                  tt       ss       ff
 =========================  ======================  =======  =======  =======
-margin_low_pct             at least 2              12.18    12.45    12.11
-margin_high_pct            at least 2              6.64     8.70     4.41
-band_overlap_pct           at least 30             70.6     64.5     75.5
-kvco_mid_mhz_per_v         300                     293.3    313.0    294.8
-kvco_low_edge_mhz_per_v                            231.9    257.9    173.4
-kvco_high_edge_mhz_per_v                           209.1    221.3    209.2
-kvco_avg_ratio             at least 0.7            0.896    0.899    0.856
-band_step_pct              0.59 at tt              0.565    0.638    0.493
-band_width_steps           at least 2.3            3.12     2.70     3.68
-f_min_ghz                                          6.745    6.724    6.750
-f_max_ghz                                          8.190    8.348    8.018
-current_ma                 3.5 at tt               3.29     2.96     3.47
+margin_low_pct             at least 2              @margin_low_pct
+margin_high_pct            at least 2              @margin_high_pct
+band_overlap_pct           at least 30             @band_overlap_pct
+kvco_mid_mhz_per_v         300                     @kvco_mid_mhz_per_v
+kvco_avg_ratio             at least 0.7            @kvco_avg_ratio
+band_step_pct              0.59 at tt              @band_step_pct
+band_width_steps           at least 2.3            @band_width_steps
+f_min_ghz                                          @f_min_ghz
+f_max_ghz                                          @f_max_ghz
+current_ma                 3.5 at tt               @current_ma
+reference_band                                     @reference_band
+vtune_current_ua           small against 0.3        @vtune_current_ua
+vtune_current_max_ua       small against 0.3        @vtune_current_max_ua
+vtune_cap_up_ff                                    @vtune_cap_up_ff
+vtune_cap_down_ff                                  @vtune_cap_down_ff
+varactor_peak_gc_v         at most 1.65            @varactor_peak_gc_v
+varactor_peak_gb_v         at most 1.65            @varactor_peak_gb_v
+CPU time (min)             about 10                @cpu
 =========================  ======================  =======  =======  =======
 
-The divider's load moves the bank down by about 3% from the plan's 7.0 to 8.4 GHz at tt, and 7.68 GHz
-stays inside with the margins above. The same bench with the earlier 25 fF stand-in gave:
+The three rows hold at every corner. Kvco at vdd/2 misses its 300 MHz/V target at tt and ff. It is now the
+local slope over ±20 mV in the reference band with the real load; the earlier figures (293, 313 and
+295 MHz/V) were central differences over ±0.1 V with the 106 fF stand-in. The window average is at
+least the mid value at tt and ff, so the C-V curve is flatter at vdd/2 than towards the edges.
 
-=========================  ======================  =======  =======  =======
-Figure                     Target                  tt       ss       ff
-=========================  ======================  =======  =======  =======
-margin_low_pct             at least 2              10.33    10.35    10.49
-margin_high_pct            at least 2              9.88     12.58    7.08
-band_overlap_pct           at least 30             70.4     64.2     75.6
-kvco_mid_mhz_per_v         300                     297.4    317.8    299.7
-kvco_low_edge_mhz_per_v                            236.0    254.7    177.7
-kvco_high_edge_mhz_per_v                           208.2    220.2    208.3
-kvco_avg_ratio             at least 0.7            0.894    0.892    0.854
-band_step_pct              0.59 at tt              0.591    0.672    0.513
-band_width_steps           at least 2.3            3.09     2.70     3.67
-f_min_ghz                                          6.887    6.885    6.874
-f_max_ghz                                          8.439    8.646    8.224
-current_ma                 3.5 at tt               3.30     3.01     3.47
-=========================  ======================  =======  =======  =======
+``vtune_current_ua`` is the current drawn at vdd/2 after 8 to 12 ns of hold. ``vtune_current_max_ua``
+is the largest of that and the currents at the window edges, which are taken 4 to 6 ns after vtune
+stepped by 0.3 V or more in 50 ps. Both still hold the decay of the varactor bias after the start and
+after the step (about 4 ns, set by the divider and the gates), not a steady current. The edge figures
+miss the aim of staying well under the pump's 0.3 µA. The steady current was taken from longer runs of
+a copy of ``vco_tb.sp`` (band 16, 106 fF loads per side, ideal 20 µA, the varactor's drain, source and
+bulk brought out through 0 V sources), averaged over whole periods from 20 ns to 60 ns:
 
-``benches/vco_tb.sp`` (band 16, vtune = vdd/2):
+=========================  =======  =======  =======  =======
+Corner, vtune              tt 0.6   ss 0.3   ff 0.3   ff 0.96
+=========================  =======  =======  =======  =======
+drawn through vtune (nA)   3.9      3.6      3.2      3.1
+varactor bulk (nA)         -0.2     0.0      0.3      -0.3
+=========================  =======  =======  =======  =======
+
+The vtune capacitance figures are the charge of a 20 mV step over 4 ns (up) and of the following
+-40 mV step (down), per volt. Most of it is the varactor itself, seen at full value once the gates have
+returned to ``vref``.
+
+``benches/vco_tb.sp`` (band 16, vtune = vdd/2), ``signoff sim signoff/alcove.toml vco_tb --corner X``:
 
 =========================  =======  =======  =======
 Figure                     tt       ss       ff
 =========================  =======  =======  =======
-freq_mhz                   7536.9   7612.7   7448.7
-current_ma                 3.33     3.02     3.52
-swing_diff_mv              1898     1716     1946
-startup_ps                 1071     1586     947
-tail_mv                    240      198      313
-varactor_gate_max_mv       1470     1397     1508
+freq_mhz                   7553.9   7625.4   7468.1
+current_ma                 3.42     3.08     3.61
+swing_diff_mv              1868     1686     1915
+startup_ps                 1070     1586     947
+tail_mv                    245      201      318
+varactor_gate_max_mv       1460     1386     1500
+vtune_current_ua           0.157    0.120    0.018
+varactor_peak_gb_v         1.462    1.388    1.501
+varactor_peak_gc_v         0.862    0.818    0.871
 current_off_ua             0.03     0.35     0.005
+CPU time (s)               15.3     14.0     11.0
 =========================  =======  =======  =======
 
 ``tail_mv`` is the mean voltage across the tail and ``varactor_gate_max_mv`` the peak on the gate of MV1,
-both over 3 ns to 6 ns.
+both over 3 ns to 6 ns. ``vtune_current_ua`` is averaged from 6 ns to about 9 ns and still holds the decay
+of the varactor bias.
 
 ``benches/coil_tb.sp``: ``coil_l_nh`` = 0.600 and ``coil_q`` = 9.98.
+
+Gate oxide
+----------
+
+The SG13G2 Process Specification (Rev. 1.2, section 2.1, NMOS) gives VGS ≤ 1.65 V at 125 °C for the
+thin-oxide devices. The varactor's gate swings above vdd, so both its gate-to-channel (``vtune``) and its
+gate-to-bulk (vss) voltage are held to that figure. The document states it for VGS only, and it is applied
+here to gate-to-bulk as well. The highest settled gate-to-bulk peak is at ff in band 0 at the upper edge of
+the window. A 0.66 V step of vtune in 50 ps pushed the gate to 1.644 V at ff in the held run, which no
+pump can do, so the bench takes the peaks over settled stretches only. The crossings (slow-cold,
+fast-hot-low, passives against transistors) have not been run with this bench.
 
 Open items
 ----------
 
-* The varactor gates sit at 0.9 vdd and swing with the tank, so they reach about 0.25 V above vdd
-  (1.47 V at tt). Gate oxide stress has not been checked against the kit's reliability rules.
-* The tail is close to the edge of saturation (0.2 V to 0.31 V across it in oscillation), so the supply
+* The varactor gates sit at 0.9 vdd and swing with the tank. The settled gate-to-bulk peak is under the
+  1.65 V of the process specification at the three corners, but the crossings have not been run, and the
+  kit's reliability rules beyond that figure have not been checked.
+* Kvco at vdd/2 is below 300 MHz/V at tt and ff with the real load.
+* The vtune current at the window edges in the sign-off bench is read 4 to 6 ns after a large step and
+  is not settled. Only the longer runs of the quick deck show the steady current.
+* The sign-off bench takes 14 to 16 CPU minutes a corner, against about 10 aimed at. Each nanosecond of
+  transient costs about five times what it did with the 106 fF stand-in.
+* The tail is close to the edge of saturation (0.2 V to 0.32 V across it in oscillation), so the supply
   current follows the corner rather than the mirror alone.
-* The sign-off bench loads the tank with a capacitor equal to the divider's small-signal input, not with
-  the divider itself, to keep its run short. The lock bench runs the oscillator with the real divider.
 * No phase noise run has been made.
 
 Design failures
@@ -224,3 +255,36 @@ Slow start at ss
    With the 6 fF capacitor kick, the sign-off bench failed at ss. In band 25 at vtune = 0.3 V, the swing
    took until 2.0 ns to settle, which left fewer than six periods in the 2.8 ns transient. The bench was
    changed to the differential current kick, and at ss every point of bands 0, 25 and 31 settled by 1.21 ns.
+
+Current through vtune after the start
+   A copy of ``vco_tb.sp`` at tt (band 16, vtune 0.6 V from a source, 106 fF loads, ideal 20 µA) with the
+   varactor's drain, source and bulk brought out through 0 V sources was averaged over 20-period windows.
+   The oscillator pushed 4.2 µA into vtune over the first 2.6 ns, then drew 185 nA, and tens of nA after
+   5 ns. Over 27 ns the mean gate level fell from 1.0985 V to 1.0833 V and ``vref`` from 1.0932 V to
+   1.0829 V, while the current through the gate resistor decayed from 2.4 µA to 0.18 µA, a time constant
+   of about 15 ns. The varactor bulk carried under 45 nA. At ss with vtune at 0.3 V the drawn current was
+   408 nA at 2.6 ns and still 43 nA at 27 ns. The cause is the AC-coupled gate bias. The swing displaces
+   the mean gate level, which returned through 2.2 kΩ and a 20 µA divider of about 5 kΩ loaded by 0.94 pF
+   and both gates, and the varactor's charge followed it through vtune. The gate resistors were cut to
+   1 kΩ, the divider current raised to 83 µA and MB8 widened to 8 µm. In the same run the current through
+   the gate resistor fell to 72 nA by 19 ns instead of 300 nA, and ``vref`` settled by 18 ns instead of
+   still moving at 35 ns. The swing dropped by 1.5 %. Averaged over 20 ns to 60 ns the current drawn was
+   under 4 nA at tt, ss and ff.
+
+Slow start with the divider's load at ss
+   The first sign-off run with the real load (``signoff sim signoff/alcove.toml vco --corner ss``, 2 ns per
+   point, 100 fC kick) failed in band 22 at vtune 0.3 V, whose swing reached 90 % at 1.17 ns and left
+   fewer than six periods. Bands 29 to 31 took up to 1.39 ns. With a 400 fC kick, band 31 at 0.3 V at ss
+   settled at 0.71 ns instead of 1.46 ns, and its frequency from 1 ns was within 0.2 MHz of the later
+   periods. The bench now kicks with 400 fC.
+
+Cost of the bench with the real load
+   The first run with the divider's load kept seven vtune points and took 400 CPU seconds for two bands at
+   tt, about 3.4 s per nanosecond of transient against 0.67 s with the 106 fF stand-in. All 32 bands would
+   have taken over half an hour. The table went to three points (both edges and vdd/2), which still give
+   the margins and the overlap, and Kvco at vdd/2 comes from the held run.
+
+Gate peak from the bench's own step
+   The first held run at ff stepped vtune from 0.3 V to 0.96 V in 50 ps and pushed the varactor gate to
+   1.644 V, against 1.568 V settled at the same point. The peaks are now taken over the settled stretches
+   only.
