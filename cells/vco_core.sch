@@ -154,7 +154,8 @@ N 1420 -80 1440 -80 {lab=vss}
 C {lab_pin.sym} 1440 -80 0 0 {name=l33 lab=vss}
 T {600 fF, 3x the varactor: keeps most of its C swing} 940 -250 0 0 0.2 0.2 {}
 T {46 small devices: rfmode adds 40 ohm gate resistance per device, m puts them in parallel} 1080 -170 0 0 0.2 0.2 {}
-T {1 kohm: gate bias settles in about 1 ns, still far above 1/(w C)} 940 20 0 0 0.2 0.2 {}
+T {1 kohm: gate bias settles in about 1 ns,} 740 -20 0 0 0.2 0.2 {}
+T {still far above 1/(w C)} 740 -5 0 0 0.2 0.2 {}
 N 900 30 900 60 {lab=vref}
 N 900 60 1100 60 {lab=vref}
 N 1100 60 1200 60 {lab=vref}
@@ -179,8 +180,8 @@ C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=CV3 model=cap_cmim w=25u l=25u m=1
 C {lab_pin.sym} 1200 150 0 0 {name=l40 lab=vss}
 T {varactor bias} 1000 270 0 0 0.4 0.4 {}
 T {vref = 0.9 vdd from 83 uA: the gates settle in a few ns after the swing or vtune moves} 1140 310 0 0 0.2 0.2 {}
-T {8u: little drop at 83 uA} 1140 180 0 0 0.2 0.2 {}
-T {decouples vref} 1230 110 0 0 0.2 0.2 {}
+T {8u: little drop at 83 uA} 1130 235 0 0 0.2 0.2 {}
+T {decouples vref} 1230 160 0 0 0.2 0.2 {}
 T {band bank} -100 520 0 0 0.4 0.4 {}
 T {unit 22 fF, 6u switch: 0.59 % a step, swing held at band 31} -100 560 0 0 0.2 0.2 {}
 T {10 kohm: an open switch sits at vdd} -100 580 0 0 0.2 0.2 {}
