@@ -125,27 +125,28 @@ block and the divider's real load:
 =========================  ======================  =======  =======  =======
 Figure                     Target                  tt       ss       ff
 =========================  ======================  =======  =======  =======
-margin_low_pct             at least 2              @margin_low_pct
-margin_high_pct            at least 2              @margin_high_pct
-band_overlap_pct           at least 30             @band_overlap_pct
-kvco_mid_mhz_per_v         300                     @kvco_mid_mhz_per_v
-kvco_avg_ratio             at least 0.7            @kvco_avg_ratio
-band_step_pct              0.59 at tt              @band_step_pct
-band_width_steps           at least 2.3            @band_width_steps
-f_min_ghz                                          @f_min_ghz
-f_max_ghz                                          @f_max_ghz
-current_ma                 3.5 at tt               @current_ma
-reference_band                                     @reference_band
-vtune_current_ua           small against 0.3        @vtune_current_ua
-vtune_current_max_ua       small against 0.3        @vtune_current_max_ua
-vtune_cap_up_ff                                    @vtune_cap_up_ff
-vtune_cap_down_ff                                  @vtune_cap_down_ff
-varactor_peak_gc_v         at most 1.65            @varactor_peak_gc_v
-varactor_peak_gb_v         at most 1.65            @varactor_peak_gb_v
-CPU time (min)             about 10                @cpu
+margin_low_pct             at least 2              12.07    11.88    12.47
+margin_high_pct            at least 2              7.17     10.29    4.14
+band_overlap_pct           at least 30             72.0     66.8     76.8
+kvco_mid_mhz_per_v         300                     276.5    326.0    266.6
+kvco_avg_ratio             at least 0.7            1.010    0.930    1.005
+band_step_pct              0.59 at tt              0.573    0.659    0.494
+band_width_steps           at least 2.3            3.23     2.82     3.82
+f_min_ghz                                          6.753    6.768    6.723
+f_max_ghz                                          8.231    8.470    7.998
+current_ma                 3.5 at tt               3.45     2.90     3.77
+reference_band                                     9        12       5
+vtune_current_ua           small against 0.3        0.089    0.151    0.067
+vtune_current_max_ua       small against 0.3        0.99     0.73     1.32
+vtune_cap_up_ff                                    323      298      333
+vtune_cap_down_ff                                  293      274      340
+varactor_peak_gc_v         at most 1.65            1.173    1.103    1.212
+varactor_peak_gb_v         at most 1.65            1.524    1.445    1.569
+CPU time (min)             about 10                17.7     17.6     19.4
 =========================  ======================  =======  =======  =======
 
-The three rows hold at every corner. Kvco at vdd/2 misses its 300 MHz/V target at tt and ff. It is now the
+The three rows hold at every corner. The same figures came from an earlier run of the same decks at
+lower machine load in 14.0, 14.6 and 15.8 CPU minutes. Kvco at vdd/2 misses its 300 MHz/V target at tt and ff. It is now the
 local slope over ±20 mV in the reference band with the real load; the earlier figures (293, 313 and
 295 MHz/V) were central differences over ±0.1 V with the 106 fF stand-in. The window average is at
 least the mid value at tt and ff, so the C-V curve is flatter at vdd/2 than towards the edges.
@@ -199,8 +200,8 @@ Gate oxide
 The SG13G2 Process Specification (Rev. 1.2, section 2.1, NMOS) gives VGS ≤ 1.65 V at 125 °C for the
 thin-oxide devices. The varactor's gate swings above vdd, so both its gate-to-channel (``vtune``) and its
 gate-to-bulk (vss) voltage are held to that figure. The document states it for VGS only, and it is applied
-here to gate-to-bulk as well. The highest settled gate-to-bulk peak is at ff in band 0 at the upper edge of
-the window. A 0.66 V step of vtune in 50 ps pushed the gate to 1.644 V at ff in the held run, which no
+here to gate-to-bulk as well. The highest settled gate-to-bulk peak is at ff at the upper edge of the
+window. A 0.66 V step of vtune in 50 ps pushed the gate to 1.644 V at ff in the held run, which no
 pump can do, so the bench takes the peaks over settled stretches only. The crossings (slow-cold,
 fast-hot-low, passives against transistors) have not been run with this bench.
 
