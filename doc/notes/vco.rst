@@ -136,8 +136,8 @@ f_min_ghz                                          6.753    6.768    6.723
 f_max_ghz                                          8.231    8.470    7.998
 current_ma                 3.5 at tt               3.45     2.90     3.77
 reference_band                                     9        12       5
-vtune_current_ua           small against 0.3        0.089    0.151    0.067
-vtune_current_max_ua       small against 0.3        0.99     0.73     1.32
+vtune_current_ua           small against 0.3       0.089    0.151    0.067
+vtune_current_max_ua       small against 0.3       0.99     0.73     1.32
 vtune_cap_up_ff                                    323      298      333
 vtune_cap_down_ff                                  293      274      340
 varactor_peak_gc_v         at most 1.65            1.173    1.103    1.212
@@ -214,7 +214,8 @@ Open items
 * Kvco at vdd/2 is below 300 MHz/V at tt and ff with the real load.
 * The vtune current at the window edges in the sign-off bench is read 4 to 6 ns after a large step and
   is not settled. Only the longer runs of the quick deck show the steady current.
-* The sign-off bench takes 14 to 16 CPU minutes a corner, against about 10 aimed at. Each nanosecond of
+* The sign-off bench takes 14 to 19 CPU minutes a corner (depending on the load of the machine), against
+  about 10 aimed at. Each nanosecond of
   transient costs about five times what it did with the 106 fF stand-in.
 * The tail is close to the edge of saturation (0.2 V to 0.32 V across it in oscillation), so the supply
   current follows the corner rather than the mirror alone.
