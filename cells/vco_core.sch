@@ -51,7 +51,85 @@ N 520 -190 640 -190 {lab=outn}
 C {lab_pin.sym} 640 -190 0 0 {name=l7 lab=outn}
 T {96u: about 3.3 mA through the pairs with 0.24 V left across the tail} 250 -60 0 0 0.2 0.2 {}
 T {256u: 2.7x NMOS width, equal drive up and down} 250 -380 0 0 0.2 0.2 {}
-T {tail mirror and enable} -120 0 0 0 0.4 0.4 {}
+T {tail and enable} 330 110 0 0 0.4 0.4 {}
+T {150x the 1u diode density: about 3.3 mA in oscillation at tt} 400 20 0 0 0.2 0.2 {}
+N 60 220 240 220 {lab=gate}
+N 240 220 310 220 {lab=gate}
+N 310 220 310 60 {lab=gate}
+N 310 60 330 60 {lab=gate}
+N 240 220 240 300 {lab=gate}
+C {lab_wire.sym} 240 220 0 0 {name=l16 lab=gate}
+T {0.6 pF with the 0.45 pF of MB2: rides out the start of the swing,} 100 370 0 0 0.2 0.2 {}
+T {small enough for the driver to charge in a few ns} 100 385 0 0 0.2 0.2 {}
+T {reference mirror} -520 240 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MB1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 280 0 0 {name=l11 lab=ibias}
+N -380 280 -380 340 {lab=ibias}
+N -380 340 -380 370 {lab=ibias}
+N -420 400 -440 400 {lab=ibias}
+N -440 400 -440 340 {lab=ibias}
+N -440 340 -380 340 {lab=ibias}
+N -380 340 -300 340 {lab=ibias}
+N -300 340 -300 400 {lab=ibias}
+N -300 400 -220 400 {lab=ibias}
+C {lab_pin.sym} -380 430 0 0 {name=l12 lab=vss}
+N -380 400 -360 400 {lab=vss}
+C {lab_pin.sym} -360 400 0 0 {name=l13 lab=vss}
+T {1u/0.26u: 20 uA at about 0.53 V} -560 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=MM1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -180 330 -180 370 {lab=mir}
+C {lab_wire.sym} -180 350 0 0 {name=l111 lab=mir}
+C {lab_pin.sym} -180 430 0 0 {name=l101 lab=vss}
+N -180 400 -160 400 {lab=vss}
+C {lab_pin.sym} -160 400 0 0 {name=l102 lab=vss}
+T {copy of MB1: 20 uA} -100 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -220 300 -260 300 {lab=en}
+C {lab_pin.sym} -260 300 2 1 {name=l14 lab=en}
+N -180 300 -160 300 {lab=vss}
+C {lab_pin.sym} -160 300 0 0 {name=l15 lab=vss}
+T {en switch} -100 290 0 0 0.2 0.2 {}
+T {gate driver} -320 20 0 0 0.4 0.4 {}
+N -320 100 -180 100 {lab=vdd}
+N -180 100 60 100 {lab=vdd}
+C {lab_pin.sym} -320 100 2 1 {name=l103 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 130 0 0 {name=MPOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -360 130 -380 130 {lab=en}
+C {lab_pin.sym} -380 130 2 1 {name=l104 lab=en}
+N -320 130 -300 130 {lab=vdd}
+C {lab_pin.sym} -300 130 0 0 {name=l105 lab=vdd}
+T {en low: mirror off} -470 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 130 0 0 {name=MPA l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -180 130 -160 130 {lab=vdd}
+C {lab_pin.sym} -160 130 0 0 {name=l106 lab=vdd}
+N -180 160 -180 200 {lab=pbias}
+N -220 130 -240 130 {lab=pbias}
+N -240 130 -240 200 {lab=pbias}
+N -320 160 -320 200 {lab=pbias}
+N -320 200 -240 200 {lab=pbias}
+N -240 200 -180 200 {lab=pbias}
+N -180 200 0 200 {lab=pbias}
+N -180 200 -180 270 {lab=pbias}
+C {lab_wire.sym} -100 200 0 0 {name=l107 lab=pbias}
+N 0 200 0 130 {lab=pbias}
+N 0 130 20 130 {lab=pbias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 130 0 0 {name=MPB l=0.26u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 60 130 80 130 {lab=vdd}
+C {lab_pin.sym} 80 130 0 0 {name=l108 lab=vdd}
+T {MPB, 6x MPA: 120 uA charges the tail gate in about 4 ns} -150 225 0 0 0.2 0.2 {}
+T {short L: pbias settles within 1 ns} -230 60 0 0 0.2 0.2 {}
+N 60 160 60 220 {lab=gate}
+N 60 220 60 250 {lab=gate}
+N 60 250 60 290 {lab=gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 320 0 0 {name=MBD l=0.26u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 320 0 320 {lab=gate}
+N 0 320 0 250 {lab=gate}
+N 0 250 60 250 {lab=gate}
+C {lab_pin.sym} 60 350 0 0 {name=l109 lab=vss}
+N 60 320 80 320 {lab=vss}
+C {lab_pin.sym} 80 320 0 0 {name=l110 lab=vss}
+T {MBD, 6x MB1 at 120 uA:} 90 235 0 0 0.2 0.2 {}
+T {1/(6 gm) on the gate} 90 250 0 0 0.2 0.2 {}
 N 220 -70 370 -70 {lab=tail}
 N 370 -70 520 -70 {lab=tail}
 N 370 -70 370 30 {lab=tail}
@@ -60,46 +138,17 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 350 60 0 0 {name=MB2 l=0.26u w=150u ng=30 m=1 mod
 C {lab_pin.sym} 370 90 0 0 {name=l9 lab=vss}
 N 370 60 390 60 {lab=vss}
 C {lab_pin.sym} 390 60 0 0 {name=l10 lab=vss}
-T {150x MB1: about 3.3 mA in oscillation at tt} 400 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MB1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -100 60 2 1 {name=l11 lab=ibias}
-N -100 60 20 60 {lab=ibias}
-N 20 60 20 100 {lab=ibias}
-N 20 100 20 130 {lab=ibias}
-N -20 160 -40 160 {lab=ibias}
-N -40 160 -40 100 {lab=ibias}
-N -40 100 20 100 {lab=ibias}
-N 20 60 170 60 {lab=ibias}
-N 170 60 170 130 {lab=ibias}
-C {lab_pin.sym} 20 190 0 0 {name=l12 lab=vss}
-N 20 160 40 160 {lab=vss}
-C {lab_pin.sym} 40 160 0 0 {name=l13 lab=vss}
-T {1u/0.26u: 20 uA at about 0.53 V} -160 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 160 0 0 {name=MB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 130 160 110 160 {lab=en}
-C {lab_pin.sym} 110 160 2 1 {name=l14 lab=en}
-N 170 160 190 160 {lab=vss}
-C {lab_pin.sym} 190 160 0 0 {name=l15 lab=vss}
-T {pass gate of the mirror} 60 120 0 0 0.2 0.2 {}
-N 170 190 170 220 {lab=gate}
-N 170 220 240 220 {lab=gate}
-N 240 220 310 220 {lab=gate}
-N 310 220 310 60 {lab=gate}
-N 310 60 330 60 {lab=gate}
-N 240 220 240 300 {lab=gate}
-C {lab_wire.sym} 240 220 0 0 {name=l16 lab=gate}
 N 310 220 420 220 {lab=gate}
 N 420 220 420 270 {lab=gate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=MB7 l=10u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=MB7 l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 280 270 280 300 {lab=vss}
 N 280 300 280 330 {lab=vss}
 C {lab_pin.sym} 280 330 0 0 {name=l17 lab=vss}
-T {2.3 pF at 0.53 V: the tail gate rides out the start-up of the swing} 100 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 330 0 0 {name=l18 lab=vss}
 N 420 300 440 300 {lab=vss}
 C {lab_pin.sym} 440 300 0 0 {name=l19 lab=vss}
-T {en low pulls the tail gate down} 450 340 0 0 0.2 0.2 {}
+T {en low pulls the tail gate down} 420 420 0 0 0.2 0.2 {}
 N 380 300 360 300 {lab=enb}
 N 360 300 360 260 {lab=enb}
 N 360 260 570 260 {lab=enb}
