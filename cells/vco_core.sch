@@ -59,7 +59,7 @@ N 310 220 310 60 {lab=gate}
 N 310 60 330 60 {lab=gate}
 N 240 220 240 300 {lab=gate}
 C {lab_wire.sym} 240 220 0 0 {name=l16 lab=gate}
-T {0.6 pF with the 0.45 pF of MB2: rides out the start of the swing,} 100 370 0 0 0.2 0.2 {}
+T {0.35 pF with the 0.45 pF of MB2: rides out the start of the swing,} 100 370 0 0 0.2 0.2 {}
 T {small enough for the driver to charge in a few ns} 100 385 0 0 0.2 0.2 {}
 T {reference mirror} -520 240 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MB1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -113,23 +113,23 @@ N -180 200 -180 270 {lab=pbias}
 C {lab_wire.sym} -100 200 0 0 {name=l107 lab=pbias}
 N 0 200 0 130 {lab=pbias}
 N 0 130 20 130 {lab=pbias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 130 0 0 {name=MPB l=0.26u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 130 0 0 {name=MPB l=0.26u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 60 130 80 130 {lab=vdd}
 C {lab_pin.sym} 80 130 0 0 {name=l108 lab=vdd}
-T {MPB, 6x MPA: 120 uA charges the tail gate in about 4 ns} -150 225 0 0 0.2 0.2 {}
+T {MPB, 8x MPA: 160 uA charges the tail gate in about 3 ns} -150 225 0 0 0.2 0.2 {}
 T {short L: pbias settles within 1 ns} -230 60 0 0 0.2 0.2 {}
 N 60 160 60 220 {lab=gate}
 N 60 220 60 250 {lab=gate}
 N 60 250 60 290 {lab=gate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 320 0 0 {name=MBD l=0.26u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 320 0 0 {name=MBD l=0.26u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 320 0 320 {lab=gate}
 N 0 320 0 250 {lab=gate}
 N 0 250 60 250 {lab=gate}
 C {lab_pin.sym} 60 350 0 0 {name=l109 lab=vss}
 N 60 320 80 320 {lab=vss}
 C {lab_pin.sym} 80 320 0 0 {name=l110 lab=vss}
-T {MBD, 6x MB1 at 120 uA:} 90 235 0 0 0.2 0.2 {}
-T {1/(6 gm) on the gate} 90 250 0 0 0.2 0.2 {}
+T {MBD, 8x MB1 at 160 uA:} 90 235 0 0 0.2 0.2 {}
+T {1/(8 gm) on the gate} 90 250 0 0 0.2 0.2 {}
 N 220 -70 370 -70 {lab=tail}
 N 370 -70 520 -70 {lab=tail}
 N 370 -70 370 30 {lab=tail}
@@ -140,7 +140,7 @@ N 370 60 390 60 {lab=vss}
 C {lab_pin.sym} 390 60 0 0 {name=l10 lab=vss}
 N 310 220 420 220 {lab=gate}
 N 420 220 420 270 {lab=gate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=MB7 l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=MB7 l=10u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 280 270 280 300 {lab=vss}
 N 280 300 280 330 {lab=vss}
 C {lab_pin.sym} 280 330 0 0 {name=l17 lab=vss}
@@ -207,41 +207,39 @@ T {1 kohm: gate bias settles in about 1 ns,} 740 -20 0 0 0.2 0.2 {}
 T {still far above 1/(w C)} 740 -5 0 0 0.2 0.2 {}
 N 900 30 900 60 {lab=vref}
 N 900 60 1100 60 {lab=vref}
-N 1100 60 1200 60 {lab=vref}
-N 1200 60 1300 60 {lab=vref}
+N 1100 60 1300 60 {lab=vref}
 N 1300 60 1300 30 {lab=vref}
 C {lab_wire.sym} 1100 60 0 0 {name=l34 lab=vref}
-C {sg13g2_pr/rppd.sym} 1100 10 0 0 {name=RV3 w=2u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 10 0 0 {name=RV3 w=4u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -20 0 0 {name=l35 lab=vdd}
 N 1100 40 1100 60 {lab=vref}
 N 1100 60 1100 90 {lab=vref}
-C {sg13g2_pr/rppd.sym} 1100 120 0 0 {name=RV4 w=2u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 120 0 0 {name=RV4 w=4u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1100 150 1100 170 {lab=foot}
 C {lab_wire.sym} 1100 170 0 0 {name=l36 lab=foot}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 200 0 0 {name=MB8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 200 0 0 {name=MB8 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1060 200 1040 200 {lab=en}
 C {lab_pin.sym} 1040 200 2 1 {name=l37 lab=en}
 C {lab_pin.sym} 1100 230 0 0 {name=l38 lab=vss}
 N 1100 200 1120 200 {lab=vss}
 C {lab_pin.sym} 1120 200 0 0 {name=l39 lab=vss}
-N 1200 60 1200 90 {lab=vref}
-C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=CV3 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 150 0 0 {name=l40 lab=vss}
 T {varactor bias} 1000 270 0 0 0.4 0.4 {}
-T {vref = 0.9 vdd from 83 uA: the gates settle in a few ns after the swing or vtune moves} 1140 310 0 0 0.2 0.2 {}
-T {8u: little drop at 83 uA} 1130 235 0 0 0.2 0.2 {}
-T {decouples vref} 1230 160 0 0 0.2 0.2 {}
+T {vref = 0.9 vdd from 166 uA, no capacitor: vref and the gates settle within about 3 ns} 1140 310 0 0 0.2 0.2 {}
+T {of the common-mode step of the tank at en} 1140 325 0 0 0.2 0.2 {}
+T {16u: little drop at 166 uA} 1130 235 0 0 0.2 0.2 {}
 T {band bank} -100 520 0 0 0.4 0.4 {}
 T {unit 22 fF, 6u switch: 0.59 % a step, swing held at band 31} -100 560 0 0 0.2 0.2 {}
-T {10 kohm: an open switch sits at vdd} -100 580 0 0 0.2 0.2 {}
+T {10 kohm (bits 0 to 2), 5 kohm (bit 3), 2.5 kohm (bit 4): an open switch sits at vdd,} -100 580 0 0 0.2 0.2 {}
+T {and every bit's nodes settle within about 2 ns of the common-mode step at en} -100 595 0 0 0.2 0.2 {}
+T {4u/2u bias inverters: low impedance behind the resistors} -100 610 0 0 0.2 0.2 {}
 T {bit 0} -20 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C01 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 240 700 0 0 {name=C02 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=M01 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 920 0 0 {name=R01 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 240 920 0 0 {name=R02 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 950 0 0 {name=M02 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1050 0 0 {name=M03 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 950 0 0 {name=M02 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1050 0 0 {name=M03 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 650 0 670 {lab=outp}
 C {lab_pin.sym} 0 650 0 0 {name=l41 lab=outp}
 N 240 650 240 670 {lab=outn}
@@ -283,8 +281,8 @@ C {sg13g2_pr/cap_cmim.sym} 690 700 0 0 {name=C12 model=cap_cmim w=3.8u l=3.8u m=
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 800 0 0 {name=M11 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 450 920 0 0 {name=R11 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 690 920 0 0 {name=R12 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 950 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 1050 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 950 0 0 {name=M12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1050 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 450 650 450 670 {lab=outp}
 C {lab_pin.sym} 450 650 0 0 {name=l53 lab=outp}
 N 690 650 690 670 {lab=outn}
@@ -326,8 +324,8 @@ C {sg13g2_pr/cap_cmim.sym} 1140 700 0 0 {name=C22 model=cap_cmim w=3.8u l=3.8u m
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=M21 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 900 920 0 0 {name=R21 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1140 920 0 0 {name=R22 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 950 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1050 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 950 0 0 {name=M22 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1050 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 900 650 900 670 {lab=outp}
 C {lab_pin.sym} 900 650 0 0 {name=l65 lab=outp}
 N 1140 650 1140 670 {lab=outn}
@@ -367,10 +365,10 @@ T {bit 3} 1330 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 700 0 0 {name=C31 model=cap_cmim w=3.8u l=3.8u m=8 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1590 700 0 0 {name=C32 model=cap_cmim w=3.8u l=3.8u m=8 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 800 0 0 {name=M31 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1350 920 0 0 {name=R31 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1590 920 0 0 {name=R32 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 950 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1050 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1350 920 0 0 {name=R31 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1590 920 0 0 {name=R32 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 950 0 0 {name=M32 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1050 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1350 650 1350 670 {lab=outp}
 C {lab_pin.sym} 1350 650 0 0 {name=l77 lab=outp}
 N 1590 650 1590 670 {lab=outn}
@@ -410,10 +408,10 @@ T {bit 4} 1780 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=C41 model=cap_cmim w=3.8u l=3.8u m=16 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2040 700 0 0 {name=C42 model=cap_cmim w=3.8u l=3.8u m=16 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 800 0 0 {name=M41 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1800 920 0 0 {name=R41 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2040 920 0 0 {name=R42 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 950 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1050 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1800 920 0 0 {name=R41 w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2040 920 0 0 {name=R42 w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 950 0 0 {name=M42 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1050 0 0 {name=M43 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1800 650 1800 670 {lab=outp}
 C {lab_pin.sym} 1800 650 0 0 {name=l89 lab=outp}
 N 2040 650 2040 670 {lab=outn}
