@@ -19,8 +19,8 @@ class TuningError(ValueError):
 def check(vtune, freq):
     vtune = numpy.asarray(vtune, dtype=float)
     freq = numpy.asarray(freq, dtype=float)
-    if vtune.ndim != 1 or vtune.size < 3:
-        raise TuningError(f"vtune needs at least three points, got shape {vtune.shape}")
+    if vtune.ndim != 1 or vtune.size < 2:
+        raise TuningError(f"vtune needs at least two points, got shape {vtune.shape}")
     if freq.ndim != 2 or freq.shape[1] != vtune.size or freq.shape[0] < 2:
         raise TuningError(f"table of shape {freq.shape} does not fit {vtune.size} vtune points and two bands or more")
     if not (numpy.isfinite(vtune).all() and numpy.isfinite(freq).all()):
@@ -37,8 +37,8 @@ def inside(vtune, freq, low, high):
     vtune, freq = check(vtune, freq)
     keep = (vtune >= low - TOLERANCE) & (vtune <= high + TOLERANCE)
     kept = vtune[keep]
-    if kept.size < 3 or abs(kept[0] - low) > TOLERANCE or abs(kept[-1] - high) > TOLERANCE:
-        raise TuningError(f"the window {low:g} to {high:g} V needs both edges and a point between")
+    if kept.size < 2 or abs(kept[0] - low) > TOLERANCE or abs(kept[-1] - high) > TOLERANCE:
+        raise TuningError(f"the window {low:g} to {high:g} V needs both edges")
     return kept, freq[:, keep]
 
 
@@ -85,6 +85,27 @@ def nearest(freq, middle, target):
     return int(numpy.argmin(numpy.abs(freq[:, middle] - target)))
 
 
+def edge_figures(vtune, freq, low, high, target):
+    """The figures that need only each band's edges, for a table with no point between them.
+
+    The edges hold each band's lowest and highest frequency only if every band tunes monotonically.
+    """
+    vtune, freq = inside(vtune, freq, low, high)
+    below, above = margins(freq, target)
+    step = numpy.concatenate([steps(freq, 0), steps(freq, vtune.size - 1)]).mean()
+    if step <= 0:
+        raise TuningError("bands do not step")
+    return {
+        "margin_low_pct": below,
+        "margin_high_pct": above,
+        "band_overlap_pct": overlaps(freq).min(),
+        "band_step_pct": step,
+        "band_width_steps": widths(freq, step).min(),
+        "f_min_ghz": freq.min() / 1e9,
+        "f_max_ghz": freq.max() / 1e9,
+    }
+
+
 def slope(vtune, row, index):
     """df/dvtune (Hz/V) at one column: central difference inside, one-sided at the ends."""
     last = vtune.size - 1
@@ -95,6 +116,8 @@ def slope(vtune, row, index):
 def figures(vtune, freq, low, high, middle, target):
     """Every figure of the table as a dict, in the units of its name."""
     vtune, freq = inside(vtune, freq, low, high)
+    if vtune.size < 3:
+        raise TuningError(f"the window {low:g} to {high:g} V needs a point between its edges")
     centre = column(vtune, middle)
     below, above = margins(freq, target)
     step = steps(freq, centre).mean()
@@ -120,8 +143,13 @@ def figures(vtune, freq, low, high, middle, target):
 
 
 def reference_band(vtune, freq, low, high, middle, target):
-    """The band whose frequency at middle lies nearest target."""
+    """The band whose frequency at middle lies nearest target.
+
+    A table with the edges alone takes the geometric mean of each band's edges instead.
+    """
     vtune, freq = inside(vtune, freq, low, high)
+    if vtune.size == 2:
+        return int(numpy.argmin(numpy.abs(numpy.sqrt(freq[:, 0] * freq[:, 1]) - target)))
     return nearest(freq, column(vtune, middle), target)
 
 

@@ -13,12 +13,12 @@ from alcove.ngspice import Corner, SimulationError, run  # noqa: E402
 
 TARGET = 7.68e9
 BANDS = 32
-POINTS = 3
+POINTS = 2
 EDGE = 0.3
-STOP = 2e-9
-EARLIEST = 1e-9
+STOP = 1.5e-9
+EARLIEST = 0.7e-9
 FINAL = 0.5e-9
-PERIODS = 6
+PERIODS = 5
 STEP_MAX = 2.6e-12
 BITS = 5
 
@@ -29,7 +29,7 @@ EDGE_TIME = 50e-12
 HOLD_WAVE = "hold.txt"
 # the dividers draw from the tank at a quarter of its frequency, so currents average over multiples of four
 DIVIDED = 4
-HOLDS = [(12e-9, 4e-9), (4e-9, 1.5e-9), (4e-9, 1.5e-9), (6e-9, 2e-9), (6e-9, 2e-9)]
+HOLDS = [(4e-9, 1.5e-9), (2.5e-9, 1.2e-9), (2.5e-9, 1.2e-9), (2.5e-9, 1.2e-9), (2.5e-9, 1.2e-9)]
 
 GATES = ("v(xvco.xcore.varp)", "v(xvco.xcore.varn)")
 
@@ -222,7 +222,7 @@ def hold_figures(path, vtune, middle):
     spans = holds(vtune, middle)
     table = load(path, spans[-1][1])
     edges = measure.crossings(table["time"], table["vdiff"], 0.0)
-    frequency, current, marks = [], [], []
+    frequency, current, supply, marks = [], [], [], []
     settled = numpy.zeros(table["time"].shape, dtype=bool)
     for (start, end, _), (_, stretch) in zip(spans, HOLDS):
         settled |= (table["time"] >= end - stretch) & (table["time"] <= end)
@@ -231,6 +231,8 @@ def hold_figures(path, vtune, middle):
         frequency.append(periods / (last - first))
         drawn = charge_at(table, [first, last])
         current.append((drawn[1] - drawn[0]) / (last - first))
+        window = (table["time"] >= first) & (table["time"] <= last)
+        supply.append(numpy.trapezoid(table["isup"][window], table["time"][window]) / (last - first))
         marks.append(last)
 
     # charge of a step: from the last edge of one hold to the last edge of the next, less the steady current
@@ -239,7 +241,7 @@ def hold_figures(path, vtune, middle):
     down = (drawn[2] - drawn[1] - current[2] * (marks[2] - marks[1])) / (-2 * STEP)
     channel = numpy.interp(table["time"], *corners(spans))
     # peaks over the settled stretches only: no pump moves vtune by 0.66 V in 50 ps as these steps do
-    return frequency, current, (up, down), gate_peaks(table, settled, channel)
+    return frequency, current, supply, (up, down), gate_peaks(table, settled, channel)
 
 
 def main():
@@ -249,32 +251,34 @@ def main():
     run(table_deck(corner, vtune), corner.folder, "tuning")
 
     freq = numpy.empty((BANDS, POINTS))
-    current = numpy.empty((BANDS, POINTS))
     peak_gb = peak_gc = 0.0
     for band in range(BANDS):
         for index in range(POINTS):
             found = point(corner.folder / wave_name(band, index), vtune[index])
-            freq[band, index], current[band, index] = found[:2]
+            freq[band, index] = found[0]
             peak_gb, peak_gc = max(peak_gb, found[2]), max(peak_gc, found[3])
 
     path = corner.folder / "tuning.csv"
     tuning.write_table(path, range(BANDS), vtune, freq)
     bands, vtune, freq = tuning.read_table(path)
-    figures = tuning.figures(vtune, freq, low, high, middle, TARGET)
+    figures = tuning.edge_figures(vtune, freq, low, high, TARGET)
     band = tuning.reference_band(vtune, freq, low, high, middle, TARGET)
-    centre = tuning.column(vtune, middle)
-    figures["current_ma"] = current[band, centre] * 1e3
 
-    run(hold_deck(corner, band, vtune, centre), corner.folder, "hold")
-    held, drawn, (up, down), peaks = hold_figures(corner.folder / HOLD_WAVE, vtune, centre)
+    # the held run passes through vdd/2 and both steps, so it shows whether the reference band tunes monotonically
+    levels = numpy.array([low, middle, high])
+    run(hold_deck(corner, band, levels, 1), corner.folder, "hold")
+    held, drawn, supply, (up, down), peaks = hold_figures(corner.folder / HOLD_WAVE, levels, 1)
+    held_vtune = numpy.array([span[2] for span in holds(levels, 1)])
     peak_gb, peak_gc = max(peak_gb, peaks[0]), max(peak_gc, peaks[1])
+    order = numpy.argsort(held_vtune)
+    monotonic = bool((numpy.diff(numpy.array(held)[order]) > 0).all())
 
-    # three points leave no slope at the edges, so Kvco at the middle comes from the steps of the held run
-    del figures["kvco_low_edge_mhz_per_v"], figures["kvco_high_edge_mhz_per_v"]
     kvco = (held[1] - held[2]) / (2 * STEP)
     figures["kvco_mid_mhz_per_v"] = kvco / 1e6
     figures["kvco_avg_ratio"] = (freq[band, -1] - freq[band, 0]) / (vtune[-1] - vtune[0]) / kvco
     figures["reference_band"] = band
+    figures["reference_monotonic"] = int(monotonic)
+    figures["current_ma"] = supply[0] * 1e3
     figures["vtune_current_ua"] = drawn[0] * 1e6
     figures["vtune_current_max_ua"] = numpy.abs([drawn[0], drawn[3], drawn[4]]).max() * 1e6
     figures["vtune_cap_up_ff"] = up * 1e15

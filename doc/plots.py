@@ -24,7 +24,7 @@ def tuning(source, target, title):
     bands, vtune, frequency = read_tuning(source)
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
     for row in frequency:
-        axes.plot(vtune, row / 1e9, color="tab:blue", linewidth=0.8)
+        axes.plot(vtune, row / 1e9, ".-", color="tab:blue", linewidth=0.8, markersize=3)
     axes.axhline(7.68, color="tab:red", linewidth=0.8, linestyle="--")
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("oscillator frequency (GHz)")

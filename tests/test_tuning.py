@@ -148,3 +148,19 @@ def test_binary_file_raises(tmp_path):
     path.write_bytes(b"\xff\xfe\x00band")
     with pytest.raises(tuning.TuningError):
         tuning.read_table(path)
+
+
+def test_edges_alone():
+    edges = [0, VTUNE.size - 1]
+    result = tuning.edge_figures(VTUNE[edges], table()[:, edges], 0.3, 0.9, TARGET)
+    whole = figures(table())
+    for name in ("margin_low_pct", "margin_high_pct", "band_overlap_pct", "f_min_ghz", "f_max_ghz"):
+        assert result[name] == pytest.approx(whole[name])
+
+    # the band gain grows with the code, so the step at the edges is close to the step at the middle, not equal
+    assert result["band_step_pct"] == pytest.approx(100 * STEP, rel=0.01)
+    width = numpy.log((centre(0) + half_range(0)) / (centre(0) - half_range(0)))
+    assert result["band_width_steps"] == pytest.approx(100 * width / result["band_step_pct"])
+    assert tuning.reference_band(VTUNE[edges], table()[:, edges], 0.3, 0.9, 0.6, TARGET) == 3
+    with pytest.raises(tuning.TuningError):
+        figures(table()[:, edges], VTUNE[edges])
