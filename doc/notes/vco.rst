@@ -3,7 +3,7 @@ Oscillator (vco)
 
 The oscillator is a complementary cross-coupled LC oscillator at 7.68 GHz. An NMOS pair and a PMOS pair
 (MN1, MN2, MP1, MP2) cancel the losses of a 0.6 nH differential coil. The pairs run from an NMOS tail (MB2)
-that mirrors the 20 µA of ``ibias`` at a ratio of 150. Frequency is set coarsely by a 5-bit binary bank of
+at 150 times the current density of the 20 µA that ``ibias`` brings. Frequency is set coarsely by a 5-bit binary bank of
 switched MIM capacitors and finely by a pair of MOS varactors on ``vtune``. Every device except the coil
 model is a kit device, and all of them are in the leaf cell ``vco_core``. The block ``vco`` adds the coil and
 the estimated wire loads on the tank nodes and on ``vtune``.
@@ -18,7 +18,7 @@ vtune                      in         fine tuning, frequency rises with vtune
 band4 .. band0             in         band code, MSB first
 outp, outn                 out        tank nodes, differential output to the divide-by-two
 ibias                      in         20 µA from the bias block, sunk by the diode MB1
-en                         in         high to run, low turns the tail, the varactor divider and the swing off
+en                         in         high to run, low turns the tail, its gate driver and the varactor divider off
 vdd, vss                   supply
 =========================  =========  ==============================================================
 
@@ -26,18 +26,28 @@ Circuit
 -------
 
 Tail and enable
-   ``ibias`` is sunk by the diode MB1 and reaches the tail gate through the pass device MB3. When ``en`` is
-   low, MB4 pulls the tail gate to vss and MB8 (8 µm, so that the divider's 83 µA drops little across it)
-   opens the foot of the varactor divider. The tail gate
-   carries a MOS decoupling capacitor (MB7, 2.3 pF at 0.534 V). It must be large because the start-up of
-   the swing on the tail node disturbs the gate through MB2. With 340 fF on the gate, the gate took
-   several nanoseconds to recover and the frequency drifted by tens of MHz.
+   ``ibias`` is sunk by the diode MB1 (1 µm by 0.26 µm). MM1 copies its 20 µA into the PMOS diode MPA, and
+   MPB (8 times MPA) drives 160 µA into MBD, a diode of 8 times MB1, whose gate is the tail gate. The tail
+   gate therefore sits at the same current density as MB1 but sees 1/(8 gm) instead of 1/gm. This is what
+   lets it charge within a few nanoseconds at enable and recover within about a nanosecond from the start
+   of the swing, which disturbs it through MB2. The gate carries MB7 (about 0.35 pF) besides the 0.45 pF
+   of MB2 itself. When ``en`` is low, MS1 opens the copy, MPOFF pulls ``pbias`` to vdd and MB4 pulls the
+   tail gate to vss. MB1 stays on, so ``ibias`` is already at its level when ``en`` rises.
+
+Common-mode step at enable
+   With the tail off, the PMOS pair pulls both tank nodes up to about 1.05 V. In oscillation their mean
+   is 0.6 V to 0.71 V, so the tank's common mode falls by about 0.35 V at enable. The step reaches the
+   varactor gates through CV1 and CV2 and the bank nodes through the unit capacitors, and each of them
+   returns through its bias resistors. Both bias networks are sized so that this return is over within
+   about 3 ns of the start, because the frequency follows them.
 
 Varactor
    Each tank node is coupled through 600 fF (CV1, CV2) to the gates of 46 NMOS devices of 1 µm by 0.2 µm
    (MV1, MV2, ``rfmode=1``) whose sources and drains are tied to ``vtune``. The gates are biased through
-   1 kΩ (RV1, RV2) from ``vref``, which a divider of 83 µA (RV3, RV4) sets to 0.9 vdd (1.08 V at 1.2 V) so
-   that the middle of the large-signal C-V curve falls at vtune = vdd/2. Many small devices are used
+   1 kΩ (RV1, RV2) from ``vref``, which a divider of 166 µA (RV3, RV4) sets to 0.9 vdd (1.08 V at 1.2 V) so
+   that the middle of the large-signal C-V curve falls at vtune = vdd/2. ``vref`` carries no capacitor of
+   its own. The two gates' coupling capacitors hold it in common mode, and a capacitor there only slowed
+   its return after the common-mode step. MB8 (16 µm) opens the divider's foot when ``en`` is low. Many small devices are used
    because the RF model adds a fixed 40 Ω gate resistance to every device, and ``m`` places those
    resistances in parallel.
 
@@ -52,9 +62,12 @@ Current through vtune
 
 Band bank
    Bit i switches 2^i unit capacitors of 3.8 µm by 3.8 µm (about 22 fF) on each side through one NMOS of
-   2^i × 6 µm. An inverter per bit biases both switch terminals through 10 kΩ to vdd when the switch is
-   open, so the junctions are reverse biased and the off capacitance is small, and to vss when the switch
-   is closed. Band code 0 has every switch open and gives the highest frequency. Each code step adds one
+   2^i × 6 µm. An inverter per bit (4 µm PMOS, 2 µm NMOS) biases both switch terminals through a
+   resistor to vdd when the switch is open, so the junctions are reverse biased and the off capacitance is
+   small, and to vss when the switch is closed. The resistors are 10 kΩ for bits 0 to 2, 5 kΩ for bit 3
+   and 2.5 kΩ for bit 4, so that the larger bits' nodes also settle within about 2 ns of the common-mode
+   step at enable. Larger resistors on bit 4 would load the tank less, but with 10 kΩ and minimum-size
+   inverters its nodes took about 9 ns to settle. Band code 0 has every switch open and gives the highest frequency. Each code step adds one
    unit capacitor pair and lowers the frequency by one band step.
 
 Coil
@@ -65,7 +78,9 @@ Coil
 Loads
    In the sign-off bench the tank drives the divide-by-two itself at its centre trim codes, with both
    ``cml_buf`` and their 150 fF mixer loads, the feedback ``cml_div2`` with ``cml2cmos``, the dummy
-   ``cml_div2`` and the wire loads of the top level. ``vco_tb.sp`` still uses a 25 fF stand-in per side.
+   ``cml_div2`` and the wire loads of the top level. ``cml2cmos`` holds 12 of the bench's roughly 420
+   devices, so it stays in, and the TSPC dividers behind it are left out. ``vco_tb.sp`` still uses a 25 fF
+   stand-in per side.
    The block adds 12 fF of wire load on each tank node and 5 fF on ``vtune``.
 
 Targets
@@ -88,29 +103,38 @@ other outputs are sunk by the blocks above or, for the pump, the vtune monitor a
 diodes sized like their input devices. The oscillator has a supply source of its own, so ``current_ma`` is
 its current alone.
 
-The bench runs all 32 bands at three vtune points (0.3 V, vdd/2 and vdd - 0.3 V) in one ngspice process,
-with a 2 ns transient per point and a 2.6 ps maximum step. A differential current pulse of about 400 fC
+The bench runs all 32 bands at the two edges of the window (0.3 V and vdd - 0.3 V) in one ngspice process,
+with a 1.5 ns transient per point and a 2.6 ps maximum step. A differential current pulse of about 400 fC
 starts each run. The frequency is averaged over whole periods from the time the swing first reaches 90 %
-of its final peak (never before 1 ns), and the run fails if fewer than six periods remain. The table is
+of its final peak (never before 0.7 ns), and the run fails if fewer than five periods remain. The table is
 written to ``tuning.csv`` in the run folder, with vtune in volts across the header and one row of
-frequencies in GHz per band code. The arithmetic is in ``alcove/tuning.py``. Band steps and band widths
-are taken as natural-log ratios. The margins and the overlap need only each band's lowest and highest
-frequency in the window, which the two edges give because every band tunes monotonically.
+frequencies in GHz per band code. The arithmetic is in ``alcove/tuning.py``. Band steps (the mean over
+both edges) and band widths are taken as natural-log ratios. The margins and the overlap need only each
+band's lowest and highest frequency in the window, and the edges give them only if every band tunes
+monotonically. The held run below checks this in the reference band, whose frequencies at 0.3 V,
+vdd/2 - 20 mV, vdd/2, vdd/2 + 20 mV and vdd - 0.3 V must rise in that order (``reference_monotonic`` = 1).
+The other bands are not checked. The reference band is the band whose geometric mean of its two edges
+lies nearest 7.68 GHz.
 
-A second run holds the reference band (the band nearest 7.68 GHz at vdd/2) at vdd/2 for 12 ns, steps
-``vtune`` by +20 mV and then to -20 mV (4 ns each), and then holds it at each edge of the window for 6 ns.
-From this run come Kvco at vdd/2 (from the two steps), the average current drawn through ``vtune`` over
-the last 4 ns at vdd/2 and the last 2 ns at each edge, and the charge each step draws, net of that
-current, per volt (``vtune_cap_up_ff``, ``vtune_cap_down_ff``). Currents are averaged over whole multiples
-of four tank periods, since the feedback divider draws from the tank at a quarter of its frequency. The
-varactor peaks are the highest gate voltage against vss and against ``vtune`` over every settled part of
-both runs. ``kvco_avg_ratio`` is the slope over the whole window in the reference band against Kvco at
-vdd/2.
+A second run holds the reference band at vdd/2 for 4 ns, steps ``vtune`` by +20 mV and then to -20 mV
+(2.5 ns each), and then holds it at each edge of the window for 2.5 ns. From this run come Kvco at vdd/2
+(from the two steps), the supply current at vdd/2 (``current_ma``), the average current drawn through
+``vtune`` over the last 1.5 ns at vdd/2 and the last 1.2 ns of each other hold, and the charge each step
+draws, net of that current, per volt (``vtune_cap_up_ff``, ``vtune_cap_down_ff``). Currents are averaged
+over whole multiples of four tank periods, since the feedback divider draws from the tank at a quarter of
+its frequency. The varactor peaks are the highest gate voltage against vss and against ``vtune`` over
+every settled part of both runs. ``kvco_avg_ratio`` is the slope over the whole window in the reference
+band against Kvco at vdd/2.
 
-``benches/vco_tb.sp`` runs band 16 at vdd/2 for 10 ns with an ideal 20 µA bias, started by a 20 ps edge
-through a 6 fF kit capacitor. It prints the frequency over 20 periods after 3 ns, the supply current, the
-differential swing, the time the swing takes to reach 90 % of its final peak, the average current drawn
-through ``vtune`` over 24 periods from 6 ns, the varactor peaks, and the supply current with ``en`` low.
+``benches/vco_tb.sp`` runs band 16 at vdd/2 with its 20 µA from the ``bias`` block, whose other outputs
+go into diodes. The bias block runs from the start. ``vco_en`` rises at 0.5 ns through a 30 ps edge and
+1 kΩ, and the tank starts from a noise current of 1.7 µA rms (the coil's thermal noise, 4kT/Rp with Rp
+about 290 Ω, sampled every 20 ps from the run's fixed seed). The deck prints the time from the edge until
+the differential swing first reaches 90 % of its peak at 39 to 41 ns (``start_ns``), the frequency over
+20 periods from 10 ns and up to 40 ns after the edge and their difference (``drift_mhz``), the move of
+the tail gate over the same time, the supply current, swing and tail voltage at 40 ns, the average
+current drawn through ``vtune`` from 10 ns to 40 ns, the varactor peaks after 10 ns, and the supply
+current with ``vco_en`` low.
 
 ``benches/coil_tb.sp`` prints the differential inductance and Q of the coil model at 7.68 GHz.
 
@@ -170,27 +194,33 @@ The vtune capacitance figures are the charge of a 20 mV step over 4 ns (up) and 
 -40 mV step (down), per volt. Most of it is the varactor itself, seen at full value once the gates have
 returned to ``vref``.
 
-``benches/vco_tb.sp`` (band 16, vtune = vdd/2), ``signoff sim signoff/alcove.toml vco_tb --corner X``:
+``benches/vco_tb.sp`` (band 16, vtune = vdd/2, bias block, start from ``vco_en``), run with
+``signoff sim signoff/alcove.toml vco_tb --corner tt`` (and ``--corner ss``, ``--corner ff``), slow-cold
+with ``--corner ss --at temp=-40`` and fast-hot-low with ``--corner ff --at temp=125 --at vdd=1.14``:
 
-=========================  =======  =======  =======
-Figure                     tt       ss       ff
-=========================  =======  =======  =======
-freq_mhz                   7553.9   7625.4   7468.1
-current_ma                 3.42     3.08     3.61
-swing_diff_mv              1868     1686     1915
-startup_ps                 1070     1586     947
-tail_mv                    245      201      318
-varactor_gate_max_mv       1460     1386     1500
-vtune_current_ua           0.157    0.120    0.018
-varactor_peak_gb_v         1.462    1.388    1.501
-varactor_peak_gc_v         0.862    0.818    0.871
-current_off_ua             0.03     0.35     0.005
-CPU time (s)               15.3     14.0     11.0
-=========================  =======  =======  =======
+=========================  ==========  =======  =======  =======  =========  ==============
+Figure                     Target      tt       ss       ff       slow-cold  fast-hot-low
+=========================  ==========  =======  =======  =======  =========  ==============
+start_ns                   about 10    4.64     6.15     3.72     8.75       4.37
+drift_mhz (10 to 40 ns)    under 1     -0.54    -0.50    -0.22    +3.92      -0.28
+gate_drift_mv                          +0.005   -0.011   -0.000   -0.335     +0.010
+freq_mhz (at 40 ns)                    7571.3   7680.3   7435.6   7707.5     7504.1
+current_ma                 3.5 at tt   3.60     2.91     4.19     2.88       3.57
+swing_diff_mv                          1834     1531     1991     1686       1607
+tail_mv                                254      235      295      174        311
+vtune_current_ua                       -0.062   -0.024   -0.024   +0.067     -0.013
+varactor_peak_gb_v         at most     1.445    1.342    1.508    1.397      1.332
+                           1.65
+varactor_peak_gc_v                     0.845    0.772    0.878    0.826      0.762
+current_off_ua                         0.031    0.364    0.006    0.000      5.58
+CPU time (s)                           61       63       61       64         69
+=========================  ==========  =======  =======  =======  =========  ==============
 
-``tail_mv`` is the mean voltage across the tail and ``varactor_gate_max_mv`` the peak on the gate of MV1,
-both over 3 ns to 6 ns. ``vtune_current_ua`` is averaged from 6 ns to about 9 ns and still holds the decay
-of the varactor bias.
+The drift misses its aim at slow-cold. There the tail sits at 23 mV while the gate is charged, the swing
+grows from the noise with a time constant of about 0.6 ns and reaches 90 % at 8.75 ns, so the window at
+10 ns still holds the end of the start. In a run of the same deck with the waveforms written out, the
+frequency moved by +0.9 MHz from 13 ns to 40 ns and by less than 0.3 MHz from 16 ns on. ``current_ma``
+includes the gate driver's 180 µA and the varactor divider's 166 µA.
 
 ``benches/coil_tb.sp``: ``coil_l_nh`` = 0.600 and ``coil_q`` = 9.98.
 
@@ -290,3 +320,35 @@ Gate peak from the bench's own step
    The first held run at ff stepped vtune from 0.3 V to 0.96 V in 50 ps and pushed the varactor gate to
    1.644 V, against 1.568 V settled at the same point. The peaks are now taken over the settled stretches
    only.
+
+Slow start at enable
+   With the tail gate fed by the 20 µA through the pass device MB3 and decoupled by 2.3 pF, the first run of
+   the new ``vco_tb.sp`` at tt (``vco_en`` edge, bias block) reached 90 % of the swing 39 ns after the edge,
+   and the gate was still at 0.44 V of its 0.53 V at 40 ns. The gate needed about 1.2 pC from 20 µA. The
+   tail gate is now driven at 160 µA by MPB into the diode MBD, and MB7 is 0.35 pF.
+
+Frequency drift with a settled tail gate
+   A copy of ``vco_tb.sp`` at tt with ``vco_en`` high from the operating point, so that only the start of
+   the swing disturbed the old tail gate, drifted by +5.3 MHz from 10 ns to 40 ns while the gate fell by
+   1.7 mV. 1 µA more into ``ibias`` raised the gate by 5.1 mV and lowered the frequency by 16.5 MHz, so
+   about 3.2 MHz per mV of gate. The 20 µA diode alone recovered from the start too slowly (about 9 ns with
+   2.8 pF). With the 6x driver and 0.6 pF the same deck drifted by 0.14 MHz at tt.
+
+Drift from the common-mode step at enable
+   With the driver in place, ``vco_tb`` at ss still drifted by +3.6 MHz from 10 ns to 40 ns with the gate
+   steady to 0.03 mV. Waveforms of the same deck showed ``vref`` at 1010 mV at 10 ns against 1026 mV
+   settled, the closed bit-4 bank node at -106 mV against 0 V and the open bit-3 node at 1088 mV against
+   1140 mV, all recovering with time constants of 3.5 ns to 9 ns. The tank falls from about 1.05 V to
+   0.71 V at enable, and the step reaches these nodes through CV1, CV2 and the bank capacitors. The
+   minimum-size bank inverters let the ``off`` nodes themselves move by up to 67 mV. A first attempt halved
+   the varactor divider's resistance and removed its capacitor alone, and the drift grew to +8.9 MHz,
+   because the ``vref`` error had partly cancelled the bank's. The bank inverters were widened and the
+   resistors of bits 3 and 4 cut to 5 kΩ and 2.5 kΩ, which left -5.7 MHz from ``vref`` alone, and with the
+   divider change as well the drift at ss was -0.15 MHz. The swing in band 16 at ss fell by 0.5 % from the
+   lower bank resistors.
+
+Sign-off bench cost with three points
+   With three vtune points, a 2 ns transient per point and a 32 ns held run, the bench took 17.7 to 19.4
+   CPU minutes a corner with the real load. A first run with two points per band, 1.6 ns per point and an
+   18 ns held run took 9.5 CPU minutes at tt (on the design with the 6x driver), 8 of them in the table,
+   so the points went to 1.5 ns and the held run to 14 ns.
