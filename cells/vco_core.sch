@@ -116,7 +116,8 @@ N 0 130 20 130 {lab=pbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 130 0 0 {name=MPB l=0.26u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 60 130 80 130 {lab=vdd}
 C {lab_pin.sym} 80 130 0 0 {name=l108 lab=vdd}
-T {MPB, 8x MPA: 160 uA charges the tail gate in about 3 ns} -150 225 0 0 0.2 0.2 {}
+T {MPB, 8x MPA: 160 uA} 80 165 0 0 0.2 0.2 {}
+T {charges the tail gate in about 3 ns} 80 180 0 0 0.2 0.2 {}
 T {short L: pbias settles within 1 ns} -230 60 0 0 0.2 0.2 {}
 N 60 160 60 220 {lab=gate}
 N 60 220 60 250 {lab=gate}
@@ -227,11 +228,11 @@ T {varactor bias} 1000 270 0 0 0.4 0.4 {}
 T {vref = 0.9 vdd from 166 uA, no capacitor: vref and the gates settle within about 3 ns} 1140 310 0 0 0.2 0.2 {}
 T {of the common-mode step of the tank at en} 1140 325 0 0 0.2 0.2 {}
 T {16u: little drop at 166 uA} 1130 235 0 0 0.2 0.2 {}
-T {band bank} -100 520 0 0 0.4 0.4 {}
-T {unit 22 fF, 6u switch: 0.59 % a step, swing held at band 31} -100 560 0 0 0.2 0.2 {}
-T {10 kohm (bits 0 to 2), 5 kohm (bit 3), 2.5 kohm (bit 4): an open switch sits at vdd,} -100 580 0 0 0.2 0.2 {}
-T {and every bit's nodes settle within about 2 ns of the common-mode step at en} -100 595 0 0 0.2 0.2 {}
-T {4u/2u bias inverters: low impedance behind the resistors} -100 610 0 0 0.2 0.2 {}
+T {band bank} -100 480 0 0 0.4 0.4 {}
+T {unit 22 fF, 6u switch: 0.59 % a step, swing held at band 31} -100 515 0 0 0.2 0.2 {}
+T {10 kohm (bits 0 to 2), 5 kohm (bit 3), 2.5 kohm (bit 4): an open switch sits at vdd,} -100 535 0 0 0.2 0.2 {}
+T {and every bit's nodes settle within about 2 ns of the common-mode step at en} -100 550 0 0 0.2 0.2 {}
+T {4u/2u bias inverters: low impedance behind the resistors} -100 565 0 0 0.2 0.2 {}
 T {bit 0} -20 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C01 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 240 700 0 0 {name=C02 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}

@@ -104,7 +104,7 @@ diodes sized like their input devices. The oscillator has a supply source of its
 its current alone.
 
 The bench runs all 32 bands at the two edges of the window (0.3 V and vdd - 0.3 V) in one ngspice process,
-with a 1.5 ns transient per point and a 2.6 ps maximum step. A differential current pulse of about 400 fC
+with a 1.6 ns transient per point and a 2.6 ps maximum step. A differential current pulse of about 400 fC
 starts each run. The frequency is averaged over whole periods from the time the swing first reaches 90 %
 of its final peak (never before 0.7 ns), and the run fails if fewer than five periods remain. The table is
 written to ``tuning.csv`` in the run folder, with vtune in volts across the header and one row of
@@ -244,9 +244,15 @@ Open items
 * Kvco at vdd/2 is below 300 MHz/V at tt and ff with the real load.
 * The vtune current at the window edges in the sign-off bench is read 4 to 6 ns after a large step and
   is not settled. Only the longer runs of the quick deck show the steady current.
-* The sign-off bench takes 14 to 19 CPU minutes a corner (depending on the load of the machine), against
-  about 10 aimed at. Each nanosecond of
-  transient costs about five times what it did with the 106 fF stand-in.
+* The sign-off bench now takes about 9 CPU minutes a corner at the machine load of its runs (see Results),
+  against about 8 aimed at. Its held run is shorter, so ``vtune_current_ua`` and the Kvco steps are read
+  after less settling than before.
+* Only the reference band is checked for monotonic tuning. The other bands are assumed to tune
+  monotonically, which has not been checked with the real load.
+* The drift after the start misses 1 MHz at slow-cold (+3.9 MHz from 10 ns, see Results).
+* The start and drift figures come from ``vco_tb.sp`` with its 25 fF load, not the divider's real load.
+* The supply current at tt in ``vco_tb.sp`` is 3.60 mA against 3.5 mA, of which 0.35 mA is the gate driver
+  and the varactor divider.
 * The tail is close to the edge of saturation (0.2 V to 0.32 V across it in oscillation), so the supply
   current follows the corner rather than the mirror alone.
 * No phase noise run has been made.
@@ -351,4 +357,6 @@ Sign-off bench cost with three points
    With three vtune points, a 2 ns transient per point and a 32 ns held run, the bench took 17.7 to 19.4
    CPU minutes a corner with the real load. A first run with two points per band, 1.6 ns per point and an
    18 ns held run took 9.5 CPU minutes at tt (on the design with the 6x driver), 8 of them in the table,
-   so the points went to 1.5 ns and the held run to 14 ns.
+   so the held run went to 14 ns and the points to 1.5 ns. At 1.5 ns the run at tt failed in band 15 at
+   0.3 V with fewer than five periods after 0.7 ns. The first rising crossing can come up to a period
+   after that time, and five periods at 6.72 GHz take 0.74 ns, so the points went back to 1.6 ns.
