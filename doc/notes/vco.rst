@@ -143,45 +143,49 @@ Results
 
 All figures come from the schematic (pre-layout, kit models, no extracted parasitics).
 
-Sign-off bench, ``signoff sim signoff/alcove.toml vco --corner tt`` (and ``ss``, ``ff``), with the bias
-block and the divider's real load:
+Sign-off bench, ``signoff sim signoff/alcove.toml vco --corner tt`` (and ``--corner ss``,
+``--corner ff``), with the bias block and the divider's real load, two points per band:
 
 =========================  ======================  =======  =======  =======
 Figure                     Target                  tt       ss       ff
 =========================  ======================  =======  =======  =======
-margin_low_pct             at least 2              12.07    11.88    12.47
-margin_high_pct            at least 2              7.17     10.29    4.14
-band_overlap_pct           at least 30             72.0     66.8     76.8
-kvco_mid_mhz_per_v         300                     276.5    326.0    266.6
-kvco_avg_ratio             at least 0.7            1.010    0.930    1.005
-band_step_pct              0.59 at tt              0.573    0.659    0.494
-band_width_steps           at least 2.3            3.23     2.82     3.82
-f_min_ghz                                          6.753    6.768    6.723
-f_max_ghz                                          8.231    8.470    7.998
-current_ma                 3.5 at tt               3.45     2.90     3.77
-reference_band                                     9        12       5
-vtune_current_ua           small against 0.3       0.089    0.151    0.067
-vtune_current_max_ua       small against 0.3       0.99     0.73     1.32
-vtune_cap_up_ff                                    323      298      333
-vtune_cap_down_ff                                  293      274      340
-varactor_peak_gc_v         at most 1.65            1.173    1.103    1.212
-varactor_peak_gb_v         at most 1.65            1.524    1.445    1.569
-CPU time (min)             about 10                17.7     17.6     19.4
+margin_low_pct             at least 2              12.02    11.88    12.61
+margin_high_pct            at least 2              7.64     10.77    4.27
+band_overlap_pct           at least 30             69.0     64.1     74.1
+kvco_mid_mhz_per_v         300                     299.3    331.7    297.9
+kvco_avg_ratio             at least 0.7            0.938    0.936    0.906
+band_step_pct              0.59 at tt              0.582    0.669    0.500
+band_width_steps           at least 2.3            3.19     2.82     3.75
+f_min_ghz                                          6.757    6.768    6.712
+f_max_ghz                                          8.267    8.507    8.008
+current_ma                 3.5 at tt               3.60     2.91     4.17
+reference_band                                     10       12       5
+reference_monotonic        1                       1        1        1
+vtune_current_ua           small against 0.3       0.91     1.23     0.50
+vtune_current_max_ua       small against 0.3       3.70     2.52     4.83
+vtune_cap_up_ff                                    323      296      324
+vtune_cap_down_ff                                  290      267      335
+varactor_peak_gc_v         at most 1.65            1.171    1.099    1.214
+varactor_peak_gb_v         at most 1.65            1.520    1.441    1.590
+CPU time (min)             about 8                 10.0     10.2     9.9
 =========================  ======================  =======  =======  =======
 
-The three rows hold at every corner. The same figures came from an earlier run of the same decks at
-lower machine load in 14.0, 14.6 and 15.8 CPU minutes. Kvco at vdd/2 misses its 300 MHz/V target at tt and ff. It is now the
-local slope over ±20 mV in the reference band with the real load; the earlier figures (293, 313 and
-295 MHz/V) were central differences over ±0.1 V with the 106 fF stand-in. The window average is at
-least the mid value at tt and ff, so the C-V curve is flatter at vdd/2 than towards the edges.
+The three rows hold at every corner. The CPU times are from runs made while the machine's load average
+was about 7 on its 8 cores, and the bench misses its aim of about 8 minutes. The first round's sign-off
+figures (three points a band, 2 ns points, a 32 ns held run, before the second round's changes to the
+tail, the bank and the varactor bias) were margins of 12.07, 11.88 and 12.47 % below and 7.17, 10.29 and
+4.14 % above, and overlaps of 72.0, 66.8 and 76.8 % at tt, ss and ff, in 17.7, 17.6 and 19.4 CPU minutes.
+Kvco at vdd/2 is the local slope over ±20 mV in the reference band. The earlier figures (293, 313 and
+295 MHz/V) were central differences over ±0.1 V with the 106 fF stand-in.
 
-``vtune_current_ua`` is the current drawn at vdd/2 after 8 to 12 ns of hold. ``vtune_current_max_ua``
-is the largest of that and the currents at the window edges, which are taken 4 to 6 ns after vtune
-stepped by 0.3 V or more in 50 ps. Both still hold the decay of the varactor bias after the start and
-after the step (about 4 ns, set by the divider and the gates), not a steady current. The edge figures
-miss the aim of staying well under the pump's 0.3 µA. The steady current was taken from longer runs of
-a copy of ``vco_tb.sp`` (band 16, 106 fF loads per side, ideal 20 µA, the varactor's drain, source and
-bulk brought out through 0 V sources), averaged over whole periods from 20 ns to 60 ns:
+``vtune_current_ua`` is the current drawn at vdd/2 after 2.5 to 4 ns of hold, and ``vtune_current_max_ua``
+is the largest of that and the currents at the window edges, taken 1.3 to 2.5 ns after vtune stepped by
+0.3 V or more in 50 ps. With the shorter held run both are read earlier in the decay of the varactor
+bias after the start and after the step, so they are larger than in the first round (0.089 µA and
+0.99 µA at tt), and they do not show a steady current. The steady current was taken in the first round
+from longer runs of a copy of ``vco_tb.sp`` (band 16, 106 fF loads per side, ideal 20 µA, the varactor's
+drain, source and bulk brought out through 0 V sources), averaged over whole periods from 20 ns to 60 ns,
+on the design before the second round's changes:
 
 =========================  =======  =======  =======  =======
 Corner, vtune              tt 0.6   ss 0.3   ff 0.3   ff 0.96
@@ -190,7 +194,10 @@ drawn through vtune (nA)   3.9      3.6      3.2      3.1
 varactor bulk (nA)         -0.2     0.0      0.3      -0.3
 =========================  =======  =======  =======  =======
 
-The vtune capacitance figures are the charge of a 20 mV step over 4 ns (up) and of the following
+``vco_tb.sp`` with the present design draws -0.06 to +0.07 µA through ``vtune`` averaged from 10 ns to
+40 ns after ``vco_en`` (see below).
+
+The vtune capacitance figures are the charge of a 20 mV step over 2.5 ns (up) and of the following
 -40 mV step (down), per volt. Most of it is the varactor itself, seen at full value once the gates have
 returned to ``vref``.
 
@@ -232,8 +239,10 @@ thin-oxide devices. The varactor's gate swings above vdd, so both its gate-to-ch
 gate-to-bulk (vss) voltage are held to that figure. The document states it for VGS only, and it is applied
 here to gate-to-bulk as well. The highest settled gate-to-bulk peak is at ff at the upper edge of the
 window. A 0.66 V step of vtune in 50 ps pushed the gate to 1.644 V at ff in the held run, which no
-pump can do, so the bench takes the peaks over settled stretches only. The crossings (slow-cold,
-fast-hot-low, passives against transistors) have not been run with this bench.
+pump can do, so the bench takes the peaks over settled stretches only. In the second round the highest
+settled peak was 1.590 V at ff. The crossings (slow-cold, fast-hot-low, passives against transistors)
+have not been run with this bench. ``vco_tb.sp`` (band 16, vdd/2, 25 fF load) gave 1.397 V at slow-cold
+and 1.332 V at fast-hot-low.
 
 Open items
 ----------
@@ -241,10 +250,10 @@ Open items
 * The varactor gates sit at 0.9 vdd and swing with the tank. The settled gate-to-bulk peak is under the
   1.65 V of the process specification at the three corners, but the crossings have not been run, and the
   kit's reliability rules beyond that figure have not been checked.
-* Kvco at vdd/2 is below 300 MHz/V at tt and ff with the real load.
-* The vtune current at the window edges in the sign-off bench is read 4 to 6 ns after a large step and
-  is not settled. Only the longer runs of the quick deck show the steady current.
-* The sign-off bench now takes about 9 CPU minutes a corner at the machine load of its runs (see Results),
+* Kvco at vdd/2 is 299.3 MHz/V at tt and 297.9 MHz/V at ff with the real load, against 300.
+* The vtune current at the window edges in the sign-off bench is read 1.3 to 2.5 ns after a large step
+  and is not settled. Only the longer runs of the quick deck show the steady current.
+* The sign-off bench takes 9.9 to 10.2 CPU minutes a corner at the machine load of its runs (see Results),
   against about 8 aimed at. Its held run is shorter, so ``vtune_current_ua`` and the Kvco steps are read
   after less settling than before.
 * Only the reference band is checked for monotonic tuning. The other bands are assumed to tune
@@ -360,3 +369,7 @@ Sign-off bench cost with three points
    so the held run went to 14 ns and the points to 1.5 ns. At 1.5 ns the run at tt failed in band 15 at
    0.3 V with fewer than five periods after 0.7 ns. The first rising crossing can come up to a period
    after that time, and five periods at 6.72 GHz take 0.74 ns, so the points went back to 1.6 ns.
+   A trial at tt with an 800 fC kick, periods from 0.5 ns and 1.4 ns points took 7.9 CPU minutes, but
+   every frequency of its table lay 5.6 MHz to 10.9 MHz (0.10 % on average) below the table of the 1.6 ns
+   points, so the swing and the bias had not settled in time, and the bench keeps 400 fC, 0.7 ns and
+   1.6 ns.
