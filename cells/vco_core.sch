@@ -225,13 +225,13 @@ C {lab_pin.sym} 1100 230 0 0 {name=l38 lab=vss}
 N 1100 200 1120 200 {lab=vss}
 C {lab_pin.sym} 1120 200 0 0 {name=l39 lab=vss}
 T {varactor bias} 1000 270 0 0 0.4 0.4 {}
-T {vref = 0.9 vdd from 166 uA, no capacitor: vref and the gates settle within about 3 ns} 1140 310 0 0 0.2 0.2 {}
+T {vref = 0.9 vdd from 166 uA, no capacitor: vref and the gates settle within a few ns} 1140 310 0 0 0.2 0.2 {}
 T {of the common-mode step of the tank at en} 1140 325 0 0 0.2 0.2 {}
 T {16u: little drop at 166 uA} 1130 235 0 0 0.2 0.2 {}
 T {band bank} -100 480 0 0 0.4 0.4 {}
 T {unit 22 fF, 6u switch: 0.59 % a step, swing held at band 31} -100 515 0 0 0.2 0.2 {}
 T {10 kohm (bits 0 to 2), 5 kohm (bit 3), 2.5 kohm (bit 4): an open switch sits at vdd,} -100 535 0 0 0.2 0.2 {}
-T {and every bit's nodes settle within about 2 ns of the common-mode step at en} -100 550 0 0 0.2 0.2 {}
+T {and every bit's nodes settle within a few ns of the common-mode step at en} -100 550 0 0 0.2 0.2 {}
 T {4u/2u bias inverters: low impedance behind the resistors} -100 565 0 0 0.2 0.2 {}
 T {bit 0} -20 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C01 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}

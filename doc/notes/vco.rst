@@ -31,7 +31,7 @@ Tail and enable
    gate therefore sits at the same current density as MB1 but sees 1/(8 gm) instead of 1/gm. This is what
    lets it charge within a few nanoseconds at enable and recover within about a nanosecond from the start
    of the swing, which disturbs it through MB2. The gate carries MB7 (about 0.35 pF) besides the 0.45 pF
-   of MB2 itself. When ``en`` is low, MS1 opens the copy, MPOFF pulls ``pbias`` to vdd and MB4 pulls the
+   (estimated) of MB2 itself. When ``en`` is low, MS1 opens the copy, MPOFF pulls ``pbias`` to vdd and MB4 pulls the
    tail gate to vss. MB1 stays on, so ``ibias`` is already at its level when ``en`` rises.
 
 Common-mode step at enable
@@ -39,7 +39,7 @@ Common-mode step at enable
    is 0.6 V to 0.71 V, so the tank's common mode falls by about 0.35 V at enable. The step reaches the
    varactor gates through CV1 and CV2 and the bank nodes through the unit capacitors, and each of them
    returns through its bias resistors. Both bias networks are sized so that this return is over within
-   about 3 ns of the start, because the frequency follows them.
+   about 4 ns of the start, because the frequency follows them.
 
 Varactor
    Each tank node is coupled through 600 fF (CV1, CV2) to the gates of 46 NMOS devices of 1 µm by 0.2 µm
@@ -47,9 +47,9 @@ Varactor
    1 kΩ (RV1, RV2) from ``vref``, which a divider of 166 µA (RV3, RV4) sets to 0.9 vdd (1.08 V at 1.2 V) so
    that the middle of the large-signal C-V curve falls at vtune = vdd/2. ``vref`` carries no capacitor of
    its own. The two gates' coupling capacitors hold it in common mode, and a capacitor there only slowed
-   its return after the common-mode step. MB8 (16 µm) opens the divider's foot when ``en`` is low. Many small devices are used
-   because the RF model adds a fixed 40 Ω gate resistance to every device, and ``m`` places those
-   resistances in parallel.
+   its return after the common-mode step. MB8 (16 µm) opens the divider's foot when ``en`` is low. Many
+   small devices are used because the RF model adds a fixed 40 Ω gate resistance to every device, and
+   ``m`` places those resistances in parallel.
 
 Current through vtune
    The varactor conducts no DC from its gate to ``vtune`` beyond leakage, but its charge averaged over a
@@ -65,7 +65,7 @@ Band bank
    2^i × 6 µm. An inverter per bit (4 µm PMOS, 2 µm NMOS) biases both switch terminals through a
    resistor to vdd when the switch is open, so the junctions are reverse biased and the off capacitance is
    small, and to vss when the switch is closed. The resistors are 10 kΩ for bits 0 to 2, 5 kΩ for bit 3
-   and 2.5 kΩ for bit 4, so that the larger bits' nodes also settle within about 2 ns of the common-mode
+   and 2.5 kΩ for bit 4, so that the larger bits' nodes also settle within a few ns of the common-mode
    step at enable. Larger resistors on bit 4 would load the tank less, but with 10 kΩ and minimum-size
    inverters its nodes took about 9 ns to settle. Band code 0 has every switch open and gives the highest frequency. Each code step adds one
    unit capacitor pair and lowers the frequency by one band step.
