@@ -31,7 +31,7 @@ STEP_MAX = 2.5e-12
 
 # the oscillator starts from its enabled operating point and runs this long with the pump idle
 # before any reference edge reaches the detector, so the loop sees its running common mode and swing
-WARM_UP = 12e-9
+WARM_UP = 8e-9
 
 # vtune offsets of the long chain run after the warm-up, each held for LEVEL and measured over its
 # last MEASURE; the order puts time and vtune apart, so that a slow drift of the oscillator can be fitted

@@ -55,6 +55,13 @@ xvco vtune code_b_low code_b_high code_b_low code_b_low code_b_high tankp tankn 
 * over 25 GHz). trrandom repeats with the run's seed.
 itank tankp tankn dc 0 trrandom(2 20p 0 1.7u 0)
 
+* The divider's loads are noisy too (4kT/R with R 300 ohm at 125 C, 1.4 uA rms
+* over 25 GHz). The tank's noise is differential on the clock and reaches both
+* sides of each latch alike, so without these a symmetric schematic could hold
+* its balanced state for as long as rounding allows.
+inoise_i ip in dc 0 trrandom(2 20p 0 1.4u 0)
+inoise_q qp qn dc 0 trrandom(2 20p 0 1.4u 0)
+
 * divide-by-two at centre codes
 vhigh high 0 {vdd}
 rhigh high code_high 1k
@@ -95,9 +102,7 @@ xload_f2c f2cmos vss cap_cmim w=2.6u l=2.6u
 set num_threads=1
 save tankp tankn ip in qp qn vco_en xvco.xcore.gate
 
-* The oscillator's tail gate carries 2.3 pF that only its 20 uA bias charges,
-* so the run must reach past its start.
-let tstop = 100e-9
+let tstop = 60e-9
 tran 2.6p $&tstop 0 2.6p
 
 let vt = v(tankp) - v(tankn)

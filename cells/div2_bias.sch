@@ -19,26 +19,13 @@ N -20 0 -20 -60 {lab=ibias}
 N -20 -60 20 -60 {lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 2 0 {name=l8 lab=vss}
-T {1.2u: vbias 0.58 V at tt, the tails} -180 40 0 0 0.2 0.2 {}
-T {swing around it with the clock} -180 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 -60 180 -60 {lab=ibias}
-N 180 -60 180 -30 {lab=ibias}
-C {lab_pin.sym} 140 0 0 0 {name=l9 lab=en}
-C {lab_pin.sym} 180 0 2 0 {name=l10 lab=vss}
-N 180 30 180 90 {lab=vbias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 180 90 320 90 {lab=vbias}
-N 320 90 320 90 {lab=vbias}
 C {lab_pin.sym} 280 120 0 0 {name=l11 lab=en_b}
 C {lab_pin.sym} 320 150 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 320 120 2 0 {name=l13 lab=vss}
-T {M2 passes, M3 grounds vbias with en low} 340 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 440 120 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-N 320 90 440 90 {lab=vbias}
 C {lab_pin.sym} 440 150 0 0 {name=l14 lab=vss}
 T {soaks up clock feedthrough} 460 160 0 0 0.2 0.2 {}
-N 440 90 640 90 {lab=vbias}
 N 640 20 640 90 {lab=vbias}
 T {load reference} 620 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=M7 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -92,3 +79,45 @@ N -60 300 -60 350 {lab=en}
 N -60 350 -60 400 {lab=en}
 N -60 400 -20 400 {lab=en}
 N -200 350 -60 350 {lab=en}
+T {1.2u: sinks the 20 uA reference} -180 40 0 0 0.2 0.2 {}
+T {vbias mirror} 100 -380 0 0 0.4 0.4 {}
+N 20 -60 120 -60 {lab=ibias}
+N 120 -60 120 0 {lab=ibias}
+N 120 0 140 0 {lab=ibias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M2 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 30 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} 180 0 2 0 {name=l10 lab=vss}
+T {4.8u: four M1, 80 uA} 200 30 0 0 0.2 0.2 {}
+N 180 -30 180 -130 {lab=mirror}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=M10 l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -160 2 0 {name=l31 lab=vdd}
+N 140 -160 120 -160 {lab=mirror}
+N 120 -160 120 -130 {lab=mirror}
+N 120 -130 180 -130 {lab=mirror}
+N 120 -160 120 -210 {lab=mirror}
+N 120 -210 360 -210 {lab=mirror}
+N 360 -210 360 -160 {lab=mirror}
+N 360 -160 380 -160 {lab=mirror}
+N 180 -190 180 -240 {lab=mirror_top}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -270 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -300 0 0 {name=l32 lab=vdd}
+C {lab_pin.sym} 180 -270 2 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 140 -270 0 0 {name=l34 lab=en_b}
+T {M12 opens the mirror with en low} 200 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=M11 l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -160 2 0 {name=l35 lab=vdd}
+N 420 -190 420 -240 {lab=mirror_top}
+N 180 -240 420 -240 {lab=mirror_top}
+T {8u/0.26u: 80 uA charges the tail gates about 1 pF in 8 ns after en} 440 -230 0 0 0.2 0.2 {}
+N 420 -130 420 90 {lab=vbias}
+N 320 90 420 90 {lab=vbias}
+N 420 90 440 90 {lab=vbias}
+N 440 90 540 90 {lab=vbias}
+N 540 90 580 90 {lab=vbias}
+N 580 90 640 90 {lab=vbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 120 0 0 {name=M13 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 540 120 540 90 {lab=vbias}
+C {lab_pin.sym} 580 150 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 580 120 2 0 {name=l37 lab=vss}
+T {4.8u: four M1 at four times the current, so the tails keep M1's ratio} 460 200 0 0 0.2 0.2 {}
+T {M3 grounds vbias with en low} 340 170 0 0 0.2 0.2 {}

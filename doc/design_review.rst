@@ -180,7 +180,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
    * - C3
      - Starting the ten-cycle transistor run from ``vco_en`` would put the oscillator's start-up inside it and cost 14 to 23 more CPU minutes.
      - serious
-     - The ten-cycle run starts with the oscillator enabled at its operating point, and its first 12 ns run with the detector held in reset, so the ten cycles begin from the oscillator's running common mode and swing. A restart from a saved state was tried and does not work in ngspice with the kit's models, whose internal nodes take no initial condition. The chain run with the same start gives the feedback edges, so no separate release run is needed. The wake-up bench alone shows the start from ``vco_en``.
+     - The ten-cycle run starts with the oscillator enabled at its operating point, and its first 8 ns run with the detector held in reset, so the ten cycles begin from the oscillator's running common mode and swing. A restart from a saved state was tried and does not work in ngspice with the kit's models, whose internal nodes take no initial condition. The chain run with the same start gives the feedback edges, so no separate release run is needed. The wake-up bench alone shows the start from ``vco_en``.
      - ``lock`` and ``wakeup_tb`` benches.
    * - C4
      - A diode for ``pbias`` moves its DC level only by a few mV, so the fix of R1 was doubted.

@@ -34,15 +34,19 @@ Bias
 ``div2_bias`` makes both levels from the 20 uA of ``ibias``, so the tails and
 the loads follow one reference.
 
-* ``vbias`` is the gate of the diode M1 (1.2 um), and M9, M10 and the tail
-  legs are its mirrors, with the clock on their gates.
+* M1 (1.2 um) sinks the 20 uA, and M2 (four times M1) mirrors 80 uA through
+  the PMOS mirror M10/M11 into the diode M13 (four times M1), whose gate is
+  ``vbias``. M9, M10 and the tail legs are mirrors of it with the clock on
+  their gates, in the same ratio to M13 as they had to M1. The 80 uA charges
+  the tail gates (about 1 pF with their coupling capacitors) within about
+  8 ns of ``en`` rising, where the 20 uA alone took about 30 ns.
 * M7 (2.4 um, twice M1) mirrors 40 uA into the PMOS diode M8 (2.5 um), whose
   gate is ``pbias``. The tracking loads and the duty legs are then PMOS mirrors of
   M8 with the clock on their gates, and M1/M4 are mirrors of M8 without it. ``pbias`` follows the PMOS threshold over process, supply and
   temperature, and it is a low-impedance node (1/g_m of M8, about 3 kohm,
   with C2 of 600 fF).
 
-When ``en`` is low, M3 pulls ``vbias`` to vss, M6 opens the diode and M9 pulls
+When ``en`` is low, M12 opens the mirror, M3 pulls ``vbias`` to vss, M6 opens the diode and M9 pulls
 ``pbias`` to vss. The tails are then off and the loads fully on, so every
 output rests at vdd and no static path is left. At the enable edge the loads
 start strong and the tails come up with ``vbias``, so the latch passes through
@@ -439,6 +443,27 @@ Latched regeneration probe at ss
 Start-up inside the measurement window at ss
   With its measurements starting at 3.5 ns, ``div2_tb`` at ss reported
   3847.5 MHz from 7.68 GHz. The windows now start at 6.5 ns.
+
+Bias too slow for the oscillator's fast start
+  Once the oscillator reached its swing within 10 ns of ``vco_en``,
+  ``wakeup_tb`` gave no division at tt or ss within 30 ns, and I showed only
+  the injected noise (0.6 mV at tt). A copy of the tt deck with the bias nodes
+  written out showed ``vbias`` at 0.05 V and ``ibias`` at 0.09 V 12 ns after
+  the enable: ``vbias`` was the gate of M1 itself, so the 20 uA reference had
+  to charge the tail gates and their coupling capacitors (about 1 pF) alone,
+  which takes about 30 ns. With the oscillator's old start at about 60 ns
+  this had been hidden. ``vbias`` now comes from its own diode M13 fed with
+  80 uA by a mirror that ``en`` switches (M2, M10, M11, M12), which costs
+  160 uA more while enabled.
+
+Faster load-gate bias tried and dropped
+  With R3 cut from 16 to 4 kohm, the load gates settled 2.5 ns after the
+  enable instead of about 10 ns, and ``wakeup_tb`` (30 ns run) divided at tt
+  after 23.3 ns and at ff after 19.7 ns, but not at ss within the run. The
+  range deck then failed at slow-cold at 8.9 GHz (5.2% period error and a
+  17.6 ps period step, against 0.6% with 16 kohm). The range of the divider
+  matters more than a wake-up of a few tens of ns against the 3 us of
+  relock, so R3 stays at 16 kohm and the wake-up run is 60 ns long.
 
 Benches
 -------
