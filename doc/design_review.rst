@@ -100,23 +100,23 @@ The architecture was reviewed before design work by reviewers who saw only the r
    * - R1
      - At ss the divide-by-two in the whole IP settled into a balanced state and never divided. Differential kicks of 50 to 243 mV died out, so the state is attracting. The tank's common-mode rise at start-up reached the high-impedance ``pbias`` node of the loads, and the weak loads at ss and 125 °C let the chain lock up in common mode.
      - serious
-     - ``pbias`` comes from a PMOS diode fed by a mirror of the tail reference (about 3 kΩ), so it follows the PMOS threshold and is stiff. @R1_FIX
-     - @R1_COVER
+     - ``pbias`` comes from a PMOS diode fed by a mirror of the tail reference (about 3 kΩ), so it follows the PMOS threshold and is stiff. The holding loads M1/M4 take no clock and are plain mirrors of ``pbias``, so R_on,14 stays high in the latching half. With the clock on them they were strongest exactly when the latch had to regenerate, and the balanced state escaped too slowly at ss. ``vbias`` comes from its own 80 µA mirror, so the tails come up with the oscillator.
+     - Rows ``div2_wakeup`` (``wakeup_tb``, oscillator and divider from ``vco_en`` with their loads' noise, every corner: 42.8, 50.9 and 36.9 ns at tt, ss and ff) and ``div2_balanced_escape`` (``div2_kick_tb``, the divider started balanced at full swing, every corner: 1.09, 2.13 and 1.09 ns), both in the clean-clone CI run of commit 1739196. ``lock_every_corner`` is still missed at ss (pending), where the chain run gives no feedback edge after the divider's release.
    * - R2
      - With ``ref`` and ``fb`` aligned the pump netted +0.84 µA on vtune at tt, a static phase error of -18 ps. The detector's true outputs were 22 ps wider than their complements, and the switches injected charge.
      - serious
-     - Each steering pair is driven from matched complementary stages (a cross-coupled inverter pair on ``up``/``upb`` and ``dn``/``dnb``). @R2_FIX
-     - @R2_COVER
+     - Each steering pair is driven from matched complementary stages (a cross-coupled inverter pair on ``up``/``upb`` and ``dn``/``dnb``). The pump's dummy-node and replica amplifiers are folded cascodes with complementary input pairs, which hold their nodes within 2.2 mV of ``vout``, and each steering switch has its own driver, the down pair inverted so that both pairs switch in the same order.
+     - Row ``pump_static_error`` (``offset_tb``, every corner, at most 5 ps: 1.64, 2.35 and 1.47 ps at tt, ss and ff in the CI run of commit 1739196; 4.6 ps at slow-cold). The ``lock`` bench's settling run prints ``phase_error_ps`` at every corner (-13.8 ps at tt and -8.5 ps at ss in the same run), which holds the oscillator's vtune current and the detector's share as well as the pump's.
    * - R3
      - S10 > S56 held only near the centre codes, and the legs loaded the coupling capacitor, so the regeneration tail's clock fell with the code. At ss the duty codes 0 and 31 gave I periods alternating between 274 and 247 ps.
      - serious
      - M10 widened to 2.8 µm, M1/M4 to 4.4 µm, the tail legs lengthened to 1.0 µm, and the coupling capacitors resized, so the size order and g_m,56·R_on,14 > 1 hold at codes 0, centre and full scale at every corner.
-     - ``div2_tb`` at codes 0, centre and full scale of each trim at tt, ss and ff prints the size order, g_m,56·R_on,14 and the largest step between successive periods (@R3_COVER). It has no row yet, because it takes about 4 CPU minutes a corner.
+     - ``div2_tb`` at codes 0, centre and full scale of each trim at tt, ss and ff prints the size order, g_m,56·R_on,14 and the largest step between successive periods (0 failed checks at tt, ss and ff, largest period step under 0.01 ps, ``signoff sim signoff/alcove.toml div2_tb`` on the divider of the second round). It has no row yet, because it takes about 4 CPU minutes a corner.
    * - R4
      - The varactor gates peaked at 1.47 V at tt and 1.52 V at ff.
      - serious
      - The limit is the 1.65 V for VGS at 125 °C of the SG13G2 Process Specification (section 2.1, NMOS), applied to gate-to-bulk as well. The faster varactor bias keeps the settled peaks below it.
-     - ``vco`` bench prints ``varactor_peak_gc_v`` and ``varactor_peak_gb_v`` at every corner (@R4_COVER). No row judges them yet.
+     - ``vco`` bench prints ``varactor_peak_gc_v`` and ``varactor_peak_gb_v`` at every corner (1.52, 1.44 and 1.58 V gate to bulk at tt, ss and ff in the CI run of commit 1739196). No row judges them yet.
    * - R5
      - The ``vco`` bench used an ideal 20 µA and 106 fF loads, and several block decks used ideal bias sources.
      - serious
@@ -126,27 +126,27 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - Fifteen block decks have no row, so ``signoff run`` never runs them, and the README's block table came from a runner of the project's own.
      - serious
      - The runner is removed, and block decks are run with ``signoff sim``. Rows for each block's key figure are not written yet.
-     - Partly: rows ``div2_wakeup``, ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` @R6_ROWS. The other block figures have no row yet (pending ``block_rows``).
+     - Partly: rows ``div2_wakeup``, ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` and ``div2_balanced_escape`` and ``pump_static_error`` run in CI. The other block figures have no row yet (pending ``block_rows``).
    * - R7
      - At ss the settling run released ``pfd_en`` 0.3 ns before the first reference edge, inside the detector's recovery, so the edge was missed and vtune fell to 0.16 V.
      - serious
      - Every bench releases ``pfd_en`` half a reference period ahead of the first reference edge it must answer. ``pfd_tb`` shows the recovery after ``en`` (an edge 222 ps after ``en`` is missed at ss, 372 ps is answered, 2.1 ns is answered at every corner). ``ctrl`` will release it the same way.
-     - ``lock`` bench settling run prints its peak error and vtune range at every corner (@R7_COVER). The logic bench is not built (pending ``logic``).
+     - ``lock`` bench settling run prints its peak error and vtune range at every corner (peak error 105.9 and 109.1 ps, vtune 0.627 to 0.691 V and 0.487 to 0.541 V at tt and ss in the CI run of commit 1739196). The logic bench is not built (pending ``logic``).
    * - R8
      - The lock bench's judgement had no test, figures were quoted from decks that were not committed, the settling run's figures were labelled as schematic, and the 600 ns transistor run had never finished.
      - minor
      - The judgement is in ``alcove/loopcheck.py``. The figures from uncommitted decks are dropped. The README labels the settling run as the model's. ``make lock-full`` was run at tt.
-     - ``tests/test_loopcheck.py`` with hand-made edge lists in ``tests/cases`` (pull-in, wrong sign, growing error, miscount, release edge, garbled input). @R8_COVER
+     - ``tests/test_loopcheck.py`` with hand-made edge lists in ``tests/cases`` (pull-in, wrong sign, growing error, miscount, release edge, garbled input). ``make lock-full`` at tt is recorded in the README.
    * - R9
      - At slow-cold and fast-hot-low the divider only followed the clock, because the loads' fixed vdd/2 gate bias and the tails' mirror bias did not track each other.
      - serious
      - The same tracking bias as R1: the PMOS loads' gate is set by a diode fed from the tails' own reference.
-     - Rows ``div2_range_slow_cold`` (ss at -40 °C) and ``div2_range_fast_hot_low`` (ff at 125 °C and 1.14 V) on ``div2_range_tb`` (@R9_COVER).
+     - Rows ``div2_range_slow_cold`` (ss at -40 °C) and ``div2_range_fast_hot_low`` (ff at 125 °C and 1.14 V) on ``div2_range_tb`` (in the CI run of commit 1739196, fast-hot-low divides (0.18% at 8.9 GHz) and slow-cold misses at 8.9 GHz (7.85%) since ``vbias`` got its own mirror, so ``div2_range_slow_cold`` stands in ``signoff/pending``).
    * - R10
      - The ``cml_buf`` output pair never fully switches, so its swing falls to 371 mV at fast-hot-low and 335 mV at ss.
      - serious
      - A redesign for 500 mV and 40 ps edges is planned.
-     - Nothing yet. ``cml_buf_tb`` prints the swing and edges (@R10_COVER).
+     - Nothing yet. ``cml_buf_tb`` prints the swing and edges (493, 299 and 532 mV at tt, ss and ff, 285 mV at fast-hot-low, listed as ``cml_buf_swing``).
    * - R11
      - The detector's offset at ss (about 9 to 10 mV sigma, an estimate) exceeds the range of ``trim_iq`` in one swap state.
      - serious
@@ -166,7 +166,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The whole 600 ns loop on transistors at tt did not lock: the phase error was still moving at -47 ps after 592 ns. In oscillation the oscillator drew an average of 3.8 µA through vtune.
      - serious
      - The current was the charge of the varactor following its AC-coupled gate bias back to ``vref`` after the swing built up. The gate resistors and the bias divider were made faster (1 kΩ, 83 µA), and the steady current is under 4 nA. The settling run's oscillator takes the vtune current and capacitance measured in the fit run at its corner, and the fit holds each vtune level long enough to settle and fits the remaining drift.
-     - ``vco`` bench prints ``vtune_current_ua`` at every corner; ``lock`` bench prints the fit's ``vtune_current_ua``, ``vtune_capacitance_ff`` and ``fit_drift_mhz_per_us``; @R14_COVER
+     - ``vco`` bench prints ``vtune_current_ua`` at every corner; ``lock`` bench prints the fit's ``vtune_current_ua``, ``vtune_capacitance_ff`` and ``fit_drift_mhz_per_us``; ``make lock-full`` at tt, recorded in the README.
    * - C1
      - The released feedback divider gives an early edge and a long first period, so each band comparison is biased by about one band step.
      - serious
@@ -185,8 +185,8 @@ The architecture was reviewed before design work by reviewers who saw only the r
    * - C4
      - A diode for ``pbias`` moves its DC level only by a few mV, so the fix of R1 was doubted.
      - open
-     - @C4_FIX
-     - ``wakeup_tb`` at every corner and ``div2_range_tb`` at ff (@C4_COVER).
+     - The diode bias is kept. The wake-up bench showed that it was needed but not enough: the balanced state also needed the unclocked holding loads of R1.
+     - ``wakeup_tb`` at every corner and ``div2_range_tb`` at ff (``div2_wakeup`` met at every corner, ``div2_range_fast_hot_low`` met, in the CI run of commit 1739196).
    * - C5
      - During relock the feedback edge is about 1.7 ns late, so lock is declared a window or more late.
      - minor

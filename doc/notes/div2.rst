@@ -454,7 +454,13 @@ Bias too slow for the oscillator's fast start
   which takes about 30 ns. With the oscillator's old start at about 60 ns
   this had been hidden. ``vbias`` now comes from its own diode M13 fed with
   80 uA by a mirror that ``en`` switches (M2, M10, M11, M12), which costs
-  160 uA more while enabled.
+  160 uA more while enabled. The wake-up then divided at tt, ss and ff, but
+  in the clean-clone CI run of commit 1739196 the range deck at slow-cold
+  gave a 7.85% period error at 8.9 GHz, where the earlier bias gave 0.60%.
+  Slow-cold was already the thinnest margin, and a mirror error at -40 C
+  that leaves the tails a little weaker is the likely cause. It has not been
+  traced yet, and the row ``div2_range_slow_cold`` stands in
+  ``signoff/pending``.
 
 Faster load-gate bias tried and dropped
   With R3 cut from 16 to 4 kohm, the load gates settled 2.5 ns after the
