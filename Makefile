@@ -45,9 +45,9 @@ test: netlist
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check ".[plots]"
 	$(PYTHON) doc/plots.py tuning build/signoff/alcove/spec/vco/tt/tuning.csv doc/tuning_tt.png \
-	  "band edges, vco bench at tt, schematic, bias block and divider load"
+	  "vco bench at tt, band edges"
 	$(PYTHON) doc/plots.py lock build/signoff/alcove/spec/lock/tt/settle/wave.txt doc/lock_tt.png \
-	  "lock bench settling run at tt, model oscillator and dividers, transistor pump"
+	  "lock settling run at tt, model oscillator"
 
 clean:
 	rm -rf build

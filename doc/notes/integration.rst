@@ -23,3 +23,23 @@ Detector state at the start
 
 Pump stand-in
    Before the pump existed, a first settling run used an ideal current source as a stand-in, outside the project. That run locked. With the transistor pump, detector and bias the settling run at tt also locked (band of 1.35 ps over the last 20 cycles) but with a static phase error of -19 ps, the feedback edge leading. Its cause is not traced yet. It does not move the lock verdict, which is judged on the band.
+
+Lock at ss
+   Three runs of the ``lock`` bench at ss on successive designs of this round missed the ten transistor cycles, while the settling run locked each time.
+
+   ============================ =================================================== =================================================
+   Design (commit)              Run                                                 Ten cycles on transistors
+   ============================ =================================================== =================================================
+   first divider and oscillator ``signoff sim signoff/alcove.toml lock --corner ss`` the feedback stopped after 28.4 ns and the pump
+   repairs (7f7dbc5)                                                                drove vtune to 1.1 V; settling run band 1.19 ps
+   second divider and           the same                                            every period divided, but a feedback period
+   oscillator rounds, pump                                                          held the wrong count (``cycles_count_ok`` = 0),
+   (20a3b52)                                                                        error 123 ps falling to 59 ps, right sign
+   ``vbias`` mirror, 8 ns       clean-clone CI run 1                                the chain run gave the early edge after the
+   warm-up (1739196)                                                                release and then none for 35 ns
+   ============================ =================================================== =================================================
+
+   The oscillator ran at its expected frequency in each. The crossings show ``cml_div2`` weak at ss (196 mV of swing at the three corners' ss, and no division with best-case passives), so the feedback CML divider is the first suspect, ahead of the divide-by-two, whose own range and kick decks divide at ss. The cause has not been traced, and ``lock_every_corner`` stands in ``signoff/pending``.
+
+Drift of the oscillator after its start
+   The fit run of the ``lock`` bench fits a term linear in time because the oscillator is still drifting after its start: -68 to -73 MHz/µs at the three corners in CI run 1, and +146 MHz/µs before the second oscillator round. A 120 ns chain run at tt on the first integration showed the drift decaying over about 50 ns, together with the divider's output common mode and the supply current. A loop that tracks such a drift holds a phase error of its own while it lasts, so the 600 ns transistor run at tt is the one that shows whether it is gone by the end.

@@ -26,7 +26,7 @@ From the `signoff run` that `bash .ci/run` made on a clean clone of commit 17391
 | oscillator margin below 7.68 GHz | at least 2% | 12.14% | 12.06% | 12.65% | `vco` bench |
 | oscillator margin above 7.68 GHz | at least 2% | 7.59% | 10.68% | 4.33% | `vco` bench |
 | overlap of adjacent bands | at least 30% | 69.0% | 63.9% | 74.1% | `vco` bench |
-| lock on transistors | locked | locked | not met | @LOCK_FF | `lock` bench, both runs |
+| lock on transistors | locked | locked | not met | locked | `lock` bench, both runs |
 | every other row | | | | | not built, see `signoff/pending` |
 
 At ss the `lock` bench's chain run (the oscillator, divide-by-two, CML buffers and dividers, `cml2cmos` and TSPC dividers on transistors, vtune from a source) gives the early feedback edge after the divider's release and then none for 35 ns, so the ten transistor cycles cannot start. The settling run at ss locks. The cause is not found yet, and `lock_every_corner` stands in `signoff/pending`.
@@ -49,20 +49,20 @@ Each figure names its run. The fit run and the ten cycles are transistors; the s
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|
-| band code | fit | 10 | 12 | @FF_BAND |
-| vtune of the fit run, lock point of the fit (V) | fit | 0.646, 0.631 | 0.511, 0.489 | @FF_VT |
-| Kvco at the lock point (MHz/V) | fit | 314.9 | 370.1 | @FF_KVCO |
-| oscillator drift after the 8 ns warm-up (MHz/µs) | fit | -68.2 | -68.4 | @FF_DRIFT |
-| oscillator's current through vtune (µA), capacitance on vtune (fF) | fit | -0.47, 288 | -0.08, 349 | @FF_IVT |
-| band over the last 20 cycles (ps) | settling (model) | 1.14 | 1.02 | @FF_BAND_PS |
-| static phase error (ps) | settling (model) | -13.8 | -8.5 | @FF_STATIC |
-| peak phase error (ps) | settling (model) | 105.9 | 109.1 | @FF_PEAK |
-| vtune range (V) | settling (model) | 0.627 to 0.691 | 0.487 to 0.541 | @FF_VRANGE |
-| settling time into ±1 ps of the final error (ns) | settling (model) | 487.5 | 479.2 | @FF_SETTLE |
-| every feedback period holds 32 oscillator periods | ten cycles | yes | no division | @FF_COUNT |
-| phase error at the first and tenth cycle (ps), vtune change (mV) | ten cycles | 118.2, 43.3, +36.9 | | @FF_ERR |
-| supply power of the analog IP (mW) | ten cycles | 25.1 | | @FF_POWER |
-| `lock.locked` | both | 1 | 0 | @FF_LOCKED |
+| band code | fit | 10 | 12 | 6 |
+| vtune of the fit run, lock point of the fit (V) | fit | 0.646, 0.631 | 0.511, 0.489 | 0.681, 0.678 |
+| Kvco at the lock point (MHz/V) | fit | 314.9 | 370.1 | 308.5 |
+| oscillator drift after the 8 ns warm-up (MHz/µs) | fit | -68.2 | -68.4 | -72.7 |
+| oscillator's current through vtune (µA), capacitance on vtune (fF) | fit | -0.47, 288 | -0.08, 349 | -0.51, 330 |
+| band over the last 20 cycles (ps) | settling (model) | 1.14 | 1.02 | 0.69 |
+| static phase error (ps) | settling (model) | -13.8 | -8.5 | -12.5 |
+| peak phase error (ps) | settling (model) | 105.9 | 109.1 | 103.0 |
+| vtune range (V) | settling (model) | 0.627 to 0.691 | 0.487 to 0.541 | 0.673 to 0.738 |
+| settling time into ±1 ps of the final error (ns) | settling (model) | 487.5 | 479.2 | 470.8 |
+| every feedback period holds 32 oscillator periods | ten cycles | yes | no division | yes |
+| phase error at the first and tenth cycle (ps), vtune change (mV) | ten cycles | 118.2, 43.3, +36.9 | | 109.2, 48.1, +35.4 |
+| supply power of the analog IP (mW) | ten cycles | 25.1 | | 31.0 |
+| `lock.locked` | both | 1 | 0 | 1 |
 
 The fit run holds vtune at each level for 6 ns and fits frequency and vtune current with a term linear in time, because the oscillator is still drifting by tens of MHz per µs after its start. The ten transistor cycles start after 8 ns in which the oscillator, started from its enabled operating point, reaches its running common mode and swing with the detector held in reset. The detector is released half a reference period before the first reference edge that it must answer, in both runs.
 
@@ -93,7 +93,19 @@ The `div2_tb` figures were made before `vbias` got its own mirror. The `lpf`, `v
 
 ### CPU time
 
-@CPUTABLE@
+Time of each bench run in CI run 1 (the clean-clone `bash .ci/run` of commit 1739196 on this 8-core machine, one ngspice thread a run, with nine runs sharing eight cores), in minutes from the start of its run folder to its last log. The `lock` bench's own CPU count (`total_cpu_s`) is given beside it.
+
+| Bench | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| `lock` (fit, settling run, ten cycles) | 36.2 (CPU 33.8) | 20.0 (CPU 17.6, no ten cycles) | 36.5 (CPU 34.1) | 92.7 |
+| `vco` | 12.3 | 12.4 | 13.3 | 37.9 |
+| `wakeup_tb` | 8.5 | 8.5 | 8.8 | 25.8 |
+| `div2_kick_tb` | 2.8 | 2.8 | 2.8 | 8.5 |
+| `offset_tb` | 1.7 | 1.6 | 1.7 | 4.9 |
+| `div2_range_tb` | | 0.9 (slow-cold) | 0.8 (fast-hot-low) | 1.7 |
+| total | | | | 171.5 |
+
+`bash .ci/run` took 36.8 minutes of wall time and 154 CPU minutes (`time`). The benches of the rows built so far thus take about 154 to 172 CPU minutes, with ss's ten transistor cycles (about 17 more) still to come, against the 110 CPU minutes that this part of the whole 240-minute budget allows. The `lock` bench's settling run (11 minutes a corner at 10 ps steps, which a 40 ps step made 12 ps wrong) and ten transistor cycles (17 minutes a corner) and the `vco` bench with the real divider load are the largest shares. The overrun stands in `signoff/pending` (`cpu_budget`). On a 2-core machine the runs share two cores, and CI takes about four times as long.
 
 ## Setting up and running
 
