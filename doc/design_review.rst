@@ -136,7 +136,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The lock bench's judgement had no test, figures were quoted from decks that were not committed, the settling run's figures were labelled as schematic, and the 600 ns transistor run had never finished.
      - minor
      - The judgement is in ``alcove/loopcheck.py``. The figures from uncommitted decks are dropped. The README labels the settling run as the model's. ``make lock-full`` was run at tt.
-     - ``tests/test_loopcheck.py`` with hand-made edge lists in ``tests/cases`` (pull-in, wrong sign, growing error, miscount, release edge, garbled input). ``make lock-full`` at tt is recorded in the README.
+     - ``tests/test_loopcheck.py`` with hand-made edge lists in ``tests/cases`` (pull-in, wrong sign, growing error, miscount, release edge, garbled input). ``make lock-full`` at tt on commit 7f7dbc5 ran to its end (182 CPU minutes) and did not lock (3.11 ps against 2 ps, pending ``lock_full``).
    * - R9
      - At slow-cold and fast-hot-low the divider only followed the clock, because the loads' fixed vdd/2 gate bias and the tails' mirror bias did not track each other.
      - serious
@@ -166,7 +166,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The whole 600 ns loop on transistors at tt did not lock: the phase error was still moving at -47 ps after 592 ns. In oscillation the oscillator drew an average of 3.8 µA through vtune.
      - serious
      - The current was the charge of the varactor following its AC-coupled gate bias back to ``vref`` after the swing built up. The gate resistors and the bias divider were made faster (1 kΩ, 83 µA), and the steady current is under 4 nA. The settling run's oscillator takes the vtune current and capacitance measured in the fit run at its corner, and the fit holds each vtune level long enough to settle and fits the remaining drift.
-     - ``vco`` bench prints ``vtune_current_ua`` at every corner; ``lock`` bench prints the fit's ``vtune_current_ua``, ``vtune_capacitance_ff`` and ``fit_drift_mhz_per_us``; ``make lock-full`` at tt, recorded in the README.
+     - ``vco`` bench prints ``vtune_current_ua`` at every corner; ``lock`` bench prints the fit's ``vtune_current_ua``, ``vtune_capacitance_ff`` and ``fit_drift_mhz_per_us``; ``make lock-full`` at tt on commit 7f7dbc5 did not lock: the error was still settling at -39.9 ps after 600 ns (pending ``lock_full``).
    * - C1
      - The released feedback divider gives an early edge and a long first period, so each band comparison is biased by about one band step.
      - serious

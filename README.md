@@ -66,7 +66,9 @@ Each figure names its run. The fit run and the ten cycles are transistors; the s
 
 The fit run holds vtune at each level for 6 ns and fits frequency and vtune current with a term linear in time, because the oscillator is still drifting by tens of MHz per µs after its start. The ten transistor cycles start after 8 ns in which the oscillator, started from its enabled operating point, reaches its running common mode and swing with the detector held in reset. The detector is released half a reference period before the first reference edge that it must answer, in both runs.
 
-@FULLRUN@
+### Whole loop on transistors
+
+`make lock-full` runs the whole IP on transistors for 600 ns after its warm-up at tt. It was started on commit 7f7dbc5, which holds the first rounds of the divider, oscillator and detector repairs (the vtune current of R14 cut) but not the later divider, oscillator and pump changes, with a 12 ns warm-up and 2 ps steps. It ran to its end in 182 CPU minutes (10,933 s, of which 10,469 s in the loop run) and did not lock by the bench's own test: the phase error over the last 20 reference cycles spans 3.11 ps against 2 ps, with a mean of -39.9 ps, the peak was 118.3 ps, no feedback period miscounted, vtune ended at 0.598 V, and the analog IP drew 24.5 mW. The loop was still settling (the error last left the final band at 596 ns). Its fit run showed the oscillator drifting at about 146 MHz/µs after its start, which a loop of this bandwidth tracks with tens of ps of phase error, and this design predates the pump's repair of its static error. The run has not been repeated on the present design, and it stands in `signoff/pending` (`lock_full`).
 
 ### Block testbenches
 
@@ -105,7 +107,7 @@ Time of each bench run in CI run 1 (the clean-clone `bash .ci/run` of commit 173
 | `div2_range_tb` | | 0.9 (slow-cold) | 0.8 (fast-hot-low) | 1.7 |
 | total | | | | 171.5 |
 
-`bash .ci/run` took 36.8 minutes of wall time and 154 CPU minutes (`time`). The benches of the rows built so far thus take about 154 to 172 CPU minutes, with ss's ten transistor cycles (about 17 more) still to come, against the 110 CPU minutes that this part of the whole 240-minute budget allows. The `lock` bench's settling run (11 minutes a corner at 10 ps steps, which a 40 ps step made 12 ps wrong) and ten transistor cycles (17 minutes a corner) and the `vco` bench with the real divider load are the largest shares. The overrun stands in `signoff/pending` (`cpu_budget`). On a 2-core machine the runs share two cores, and CI takes about four times as long.
+`bash .ci/run` took 36.8 minutes of wall time and 154 CPU minutes (`time`) in CI run 1, and 31.9 minutes and 140 CPU minutes in CI run 2 (clean clone of commit eef1e0b, which only added the missed row `div2_range_slow_cold` to the pending list; it ended `SIGNOFF OPEN`). The benches of the rows built so far thus take about 154 to 172 CPU minutes, with ss's ten transistor cycles (about 17 more) still to come, against the 110 CPU minutes that this part of the whole 240-minute budget allows. The `lock` bench's settling run (11 minutes a corner at 10 ps steps, which a 40 ps step made 12 ps wrong) and ten transistor cycles (17 minutes a corner) and the `vco` bench with the real divider load are the largest shares. The overrun stands in `signoff/pending` (`cpu_budget`). On a 2-core machine the runs share two cores, and CI takes about four times as long.
 
 ## Setting up and running
 
