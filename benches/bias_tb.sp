@@ -5,7 +5,7 @@ bias testbench: output currents, vmid, pump current times filter resistance, sta
 .include build/cells/bias.spice
 
 .param vdd=1.2
-.options method=trap
+.options method=gear
 
 * each output sinks into a diode of the size its block uses (cp and vtmon: 2u/1u as in the lock bench)
 .subckt loads cp vtmon vco div2 bufi bufq cmldiv cmldum c2c iqdet vss
@@ -128,7 +128,7 @@ echo "icp_r_product_v = $&icp_r_product_v"
 set reference = $&i_cp_ua
 
 * output current against output voltage, the iqdet output moved around its diode voltage
-dc v.xload.vshift -0.3 0.3 0.005
+dc v.xload.vshift -0.3 0.5 0.005
 let i_low = -1
 let i_high = -1
 meas dc i_low find i(v.xload.vshift) when v(o10)=0.4
