@@ -40,6 +40,11 @@ LEVEL = 6e-9
 MEASURE = 3e-9
 BAND_RUN = 4e-9
 
+# the hold run: the chain at a fixed vtune long enough to show how the oscillator settles after its start
+HOLD = 250e-9
+HOLD_WINDOW = 10e-9
+HOLD_TOLERANCE = 0.2e6
+
 TRIM_IQ = "100000"
 TRIM_DUTY = "10000"
 GAIN = "01"
@@ -256,6 +261,22 @@ def fit(corner, band, vtune):
             "levels": np.array(levels), "frequencies": np.array(frequency), "currents": np.array(current)}
 
 
+def hold_run(corner, band, vtune):
+    """Oscillator frequency in successive windows of a chain run with vtune held, and when it settles."""
+    probes = ["v(xdut.tankp)", "v(xdut.tankn)", "v(xdut.ip)", "v(xdut.in)"]
+    folder = corner.folder / "hold"
+    run(chain_deck(corner, band, f"dc {vtune:.6f}", HOLD, probes, "hold run"), folder, "hold")
+    table = waveform.read_table(folder / "wave.txt")
+    edges = tank_edges(table)
+    starts = np.arange(HOLD_WINDOW, HOLD - HOLD_WINDOW / 2, HOLD_WINDOW)
+    frequency = np.array([frequency_between(edges, start, start + HOLD_WINDOW) for start in starts])
+    common = (table["v(xdut.ip)"] + table["v(xdut.in)"]) / 2
+    level = np.array([average_between(table["time"], common, start, start + HOLD_WINDOW) for start in starts])
+    moving = np.abs(frequency - frequency[-1]) > HOLD_TOLERANCE
+    settled = starts[np.nonzero(moving)[0][-1] + 1] if moving.any() else starts[0]
+    return starts, frequency, level, settled
+
+
 def settling_run(corner, vtune, found):
     """Pump, detector, filter, bias and vtune monitor on transistors around the fitted oscillator and dividers.
 
@@ -345,6 +366,17 @@ def main(argv):
     corner = Corner()
     started = cpu_seconds()
     band, vtune = choose_band(corner)
+    if "--hold" in argv:
+        starts, frequency, level, settled = hold_run(corner, band, vtune)
+        print(f"band_code = {band}")
+        print(f"vtune_v = {vtune:.4f}")
+        for start, value, common in zip(starts, frequency, level):
+            print(f"hold_{start * 1e9:.0f}ns_mhz = {(value - F_VCO) / 1e6:.3f}")
+            print(f"hold_{start * 1e9:.0f}ns_i_common_mv = {common * 1e3:.1f}")
+        print(f"hold_settled_ns = {settled * 1e9:.0f}")
+        print(f"hold_change_after_settled_mhz = {np.ptp(frequency[starts >= settled]) / 1e6:.3f}")
+        print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
+        return
     found = fit(corner, band, vtune)
     kvco = found["curve"][1]
     print(f"band_code = {band}")

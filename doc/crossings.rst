@@ -29,7 +29,7 @@ Deck           Figure                        Target           slow-cold  fast-ho
 ``lpf_tb``     R (kΩ), C1 (pF), C2 (pF)      9.3, 24, 1.2     10.14,     8.54,        8.54,      10.13,
                                                               26.4, 1.18 21.6, 1.19   21.6, 1.10 26.4, 1.36
 ``vtmon_tb``   thresholds about vmid (mV)    ±150             +141, -144 +141, -144   +140, -144 +156, -158
-``bias_tb``    Icp·R of the filter (V)       2.325 ±10%       2.347      deck fails   2.251      deck fails
+``bias_tb``    Icp·R of the filter (V)       2.325 ±10%       2.347      2.020        2.251      2.151
 ``coil_tb``    Q at 7.68 GHz                 10               9.98       9.98         9.98       9.98
 ``cml_buf_tb`` output swing (mV)             500              407        285          270        492
 ``cml_buf_tb`` 20 to 80% rise (ps)           under 40         53         44           44         53
@@ -48,7 +48,7 @@ Where a block fails or misses
 
 ``cml_div2`` does not divide at fast-hot-low or with ss transistors and best-case passives. Its output then carries 41 to 45 mV at the input frequency. Together with the low output swing of ``cml_buf`` at the same two crossings (270 and 285 mV against 500 mV), this is the weak CML stage of the review of the first loop, and both are listed in ``signoff/pending`` (``cml_div2_swing``, ``cml_buf_swing``). Their redesign is not done yet.
 
-``bias_tb`` fails as a deck at two crossings: at fast-hot-low its measure of the current at the top of the compliance range finds nothing, and with ff transistors and worst-case passives the transient stops on a time step too small at the enable node. The block's own outputs were not judged there, and the case is listed (``bias_crossings``).
+``bias`` misses at fast-hot-low: Icp·R of the filter is 2.020 V, 13% under its target against the ±10% that the plan allows at the crossings. The reference current is Vgs(M3)/R1, and Vgs of fast transistors at 125 °C is the lowest of the range, so the loop bandwidth falls by as much there. The case is listed (``bias_crossings``). The deck first failed at two crossings, as a deck and not in the circuit: at fast-hot-low the compliance sweep ended below 0.7 V on the output, because the diode voltage there is only 0.38 V, and with ff transistors and worst-case passives the trapezoidal integration stopped on a time step too small at the enable node 24 ns after the late enable. The sweep now reaches 0.5 V above the diode voltage, and the deck integrates with Gear's method. Its figures at tt are unchanged to the last digit of the bias notes (2.389 V).
 
 The divide-by-two divides at every crossing in its range deck (rows ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` hold the first two in CI). The pump's static error stays under 5 ps at every crossing, and the detector's reset pulse stays inside its window, with 490 ps the closest to its end.
 
