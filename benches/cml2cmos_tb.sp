@@ -1,4 +1,4 @@
-cml2cmos testbench: 1.92 GHz from a cml_div2-like source into the first fbdiv stage
+cml2cmos testbench: 1.92 GHz from a cml_div2-like source into the first fbdiv stage, then the input swing stepped down at the same corner
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -8,9 +8,9 @@ cml2cmos testbench: 1.92 GHz from a cml_div2-like source into the first fbdiv st
 
 .param vdd=1.2
 .param period=520.8333p
-.param edge=50p
-* cml_div2 output swing at tt, ss and ff (cml_div2_tb), picked by the supply; its high level sits at vdd
-.param inswing={vdd < 1.17 ? 0.411 : (vdd > 1.23 ? 0.464 : 0.466)}
+* the smallest cml_div2 swing at each supply (cml_div2_tb at the corners and crossings); its high level sits at vdd
+.param step_mv=0
+.param inswing={step_mv > 0 ? 1e-3 * step_mv : (vdd < 1.17 ? 0.340 : (vdd > 1.23 ? 0.513 : 0.508))}
 .param incm={vdd - inswing/2}
 .options method=trap
 .csparam period={period}
@@ -35,11 +35,11 @@ xd_cmldiv ibias_cmldiv ibias_cmldiv vss vss sg13_lv_nmos w=1u l=0.13u
 xd_cmldum ibias_cmldum ibias_cmldum vss vss sg13_lv_nmos w=1u l=0.13u
 xd_iqdet ibias_iqdet ibias_iqdet vss vss sg13_lv_nmos w=2u l=0.5u ng=2
 
-* CML divider output, 820 ohm source like its rppd loads, with its output wire
-vinp srcp 0 pulse({incm-inswing/2} {incm+inswing/2} 0 {edge} {edge} {period/2-edge} {period})
-vinn srcn 0 pulse({incm+inswing/2} {incm-inswing/2} 0 {edge} {edge} {period/2-edge} {period})
-rsp srcp inp 820
-rsn srcn inn 820
+* CML divider output as a sine behind its 1.24 kohm rppd loads, with its output wire
+vinp srcp 0 sin({incm} {inswing/2} {1/period} 0 0 0)
+vinn srcn 0 sin({incm} {inswing/2} {1/period} 0 0 180)
+rsp srcp inp 1.24k
+rsn srcn inn 1.24k
 xw_inp inp vss cparasitic C=5f
 xw_inn inn vss cparasitic C=5f
 
@@ -50,7 +50,7 @@ xw_half half vss cparasitic C=2f
 
 .control
 set num_threads=1
-tran 0.5p 16n 0 0.5p
+tran 2p 12n 0 2p
 let vin = v(inp) - v(inn)
 let mid = v(vdd)[0] / 2
 let start = 20 * period
@@ -78,5 +78,40 @@ let swing_mv = 1000 * (high - low)
 let rise_ps = 1e12 * rise
 let fall_ps = 1e12 * fall
 print duty_pct delay_ps current_ma swing_mv rise_ps fall_ps
+
+* sensitivity: the smallest stepped-down swing that still gives a rail-to-rail output with 45 to 55% duty
+set sensitivity = 0
+set passing = 1
+foreach level 300 250 225 200 175 150 100
+  alterparam step_mv=$level
+  reset
+  tran 2p 8n 0 2p
+  let half = v(vdd)[0] / 2
+  let begin = 10 * period
+  let finish = 15 * period
+  meas tran s_high max v(out) from=$&begin to=$&finish
+  meas tran s_low min v(out) from=$&begin to=$&finish
+  let s_duty = 0
+  let s_swinging = (s_high gt 1.5 * half) and (s_low lt 0.5 * half)
+  if s_swinging
+    meas tran s_up1 when v(out)=$&half rise=1 td=$&begin
+    meas tran s_down1 when v(out)=$&half fall=1 td=$&s_up1
+    meas tran s_up2 when v(out)=$&half rise=1 td=$&s_down1
+    meas tran s_down2 when v(out)=$&half fall=1 td=$&s_up2
+    meas tran s_up3 when v(out)=$&half rise=1 td=$&s_down2
+    let s_duty = 100 * (s_down1 - s_up1 + s_down2 - s_up2) / (s_up3 - s_up1)
+  end
+  let s_ok = (s_duty gt 45) and (s_duty lt 55) and (s_high gt 1.8 * half) and (s_low lt 0.2 * half)
+  echo step $level mV duty $&s_duty high $&s_high low $&s_low
+  let s_pass = s_ok * $passing
+  if s_pass
+    set sensitivity = $level
+  else
+    set passing = 0
+    break
+  end
+end
+let sens_mv = $sensitivity
+print sens_mv
 .endc
 .end

@@ -1,4 +1,4 @@
-cml_div2 testbench: 3.84 GHz from a divider-like source, reset held then released, cml2cmos load
+cml_div2 testbench: the divide-by-two's I waveform at 3.84 GHz, reset held then released, cml2cmos and the first TSPC stage as load
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -7,25 +7,27 @@ cml_div2 testbench: 3.84 GHz from a divider-like source, reset held then release
 .include build/cells/cml_latch.spice
 .include build/cells/cml2cmos.spice
 .include build/cells/cml_buf.spice
+.include build/cells/tspc_div2.spice
 .include blocks/cml_div2.spice
 
 .param vdd=1.2
 .param period=260.4167p
-.param edge=30p
-* the divide-by-two's I output at tt, ss and ff (div2_tb), picked by the supply; R_on,23 of its loads as the source
-.param inswing={vdd < 1.17 ? 0.360 : (vdd > 1.23 ? 0.529 : 0.541)}
-.param incm={vdd < 1.17 ? 0.787 : (vdd > 1.23 ? 1.004 : 0.854)}
+* I of the divide-by-two, near-sinusoidal, picked by the supply: tt and ff from div2_tb, ss from the
+* lock bench's chain at ss, each behind R_on,23 of the divider's loads
+.param inswing={vdd < 1.17 ? 0.375 : (vdd > 1.23 ? 0.529 : 0.541)}
+.param incm={vdd < 1.17 ? 0.850 : (vdd > 1.23 ? 1.004 : 0.854)}
 .param rsource={vdd < 1.17 ? 377 : (vdd > 1.23 ? 179 : 266)}
-.param release=3n
+.param release=2n
 .options method=trap
 .csparam period={period}
 .csparam release={release}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-* the bias block, the load and the I buffer have their own supplies, so current_ma is the divider's alone
+* the bias block, the I buffer and the loads have their own supplies, so current_ma is the divider's alone
 vddbias vddbias 0 {vdd}
 vddload vddload 0 {vdd}
+vddc2c vddc2c 0 {vdd}
 
 * bias block, the outputs of the other blocks into their own diodes
 ren en vddbias 1k
@@ -42,8 +44,8 @@ xd_cmldum ibias_cmldum ibias_cmldum vss vss sg13_lv_nmos w=1u l=0.13u
 xd_iqdet ibias_iqdet ibias_iqdet vss vss sg13_lv_nmos w=2u l=0.5u ng=2
 
 * divide-by-two I output, which also feeds the I buffer and its mixer load
-vckp srcp 0 pulse({incm-inswing/2} {incm+inswing/2} 0 {edge} {edge} {period/2-edge} {period})
-vckn srcn 0 pulse({incm+inswing/2} {incm-inswing/2} 0 {edge} {edge} {period/2-edge} {period})
+vckp srcp 0 sin({incm} {inswing/2} {1/period} 0 0 0)
+vckn srcn 0 sin({incm} {inswing/2} {1/period} 0 0 180)
 rsp srcp ckp {rsource}
 rsn srcn ckn {rsource}
 xw_ckp ckp vss cparasitic C=5f
@@ -59,40 +61,50 @@ rrst rstsrc rst 1k
 xdut ckp ckn outp outn ibias rst vdd vss cml_div2
 xw_outp outp vss cparasitic C=5f
 xw_outn outn vss cparasitic C=5f
-xload outp outn out ibias_c2c vddload vss cml2cmos
-xw_out out vss cparasitic C=5f
+xc2c outp outn cmos ibias_c2c vddc2c vss cml2cmos
+xw_cmos cmos vss cparasitic C=5f
+xtspc cmos half vddload vddload vss tspc_div2
+xw_half half vss cparasitic C=2f
 
 .control
 set num_threads=1
-tran 0.5p 10n 0 0.5p
+tran 2p 11n 0 2p
 let vout = v(outp) - v(outn)
+let mid = v(vdd)[0] / 2
 let hold_start = release - 1n
-let start = release + 3n
-let stop = 10n
+let start = release + 4n
+let settle = release + 6n
+let stop = 11n
 
 meas tran held_max max vout from=$&hold_start to=$&release
 meas tran held_min min vout from=$&hold_start to=$&release
 meas tran first_edge when vout=0 rise=1 td=$&release
-meas tran cycles trig vout val=0 td=$&start rise=1 targ vout val=0 td=$&start rise=6
+meas tran cycles trig vout val=0 td=$&start rise=1 targ vout val=0 td=$&start rise=4
 meas tran high max v(outp) from=$&start to=$&stop
 meas tran low min v(outp) from=$&start to=$&stop
-let low20 = low + 0.2 * (high - low)
-let high80 = low + 0.8 * (high - low)
-meas tran rise trig v(outp) val=$&low20 td=$&start rise=1 targ v(outp) val=$&high80 td=$&start rise=1
-meas tran fall trig v(outp) val=$&high80 td=$&start fall=1 targ v(outp) val=$&low20 td=$&start fall=1
 meas tran supply avg i(vdd) from=$&start to=$&stop
 meas tran inhigh max v(ckp) from=$&start to=$&stop
 meas tran inlow min v(ckp) from=$&start to=$&stop
+meas tran cmos_up1 when v(cmos)=$&mid rise=1 td=$&settle
+meas tran cmos_down1 when v(cmos)=$&mid fall=1 td=$&cmos_up1
+meas tran cmos_up2 when v(cmos)=$&mid rise=1 td=$&cmos_down1
+meas tran cmos_down2 when v(cmos)=$&mid fall=1 td=$&cmos_up2
+meas tran cmos_up3 when v(cmos)=$&mid rise=1 td=$&cmos_down2
+meas tran cmos_high max v(cmos) from=$&start to=$&stop
+meas tran cmos_low min v(cmos) from=$&start to=$&stop
+meas tran half_cycle trig v(half) val=$&mid td=$&start rise=1 targ v(half) val=$&mid td=$&start rise=2
 
-let fout_mhz = 5 / cycles / 1e6
+let fout_mhz = 3 / cycles / 1e6
 let swing_mv = 1000 * (high - low)
 let in_swing_mv = 1000 * (inhigh - inlow)
-let rise_ps = 1e12 * rise
-let fall_ps = 1e12 * fall
 let current_ma = -1000 * supply
 let reset_max_mv = 1000 * held_max
 let reset_min_mv = 1000 * held_min
 let release_to_edge_ps = 1e12 * (first_edge - release)
-print fout_mhz swing_mv in_swing_mv rise_ps fall_ps current_ma reset_max_mv reset_min_mv release_to_edge_ps
+let duty_pct = 100 * (cmos_down1 - cmos_up1 + cmos_down2 - cmos_up2) / (cmos_up3 - cmos_up1)
+let cmos_high_mv = 1000 * cmos_high
+let cmos_low_mv = 1000 * cmos_low
+let tspc_mhz = 1 / half_cycle / 1e6
+print fout_mhz swing_mv in_swing_mv current_ma reset_max_mv reset_min_mv release_to_edge_ps duty_pct cmos_high_mv cmos_low_mv tspc_mhz
 .endc
 .end
