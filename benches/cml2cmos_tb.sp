@@ -10,7 +10,7 @@ cml2cmos testbench: 1.92 GHz from a cml_div2-like source into the first fbdiv st
 .param period=520.8333p
 * the smallest cml_div2 swing at each supply (cml_div2_tb at the corners and crossings); its high level sits at vdd
 .param step_mv=0
-.param inswing={step_mv > 0 ? 1e-3 * step_mv : (vdd < 1.17 ? 0.340 : (vdd > 1.23 ? 0.513 : 0.508))}
+.param inswing={step_mv > 0 ? 1e-3 * step_mv : (vdd < 1.17 ? 0.353 : (vdd > 1.23 ? 0.535 : 0.523))}
 .param incm={vdd - inswing/2}
 .options method=trap
 .csparam period={period}
@@ -56,8 +56,11 @@ let mid = v(vdd)[0] / 2
 let start = 20 * period
 let stop = 30 * period
 
-meas tran high_time trig v(out) val=$&mid td=$&start rise=1 targ v(out) val=$&mid td=$&start fall=1
-meas tran cycle trig v(out) val=$&mid td=$&start rise=1 targ v(out) val=$&mid td=$&start rise=2
+meas tran up1 when v(out)=$&mid rise=1 td=$&start
+meas tran down1 when v(out)=$&mid fall=1 td=$&up1
+meas tran up2 when v(out)=$&mid rise=1 td=$&down1
+meas tran down2 when v(out)=$&mid fall=1 td=$&up2
+meas tran up3 when v(out)=$&mid rise=1 td=$&down2
 meas tran delay_up trig vin val=0 td=$&start rise=1 targ v(out) val=$&mid td=$&start rise=1
 meas tran delay_down trig vin val=0 td=$&start fall=1 targ v(out) val=$&mid td=$&start fall=1
 meas tran supply avg i(vdd) from=$&start to=$&stop
@@ -71,7 +74,7 @@ meas tran rise trig v(out) val=$&low20 td=$&settled rise=1 targ v(out) val=$&hig
 meas tran risen when v(out)=$&high80 rise=1 td=$&settled
 meas tran fall trig v(out) val=$&high80 td=$&risen fall=1 targ v(out) val=$&low20 td=$&risen fall=1
 
-let duty_pct = 100 * high_time / cycle
+let duty_pct = 100 * (down1 - up1 + down2 - up2) / (up3 - up1)
 let delay_ps = 0.5e12 * (delay_up + delay_down)
 let current_ma = -1000 * supply
 let swing_mv = 1000 * (high - low)

@@ -30,9 +30,9 @@ N 0 -430 0 -460 {lab=vdd}
 N 0 -460 300 -460 {lab=vdd}
 N 300 -460 600 -460 {lab=vdd}
 N 600 -460 600 -430 {lab=vdd}
-T {latch loads} -200 -480 0 0 0.4 0.4 {}
-T {1u x 4.4u, about 1.2 kohm: I_tail R} 30 -415 0 0 0.2 0.2 {}
-T {near 0.5 V of swing at tt} 30 -395 0 0 0.2 0.2 {}
+T {latch loads} -330 -470 0 0 0.4 0.4 {}
+T {1u x 4.4u, about 1.2 kohm: I_tail R} -330 -420 0 0 0.2 0.2 {}
+T {near 0.5 V of swing at tt} -330 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -250 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -250 2 0 {name=l11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -250 0 1 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -72,8 +72,8 @@ T {data pair} -120 -200 0 0 0.4 0.4 {}
 T {cross-coupled} 200 -290 0 0 0.4 0.4 {}
 T {8u: switches fully with 0.3 V of swing} -120 -175 0 0 0.2 0.2 {}
 T {8u: as the data pair, loop gain above 1} 200 -230 0 0 0.2 0.2 {}
-T {reset} -540 -200 0 0 0.4 0.4 {}
-T {4u: holds qp low against the tail} -540 -175 0 0 0.2 0.2 {}
+T {reset} -520 -190 0 0 0.4 0.4 {}
+T {4u: holds qp low against the tail} -520 -165 0 0 0.2 0.2 {}
 T {off, matches M8 on qn} 860 -200 0 0 0.2 0.2 {}
 N 0 -220 0 -160 {lab=track}
 N 0 -160 200 -160 {lab=track}
@@ -89,9 +89,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 180 -100 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 mod
 C {lab_pin.sym} 200 -100 2 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 1 {name=M3 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -100 0 0 {name=l21 lab=vss}
-T {clock pair} 520 -130 0 0 0.4 0.4 {}
-T {24u: low overdrive, steers the tail} 520 -100 0 0 0.2 0.2 {}
-T {with 0.23 V of clock at ss} 520 -80 0 0 0.2 0.2 {}
+T {clock pair} 600 -140 0 0 0.4 0.4 {}
+T {24u: low overdrive, steers the tail} 600 -110 0 0 0.2 0.2 {}
+T {with 0.23 V of clock at ss} 600 -90 0 0 0.2 0.2 {}
 N 200 -70 200 -40 {lab=tail}
 N 200 -40 300 -40 {lab=tail}
 N 300 -40 400 -40 {lab=tail}
