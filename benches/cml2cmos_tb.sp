@@ -61,8 +61,11 @@ meas tran down1 when v(out)=$&mid fall=1 td=$&up1
 meas tran up2 when v(out)=$&mid rise=1 td=$&down1
 meas tran down2 when v(out)=$&mid fall=1 td=$&up2
 meas tran up3 when v(out)=$&mid rise=1 td=$&down2
-meas tran delay_up trig vin val=0 td=$&start rise=1 targ v(out) val=$&mid td=$&start rise=1
-meas tran delay_down trig vin val=0 td=$&start fall=1 targ v(out) val=$&mid td=$&start fall=1
+* each output edge is taken after its input edge, since the delay is near half a period
+meas tran in_up when vin=0 rise=1 td=$&start
+meas tran out_up when v(out)=$&mid rise=1 td=$&in_up
+meas tran in_down when vin=0 fall=1 td=$&start
+meas tran out_down when v(out)=$&mid fall=1 td=$&in_down
 meas tran supply avg i(vdd) from=$&start to=$&stop
 meas tran high max v(out) from=$&start to=$&stop
 meas tran low min v(out) from=$&start to=$&stop
@@ -75,7 +78,7 @@ meas tran risen when v(out)=$&high80 rise=1 td=$&settled
 meas tran fall trig v(out) val=$&high80 td=$&risen fall=1 targ v(out) val=$&low20 td=$&risen fall=1
 
 let duty_pct = 100 * (down1 - up1 + down2 - up2) / (up3 - up1)
-let delay_ps = 0.5e12 * (delay_up + delay_down)
+let delay_ps = 0.5e12 * (out_up - in_up + out_down - in_down)
 let current_ma = -1000 * supply
 let swing_mv = 1000 * (high - low)
 let rise_ps = 1e12 * rise

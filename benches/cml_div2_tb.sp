@@ -85,6 +85,9 @@ meas tran low min v(outp) from=$&start to=$&stop
 meas tran supply avg i(vdd) from=$&start to=$&stop
 meas tran inhigh max v(ckp) from=$&start to=$&stop
 meas tran inlow min v(ckp) from=$&start to=$&stop
+meas tran div_up1 when vout=0 rise=1 td=$&settle
+meas tran div_down1 when vout=0 fall=1 td=$&div_up1
+meas tran div_up2 when vout=0 rise=1 td=$&div_down1
 meas tran cmos_up1 when v(cmos)=$&mid rise=1 td=$&settle
 meas tran cmos_down1 when v(cmos)=$&mid fall=1 td=$&cmos_up1
 meas tran cmos_up2 when v(cmos)=$&mid rise=1 td=$&cmos_down1
@@ -101,10 +104,11 @@ let current_ma = -1000 * supply
 let reset_max_mv = 1000 * held_max
 let reset_min_mv = 1000 * held_min
 let release_to_edge_ps = 1e12 * (first_edge - release)
+let div_duty_pct = 100 * (div_down1 - div_up1) / (div_up2 - div_up1)
 let duty_pct = 100 * (cmos_down1 - cmos_up1 + cmos_down2 - cmos_up2) / (cmos_up3 - cmos_up1)
 let cmos_high_mv = 1000 * cmos_high
 let cmos_low_mv = 1000 * cmos_low
 let tspc_mhz = 1 / half_cycle / 1e6
-print fout_mhz swing_mv in_swing_mv current_ma reset_max_mv reset_min_mv release_to_edge_ps duty_pct cmos_high_mv cmos_low_mv tspc_mhz
+print fout_mhz swing_mv in_swing_mv current_ma reset_max_mv reset_min_mv release_to_edge_ps div_duty_pct duty_pct cmos_high_mv cmos_low_mv tspc_mhz
 .endc
 .end
