@@ -35,11 +35,11 @@ xd_cmldiv ibias_cmldiv ibias_cmldiv vss vss sg13_lv_nmos w=1u l=0.13u
 xd_cmldum ibias_cmldum ibias_cmldum vss vss sg13_lv_nmos w=1u l=0.13u
 xd_iqdet ibias_iqdet ibias_iqdet vss vss sg13_lv_nmos w=2u l=0.5u ng=2
 
-* CML divider output as a sine behind its 1.24 kohm rppd loads, with its output wire
+* CML divider output as a sine behind its 2 kohm rppd loads, with its output wire
 vinp srcp 0 sin({incm} {inswing/2} {1/period} 0 0 0)
 vinn srcn 0 sin({incm} {inswing/2} {1/period} 0 0 180)
-rsp srcp inp 1.24k
-rsn srcn inn 1.24k
+rsp srcp inp 2k
+rsn srcn inn 2k
 xw_inp inp vss cparasitic C=5f
 xw_inn inn vss cparasitic C=5f
 

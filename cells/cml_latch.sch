@@ -24,22 +24,22 @@ C {iopin.sym} 300 -500 0 0 {name=p9 lab=vdd}
 N 300 -500 300 -460 {lab=vdd}
 C {iopin.sym} 300 80 0 1 {name=p10 lab=vss}
 N 300 30 300 80 {lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=1u l=4.4u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R2 w=1u l=4.4u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=1u l=7.2u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R2 w=1u l=7.2u model=rppd body=vss b=0 m=1 spiceprefix=X}
 N 0 -430 0 -460 {lab=vdd}
 N 0 -460 300 -460 {lab=vdd}
 N 300 -460 600 -460 {lab=vdd}
 N 600 -460 600 -430 {lab=vdd}
 T {latch loads} -330 -470 0 0 0.4 0.4 {}
-T {1u x 4.4u, about 1.2 kohm: I_tail R} -330 -420 0 0 0.2 0.2 {}
-T {near 0.5 V of swing at tt} -330 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -250 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u x 7.2u, about 2 kohm: I_tail R} -330 -420 0 0 0.2 0.2 {}
+T {near 0.5 V, 0.35 V at fast-hot-low} -330 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -250 0 0 {name=M5 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -250 2 0 {name=l11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -250 0 1 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -250 0 1 {name=M7 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 -250 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -250 0 0 {name=M6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -250 0 0 {name=M6 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -250 2 0 {name=l13 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -250 0 1 {name=M4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -250 0 1 {name=M4 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -250 0 0 {name=l14 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -340 -250 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 -250 2 0 {name=l15 lab=vss}
@@ -70,8 +70,8 @@ N 240 -250 240 -320 {lab=qn}
 N 240 -320 600 -320 {lab=qn}
 T {data pair} -120 -200 0 0 0.4 0.4 {}
 T {cross-coupled} 200 -290 0 0 0.4 0.4 {}
-T {8u: switches fully with 0.3 V of swing} -120 -175 0 0 0.2 0.2 {}
-T {8u: as the data pair, loop gain above 1} 200 -230 0 0 0.2 0.2 {}
+T {6u: switches fully with 0.3 V of swing} -120 -175 0 0 0.2 0.2 {}
+T {6u: as the data pair, loop gain above 1} 200 -230 0 0 0.2 0.2 {}
 T {reset} -520 -190 0 0 0.4 0.4 {}
 T {4u: holds qp low against the tail} -520 -165 0 0 0.2 0.2 {}
 T {off, matches M8 on qn} 860 -200 0 0 0.2 0.2 {}
@@ -85,20 +85,20 @@ N 140 -200 400 -200 {lab=hold}
 N 400 -200 460 -200 {lab=hold}
 N 460 -200 460 -220 {lab=hold}
 N 400 -200 400 -130 {lab=hold}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -100 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -100 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 -100 2 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 1 {name=M3 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 1 {name=M3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -100 0 0 {name=l21 lab=vss}
 T {clock pair} 600 -140 0 0 0.4 0.4 {}
-T {24u: low overdrive, steers the tail} 600 -110 0 0 0.2 0.2 {}
-T {with 0.23 V of clock at ss} 600 -90 0 0 0.2 0.2 {}
+T {16u: low overdrive, steers the tail with 0.25 V;} 600 -110 0 0 0.2 0.2 {}
+T {no wider, the divide-by-two must drive it at 8.9 GHz} 600 -90 0 0 0.2 0.2 {}
 N 200 -70 200 -40 {lab=tail}
 N 200 -40 300 -40 {lab=tail}
 N 300 -40 400 -40 {lab=tail}
 N 400 -40 400 -70 {lab=tail}
 N 300 -40 300 -30 {lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=M1 l=0.26u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=M1 l=0.26u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 0 2 0 {name=l22 lab=vss}
 T {tail} 360 0 0 0 0.4 0.4 {}
-T {22u/0.26u: 22 x the bias diode, 0.45 mA;} 360 30 0 0 0.2 0.2 {}
-T {saturated down to 0.17 V at slow-cold} 360 50 0 0 0.2 0.2 {}
+T {15u/0.26u: 15 x the bias diode, 0.3 mA;} 360 30 0 0 0.2 0.2 {}
+T {saturated with its drain near 0.25 V} 360 50 0 0 0.2 0.2 {}
