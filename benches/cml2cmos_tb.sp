@@ -10,7 +10,7 @@ cml2cmos testbench: 1.92 GHz from a cml_div2-like source into the first fbdiv st
 .param period=520.8333p
 * the smallest cml_div2 swing at each supply (cml_div2_tb at the corners and crossings); its high level sits at vdd
 .param step_mv=0
-.param inswing={step_mv > 0 ? 1e-3 * step_mv : (vdd < 1.17 ? 0.350 : (vdd > 1.23 ? 0.530 : 0.520))}
+.param inswing={step_mv > 0 ? 1e-3 * step_mv : (vdd < 1.17 ? 0.350 : (vdd > 1.23 ? 0.506 : 0.520))}
 .param incm={vdd - inswing/2}
 .options method=trap
 .csparam period={period}
