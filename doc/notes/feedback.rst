@@ -4,20 +4,36 @@ Feedback path and output buffers
 Design
 ------
 
-The I output of the divide-by-two is divided again by ``cml_div2``, a pair of
-source-coupled latches with rppd loads. The clock is AC-coupled into the latches
-(``cml_clkin``), and the clock pairs have their sources on vss. Their gates are
-biased from the block's own 20 uA bias diode through rhigh resistors, so the
-clock pairs act as the tail current sources. This leaves about 0.4 V across the
-clock pair where a mirrored tail left under 0.1 V. The divider current then
-depends on the clock swing (see the results). A high ``rst`` pulls ``qp`` of
-both latches low, which holds ``outp`` low and ``outn`` high. A second copy is
+The I output of the divide-by-two is divided again by ``cml_div2``, a master
+and a slave source-coupled latch with rppd loads of 1 um by 7.2 um (about
+2 kohm). Each latch has its own tail (15 um by 0.26 um), a 15:1 mirror of the
+20 uA diode in ``cml_clkin``, so the divider's current is set by the bias
+block and does not follow the clock swing. The tail current and the loads
+both follow the bias block's Vgs/R with rppd resistors of the same width, so
+the swing I R depends on the bias block's Vgs and not on the sheet
+resistance. Its lowest point is fast-hot-low, where that Vgs is lowest.
+
+The clock is AC-coupled through 9 um by 9 um MIM capacitors (about 120 fF)
+into clock pairs of 16 um, wide enough to steer the tail with the clock that
+reaches them at ss and narrow enough that the divide-by-two still divides at
+8.9 GHz with this load (see the design notes). Their gates are biased through
+13 kohm rhigh resistors from ``vckb``, which a replica holds at the Vgs of a
+clock device at the pair's current density (M5, 2.1 um at 20 uA) plus 0.25 V
+across a 12.5 kohm rppd. The tail node therefore sits near 0.25 V at the
+clock's crossing, which keeps the tail saturated and leaves the rest of the
+1.14 V to the clock and data pairs. The replica's 20 uA comes from a unity
+NMOS and PMOS mirror of the diode. A high ``rst`` pulls ``qp`` of both
+latches low, which holds ``outp`` low and ``outn`` high. A second copy is
 placed at the top as the matched load on Q.
 
-``cml2cmos`` is a five-transistor amplifier (100 uA tail) whose output is
-AC-coupled into an inverter held at its own threshold by a 65 kohm rhigh
-feedback resistor, followed by one inverter. The AC coupling keeps the duty
-cycle independent of the amplifier's output level.
+``cml2cmos`` is a five-transistor amplifier (100 uA tail, 4 um input pair,
+4 um PMOS mirror) whose output is AC-coupled through 38 fF into an inverter
+held at its own threshold by a 65 kohm rhigh feedback resistor. Three more
+inverters bring the signal to the rails and drive the first TSPC stage. All
+four inverters are 2 um PMOS over 1 um NMOS, so each stage's threshold is the
+self-biased one. The AC coupling keeps the duty cycle independent of the
+amplifier's output level. The wide mirror makes both edges of the amplifier's
+output alike, which sets the duty at small inputs (see the design notes).
 
 ``tspc_div2`` is a nine-transistor true single-phase-clock flip-flop with its
 inverted output fed back, plus an output inverter that isolates the feedback
@@ -35,16 +51,15 @@ by a rhigh divider, so it takes any input common mode from 0.5 V to 0.9 V
 Results
 -------
 
-All figures come from the schematics. The ``cml_buf``, ``cml_div2`` and
-``cml2cmos`` figures come from one run of each deck per corner with
-``signoff sim signoff/alcove.toml BENCH --corner C``. Each deck takes its
-bias from the ``bias`` block, whose other outputs sink into diodes of the
-size of their own blocks. The divider-like source is a pulse at the
-divide-by-two's own I swing and common mode at each corner (541 mV at
-854 mV, 360 mV at 787 mV, 529 mV at 1004 mV, from div2_tb), chosen by the
-supply, behind R_on,23 of the divider's loads (266, 377 and 179 ohm). A
-crossing at 1.14 V takes the ss values. Swings are single-ended
-peak-to-peak, edges 20 to 80%.
+All figures come from the schematics. The ``cml_buf`` figures come from one
+run of its deck per corner with ``signoff sim signoff/alcove.toml cml_buf_tb
+--corner C``. Each deck takes its bias from the ``bias`` block, whose other
+outputs sink into diodes of the size of their own blocks. The ``cml_buf``
+source is a pulse at the divide-by-two's own I swing and common mode at each
+corner (541 mV at 854 mV, 360 mV at 787 mV, 529 mV at 1004 mV, from an
+earlier div2_tb), chosen by the supply, behind R_on,23 of the divider's loads
+(266, 377 and 179 ohm). A crossing at 1.14 V takes the ss values. Swings are
+single-ended peak-to-peak, edges 20 to 80%.
 
 .. list-table:: cml_buf_tb.sp (3.84 GHz, mixer MIM, 10 fF wire and sense load per output)
    :header-rows: 1
@@ -86,7 +101,78 @@ peak-to-peak, edges 20 to 80%.
      - 5.81
      - 4.90
 
-.. list-table:: cml_div2_tb.sp (3.84 GHz in, I buffer on the same input, cml2cmos load, rst released at 3 ns)
+``cml_div2_tb`` drives the divider with a sine at 3.84 GHz behind R_on,23
+of the divide-by-two's loads (266, 377 and 179 ohm at 1.2, 1.14 and 1.26 V),
+with the I buffer and its mixer load on the same nodes. Its amplitude is the
+I swing of div2_tb at tt and ff (541 and 529 mV) and, at 1.14 V, the 375 mV
+that a rerun of the lock bench's fit deck at ss showed at I with the feedback
+nodes saved. The load is ``cml2cmos`` followed by the first TSPC stage, and
+``rst`` is released at 2 ns through 1 kohm. Swing, current and the
+``cml2cmos`` figures are taken from 6 ns after the release to the end of the
+11 ns run. ``in_swing_mv`` is the swing that reaches ``ckp``, and
+``duty_pct`` is the duty of the ``cml2cmos`` output over two periods.
+
+Corners are run with ``signoff sim signoff/alcove.toml cml_div2_tb --corner
+tt --at temp=27`` (``ss --at temp=125``, ``ff --at temp=-40``), slow-cold with
+``--corner ss --at temp=-40``, fast-hot-low with ``--corner ff --at temp=125
+--at vdd=1.14``, and the passives crossings with ``signoff sim
+crossings/passives.toml cml_div2_tb --corner ss_bcs`` (``ff_wcs``).
+
+=========================== ====== ====== ====== ========= ============= ====== ======
+``cml_div2_tb``             tt     ss     ff     ss, -40 C ff, 125 C,    ss,    ff,
+                                                           1.14 V        bcs    wcs
+=========================== ====== ====== ====== ========= ============= ====== ======
+fout_mhz                    1920   1920   1920   1920      1920          1920   1920
+in_swing_mv                 501    324    508    327       320           321    510
+swing_mv (min 300)          520    384    549    444       354           377    506
+current_ma (budget 1.2)     0.697  0.564  0.757  0.624     0.606         0.638  0.607
+outp - outn in reset (mV)   -1109  -1041  -1168  -1059     -1032         -1024  -1180
+release_to_edge_ps          305    320    293    311       305           301    315
+div_duty_pct                50.1   50.3   49.9   50.4      50.0          50.1   50.1
+duty_pct (45 to 55)         51.8   51.9   51.2   54.3      50.3          50.7   54.2
+cmos_low_mv, cmos_high_mv   -60,   -55,   -61,   -71,      -45,          -57,   -58,
+                            1278   1213   1341   1232      1199          1216   1336
+tspc_mhz                    955    956    958    954       959           959    952
+CPU (s)                     20.0   18.4   19.3   18.8      18.4          20.5   19.9
+=========================== ====== ====== ====== ========= ============= ====== ======
+
+The reset rows give the largest ``outp - outn`` in the last nanosecond before
+the release (the smallest is 17 to 36 mV further negative). The current
+includes the replica's and the mirror's 40 uA and excludes the 20 uA into
+``ibias``. CPU is the user time of the ``signoff sim`` command from ``time``.
+At tt, ss, ff and slow-cold the command also makes a second run at 1.14 V for
+the fast-hot-low row and took 36.7 to 39.9 s, which is halved in the table.
+
+``cml2cmos_tb`` drives ``cml2cmos`` with a sine at 1.92 GHz behind the
+divider's loads, high level at vdd, at the smallest divider swing of
+each supply from the table above (520 mV at 1.2 V, 350 mV at 1.14 V, 506 mV
+at 1.26 V) behind 2 kohm, and loads it with the first TSPC stage. It then steps the swing
+down (300, 250, 225, 200, 175, 150 and 100 mV, 8 ns each) and prints as
+``sens_mv`` the smallest step above which every step gave a rail-to-rail
+output (within 10% of each rail) with 45 to 55% duty. The commands are those
+of ``cml_div2_tb`` with the deck's name.
+
+=========================== ====== ====== ====== ========= ============= ====== ======
+``cml2cmos_tb``             tt     ss     ff     ss, -40 C ff, 125 C,    ss,    ff,
+                                                           1.14 V        bcs    wcs
+=========================== ====== ====== ====== ========= ============= ====== ======
+duty_pct (45 to 55)         50.5   50.3   50.2   50.6      49.7          50.0   FFWCS_DUTY
+delay_ps                    211    285    167    284       194           267    FFWCS_DELAY
+swing_mv                    1337   1266   1401   1301      1244          1271   FFWCS_SWING
+rise_ps / fall_ps           39.9 / 62.0 / 27.4 / 56.8 /    34.9 / 39.3   58.8 / FFWCS_EDGE
+                            38.8   52.5   28.7   47.9                    49.3
+current_ma                  0.227  0.205  0.248  0.207     0.230         0.219  FFWCS_CURRENT
+sens_mv                     100    100    100    150       100           100    FFWCS_SENS
+CPU (s)                     78     75     71     71        75            75     FFWCS_CPU
+=========================== ====== ====== ====== ========= ============= ====== ======
+
+At slow-cold the 100 mV step gave no rail-to-rail output (0.54 V low), and
+the 150 mV step 53.1% duty. At every other point 100 mV was the smallest step
+tried and passed. The divider's smallest swing (354 mV at fast-hot-low, 462 mV
+at slow-cold) is 2.4 times ``sens_mv`` or more, and the 300 mV minimum of the
+swing rows is 2 times the worst ``sens_mv``.
+
+.. list-table:: fbdiv_tb.sp and refdiv_tb.sp
    :header-rows: 1
 
    * - Figure
@@ -94,78 +180,6 @@ peak-to-peak, edges 20 to 80%.
      - tt
      - ss
      - ff
-   * - fout_mhz
-     - 1920
-     - 1919.9
-     - 1920.2
-     - 1919.9
-   * - in_swing_mv
-     -
-     - 526
-     - 346
-     - 519
-   * - swing_mv
-     -
-     - 479
-     - 196
-     - 488
-   * - rise_ps / fall_ps
-     -
-     - 73.5 / 52.4
-     - 69.4 / 55.1
-     - 70.2 / 48.0
-   * - current_ma
-     - 1.2
-     - 1.14
-     - 0.74
-     - 1.26
-   * - outp - outn in reset (mV)
-     - < 0
-     - -1010 to -1041
-     - -904 to -922
-     - -1073 to -1111
-   * - release_to_edge_ps
-     -
-     - 322
-     - 328
-     - 313
-
-At ss the divider still divides, with 196 mV of swing, because its current
-follows the clock swing, which is 360 mV there.
-
-.. list-table:: cml2cmos_tb.sp (cml_div2-like source through 820 ohm, first TSPC stage as load), fbdiv_tb.sp and refdiv_tb.sp
-   :header-rows: 1
-
-   * - Figure
-     - Target
-     - tt
-     - ss
-     - ff
-   * - cml2cmos duty_pct
-     - 45 to 55
-     - 50.9
-     - 50.5
-     - 50.4
-   * - cml2cmos delay_ps
-     -
-     - 153
-     - 206
-     - 118
-   * - cml2cmos swing_mv
-     -
-     - 1266
-     - 1237
-     - 1325
-   * - cml2cmos rise_ps / fall_ps
-     -
-     - 52.2 / 44.6
-     - 81.0 / 71.5
-     - 34.3 / 35.7
-   * - cml2cmos current_ma
-     -
-     - 0.176
-     - 0.153
-     - 0.194
    * - fbdiv fout_mhz
      - 240
      - 240.0
@@ -198,12 +212,20 @@ follows the clock swing, which is 360 mV there.
      - 0.0089
 
 The fbdiv and refdiv rows are from the earlier runner and were not rerun.
-At tt, cml2cmos, fbdiv and refdiv draw 0.256 mA together (0.176 + 0.071 +
+At tt, cml2cmos, fbdiv and refdiv draw 0.307 mA together (0.227 + 0.071 +
 0.0085) against 0.8 mA. The bias current into each ``ibias`` pin is not
 included.
 
 Open issues
 -----------
+
+``cml_div2`` loads the divide-by-two more than before. With the present
+divider ``div2_range_tb`` at fast-hot-low gives DIV2_FHL, against 0.18% and
+416 mV with the earlier divider. The ``vco``, ``lock``, ``div2_kick_tb`` and
+``wakeup_tb`` benches carry the same load and were not rerun with it. The
+``cml2cmos`` duty 6 ns after the release reaches DUTY_SC at slow-cold and
+DUTY_FFWCS with ff transistors and wcs passives, close to the 55% limit,
+while it settles towards 51.6%.
 
 ``cml_buf`` misses its edge target at every corner and its current budget at
 tt and ff. Driven at the divider's own swing, it gives 299 mV at ss and
@@ -243,6 +265,81 @@ cml_div2 at ss
    stalled near balance. A 64 um tail with the clock biased at 0.9 V failed
    at tt instead (3345 MHz, 2.15 mA). The tail was removed and the clock pairs
    biased from the bias diode, which divides correctly at all three corners.
+
+cml_div2 in the lock bench's chain at ss
+   A rerun of the lock bench's fit deck at ss with the feedback nodes saved
+   showed I dividing at 3.85 GHz with about 375 mV of near-sinusoidal swing
+   around 0.85 V, ``cml_div2`` dividing with only 65 mV around 0.98 V, and
+   ``cml2cmos`` sitting between 0.45 and 0.55 V, so no feedback edge followed
+   the TSPC release. Without a tail the clock pairs set the current, which
+   followed the clock swing (0.74 mA at ss against 1.14 mA at tt in
+   ``cml_div2_tb``, 196 mV of swing from a 360 mV square with 30 ps edges).
+   The crossings showed no division with ss transistors and bcs passives and
+   at fast-hot-low. Each latch now has a mirrored tail, the clock pairs are
+   biased from a replica, and the deck drives the divider with a sine.
+
+First tail, 8 um clock pairs
+   With a 25:1 tail per latch, 8 um clock pairs and 6 um by 6 um coupling
+   capacitors, ``cml_div2_tb`` at ss gave 25 mV of swing at 0.88 mA and no
+   division. Only 263 mV of the 336 mV at ``ckp`` reached the clock gates,
+   and the 8 um pairs, in triode with the tail node at 0.18 V, needed more to
+   steer the tail. With 24 um pairs and 12 um by 12 um capacitors the
+   divider swung 266 mV at ss with 820 ohm loads, 395 mV with 1.1 kohm, and
+   drew 1.236 mA at ff against 1.2 mA. A 22:1 tail with 1.24 kohm loads then
+   gave 354 to 552 mV at every corner and crossing within 1.12 mA.
+
+Load on the divide-by-two
+   The 24 um version failed ``div2_range_tb`` at fast-hot-low (``signoff sim
+   signoff/alcove.toml div2_range_tb --corner ff --at temp=125 --at
+   vdd=1.14``): I did not divide at 8.9 GHz (50% period error, 61 mV of
+   swing), where the earlier divider with 8 um pairs and 55 fF gave 0.18% and
+   416 mV in the same run. About 215 fF in series with 24 um of gate loads
+   each I and Q output with some 30 fF, against about 10 fF before, and at
+   ss only 294 mV of the 375 mV source reached ``ckp`` (336 mV before). The
+   clock pairs were cut to 16 um and the capacitors to 9 um by 9 um, with
+   15:1 tails and 2 kohm loads for the same swing at half the current. A
+   12 um version (7 um capacitors, 11:1 tails, 3.1 kohm) gave 350 mV at
+   fast-hot-low but 1.66% at 8.9 GHz in the same ``div2_range_tb`` run, and
+   was not kept.
+
+cml2cmos sensitivity
+   A sweep added to ``cml2cmos_tb`` showed the earlier cml2cmos (2 um
+   mirror, 1 um by 0.5 um self-biased inverter, one output inverter) rail to
+   rail only from 300 mV at ss and at slow-cold. At 250 mV its output
+   reached 1.02 V at ss, and its duty was 55.8% at slow-cold. The self-biased
+   inverter gained only about 1.25 at 1.92 GHz at ss. Doubling the amplifier
+   (10 um tail, 8 um pair, 4 um mirror) did not help (1.12 V high at 300 mV
+   at ss), because its capacitance grew with its current. A pseudo-differential
+   chain of self-biased inverters without the amplifier gave 56.7% duty at
+   300 mV at ss and no output at slow-cold, where an inverter at mid-rail has
+   almost no overdrive. A 2 um by 1 um self-biased inverter with three
+   2 um by 1 um inverters after it reached 100 mV at ss and 225 mV at
+   slow-cold, limited by duty. A 160 uA tail made slow-cold worse (300 mV),
+   and a 4 um mirror, which makes both edges of the amplifier's output
+   alike, brought slow-cold to 150 mV.
+
+Duty after the reset's release
+   With the earlier cml2cmos, the duty at slow-cold measured 4 ns after the
+   divider's release was 59.6%, and 53.5% 6 ns after. During the reset the
+   divider's output stands still and the feedback resistor centres the
+   inverter on one level, so the AC coupling must recover after the release.
+   With the 24 um divider and the present cml2cmos, a 16 ns run of the deck
+   at slow-cold gave 54.6% 6 ns after the release and 51.6% 11 ns after,
+   while the divider's own output stayed at 50.1%. The deck measures from
+   6 ns after the release. The TSPC stages count rising edges only, so this
+   does not change the division.
+
+ngspice comparison operators
+   The first sensitivity sweep judged every step as passing. In the control
+   language ``>`` redirects output, so ``let ok = a > b`` wrote a file and
+   set ``ok`` to ``a``. The deck uses ``gt``, ``lt`` and ``and``.
+
+cml2cmos duty and delay measurements
+   At ss the old ``cml2cmos_tb`` gave -46% duty and 25 ps of delay, because
+   its rise and fall searches started at the same time and the first edge
+   found could be a falling one, and the delay paired an input edge with the
+   output edge of the one before. Each edge is now searched from the one
+   before it, and each output edge after its own input edge.
 
 Duty measurements
    ``cml2cmos_tb.sp`` at tt first failed every measurement because ``vdd`` in
