@@ -156,20 +156,20 @@ of ``cml_div2_tb`` with the deck's name.
 ``cml2cmos_tb``             tt     ss     ff     ss, -40 C ff, 125 C,    ss,    ff,
                                                            1.14 V        bcs    wcs
 =========================== ====== ====== ====== ========= ============= ====== ======
-duty_pct (45 to 55)         50.5   50.3   50.2   50.6      49.7          50.0   FFWCS_DUTY
-delay_ps                    211    285    167    284       194           267    FFWCS_DELAY
-swing_mv                    1337   1266   1401   1301      1244          1271   FFWCS_SWING
-rise_ps / fall_ps           39.9 / 62.0 / 27.4 / 56.8 /    34.9 / 39.3   58.8 / FFWCS_EDGE
-                            38.8   52.5   28.7   47.9                    49.3
-current_ma                  0.227  0.205  0.248  0.207     0.230         0.219  FFWCS_CURRENT
-sens_mv                     100    100    100    150       100           100    FFWCS_SENS
-CPU (s)                     78     75     71     71        75            75     FFWCS_CPU
+duty_pct (45 to 55)         50.4   50.2   50.1   50.5      49.6          49.9   50.1
+delay_ps                    212    287    168    286       195           269    186
+swing_mv                    1337   1266   1402   1301      1244          1271   1395
+rise_ps / fall_ps           39.9 / 62.0 / 27.5 / 56.8 /    34.9 / 39.3   58.7 / 29.0 /
+                            38.8   52.5   28.7   47.9                    49.3   30.3
+current_ma                  0.227  0.205  0.248  0.207     0.230         0.219  0.223
+sens_mv                     100    100    100    150       100           100    100
+CPU (s)                     78.6   75.8   66.9   71.7      68.7          72.8   65.8
 =========================== ====== ====== ====== ========= ============= ====== ======
 
-At slow-cold the 100 mV step gave no rail-to-rail output (0.54 V low), and
-the 150 mV step 53.1% duty. At every other point 100 mV was the smallest step
-tried and passed. The divider's smallest swing (354 mV at fast-hot-low, 462 mV
-at slow-cold) is 2.4 times ``sens_mv`` or more, and the 300 mV minimum of the
+At slow-cold the 100 mV step gave no rail-to-rail output (0.68 V low), and
+the 150 mV step 53.8% duty. At every other point 100 mV was the smallest step
+tried and passed. The divider's smallest swing (354 mV at fast-hot-low, 444 mV
+at slow-cold) is 2.9 times ``sens_mv`` or more, and the 300 mV minimum of the
 swing rows is 2 times the worst ``sens_mv``.
 
 .. list-table:: fbdiv_tb.sp and refdiv_tb.sp
@@ -220,12 +220,18 @@ Open issues
 -----------
 
 ``cml_div2`` loads the divide-by-two more than before. With the present
-divider ``div2_range_tb`` at fast-hot-low gives DIV2_FHL, against 0.18% and
-416 mV with the earlier divider. The ``vco``, ``lock``, ``div2_kick_tb`` and
-``wakeup_tb`` benches carry the same load and were not rerun with it. The
-``cml2cmos`` duty 6 ns after the release reaches DUTY_SC at slow-cold and
-DUTY_FFWCS with ff transistors and wcs passives, close to the 55% limit,
-while it settles towards 51.6%.
+divider, ``signoff sim signoff/alcove.toml div2_range_tb --corner ff --at
+temp=125 --at vdd=1.14`` gives 0.90% of period error and 176 mV of swing at
+8.9 GHz (limits 1% and 150 mV), against 0.18% and 416 mV with the earlier
+divider in the same run. At slow-cold (``--corner ss --at temp=-40``) it gives
+8.87% at 8.9 GHz and one failed check. The earlier divider gave 7.85% there in
+CI run 1, and this deck was not run with it here. The ``vco``, ``lock``,
+``div2_kick_tb`` and ``wakeup_tb`` benches carry the same load and were not
+rerun with it.
+
+The ``cml2cmos`` duty 6 ns after the release is 54.3% at slow-cold and 54.2%
+with ff transistors and wcs passives, close to the 55% limit. In a longer run
+of the 24 um version at slow-cold it settled to 51.6% 11 ns after the release.
 
 ``cml_buf`` misses its edge target at every corner and its current budget at
 tt and ff. Driven at the divider's own swing, it gives 299 mV at ss and
