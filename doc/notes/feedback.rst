@@ -143,12 +143,12 @@ includes the replica's and the mirror's 40 uA and excludes the 20 uA into
 At tt, ss, ff and slow-cold the command also makes a second run at 1.14 V for
 the fast-hot-low row and took 36.7 to 39.9 s, which is halved in the table.
 
-``cml2cmos_tb`` drives ``cml2cmos`` with a sine at 1.92 GHz behind the
-divider's loads, high level at vdd, at the smallest divider swing of
-each supply from the table above (520 mV at 1.2 V, 350 mV at 1.14 V, 506 mV
-at 1.26 V) behind 2 kohm, and loads it with the first TSPC stage. It then steps the swing
-down (300, 250, 225, 200, 175, 150 and 100 mV, 8 ns each) and prints as
-``sens_mv`` the smallest step above which every step gave a rail-to-rail
+``cml2cmos_tb`` drives ``cml2cmos`` with a sine at 1.92 GHz through 2 kohm
+like the divider's loads, with its high level at vdd, at the smallest divider
+swing of each supply from the table above (520 mV at 1.2 V, 350 mV at 1.14 V,
+506 mV at 1.26 V), and loads it with the first TSPC stage. It then steps the
+swing down (300, 250, 225, 200, 175, 150 and 100 mV, 8 ns each) and prints as
+``sens_mv`` the smallest step down to which every step gave a rail-to-rail
 output (within 10% of each rail) with 45 to 55% duty. The commands are those
 of ``cml_div2_tb`` with the deck's name.
 
