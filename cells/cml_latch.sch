@@ -72,8 +72,8 @@ T {data pair} -120 -200 0 0 0.4 0.4 {}
 T {cross-coupled} 200 -290 0 0 0.4 0.4 {}
 T {6u: switches fully with 0.3 V of swing} -120 -175 0 0 0.2 0.2 {}
 T {6u: as the data pair, loop gain above 1} 200 -230 0 0 0.2 0.2 {}
-T {reset} -520 -190 0 0 0.4 0.4 {}
-T {4u: holds qp low against the tail} -520 -165 0 0 0.2 0.2 {}
+T {reset} -430 -195 0 0 0.4 0.4 {}
+T {4u: holds qp low against the tail} -430 -170 0 0 0.2 0.2 {}
 T {off, matches M8 on qn} 860 -200 0 0 0.2 0.2 {}
 N 0 -220 0 -160 {lab=track}
 N 0 -160 200 -160 {lab=track}
