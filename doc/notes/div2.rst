@@ -34,23 +34,67 @@ Bias
 ``div2_bias`` makes both levels from the 20 uA of ``ibias``, so the tails and
 the loads follow one reference.
 
-* M1 (1.2 um) sinks the 20 uA, and M2 (four times M1) mirrors 80 uA through
-  the PMOS mirror M10/M11 into the diode M13 (four times M1), whose gate is
-  ``vbias``. M9, M10 and the tail legs are mirrors of it with the clock on
-  their gates, in the same ratio to M13 as they had to M1. The 80 uA charges
-  the tail gates (about 1 pF with their coupling capacitors) within about
-  8 ns of ``en`` rising, where the 20 uA alone took about 30 ns.
+* M1 (1.2 um) sinks the 20 uA, and its gate is ``vbias`` once the divider
+  has settled. M9, M10 and the tail legs of the latches are mirrors of M1
+  with the clock on their gates.
 * M7 (2.4 um, twice M1) mirrors 40 uA into the PMOS diode M8 (2.5 um), whose
-  gate is ``pbias``. The tracking loads and the duty legs are then PMOS mirrors of
-  M8 with the clock on their gates, and M1/M4 are mirrors of M8 without it. ``pbias`` follows the PMOS threshold over process, supply and
+  gate is ``pbias``. The tracking loads and the duty legs are then PMOS
+  mirrors of M8 with the clock on their gates, and M1/M4 are mirrors of M8
+  without it. ``pbias`` follows the PMOS threshold over process, supply and
   temperature, and it is a low-impedance node (1/g_m of M8, about 3 kohm,
   with C2 of 600 fF).
 
-When ``en`` is low, M12 opens the mirror, M3 pulls ``vbias`` to vss, M6 opens the diode and M9 pulls
-``pbias`` to vss. The tails are then off and the loads fully on, so every
-output rests at vdd and no static path is left. At the enable edge the loads
-start strong and the tails come up with ``vbias``, so the latch passes through
-states with weak tails and strong loads, never the reverse.
+The tail gates and their coupling capacitors hold about 1 pF on ``vbias``,
+which the 20 uA of M1 alone charges in about 30 ns. For the first 20 ns
+after ``en`` rises a boost drives ``vbias`` instead:
+
+* M2 (four times M1) mirrors 80 uA through the PMOS mirror M10/M11
+  (16 um / 0.26 um) into the diode M13 (four times M1) on ``vbias``. M1's
+  own gate is a small node and settles within a nanosecond.
+* The timer R1 (85 kohm) and C3 (290 fF) delays ``en``, and four inverters
+  square the ramp into ``boost`` and ``settled``. ``boost`` is high while
+  C3 charges.
+* When ``settled`` rises, M14 stops M2, M15 turns the PMOS mirror off, M16
+  takes M13 off ``vbias``, and the transmission gate M26/M27 joins
+  ``vbias`` to M1's gate. The boost then draws no current.
+
+A transient deck with the ``bias`` block and the whole divider on it (no
+clock, ``en`` rising at 0.5 ns, ``signoff sim`` at each corner) gives:
+
+=================================== ====== ====== ====== =========
+Figure                              tt     ss     ff     ss, -40 C
+=================================== ====== ====== ====== =========
+``vbias`` within 10 mV (ns)         12.9   18.4   8.6    23.6
+hand-over after ``en`` (ns)         19.3   24.0   15.5   23.7
+boost level against settled (mV)    -1.5   -4.9   +5.3   -11.4
+``vbias`` 5 ns after hand-over (mV) -1.7   -3.3   +0.3   -7.8
+``vbias`` peak at hand-over (mV)    +39.6  +35.0  +44.4  +32.4
+tracking tail gate peak (mV)        0.0    -2.6   +5.4   -8.2
+``pbias`` dip at hand-over (mV)     -49.5  -39.9  -62.3  -25.5
+=================================== ====== ====== ====== =========
+
+The boost level is low at the slow corners because M2 and M11 work at lower
+drain voltages than M1 and M10 (see the design notes), so the boost stops
+before the range of the divider depends on it. The peak at the hand-over
+comes from M16 cutting M13 some 0.1 ns before M11 stops. It lasts under a
+nanosecond and sits on ``vbias`` alone (C1 and the drains, about 0.2 pF),
+because the tail gates hang behind their 16 kohm resistors. The tracking
+tail gate rises at most 5.4 mV above its settled level (ff, where the boost
+level is already 5.3 mV high), and ``pbias`` dips, which makes the loads
+stronger, so the hand-over keeps the order of weak tails and strong loads.
+At slow-cold ``vbias`` is still 2.4 mV below M1's gate 35 ns after the
+hand-over, because the 2 um transmission gate conducts poorly there. In the
+settled state ``vbias`` is M1's gate, as it was before the boost existed,
+and every deck that starts with ``en`` high begins from that state. An
+operating-point deck read it within 0.12 mV of the bias without boost at
+all seven corners and crossings.
+
+When ``en`` is low, M12 opens the mirror, M3 pulls ``vbias`` to vss, M17
+empties C3, M6 opens the diode M8 and M9 pulls ``pbias`` to vss. The tails
+are then off and the loads fully on, so every output rests at vdd and no
+static path is left. At the enable edge the loads start strong and the
+tails come up with ``vbias``, so the latch passes through states with weak
+tails and strong loads, never the reverse.
 
 Ports
 -----
@@ -212,52 +256,63 @@ two input periods and the largest step between successive periods. It fails a
 case above 1% or below 150 mV of swing at I. The clock amplitude is the one
 reached at ``ckp``.
 
-Each row is one run of ``signoff sim CONFIG div2_range_tb --corner CORNER``
-on a configuration copy that holds the seven corners and crossings with
-their own names and no rows, because the rows' crossings make ``signoff sim``
-start a second run beside each corner. Its corners are those of
-``signoff/alcove.toml`` and the two passives crossings.
+The table holds the runs of the present bias (boost with hand-over). The
+five rows of ``signoff/alcove.toml`` come from ``signoff sim
+signoff/alcove.toml div2_range_tb`` with ``--corner tt --at temp=27``,
+``--corner ss --at temp=125``, ``--corner ff --at temp=-40``, ``--corner ss
+--at temp=-40`` and ``--corner ff --at temp=125 --at vdd=1.14``, and the two
+passives rows from ``signoff sim crossings/passives.toml div2_range_tb
+--corner ss_bcs`` and ``--corner ff_wcs``. Because the rows' crossings make
+``signoff sim`` start a second run beside each of the first four, their CPU
+time counts both runs. Each second run also had no failed check.
 
 ==================== ======== ======== ======== ======== ====== =========
 Corner               ck (mV)  6.6 GHz  8.9 GHz  swing    failed CPU (s)
                      6.6/8.9  err, %   err, %   6.6/8.9
 ==================== ======== ======== ======== ======== ====== =========
-tt                   416/372  0.01     0.04     761/517  0      45
-ss                   421/378  0.02     0.16     570/349  0      40
-ff                   413/368  0.01     0.03     888/632  0      40
-ss, -40 C            412/367  0.02     0.60     686/444  0      46
-ff, 125 C, 1.14 V    419/377  0.02     0.21     607/428  0      45
-ss, bcs passives     424/382  0.02     0.11     563/380  0      44
-ff, wcs passives     409/361  0.02     0.09     875/561  0      42
+tt                   417/372  0.01     0.04     758/512  0      87
+ss                   421/378  0.01     0.15     567/344  0      90
+ff                   413/368  0.01     0.03     886/628  0      88
+ss, -40 C            412/367  0.01     0.55     684/442  0      91
+ff, 125 C, 1.14 V    419/377  0.02     0.20     605/424  0      46
+ss, bcs passives     424/383  0.02     0.13     560/376  0      50
+ff, wcs passives     409/361  0.02     0.10     873/559  0      44
 ==================== ======== ======== ======== ======== ====== =========
 
-The largest step between successive periods is 1.9 ps at slow-cold 8.9 GHz
-and at most 0.52 ps elsewhere. The slow-cold case holds the least margin.
-Before the present latch three cases failed (ss 2.05% and fast-hot-low
-1.15% at 8.9 GHz, ss with bcs passives 2.87% at 6.6 GHz), see the design
-notes.
+The largest step between successive periods is 1.77 ps at slow-cold 8.9 GHz
+and at most 0.49 ps elsewhere. The slow-cold case holds the least margin.
+With the 80 uA mirror that fed ``vbias`` at every moment, the same case gave
+7.85% (see the design notes). Before the present latch three cases failed
+(ss 2.05% and fast-hot-low 1.15% at 8.9 GHz, ss with bcs passives 2.87% at
+6.6 GHz).
 
 ``wakeup_tb`` (``signoff sim signoff/alcove.toml wakeup_tb --corner CORNER``):
 
 ==================== ====== ====== ======
 Figure               tt     ss     ff
 ==================== ====== ====== ======
-osc_mhz              7726.1 7922.9 7540.6
-osc_start_ns         64.9   76.7   57.8
-divide_ns            78.4   90.8   65.7
-i_peak_final_mv      585    232    767
-CPU time (s)         614    526    535
+osc_mhz              7712.2 7870.6 7530.3
+osc_start_ns         4.75   6.53   3.82
+divide_ns            42.8   51.4   37.4
+i_peak_final_mv      582    296    759
+CPU time (s)         403    391    421
 ==================== ====== ====== ======
 
-I divides 13.5 ns, 14.1 ns and 7.9 ns after the tank reaches 90% of its
-swing. Most of ``divide_ns`` is the oscillator's start, so the 100 ns of
-``div2_wakeup`` leaves 9 ns of margin at ss.
+The hand-over of the bias falls at about 20 ns, inside the time that the
+divider needs to leave its balanced state, and the figures match those of
+the 80 uA mirror (42.8, 50.9 and 36.9 ns in the clean-clone CI run). Most of
+``divide_ns`` is now the escape from the balanced state after the tank has
+reached its swing, and the 100 ns of ``div2_wakeup`` leaves 49 ns of margin
+at ss.
 
 ``div2_kick_tb`` starts the divider balanced at 7.68 GHz and full swing and
 prints the time until I divides (``escape_ns``, the worst of the three code
 sets), from ``signoff sim signoff/alcove.toml div2_kick_tb --corner CORNER``,
 with ``--at temp=-40`` for slow-cold and ``--at temp=125 --at vdd=1.14`` for
-fast-hot-low:
+fast-hot-low. The tt, ss and ff columns are runs of the present bias. The
+slow-cold and fast-hot-low columns were run with the bias before the boost
+and were not repeated. The deck starts with ``en`` high, where the present
+bias is the same at DC.
 
 ======================== ====== ====== ====== ========= =============
 Figure                   tt     ss     ff     ss, -40 C ff, 125 C,
@@ -268,8 +323,8 @@ balanced level (mV)      1097   1039   1156   1025      1049
 escape, centre (ns)      1.35   2.39   1.09   1.09      4.99
 escape, codes 0 (ns)     0.70   0.95   0.56   0.96      2.51
 escape, full codes (ns)  0.56   1.09   0.56   0.57      2.12
-I peak, centre (mV)      433    279    530    410       250
-CPU time (s)             140    120    142    133       139
+I peak, centre (mV)      439    285    535    410       250
+CPU time (s)             137    136    125    133       139
 ======================== ====== ====== ====== ========= =============
 
 Fast-hot-low misses the 4 ns of ``div2_balanced_escape`` at centre codes
@@ -280,8 +335,9 @@ wake-up at ss. The latch before this change, in the same deck at ss, took
 exactly as long as fast-hot-low takes now, and that latch stayed balanced in
 the wake-up at ss. Fast-hot-low is therefore the corner with the least
 margin. In ``wakeup_tb`` there (``--corner ff --at temp=125 --at vdd=1.14``)
-I still divides at 80.6 ns, 15.0 ns after the tank reaches 90% of its swing
-at 7629 MHz, in 566 CPU seconds.
+I divided at 80.6 ns, 15.0 ns after the tank reached 90% of its swing at
+7629 MHz, in 566 CPU seconds, with the oscillator's earlier slow start and
+the bias before the boost. That run was not repeated.
 
 Design notes
 ------------
@@ -452,15 +508,61 @@ Bias too slow for the oscillator's fast start
   the enable: ``vbias`` was the gate of M1 itself, so the 20 uA reference had
   to charge the tail gates and their coupling capacitors (about 1 pF) alone,
   which takes about 30 ns. With the oscillator's old start at about 60 ns
-  this had been hidden. ``vbias`` now comes from its own diode M13 fed with
-  80 uA by a mirror that ``en`` switches (M2, M10, M11, M12), which costs
-  160 uA more while enabled. The wake-up then divided at tt, ss and ff, but
-  in the clean-clone CI run of commit 1739196 the range deck at slow-cold
-  gave a 7.85% period error at 8.9 GHz, where the earlier bias gave 0.60%.
-  Slow-cold was already the thinnest margin, and a mirror error at -40 C
-  that leaves the tails a little weaker is the likely cause. It has not been
-  traced yet, and the row ``div2_range_slow_cold`` stands in
-  ``signoff/pending``.
+  this had been hidden. ``vbias`` then came from its own diode M13 fed with
+  80 uA by a mirror that ``en`` switched (M2, M10, M11, M12), which cost
+  160 uA more while enabled. The wake-up divided at tt, ss and ff, but in
+  the clean-clone CI run of commit 1739196 the range deck at slow-cold gave
+  a 7.85% period error at 8.9 GHz, where the earlier bias gave 0.60%. See
+  the next note.
+
+Slow-cold range lost to the boost mirror's ratio error
+  An operating-point deck with two ``bias`` blocks, one feeding the 80 uA
+  mirror bias and one the bias with ``vbias`` on M1's gate, read ``vbias``
+  and a copy of the tail M9 (18 um, drain held at 0.3 V) and of a load (6 um,
+  drain at 0.6 V) on each:
+
+  ========================= ====== ====== ====== ========= ============ ======== ========
+  Figure                    tt     ss     ff     ss, -40 C ff, 125 C,   ss, bcs  ff, wcs
+                                                           1.14 V
+  ========================= ====== ====== ====== ========= ============ ======== ========
+  ``vbias``, M1's gate (mV) 590.2  585.0  572.6  667.0     475.3        601.2    552.4
+  ``vbias``, mirror (mV)    581.8  570.4  572.9  648.9     478.0        581.9    556.5
+  tail copy, M1 (uA)        304    264    324    278       286          310      254
+  tail copy, mirror (uA)    276    226    325    221       294          256      267
+  load copy, M1 (uA)        136    111    152    105       136          132      120
+  load copy, mirror (uA)    123    95     152    82        139          108      126
+  ========================= ====== ====== ====== ========= ============ ======== ========
+
+  At slow-cold the mirror left the tails 21% and the loads 22% weaker than
+  the earlier bias. M2's drain sat at 0.39 V against M1's 0.67 V, and M11's
+  source-drain voltage was 0.42 V against M10's 0.68 V (M12 dropped 74 mV at
+  160 uA). Both differences lower the current of short-channel devices in
+  the same direction, and both grow as the supply falls and the thresholds
+  rise. At ff they cancel, which is why fast-hot-low still divided. A
+  cascode that held M2's drain at M1's V_GS would need about 0.6 V + 0.1 V
+  below M10's gate, which leaves M10 less than its threshold at 1.14 V.
+
+  The 80 uA is now only a start-up boost. A timer (R1, C3 and four
+  inverters) ends it 20 ns after the enable, and a transmission gate then
+  joins ``vbias`` to M1's gate, so the settled bias is the earlier one. The
+  mirror devices went to 16 um (M10/M11) and 8 um (M12), which raises M2's
+  drain and brings the boost level within 8 mV of M1's at slow-cold. Three
+  hand-overs were tried in a transient copy of the bias with the whole
+  divider on it and no clock, at tt and slow-cold. With M13 cut a few
+  inverter delays after the mirror stopped, ``vbias`` dipped 18 and 28 mV
+  below its final value and took 15 ns to recover. With M11 feeding M13 on a
+  node of its own that a switch joined to ``vbias``, the switch's
+  resistance at slow-cold (gate 0.5 V above the node) left ``vbias`` 66 mV
+  low at the hand-over. Stopping M2, the PMOS mirror and M13 on the same
+  edge gives the peak of under a nanosecond listed in the bias section,
+  which the tail gates do not see. That one was kept. M15 at 12 um instead
+  of 4 um lowered the peak at ff only from 44 to 42 mV. The boost also
+  stopped drawing 160 uA once settled.
+
+  With the change, ``div2_range_tb`` divides at all seven corners and
+  crossings (0.55% at slow-cold 8.9 GHz), and ``wakeup_tb``,
+  ``div2_kick_tb`` and ``div2_tb`` pass at tt, ss and ff. The results
+  section lists the runs.
 
 Faster load-gate bias tried and dropped
   With R3 cut from 16 to 4 kohm, the load gates settled 2.5 ns after the
