@@ -141,8 +141,8 @@ C {lab_pin.sym} 40 300 0 0 {name=l39 lab=settled}
 C {lab_pin.sym} 80 300 2 0 {name=l40 lab=vss}
 C {lab_pin.sym} 180 300 0 0 {name=l41 lab=boost}
 C {lab_pin.sym} 220 300 2 0 {name=l42 lab=vdd}
-T {2u: small charge at the hand-over,} 260 380 0 0 0.2 0.2 {}
-T {vbias joins M1 within a few ns} 260 400 0 0 0.2 0.2 {}
+T {2u: little charge into vbias and ibias} 260 380 0 0 0.2 0.2 {}
+T {when it closes} 260 400 0 0 0.2 0.2 {}
 T {enable inverter} -640 230 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 300 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 400 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -174,8 +174,8 @@ N -500 610 -500 610 {lab=x}
 C {lab_pin.sym} -540 640 0 0 {name=l49 lab=en_b}
 C {lab_pin.sym} -500 670 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} -500 640 2 0 {name=l51 lab=vss}
-T {85 k, 290 fF: hand-over 20 ns after en,} -760 720 0 0 0.2 0.2 {}
-T {well after vbias settles (about 10 ns)} -760 740 0 0 0.2 0.2 {}
+T {85 k, 290 fF: hand-over 15 to 24 ns after en,} -760 720 0 0 0.2 0.2 {}
+T {after the boost has brought vbias up} -760 740 0 0 0.2 0.2 {}
 T {M17 empties C3 with en low} -560 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 560 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 660 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
