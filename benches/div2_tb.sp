@@ -2,6 +2,7 @@ div2 testbench: 7.68 GHz oscillator drive, trim ranges and sizing checks
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include build/cells/bias.spice
 .include build/cells/div2_latch.spice
 .include build/cells/div2_bias.spice
 .include build/cells/div2_inv.spice
@@ -19,7 +20,23 @@ div2 testbench: 7.68 GHz oscillator drive, trim ranges and sizing checks
 vdd vdd 0 {vdd}
 vss vss 0 0
 vdut vdd vdd_dut 0
-ibias vdd ibias 20u
+
+* bias block; the divider takes ibias_div2, the load probe's bias takes ibias_c2c,
+* and the outputs without a load here sink into diodes of their loads' size
+ven_bias en_bias_src 0 {vdd}
+ren_bias en_bias_src en_bias 1k
+xbias en_bias ibias_cp ibias_vtmon ibias_vco ibias ibias_bufi ibias_bufq ibias_cmldiv ibias_cmldum ibias_probe ibias_iqdet vmid vdd vss bias
+xd_cp ibias_cp ibias_cp vss vss sg13_lv_nmos w=2u l=1u
+xd_vtmon ibias_vtmon ibias_vtmon vss vss sg13_lv_nmos w=2u l=1u
+xd_vco ibias_vco ibias_vco vss vss sg13_lv_nmos w=1u l=0.26u
+xd_bufi ibias_bufi ibias_bufi vss vss sg13_lv_nmos w=1u l=0.13u
+xd_bufq ibias_bufq ibias_bufq vss vss sg13_lv_nmos w=1u l=0.13u
+xd_cmldiv ibias_cmldiv ibias_cmldiv vss vss sg13_lv_nmos w=1u l=0.13u
+xd_cmldum ibias_cmldum ibias_cmldum vss vss sg13_lv_nmos w=1u l=0.13u
+xd_iqdet ibias_iqdet ibias_iqdet vss vss sg13_lv_nmos w=2u l=0.5u ng=2
+xw_vmid vmid vss cparasitic C=20f
+xw_bdiv ibias vss cparasitic C=15f
+xw_bprobe ibias_probe vss cparasitic C=15f
 ven en 0 {vdd*en_on}
 
 * oscillator drive, 50 ohm per side stands for the tank
@@ -83,7 +100,6 @@ xwire_qn qn vss cparasitic C=5f
 * the hold source carries only the load current. Its clocks come from their
 * own copy of the drive, and its load legs are wired at the centre code
 * (16 on each side).
-ibias_probe vdd ibias_probe 20u
 xprobe_bias ibias_probe vdd probe_vbias probe_pbias vdd vss div2_bias
 vprobep probe_srcp 0 sin({vdd/2} {amp} {fin} 0 0 0)
 vproben probe_srcn 0 sin({vdd/2} {amp} {fin} 0 0 180)

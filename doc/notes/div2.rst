@@ -192,25 +192,26 @@ about 14 and overstates the margin. The escape from the balanced state is
 judged by ``div2_kick_tb`` and ``wakeup_tb`` instead.
 
 The figures below come from ``div2_tb`` at each corner
-(``signoff sim signoff/alcove.toml div2_tb --corner CORNER``).
+(``signoff sim signoff/alcove.toml div2_tb --corner CORNER``), with the
+divider and the load probe biased from the ``bias`` block.
 
 ====================== ====== ====== ====== ===========================
 Check                  tt     ss     ff     Limit
 ====================== ====== ====== ====== ===========================
-C_L (fF)               54.2   52.9   55.7
-R_on,23 (ohm)          263    340    199    < 1/(2 pi f0 C_L)
-R_on,23 limit (ohm)    660    676    643
-R_on,14 in hold (ohm)  1763   2110   1426
-``vbias`` (mV)         577    584    557
-``pbias`` (mV)         549    461    648
+C_L (fF)               54.2   52.8   55.8
+R_on,23 (ohm)          260    364    192    < 1/(2 pi f0 C_L)
+R_on,23 limit (ohm)    660    678    641
+R_on,14 in hold (ohm)  1705   2505   1294
+``vbias`` (mV)         584    579    568
+``pbias`` (mV)         540    473    635
 M10 clock share, 0     0.85   0.87   0.83
 M10 clock share, 32    0.74   0.78   0.70
-M10 clock share, 63    0.65   0.71   0.60
-g_m,56 (mS), code 32   0.62   0.54   0.68
-R_on,14 (kohm), 32     25.4   26.8   23.5
-g_m,56 R_on,14, 32     15.6   14.5   15.9   > 1
-g_m,56 R_on,14, 0      15.5   14.2   15.8   > 1
-g_m,56 R_on,14, 63     15.7   14.6   16.0   > 1
+M10 clock share, 63    0.65   0.71   0.59
+g_m,56 (mS), code 32   0.64   0.48   0.74
+R_on,14 (kohm), 32     24.4   31.8   21.2
+g_m,56 R_on,14, 32     15.5   15.4   15.6   > 1
+g_m,56 R_on,14, 0      15.4   15.2   15.4   > 1
+g_m,56 R_on,14, 63     15.6   15.5   15.7   > 1
 size order holds       yes    yes    yes
 ====================== ====== ====== ====== ===========================
 
@@ -222,34 +223,43 @@ Results
 
 All figures come from the schematic, from one run of each deck per corner
 with ``signoff sim``. ``div2_tb`` takes a 0.45 V sine at 7.68 GHz through
-50 ohm and an ideal 20 uA bias, and loads each output with a 30 fF MIM
-capacitor and 5 fF of wire in place of the CML inputs.
+50 ohm and its 20 uA from the ``bias`` block, and loads each output with a
+30 fF MIM capacitor and 5 fF of wire in place of the CML inputs.
 
 ============================== ====== ====== ====== ===========
 ``div2_tb``                    tt     ss     ff     Target
 ============================== ====== ====== ====== ===========
-I frequency (MHz)              3839.6 3839.7 3839.6 3840
-I/Q error (deg)                -0.05  -0.02  -0.06  0
+I frequency (MHz)              3839.7 3839.8 3839.7 3840
+I/Q error (deg)                -0.05  -0.03  -0.06  0
 I duty (%)                     50.01  50.02  50.01  50
-I swing, single-ended (mV)     630    438    771
-I common mode (mV)             857    884    865
-Current (mA)                   2.12   1.71   2.48   < 2.0 at tt
-I/Q error, trim_iq 0 (deg)     +6.12  +4.05  +8.33  > +3
-I/Q error, trim_iq 63 (deg)    -6.06  -4.00  -8.21  < -3
-I duty, trim_duty_i 0 (%)      45.33  46.49  44.93
-I duty, trim_duty_i 31 (%)     54.36  53.30  54.70
-Q duty, trim_duty_q 0 (%)      45.35  46.49  44.95
-Q duty, trim_duty_q 31 (%)     54.33  53.28  54.67
-Largest period step (ps)       0.002  0.002  0.004  < 1
-Off, clock running (uA)        10.0   12.4   15.1
-Off, clock stopped (uA)        0.007  0.033  0.006  leakage
+I swing, single-ended (mV)     638    437    781
+I common mode (mV)             854    875    864
+Current (mA)                   2.18   1.66   2.60   < 2.0 at tt
+I/Q error, trim_iq 0 (deg)     +6.06  +4.21  +8.23  > +3
+I/Q error, trim_iq 63 (deg)    -6.00  -4.18  -8.11  < -3
+I duty, trim_duty_i 0 (%)      45.36  46.54  45.17
+I duty, trim_duty_i 31 (%)     54.34  53.25  54.49
+Q duty, trim_duty_q 0 (%)      45.37  46.54  45.18
+Q duty, trim_duty_q 31 (%)     54.30  53.24  54.46
+Largest period step (ps)       0.002  0.002  0.003  < 1
+Off, clock running (uA)        9.98   12.4   15.1
+Off, clock stopped (uA)        0.007  0.045  0.008  leakage
 Failed checks                  0      0      0      0
-CPU time (s)                   227    298    284
+CPU time (s)                   352    317    327
 ============================== ====== ====== ====== ===========
 
-The current at tt misses its 2.0 mA target by 0.12 mA (2.03 mA before this
-change). M1/M4 now conduct through the tracking half as well, and C1 puts
-more clock on M9.
+The current at tt misses its 2.0 mA target by 0.18 mA. The same deck with
+an ideal 20 uA source and the present bias gave 2.16, 1.74 and 2.52 mA
+(``vbias`` 582, 590 and 561 mV, no failed check, 319, 299 and 293 CPU
+seconds), and the table of the bias before the boost, with the ideal source,
+held 2.12, 1.71 and 2.48 mA and ``vbias`` of 577, 584 and 557 mV. Under the
+clock ``vbias`` therefore sits about 5 mV higher with the transmission gate
+than with the earlier 0.5 um pass device, although the operating points
+agree within 0.12 mV. The cause was not traced further. With the ``bias``
+block, ``vbias`` is 2 mV higher at tt, 11 mV lower at ss and 7 mV higher at
+ff than with the ideal source, and the current follows it. Earlier, M1/M4 were made to
+conduct through the tracking half as well and C1 put more clock on M9, which
+raised the current from 2.03 mA.
 
 ``div2_range_tb`` prints the largest deviation of eight I and Q periods from
 two input periods and the largest step between successive periods. It fails a
@@ -579,7 +589,7 @@ Benches
 =================== ===========================================================
 Deck                What it runs
 =================== ===========================================================
-``div2_tb``         7.68 GHz sine drive through 50 ohm, ideal 20 uA bias,
+``div2_tb``         7.68 GHz sine drive through 50 ohm, ``bias`` block,
                     30 fF + 5 fF loads; centre, trim_iq 0 and 63, each duty
                     trim 0 and 31; period steps, regeneration at three codes,
                     size order, current with ``en`` low
