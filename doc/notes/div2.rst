@@ -45,8 +45,8 @@ the loads follow one reference.
   with C2 of 600 fF).
 
 The tail gates and their coupling capacitors hold about 1 pF on ``vbias``,
-which the 20 uA of M1 alone charges in about 30 ns. For the first 20 ns
-after ``en`` rises a boost drives ``vbias`` instead:
+which the 20 uA of M1 alone charges in about 30 ns. For the first 15 to
+24 ns after ``en`` rises a boost drives ``vbias`` instead:
 
 * M2 (four times M1) mirrors 80 uA through the PMOS mirror M10/M11
   (16 um / 0.26 um) into the diode M13 (four times M1) on ``vbias``. M1's
@@ -549,23 +549,29 @@ Slow-cold range lost to the boost mirror's ratio error
   160 uA). Both differences lower the current of short-channel devices in
   the same direction, and both grow as the supply falls and the thresholds
   rise. At ff they cancel, which is why fast-hot-low still divided. A
-  cascode that held M2's drain at M1's V_GS would need about 0.6 V + 0.1 V
-  below M10's gate, which leaves M10 less than its threshold at 1.14 V.
+  cascode holding M2's drain at M1's V_GS (0.67 V) would put M10's drain
+  near 0.77 V and leave M10 about 0.3 V of source-gate voltage at 1.14 V,
+  below its threshold.
 
   The 80 uA is now only a start-up boost. A timer (R1, C3 and four
-  inverters) ends it 20 ns after the enable, and a transmission gate then
-  joins ``vbias`` to M1's gate, so the settled bias is the earlier one. The
-  mirror devices went to 16 um (M10/M11) and 8 um (M12), which raises M2's
-  drain and brings the boost level within 8 mV of M1's at slow-cold. Three
-  hand-overs were tried in a transient copy of the bias with the whole
-  divider on it and no clock, at tt and slow-cold. With M13 cut a few
+  inverters) ends it 15 to 24 ns after the enable, and a transmission gate
+  then joins ``vbias`` to M1's gate, so the settled bias is the earlier one.
+  The mirror devices went to 16 um (M10/M11) and 8 um (M12), which raises
+  M2's drain and leaves the boost level 11 mV below M1's at slow-cold
+  instead of 18 mV. Four hand-overs were tried in a transient copy of the
+  bias with the whole divider on it and no clock, at tt and slow-cold. With
+  the mirror cut by a PMOS in series with M12, its source node floated, M11
+  conducted backwards from ``vbias`` through M10 and M2, and ``vbias``
+  settled 34 mV low at tt and 69 mV low at slow-cold. M2 is now cut at its
+  source (M14) and the mirror's gate pulled to vdd (M15). With M13 cut a few
   inverter delays after the mirror stopped, ``vbias`` dipped 18 and 28 mV
   below its final value and took 15 ns to recover. With M11 feeding M13 on a
   node of its own that a switch joined to ``vbias``, the switch's
   resistance at slow-cold (gate 0.5 V above the node) left ``vbias`` 66 mV
   low at the hand-over. Stopping M2, the PMOS mirror and M13 on the same
   edge gives the peak of under a nanosecond listed in the bias section,
-  which the tail gates do not see. That one was kept. M15 at 12 um instead
+  which the tail gates behind their resistors do not follow. That one was
+  kept. M15 at 12 um instead
   of 4 um lowered the peak at ff only from 44 to 42 mV. The boost also
   stopped drawing 160 uA once settled.
 
