@@ -562,7 +562,7 @@ Slow-cold range lost to the boost mirror's ratio error
   bias with the whole divider on it and no clock, at tt and slow-cold. With
   the mirror cut by a PMOS in series with M12, its source node floated, M11
   conducted backwards from ``vbias`` through M10 and M2, and ``vbias``
-  settled 34 mV low at tt and 69 mV low at slow-cold. M2 is now cut at its
+  settled 34 mV low at tt and 70 mV low at slow-cold. M2 is now cut at its
   source (M14) and the mirror's gate pulled to vdd (M15). With M13 cut a few
   inverter delays after the mirror stopped, ``vbias`` dipped 18 and 28 mV
   below its final value and took 15 ns to recover. With M11 feeding M13 on a
