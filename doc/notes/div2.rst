@@ -319,22 +319,21 @@ at ss.
 prints the time until I divides (``escape_ns``, the worst of the three code
 sets), from ``signoff sim signoff/alcove.toml div2_kick_tb --corner CORNER``,
 with ``--at temp=-40`` for slow-cold and ``--at temp=125 --at vdd=1.14`` for
-fast-hot-low. The tt, ss and ff columns are runs of the present bias. The
-slow-cold and fast-hot-low columns were run with the bias before the boost
-and were not repeated. The deck starts with ``en`` high, where the present
-bias is the same at DC.
+fast-hot-low. Every column is a run of the present bias. The deck starts
+with ``en`` high, where the present bias is the same as the bias before the
+boost at DC, and the figures match that bias's runs within 6 mV of I peak.
 
 ======================== ====== ====== ====== ========= =============
 Figure                   tt     ss     ff     ss, -40 C ff, 125 C,
                                                         1.14 V
 ======================== ====== ====== ====== ========= =============
 clock at ``ckp`` (mV)    344    349    340    342       347
-balanced level (mV)      1097   1039   1156   1025      1049
+balanced level (mV)      1097   1039   1156   1026      1049
 escape, centre (ns)      1.35   2.39   1.09   1.09      4.99
 escape, codes 0 (ns)     0.70   0.95   0.56   0.96      2.51
 escape, full codes (ns)  0.56   1.09   0.56   0.57      2.12
-I peak, centre (mV)      439    285    535    410       250
-CPU time (s)             137    136    125    133       139
+I peak, centre (mV)      439    285    535    418       254
+CPU time (s)             137    136    125    141       134
 ======================== ====== ====== ====== ========= =============
 
 Fast-hot-low misses the 4 ns of ``div2_balanced_escape`` at centre codes
@@ -345,9 +344,8 @@ wake-up at ss. The latch before this change, in the same deck at ss, took
 exactly as long as fast-hot-low takes now, and that latch stayed balanced in
 the wake-up at ss. Fast-hot-low is therefore the corner with the least
 margin. In ``wakeup_tb`` there (``--corner ff --at temp=125 --at vdd=1.14``)
-I divided at 80.6 ns, 15.0 ns after the tank reached 90% of its swing at
-7629 MHz, in 566 CPU seconds, with the oscillator's earlier slow start and
-the bias before the boost. That run was not repeated.
+I divides at 49.9 ns (tank at 90% of its swing at 4.4 ns, 7596.9 MHz, I
+peak 326 mV), in 366 CPU seconds.
 
 Design notes
 ------------
