@@ -47,7 +47,7 @@ N 260 -150 300 -150 {lab=mirror}
 N 180 -230 180 -180 {lab=vdd}
 N 180 -230 340 -230 {lab=vdd}
 N 340 -230 340 -180 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M5 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M5 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 0 2 0 {name=l12 lab=vss}
 N 340 -120 340 -60 {lab=vckb}
 N 340 -60 340 -30 {lab=vckb}
@@ -66,11 +66,11 @@ N 340 120 340 150 {lab=vss}
 N 340 150 480 150 {lab=vss}
 N 480 150 480 30 {lab=vss}
 T {clock bias replica} 160 190 0 0 0.4 0.4 {}
-T {M5 2.1u: the clock pair device (16u) at half the tail current, scaled to 20 uA, so} 160 215 0 0 0.2 0.2 {}
+T {M5 1.05u: the clock pair device (8u) at half the tail current, scaled to 20 uA, so} 160 215 0 0 0.2 0.2 {}
 T {vckb sits at that Vgs plus 20 uA x 12.5 kohm (R5, 1u x 44u) and the tail node near 0.25 V} 160 235 0 0 0.2 0.2 {}
 T {M3, M4 2u/0.26u: unity mirror of the 20 uA; C3 6u x 6u, about 55 fF, holds vckb} 160 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 -220 0 0 {name=C1 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=C2 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 -220 0 0 {name=C1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=C2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 640 -120 0 0 {name=R3 w=0.5u l=4u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 800 -120 0 0 {name=R4 w=0.5u l=4u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 N 640 -190 640 -170 {lab=cp}
@@ -82,6 +82,6 @@ N 640 -90 640 -60 {lab=vckb}
 N 640 -60 800 -60 {lab=vckb}
 N 800 -60 800 -90 {lab=vckb}
 T {clock coupling} 900 -330 0 0 0.4 0.4 {}
-T {C1, C2 9u x 9u, about 120 fF: about 0.8 of the clock} 900 -300 0 0 0.2 0.2 {}
-T {reaches the 16u gates} 900 -280 0 0 0.2 0.2 {}
+T {C1, C2 6u x 6u, about 55 fF: about 0.7 of the clock, in series with the 8u gates} 900 -300 0 0 0.2 0.2 {}
+T {adds about 16 fF to each divider output, as the first feedback divider did} 900 -280 0 0 0.2 0.2 {}
 T {R3, R4 13 kohm rhigh: high-pass near 50 MHz} 900 -100 0 0 0.2 0.2 {}

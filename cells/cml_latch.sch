@@ -85,13 +85,13 @@ N 140 -200 400 -200 {lab=hold}
 N 400 -200 460 -200 {lab=hold}
 N 460 -200 460 -220 {lab=hold}
 N 400 -200 400 -130 {lab=hold}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -100 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -100 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 -100 2 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 1 {name=M3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 1 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -100 0 0 {name=l21 lab=vss}
 T {clock pair} 600 -140 0 0 0.4 0.4 {}
-T {16u: low overdrive, steers the tail with 0.25 V;} 600 -110 0 0 0.2 0.2 {}
-T {no wider, the divide-by-two must drive it at 8.9 GHz} 600 -90 0 0 0.2 0.2 {}
+T {8u: steers the tail with about 0.23 V at its gates at ss;} 600 -110 0 0 0.2 0.2 {}
+T {16u loaded I so much that the divide-by-two stayed balanced at ss} 600 -90 0 0 0.2 0.2 {}
 N 200 -70 200 -40 {lab=tail}
 N 200 -40 300 -40 {lab=tail}
 N 300 -40 400 -40 {lab=tail}

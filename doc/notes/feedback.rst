@@ -13,12 +13,12 @@ both follow the bias block's Vgs/R with rppd resistors of the same width, so
 the swing I R depends on the bias block's Vgs and not on the sheet
 resistance. Its lowest point is fast-hot-low, where that Vgs is lowest.
 
-The clock is AC-coupled through 9 um by 9 um MIM capacitors (about 120 fF)
-into clock pairs of 16 um, wide enough to steer the tail with the clock that
-reaches them at ss and narrow enough that the divide-by-two still divides at
-8.9 GHz with this load (see the design notes). Their gates are biased through
+The clock is AC-coupled through 6 um by 6 um MIM capacitors (about 55 fF)
+into clock pairs of 8 um, which load each output of the divide-by-two about as
+much as the first feedback divider did, so that its balanced state still
+escapes at ss (see the design notes). Their gates are biased through
 13 kohm rhigh resistors from ``vckb``, which a replica holds at the Vgs of a
-clock device at the pair's current density (M5, 2.1 um at 20 uA) plus 0.25 V
+clock device at the pair's current density (M5, 1.05 um at 20 uA) plus 0.25 V
 across a 12.5 kohm rppd. The tail node therefore sits near 0.25 V at the
 clock's crossing, which keeps the tail saturated and leaves the rest of the
 1.14 V to the clock and data pairs. The replica's 20 uA comes from a unity
@@ -123,25 +123,24 @@ crossings/passives.toml cml_div2_tb --corner ss_bcs`` (``ff_wcs``).
                                                            1.14 V        bcs    wcs
 =========================== ====== ====== ====== ========= ============= ====== ======
 fout_mhz                    1920   1920   1920   1920      1920          1920   1920
-in_swing_mv                 501    324    508    327       320           321    510
-swing_mv (min 300)          520    384    549    444       354           377    506
-current_ma (budget 1.2)     0.697  0.564  0.757  0.624     0.606         0.638  0.607
-outp - outn in reset (mV)   -1109  -1041  -1168  -1059     -1032         -1024  -1180
-release_to_edge_ps          305    320    293    311       305           301    315
-div_duty_pct                50.1   50.3   49.9   50.4      50.0          50.1   50.1
-duty_pct (45 to 55)         51.8   51.9   51.2   54.3      50.3          50.7   54.2
+in_swing_mv                 514    342    513    345       337           337    516
+swing_mv (min 300)          480    357    506    415       329           352    476
+current_ma (budget 1.2)     0.686  0.555  0.746  0.614     0.598         0.626  0.598
+outp - outn in reset (mV)   -1111  -1042  -1171  -1060     -1033         -1025  -1183
+release_to_edge_ps          298    314    287    304       297           293    309
+div_duty_pct                50.1   50.3   50.0   50.4      50.1          50.1   50.1
+duty_pct (45 to 55)         51.8   51.8   51.1   54.2      50.2          50.6   54.1
 cmos_low_mv, cmos_high_mv   -60,   -55,   -61,   -71,      -45,          -57,   -58,
                             1278   1213   1341   1232      1199          1216   1336
 tspc_mhz                    955    956    958    954       959           959    952
-CPU (s)                     20.0   18.4   19.3   18.8      18.4          20.5   19.9
 =========================== ====== ====== ====== ========= ============= ====== ======
 
 The reset rows give the largest ``outp - outn`` in the last nanosecond before
 the release (the smallest is 17 to 36 mV further negative). The current
 includes the replica's and the mirror's 40 uA and excludes the 20 uA into
-``ibias``. CPU is the user time of the ``signoff sim`` command from ``time``.
-At tt, ss, ff and slow-cold the command also makes a second run at 1.14 V for
-the fast-hot-low row and took 36.7 to 39.9 s, which is halved in the table.
+``ibias``. Each run takes about 20 CPU seconds, and at tt, ss, ff and
+slow-cold the command also makes a second run at 1.14 V for the fast-hot-low
+row.
 
 ``cml2cmos_tb`` drives ``cml2cmos`` with a sine at 1.92 GHz through 2 kohm
 like the divider's loads, with its high level at vdd, at the smallest divider
@@ -283,6 +282,25 @@ cml_div2 in the lock bench's chain at ss
    The crossings showed no division with ss transistors and bcs passives and
    at fast-hot-low. Each latch now has a mirrored tail, the clock pairs are
    biased from a replica, and the deck drives the divider with a sine.
+
+Balanced divide-by-two at ss with 16 um clock pairs
+   With 16 um clock pairs and 9 um by 9 um capacitors (about 120 fF) the
+   divide-by-two no longer left its balanced state at ss: ``div2_kick_tb``
+   (``signoff sim signoff/alcove.toml div2_kick_tb --corner ss``) gave no
+   escape at the centre code, and ``wakeup_tb`` at ss never divided, where
+   both had passed with the first feedback divider. Each I and Q output
+   carried about 33 fF through the coupling capacitor and the two clock
+   gates, against about 16 fF before, and the regeneration of the
+   divide-by-two's latches at ss has too little margin for that. The same
+   load also gave 1.08% at 8.9 GHz in ``div2_range_tb`` at slow-cold. The
+   clock pairs were cut to 8 um, the capacitors to 6 um by 6 um and the
+   replica to 1.05 um, so that the clock bias keeps its density. The kick
+   then escaped in 1.35, 2.65 and 1.09 ns at tt, ss and ff, ``wakeup_tb`` at
+   ss divided after 51.9 ns, ``div2_range_tb`` gave 0.90% at slow-cold and
+   0.14% at fast-hot-low, and the divider's own swing stayed at least
+   329 mV at every corner and crossing (table above). The earlier failure of
+   8 um pairs (the next note) came with a 25:1 tail and no replica, which
+   left the tail node at 0.18 V.
 
 First tail, 8 um clock pairs
    With a 25:1 tail per latch, 8 um clock pairs and 6 um by 6 um coupling
