@@ -40,6 +40,9 @@ LEVEL = 6e-9
 MEASURE = 3e-9
 BAND_RUN = 4e-9
 
+# the feedback path in the fit run: I, the CML divider and the CMOS buffer's output
+FEEDBACK_NODES = ["v(xdut.ip)", "v(xdut.f2p)", "v(xdut.f2cmos)"]
+
 # the hold run: the chain at a fixed vtune long enough to show how the oscillator settles after its start
 HOLD = 250e-9
 HOLD_WINDOW = 10e-9
@@ -223,7 +226,7 @@ def fit(corner, band, vtune):
         at = WARM_UP + (index - 1) * LEVEL
         points += [f"{at:.4e} {levels[index - 1]:.6f}", f"{at + 50e-12:.4e} {level:.6f}"]
     stop = WARM_UP + (len(levels) - 1) * LEVEL
-    probes = ["v(xdut.tankp)", "v(xdut.tankn)", "v(fb)", "i(vtune_source)"]
+    probes = ["v(xdut.tankp)", "v(xdut.tankn)", "v(fb)", "i(vtune_source)"] + FEEDBACK_NODES
     folder = corner.folder / "fit"
     run(chain_deck(corner, band, f"pwl({' '.join(points)})", stop, probes, "fit run"), folder, "fit")
     table = waveform.read_table(folder / "wave.txt")
@@ -255,7 +258,9 @@ def fit(corner, band, vtune):
     fb = measure.crossings(time, table["v(fb)"], corner.vdd / 2)
     roots = np.roots([quadratic, linear, constant - F_VCO]).real
     lock_offset = roots[np.argmin(np.abs(roots))]
-    return {"curve": np.array([quadratic, linear, constant]), "drift": drift, "current": leak[:2],
+    last = (time >= ends[-1] - MEASURE) & (time <= ends[-1])
+    swings = {name: (table[name][last].min(), table[name][last].max()) for name in FEEDBACK_NODES}
+    return {"curve": np.array([quadratic, linear, constant]), "drift": drift, "current": leak[:2], "swings": swings,
             "lock_vtune": vtune + lock_offset,
             "capacitance": float(np.median(charges)), "fb": fb, "warm_frequency": frequency[0],
             "levels": np.array(levels), "frequencies": np.array(frequency), "currents": np.array(current)}
@@ -387,6 +392,10 @@ def main(argv):
     print(f"fit_drift_mhz_per_us = {found['drift'] / 1e12:.1f}")
     print(f"vtune_current_ua = {found['current'][1] * 1e6:.4f}")
     print(f"vtune_capacitance_ff = {found['capacitance'] * 1e15:.1f}")
+    for name, label in zip(FEEDBACK_NODES, ("i", "cmldiv", "cmos")):
+        low, high = found["swings"][name]
+        print(f"chain_{label}_low_mv = {low * 1e3:.1f}")
+        print(f"chain_{label}_high_mv = {high * 1e3:.1f}")
     print(f"fit_cpu_s = {cpu_seconds() - started:.0f}")
 
     if "--full" in argv:

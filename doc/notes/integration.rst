@@ -39,7 +39,31 @@ Lock at ss
    warm-up (1739196)                                                                release and then none for 35 ns
    ============================ =================================================== =================================================
 
-   The oscillator ran at its expected frequency in each. The crossings show ``cml_div2`` weak at ss (196 mV of swing at the three corners' ss, and no division with best-case passives), so the feedback CML divider is the first suspect, ahead of the divide-by-two, whose own range and kick decks divide at ss. The cause has not been traced, and ``lock_every_corner`` stands in ``signoff/pending``.
+   The oscillator ran at its expected frequency in each. A rerun of the third
+   run's fit deck with the feedback nodes saved (a copy of the deck that the
+   bench wrote, run outside the bench) found the cause in the feedback CML
+   divider: I divided at 3.85 GHz with about 375 mV of near-sinusoidal swing,
+   ``cml_div2`` divided with only 65 mV around 0.98 V, and ``cml2cmos`` sat
+   between 0.45 and 0.55 V, so no feedback edge followed the TSPC release. The
+   CML divider had no tail, and its current followed the clock swing. It now
+   has a mirrored tail per latch and a clock bias from a replica
+   (``doc/notes/feedback.rst``), and a fourth run of the ``lock`` bench at ss
+   on commit 09c6c5b locked: every feedback period counted 32, the error fell
+   from 130.4 to 35.1 ps over the ten cycles with the right sign, and the
+   settling run's band was 1.02 ps. Its 16 um clock pairs then left the
+   divide-by-two balanced in ``div2_kick_tb`` and ``wakeup_tb`` at ss, and
+   the pairs were cut to 8 um before the clean-clone run that the README
+   quotes.
 
 Drift of the oscillator after its start
-   The fit run of the ``lock`` bench fits a term linear in time because the oscillator is still drifting after its start: -68 to -73 MHz/µs at the three corners in CI run 1, and +146 MHz/µs before the second oscillator round. A 120 ns chain run at tt on the first integration showed the drift decaying over about 50 ns, together with the divider's output common mode and the supply current. A loop that tracks such a drift holds a phase error of its own while it lasts, so the 600 ns transistor run at tt is the one that shows whether it is gone by the end.
+   The fit run of the ``lock`` bench fits a term linear in time because the
+   oscillator is still drifting after its start: -68 to -73 MHz/µs at the
+   three corners in CI run 1, and +146 MHz/µs before the second oscillator
+   round. The bench's hold run (``signoff sim signoff/alcove.toml lock_hold
+   --corner tt``, on the blocks of commit d2347a6) holds vtune for 250 ns and
+   prints the frequency in 10 ns windows. The oscillator ran 4.12 MHz above
+   7.68 GHz in the window from 10 ns, 2.83 MHz from 50 ns and 2.71 MHz from
+   240 ns, and it stayed within 0.12 MHz after 50 ns. The common mode of I
+   rose from 844 to 865 mV over the same time, so the drift is the
+   divide-by-two's load settling on the tank, and it is gone well before the
+   end of the 600 ns run. The run took 1481 CPU seconds, and no row uses it.
