@@ -161,9 +161,17 @@ def whole_periods(edges, start, end):
     return inside
 
 
-def frequency_between(edges, start, end):
-    inside = whole_periods(edges, start, end)
+def mean_frequency(inside):
     return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def frequency_between(edges, start, end):
+    return mean_frequency(whole_periods(edges, start, end))
+
+
+def peak(errors):
+    """The error of largest magnitude, with its sign."""
+    return float(errors[np.argmax(np.abs(errors))])
 
 
 def average_between(time, value, start, end):
@@ -237,7 +245,7 @@ def fit(corner, band, vtune):
     frequency, current, middle = [], [], []
     for end in ends:
         inside = whole_periods(edges, end - MEASURE, end)
-        frequency.append((inside.size - 1) / (inside[-1] - inside[0]))
+        frequency.append(mean_frequency(inside))
         current.append(average_between(time, drawn, inside[0], inside[-1]))
         middle.append((inside[0] + inside[-1]) / 2)
 
@@ -329,7 +337,7 @@ def settling_run(corner, vtune, found):
     report = measure.lock_report(ref, fb, fb, ratio=1, cycles=20, band=2e-12)
     errors = measure.phase_errors(ref[:-1], fb)
     after = table["time"] >= first
-    report["peak_error_ps"] = float(errors[np.argmax(np.abs(errors))]) * 1e12
+    report["peak_error_ps"] = peak(errors) * 1e12
     report["vtune_min_v"] = float(table["v(vtune)"][after].min())
     report["vtune_max_v"] = float(table["v(vtune)"][after].max())
     report["vtune_end_v"] = float(table["v(vtune)"][-1])
@@ -410,7 +418,7 @@ def main(argv):
         print(f"settle_ns = {report['settle_ns']:.3f}")
         print(f"phase_error_ps = {report['phase_error_ps']:.3f}")
         print(f"band_ps = {report['band_ps']:.3f}")
-        print(f"peak_error_ps = {errors[np.argmax(np.abs(errors))] * 1e12:.3f}")
+        print(f"peak_error_ps = {peak(errors) * 1e12:.3f}")
         print(f"miscounts = {report['miscounts']}")
         print(f"power_mw = {supply_power(corner, table, ref[-21], ref[-1]):.3f}")
         print(f"vtune_end_v = {table['v(vtune)'][-1]:.4f}")
