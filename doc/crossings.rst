@@ -17,39 +17,41 @@ ff, wcs         ``signoff sim crossings/passives.toml DECK --corner ff_wcs``
 Results
 -------
 
-All figures are from the schematic. The pump, detector, filter, vtune monitor, bias, coil, CML and TSPC rows were run on the design of commit 864bae8, whose blocks are unchanged since. The divide-by-two and oscillator rows were run by their designers on the divider of the second round before its ``vbias`` mirror was added (range deck) and on the oscillator with its fast start (``vco_tb``).
+All figures are from the schematic. The pump, detector, filter, vtune monitor, coil, ``cml_buf`` and TSPC rows were run on the design of commit 864bae8, whose blocks are unchanged since. The ``bias_tb`` and ``iqdet_tb`` rows were run on commit d2347a6, whose bias and detector are those of this design (the bias deck with the two changes described below). The ``cml_div2_tb``, ``div2_range_tb`` rows were run on commit f4c996c, the ``cml2cmos_tb`` row on the ``cml2cmos`` of the same design (its deck drives it from a source, so the later change of the feedback divider does not reach it), and the ``vco_tb`` row on the oscillator with its fast start.
 
-============== ============================= ================ ========== ============ ========== ==========
-Deck           Figure                        Target           slow-cold  fast-hot-low ss, bcs    ff, wcs
-============== ============================= ================ ========== ============ ========== ==========
-``pfd_tb``     reset pulse (ps)              250 to 500       477        325          490        254
-``cp_tb``      up current at 0.6 V (µA)      250              218        255          258        233
-``cp_tb``      worst up/down mismatch (%)    under 2          0.03       0.43         0.29       0.11
-``offset_tb``  largest static error (ps)     at most 5        4.62       3.57         4.33       1.46
-``lpf_tb``     R (kΩ), C1 (pF), C2 (pF)      9.3, 24, 1.2     10.14,     8.54,        8.54,      10.13,
-                                                              26.4, 1.18 21.6, 1.19   21.6, 1.10 26.4, 1.36
-``vtmon_tb``   thresholds about vmid (mV)    ±150             +141, -144 +141, -144   +140, -144 +156, -158
-``bias_tb``    Icp·R of the filter (V)       2.325 ±10%       2.347      2.020        2.251      2.151
-``coil_tb``    Q at 7.68 GHz                 10               9.98       9.98         9.98       9.98
-``cml_buf_tb`` output swing (mV)             500              407        285          270        492
-``cml_buf_tb`` 20 to 80% rise (ps)           under 40         53         44           44         53
-``cml_div2_tb`` output (MHz), swing (mV)     1920             1920, 323  no division  no division  1920, 573
-``cml2cmos_tb`` duty (%)                     45 to 55         51.3       49.6         50.1       51.5
-``fbdiv_tb``   output (MHz)                  240              240        240          240        240
-``refdiv_tb``  output (MHz)                  60               60         60           60         60
-``div2_range_tb`` worst period error at      divides          0.60       0.21         0.11       0.09
-               8.9 GHz (%)
-``vco_tb``     start after ``vco_en`` (ns)                    8.75       4.37         not run    not run
-``iqdet_tb``                                                  not run    not run      not run    not run
-============== ============================= ================ ========== ============ ========== ==========
+================= =========================== ============ ========== ============ ========== ==========
+Deck              Figure                      Target       slow-cold  fast-hot-low ss, bcs    ff, wcs
+================= =========================== ============ ========== ============ ========== ==========
+``pfd_tb``        reset pulse (ps)            250 to 500   477        325          490        254
+``cp_tb``         up current at 0.6 V (µA)    250          218        255          258        233
+``cp_tb``         worst up/down mismatch (%)  under 2      0.03       0.43         0.29       0.11
+``offset_tb``     largest static error (ps)   at most 5    4.62       3.57         4.33       1.46
+``lpf_tb``        R (kΩ)                      9.3          10.14      8.54         8.54       10.13
+``lpf_tb``        C1 (pF), C2 (pF)            24, 1.2      26.4, 1.18 21.6, 1.19   21.6, 1.10 26.4, 1.36
+``vtmon_tb``      thresholds about vmid (mV)  ±150         +141, -144 +141, -144   +140, -144 +156, -158
+``bias_tb``       Icp·R of the filter (V)     2.325 ±10%   2.347      2.020        2.251      2.151
+``coil_tb``       Q at 7.68 GHz               10           9.98       9.98         9.98       9.98
+``cml_buf_tb``    output swing (mV)           500          407        285          270        492
+``cml_buf_tb``    20 to 80% rise (ps)         under 40     53         44           44         53
+``cml_div2_tb``   output (MHz)                1920         1920       1920         1920       1920
+``cml_div2_tb``   swing (mV)                  at least 300 415        329          352        476
+``cml2cmos_tb``   duty (%)                    45 to 55     50.5       49.6         49.9       50.1
+``cml2cmos_tb``   smallest input (mV)                      150        100          100        100
+``fbdiv_tb``      output (MHz)                240          240        240          240        240
+``refdiv_tb``     output (MHz)                60           60         60           60         60
+``div2_range_tb`` period error at 8.9 GHz (%) under 1      0.90       0.14         0.24       0.13
+``vco_tb``        start after ``vco_en`` (ns)              8.75       4.37         not run    not run
+``iqdet_tb``      decision error (degrees)    under 0.2    0.180      0.032        0.040      0.123
+``iqdet_tb``      failed checks of the deck   0            2          1            1          0
+================= =========================== ============ ========== ============ ========== ==========
 
 Where a block fails or misses
 -----------------------------
 
-``cml_div2`` does not divide at fast-hot-low or with ss transistors and best-case passives. Its output then carries 41 to 45 mV at the input frequency. Together with the low output swing of ``cml_buf`` at the same two crossings (270 and 285 mV against 500 mV), this is the weak CML stage of the review of the first loop, and both are listed in ``signoff/pending`` (``cml_div2_swing``, ``cml_buf_swing``). Their redesign is not done yet.
+``cml_div2`` first divided neither at fast-hot-low nor with ss transistors and best-case passives, with 41 to 45 mV at the input frequency on its output. It now has a mirrored tail per latch and a replica bias for its clock pairs, and it divides with at least 329 mV at every crossing. Rows of the project's own hold slow-cold and fast-hot-low in CI (``feedback_divider_slow_cold``, ``feedback_divider_fast_hot_low``). ``cml_buf`` still swings 270 and 285 mV against 500 mV at ss with best-case passives and at fast-hot-low, and is listed (``cml_buf_swing``). Its redesign is not done yet.
 
 ``bias`` misses at fast-hot-low: Icp·R of the filter is 2.020 V, 13% under its target against the ±10% that the plan allows at the crossings. The reference current is Vgs(M3)/R1, and Vgs of fast transistors at 125 °C is the lowest of the range, so the loop bandwidth falls by as much there. The case is listed (``bias_crossings``). The deck first failed at two crossings, as a deck and not in the circuit: at fast-hot-low the compliance sweep ended below 0.7 V on the output, because the diode voltage there is only 0.38 V, and with ff transistors and worst-case passives the trapezoidal integration stopped on a time step too small at the enable node 24 ns after the late enable. The sweep now reaches 0.5 V above the diode voltage, and the deck integrates with Gear's method. Its figures at tt are unchanged to the last digit of the bias notes (2.389 V).
 
 The divide-by-two divides at every crossing in its range deck (rows ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` hold the first two in CI). The pump's static error stays under 5 ps at every crossing, and the detector's reset pulse stays inside its window, with 490 ps the closest to its end.
 
-``iqdet_tb`` was started at three crossings and stopped unfinished after about 25 minutes each, to free the machine for CI, so the I/Q detector has no crossing figure yet.
+``iqdet_tb`` ran to its end at every crossing (about 35 minutes each). Its decision error after swap averaging stays under 0.2° everywhere, but the deck's own checks fail in four places. At slow-cold the trip point of each swap state lies 0.18° from zero, outside the deck's ±0.1° bracket, and with ss transistors and best-case passives the deck finds swap 1's trip point outside that bracket as well, although it lies 0.04° from zero. At fast-hot-low the disabled detector draws 4.41 µA, above the deck's 1 µA for leakage. The detector's offset trim, which the I/Q work brings, moves the trip points, and its power-down is judged with the ``power`` bench. The cases are listed (``iqdet_crossings``).

@@ -25,35 +25,36 @@ Pump stand-in
    Before the pump existed, a first settling run used an ideal current source as a stand-in, outside the project. That run locked. With the transistor pump, detector and bias the settling run at tt also locked (band of 1.35 ps over the last 20 cycles) but with a static phase error of -19 ps, the feedback edge leading. Its cause is not traced yet. It does not move the lock verdict, which is judged on the band.
 
 Lock at ss
-   Three runs of the ``lock`` bench at ss on successive designs of this round missed the ten transistor cycles, while the settling run locked each time.
+   The first three runs of the ``lock`` bench at ss, on successive designs, missed the ten transistor cycles, while the settling run locked each time. The fourth locked.
 
-   ============================ =================================================== =================================================
-   Design (commit)              Run                                                 Ten cycles on transistors
-   ============================ =================================================== =================================================
-   first divider and oscillator ``signoff sim signoff/alcove.toml lock --corner ss`` the feedback stopped after 28.4 ns and the pump
-   repairs (7f7dbc5)                                                                drove vtune to 1.1 V; settling run band 1.19 ps
-   second divider and           the same                                            every period divided, but a feedback period
-   oscillator rounds, pump                                                          held the wrong count (``cycles_count_ok`` = 0),
-   (20a3b52)                                                                        error 123 ps falling to 59 ps, right sign
-   ``vbias`` mirror, 8 ns       clean-clone CI run 1                                the chain run gave the early edge after the
-   warm-up (1739196)                                                                release and then none for 35 ns
-   ============================ =================================================== =================================================
+   ============================== ====================================================== ==================================================
+   Design (commit)                Run                                                    Ten cycles on transistors
+   ============================== ====================================================== ==================================================
+   first divider and oscillator   ``signoff sim signoff/alcove.toml lock --corner ss``   the feedback stopped after 28.4 ns and the pump
+   repairs (7f7dbc5)                                                                     drove vtune to 1.1 V; settling run band 1.19 ps
+   second divider and oscillator  the same                                               every period divided, but a feedback period held
+   rounds, pump (20a3b52)                                                                the wrong count (``cycles_count_ok`` = 0), error
+                                                                                         123 ps falling to 59 ps, right sign
+   ``vbias`` mirror, 8 ns warm-up clean-clone CI run 1                                   the chain run gave the early edge after the
+   (1739196)                                                                             release and then none for 35 ns
+   CML divider with tails         ``signoff sim signoff/alcove.toml lock --corner ss``   locked: every period counted 32, error 130.4 ps
+   (09c6c5b)                                                                             falling to 35.1 ps, right sign; settling run band
+                                                                                         1.02 ps
+   ============================== ====================================================== ==================================================
 
-   The oscillator ran at its expected frequency in each. A rerun of the third
-   run's fit deck with the feedback nodes saved (a copy of the deck that the
-   bench wrote, run outside the bench) found the cause in the feedback CML
-   divider: I divided at 3.85 GHz with about 375 mV of near-sinusoidal swing,
-   ``cml_div2`` divided with only 65 mV around 0.98 V, and ``cml2cmos`` sat
-   between 0.45 and 0.55 V, so no feedback edge followed the TSPC release. The
-   CML divider had no tail, and its current followed the clock swing. It now
-   has a mirrored tail per latch and a clock bias from a replica
-   (``doc/notes/feedback.rst``), and a fourth run of the ``lock`` bench at ss
-   on commit 09c6c5b locked: every feedback period counted 32, the error fell
-   from 130.4 to 35.1 ps over the ten cycles with the right sign, and the
-   settling run's band was 1.02 ps. Its 16 um clock pairs then left the
-   divide-by-two balanced in ``div2_kick_tb`` and ``wakeup_tb`` at ss, and
-   the pairs were cut to 8 um before the clean-clone run that the README
-   quotes.
+   The oscillator ran at its expected frequency in each. A 14 ns rerun of
+   the third run's fit deck with the feedback nodes saved, made outside the
+   bench, found the cause in the feedback CML divider: I divided, but
+   ``cml_div2`` swung far too little to switch ``cml2cmos``, so no feedback
+   edge followed the TSPC release. The CML divider had no tail, and its
+   current followed the clock swing. It now has a mirrored tail per latch and
+   a clock bias from a replica (``doc/notes/feedback.rst``), and the fourth
+   run locked. Its 16 um clock pairs then left the divide-by-two balanced in
+   ``div2_kick_tb`` and ``wakeup_tb`` at ss, and the pairs were cut to 8 um
+   before the clean-clone run that the README quotes. The fit run now saves
+   I, the CML divider's output and ``cml2cmos``'s output and prints their
+   lowest and highest levels over its last 3 ns (``chain_i_low_mv`` to
+   ``chain_cmos_high_mv``).
 
 Drift of the oscillator after its start
    The fit run of the ``lock`` bench fits a term linear in time because the
