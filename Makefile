@@ -7,7 +7,7 @@ CORNER ?= tt
 
 cells := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all netlist bench lock lock-full vco test plots clean
+.PHONY: all netlist bench lock lock-full lock-hold vco test plots plot-full clean
 
 all: netlist
 
@@ -37,6 +37,10 @@ lock: netlist
 lock-full: netlist
 	signoff sim signoff/alcove.toml lock_full --corner $(CORNER)
 
+# the chain with vtune held for 250 ns, about 25 CPU minutes at tt
+lock-hold: netlist
+	signoff sim signoff/alcove.toml lock_hold --corner $(CORNER)
+
 test: netlist
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
@@ -48,6 +52,12 @@ plots:
 	  "vco bench at tt, band edges"
 	$(PYTHON) doc/plots.py lock build/signoff/alcove/spec/lock/tt/settle/wave.txt doc/lock_tt.png \
 	  "lock settling run at tt, model oscillator"
+
+# the plot of the 600 ns transistor run, from the run that make lock-full leaves
+plot-full:
+	$(PYTHON) -m pip install -q --disable-pip-version-check ".[plots]"
+	$(PYTHON) doc/plots.py lock build/signoff/alcove.sim.lock_full/spec/lock_full/tt/loop/wave.txt doc/lock_full_tt.png \
+	  "make lock-full at tt, whole IP on transistors"
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), and the changes that followed were reviewed again (C1 to C5). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``.
+The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), and the changes that followed were reviewed again (C1 to C5). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 3 is the clean-clone ``bash .ci/run`` of commit 43326a9, which ended ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
@@ -100,13 +100,13 @@ The architecture was reviewed before design work by reviewers who saw only the r
    * - R1
      - At ss the divide-by-two in the whole IP settled into a balanced state and never divided. Differential kicks of 50 to 243 mV died out, so the state is attracting. The tank's common-mode rise at start-up reached the high-impedance ``pbias`` node of the loads, and the weak loads at ss and 125 °C let the chain lock up in common mode.
      - serious
-     - ``pbias`` comes from a PMOS diode fed by a mirror of the tail reference (about 3 kΩ), so it follows the PMOS threshold and is stiff. The holding loads M1/M4 take no clock and are plain mirrors of ``pbias``, so R_on,14 stays high in the latching half. With the clock on them they were strongest exactly when the latch had to regenerate, and the balanced state escaped too slowly at ss. ``vbias`` comes from its own 80 µA mirror, so the tails come up with the oscillator.
-     - Rows ``div2_wakeup`` (``wakeup_tb``, oscillator and divider from ``vco_en`` with their loads' noise, every corner: 42.8, 50.9 and 36.9 ns at tt, ss and ff) and ``div2_balanced_escape`` (``div2_kick_tb``, the divider started balanced at full swing, every corner: 1.09, 2.13 and 1.09 ns), both in the clean-clone CI run of commit 1739196. ``lock_every_corner`` is still missed at ss (pending), where the chain run gives no feedback edge after the divider's release.
+     - ``pbias`` comes from a PMOS diode fed by a mirror of the tail reference (about 3 kΩ), so it follows the PMOS threshold and is stiff. The holding loads M1/M4 take no clock and are plain mirrors of ``pbias``, so R_on,14 stays high in the latching half. With the clock on them they were strongest exactly when the latch had to regenerate, and the balanced state escaped too slowly at ss. For about 20 ns after ``en``, an 80 µA boost into a diode of its own brings ``vbias`` up with the oscillator's fast start, then a timer hands ``vbias`` back to the 20 µA reference diode. The feedback CML divider and its dummy load I and Q with about 16 fF each, since 16 µm clock pairs (about 33 fF) left the balanced state stable at ss again.
+     - Rows ``div2_wakeup`` (``wakeup_tb``, oscillator and divider from ``vco_en`` with their loads' noise, every corner: 42.8, 51.9 and 37.4 ns at tt, ss and ff) and ``div2_balanced_escape`` (``div2_kick_tb``, the divider started balanced at full swing, every corner: 1.35, 2.65 and 1.09 ns), and ``lock_every_corner`` (met at tt, ss and ff), all in CI run 3. The disabled state is in ``div2_tb`` (7 to 45 nA with the clock stopped).
    * - R2
      - With ``ref`` and ``fb`` aligned the pump netted +0.84 µA on vtune at tt, a static phase error of -18 ps. The detector's true outputs were 22 ps wider than their complements, and the switches injected charge.
      - serious
      - Each steering pair is driven from matched complementary stages (a cross-coupled inverter pair on ``up``/``upb`` and ``dn``/``dnb``). The pump's dummy-node and replica amplifiers are folded cascodes with complementary input pairs, which hold their nodes within 2.2 mV of ``vout``, and each steering switch has its own driver, the down pair inverted so that both pairs switch in the same order.
-     - Row ``pump_static_error`` (``offset_tb``, every corner, at most 5 ps: 1.64, 2.35 and 1.47 ps at tt, ss and ff in the CI run of commit 1739196; 4.6 ps at slow-cold). The ``lock`` bench's settling run prints ``phase_error_ps`` at every corner (-13.8 ps at tt and -8.5 ps at ss in the same run), which holds the oscillator's vtune current and the detector's share as well as the pump's.
+     - Row ``pump_static_error`` (``offset_tb``, every corner, at most 5 ps: 1.64, 2.35 and 1.47 ps at tt, ss and ff in CI run 3; 4.6 ps at slow-cold). The ``lock`` bench's settling run prints ``phase_error_ps`` at every corner (-14.9, -9.9 and -12.0 ps at tt, ss and ff in CI run 3), which holds the oscillator's vtune current and the detector's share as well as the pump's.
    * - R3
      - S10 > S56 held only near the centre codes, and the legs loaded the coupling capacitor, so the regeneration tail's clock fell with the code. At ss the duty codes 0 and 31 gave I periods alternating between 274 and 247 ps.
      - serious
@@ -116,32 +116,32 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The varactor gates peaked at 1.47 V at tt and 1.52 V at ff.
      - serious
      - The limit is the 1.65 V for VGS at 125 °C of the SG13G2 Process Specification (section 2.1, NMOS), applied to gate-to-bulk as well. The faster varactor bias keeps the settled peaks below it.
-     - ``vco`` bench prints ``varactor_peak_gc_v`` and ``varactor_peak_gb_v`` at every corner (1.52, 1.44 and 1.58 V gate to bulk at tt, ss and ff in the CI run of commit 1739196). No row judges them yet.
+     - ``vco`` bench prints ``varactor_peak_gc_v`` and ``varactor_peak_gb_v`` at every corner (1.52, 1.44 and 1.58 V gate to bulk at tt, ss and ff in CI run 3). No row judges them yet.
    * - R5
      - The ``vco`` bench used an ideal 20 µA and 106 fF loads, and several block decks used ideal bias sources.
      - serious
-     - The ``vco`` bench takes its bias from the ``bias`` block and loads the tank with the divide-by-two and its loads. ``cp_tb``, ``cml_buf_tb``, ``cml_div2_tb``, ``cml2cmos_tb``, ``offset_tb``, ``div2_range_tb`` and ``wakeup_tb`` take their bias from the ``bias`` block and their loads from the next stage.
-     - The benches themselves. ``vco_tb`` and ``div2_tb`` still use an ideal 20 µA as quick design decks, and no row reads them.
+     - The ``vco`` bench takes its bias from the ``bias`` block and loads the tank with the divide-by-two and its loads. ``cp_tb``, ``cml_buf_tb``, ``cml_div2_tb``, ``cml2cmos_tb``, ``offset_tb``, ``div2_tb``, ``div2_range_tb`` and ``wakeup_tb`` take their bias from the ``bias`` block and their loads from the next stage. ``cml_div2_tb`` drives the divider with a sine at the divide-by-two's own I swing.
+     - The benches themselves. ``vco_tb`` and ``iqdet_tb`` still use an ideal 20 µA as quick design decks, and no row reads them.
    * - R6
      - Fifteen block decks have no row, so ``signoff run`` never runs them, and the README's block table came from a runner of the project's own.
      - serious
      - The runner is removed, and block decks are run with ``signoff sim``. Rows for each block's key figure are not written yet.
-     - Partly: rows ``div2_wakeup``, ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` and ``div2_balanced_escape`` and ``pump_static_error`` run in CI. The other block figures have no row yet (pending ``block_rows``).
+     - Partly: rows ``div2_wakeup``, ``div2_range_slow_cold``, ``div2_range_fast_hot_low``, ``div2_balanced_escape``, ``pump_static_error`` and the four ``feedback_*`` rows of the CML divider and ``cml2cmos`` run in CI. The other block figures have no row yet (pending ``block_rows``).
    * - R7
      - At ss the settling run released ``pfd_en`` 0.3 ns before the first reference edge, inside the detector's recovery, so the edge was missed and vtune fell to 0.16 V.
      - serious
      - Every bench releases ``pfd_en`` half a reference period ahead of the first reference edge it must answer. ``pfd_tb`` shows the recovery after ``en`` (an edge 222 ps after ``en`` is missed at ss, 372 ps is answered, 2.1 ns is answered at every corner). ``ctrl`` will release it the same way.
-     - ``lock`` bench settling run prints its peak error and vtune range at every corner (peak error 105.9 and 109.1 ps, vtune 0.627 to 0.691 V and 0.487 to 0.541 V at tt and ss in the CI run of commit 1739196). The logic bench is not built (pending ``logic``).
+     - ``lock`` bench settling run prints its peak error and vtune range at every corner (peak error 105.7, 108.7 and 103.2 ps, vtune 0.630 to 0.694 V, 0.497 to 0.551 V and 0.669 to 0.735 V at tt, ss and ff in CI run 3). The logic bench is not built (pending ``logic``).
    * - R8
      - The lock bench's judgement had no test, figures were quoted from decks that were not committed, the settling run's figures were labelled as schematic, and the 600 ns transistor run had never finished.
      - minor
-     - The judgement is in ``alcove/loopcheck.py``. The figures from uncommitted decks are dropped. The README labels the settling run as the model's. ``make lock-full`` was run at tt.
-     - ``tests/test_loopcheck.py`` with hand-made edge lists in ``tests/cases`` (pull-in, wrong sign, growing error, miscount, release edge, garbled input). ``make lock-full`` at tt on commit 7f7dbc5 ran to its end (182 CPU minutes) and did not lock (3.11 ps against 2 ps, pending ``lock_full``).
+     - The judgement is in ``alcove/loopcheck.py``. The figures from uncommitted decks are dropped, and the oscillator's drift is shown by the bench's own hold run (``make lock-hold``). The fit run prints the levels of I, the CML divider and ``cml2cmos``, which a rerun outside the bench had first shown. The README labels the settling run as the model's. ``make lock-full`` was run at tt.
+     - ``tests/test_loopcheck.py`` with hand-made edge lists in ``tests/cases`` (pull-in, wrong sign, growing error, miscount, release edge, garbled input). ``make lock-full`` at tt on commit d2347a6 locked (1.08 ps over the last 20 cycles, 8332 CPU seconds); on the older commit 7f7dbc5 it had not (3.11 ps).
    * - R9
      - At slow-cold and fast-hot-low the divider only followed the clock, because the loads' fixed vdd/2 gate bias and the tails' mirror bias did not track each other.
      - serious
-     - The same tracking bias as R1: the PMOS loads' gate is set by a diode fed from the tails' own reference.
-     - Rows ``div2_range_slow_cold`` (ss at -40 °C) and ``div2_range_fast_hot_low`` (ff at 125 °C and 1.14 V) on ``div2_range_tb`` (in the CI run of commit 1739196, fast-hot-low divides (0.18% at 8.9 GHz) and slow-cold misses at 8.9 GHz (7.85%) since ``vbias`` got its own mirror, so ``div2_range_slow_cold`` stands in ``signoff/pending``).
+     - The same tracking bias as R1: the PMOS loads' gate is set by a diode fed from the tails' own reference. The feedback CML divider, which also stopped dividing at fast-hot-low and with ss transistors and best-case passives, has a tail per latch and a clock bias from a replica.
+     - Rows ``div2_range_slow_cold`` (ss at -40 °C, 0.90% at 8.9 GHz) and ``div2_range_fast_hot_low`` (ff at 125 °C and 1.14 V, 0.14%) on ``div2_range_tb``, and ``feedback_divider_slow_cold`` and ``feedback_divider_fast_hot_low`` on ``cml_div2_tb`` (415 and 329 mV), all met in CI run 3. ``doc/crossings.rst`` holds every block at the four crossings.
    * - R10
      - The ``cml_buf`` output pair never fully switches, so its swing falls to 371 mV at fast-hot-low and 335 mV at ss.
      - serious
@@ -166,7 +166,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The whole 600 ns loop on transistors at tt did not lock: the phase error was still moving at -47 ps after 592 ns. In oscillation the oscillator drew an average of 3.8 µA through vtune.
      - serious
      - The current was the charge of the varactor following its AC-coupled gate bias back to ``vref`` after the swing built up. The gate resistors and the bias divider were made faster (1 kΩ, 83 µA), and the steady current is under 4 nA. The settling run's oscillator takes the vtune current and capacitance measured in the fit run at its corner, and the fit holds each vtune level long enough to settle and fits the remaining drift.
-     - ``vco`` bench prints ``vtune_current_ua`` at every corner; ``lock`` bench prints the fit's ``vtune_current_ua``, ``vtune_capacitance_ff`` and ``fit_drift_mhz_per_us``; ``make lock-full`` at tt on commit 7f7dbc5 did not lock: the error was still settling at -39.9 ps after 600 ns (pending ``lock_full``).
+     - ``vco`` bench prints ``vtune_current_ua`` at every corner; ``lock`` bench prints the fit's ``vtune_current_ua``, ``vtune_capacitance_ff`` and ``fit_drift_mhz_per_us``; ``make lock-full`` at tt on commit d2347a6 locked (band 1.08 ps, mean -30.6 ps, peak 118.2 ps, 8332 CPU seconds), and its error followed the settling run's shape about 16 ps below it through the tail. On commit 7f7dbc5 it had not locked (-39.9 ps and still settling after 600 ns). The hold run shows the oscillator within 0.12 MHz after 50 ns.
    * - C1
      - The released feedback divider gives an early edge and a long first period, so each band comparison is biased by about one band step.
      - serious
@@ -186,7 +186,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - A diode for ``pbias`` moves its DC level only by a few mV, so the fix of R1 was doubted.
      - open
      - The diode bias is kept. The wake-up bench showed that it was needed but not enough: the balanced state also needed the unclocked holding loads of R1.
-     - ``wakeup_tb`` at every corner and ``div2_range_tb`` at ff (``div2_wakeup`` met at every corner, ``div2_range_fast_hot_low`` met, in the CI run of commit 1739196).
+     - ``wakeup_tb`` at every corner and ``div2_range_tb`` at the crossings (``div2_wakeup``, ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` met in CI run 3).
    * - C5
      - During relock the feedback edge is about 1.7 ns late, so lock is declared a window or more late.
      - minor

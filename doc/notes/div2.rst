@@ -261,6 +261,31 @@ ff than with the ideal source, and the current follows it. Earlier, M1/M4 were m
 conduct through the tracking half as well and C1 put more clock on M9, which
 raised the current from 2.03 mA.
 
+The range, wake-up and kick tables below were run with the first feedback
+divider (``cml_div2`` without tails) on I and Q. Its replacement with a tail
+per latch (``doc/notes/feedback.rst``) first loaded each output with about
+33 fF through 16 um clock pairs, and the balanced state then no longer
+escaped at ss (``div2_kick_tb`` and ``wakeup_tb``). With 8 um clock pairs and
+55 fF coupling capacitors, which load the outputs about as the first divider
+did, the same commands on commit f4c996c gave:
+
+==================== ======== ======== ========= ====== ====================
+Run                  8.9 GHz  step     swing at  failed kick escape,
+                     err, %   (ps)     8.9 GHz          wake-up (ns)
+==================== ======== ======== ========= ====== ====================
+tt                   0.02     0.02     513       0      1.35
+ss                   0.18     0.59     348       0      2.65, 51.9
+ff                   0.01     0.004    633       0      1.09
+ss, -40 C            0.90     2.84     450       0
+ff, 125 C, 1.14 V    0.14     0.35     413       0
+ss, bcs passives     0.24     0.61     371       0
+ff, wcs passives     0.13     0.45     565       0
+==================== ======== ======== ========= ====== ====================
+
+The 6.6 GHz case stays under 0.07% everywhere. Slow-cold at 8.9 GHz holds
+the least margin, with successive periods still alternating by 2.8 ps at
+3 ns after the start.
+
 ``div2_range_tb`` prints the largest deviation of eight I and Q periods from
 two input periods and the largest step between successive periods. It fails a
 case above 1% or below 150 mV of swing at I. The clock amplitude is the one

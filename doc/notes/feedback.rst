@@ -104,9 +104,10 @@ single-ended peak-to-peak, edges 20 to 80%.
 ``cml_div2_tb`` drives the divider with a sine at 3.84 GHz behind R_on,23
 of the divide-by-two's loads (266, 377 and 179 ohm at 1.2, 1.14 and 1.26 V),
 with the I buffer and its mixer load on the same nodes. Its amplitude is the
-I swing of div2_tb at tt and ff (541 and 529 mV) and, at 1.14 V, the 375 mV
-that a rerun of the lock bench's fit deck at ss showed at I with the feedback
-nodes saved. The load is ``cml2cmos`` followed by the first TSPC stage, and
+I swing of div2_tb at tt and ff (541 and 529 mV) and 375 mV at 1.14 V,
+a little under the 395 mV from 688 to 1083 mV that the ``lock`` bench's fit
+run prints for I at ss (``chain_i_low_mv``, ``chain_i_high_mv``, CI run 3 of
+the README). The load is ``cml2cmos`` followed by the first TSPC stage, and
 ``rst`` is released at 2 ns through 1 kohm. Swing, current and the
 ``cml2cmos`` figures are taken from 6 ns after the release to the end of the
 11 ns run. ``in_swing_mv`` is the swing that reaches ``ckp``, and
@@ -218,19 +219,16 @@ included.
 Open issues
 -----------
 
-``cml_div2`` loads the divide-by-two more than before. With the present
-divider, ``signoff sim signoff/alcove.toml div2_range_tb --corner ff --at
-temp=125 --at vdd=1.14`` gives 0.90% of period error and 176 mV of swing at
-8.9 GHz (limits 1% and 150 mV), against 0.18% and 416 mV with the earlier
-divider in the same run. At slow-cold (``--corner ss --at temp=-40``) it gives
-8.87% at 8.9 GHz and one failed check. The earlier divider gave 7.85% there in
-CI run 1, and this deck was not run with it here. The ``vco``, ``lock``,
-``div2_kick_tb`` and ``wakeup_tb`` benches carry the same load and were not
-rerun with it.
+With 8 um clock pairs and 55 fF coupling capacitors, ``cml_div2`` loads the
+divide-by-two about as the first feedback divider did, and the divider's
+rows hold at every corner and both crossings in CI run 3 of the README
+(``div2_range_tb`` 0.90% at slow-cold and 0.14% at fast-hot-low at 8.9 GHz,
+``div2_kick_tb`` 2.65 ns and ``wakeup_tb`` 51.9 ns at ss). Slow-cold at
+8.9 GHz holds the least margin.
 
-The ``cml2cmos`` duty 6 ns after the release is 54.3% at slow-cold and 54.2%
-with ff transistors and wcs passives, close to the 55% limit. In a longer run
-of the 24 um version at slow-cold it settled to 51.6% 11 ns after the release.
+The ``cml2cmos`` duty 6 ns after the release is 54.2% at slow-cold and 54.1%
+with ff transistors and wcs passives, close to the 55% limit, because the AC
+coupling is still recovering from the reset.
 
 ``cml_buf`` misses its edge target at every corner and its current budget at
 tt and ff. Driven at the divider's own swing, it gives 299 mV at ss and
@@ -272,11 +270,13 @@ cml_div2 at ss
    biased from the bias diode, which divides correctly at all three corners.
 
 cml_div2 in the lock bench's chain at ss
-   A rerun of the lock bench's fit deck at ss with the feedback nodes saved
-   showed I dividing at 3.85 GHz with about 375 mV of near-sinusoidal swing
-   around 0.85 V, ``cml_div2`` dividing with only 65 mV around 0.98 V, and
-   ``cml2cmos`` sitting between 0.45 and 0.55 V, so no feedback edge followed
-   the TSPC release. Without a tail the clock pairs set the current, which
+   A 14 ns rerun of the lock bench's fit deck at ss with the feedback nodes
+   saved, made outside the bench, showed I dividing with a near-sinusoidal
+   swing, but ``cml_div2`` swinging far too little for ``cml2cmos`` to
+   switch, so no feedback edge followed the TSPC release. The fit run now
+   saves these nodes and prints their levels. In CI run 3 of the README the
+   divider's output at ss spans 678 to 1041 mV and ``cml2cmos``'s -54 to
+   1213 mV. Without a tail the clock pairs set the current, which
    followed the clock swing (0.74 mA at ss against 1.14 mA at tt in
    ``cml_div2_tb``, 196 mV of swing from a 360 mV square with 30 ps edges).
    The crossings showed no division with ss transistors and bcs passives and

@@ -54,7 +54,10 @@ Lock at ss
    before the clean-clone run that the README quotes. The fit run now saves
    I, the CML divider's output and ``cml2cmos``'s output and prints their
    lowest and highest levels over its last 3 ns (``chain_i_low_mv`` to
-   ``chain_cmos_high_mv``).
+   ``chain_cmos_high_mv``). In CI run 3 of the README, on the present design,
+   they span 688 to 1083 mV at I, 678 to 1041 mV at the CML divider and -54
+   to 1213 mV at ``cml2cmos`` at ss, and the ``lock`` bench locked at every
+   corner.
 
 Drift of the oscillator after its start
    The fit run of the ``lock`` bench fits a term linear in time because the
@@ -68,3 +71,16 @@ Drift of the oscillator after its start
    rose from 844 to 865 mV over the same time, so the drift is the
    divide-by-two's load settling on the tank, and it is gone well before the
    end of the 600 ns run. The run took 1481 CPU seconds, and no row uses it.
+
+Whole loop on transistors at tt
+   ``make lock-full`` on commit d2347a6 locked (band 1.08 ps over the last
+   20 cycles, 8332 CPU seconds). Its phase error went from 114 ps through
+   -43 ps at about 170 ns and then crept towards -30.6 ps, the shape of the
+   settling run but about 16 ps lower through the whole tail. The settling
+   run's oscillator draws the vtune current that the fit measures at a
+   steady vtune (-0.47 µA at tt, about 8 ps of static error at 250 µA), while
+   in lock the pump output carries 27 mV peak to peak within each reference
+   period. A current that this ripple draws from the oscillator, which the
+   fit at a steady vtune cannot see, is the first suspect for the gap. It is
+   not traced yet, and the model's agreement with the transistors is judged
+   once the model is built.
