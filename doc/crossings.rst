@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The corners of ``signoff run`` move process, supply, temperature and passives together. The crossings below pull them apart, as the specification's ranges allow: slow transistors cold (ss, 1.14 V, -40 °C), fast transistors hot on low supply (ff, 1.14 V, 125 °C), and passives against transistors (ss transistors with best-case resistors, capacitors and bipolars at 1.14 V and 125 °C, ff transistors with worst-case passives at 1.26 V and -40 °C). Each block deck was run once at each crossing, outside CI:
+The corners of ``signoff run`` move process, supply, temperature and passives together. The crossings below pull them apart, as the specification's ranges allow: slow transistors cold (ss, 1.14 V, -40 °C), fast transistors hot on low supply (ff, 1.14 V, 125 °C), and passives against transistors (ss transistors with best-case resistors, capacitors and bipolars at 1.14 V and 125 °C, ff transistors with worst-case passives at 1.26 V and -40 °C). The shortest deck of each block was run once at each crossing, outside CI:
 
 =============== ================================================================================
 Crossing        Command
@@ -17,7 +17,7 @@ ff, wcs         ``signoff sim crossings/passives.toml DECK --corner ff_wcs``
 Results
 -------
 
-All figures are from the schematic. The pump, detector, filter, vtune monitor, coil, ``cml_buf`` and TSPC rows were run on the design of commit 864bae8, whose blocks are unchanged since. The ``bias_tb`` and ``iqdet_tb`` rows were run on commit d2347a6, whose bias and detector are those of this design (the bias deck with the two changes described below). The ``cml_div2_tb``, ``div2_range_tb`` rows were run on commit f4c996c, the ``cml2cmos_tb`` row on the ``cml2cmos`` of the same design (its deck drives it from a source, so the later change of the feedback divider does not reach it), and the ``vco_tb`` row on the oscillator with its fast start.
+All figures are from the schematic. The pump, detector, filter, vtune monitor, coil, ``cml_buf`` and TSPC rows were run on the design of commit 864bae8, whose blocks are unchanged since. The ``bias_tb`` and ``iqdet_tb`` rows were run on commit d2347a6, whose bias and detector are those of this design (the bias deck with the two changes described below). The ``cml_div2_tb`` and ``div2_range_tb`` rows were run on commit f4c996c, the ``cml2cmos_tb`` row on the ``cml2cmos`` of the same design (its deck drives it from a source, so the later change of the feedback divider does not reach it), and the ``vco_tb`` row on the oscillator with its fast start (the passives columns on commit 416f898, whose oscillator is the same).
 
 ================= =========================== ============ ========== ============ ========== ==========
 Deck              Figure                      Target       slow-cold  fast-hot-low ss, bcs    ff, wcs
@@ -40,7 +40,7 @@ Deck              Figure                      Target       slow-cold  fast-hot-l
 ``fbdiv_tb``      output (MHz)                240          240        240          240        240
 ``refdiv_tb``     output (MHz)                60           60         60           60         60
 ``div2_range_tb`` period error at 8.9 GHz (%) under 1      0.90       0.14         0.24       0.13
-``vco_tb``        start after ``vco_en`` (ns)              8.75       4.37         not run    not run
+``vco_tb``        start after ``vco_en`` (ns)              8.75       4.37         5.46       4.45
 ``iqdet_tb``      decision error (degrees)    under 0.2    0.180      0.032        0.040      0.123
 ``iqdet_tb``      failed checks of the deck   0            2          1            1          0
 ================= =========================== ============ ========== ============ ========== ==========
