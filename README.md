@@ -45,6 +45,8 @@ From the same run.
 | `feedback_divider_slow_cold`: swing at ss, -40 °C (mV) | at least 300 | | 415 | | `cml_div2_tb` |
 | `feedback_divider_fast_hot_low`: swing at ff, 125 °C, 1.14 V (mV) | at least 300 | | | 329 | `cml_div2_tb` |
 
+Every row of the project's own is met, but two figures behind them miss the plan and stand in `signoff/pending`. The divide-by-two divides 34 to 45 ns after the tank has reached 90% of its swing (`div2_wakeup_delay`), where the plan asks for a few ns, and at fast-hot-low its escape from the balanced state takes 5.25 ns (`div2_escape_fast_hot_low`, `doc/crossings.rst`), more than the row's 4 ns at the three corners.
+
 ### Lock bench
 
 The fit run and the ten cycles are transistors. The settling run is the model's: the oscillator and feedback dividers are the behavioural chain of `benches/fbchain.spice`, fitted at the corner, around the transistor detector, pump, filter, bias and vtune monitor. All figures are from CI run 3.
