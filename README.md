@@ -11,7 +11,7 @@ Alcove-IQ is a 3.84 GHz quadrature LO clock IP for the mixers of a wideband radi
  clk 60M = ref/4 ─► ctrl (SystemVerilog) ◄── iqdet (phase, duty I, duty Q) ◄────────────────────────┘
 ```
 
-Every analog block exists as transistors, repaired after the review of the first loop. The divide-by-two has a bias that tracks process, supply and temperature and a balanced state that is unstable at every corner. The feedback CML divider has a tail per latch, so its swing no longer follows the clock's. The oscillator's current through vtune after its start no longer upsets the loop (the `lock` bench's fit run reads 0.14 to 0.53 µA at the three corners in CI run 3, against 3.8 µA before), and the oscillator starts within 10 ns of its enable. The detector and pump hold the static phase error under 5 ps. The loop locks on transistors at every corner, and the whole 600 ns on transistors locks at tt. The logic, the loop model, the jitter budget, the spur, I/Q and power benches and the drawn divider are not built yet, and `signoff/pending` lists each of them with every row that is not met.
+Every analog block exists as transistors, repaired after the review of the first loop. The divide-by-two has a bias that tracks process, supply and temperature and a balanced state that is unstable at every corner. The feedback CML divider has a tail per latch, so its swing no longer follows the clock's. The oscillator's current through vtune after its start no longer upsets the loop (the `lock` bench's fit run reads 0.14 to 0.53 µA at the three corners in CI run 3, against 3.8 µA before), and the oscillator starts within 10 ns of its enable. The detector and pump hold the static phase error under 5 ps. The loop locks on transistors at every corner, and the whole 600 ns on transistors locked at tt on the design before the feedback divider got its tails. The logic, the loop model, the jitter budget, the spur, I/Q and power benches and the drawn divider are not built yet, and `signoff/pending` lists each of them with every row that is not met.
 
 ## Results
 
