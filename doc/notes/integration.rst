@@ -77,10 +77,12 @@ Whole loop on transistors at tt
    20 cycles, 8332 CPU seconds). Its phase error went from 114 ps through
    -43 ps at about 170 ns and then crept towards -30.6 ps, the shape of the
    settling run but about 16 ps lower through the whole tail. The settling
-   run's oscillator draws the vtune current that the fit measures at a
-   steady vtune (-0.47 µA at tt, about 8 ps of static error at 250 µA), while
-   in lock the pump output carries 27 mV peak to peak within each reference
-   period. A current that this ripple draws from the oscillator, which the
-   fit at a steady vtune cannot see, is the first suspect for the gap. It is
+   run's oscillator draws the vtune current that the fit measures with vtune
+   held by a source (-0.47 µA at tt, about 8 ps of static error at 250 µA).
+   In lock, vtune carries about 10 mV at twice the oscillator frequency from
+   the varactors (15.36 GHz, from a spectrum of the last 19 reference periods
+   of this run), which the fit's source suppresses, and only about 0.5 mV at
+   the reference frequency. The oscillator's current with that ripple on
+   vtune, which the fit cannot see, is the first suspect for the gap. It is
    not traced yet, and the model's agreement with the transistors is judged
    once the model is built.

@@ -77,7 +77,7 @@ The hold run (`make lock-hold`, the chain with vtune held for 250 ns at tt, on t
 
 ### Whole loop on transistors
 
-`make lock-full` runs the whole IP on transistors for 600 ns after the 8 ns warm-up at tt. It was run on commit d2347a6, the design before the feedback divider got its tails and the divider's bias its timed boost, and it locked by the bench's own test: over the last 20 reference cycles the phase error stays inside 1.08 ps (limit 2 ps) around a mean of -30.6 ps, no feedback period miscounted, the peak was 118.2 ps, the error entered its final ±1 ps at 491.7 ns, vtune ended at 0.633 V and the analog IP drew 25.1 mW. It took 8332 CPU seconds (139 minutes), 7992 of them in the loop run. Its error follows the shape of the settling run at tt in CI run 2 (the clean-clone run of commit eef1e0b, on the same blocks) (from 114 ps through -43 ps at about 170 ns, then a slow tail, where the model went from 106 ps through -27 ps and ended at -13.4 ps), about 16 ps below the model through the tail. `doc/lock_full_tt.png` shows vtune and the phase error of this run. Within each reference period in lock, vtune moves 27 mV peak to peak (0.621 to 0.651 V over the last 80 ns), which the spur bench has to judge.
+`make lock-full` runs the whole IP on transistors for 600 ns after the 8 ns warm-up at tt. It was run on commit d2347a6, the design before the feedback divider got its tails and the divider's bias its timed boost, and it locked by the bench's own test: over the last 20 reference cycles the phase error stays inside 1.08 ps (limit 2 ps) around a mean of -30.6 ps, no feedback period miscounted, the peak was 118.2 ps, the error entered its final ±1 ps at 491.7 ns, vtune ended at 0.633 V and the analog IP drew 25.1 mW. It took 8332 CPU seconds (139 minutes), 7992 of them in the loop run. Its error follows the shape of the settling run at tt in CI run 2 (the clean-clone run of commit eef1e0b, on the same blocks) (from 114 ps through -43 ps at about 170 ns, then a slow tail, where the model went from 106 ps through -27 ps and ended at -13.4 ps), about 16 ps below the model through the tail. `doc/lock_full_tt.png` shows vtune and the phase error of this run. In lock, vtune spans 0.621 to 0.651 V over the last 80 ns, almost all of it at twice the oscillator frequency (about 10 mV at 15.36 GHz from the varactors, in a spectrum of the last 19 reference periods), while its component at the reference frequency is about 0.5 mV.
 
 ### Block testbenches
 
