@@ -136,7 +136,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The lock bench's judgement had no test, figures were quoted from decks that were not committed, the settling run's figures were labelled as schematic, and the 600 ns transistor run had never finished.
      - minor
      - The judgement is in ``alcove/loopcheck.py``. The figures from uncommitted decks are dropped, and the oscillator's drift is shown by the bench's own hold run (``make lock-hold``). The fit run prints the levels of I, the CML divider and ``cml2cmos``, which a rerun outside the bench had first shown. The README labels the settling run as the model's. ``make lock-full`` was run at tt.
-     - ``tests/test_loopcheck.py`` with hand-made edge lists in ``tests/cases`` (pull-in, wrong sign, growing error, miscount, release edge, garbled input). ``make lock-full`` at tt on commit d2347a6 locked (1.08 ps over the last 20 cycles, 8332 CPU seconds); on the older commit 7f7dbc5 it had not (3.11 ps).
+     - ``tests/test_loopcheck.py`` with hand-made edge lists in ``tests/cases`` (pull-in, wrong sign, growing error, miscount, release edge, garbled input). ``make lock-full`` at tt locked on commit d2347a6 (1.08 ps over the last 20 cycles, 8332 CPU seconds) and on commit 325163a (1.17 ps, 8173 CPU seconds), which differs from the present design only in the feedback divider's clock pairs; on the older commit 7f7dbc5 it had not (3.11 ps).
    * - R9
      - At slow-cold and fast-hot-low the divider only followed the clock, because the loads' fixed vdd/2 gate bias and the tails' mirror bias did not track each other.
      - serious
@@ -166,7 +166,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The whole 600 ns loop on transistors at tt did not lock: the phase error was still moving at -47 ps after 592 ns. In oscillation the oscillator drew an average of 3.8 µA through vtune.
      - serious
      - The current was the charge of the varactor following its AC-coupled gate bias back to ``vref`` after the swing built up. The gate resistors and the bias divider were made faster (1 kΩ, 83 µA), and the steady current is under 4 nA. The settling run's oscillator takes the vtune current and capacitance measured in the fit run at its corner, and the fit holds each vtune level long enough to settle and fits the remaining drift.
-     - ``vco`` bench prints ``vtune_current_ua`` at every corner; ``lock`` bench prints the fit's ``vtune_current_ua``, ``vtune_capacitance_ff`` and ``fit_drift_mhz_per_us``; ``make lock-full`` at tt on commit d2347a6 locked (band 1.08 ps, mean -30.6 ps, peak 118.2 ps, 8332 CPU seconds), and its error followed the settling run's shape about 16 ps below it through the tail. On commit 7f7dbc5 it had not locked (-39.9 ps and still settling after 600 ns). The hold run shows the oscillator within 0.12 MHz after 50 ns.
+     - ``vco`` bench prints ``vtune_current_ua`` at every corner; ``lock`` bench prints the fit's ``vtune_current_ua``, ``vtune_capacitance_ff`` and ``fit_drift_mhz_per_us``; ``make lock-full`` at tt on commit d2347a6 locked (band 1.08 ps, mean -30.6 ps, peak 118.2 ps, 8332 CPU seconds), as it did on commit 325163a (1.17 ps, -31.0 ps, 8173 CPU seconds), and its error followed the settling run's shape about 16 ps below it through the tail. On commit 7f7dbc5 it had not locked (-39.9 ps and still settling after 600 ns). The hold run shows the oscillator within 0.12 MHz after 50 ns.
    * - C1
      - The released feedback divider gives an early edge and a long first period, so each band comparison is biased by about one band step.
      - serious

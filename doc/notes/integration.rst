@@ -74,7 +74,9 @@ Drift of the oscillator after its start
 
 Whole loop on transistors at tt
    ``make lock-full`` on commit d2347a6 locked (band 1.08 ps over the last
-   20 cycles, 8332 CPU seconds). Its phase error went from 114 ps through
+   20 cycles, 8332 CPU seconds), and so did a second run on commit 325163a
+   with the feedback divider's tails (1.17 ps, mean -31.0 ps, 8173 CPU
+   seconds). Its phase error went from 114 ps through
    -43 ps at about 170 ns and then crept towards -30.6 ps, the shape of the
    settling run but about 16 ps lower through the whole tail. The settling
    run's oscillator draws the vtune current that the fit measures with vtune

@@ -11,7 +11,7 @@ Alcove-IQ is a 3.84 GHz quadrature LO clock IP for the mixers of a wideband radi
  clk 60M = ref/4 ─► ctrl (SystemVerilog) ◄── iqdet (phase, duty I, duty Q) ◄────────────────────────┘
 ```
 
-Every analog block exists as transistors, repaired after the review of the first loop. The divide-by-two has a bias that tracks process, supply and temperature and a balanced state that is unstable at every corner. The feedback CML divider has a tail per latch, so its swing no longer follows the clock's. The oscillator's current through vtune after its start no longer upsets the loop (the `lock` bench's fit run reads 0.14 to 0.53 µA at the three corners in CI run 3, against 3.8 µA before), and the oscillator starts within 10 ns of its enable. The detector and pump hold the static phase error under 5 ps. The loop locks on transistors at every corner, and the whole 600 ns on transistors locked at tt on the design before the feedback divider got its tails. The logic, the loop model, the jitter budget, the spur, I/Q and power benches and the drawn divider are not built yet, and `signoff/pending` lists each of them with every row that is not met.
+Every analog block exists as transistors, repaired after the review of the first loop. The divide-by-two has a bias that tracks process, supply and temperature and a balanced state that is unstable at every corner. The feedback CML divider has a tail per latch, so its swing no longer follows the clock's. The oscillator's current through vtune after its start no longer upsets the loop (the `lock` bench's fit run reads 0.14 to 0.53 µA at the three corners in CI run 3, against 3.8 µA before), and the oscillator starts within 10 ns of its enable. The detector and pump hold the static phase error under 5 ps. The loop locks on transistors at every corner, and the whole 600 ns on transistors locked at tt on the two designs it was run on, the last of them differing from the present one only in the feedback divider's clock pairs. The logic, the loop model, the jitter budget, the spur, I/Q and power benches and the drawn divider are not built yet, and `signoff/pending` lists each of them with every row that is not met.
 
 ## Results
 
@@ -77,7 +77,7 @@ The hold run (`make lock-hold`, the chain with vtune held for 250 ns at tt, on t
 
 ### Whole loop on transistors
 
-`make lock-full` runs the whole IP on transistors for 600 ns after the 8 ns warm-up at tt. It was run on commit d2347a6, the design before the feedback divider got its tails and the divider's bias its timed boost, and it locked by the bench's own test: over the last 20 reference cycles the phase error stays inside 1.08 ps (limit 2 ps) around a mean of -30.6 ps, no feedback period miscounted, the peak was 118.2 ps, the error entered its final ±1 ps at 491.7 ns, vtune ended at 0.633 V and the analog IP drew 25.1 mW. It took 8332 CPU seconds (139 minutes), 7992 of them in the loop run. Its error follows the shape of the settling run at tt in CI run 2 (the clean-clone run of commit eef1e0b, on the same blocks) (from 114 ps through -43 ps at about 170 ns, then a slow tail, where the model went from 106 ps through -27 ps and ended at -13.4 ps), about 16 ps below the model through the tail. `doc/lock_full_tt.png` shows vtune and the phase error of this run. In lock, vtune spans 0.621 to 0.651 V over the last 80 ns, almost all of it at twice the oscillator frequency (about 10 mV at 15.36 GHz from the varactors, in a spectrum of the last 19 reference periods), while its component at the reference frequency is about 0.5 mV.
+`make lock-full` runs the whole IP on transistors for 600 ns after the 8 ns warm-up at tt. It was run on commit d2347a6, the design before the feedback divider got its tails and the divider's bias its timed boost, and it locked by the bench's own test: over the last 20 reference cycles the phase error stays inside 1.08 ps (limit 2 ps) around a mean of -30.6 ps, no feedback period miscounted, the peak was 118.2 ps, the error entered its final ±1 ps at 491.7 ns, vtune ended at 0.633 V and the analog IP drew 25.1 mW. It took 8332 CPU seconds (139 minutes), 7992 of them in the loop run. Its error follows the shape of the settling run at tt in CI run 2, the clean-clone run of commit eef1e0b on the same blocks. It went from 114 ps through -43 ps at about 170 ns into a slow tail, where the model went from 106 ps through -27 ps and ended at -13.4 ps, so it ran about 16 ps below the model through the tail. `doc/lock_full_tt.png` shows vtune and the phase error of this run. In lock, vtune spans 0.621 to 0.651 V over the last 80 ns, almost all of it at twice the oscillator frequency (about 10 mV at 15.36 GHz from the varactors, in a spectrum of the last 19 reference periods), while its component at the reference frequency is about 0.5 mV. A second run on commit 325163a, which has the feedback divider with tails (still with the 16 µm clock pairs that were cut to 8 µm before CI run 3) and the divider's timed boost, locked as well: 1.17 ps over the last 20 cycles around a mean of -31.0 ps, peak 116.9 ps, no miscounted period, the final ±1 ps entered at 487.5 ns, vtune ending at 0.639 V, 23.9 mW, 8173 CPU seconds (136 minutes), 7878 of them in the loop run.
 
 ### Block testbenches
 
