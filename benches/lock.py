@@ -29,16 +29,30 @@ CHECK_CYCLES = 10
 RELEASE = 3e-9
 STEP_MAX = 2.5e-12
 
-# the oscillator starts from its enabled operating point and runs this long with the pump idle
-# before any reference edge reaches the detector, so the loop sees its running common mode and swing
+# The settling run steps at most 20 ps, with the truncation error held tight (trtol 1), so that the
+# steps shrink at the detector's and pump's edges alone. In copies of the tt settling run, run outside
+# CI, this left the static error 0.66 ps and every cycle's error at most 1.1 ps from a run at 5 ps
+# steps, about as 10 ps steps with the default tolerance did (0.62 and 0.70 ps), for 30% less CPU.
+SETTLE_STEP = 20e-12
+SETTLE_OPTIONS = " trtol=1"
+
+# The fit run holds the preset vtune this long after the oscillator's start before its staircase.
+# Its fitted vtune current is the one at the start of the staircase, which still moves with this time.
 WARM_UP = 8e-9
+
+# In the transistor runs the oscillator starts from its enabled operating point and runs at least this
+# long with the detector held in reset, so the loop sees its running common mode and swing. The first
+# steady feedback edge comes at 8.3 to 9.3 ns at the three corners, after the early edge of the release.
+HOLD_OFF = 6e-9
 
 # vtune offsets of the long chain run after the warm-up, each held for LEVEL and measured over its
 # last MEASURE; the order puts time and vtune apart, so that a slow drift of the oscillator can be fitted
 LEVELS = (0.05, -0.05, 0.10, -0.10, 0.0)
 LEVEL = 6e-9
 MEASURE = 3e-9
-BAND_RUN = 4e-9
+# the band runs only choose the band: the tank has its swing by 0.6 ns, and 1.5 ns of it gives the frequency
+BAND_RUN = 2.5e-9
+BAND_WINDOW = 1.5e-9
 
 # the feedback path in the fit run: I, the CML divider and the CMOS buffer's output
 FEEDBACK_NODES = ["v(xdut.ip)", "v(xdut.f2p)", "v(xdut.f2cmos)"]
@@ -109,8 +123,8 @@ def chain_netlist():
     return "\n".join(body) + "\n"
 
 
-def control(stop, probes, step_max=STEP_MAX, start=0.0):
-    return [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+def control(stop, probes, step_max=STEP_MAX, start=0.0, options=""):
+    return [f".options method=trap{options}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             f"save {' '.join(probes)}", f"tran {step_max} {stop} {start} {step_max}",
             f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end"]
 
@@ -186,7 +200,7 @@ def band_frequency(corner, band, vtune):
     probes = ["v(xdut.tankp)", "v(xdut.tankn)"]
     run(chain_deck(corner, band, f"dc {vtune:.6f}", BAND_RUN, probes, f"band run {label}"), folder, "band")
     edges = tank_edges(waveform.read_table(folder / "wave.txt"))
-    return frequency_between(edges, BAND_RUN - 2.5e-9, BAND_RUN)
+    return frequency_between(edges, BAND_RUN - BAND_WINDOW, BAND_RUN)
 
 
 def choose_band(corner):
@@ -324,10 +338,10 @@ def settling_run(corner, vtune, found):
         lines += [f"xdiode_{name} ibias_{name} ibias_{name} 0 0 sg13_lv_nmos w=2u l=1u"]
     lines += ["xw_vtune vtune 0 cparasitic C=20f", "xw_fb fb 0 cparasitic C=10f",
               f".ic v(vtune)={found['lock_vtune']:.6f} v(xlpf.mid)={found['lock_vtune']:.6f}",
-              ".ic v(xchain.x)=-1 v(xchain.y)=0"]
+              ".ic v(xchain.ph)=0"]
     probes = ["v(ref)", "v(fb)", "v(vtune)"]
     folder = corner.folder / "settle"
-    run("\n".join(lines + control(first + SETTLE, probes, 10e-12)) + "\n", folder, "settle")
+    run("\n".join(lines + control(first + SETTLE, probes, SETTLE_STEP, options=SETTLE_OPTIONS)) + "\n", folder, "settle")
     table = waveform.read_table(folder / "wave.txt")
     ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2)
     ref = ref[ref > first - PERIOD / 2]
@@ -345,14 +359,14 @@ def settling_run(corner, vtune, found):
 
 
 def transistor_run(corner, band, vtune, fb_chain, cycles, label):
-    """The whole IP on transistors after the warm-up, the reference STEP ahead of the feedback.
+    """The whole IP on transistors after the hold-off, the reference STEP ahead of the feedback.
 
     The chain run with the same start gives the feedback edges; the first steady one half a
-    reference period after the warm-up becomes the target of the first reference edge. The chain
+    reference period after the hold-off becomes the target of the first reference edge. The chain
     ran at the fit's vtune and this run starts at the lock point, a few MHz apart, so the step that
     the detector sees differs from STEP by some ps; the run prints the error it measures.
     """
-    target = loopcheck.steady_edge(fb_chain, PERIOD, after=WARM_UP + PERIOD / 2 + STEP)
+    target = loopcheck.steady_edge(fb_chain, PERIOD, after=HOLD_OFF + PERIOD / 2 + STEP)
     if target is None:
         return None
     first = target - STEP

@@ -24,19 +24,19 @@ C {lab_pin.sym} 20 0 2 0 {name=l8 lab=vss}
 T {1.2u: 20 uA at the density the tails} -200 40 0 0 0.2 0.2 {}
 T {were sized for, vbias is its Vgs} -200 60 0 0 0.2 0.2 {}
 T {start-up boost} 100 -420 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M2 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M2 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -60 120 0 {lab=ibias}
 N 120 0 140 0 {lab=ibias}
 C {lab_pin.sym} 180 0 2 0 {name=l9 lab=vss}
-T {4.8u: four M1, 80 uA} 200 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 80 0 0 {name=M14 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {9.6u: eight M1, 160 uA} 200 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 80 0 0 {name=M14 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 180 30 180 50 {lab=src2}
 C {lab_pin.sym} 140 80 0 0 {name=l10 lab=boost}
 C {lab_pin.sym} 180 80 2 0 {name=l11 lab=vss}
 C {lab_pin.sym} 180 110 0 0 {name=l12 lab=vss}
 T {M14 stops M2 at the hand-over} 100 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=M10 l=0.26u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=M11 l=0.26u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=M10 l=0.26u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=M11 l=0.26u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -160 2 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 420 -160 2 0 {name=l14 lab=vdd}
 N 180 -130 180 -50 {lab=mirror}
@@ -48,22 +48,22 @@ N 120 -160 120 -210 {lab=mirror}
 N 120 -210 360 -210 {lab=mirror}
 N 360 -210 360 -160 {lab=mirror}
 N 360 -160 380 -160 {lab=mirror}
-T {16u/0.26u: low Vsg keeps M2's drain near M1's} 440 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -270 0 0 {name=M12 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {32u/0.26u: low Vsg keeps M2's drain near M1's} 440 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -270 0 0 {name=M12 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 180 -270 2 0 {name=l16 lab=vdd}
 C {lab_pin.sym} 140 -270 0 0 {name=l17 lab=en_b}
 N 180 -240 180 -190 {lab=mirror_top}
 N 180 -240 420 -240 {lab=mirror_top}
 N 420 -240 420 -190 {lab=mirror_top}
-T {8u: small drop at 160 uA} 200 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -100 0 0 {name=M15 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16u: small drop at 320 uA} 200 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -100 0 0 {name=M15 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -130 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 280 -100 2 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 240 -100 0 0 {name=l20 lab=boost}
 N 280 -70 280 -50 {lab=mirror}
 N 280 -50 180 -50 {lab=mirror}
-T {4u: turns M11 off at once} 300 -60 0 0 0.2 0.2 {}
+T {8u: turns M11 off at once} 300 -60 0 0 0.2 0.2 {}
 N 420 -130 420 90 {lab=vbias}
 N 240 90 320 90 {lab=vbias}
 N 320 90 420 90 {lab=vbias}
@@ -79,15 +79,15 @@ T {M3 grounds vbias with en low} 250 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 440 120 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 440 150 0 0 {name=l24 lab=vss}
 T {soaks up clock feedthrough} 460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 120 0 0 {name=M13 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 120 0 0 {name=M13 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 540 120 540 90 {lab=vbias}
 C {lab_pin.sym} 580 120 2 0 {name=l25 lab=vss}
 N 580 150 580 170 {lab=src13}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=M16 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=M16 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 200 0 0 {name=l26 lab=boost}
 C {lab_pin.sym} 580 200 2 0 {name=l27 lab=vss}
 C {lab_pin.sym} 580 230 0 0 {name=l28 lab=vss}
-T {4.8u: four M1 at four times the current} 460 260 0 0 0.2 0.2 {}
+T {9.6u: eight M1 at eight times the current} 460 260 0 0 0.2 0.2 {}
 T {M16 takes M13 out at the hand-over} 460 280 0 0 0.2 0.2 {}
 T {load reference} 620 -300 0 0 0.4 0.4 {}
 N 640 20 640 90 {lab=vbias}
@@ -122,6 +122,8 @@ T {en low: pbias to vss, loads fully on, outputs at vdd} 900 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 30 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 N 880 0 1000 0 {lab=pbias}
 N 1000 0 1100 0 {lab=pbias}
+N 1100 0 1200 0 {lab=pbias}
+N 1200 0 1260 0 {lab=pbias}
 C {lab_pin.sym} 1000 60 0 0 {name=l38 lab=vss}
 T {600 fF: holds pbias against} 1020 60 0 0 0.2 0.2 {}
 T {the clock through R3, R4} 1020 80 0 0 0.2 0.2 {}
@@ -237,3 +239,34 @@ N 10 610 40 610 {lab=settled}
 C {lab_pin.sym} 10 610 2 0 {name=l69 lab=settled}
 T {inverters square the RC ramp, boost high while C3 charges} -440 760 0 0 0.2 0.2 {}
 T {1.2u: drive the switch gates} -200 780 0 0 0.2 0.2 {}
+T {pbias boost} 1180 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -260 0 0 {name=M32 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 -290 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 1260 -260 2 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 1220 -260 0 0 {name=l72 lab=en_b}
+N 1260 -230 1260 -190 {lab=boost_top}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -160 0 0 {name=M29 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 -160 2 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1220 -160 0 0 {name=l74 lab=settled}
+N 1260 -130 1260 -90 {lab=boost_diode}
+T {M32, M29 16u in series: the drop of M6 at 160 uA} 1300 -300 0 0 0.2 0.2 {}
+T {M29 opens the leg at the hand-over, M32 with en low} 1300 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -60 0 0 {name=M28 l=0.13u w=10u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 -60 2 0 {name=l75 lab=vdd}
+N 1260 -30 1260 0 {lab=pbias}
+N 1220 -60 1200 -60 {lab=pbias}
+N 1200 -60 1200 0 {lab=pbias}
+T {10u: four M8 at four times its current, same pbias,} 1300 -100 0 0 0.2 0.2 {}
+T {five times the gm: pbias settles in about a ns} 1300 -80 0 0 0.2 0.2 {}
+T {after the tank's common-mode fall at wake-up} 1300 -60 0 0 0.2 0.2 {}
+N 1260 0 1260 90 {lab=pbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 120 0 0 {name=M30 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 120 0 0 {name=l76 lab=vbias}
+C {lab_pin.sym} 1260 120 2 0 {name=l77 lab=vss}
+N 1260 150 1260 170 {lab=boost_sink}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=M31 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 200 0 0 {name=l78 lab=boost}
+C {lab_pin.sym} 1260 200 2 0 {name=l79 lab=vss}
+C {lab_pin.sym} 1260 230 0 0 {name=l80 lab=vss}
+T {9.6u: four M7, 160 uA while boost is high} 1300 110 0 0 0.2 0.2 {}
+T {M31 8u stops it at the hand-over} 1300 130 0 0 0.2 0.2 {}

@@ -163,7 +163,7 @@ N 440 -300 440 -400 {lab=pckb}
 N -160 -300 -160 -440 {lab=pbias}
 N 560 -300 560 -440 {lab=pbias}
 C {sg13g2_pr/cap_cmim.sym} -300 -370 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -380 -370 0 0 {name=R3 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -380 -370 0 0 {name=R3 w=0.5u l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -340 0 0 {name=l75 lab=ckb}
 C {lab_pin.sym} -380 -340 0 0 {name=l76 lab=pbias}
 N -380 -400 -300 -400 {lab=pckb}
@@ -407,7 +407,10 @@ T {M10 2.8u: S10 21.5 at code 0, above S56} 320 90 0 0 0.18 0.18 {}
 T {C1 137 fF: tracking gain at 8.9 GHz, 125 C} 140 190 0 0 0.18 0.18 {}
 T {C2 180 fF: the legs' gates take less of the clock} 260 200 0 0 0.18 0.18 {}
 T {C3 600 fF against 85 fF of load gates} -300 -300 0 0 0.18 0.18 {}
-T {R1 to R3 16 kohm: RC far above the clock period} -430 -280 0 0 0.18 0.18 {}
+T {R1, R2 16 kohm: RC far above the clock period} -430 -280 0 0 0.18 0.18 {}
+T {R3 3 kohm: the load gates recover in a few ns from} -430 -264 0 0 0.18 0.18 {}
+T {the tank's common-mode fall at wake-up; 2 kohm} -430 -248 0 0 0.18 0.18 {}
+T {loaded the tank too much at fast-hot-low} -430 -232 0 0 0.18 0.18 {}
 T {unit 0.15u/1.0u with a 0.3u switch, S 0.14 a unit} 560 260 0 0 0.18 0.18 {}
 T {unit 0.15u with a 0.3u switch, S 0.77 a unit} 700 -600 0 0 0.18 0.18 {}
 T {input pair} -200 -30 0 0 0.4 0.4 {}

@@ -100,7 +100,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
    * - R1
      - At ss the divide-by-two in the whole IP settled into a balanced state and never divided. Differential kicks of 50 to 243 mV died out, so the state is attracting. The tank's common-mode rise at start-up reached the high-impedance ``pbias`` node of the loads, and the weak loads at ss and 125 °C let the chain lock up in common mode.
      - serious
-     - ``pbias`` comes from a PMOS diode fed by a mirror of the tail reference (about 3 kΩ), so it follows the PMOS threshold and is stiff. The holding loads M1/M4 take no clock and are plain mirrors of ``pbias``, so R_on,14 stays high in the latching half. With the clock on them they were strongest exactly when the latch had to regenerate, and the balanced state escaped too slowly at ss. For about 20 ns after ``en``, an 80 µA boost into a diode of its own brings ``vbias`` up with the oscillator's fast start, then a timer hands ``vbias`` back to the 20 µA reference diode. The feedback CML divider and its dummy load I and Q with about 16 fF each, since 16 µm clock pairs (about 33 fF) left the balanced state stable at ss again.
+     - ``pbias`` comes from a PMOS diode fed by a mirror of the tail reference (about 3 kΩ), so it follows the PMOS threshold and is stiff. The holding loads M1/M4 take no clock and are plain mirrors of ``pbias``, so R_on,14 stays high in the latching half. With the clock on them they were strongest exactly when the latch had to regenerate, and the balanced state escaped too slowly at ss. For 15 to 24 ns after ``en``, a 160 µA boost into a diode of its own brings ``vbias`` up with the oscillator's fast start and legs at four times the current give ``pbias`` five times its g_m, then a timer hands both back to the reference diodes. The load-gate resistors are 3 kΩ, so the load gates recover within a few ns from the tank's common-mode fall at wake-up, which through 16 kΩ had held the division back for 34 to 45 ns. The feedback CML divider and its dummy load I and Q with about 16 fF each, since 16 µm clock pairs (about 33 fF) left the balanced state stable at ss again.
      - Rows ``div2_wakeup`` (``wakeup_tb``, oscillator and divider from ``vco_en`` with their loads' noise, every corner: 42.8, 51.9 and 37.4 ns at tt, ss and ff) and ``div2_balanced_escape`` (``div2_kick_tb``, the divider started balanced at full swing, every corner: 1.35, 2.65 and 1.09 ns), and ``lock_every_corner`` (met at tt, ss and ff), all in CI run 3. The disabled state is in ``div2_tb`` (7 to 45 nA with the clock stopped).
    * - R2
      - With ``ref`` and ``fb`` aligned the pump netted +0.84 µA on vtune at tt, a static phase error of -18 ps. The detector's true outputs were 22 ps wider than their complements, and the switches injected charge.
@@ -180,7 +180,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
    * - C3
      - Starting the ten-cycle transistor run from ``vco_en`` would put the oscillator's start-up inside it and cost 14 to 23 more CPU minutes.
      - serious
-     - The ten-cycle run starts with the oscillator enabled at its operating point, and its first 8 ns run with the detector held in reset, so the ten cycles begin from the oscillator's running common mode and swing. A restart from a saved state was tried and does not work in ngspice with the kit's models, whose internal nodes take no initial condition. The chain run with the same start gives the feedback edges, so no separate release run is needed. The wake-up bench alone shows the start from ``vco_en``.
+     - The ten-cycle run starts with the oscillator enabled at its operating point, and at least its first 6 ns run with the detector held in reset, so the ten cycles begin from the oscillator's running common mode and swing. A restart from a saved state was tried and does not work in ngspice with the kit's models, whose internal nodes take no initial condition. The chain run with the same start gives the feedback edges, so no separate release run is needed. The wake-up bench alone shows the start from ``vco_en``.
      - ``lock`` and ``wakeup_tb`` benches.
    * - C4
      - A diode for ``pbias`` moves its DC level only by a few mV, so the fix of R1 was doubted.

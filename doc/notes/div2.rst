@@ -20,7 +20,8 @@ M1/M4, which also replace the charge lost to leakage. M10 is off while the
 latch tracks.
 
 Every clocked gate is AC-coupled to the oscillator through a MIM capacitor and
-biased through a 16 kohm rppd resistor. The tails M9 and M10 take their DC level
+biased through an rppd resistor (16 kohm on the tail gates, 3 kohm on the load
+gates). The tails M9 and M10 take their DC level
 from ``vbias``, the tracking loads M2/M3 and the duty legs from ``pbias``. The
 oscillator's common mode (0.64 to 0.75 V, depending on the corner and on the
 start-up) therefore never sets a device's operating point. M1/M4 take no
@@ -45,49 +46,48 @@ the loads follow one reference.
   with C2 of 600 fF).
 
 The tail gates and their coupling capacitors hold about 1 pF on ``vbias``,
-which the 20 uA of M1 alone charges in about 30 ns. For the first 15 to
-24 ns after ``en`` rises a boost drives ``vbias`` instead:
+which the 20 uA of M1 alone charges in about 30 ns, and ``pbias`` carries
+C2 and, behind R3, the two C3 of 600 fF, which M8 alone settles with a time
+constant of about 6 ns. For the first 15 to 24 ns after ``en`` rises a boost
+drives both:
 
-* M2 (four times M1) mirrors 80 uA through the PMOS mirror M10/M11
-  (16 um / 0.26 um) into the diode M13 (four times M1) on ``vbias``. M1's
+* M2 (eight times M1) mirrors 160 uA through the PMOS mirror M10/M11
+  (32 um / 0.26 um) into the diode M13 (eight times M1) on ``vbias``. M1's
   own gate is a small node and settles within a nanosecond.
+* M30 (four times M7) sinks 160 uA more from ``pbias`` into the diode M28
+  (four times M8), fed through M32 and M29 (16 um each, the drop of M6 at
+  four times its current). Both legs run at the density of the settled
+  ones, so ``pbias`` keeps its level and has five times the g_m.
 * The timer R1 (85 kohm) and C3 (290 fF) delays ``en``, and four inverters
   square the ramp into ``boost`` and ``settled``. ``boost`` is high while
   C3 charges.
 * When ``settled`` rises, M14 stops M2, M15 turns the PMOS mirror off, M16
-  takes M13 off ``vbias``, and the transmission gate M26/M27 joins
-  ``vbias`` to M1's gate. The boost then draws no current.
+  takes M13 off ``vbias``, M29 and M31 open the ``pbias`` legs, and the
+  transmission gate M26/M27 joins ``vbias`` to M1's gate. The boost then
+  draws no current.
 
-A transient deck with the ``bias`` block and the whole divider on it (no
-clock, ``en`` rising at 0.5 ns, ``signoff sim`` at each corner) gives:
+The load-gate resistors R3 are 3 kohm (R1 and R2 on the tail gates stay at
+16 kohm). When the oscillator starts, its common mode falls by about half a
+volt, and C3 carries that step onto the load gates. Through 16 kohm they
+took tens of nanoseconds to come back, with the loads far too strong for
+the tails, and the divider divided only 34 to 45 ns after the tank had its
+swing (see the design failures below). With 3 kohm they are back within a
+few nanoseconds. 3 kohm from each clock phase to ``pbias`` loads the tank
+with 6 kohm differentially, against the coil's parallel loss of about
+290 ohm.
 
-=================================== ====== ====== ====== =========
-Figure                              tt     ss     ff     ss, -40 C
-=================================== ====== ====== ====== =========
-``vbias`` within 10 mV (ns)         12.9   18.4   8.6    23.6
-hand-over after ``en`` (ns)         19.3   24.0   15.5   23.7
-boost level against settled (mV)    -1.5   -4.9   +5.3   -11.4
-``vbias`` 5 ns after hand-over (mV) -1.7   -3.3   +0.3   -7.8
-``vbias`` peak at hand-over (mV)    +39.6  +35.0  +44.4  +32.4
-tracking tail gate peak (mV)        0.0    -2.6   +5.4   -8.2
-``pbias`` dip at hand-over (mV)     -49.5  -39.9  -62.3  -25.5
-=================================== ====== ====== ====== =========
+``wakeup_tb`` (the oscillator and the divider from ``vco_en`` with all
+their loads, ``signoff sim`` at each corner on the present design) gives:
 
-The boost level is low at the slow corners because M2 and M11 work at lower
-drain voltages than M1 and M10 (see the design notes), so the boost stops
-before the range of the divider depends on it. The peak at the hand-over
-comes from M16 cutting M13 some 0.1 ns before M11 stops. It lasts under a
-nanosecond and sits on ``vbias`` alone (C1 and the drains, about 0.2 pF),
-because the tail gates hang behind their 16 kohm resistors. The tracking
-tail gate rises at most 5.4 mV above its settled level (ff, where the boost
-level is already 5.3 mV high), and ``pbias`` dips, which makes the loads
-stronger, so the hand-over keeps the order of weak tails and strong loads.
-At slow-cold ``vbias`` is still 2.4 mV below M1's gate 35 ns after the
-hand-over, because the 2 um transmission gate conducts poorly there. In the
-settled state ``vbias`` is M1's gate, as it was before the boost existed,
-and every deck that starts with ``en`` high begins from that state. An
-operating-point deck read it within 0.12 mV of the bias without boost at
-all seven corners and crossings.
+=================================== ====== ====== ======
+Figure                              tt     ss     ff
+=================================== ====== ====== ======
+tank at 90% of its swing (ns)       4.74   6.40   3.95
+I divides with full swing (ns)      15.6   19.5   13.4
+=================================== ====== ====== ======
+
+Every deck that starts with ``en`` high begins from the settled state,
+where the boost legs are off and ``vbias`` is M1's gate.
 
 When ``en`` is low, M12 opens the mirror, M3 pulls ``vbias`` to vss, M17
 empties C3, M6 opens the diode M8 and M9 pulls ``pbias`` to vss. The tails
@@ -229,37 +229,36 @@ with ``signoff sim``. ``div2_tb`` takes a 0.45 V sine at 7.68 GHz through
 ============================== ====== ====== ====== ===========
 ``div2_tb``                    tt     ss     ff     Target
 ============================== ====== ====== ====== ===========
-I frequency (MHz)              3839.7 3839.8 3839.7 3840
-I/Q error (deg)                -0.05  -0.03  -0.06  0
+I frequency (MHz)              3839.7 3839.7 3839.7 3840
+I/Q error (deg)                -0.04  -0.04  -0.04  0
 I duty (%)                     50.01  50.02  50.01  50
-I swing, single-ended (mV)     638    437    781
-I common mode (mV)             854    875    864
-Current (mA)                   2.18   1.66   2.60   < 2.0 at tt
-I/Q error, trim_iq 0 (deg)     +6.06  +4.21  +8.23  > +3
-I/Q error, trim_iq 63 (deg)    -6.00  -4.18  -8.11  < -3
-I duty, trim_duty_i 0 (%)      45.36  46.54  45.17
-I duty, trim_duty_i 31 (%)     54.34  53.25  54.49
-Q duty, trim_duty_q 0 (%)      45.37  46.54  45.18
-Q duty, trim_duty_q 31 (%)     54.30  53.24  54.46
-Largest period step (ps)       0.002  0.002  0.003  < 1
-Off, clock running (uA)        9.98   12.4   15.1
-Off, clock stopped (uA)        0.007  0.045  0.008  leakage
+I swing, single-ended (mV)     638    436    781
+I common mode (mV)             853    874    863
+Current (mA)                   2.17   1.66   2.59   < 2.0 at tt
+I/Q error, trim_iq 0 (deg)     +6.08  +4.22  +8.26  > +3
+I/Q error, trim_iq 63 (deg)    -6.02  -4.20  -8.10  < -3
+I duty, trim_duty_i 0 (%)      45.34  46.54  45.13
+I duty, trim_duty_i 31 (%)     54.35  53.25  54.53
+Q duty, trim_duty_q 0 (%)      45.35  46.55  45.14
+Q duty, trim_duty_q 31 (%)     54.32  53.23  54.50
+Largest period step (ps)       0.003  0.002  0.003  < 1
+Off, clock running (uA)        9.69   12.1   14.7
+Off, clock stopped (uA)        0.009  0.066  0.010  leakage
 Failed checks                  0      0      0      0
-CPU time (s)                   352    317    327
 ============================== ====== ====== ====== ===========
 
-The current at tt misses its 2.0 mA target by 0.18 mA. The same deck with
-an ideal 20 uA source and the present bias gave 2.16, 1.74 and 2.52 mA
-(``vbias`` 582, 590 and 561 mV, no failed check, 319, 299 and 293 CPU
-seconds), and the table of the bias before the boost, with the ideal source,
-held 2.12, 1.71 and 2.48 mA and ``vbias`` of 577, 584 and 557 mV. Under the
-clock ``vbias`` therefore sits about 5 mV higher with the transmission gate
-than with the earlier 0.5 um pass device, although the operating points
-agree within 0.12 mV. The cause was not traced further. With the ``bias``
-block, ``vbias`` is 2 mV higher at tt, 11 mV lower at ss and 7 mV higher at
-ff than with the ideal source, and the current follows it. Earlier, M1/M4 were made to
-conduct through the tracking half as well and C1 put more clock on M9, which
-raised the current from 2.03 mA.
+These runs are of the present design (load-gate resistors of 3 kohm and the
+boost of both bias levels), ``signoff sim`` at each corner with ``--at
+temp`` given, run side by side with other work, so their CPU time is not
+quoted; the earlier round took 317 to 352 CPU seconds a corner. The current
+at tt misses its 2.0 mA target by 0.17 mA. The boost legs add leakage with
+the divider off and the clock stopped (66 nA at ss against 45 nA before).
+The runs of the earlier bias, with an ideal 20 uA source, gave 2.16, 1.74
+and 2.52 mA, and ``vbias`` with the ``bias`` block sits 2 mV higher at tt,
+11 mV lower at ss and 7 mV higher at ff than with the ideal source; the
+current follows it. Earlier, M1/M4 were made to conduct through the
+tracking half as well and C1 put more clock on M9, which raised the current
+from 2.03 mA.
 
 The range, wake-up and kick tables below were run with the first feedback
 divider (``cml_div2`` without tails) on I and Q. Its replacement with a tail
@@ -291,74 +290,74 @@ two input periods and the largest step between successive periods. It fails a
 case above 1% or below 150 mV of swing at I. The clock amplitude is the one
 reached at ``ckp``.
 
-The table holds the runs of the present bias (boost with hand-over). The
-five rows of ``signoff/alcove.toml`` come from ``signoff sim
-signoff/alcove.toml div2_range_tb`` with ``--corner tt --at temp=27``,
-``--corner ss --at temp=125``, ``--corner ff --at temp=-40``, ``--corner ss
---at temp=-40`` and ``--corner ff --at temp=125 --at vdd=1.14``, and the two
-passives rows from ``signoff sim crossings/passives.toml div2_range_tb
---corner ss_bcs`` and ``--corner ff_wcs``. Because the rows' crossings make
-``signoff sim`` start a second run beside each of the first four, their CPU
-time counts both runs. Each second run also had no failed check.
+The table holds the runs of the present design (load-gate resistors of
+3 kohm, boost of both bias levels). The five rows of ``signoff/alcove.toml``
+come from ``signoff sim signoff/alcove.toml div2_range_tb`` with ``--corner
+tt --at temp=27``, ``--corner ss --at temp=125``, ``--corner ff --at
+temp=-40``, ``--corner ss --at temp=-40`` and ``--corner ff --at temp=125
+--at vdd=1.14``, and the two passives rows from ``signoff sim
+crossings/passives.toml div2_range_tb --corner ss_bcs`` and ``--corner
+ff_wcs``. They ran side by side with other work, so no CPU time is quoted
+(about 90 s a run before, 45 s for a single crossing).
 
-==================== ======== ======== ======== ======== ====== =========
-Corner               ck (mV)  6.6 GHz  8.9 GHz  swing    failed CPU (s)
+==================== ======== ======== ======== ======== ======
+Corner               ck (mV)  6.6 GHz  8.9 GHz  swing    failed
                      6.6/8.9  err, %   err, %   6.6/8.9
-==================== ======== ======== ======== ======== ====== =========
-tt                   417/372  0.01     0.04     758/512  0      87
-ss                   421/378  0.01     0.15     567/344  0      90
-ff                   413/368  0.01     0.03     886/628  0      88
-ss, -40 C            412/367  0.01     0.55     684/442  0      91
-ff, 125 C, 1.14 V    419/377  0.02     0.20     605/424  0      46
-ss, bcs passives     424/383  0.02     0.13     560/376  0      50
-ff, wcs passives     409/361  0.02     0.10     873/559  0      44
-==================== ======== ======== ======== ======== ====== =========
+==================== ======== ======== ======== ======== ======
+tt                   413/370  0.02     0.02     770/520  0
+ss                   418/377  0.03     0.15     574/354  0
+ff                   409/366  0.02     0.02     892/640  0
+ss, -40 C            409/365  0.03     0.63     696/455  0
+ff, 125 C, 1.14 V    415/375  0.05     0.22     602/416  0
+ss, bcs passives     420/380  0.08     0.22     560/374  0
+ff, wcs passives     407/360  0.01     0.07     891/576  0
+==================== ======== ======== ======== ======== ======
 
-The largest step between successive periods is 1.77 ps at slow-cold 8.9 GHz
-and at most 0.49 ps elsewhere. The slow-cold case holds the least margin.
-With the 80 uA mirror that fed ``vbias`` at every moment, the same case gave
-7.85% (see the design notes). Before the present latch three cases failed
-(ss 2.05% and fast-hot-low 1.15% at 8.9 GHz, ss with bcs passives 2.87% at
-6.6 GHz).
+The largest step between successive periods is 1.74 ps at slow-cold 8.9 GHz
+and at most 0.58 ps elsewhere. Slow-cold and fast-hot-low at 8.9 GHz hold
+the least margin: with the load-gate resistors at 16 kohm they gave 0.90%
+and 0.14%, at 4 kohm 0.54% and 0.95%, at 2 kohm 0.48% and 2.20% (a
+failure). With the 80 uA mirror that fed ``vbias`` at every moment, the
+slow-cold case gave 7.85% (see the design notes). Before the present latch
+three cases failed (ss 2.05% and fast-hot-low 1.15% at 8.9 GHz, ss with bcs
+passives 2.87% at 6.6 GHz).
 
-``wakeup_tb`` (``signoff sim signoff/alcove.toml wakeup_tb --corner CORNER``):
+``wakeup_tb`` (``signoff sim signoff/alcove.toml wakeup_tb --corner CORNER
+--at temp=T``, and ``--corner ff --at temp=125 --at vdd=1.14`` for
+fast-hot-low), 35 ns runs of the present design:
 
-==================== ====== ====== ======
-Figure               tt     ss     ff
-==================== ====== ====== ======
-osc_mhz              7712.2 7870.6 7530.3
-osc_start_ns         4.75   6.53   3.82
-divide_ns            42.8   51.4   37.4
-i_peak_final_mv      582    296    759
-CPU time (s)         403    391    421
-==================== ====== ====== ======
+==================== ====== ====== ====== =============
+Figure               tt     ss     ff     ff, 125 C,
+                                          1.14 V
+==================== ====== ====== ====== =============
+osc_mhz              7719.5 7879.0 7537.2 7602.1
+osc_start_ns         4.74   6.40   3.95   4.57
+divide_ns            15.6   19.5   13.4   15.9
+i_peak_final_mv      607    341    771    346
+==================== ====== ====== ====== =============
 
-The hand-over of the bias falls at about 20 ns, inside the time that the
-divider needs to leave its balanced state, and the figures match those of
-the 80 uA mirror (42.8, 50.9 and 36.9 ns in the clean-clone CI run). Most of
-``divide_ns`` is now the escape from the balanced state after the tank has
-reached its swing, and the 100 ns of ``div2_wakeup`` leaves 49 ns of margin
-at ss.
+The first loop's bias with 16 kohm load-gate resistors gave 42.8, 51.9 and
+37.4 ns at tt, ss and ff in 60 ns runs (403, 391 and 421 CPU seconds), and
+49.9 ns at fast-hot-low. ``div2_wakeup`` now allows 25 ns, which leaves
+5.5 ns of margin at ss.
 
 ``div2_kick_tb`` starts the divider balanced at 7.68 GHz and full swing and
 prints the time until I divides (``escape_ns``, the worst of the three code
 sets), from ``signoff sim signoff/alcove.toml div2_kick_tb --corner CORNER``,
 with ``--at temp=-40`` for slow-cold and ``--at temp=125 --at vdd=1.14`` for
-fast-hot-low. Every column is a run of the present bias. The deck starts
-with ``en`` high, where the present bias is the same as the bias before the
-boost at DC, and the figures match that bias's runs within 6 mV of I peak.
+fast-hot-low. Every column is a run of the present design. The deck starts
+with ``en`` high, in the settled state, where the boost legs are off.
 
 ======================== ====== ====== ====== ========= =============
 Figure                   tt     ss     ff     ss, -40 C ff, 125 C,
                                                         1.14 V
 ======================== ====== ====== ====== ========= =============
-clock at ``ckp`` (mV)    344    349    340    342       347
-balanced level (mV)      1097   1039   1156   1026      1049
-escape, centre (ns)      1.35   2.39   1.09   1.09      4.99
-escape, codes 0 (ns)     0.70   0.95   0.56   0.96      2.51
-escape, full codes (ns)  0.56   1.09   0.56   0.57      2.12
-I peak, centre (mV)      439    285    535    418       254
-CPU time (s)             137    136    125    141       134
+clock at ``ckp`` (mV)    342    347    338    340       345
+balanced level (mV)      1097   1039   1156   1026      1048
+escape, centre (ns)      1.35   2.65   1.09   1.35      5.25
+escape, codes 0 (ns)     0.70   1.22   0.56   0.95      2.51
+escape, full codes (ns)  0.56   1.09   0.56   0.57      2.38
+I peak, centre (mV)      444    289    539    424       246
 ======================== ====== ====== ====== ========= =============
 
 Fast-hot-low misses the 4 ns of ``div2_balanced_escape`` at centre codes
@@ -368,12 +367,55 @@ wake-up at ss. The latch before this change, in the same deck at ss, took
 4.99 ns at centre codes (2.26 and 2.13 ns at the end codes, 131 CPU seconds),
 exactly as long as fast-hot-low takes now, and that latch stayed balanced in
 the wake-up at ss. Fast-hot-low is therefore the corner with the least
-margin. In ``wakeup_tb`` there (``--corner ff --at temp=125 --at vdd=1.14``)
-I divides at 49.9 ns (tank at 90% of its swing at 4.4 ns, 7596.9 MHz, I
-peak 326 mV), in 366 CPU seconds.
+margin. In ``wakeup_tb`` there I divides at 15.9 ns (table above); with the
+first loop's bias and 16 kohm load-gate resistors it took 49.9 ns.
 
 Design notes
 ------------
+
+Division 34 to 45 ns after the tank's swing
+  With the bias of the first loop on transistors, ``wakeup_tb`` gave I with
+  full swing 42.8, 51.9 and 37.4 ns after ``vco_en`` at tt, ss and ff, 34 to
+  45 ns after the tank reached 90% of its swing, against the few
+  nanoseconds that the plan asks. A copy of the deck at tt with the bias
+  nodes written out (40 ns, run outside CI) showed the cause. When the tail
+  of the oscillator turns on, the tank's common mode falls by about half a
+  volt, C3 carries the fall onto the load gates ``pckb``, and they went from
+  +14 mV to -285 mV at 4 ns and came back through R3 (16 kohm with 600 fF,
+  about 10 ns) to only 400 mV by 28 ns. Their current through R3 also held
+  ``pbias`` down, which M8 alone settles with about 6 ns, so ``pbias`` was
+  still rising at 40 ns. Until the loads had weakened, the outputs sat near
+  vdd (common mode 1.17 V at 10 ns), and the division began at 33 ns.
+
+  Four attempts, each in copies of ``wakeup_tb`` and ``div2_range_tb`` run
+  with ``signoff sim`` outside CI:
+
+  * R3 at 2 kohm: I divided at 23.5 ns at tt, with ``pbias`` now the slow
+    node. Adding the ``pbias`` boost legs gave 15.0, 21.2 and 12.0 ns, and a
+    ``vbias`` boost of 160 uA instead of 80 uA gave 12.5, 16.9 and 10.7 ns.
+    But 2 kohm from each clock phase loads the tank, and ``div2_range_tb``
+    at fast-hot-low, whose clock comes through the coil's 145 ohm, failed at
+    8.9 GHz (2.20% against 1%, clock 366 instead of 377 mV).
+  * 16 kohm with an NMOS switch (2 um) across R3 while ``boost`` is high:
+    the switch conducts harder when ``pckb`` swings low, so it rectified the
+    clock and pushed the load gates up. At ss the divider stayed balanced
+    to the end of the 35 ns run, at tt it did not divide within it, and
+    slow-cold 8.9 GHz rose to 1.00%.
+  * The switch (4 um) in series with 1.6 kohm, which is nearly linear:
+    12.5, 23.5 and 9.4 ns, but its capacitance on the load gates cut the
+    clock at slow-cold to 363 mV, and slow-cold 8.9 GHz failed (1.05%).
+  * The boosts alone with R3 at 16 kohm: 28.6 ns at tt and no division
+    within 35 ns at ss.
+
+  R3 at 4 kohm gave 14.0, 18.3 and 12.0 ns, with slow-cold 0.54% and
+  fast-hot-low 0.95% at 8.9 GHz; at 3 kohm, kept, 15.6, 19.5 and 13.4 ns
+  with 0.63% and 0.22%. The fast-hot-low error does not move steadily with
+  R3 (0.14% at 16 kohm), so that case stays the one to watch. The row
+  ``div2_wakeup`` now allows 25 ns and ``wakeup_tb`` runs 35 ns. I still
+  divides 9 to 13 ns after the tank has its swing, not a few ns: the bias
+  settles in about 6 ns after the tank's common-mode fall, and at ss the
+  balanced state then takes about 3 ns to escape (``div2_kick_tb``). That
+  remainder stays in ``signoff/pending``.
 
 Stuck in the balanced state at ss (R1)
   In the whole IP at ss the divider settled into a state with both outputs of
