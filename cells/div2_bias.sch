@@ -126,7 +126,7 @@ N 1100 0 1200 0 {lab=pbias}
 N 1200 0 1260 0 {lab=pbias}
 C {lab_pin.sym} 1000 60 0 0 {name=l38 lab=vss}
 T {600 fF: holds pbias against} 1020 60 0 0 0.2 0.2 {}
-T {the clock through R3, R4} 1020 80 0 0 0.2 0.2 {}
+T {the clock through R3} 1020 80 0 0 0.2 0.2 {}
 T {hand-over switch} 20 420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 300 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

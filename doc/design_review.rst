@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), and the changes that followed were reviewed again (C1 to C5). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 3 is the clean-clone ``bash .ci/run`` of commit 43326a9, which ended ``SIGNOFF OPEN``.
+The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), and the changes that followed were reviewed again (C1 to C5). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 6 is the clean-clone ``bash .ci/run`` of commit 833ccbd, and CI run 3 that of commit 43326a9; both ended ``SIGNOFF OPEN``. Figures of the divide-by-two and the ``lock`` bench come from CI run 6, the others from CI run 3, whose blocks and decks they share.
 
 .. list-table::
    :header-rows: 1
@@ -101,12 +101,12 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - At ss the divide-by-two in the whole IP settled into a balanced state and never divided. Differential kicks of 50 to 243 mV died out, so the state is attracting. The tank's common-mode rise at start-up reached the high-impedance ``pbias`` node of the loads, and the weak loads at ss and 125 °C let the chain lock up in common mode.
      - serious
      - ``pbias`` comes from a PMOS diode fed by a mirror of the tail reference (about 3 kΩ), so it follows the PMOS threshold and is stiff. The holding loads M1/M4 take no clock and are plain mirrors of ``pbias``, so R_on,14 stays high in the latching half. With the clock on them they were strongest exactly when the latch had to regenerate, and the balanced state escaped too slowly at ss. For 15 to 24 ns after ``en``, a 160 µA boost into a diode of its own brings ``vbias`` up with the oscillator's fast start and legs at four times the current give ``pbias`` five times its g_m, then a timer hands both back to the reference diodes. The load-gate resistors are 3 kΩ, so the load gates recover within a few ns from the tank's common-mode fall at wake-up, which through 16 kΩ had held the division back for 34 to 45 ns. The feedback CML divider and its dummy load I and Q with about 16 fF each, since 16 µm clock pairs (about 33 fF) left the balanced state stable at ss again.
-     - Rows ``div2_wakeup`` (``wakeup_tb``, oscillator and divider from ``vco_en`` with their loads' noise, every corner: 42.8, 51.9 and 37.4 ns at tt, ss and ff) and ``div2_balanced_escape`` (``div2_kick_tb``, the divider started balanced at full swing, every corner: 1.35, 2.65 and 1.09 ns), and ``lock_every_corner`` (met at tt, ss and ff), all in CI run 3. The disabled state is in ``div2_tb`` (7 to 45 nA with the clock stopped).
+     - Rows ``div2_wakeup`` (``wakeup_tb``, oscillator and divider from ``vco_en`` with their loads' noise, every corner, at most 25 ns: 15.6, 19.5 and 13.4 ns at tt, ss and ff; 42.8, 51.9 and 37.4 ns with the 16 kΩ load-gate resistors in CI run 3) and ``div2_balanced_escape`` (``div2_kick_tb``, the divider started balanced at full swing, every corner: 1.35, 2.65 and 1.09 ns), and ``lock_every_corner`` (met at tt, ss and ff), all in CI run 6. The disabled state is in ``div2_tb`` (9 to 66 nA with the clock stopped, ``signoff sim`` at each corner).
    * - R2
      - With ``ref`` and ``fb`` aligned the pump netted +0.84 µA on vtune at tt, a static phase error of -18 ps. The detector's true outputs were 22 ps wider than their complements, and the switches injected charge.
      - serious
      - Each steering pair is driven from matched complementary stages (a cross-coupled inverter pair on ``up``/``upb`` and ``dn``/``dnb``). The pump's dummy-node and replica amplifiers are folded cascodes with complementary input pairs, which hold their nodes within 2.2 mV of ``vout``, and each steering switch has its own driver, the down pair inverted so that both pairs switch in the same order.
-     - Row ``pump_static_error`` (``offset_tb``, every corner, at most 5 ps: 1.64, 2.35 and 1.47 ps at tt, ss and ff in CI run 3; 4.6 ps at slow-cold). The ``lock`` bench's settling run prints ``phase_error_ps`` at every corner (-14.9, -9.9 and -12.0 ps at tt, ss and ff in CI run 3), which holds the oscillator's vtune current and the detector's share as well as the pump's.
+     - Row ``pump_static_error`` (``offset_tb``, every corner, at most 5 ps: 1.64, 2.35 and 1.47 ps at tt, ss and ff in CI run 3; 4.6 ps at slow-cold). The ``lock`` bench's settling run prints ``phase_error_ps`` at every corner (-13.9, -5.8 and -10.1 ps at tt, ss and ff in CI run 6), which holds the oscillator's vtune current and the detector's share as well as the pump's.
    * - R3
      - S10 > S56 held only near the centre codes, and the legs loaded the coupling capacitor, so the regeneration tail's clock fell with the code. At ss the duty codes 0 and 31 gave I periods alternating between 274 and 247 ps.
      - serious
@@ -116,7 +116,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The varactor gates peaked at 1.47 V at tt and 1.52 V at ff.
      - serious
      - The limit is the 1.65 V for VGS at 125 °C of the SG13G2 Process Specification (section 2.1, NMOS), applied to gate-to-bulk as well. The faster varactor bias keeps the settled peaks below it.
-     - ``vco`` bench prints ``varactor_peak_gc_v`` and ``varactor_peak_gb_v`` at every corner (1.52, 1.44 and 1.58 V gate to bulk at tt, ss and ff in CI run 3). No row judges them yet.
+     - ``vco`` bench prints ``varactor_peak_gc_v`` and ``varactor_peak_gb_v`` at every corner (1.52, 1.44 and 1.58 V gate to bulk at tt, ss and ff in CI run 6). No row judges them yet.
    * - R5
      - The ``vco`` bench used an ideal 20 µA and 106 fF loads, and several block decks used ideal bias sources.
      - serious
@@ -131,7 +131,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - At ss the settling run released ``pfd_en`` 0.3 ns before the first reference edge, inside the detector's recovery, so the edge was missed and vtune fell to 0.16 V.
      - serious
      - Every bench releases ``pfd_en`` half a reference period ahead of the first reference edge it must answer. ``pfd_tb`` shows the recovery after ``en`` (an edge 222 ps after ``en`` is missed at ss, 372 ps is answered, 2.1 ns is answered at every corner). ``ctrl`` will release it the same way.
-     - ``lock`` bench settling run prints its peak error and vtune range at every corner (peak error 105.7, 108.7 and 103.2 ps, vtune 0.630 to 0.694 V, 0.497 to 0.551 V and 0.669 to 0.735 V at tt, ss and ff in CI run 3). The logic bench is not built (pending ``logic``).
+     - ``lock`` bench settling run prints its peak error and vtune range at every corner (peak error 109.7, 112.2 and 104.8 ps, vtune 0.614 to 0.680 V, 0.489 to 0.543 V and 0.650 to 0.715 V at tt, ss and ff in CI run 6). The logic bench is not built (pending ``logic``).
    * - R8
      - The lock bench's judgement had no test, figures were quoted from decks that were not committed, the settling run's figures were labelled as schematic, and the 600 ns transistor run had never finished.
      - minor
@@ -141,7 +141,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - At slow-cold and fast-hot-low the divider only followed the clock, because the loads' fixed vdd/2 gate bias and the tails' mirror bias did not track each other.
      - serious
      - The same tracking bias as R1: the PMOS loads' gate is set by a diode fed from the tails' own reference. The feedback CML divider, which also stopped dividing at fast-hot-low and with ss transistors and best-case passives, has a tail per latch and a clock bias from a replica.
-     - Rows ``div2_range_slow_cold`` (ss at -40 °C, 0.90% at 8.9 GHz) and ``div2_range_fast_hot_low`` (ff at 125 °C and 1.14 V, 0.14%) on ``div2_range_tb``, and ``feedback_divider_slow_cold`` and ``feedback_divider_fast_hot_low`` on ``cml_div2_tb`` (415 and 329 mV), all met in CI run 3. ``doc/crossings.rst`` holds every block at the four crossings.
+     - Rows ``div2_range_slow_cold`` (ss at -40 °C, 0.63% at 8.9 GHz) and ``div2_range_fast_hot_low`` (ff at 125 °C and 1.14 V, 0.22%) on ``div2_range_tb``, and ``feedback_divider_slow_cold`` and ``feedback_divider_fast_hot_low`` on ``cml_div2_tb`` (415 and 329 mV), all met in CI run 6. ``doc/crossings.rst`` holds every block at the four crossings.
    * - R10
      - The ``cml_buf`` output pair never fully switches, so its swing falls to 371 mV at fast-hot-low and 335 mV at ss.
      - serious
@@ -186,7 +186,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - A diode for ``pbias`` moves its DC level only by a few mV, so the fix of R1 was doubted.
      - open
      - The diode bias is kept. The wake-up bench showed that it was needed but not enough: the balanced state also needed the unclocked holding loads of R1.
-     - ``wakeup_tb`` at every corner and ``div2_range_tb`` at the crossings (``div2_wakeup``, ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` met in CI run 3).
+     - ``wakeup_tb`` at every corner and ``div2_range_tb`` at the crossings (``div2_wakeup``, ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` met in CI run 6).
    * - C5
      - During relock the feedback edge is about 1.7 ns late, so lock is declared a window or more late.
      - minor

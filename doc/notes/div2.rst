@@ -634,11 +634,11 @@ Slow-cold range lost to the boost mirror's ratio error
   node of its own that a switch joined to ``vbias``, the switch's
   resistance at slow-cold (gate 0.5 V above the node) left ``vbias`` 66 mV
   low at the hand-over. Stopping M2, the PMOS mirror and M13 on the same
-  edge gives the peak of under a nanosecond listed in the bias section,
-  which the tail gates behind their resistors do not follow. That one was
-  kept. M15 at 12 um instead
-  of 4 um lowered the peak at ff only from 44 to 42 mV. The boost also
-  stopped drawing 160 uA once settled.
+  edge gives a peak on ``vbias`` of under a nanosecond, which the tail gates
+  behind their resistors do not follow. That one was kept, and a wider M15
+  barely lowered the peak. The boost also stopped drawing 160 uA once
+  settled. (The boost is now 160 uA and drives ``pbias`` as well, see the
+  bias section and the next notes.)
 
   With the change, ``div2_range_tb`` divides at all seven corners and
   crossings (0.55% at slow-cold 8.9 GHz), and ``wakeup_tb``,
@@ -652,7 +652,10 @@ Faster load-gate bias tried and dropped
   range deck then failed at slow-cold at 8.9 GHz (5.2% period error and a
   17.6 ps period step, against 0.6% with 16 kohm). The range of the divider
   matters more than a wake-up of a few tens of ns against the 3 us of
-  relock, so R3 stays at 16 kohm and the wake-up run is 60 ns long.
+  relock, so R3 stayed at 16 kohm and the wake-up run was 60 ns long. With
+  the present latch and the boost of both bias levels, 3 kohm divides at
+  every corner and crossing of the range deck and was kept (see the first
+  of these notes).
 
 Benches
 -------

@@ -88,3 +88,32 @@ Whole loop on transistors at tt
    vtune, which the fit cannot see, is the first suspect for the gap. It is
    not traced yet, and the model's agreement with the transistors is judged
    once the model is built.
+
+The lock bench over its share of CPU time
+   In CI run 5 (the clean-clone run of commit 6e8bcda) the benches of this
+   part took 122 CPU minutes against 110,
+   and the ``lock`` bench 23.6 minutes a corner (band runs 2, fit 2.8,
+   settling run 6.9, ten cycles 12). Copies of the tt settling run of that
+   CI run, run outside CI, showed the settling run's static phase error
+   moving with its step: -14.28, -14.90, -15.67 and -16.77 ps at 5, 10, 15
+   and 20 ps steps, so the 10 ps steps already sat 0.62 ps from the finest
+   run, and every cycle's error 0.70 ps at most. A tight truncation-error
+   tolerance (trtol 1) with 40 ps steps gave the static error within
+   0.06 ps, but the behavioural chain's rotating (x, y) pair then lost
+   phase, and single cycles were up to 9.1 ps off. The chain now takes its
+   clock phase from the simulator's time and integrates only the fitted
+   frequency change, which carries no error from the step: at 10 ps it
+   gave -14.97 ps against -14.90 ps of the former chain, and with trtol 1
+   and 20 ps steps -14.93 ps, every cycle within 1.1 ps of the finest run,
+   in 30% less CPU time. The ngspice KLU solver gave the same waveforms to
+   the last printed digit and saved 9% on the whole IP but nothing on the
+   chain or the settling run, so it is not used. The band runs are now
+   2.5 ns, the frequency taken over their last 1.5 ns (the chosen bands
+   reach 90% of their swing by 1.0 ns), and the ten transistor cycles start
+   after a hold-off of 6 ns instead of the 8 ns warm-up, which moves the
+   first steady feedback edge from 12.4 to 13.4 ns to 8.3 to 9.3 ns. The
+   fit run keeps its 8 ns warm-up: a run of the bench at ss on the present
+   design with 6 ns (``signoff sim``, outside CI) fitted +0.36 µA of vtune
+   current and gave a static error of +0.8 ps, against +0.08 µA and -5.8 ps
+   with 8 ns in CI run 6, because the oscillator's current is still moving
+   then.
