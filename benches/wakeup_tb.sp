@@ -102,7 +102,7 @@ xload_f2c f2cmos vss cap_cmim w=2.6u l=2.6u
 set num_threads=1
 save tankp tankn ip in qp qn vco_en xvco.xcore.gate
 
-* 35 ns: the slowest corner divides by about 17 ns, and the judgement below needs
+* 35 ns: the slowest corner divides by about 20 ns, and the judgement below needs
 * 20 good periods (5.2 ns) before the end
 let tstop = 35e-9
 tran 2.6p $&tstop 0 2.6p
