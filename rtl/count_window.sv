@@ -7,7 +7,9 @@ module count_window
   input  logic                  rst_n,
   input  logic                  run,
   input  logic [7:0]            length,
-  input  logic [COUNT_BITS-1:0] held,
+  input  logic                  rising,
+  input  logic [COUNT_BITS-1:0] held_rise,
+  input  logic [COUNT_BITS-1:0] held_fall,
   output logic                  fb_rstb,
   output logic                  clear_n,
   output logic                  capture_request,
@@ -27,7 +29,7 @@ module count_window
   logic [COUNT_BITS-1:0] previous;
   logic [COUNT_BITS-1:0] captured;
 
-  assign captured = gray_to_binary(held);
+  assign captured = gray_to_binary(rising ? held_rise : held_fall);
   assign armed    = phase == ARM;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -72,7 +74,7 @@ module count_window
               timer <= timer + 8'd1;
             end
 
-            // held was taken on a falling edge of ref_clk at least 2.5 reference periods ago
+            // the held counts were loaded at least 2.5 reference periods before this edge
             if (capture_request) begin
               done     <= 1'b1;
               count    <= captured - previous;

@@ -9,11 +9,11 @@ module ctrl
   parameter int WAKE_WAIT_REF   = 12,
 
   // band search
-  parameter int SEARCH_WINDOW_UPPER = 192,
-  parameter int SEARCH_WINDOW_LOWER = 192,
+  parameter int SEARCH_WINDOW_UPPER = 384,
+  parameter int SEARCH_WINDOW_LOWER = 384,
   parameter int SEARCH_LOWER_BITS   = 2,
   parameter int BAND_SETTLE_CLK     = 1,
-  parameter int LATENCY_COMP_HALVES = 1,
+  parameter int SEARCH_COMP_HALVES  = 0,
 
   // lock detect and centring
   parameter int LOCK_WINDOW          = 64,
@@ -61,7 +61,8 @@ module ctrl
   localparam logic [7:0] LOCK_LENGTH = 8'(LOCK_WINDOW / 4);
 
   logic rst_clk_n;
-  logic rst_ref_n;
+  logic rst_rise_n;
+  logic rst_fall_n;
   logic hi_sync;
   logic lo_sync;
   logic standby_sync;
@@ -108,7 +109,8 @@ module ctrl
   logic                  window_done;
   logic [COUNT_BITS-1:0] window_count;
   logic [COUNT_BITS-1:0] gray;
-  logic [COUNT_BITS-1:0] held;
+  logic [COUNT_BITS-1:0] held_rise;
+  logic [COUNT_BITS-1:0] held_fall;
 
   logic [5:0] trim_iq_cal;
   logic [4:0] trim_duty_i_cal;
@@ -120,8 +122,9 @@ module ctrl
   logic       slow_enable;
 
   // reset release, one synchroniser a clock edge
-  reset_sync #(.FALLING(1'b0)) u_reset_clk (.clk(clk),     .rst_n(rst_n), .rst_sync_n(rst_clk_n));
-  reset_sync #(.FALLING(1'b1)) u_reset_ref (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+  reset_sync #(.FALLING(1'b0)) u_reset_clk  (.clk(clk),     .rst_n(rst_n), .rst_sync_n(rst_clk_n));
+  reset_sync #(.FALLING(1'b0)) u_reset_rise (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_rise_n));
+  reset_sync #(.FALLING(1'b1)) u_reset_fall (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_fall_n));
 
   // asynchronous inputs
   sync_bit u_sync_hi      (.clk(clk), .rst_n(rst_clk_n), .d(hi),      .q(hi_sync));
@@ -163,20 +166,24 @@ module ctrl
     .done(search_done), .fail(search_failed)
   );
 
-  // fb count: released windows in the search, back-to-back windows in closed loop
+  // fb count: released windows in the search, back-to-back windows in closed loop.
+  // the search takes its count on the rising edge W cycles after the release edge
+  // when SEARCH_COMP_HALVES is 0, on the falling edge half a period later when it
+  // is 1. Lock windows always take the falling edge, away from the fb edges in lock
   assign window_run    = search_active ? search_run : loop_run;
   assign window_length = search_active ? search_length : LOCK_LENGTH;
 
   count_window u_window (
-    .clk, .rst_n(rst_clk_n), .run(window_run), .length(window_length), .held,
+    .clk, .rst_n(rst_clk_n), .run(window_run), .length(window_length),
+    .rising(search_active && SEARCH_COMP_HALVES == 0), .held_rise, .held_fall,
     .fb_rstb, .clear_n, .capture_request, .armed(window_armed),
     .done(window_done), .count(window_count)
   );
 
   fb_counter u_counter (.fb, .clear_n, .gray);
 
-  count_capture #(.LAG((LATENCY_COMP_HALVES - 1) / 2)) u_capture (
-    .ref_clk, .rst_n(rst_ref_n), .gray, .request(capture_request), .held
+  count_capture u_capture (
+    .ref_clk, .rst_rise_n, .rst_fall_n, .gray, .request(capture_request), .held_rise, .held_fall
   );
 
   lock_detect #(.WINDOW(LOCK_WINDOW), .WINDOWS(LOCK_WINDOWS)) u_lock (
@@ -200,8 +207,8 @@ module ctrl
   );
 
   // detector enable, moved to the falling edge of ref_clk away from the ref edges
-  always_ff @(negedge ref_clk or negedge rst_ref_n)
-    if (!rst_ref_n) pfd_en <= 1'b0;
+  always_ff @(negedge ref_clk or negedge rst_fall_n)
+    if (!rst_fall_n) pfd_en <= 1'b0;
     else            pfd_en <= pfd_request;
 
   // codes in use
