@@ -9,8 +9,9 @@ I and Q with the I/Q detector, and then runs a slow loop that tracks drift and t
 band and trim codes are kept across a power-down, so the wake-up relocks without a new search or trim.
 
 The RTL is SystemVerilog under ``rtl/``, one module a file. It runs on ``clk`` (60 MHz, the reference
-divided by four in ``refdiv``). The band counter alone runs on ``fb``, and the capture of its count and
-the detector enable ``pfd_en`` run on the falling edge of ``ref_clk``. Every wait and every search is
+divided by four in ``refdiv``). The band counter alone runs on ``fb``. Its count is captured on the
+rising edge of ``ref_clk`` for the band search and on the falling edge for lock detect, and the detector
+enable ``pfd_en`` changes on the falling edge. Every wait and every search is
 bounded by a count, so no state waits on the analog blocks without a limit.
 
 ========================  ========================================================================
@@ -22,7 +23,7 @@ File                      Contents
 ``band_search.sv``        binary search of ``band``
 ``count_window.sv``       divider release, capture requests, count of each window
 ``fb_counter.sv``         Gray counter on ``fb`` that skips the TSPC stages' early edge
-``count_capture.sv``      capture of the count on the falling edge of ``ref_clk``
+``count_capture.sv``      capture of the count on either edge of ``ref_clk``
 ``lock_detect.sv``        lock from four exact windows
 ``iq_trim.sv``            trim searches and slow loop
 ``ctrl_regs.sv``          register file and read-back
@@ -109,7 +110,7 @@ Code   State        en      vco_en  preset    fb_rstb  Wait in reference cycles
 0      RESET        0       0       0         0        until ``start``
 1      BIAS         1       0       1         0        256 (1.07 µs)
 2      PRESET       1       1       1         0        320 (1.33 µs)
-3      SEARCH       1       1       1         windows  5 windows of 212, a sixth when band 0 is checked
+3      SEARCH       1       1       1         windows  5 windows of 404, a sixth when band 0 is checked
 4      CLOSE        1       1       1         0        8, then the release
 5      LOCK_WAIT    1       1       0         1        4 exact windows of 64 at least, 16 windows at most
 6      CENTRE       1       1       0         1        16, then a band step and LOCK_WAIT again
@@ -131,24 +132,25 @@ The waits come from these figures, all from the schematic:
   measures the oscillator at the pump's output, which is within 10 mV when the first window opens, and the
   10 mV enters the decision bound below. The oscillator starts at the beginning of this wait, so it has
   run more than 1 µs when the first window opens, against the 50 ns in which the hold run of the
-  ``lock`` bench's chain came within 0.12 MHz of its final frequency (README, lock bench).
+  ``lock`` bench's chain came within 0.12 MHz of its final frequency (``make lock-hold`` on commit d2347a6,
+  README).
 * WAKE, 12 cycles: the divide-by-two divides 13.4, 15.6 and 19.5 ns after ``vco_en`` at ff, tt and ss
   (``wakeup_tb`` in CI run 6), and its row allows 25 ns. 50 ns is twice the row.
 * Lock waits: lock is declared after four exact windows, no earlier than 1.07 µs after the release,
   about twice the 500 ns in which the settling run of the ``lock`` bench (model) entered ±1 ps of its final
   error in CI run 6. ``vtmon`` is therefore read on a settled vtune.
 
-From the counts in the RTL (not a run), the sequence takes 608 ``clk`` periods (10.1 µs) from the reset's
+From the counts in the RTL (not a run), the sequence takes 848 ``clk`` periods (14.1 µs) from the reset's
 release to LOCKED when no centring step is needed and the first lock window counts exactly: 1.07 µs of
-bias, 1.33 µs of preset, 4.43 µs of search, 1.15 µs of close and lock wait, 67 ns of centring check and
+bias, 1.33 µs of preset, 8.43 µs of search, 1.15 µs of close and lock wait, 67 ns of centring check and
 2.03 µs of trim. The bias and preset waits come from the measured figures above, and the search's windows
-from the decision bound below, so the cold lock overshoots the 10 µs of the model's stretch row by about
-0.15 µs. Every centring step adds about 1.2 µs.
+from the decision bound below, so the cold lock misses the 10 µs of the model's stretch row by about
+4 µs. Every centring step adds about 1.2 µs.
 
-The reset is asserted asynchronously everywhere and released through two flops on ``clk`` and two on
-the falling edge of ``ref_clk``. The ``fb`` domain is cleared by ``clear_n`` from ``count_window``, which
-is released one ``clk`` period before ``fb_rstb`` rises, while the TSPC stages still hold ``fb`` low, so no
-``fb`` edge can meet its release.
+The reset is asserted asynchronously everywhere and released through two flops on ``clk``, two on the
+rising edge of ``ref_clk`` and two on its falling edge. The ``fb`` domain is cleared by ``clear_n`` from
+``count_window``, which is released one ``clk`` period before ``fb_rstb`` rises, while the TSPC stages still
+hold ``fb`` low, so no ``fb`` edge can meet its release.
 
 Band search
 -----------
@@ -156,9 +158,9 @@ Band search
 The search runs with ``preset`` high and ``pfd_en`` low. For each trial band, ``band`` is set and the
 TSPC stages are held in reset for 8 reference cycles (33 ns), then ``fb_rstb`` rises on a ``clk`` edge,
 which follows a rising edge of ``ref_clk``. The first ``fb`` edge after the release is the TSPC stages'
-early edge (about 0.4 ns later), and ``fb_counter`` does not count it. The Gray count of the following
-edges is captured on the falling edge of ``ref_clk`` that comes W reference cycles plus half a period
-after the reference edge of the release, and the trial band is fast when the count reaches W. The search
+early edge (0.4 to 1.1 ns after the reference edge), and ``fb_counter`` does not count it. The Gray count
+of the following edges is captured on the rising edge of ``ref_clk`` that comes W reference cycles after
+the reference edge of the release, and the trial band is fast when the count reaches W. The search
 runs from bit 4 to bit 0 and keeps the last fast band, so the band in use runs at vmid at or above
 7.68 GHz and the loop locks with vtune at or below vmid. Band 0 is measured in a sixth window only when
 every trial came out slow.
@@ -171,47 +173,57 @@ Decision error
 ~~~~~~~~~~~~~~
 
 The regular ``fb`` edges sit at t_rel + L + k·T_fb (k = 1, 2, ...), with t_rel the reference edge of the
-release and L the latency from that edge. The count reaches W when L + W·T_fb < (W + 1/2)·T_ref, so the
-capture half a period late compensates a latency of T_ref/2 = 2083 ps, and the threshold of a decision is
-off by (T_ref/2 - L)/(W·T_ref) in relative frequency. A second error is the preset's: the pump output is
-within Δv = 10 mV of ``vmid``, which moves the oscillator by K_vco·Δv. In band steps s (relative), a
-decision errs by at most
+release and L the latency from that edge. With the count taken c after the W-th reference edge, the count
+reaches W when L + W·T_fb < W·T_ref + c, so the threshold of a decision is off by (c - L)/(W·T_ref) in
+relative frequency. c can only be 0 (rising edge) or T_ref/2 = 2083 ps (falling edge). A second error is
+the preset's: the pump output is within Δv = 10 mV of ``vmid``, which moves the oscillator by K_vco·Δv. In
+band steps s (relative), a decision errs by at most
 
-   e = max(T_ref/2 - L_min, L_max - T_ref/2) / (W·T_ref·s) + K_vco·Δv / (f_vco·s)
+   e = max(c - L_min, L_max - c) / (W·T_ref·s) + K_vco·Δv / (f_vco·s)
 
-with f_vco = 7.68 GHz. L has three parts:
+with f_vco = 7.68 GHz. L is the sum of:
 
-* the TSPC stages' release latency, 1.3 to 1.7 ns, a provisional figure taken at every corner until the
-  release deck of the feedback divider gives it per corner,
-* the free-running CML divider's phase, 0 to 521 ps,
-* the logic's own share, 0.2 to 0.6 ns: ``refdiv``'s 0.1 to 0.3 ns from ``ref_clk`` to ``clk`` and an
-  estimated 0.1 to 0.3 ns for the clock-to-output delay of ``fb_rstb`` and the difference of the ``fb``
-  and ``ref_clk`` clock trees. The flow must keep it within that range.
+* the latency of the TSPC stages released by a kit flip-flop on the reference edge, with the free-running
+  CML divider at every phase, from ``benches/fbdiv_release_tb.sp`` (``signoff sim`` at each corner on
+  commit c84ee06, schematic). Sixteen release phases 32.6 ps apart were run, so 33 ps is added on each side,
+* the delay of ``refdiv`` from ``ref_clk`` to ``clk``, 0.1 to 0.3 ns, because ``ctrl`` releases from ``clk``,
+* the clock-to-output delay of the counter's Gray flops, taken as that of the deck's release flop,
+* 0 to 150 ps, estimated, for the clock trees and wires of ``ctrl``. The flow must keep the logic within
+  this.
 
-So L runs from 1.50 to 2.82 ns, and the first term is set by its upper end (738 ps). With W = 192 at every
-bit the bound is:
+======  ===================  =============  ============  =============  ==============
+Corner  Deck, from ``ref``   ``refdiv``     Gray flops    Trees, wires   L
+======  ===================  =============  ============  =============  ==============
+tt      394 to 881 ps        100 to 300 ps  246 to 248    0 to 150 ps    707 to 1612 ps
+ss      647 to 1135 ps       100 to 300 ps  345 to 348    0 to 150 ps    1059 to 1966 ps
+ff      202 to 692 ps        100 to 300 ps  174 to 175    0 to 150 ps    443 to 1350 ps
+======  ===================  =============  ============  =============  ==============
 
-======  ===========  ===================  =================  ===============  =======
-Corner  Band step s  K_vco at vmid        Latency term       Preset term      e
-======  ===========  ===================  =================  ===============  =======
-tt      0.582%       317.7 MHz/V          0.158              0.071            0.230
-ss      0.669%       352.5 MHz/V          0.138              0.069            0.206
-ff      0.500%       309.1 MHz/V          0.184              0.080            0.265
-======  ===========  ===================  =================  ===============  =======
+L lies between the two possible values of c at every corner, and c = 0 gives the smaller worst case
+over the corners. With c = 0 and W = 384 at every bit:
 
-The band steps are ``band_step_pct`` of the ``vco`` bench (results table of ``doc/notes/vco.rst``) and
-K_vco is from CI run 6 (README, block testbenches), both schematic. A window of 128 cycles would give 0.309
-at tt and 0.357 at ff. Every bit has the same window because a wrong decision at any bit costs the same,
-one band next to the right one, and only happens when the trial band lies within e of the target. The
-settling of the oscillator after a band change (the 33 ns before each release) is not in the bound, and
-no figure of it exists. The window lengths (``SEARCH_WINDOW_UPPER`` for bits 4 to 2, ``SEARCH_WINDOW_LOWER``
-for bits 1 and 0) and the compensation (``LATENCY_COMP_HALVES``, in half reference periods, odd) are
-parameters of ``ctrl``.
+======  ===========  ===================  ==============  =============  =======  ==============
+Corner  Band step s  K_vco at vmid        Latency term    Preset term    e        Margin of L
+======  ===========  ===================  ==============  =============  =======  ==============
+tt      0.582%       317.7 MHz/V          0.173           0.071          0.244    520 ps
+ss      0.669%       352.5 MHz/V          0.184           0.069          0.252    511 ps
+ff      0.500%       309.1 MHz/V          0.169           0.080          0.249    406 ps
+======  ===========  ===================  ==============  =============  =======  ==============
 
-In Icarus runs of the RTL of commit dfcbcce with a behavioural divider of fixed latency (testbench not
-kept in the tree), the decision of band 10 turned between targets 0.045 and 0.034 band steps below it
-with L = 1.9 ns, and between 0.150 and 0.158 steps above it with L = 2.8 ns, where the formula gives 0.039
-and 0.154.
+The margin is how much L_max may grow before e reaches 0.3. The band steps are ``band_step_pct`` of the
+``vco`` bench (results table of ``doc/notes/vco.rst``) and K_vco is from CI run 6 (README, block
+testbenches), both schematic. With c = T_ref/2, W = 384 gives e = 0.286 at ff with 116 ps of margin, and
+with c = 0, W = 256 gives 0.34 at ss. Every bit has the same window because a wrong decision at any bit
+costs the same, one band next to the right one, and only happens when the trial band lies within e of the
+target. The settling of the oscillator after a band change (the 33 ns before each release) is not in the
+bound, and no figure of it exists. The window lengths (``SEARCH_WINDOW_UPPER`` for bits 4 to 2,
+``SEARCH_WINDOW_LOWER`` for bits 1 and 0) and the compensation (``SEARCH_COMP_HALVES``, 0 or 1 half
+reference period) are parameters of ``ctrl``.
+
+In Icarus runs of the RTL of commit 5d5eb1e with a behavioural divider of fixed latency (testbench not
+kept in the tree), band 10 turned from slow to fast as its frequency rose from 0.103 to 0.112 band steps
+above the target with L = 1.0 ns, and from 0.189 to 0.198 steps with L = 1.8 ns, where L/(W·T_ref·s) gives
+0.107 and 0.193.
 
 Centring
 --------
@@ -228,12 +240,12 @@ one step at the next wake-up.
 Lock detect
 -----------
 
-With the loop closed, ``count_window`` requests a capture every 64 reference cycles, and
+With the loop closed, ``count_window`` requests a capture on the falling edge every 64 reference cycles, and
 ``lock_detect`` compares the difference of successive captures with 64. Four exact windows in a row
 assert ``locked``, and any other count clears it at the end of that window. The detector restarts, with
 ``locked`` low at once, whenever the divider is released (after the search and on wake-up) and at every
 centring step, so a relock is never reported as locked from an earlier lock. The first window after a
-release counts from the release, so with L beyond T_ref/2 it reads 63 and lock comes one window later.
+release counts from the release, and with L under T_ref/2 at every corner it counts exactly.
 Every wait for lock ends after 16 windows (4.3 µs) with ``lock_timeout``.
 
 The captures sit half a reference period from the ``ref_clk`` rising edges, where the ``fb`` edges lie in
@@ -242,18 +254,25 @@ lock, so a locked loop never puts an ``fb`` edge near a capture. The crossings a
 ============================  =====================  ===================================================
 From                          To                     Transfer
 ============================  =====================  ===================================================
-``fb`` counter                ``ref_clk`` falling    Gray count, sampled on every falling edge and loaded
-                                                     one falling edge later at a window's end, so a
-                                                     sample taken on an ``fb`` edge is off by one count at
-                                                     most and has a reference period to settle
-``ref_clk`` falling           ``clk``                same source: the held count changes 2.5 reference
-                                                     periods before the ``clk`` edge that reads it
+``fb`` counter                ``ref_clk`` rising     Gray count, sampled on every edge and loaded one
+                              and falling            edge later at a window's end, so a sample taken on
+                                                     an ``fb`` edge is off by one count at most and has a
+                                                     reference period to settle
+``ref_clk`` rising and        ``clk``                same source: the held counts change 2.5 reference
+falling                                              periods or more before the ``clk`` edge that reads
+                                                     them
+``clk``                       ``ref_clk`` rising     capture request: a reference period less the
+                                                     ``refdiv`` delay. The hold check at the same edge
+                                                     rests on the ``refdiv`` delay and clock-to-output
 ``clk``                       ``ref_clk`` falling    capture request and ``pfd_en``: half a reference
                                                      period less the ``refdiv`` delay
 ``clk``                       ``fb``                 ``clear_n``, released while ``fb`` is held low
 ``hi``, ``lo``, ``standby``   ``clk``                two-flop synchronisers
 ``iq_out``                    ``clk``                synchronous, ``iqdet`` registers it on ``clk``
 ============================  =====================  ===================================================
+
+The Gray bus into the sampling flops must arrive with a skew under one ``fb`` period, so that a sample
+never mixes bits of two counts apart.
 
 I/Q trim
 --------
@@ -339,13 +358,10 @@ step left pending by ``vtune_out``, and waits 12 reference cycles. CLOSE then ar
 next ``clk`` edge, after a rising edge of ``ref_clk``, it releases ``fb_rstb`` and drops ``preset``.
 ``pfd_en`` follows on the falling edge of ``ref_clk`` half a period later, after the early edge and half a
 period before the first reference edge that the detector must answer (R7). The first regular ``fb`` edge
-then trails that reference edge by L, 1.5 to 2.8 ns. From the counts, the relock reaches LOCKED 72
-``clk`` periods (1.2 µs) after the synchronised ``standby`` falls when the first window counts exactly,
-and 88 (1.47 µs) when it reads 63. A wake-up before the sequence ended restarts it from PRESET.
-
-The release on a rising edge of ``ref_clk`` leaves the loop to pull in 1.5 to 2.8 ns of phase, about half
-a reference period. A release on a falling edge would start the relock within about ±0.7 ns, but it
-would also move the search's compensation, and it is not what the architecture specifies.
+then trails that reference edge by L (0.44 to 1.97 ns from the table above), which the loop pulls in
+without a cycle slip. From the counts, the relock reaches LOCKED 72 ``clk`` periods (1.2 µs) after the
+synchronised ``standby`` falls, because the first window counts exactly. A wake-up before the sequence
+ended restarts it from PRESET.
 
 Co-simulation wrapper
 ---------------------
@@ -378,11 +394,11 @@ Parameter                 Value    Meaning
 BIAS_WAIT_REF             256      BIAS, reference cycles
 PRESET_WAIT_REF           320      PRESET, reference cycles
 WAKE_WAIT_REF             12       WAKE, reference cycles
-SEARCH_WINDOW_UPPER       192      search window of bits 4 to 2, reference cycles
-SEARCH_WINDOW_LOWER       192      search window of bits 1 and 0, reference cycles
+SEARCH_WINDOW_UPPER       384      search window of bits 4 to 2, reference cycles
+SEARCH_WINDOW_LOWER       384      search window of bits 1 and 0, reference cycles
 SEARCH_LOWER_BITS         2        bits that use the lower window
 BAND_SETTLE_CLK           1        ``clk`` periods added to the settling before a release
-LATENCY_COMP_HALVES       1        compensated latency in half reference periods (odd)
+SEARCH_COMP_HALVES        0        compensated latency, half reference periods (0 or 1)
 LOCK_WINDOW               64       lock window, reference cycles
 LOCK_WINDOWS              4        exact windows for lock
 LOCK_TIMEOUT_WINDOWS      16       bound of a lock wait, windows
@@ -398,12 +414,12 @@ Verification
 ------------
 
 ``tests/test_rtl.py`` compiles the RTL in Icarus, reads it into Yosys with ``read_slang`` and maps it with
-``synth -top ctrl`` with no latch (280 flops), builds the wrapper with ``vlnggen`` in a temporary
+``synth -top ctrl`` with no latch (303 flops), builds the wrapper with ``vlnggen`` in a temporary
 folder and runs ``tests/cases/ctrl_cosim.sp``, which clocks the library and checks that ``en`` rises with
 state 1 after the reset's release and ``vco_en`` with state 2 about 1.07 µs later. The ``vlnggen`` build
 took 10 to 14 s on this machine. ``benches/logic_reset.py`` holds the inputs other than ``rst_n`` at X,
 then 0, then 1, with the clocks held and then toggling, and counts the output bits that are X or Z while
-the reset is asserted: ``reset_unknown = 0`` on commit 5cc8c4c. With ``reg_addr`` at X, ``reg_rdata``
+the reset is asserted: ``reset_unknown = 0`` on commit 5d5eb1e. With ``reg_addr`` at X, ``reg_rdata``
 reads 0 in Icarus because no case item matches. The behaviour over whole sequences is checked by the
 self-checking ``logic`` bench. Timing of the crossings and of the ``fb`` domain has not been run through
 the flow.
