@@ -83,7 +83,8 @@ module sequencer
                        || (lo_steady && band == 5'd31);
 
   assign restart = (state == ST_RESET && state_next == ST_BIAS)
-                || (state == ST_STANDBY && state_next == ST_PRESET);
+                || (state == ST_STANDBY && state_next == ST_PRESET)
+                || (start && recalibrate);
 
   assign search_active = state == ST_SEARCH;
   assign lock_active   = state == ST_LOCK_WAIT || state == ST_CENTRE || state == ST_TRIM
@@ -159,7 +160,9 @@ module sequencer
         state_next = ST_RESET;
     endcase
 
-    if (!start || recalibrate) state_next = ST_RESET;
+    // recalibrate goes straight to BIAS, so en never drops
+    if (!start)           state_next = ST_RESET;
+    else if (recalibrate) state_next = ST_BIAS;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -192,7 +195,7 @@ module sequencer
       lock_restart <= 1'b0;
       trim_clear   <= 1'b0;
 
-      if (state_next != state) timer <= '0;
+      if (state_next != state || restart) timer <= '0;
       else if (timer != 10'h3ff) timer <= timer + 10'd1;
 
       // vtune monitor filter
