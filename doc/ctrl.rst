@@ -419,7 +419,7 @@ folder and runs ``tests/cases/ctrl_cosim.sp``, which clocks the library and chec
 state 1 after the reset's release and ``vco_en`` with state 2 about 1.07 µs later. The ``vlnggen`` build
 took 10 to 14 s on this machine. ``benches/logic_reset.py`` holds the inputs other than ``rst_n`` at X,
 then 0, then 1, with the clocks held and then toggling, and counts the output bits that are X or Z while
-the reset is asserted: ``reset_unknown = 0`` on commit 5d5eb1e. With ``reg_addr`` at X, ``reg_rdata``
+the reset is asserted: ``reset_unknown = 0`` on commit e19ddb8. With ``reg_addr`` at X, ``reg_rdata``
 reads 0 in Icarus because no case item matches. The behaviour over whole sequences is checked by the
 self-checking ``logic`` bench. Timing of the crossings and of the ``fb`` domain has not been run through
 the flow.
