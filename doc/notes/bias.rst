@@ -11,11 +11,11 @@ The loop settles where the current of R1 equals the current of M3, so the refere
 Vgs(M3)/R1. Every output is a single PMOS of 16 µm by 2 µm and sources the reference current into
 the diode of one block.
 
-The pump current is 12.5 times the reference, and the loop filter resistor is an rppd resistor of
-the same 1 µm width as R1. The product Icp·R_lpf is therefore 12.5·Vgs(M3)·R_lpf/R1, in which the
+The pump current is 12.5 times the reference, and the loop filter resistor is also rppd (2 µm by
+71.86 µm against 1 µm by 91 µm for R1). The product Icp·R_lpf is therefore 12.5·Vgs(M3)·R_lpf/R1, in which the
 sheet resistance cancels and only Vgs(M3) varies. The size of M3 (1.4 µm by 0.5 µm) was taken from
 a sweep of M3 over sixteen sizes at the three corners as the one with the smallest spread of the
-product. R1 (91 µm) places the middle of that spread on the target of 2.325 V (250 µA times
+product. R1 (23.4 kΩ) places the middle of that spread on the target of 2.325 V (250 µA times
 9.3 kΩ). As a result the outputs give 20.5 to 20.6 µA at tt instead of 20 µA.
 
 Start-up
@@ -30,7 +30,7 @@ Enable
    leakage.
 
 vmid
-   R2 and R3 are equal rppd resistors of 0.5 µm by 300 µm from vdd to vss, decoupled by the MIM
+   R2 and R3 are equal rppd resistors of 152 kΩ from vdd to vss, decoupled by the MIM
    capacitor C1. ``vmid`` feeds gates only, so it is not buffered. The divider stays on while
    ``en`` is low.
 
@@ -97,7 +97,7 @@ stage and then into static CMOS gates of the kit inverter size. ``hi`` is high a
 threshold and ``lo`` is high below the lower one.
 
 Thresholds
-   An rppd ladder of 3:1:1:3 units of 50 kΩ from vdd to vss sets ``ref_hi`` at 5/8 vdd and
+   An rppd ladder of 146.4, 48.9, 48.9 and 146.4 kΩ (3:1:1:3 within 0.2%) from vdd to vss sets ``ref_hi`` at 5/8 vdd and
    ``ref_lo`` at 3/8 vdd, which is vmid ± vdd/8 (±150 mV at 1.2 V). ``vmid`` is also an rppd ratio
    of vdd, so the thresholds follow it without a connection, and the high-impedance ``vmid`` node
    sees neither the ladder current nor the switching of the comparators. The offset from vmid scales
@@ -160,6 +160,36 @@ supply current, disabled (nA)      1.2      16.2     0.6
 
 On the 25.2 pF of the filter, 14.4 pA moves vtune by 0.57 mV per millisecond when the pump is idle
 (14.4 pA / 25.2 pF), and 0.5 fC moves it by 20 nV.
+
+Resistor values
+---------------
+
+Every resistor value in the block notes comes from its drawn width and length and the kit's ngspice
+models at the typical corner and 27 °C. The sheet resistance is taken from ``cornerRES.lib``
+(section ``res_typ``): 260 Ω per square for rppd and 1360 Ω for rhigh, with 234 and 1020 Ω at
+``res_bcs`` and 286 and 1700 Ω at ``res_wcs``. The ``rppd`` and ``rhigh`` subcircuits of
+``resistors_mod.lib`` add a head resistance at each end of 35 Ω·µm/w for rppd and 80 Ω·µm/w for
+rhigh, which does not change with the corner. As the model evaluates them, rppd is 0.012 µm wider
+than drawn and rhigh 0.08 µm narrower. The value is therefore
+
+   R = R_sheet · l / (w + Δw) + 2 · R_head / w
+
+An operating point of the kit models, run by hand in ngspice outside the benches at ``res_typ``,
+agreed with this to 2 Ω for nine geometries, among them 5.980 kΩ for 0.5 µm by 11.5 µm of rppd.
+The same deck at -40 °C and 125 °C moved rppd by -0.8% and +1.8% and rhigh by +16% and -21%.
+The squares in the tables are the drawn l/w.
+
+=========  =====  ============  =======  ==========  ======================
+Resistor   Kind   w × l (µm)    Squares  Value (kΩ)  Function
+=========  =====  ============  =======  ==========  ======================
+bias R1    rppd   1 × 91        91       23.45       reference, Vgs(M3)/R1
+bias R2    rppd   0.5 × 300     600      152.5       ``vmid`` divider
+bias R3    rppd   0.5 × 300     600      152.5       ``vmid`` divider
+vtmon R1   rppd   0.5 × 288     576      146.4       ladder, top
+vtmon R2   rppd   0.5 × 96      192      48.89       ladder
+vtmon R3   rppd   0.5 × 96      192      48.89       ladder
+vtmon R4   rppd   0.5 × 288     576      146.4       ladder, bottom
+=========  =====  ============  =======  ==========  ======================
 
 Design failures
 ---------------

@@ -5,8 +5,8 @@ Design
 ------
 
 The I output of the divide-by-two is divided again by ``cml_div2``, a master
-and a slave source-coupled latch with rppd loads of 1 um by 7.2 um (about
-2 kohm). Each latch has its own tail (15 um by 0.26 um), a 15:1 mirror of the
+and a slave source-coupled latch with rppd loads of 1 um by 7.2 um
+(1.92 kohm). Each latch has its own tail (15 um by 0.26 um), a 15:1 mirror of the
 20 uA diode in ``cml_clkin``, so the divider's current is set by the bias
 block and does not follow the clock swing. The tail current and the loads
 both follow the bias block's Vgs/R with rppd resistors of the same width, so
@@ -17,9 +17,10 @@ The clock is AC-coupled through 6 um by 6 um MIM capacitors (about 55 fF)
 into clock pairs of 8 um, which load each output of the divide-by-two about as
 much as the first feedback divider did, so that its balanced state still
 escapes at ss (see the design notes). Their gates are biased through
-13 kohm rhigh resistors from ``vckb``, which a replica holds at the Vgs of a
-clock device at the pair's current density (M5, 1.05 um at 20 uA) plus 0.25 V
-across a 12.5 kohm rppd. The tail node therefore sits near 0.25 V at the
+13.3 kohm rhigh resistors from ``vckb``, which a replica holds at the Vgs of a
+clock device at the pair's current density (M5, 1.05 um at 20 uA) plus the
+drop across an 11.4 kohm rppd (R5), about 0.23 V at the 20.5 uA that the bias
+block gives at tt. The tail node therefore sits near 0.23 V at the
 clock's crossing, which keeps the tail saturated and leaves the rest of the
 1.14 V to the clock and data pairs. The replica's 20 uA comes from a unity
 NMOS and PMOS mirror of the diode. A high ``rst`` pulls ``qp`` of both
@@ -39,14 +40,45 @@ output alike, which sets the duty at small inputs (see the design notes).
 inverted output fed back, plus an output inverter that isolates the feedback
 node from the next clock pin. While ``rstb`` is low, a PMOS holds the internal
 node high and an NMOS foot opens the last stage's pull-down, so ``out`` is low.
-After release the first rising input edge drives ``out`` high. ``fbdiv`` chains
-three stages (1.92 GHz to 240 MHz) and ``refdiv`` two stages (240 MHz to
+After release ``out`` goes high as soon as the input is high (at once if it
+already is), and the stage then toggles on each rising input edge. ``fbdiv``
+chains three stages (1.92 GHz to 240 MHz) and ``refdiv`` two stages (240 MHz to
 60 MHz).
+
+Only the TSPC stages of ``fbdiv`` are reset. The CML divider and ``cml2cmos``
+run on, so a release loses no edge, but it meets the TSPC input at a random
+phase. The release ripples through the three stages and gives one early edge
+on ``fb``, which the band search does not count. The regular edges follow at
+t_ref + L + k T_fb (k = 1, 2, ...), where t_ref is the reference edge that
+releases and L the release latency. L falls by 1 ps for each ps that the
+release comes later against the TSPC input, and it jumps up by one input
+period (about 520 ps) where ``fb_rstb`` rises close to a falling edge of the
+input. Close to that jump the first stage decides slowly, and the early edge
+comes up to about 270 ps later than elsewhere on the same side of it
+(slow-cold).
 
 ``cml_buf`` has two CML stages. The input is AC-coupled and biased near 0.9 V
 by a rhigh divider, so it takes any input common mode from 0.5 V to 0.9 V
 (both ends simulated at tt with identical results). The first stage (1 mA,
-380 ohm) drives the output stage (3.6 mA mirror ratio, 140 ohm loads).
+378 ohm) drives the output stage (3.6 mA mirror ratio, 141 ohm loads).
+
+The resistor values are computed from the geometry as in the bias notes
+(section Resistor values), at the typical corner and 27 °C. The TSPC stages
+contain no resistors.
+
+=================  =====  ============  =======  ============  ==========================
+Resistor           Kind   w × l (um)    Squares  Value (kohm)  Function
+=================  =====  ============  =======  ============  ==========================
+cml_latch R1, R2   rppd   1 × 7.2       7.2      1.920         loads
+cml_clkin R5       rppd   1 × 44        44       11.37         clock bias replica
+cml_clkin R3, R4   rhigh  0.5 × 4       8        13.27         clock gate bias
+cml2cmos R1        rhigh  0.5 × 20      40       65.08         inverter feedback
+cml_buf R1         rhigh  0.5 × 5       10       16.51         input bias divider, top
+cml_buf R2         rhigh  0.5 × 15      30       48.89         input bias divider, bottom
+cml_buf R3, R4     rhigh  0.5 × 4       8        13.27         input coupling
+cml_buf R5, R6     rppd   1 × 1.2       1.2      0.378         first stage loads
+cml_buf R7, R8     rppd   4 × 1.9       0.475    0.141         output stage loads
+=================  =====  ============  =======  ============  ==========================
 
 Results
 -------
@@ -216,6 +248,54 @@ At tt, cml2cmos, fbdiv and refdiv draw 0.307 mA together (0.227 + 0.071 +
 0.0085) against 0.8 mA. The bias current into each ``ibias`` pin is not
 included.
 
+``fbdiv_release_tb`` measures the release in the feedback chain as it is
+placed in ``alcove``. The CML divider, never reset, is driven as in
+``cml_div2_tb`` with the I buffer and its mixer load on the same nodes, and
+``cml2cmos`` drives ``fbdiv``. ``fb`` carries the clock pin of the
+detector's kit flip-flop, held in reset as during band search, a kit buffer
+that stands in for the band counter's clock input (an estimate) and 10 fF
+of wire. ``fb_rstb`` comes from a kit flip-flop clocked by ``ref`` through a
+kit inverter, and an asynchronous clear before each release holds the TSPC
+stages for about 1.9 ns. The reference runs 16.3 ps slow, so the 16 releases,
+two reference cycles apart, walk across one period of the TSPC input in
+steps of 32.6 ps. The true extremes of L can therefore lie up to 33 ps
+outside the printed ones. The first release lasts three cycles and gives the
+first regular period.
+
+Times are taken from the releasing ``ref`` edge at the flip-flop's clock pin
+(vdd/2), and L is the first regular edge less one ``fb`` period (4166.7 ps)
+after it. The ``rstb_latency`` figures take the same edge from ``fb_rstb``
+instead, and ``release_delay_min_ps`` is the deck's own delay from ``ref`` to
+``fb_rstb`` (at most 3 ps more over the releases). Every corner was run once
+with ``signoff sim signoff/alcove.toml fbdiv_release_tb --corner C`` on the
+deck of commit c84ee06, the crossings with ``--corner ss --at temp=-40`` and
+``--corner ff --at temp=125 --at vdd=1.14``. All figures come from the
+schematics.
+
+=========================== ====== ====== ====== ========= =============
+``fbdiv_release_tb`` (ps)   tt     ss     ff     ss, -40 C ff, 125 C,
+                                                           1.14 V
+=========================== ====== ====== ====== ========= =============
+early_edge_min_ps           587    828    422    813       526
+early_edge_max_ps           864    1111   686    1101      797
+latency_min_ps              394    647    202    663       336
+latency_max_ps              881    1135   692    1674      810
+rstb_latency_min_ps         146    301    27     316       123
+rstb_latency_max_ps         634    789    518    1326      597
+release_delay_min_ps        246    345    174    347       212
+first_period_ps             4166.6 4166.9 4166.5 4168.1    4167.1
+early_edge_missing          0      0      0      0         0
+CPU (s)                     28.9   43.3   43.1   37.9      43.8
+=========================== ====== ====== ====== ========= =============
+
+The early edge came at every release. The slow-cold maximum of 1674 ps comes
+from a single release close to the jump of L, where the first stage resolved
+late and the regular edges came one input period after the rest of the upper
+branch (about 1150 ps). Two finer walks at slow-cold around the jump (2.5 ps
+and 0.125 ps steps, 32 releases, on copies of the deck outside the project)
+found the jump but not this case again, so its window is well under 1 ps
+wide. The tt figures were repeated exactly by a second run.
+
 Open issues
 -----------
 
@@ -240,8 +320,29 @@ close to the limit: 140 ohm with about 184 fF (151.6 fF mixer MIM and
 220 um output tail reached 43 ps at 6.39 mA (tt).
 Faster edges within 4.75 mA need a smaller load or a different output stage.
 
+The release latency misses the rows ``feedback_release_latency_low`` at every
+corner and both crossings. Capturing the count on the falling edge of ``ref``
+compensates 2083 ps, which needs L between 1283 and 2883 ps, while the
+schematic gives 202 to 1135 ps at the three corners. With 128-cycle windows
+a decision then errs by up to 0.35% at ff, 0.71 of a band step. The 1.3 to
+1.7 ns in the design review's finding C1 came from the ``lock`` bench, which
+resets the CML divider together with the TSPC stages, so that the divider's
+restart and the recovery of ``cml2cmos`` were part of it. A compensation
+between 65 and 1002 ps would keep tt, ss and ff within 0.3 of a step with
+the release path of this deck.
+
+``blocks/alcove.spice`` still connects ``fb_rst`` to the reset of both CML
+dividers. The figures above assume that ``fb_rst`` stays low.
+
 Design notes
 ------------
+
+Release bench with the counter's buffer reversed
+   The first run of ``fbdiv_release_tb`` at ss reported no early edge at any
+   release and a first period of 8333 ps. The kit buffer that stands in for
+   the band counter had its output on ``fb`` and its input open, and at ss
+   it held ``fb`` at 0.68 V through the reset. The buffer now takes ``fb`` on
+   its input, and the figures above come from the corrected deck.
 
 cml_buf bench measurements
    The first run of ``cml_buf_tb.sp`` at tt produced no figures. ``.param``

@@ -33,6 +33,22 @@ The selection network (``iqdet_select``) connects one of these outputs to a
 StrongARM comparator (``iqdet_comp``), whose result is held in a NOR latch and
 buffered onto ``out``.
 
+The resistor values below are computed from the geometry as in the bias notes
+(section Resistor values), at the typical corner and 27 °C. The swap, select,
+comparator and bias cells contain no resistors.
+
+===================  =====  ============  =======  ============  =======================
+Resistor             Kind   w × l (um)    Squares  Value (kohm)  Function
+===================  =====  ============  =======  ============  =======================
+sense R1, R2         rppd   1 × 9.4       9.4      2.485         loads
+shift R1, R2         rppd   1 × 9.4       9.4      2.485         loads
+shift R3             rppd   2 × 11.8      5.9      1.560         shared level shift
+gilbert R1, R2       rppd   0.5 × 9.6     19.2     5.015         loads of both cores
+gilbert R3, R4       rppd   0.5 × 9.6     19.2     5.015         second RC section
+duty R1, R2          rppd   0.5 × 9.6     19.2     5.015         loads
+duty R3, R4          rppd   0.5 × 9.6     19.2     5.015         second RC section
+===================  =====  ============  =======  ============  =======================
+
 Ports
 -----
 

@@ -133,6 +133,18 @@ switches, the monitor gates and wiring. The varactor part changes from
 0.18 pF at 0.9 V to 0.46 pF at 0.3 V, so C2 varies with vtune. The MIM
 area of the filter is 16,525 µm² (15,977 µm² for C1 and 548 µm² for C2).
 
+The detector and the pump contain no resistors. The filter resistor's value
+is computed from its geometry as in the bias notes (section Resistor values),
+at the typical corner and 27 °C. It is 10.0% higher at ``res_wcs`` and 10.0%
+lower at ``res_bcs``, which with the temperature gives the ss and ff figures
+of ``lpf_tb`` below to 0.3%.
+
+========  =====  ============  =======  ==========
+Resistor  Kind   w × l (µm)    Squares  Value (kΩ)
+========  =====  ============  =======  ==========
+lpf R1    rppd   2 × 71.86     35.93    9.321
+========  =====  ============  =======  ==========
+
 The testbench places the varactor pair and the 55 fF estimate on ``vin``, so
 ``c2_pf`` includes them. The resistance and C2 are read from the admittance
 at 100 MHz, C1 + C2 at 1 kHz, and the zero where the real part of the

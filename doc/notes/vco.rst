@@ -44,7 +44,7 @@ Common-mode step at enable
 Varactor
    Each tank node is coupled through 600 fF (CV1, CV2) to the gates of 46 NMOS devices of 1 µm by 0.2 µm
    (MV1, MV2, ``rfmode=1``) whose sources and drains are tied to ``vtune``. The gates are biased through
-   1 kΩ (RV1, RV2) from ``vref``, which a divider of 166 µA (RV3, RV4) sets to 0.9 vdd (1.08 V at 1.2 V) so
+   1.05 kΩ (RV1, RV2) from ``vref``, which a divider of 166 µA (RV3, RV4) sets to 0.9 vdd (1.08 V at 1.2 V) so
    that the middle of the large-signal C-V curve falls at vtune = vdd/2. ``vref`` carries no capacitor of
    its own. The two gates' coupling capacitors hold it in common mode, and a capacitor there only slowed
    its return after the common-mode step. MB8 (16 µm) opens the divider's foot when ``en`` is low. Many
@@ -64,9 +64,9 @@ Band bank
    Bit i switches 2^i unit capacitors of 3.8 µm by 3.8 µm (about 22 fF) on each side through one NMOS of
    2^i × 6 µm. An inverter per bit (4 µm PMOS, 2 µm NMOS) biases both switch terminals through a
    resistor to vdd when the switch is open, so the junctions are reverse biased and the off capacitance is
-   small, and to vss when the switch is closed. The resistors are 10 kΩ for bits 0 to 2, 5 kΩ for bit 3
-   and 2.5 kΩ for bit 4, so that the larger bits' nodes also settle within a few ns of the common-mode
-   step at enable. Larger resistors on bit 4 would load the tank less, but with 10 kΩ and minimum-size
+   small, and to vss when the switch is closed. The resistors are 10.3 kΩ for bits 0 to 2, 5.2 kΩ for bit 3
+   and 2.7 kΩ for bit 4, so that the larger bits' nodes also settle within a few ns of the common-mode
+   step at enable. Larger resistors on bit 4 would load the tank less, but with 10.3 kΩ and minimum-size
    inverters its nodes took about 9 ns to settle. Band code 0 has every switch open and gives the highest frequency. Each code step adds one
    unit capacitor pair and lowers the frequency by one band step.
 
@@ -82,6 +82,24 @@ Loads
    devices, so it stays in, and the TSPC dividers behind it are left out. ``vco_tb.sp`` still uses a 25 fF
    stand-in per side.
    The block adds 12 fF of wire load on each tank node and 5 fF on ``vtune``.
+
+Resistor values
+   The values are computed from the geometry as in the bias notes (section Resistor values), at the
+   typical corner and 27 °C. The coil's four resistors are ideal elements of its pi model, not kit
+   devices.
+
+   ==============  =====  ============  =======  ==========  ==============================
+   Resistor        Kind   w × l (µm)    Squares  Value (kΩ)  Function
+   ==============  =====  ============  =======  ==========  ==============================
+   RV1, RV2        rppd   0.5 × 1.8     3.6      1.054       varactor gate bias
+   RV3             rppd   4 × 11        2.75     0.730       ``vref`` divider, top
+   RV4             rppd   4 × 100       25       6.498       ``vref`` divider, bottom
+   R01 to R22      rppd   0.5 × 20      40       10.30       bank bias, bits 0 to 2
+   R31, R32        rppd   0.5 × 10      20       5.218       bank bias, bit 3
+   R41, R42        rppd   0.5 × 5       10       2.679       bank bias, bit 4
+   coil R1, R2     ideal                         0.00138     series loss of each half
+   coil R3, R4     ideal                         0.300       substrate, each end
+   ==============  =====  ============  =======  ==========  ==============================
 
 Targets
 -------
@@ -358,7 +376,7 @@ Drift from the common-mode step at enable
    minimum-size bank inverters let the ``off`` nodes themselves move by up to 67 mV. A first attempt halved
    the varactor divider's resistance and removed its capacitor alone, and the drift grew to +8.9 MHz,
    because the ``vref`` error had partly cancelled the bank's. The bank inverters were widened and the
-   resistors of bits 3 and 4 cut to 5 kΩ and 2.5 kΩ, which left -5.7 MHz from ``vref`` alone, and with the
+   resistors of bits 3 and 4 cut to 5.2 kΩ and 2.7 kΩ, which left -5.7 MHz from ``vref`` alone, and with the
    divider change as well the drift at ss was -0.15 MHz. The swing in band 16 at ss fell by 0.5 % from the
    lower bank resistors.
 
