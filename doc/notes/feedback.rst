@@ -320,22 +320,29 @@ close to the limit: 140 ohm with about 184 fF (151.6 fF mixer MIM and
 220 um output tail reached 43 ps at 6.39 mA (tt).
 Faster edges within 4.75 mA need a smaller load or a different output stage.
 
-The release latency misses the rows ``feedback_release_latency_low`` at every
-corner and both crossings. Capturing the count on the falling edge of ``ref``
-compensates 2083 ps, which needs L between 1283 and 2883 ps, while the
-schematic gives 202 to 1135 ps at the three corners. With 128-cycle windows
-a decision then errs by up to 0.35% at ff, 0.71 of a band step. The 1.3 to
-1.7 ns in the design review's finding C1 came from the ``lock`` bench, which
-resets the CML divider together with the TSPC stages, so that the divider's
-restart and the recovery of ``cml2cmos`` were part of it. A compensation
-between 65 and 1002 ps would keep tt, ss and ff within 0.3 of a step with
-the release path of this deck.
+The rows ``feedback_release_latency_tt``, ``_ss`` and ``_ff`` bound the
+largest L at 1401, 1642 and 1102 ps, from the band search's capture on the
+rising edge of ``ref`` after 384 cycles (``doc/ctrl.rst``). The single
+slow-cold release of 1674 ps lies above the ss bound. No row catches it,
+because it needs a release within well under 1 ps of the jump and the
+crossings are not judged in CI.
 
 ``blocks/alcove.spice`` still connects ``fb_rst`` to the reset of both CML
 dividers. The figures above assume that ``fb_rst`` stays low.
 
 Design notes
 ------------
+
+Release latency against a falling-edge capture
+   The band search first captured its count on the falling edge of ``ref``
+   after 128 cycles, which compensates 2083 ps and needs L between 1283 and
+   2883 ps. ``fbdiv_release_tb`` gave 202 to 1135 ps at the three corners
+   (table above), so a decision would have erred by up to 0.35% at ff, 0.71
+   of a band step. The 1.3 to 1.7 ns in the design review's finding C1 came
+   from the ``lock`` bench, which resets the CML divider together with the
+   TSPC stages, so that the divider's restart and the recovery of
+   ``cml2cmos`` were part of it. The search now captures on the rising edge
+   after 384 cycles.
 
 Release bench with the counter's buffer reversed
    The first run of ``fbdiv_release_tb`` at ss reported no early edge at any
