@@ -56,7 +56,7 @@ xslow en_slow s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 vmid_slow vdd_slow 0 bias
 xload_slow s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 0 loads
 
 * filter resistor of the pump's loop filter geometry, read with 1 uA
-xrlpf rlpf 0 0 rppd w=1u l=35.9u
+xrlpf rlpf 0 0 rppd w=2u l=71.86u
 irlpf 0 rlpf 1u
 
 .control
