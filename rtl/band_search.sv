@@ -3,8 +3,8 @@
 module band_search
   import ctrl_pkg::*;
 #(
-  parameter int WINDOW_UPPER = 384,
-  parameter int WINDOW_LOWER = 384,
+  parameter int WINDOW_UPPER = 448,
+  parameter int WINDOW_LOWER = 448,
   parameter int LOWER_BITS   = 2,
   parameter int SETTLE_CLK   = 1
 ) (

@@ -9,11 +9,11 @@ module ctrl
   parameter int WAKE_WAIT_REF   = 12,
 
   // band search
-  parameter int SEARCH_WINDOW_UPPER = 384,
-  parameter int SEARCH_WINDOW_LOWER = 384,
+  parameter int SEARCH_WINDOW_UPPER = 448,
+  parameter int SEARCH_WINDOW_LOWER = 448,
   parameter int SEARCH_LOWER_BITS   = 2,
   parameter int BAND_SETTLE_CLK     = 1,
-  parameter int SEARCH_COMP_HALVES  = 0,
+  parameter int SEARCH_COMP_HALVES  = 1,
 
   // lock detect and centring
   parameter int LOCK_WINDOW          = 64,
