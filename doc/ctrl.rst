@@ -9,9 +9,8 @@ I and Q with the I/Q detector, and then runs a slow loop that tracks drift and t
 band and trim codes are kept across a power-down, so the wake-up relocks without a new search or trim.
 
 The RTL is SystemVerilog under ``rtl/``, one module a file. It runs on ``clk`` (60 MHz, the reference
-divided by four in ``refdiv``). The band counter alone runs on ``fb``. Its count is captured on the
-rising edge of ``ref_clk`` for the band search and on the falling edge for lock detect, and the detector
-enable ``pfd_en`` changes on the falling edge. Every wait and every search is
+divided by four in ``refdiv``). The band counter alone runs on ``fb``, and the capture of its count and
+the detector enable ``pfd_en`` run on the falling edge of ``ref_clk``. Every wait and every search is
 bounded by a count, so no state waits on the analog blocks without a limit.
 
 ========================  ========================================================================
@@ -110,7 +109,7 @@ Code   State        en      vco_en  preset    fb_rstb  Wait in reference cycles
 0      RESET        0       0       0         0        until ``start``
 1      BIAS         1       0       1         0        256 (1.07 µs)
 2      PRESET       1       1       1         0        320 (1.33 µs)
-3      SEARCH       1       1       1         windows  5 windows of 404, a sixth when band 0 is checked
+3      SEARCH       1       1       1         windows  5 windows of 468, a sixth when band 0 is checked
 4      CLOSE        1       1       1         0        8, then the release
 5      LOCK_WAIT    1       1       0         1        4 exact windows of 64 at least, 16 windows at most
 6      CENTRE       1       1       0         1        16, then a band step and LOCK_WAIT again
@@ -140,12 +139,12 @@ The waits come from these figures, all from the schematic:
   about twice the 500 ns in which the settling run of the ``lock`` bench (model) entered ±1 ps of its final
   error in CI run 6. ``vtmon`` is therefore read on a settled vtune.
 
-From the counts in the RTL (not a run), the sequence takes 848 ``clk`` periods (14.1 µs) from the reset's
+From the counts in the RTL (not a run), the sequence takes 928 ``clk`` periods (15.5 µs) from the reset's
 release to LOCKED when no centring step is needed and the first lock window counts exactly: 1.07 µs of
-bias, 1.33 µs of preset, 8.43 µs of search, 1.15 µs of close and lock wait, 67 ns of centring check and
+bias, 1.33 µs of preset, 9.77 µs of search, 1.15 µs of close and lock wait, 67 ns of centring check and
 2.03 µs of trim. The bias and preset waits come from the measured figures above, and the search's windows
-from the decision bound below, so the cold lock misses the 10 µs of the model's stretch row by about
-4 µs. Every centring step adds about 1.2 µs.
+from the decision bound below, so the cold lock misses the 10 µs of the model's stretch row by 5.5 µs.
+Every centring step adds about 1.2 µs.
 
 The reset is asserted asynchronously everywhere and released through two flops on ``clk``, two on the
 rising edge of ``ref_clk`` and two on its falling edge. The ``fb`` domain is cleared by ``clear_n`` from
@@ -159,8 +158,9 @@ The search runs with ``preset`` high and ``pfd_en`` low. For each trial band, ``
 TSPC stages are held in reset for 8 reference cycles (33 ns), then ``fb_rstb`` rises on a ``clk`` edge,
 which follows a rising edge of ``ref_clk``. The first ``fb`` edge after the release is the TSPC stages'
 early edge (0.4 to 1.1 ns after the reference edge), and ``fb_counter`` does not count it. The Gray count
-of the following edges is captured on the rising edge of ``ref_clk`` that comes W reference cycles after
-the reference edge of the release, and the trial band is fast when the count reaches W. The search
+of the following edges is captured on the falling edge of ``ref_clk`` that comes W reference cycles and
+half a period after the reference edge of the release, and the trial band is fast when the count
+reaches W. The search
 runs from bit 4 to bit 0 and keeps the last fast band, so the band in use runs at vmid at or above
 7.68 GHz and the loop locks with vtune at or below vmid. Band 0 is measured in a sixth window only when
 every trial came out slow.
@@ -184,46 +184,56 @@ band steps s (relative), a decision errs by at most
 with f_vco = 7.68 GHz. L is the sum of:
 
 * the latency of the TSPC stages released by a kit flip-flop on the reference edge, with the free-running
-  CML divider at every phase, from ``benches/fbdiv_release_tb.sp`` (``signoff sim`` at each corner on
-  commit c84ee06, schematic). Sixteen release phases 32.6 ps apart were run, so 33 ps is added on each side,
+  CML divider at every phase, from ``benches/fbdiv_release_tb.sp`` (``signoff sim`` at each corner and
+  crossing on commit c84ee06, schematic). Sixteen release phases 32.6 ps apart were run, so 33 ps is
+  added on each side. At slow-cold one release of the sixteen resolved late in the first TSPC stage and
+  came one input period (521 ps) after the others, so 521 ps is added to the upper end everywhere,
 * the delay of ``refdiv`` from ``ref_clk`` to ``clk``, 0.1 to 0.3 ns, because ``ctrl`` releases from ``clk``,
 * the clock-to-output delay of the counter's Gray flops, taken as that of the deck's release flop,
-* 0 to 150 ps, estimated, for the clock trees and wires of ``ctrl``. The flow must keep the logic within
-  this.
+* ±150 ps, estimated, for the clock trees and wires of ``ctrl`` (the ``fb`` and ``clk`` trees add to L,
+  the ``ref_clk`` tree of the capture subtracts from it).
 
-======  ===================  =============  ============  =============  ==============
-Corner  Deck, from ``ref``   ``refdiv``     Gray flops    Trees, wires   L
-======  ===================  =============  ============  =============  ==============
-tt      394 to 881 ps        100 to 300 ps  246 to 248    0 to 150 ps    707 to 1612 ps
-ss      647 to 1135 ps       100 to 300 ps  345 to 348    0 to 150 ps    1059 to 1966 ps
-ff      202 to 692 ps        100 to 300 ps  174 to 175    0 to 150 ps    443 to 1350 ps
-======  ===================  =============  ============  =============  ==============
+==============  ===================  ============  ============  ========  ==============
+Condition       Deck, from ``ref``   ``refdiv``    Gray flops    Trees     L
+==============  ===================  ============  ============  ========  ==============
+tt              394 to 881 ps        100 to 300    246 to 248    ±150      557 to 2133 ps
+ss              647 to 1135 ps       100 to 300    345 to 348    ±150      909 to 2487 ps
+ff              202 to 692 ps        100 to 300    174 to 175    ±150      293 to 1871 ps
+slow-cold       663 to 1674 ps       100 to 300    347 to 350    ±150      927 to 2504 ps
+fast-hot-low    336 to 810 ps        100 to 300    212 to 213    ±150      465 to 2027 ps
+==============  ===================  ============  ============  ========  ==============
 
-L lies between the two possible values of c at every corner, and c = 0 gives the smaller worst case
-over the corners. With c = 0 and W = 384 at every bit:
+Slow-cold is ss at -40 °C and fast-hot-low ff at 125 °C and 1.14 V. The delays of ``refdiv``, of the
+Gray flops and of the trees are in ps. Only the upper end of L passes T_ref/2 (at tt, ss and
+slow-cold), and with the late release added a capture on the rising edge would err more at ff and
+fast-hot-low. With c = T_ref/2 and W = 448 at every bit:
 
-======  ===========  ===================  ==============  =============  =======  ==============
-Corner  Band step s  K_vco at vmid        Latency term    Preset term    e        Margin of L
-======  ===========  ===================  ==============  =============  =======  ==============
-tt      0.582%       317.7 MHz/V          0.173           0.071          0.244    520 ps
-ss      0.669%       352.5 MHz/V          0.184           0.069          0.252    511 ps
-ff      0.500%       309.1 MHz/V          0.169           0.080          0.249    406 ps
-======  ===========  ===================  ==============  =============  =======  ==============
+==============  ===========  ===================  ==============  =============  =======  ============
+Condition       Band step s  K_vco at vmid        Latency term    Preset term    e        Margin
+==============  ===========  ===================  ==============  =============  =======  ============
+tt              0.582%       317.7 MHz/V          0.140           0.071          0.212    961 ps
+ss              0.669%       352.5 MHz/V          0.094           0.069          0.163    1715 ps
+ff              0.500%       309.1 MHz/V          0.192           0.080          0.272    258 ps
+slow-cold       as ss        as ss                0.093           0.069          0.161    1733 ps
+fast-hot-low    as ff        as ff                0.173           0.080          0.254    430 ps
+==============  ===========  ===================  ==============  =============  =======  ============
 
-The margin is how much L_max may grow before e reaches 0.3. The band steps are ``band_step_pct`` of the
-``vco`` bench (results table of ``doc/notes/vco.rst``) and K_vco is from CI run 6 (README, block
-testbenches), both schematic. With c = T_ref/2, W = 384 gives e = 0.286 at ff with 116 ps of margin, and
-with c = 0, W = 256 gives 0.34 at ss. Every bit has the same window because a wrong decision at any bit
-costs the same, one band next to the right one, and only happens when the trial band lies within e of the
-target. The settling of the oscillator after a band change (the 33 ns before each release) is not in the
-bound, and no figure of it exists. The window lengths (``SEARCH_WINDOW_UPPER`` for bits 4 to 2,
-``SEARCH_WINDOW_LOWER`` for bits 1 and 0) and the compensation (``SEARCH_COMP_HALVES``, 0 or 1 half
-reference period) are parameters of ``ctrl``.
+At every condition the lower end of L sets the bound, and the margin is how far it may fall before e
+reaches 0.3. The upper end may rise by more than 1.5 ns, so a slower logic only shrinks the error. The
+band steps are ``band_step_pct`` of the ``vco`` bench (results table of ``doc/notes/vco.rst``) and K_vco
+is from CI run 6 (README, block testbenches), both schematic. The crossings have no band step or K_vco
+of their own, so those of the nearest corner are used. With c = 0, W = 448 gives e = 0.298 at
+fast-hot-low, and with c = T_ref/2, W = 384 gives 0.304 at ff. Every bit has the same window because a
+wrong decision at any bit costs the same, one band next to the right one, and only happens when the
+trial band lies within e of the target. The settling of the oscillator after a band change (the 33 ns
+before each release) is not in the bound, and no figure of it exists. The window lengths
+(``SEARCH_WINDOW_UPPER`` for bits 4 to 2, ``SEARCH_WINDOW_LOWER`` for bits 1 and 0) and the compensation
+(``SEARCH_COMP_HALVES``, 1 for the falling edge, 0 for the rising edge) are parameters of ``ctrl``.
 
-In Icarus runs of the RTL of commit 5d5eb1e with a behavioural divider of fixed latency (testbench not
-kept in the tree), band 10 turned from slow to fast as its frequency rose from 0.103 to 0.112 band steps
-above the target with L = 1.0 ns, and from 0.189 to 0.198 steps with L = 1.8 ns, where L/(W·T_ref·s) gives
-0.107 and 0.193.
+In Icarus runs of the RTL of commit 53e0d96 with a behavioural divider of fixed latency (testbench not
+kept in the tree), band 10 turned from slow to fast as its frequency rose from 0.105 to 0.095 band steps
+below the target with L = 1.0 ns, and from 0.030 to 0.022 steps below it with L = 1.8 ns, where
+(L - T_ref/2)/(W·T_ref·s) gives 0.100 and 0.026.
 
 Centring
 --------
@@ -245,7 +255,7 @@ With the loop closed, ``count_window`` requests a capture on the falling edge ev
 assert ``locked``, and any other count clears it at the end of that window. The detector restarts, with
 ``locked`` low at once, whenever the divider is released (after the search and on wake-up) and at every
 centring step, so a relock is never reported as locked from an earlier lock. The first window after a
-release counts from the release, and with L under T_ref/2 at every corner it counts exactly.
+release counts from the release, so when L exceeds T_ref/2 it reads 63 and lock comes one window later.
 Every wait for lock ends after 16 windows (4.3 µs) with ``lock_timeout``.
 
 The captures sit half a reference period from the ``ref_clk`` rising edges, where the ``fb`` edges lie in
@@ -254,16 +264,12 @@ lock, so a locked loop never puts an ``fb`` edge near a capture. The crossings a
 ============================  =====================  ===================================================
 From                          To                     Transfer
 ============================  =====================  ===================================================
-``fb`` counter                ``ref_clk`` rising     Gray count, sampled on every edge and loaded one
-                              and falling            edge later at a window's end, so a sample taken on
+``fb`` counter                ``ref_clk`` falling    Gray count, sampled on every edge and loaded one
+                                                     edge later at a window's end, so a sample taken on
                                                      an ``fb`` edge is off by one count at most and has a
                                                      reference period to settle
-``ref_clk`` rising and        ``clk``                same source: the held counts change 2.5 reference
-falling                                              periods or more before the ``clk`` edge that reads
-                                                     them
-``clk``                       ``ref_clk`` rising     capture request: a reference period less the
-                                                     ``refdiv`` delay. The hold check at the same edge
-                                                     rests on the ``refdiv`` delay and clock-to-output
+``ref_clk`` falling           ``clk``                same source: the held count changes 2.5 reference
+                                                     periods before the ``clk`` edge that reads it
 ``clk``                       ``ref_clk`` falling    capture request and ``pfd_en``: half a reference
                                                      period less the ``refdiv`` delay
 ``clk``                       ``fb``                 ``clear_n``, released while ``fb`` is held low
@@ -358,10 +364,10 @@ step left pending by ``vtune_out``, and waits 12 reference cycles. CLOSE then ar
 next ``clk`` edge, after a rising edge of ``ref_clk``, it releases ``fb_rstb`` and drops ``preset``.
 ``pfd_en`` follows on the falling edge of ``ref_clk`` half a period later, after the early edge and half a
 period before the first reference edge that the detector must answer (R7). The first regular ``fb`` edge
-then trails that reference edge by L (0.44 to 1.97 ns from the table above), which the loop pulls in
+then trails that reference edge by L (0.3 to 2.5 ns from the table above), which the loop pulls in
 without a cycle slip. From the counts, the relock reaches LOCKED 72 ``clk`` periods (1.2 µs) after the
-synchronised ``standby`` falls, because the first window counts exactly. A wake-up before the sequence
-ended restarts it from PRESET.
+synchronised ``standby`` falls when the first window counts exactly, and 88 (1.47 µs) when L exceeds
+half a reference period and it reads 63. A wake-up before the sequence ended restarts it from PRESET.
 
 Co-simulation wrapper
 ---------------------
@@ -394,11 +400,11 @@ Parameter                 Value    Meaning
 BIAS_WAIT_REF             256      BIAS, reference cycles
 PRESET_WAIT_REF           320      PRESET, reference cycles
 WAKE_WAIT_REF             12       WAKE, reference cycles
-SEARCH_WINDOW_UPPER       384      search window of bits 4 to 2, reference cycles
-SEARCH_WINDOW_LOWER       384      search window of bits 1 and 0, reference cycles
+SEARCH_WINDOW_UPPER       448      search window of bits 4 to 2, reference cycles
+SEARCH_WINDOW_LOWER       448      search window of bits 1 and 0, reference cycles
 SEARCH_LOWER_BITS         2        bits that use the lower window
 BAND_SETTLE_CLK           1        ``clk`` periods added to the settling before a release
-SEARCH_COMP_HALVES        0        compensated latency, half reference periods (0 or 1)
+SEARCH_COMP_HALVES        1        compensated latency, half reference periods (0 or 1)
 LOCK_WINDOW               64       lock window, reference cycles
 LOCK_WINDOWS              4        exact windows for lock
 LOCK_TIMEOUT_WINDOWS      16       bound of a lock wait, windows
@@ -419,7 +425,7 @@ folder and runs ``tests/cases/ctrl_cosim.sp``, which clocks the library and chec
 state 1 after the reset's release and ``vco_en`` with state 2 about 1.07 µs later. The ``vlnggen`` build
 took 10 to 14 s on this machine. ``benches/logic_reset.py`` holds the inputs other than ``rst_n`` at X,
 then 0, then 1, with the clocks held and then toggling, and counts the output bits that are X or Z while
-the reset is asserted: ``reset_unknown = 0`` on commit e19ddb8. With ``reg_addr`` at X, ``reg_rdata``
+the reset is asserted: ``reset_unknown = 0`` on commit 53e0d96. With ``reg_addr`` at X, ``reg_rdata``
 reads 0 in Icarus because no case item matches. The behaviour over whole sequences is checked by the
 self-checking ``logic`` bench. Timing of the crossings and of the ``fb`` domain has not been run through
 the flow.
