@@ -429,3 +429,21 @@ the reset is asserted: ``reset_unknown = 0`` on commit 53e0d96. With ``reg_addr`
 reads 0 in Icarus because no case item matches. The behaviour over whole sequences is checked by the
 self-checking ``logic`` bench. Timing of the crossings and of the ``fb`` domain has not been run through
 the flow.
+
+Design notes
+------------
+
+Search windows after the release deck
+   The first RTL (commit dfcbcce) searched with 192-cycle windows and the count on the falling edge,
+   sized for the 1.3 to 1.7 ns of release latency that the ``lock`` bench had shown with the CML divider
+   reset as well. With the CML divider left running, ``fbdiv_release_tb`` (commit c84ee06) measured 0.2 to
+   1.1 ns, and the falling edge then over-compensated by up to 1.8 ns, e = 0.53 at ff. A capture on the
+   rising edge with 384-cycle windows (commit 5d5eb1e) met the bound until the same deck showed the late
+   release at slow-cold, which gives 0.31 at ff with it. The falling edge with 448-cycle windows (commit
+   53e0d96) holds the bound with the late release and with any added delay in the logic.
+
+Outputs above bit 31 lost in d_cosim
+   With one 48-bit output vector, the deck ``tests/cases/ctrl_cosim.sp`` showed the state bits moving
+   while ``en``, ``vco_en`` and ``preset`` stayed low. The Verilator shim of ngspice masks each bit with
+   ``1 << i`` in an int, so bits 32 to 47 never reached the deck. The outputs are now split into
+   ``dout`` and ``dcode``, both under 32 bits, and the test checks the order in which Verilator emits them.
