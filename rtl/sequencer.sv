@@ -116,10 +116,11 @@ module sequencer
         if (standby)           state_next = ST_STANDBY;
         else if (window_armed) state_next = ST_LOCK_WAIT;
 
+      // locked still shows the old band in the clock after a centring step
       ST_LOCK_WAIT:
         if (standby)
           state_next = ST_STANDBY;
-        else if (locked)
+        else if (locked && !lock_restart)
           if (after_wake)         state_next = state_t'(halted ? ST_HALT : ST_LOCKED);
           else if (search_fail)   state_next = ST_HALT;
           else if (force_band)    state_next = ST_TRIM;
