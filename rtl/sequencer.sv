@@ -208,8 +208,9 @@ module sequencer
       // registered outputs
       en          <= state_next != ST_RESET;
       vco_en      <= !(state_next == ST_RESET || state_next == ST_BIAS || state_next == ST_STANDBY);
-      preset      <= state_next == ST_BIAS || state_next == ST_PRESET || state_next == ST_SEARCH
-                  || state_next == ST_CLOSE || state_next == ST_STANDBY || state_next == ST_WAKE;
+      // preset waits a clock for pfd_en to fall, because the follower can't overdrive a pump pulse
+      preset      <= (state_next == ST_BIAS || state_next == ST_PRESET || state_next == ST_SEARCH
+                  || state_next == ST_CLOSE || state_next == ST_STANDBY || state_next == ST_WAKE) && !pfd_request;
       pfd_request <= state_next == ST_LOCK_WAIT || state_next == ST_CENTRE || state_next == ST_TRIM
                   || state_next == ST_LOCKED || state_next == ST_RELOCK || state_next == ST_HALT;
 
