@@ -64,6 +64,7 @@ module sequencer
   logic       lo_steady;
   logic       sequence_done;
   logic       halted;
+  logic       end_stop;
   logic       after_wake;
   logic       move_down;
   logic       move_up;
@@ -122,7 +123,6 @@ module sequencer
           state_next = ST_STANDBY;
         else if (locked && !lock_restart)
           if (after_wake)         state_next = state_t'(halted ? ST_HALT : ST_LOCKED);
-          else if (search_fail)   state_next = ST_HALT;
           else if (force_band)    state_next = ST_TRIM;
           else                    state_next = ST_CENTRE;
         else if (timed_out)
@@ -176,6 +176,7 @@ module sequencer
       lo_run         <= '0;
       sequence_done  <= 1'b0;
       halted         <= 1'b0;
+      end_stop       <= 1'b0;
       after_wake     <= 1'b0;
       move_down      <= 1'b0;
       move_up        <= 1'b0;
@@ -224,6 +225,7 @@ module sequencer
         calibrated    <= 1'b0;
         sequence_done <= 1'b0;
         halted        <= 1'b0;
+        end_stop      <= 1'b0;
         after_wake    <= 1'b0;
         move_down     <= 1'b0;
         move_up       <= 1'b0;
@@ -233,15 +235,19 @@ module sequencer
 
       // band search
       if (state == ST_SEARCH) band <= search_band;
-      if (state == ST_SEARCH && search_done) search_fail <= search_failed;
+      // An end band is tried with the loop closed, since it may still reach the target away from
+      // vmid. The search has failed only when it then can't lock.
+      if (state == ST_SEARCH && search_done) end_stop <= search_failed;
 
       // lock wait bound
       if ((state_next == ST_LOCK_WAIT || state_next == ST_RELOCK) && state_next != state)
         windows_waited <= '0;
       else if (window_done && windows_waited != 6'h3f)
         windows_waited <= windows_waited + 6'd1;
-      if ((state == ST_LOCK_WAIT || state == ST_RELOCK) && state_next == ST_HALT && !locked)
+      if ((state == ST_LOCK_WAIT || state == ST_RELOCK) && state_next == ST_HALT && !locked) begin
         lock_timeout <= 1'b1;
+        search_fail  <= end_stop;
+      end
 
       // centring, with the loop closed
       if (state == ST_CENTRE && state_next == ST_LOCK_WAIT) begin
