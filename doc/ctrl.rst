@@ -165,9 +165,10 @@ runs from bit 4 to bit 0 and keeps the last fast band, so the band in use runs a
 7.68 GHz and the loop locks with vtune at or below vmid. Band 0 is measured in a sixth window only when
 every trial came out slow.
 
-A search that no band brackets sets ``search_fail``. If band 31 is still fast, the band stays at 31, and
-if band 0 is slow, at 0. The loop is then closed on that band, and the sequence ends in HALT without the
-centring or the trim.
+When no band brackets the target (band 31 still fast, or band 0 slow), the search ends at that end band
+and the loop is closed there, because the band may still reach 7.68 GHz away from vmid. If it locks, the
+sequence goes on, and the centring, blocked at the end band, sets ``centre_fail`` when vtune lies outside
+the window. If it does not lock, the wait ends with ``lock_timeout`` and ``search_fail`` in HALT.
 
 Decision error
 ~~~~~~~~~~~~~~
@@ -337,8 +338,8 @@ Flags and end states
 ==================  ===  ===========================================  ========================================
 Flag                Bit  Set when                                     Then
 ==================  ===  ===========================================  ========================================
-``search_fail``     1    no band brackets the target                  band at the nearest end, loop closed,
-                                                                      HALT after lock or time-out, no trim
+``search_fail``     1    no band brackets the target and the loop     band at the nearest end, loop closed,
+                         does not lock on the end band                HALT with ``lock_timeout``, no trim
 ``centre_fail``     2    vtune still outside after three steps, or    band stays, trim follows
                          a step past band 0 or 31 (also at wake-up)
 ``trim_end``        3    a trim half or a slow-loop step ends at a    code stays at the end, sequence goes on
@@ -357,7 +358,9 @@ Power-down and wake-up
 ``standby`` (synchronised) is honoured in every state from PRESET on. STANDBY holds ``vco_en``,
 ``fb_rstb`` and ``pfd_en`` low and ``preset`` high, and keeps ``en`` high, so the bias block, the pump and
 ``vtmon`` stay up and vtune is held at ``vmid``. ``pfd_en`` falls on the falling edge of ``ref_clk`` half a
-period after the divider is stopped. The band and trim codes stay in their registers.
+period after the divider is stopped, and ``preset`` rises one ``clk`` period later, because the preset
+follower can't overdrive a pump pulse. A recalibration raises ``preset`` in the same way. The band and
+trim codes stay in their registers.
 
 When ``standby`` falls after a completed sequence (LOCKED or HALT), WAKE raises ``vco_en``, applies a band
 step left pending by ``vtune_out``, and waits 12 reference cycles. CLOSE then arms the counter, and on the
@@ -425,7 +428,7 @@ folder and runs ``tests/cases/ctrl_cosim.sp``, which clocks the library and chec
 state 1 after the reset's release and ``vco_en`` with state 2 about 1.07 µs later. The ``vlnggen`` build
 took 10 to 14 s on this machine. ``benches/logic_reset.py`` holds the inputs other than ``rst_n`` at X,
 then 0, then 1, with the clocks held and then toggling, and counts the output bits that are X or Z while
-the reset is asserted: ``reset_unknown = 0`` on commit 53e0d96. With ``reg_addr`` at X, ``reg_rdata``
+the reset is asserted: ``reset_unknown = 0`` on commit 8623da8. With ``reg_addr`` at X, ``reg_rdata``
 reads 0 in Icarus because no case item matches. The behaviour over whole sequences is checked by the
 self-checking ``logic`` bench. Timing of the crossings and of the ``fb`` domain has not been run through
 the flow.
@@ -447,3 +450,19 @@ Outputs above bit 31 lost in d_cosim
    while ``en``, ``vco_en`` and ``preset`` stayed low. The Verilator shim of ngspice masks each bit with
    ``1 << i`` in an int, so bits 32 to 47 never reached the deck. The outputs are now split into
    ``dout`` and ``dcode``, both under 32 bits, and the test checks the order in which Verilator emits them.
+
+Second move after a centring step
+   The ``logic`` bench at ss saw the band move twice at one centring step and end with ``centre_fail``.
+   ``lock_restart`` is registered, so in the first ``clk`` period of LOCK_WAIT ``locked`` still showed the
+   old band, and the sequencer went straight back to CENTRE. LOCK_WAIT now ignores ``locked`` while
+   ``lock_restart`` is high (commit 968aab2).
+
+Preset and detector on together
+   The same bench found ``preset`` and ``pfd_en`` high together for about 2 ns at standby and at a
+   recalibration, because ``preset`` rose on the ``clk`` edge at which ``pfd_request`` fell and ``pfd_en``
+   follows half a reference period later. ``preset`` now waits one ``clk`` period (commit beddfe5).
+
+Targets beyond the end bands
+   The search first sent every search that ended at band 0 or 31 to HALT without a trim, although a
+   target inside that band's range away from vmid locks there. The loop is now closed on the end band, and
+   ``search_fail`` is set only if it then fails to lock (commit 8623da8, found by the ``logic`` bench).
