@@ -169,8 +169,8 @@ task automatic flip_point(input string label, input integer code, input integer 
   bound = (error < 0.0 ? -error : error) + (high - low) / 2.0;
   pass = !broken && bound < DECISION_LIMIT_STEPS && low > -span && high < span;
   report($sformatf("decision_%s_%s", corner, label), pass,
-         $sformatf("band=%0d window_cycles=%.1f latency_ns=%.3f flip_steps=%+.3f bound_steps=%.3f%s",
-                   code, cycles, model.latency_fixed_ns + latency, error, bound, broken ? " trial_failed" : ""));
+         $sformatf("band=%0d window_cycles=%.1f latency_ns=%.3f flip_steps=%+.3f bound_steps=%.3f trials_ok=%0d",
+                   code, cycles, model.latency_fixed_ns + latency, error, bound, !broken));
   figure($sformatf("decision_%s_%s_steps", corner, label), error);
 endtask
 
@@ -274,7 +274,8 @@ task automatic case_relock();
     count = count + 1;
   end
   first_error = exact_intervals > 0 ? phase_error_ns : 1.0e9;
-  latency_bound = model.latency_fixed_ns + RANDOM_LATENCY_NS + 0.5;
+  // the release's own ref edge to the first regular fb edge, less one period, with 0.1 ns to spare
+  latency_bound = refdiv_delay + model.release_flop_ns + model.latency_fixed_ns + RANDOM_LATENCY_NS + 0.1;
   t_locked = -1.0;
   t_fine = -1.0;
   count = 0;

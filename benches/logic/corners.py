@@ -47,8 +47,7 @@ TYPED = {
     "hi_fall_v": {"tt": 0.738, "ss": 0.699, "ff": 0.777},
     "lo_fall_v": {"tt": 0.439, "ss": 0.416, "ff": 0.463},
     "lo_rise_v": {"tt": 0.459, "ss": 0.437, "ff": 0.480},
-    # wakeup_tb in CI run 6: osc_start_ns and divide_ns after vco_en
-    "osc_start_ns": {"tt": 4.74, "ss": 6.40, "ff": 3.95},
+    # wakeup_tb in CI run 6: I divides with full swing this long after vco_en
     "divide_ns": {"tt": 15.6, "ss": 19.5, "ff": 13.4},
     # fbdiv_release_tb, signoff sim at each corner on c84ee06: the regular edges' latency after fb_rstb
     # rises (smallest of 16 release phases), the early edge after fb_rstb, and the kit flip-flop's delay

@@ -1,6 +1,6 @@
 `timescale 1ns / 1fs
 
-// Units inside: ns, V, mA, kohm, pF, GHz (mA * kohm = V, kohm * pF = ns, mA * ns / pF = V).
+// units: ns, V, mA, kohm, pF, GHz (mA * kohm = V, kohm * pF = ns, mA * ns / pF = V)
 module alcove_model #(
   parameter real VTMON_DELAY_NS = 50.0
 ) (
@@ -52,7 +52,7 @@ module alcove_model #(
   real icp01_ma, r_kohm, c1_pf, c2_pf, preset_kohm;
   real pfd_reset_ns, pfd_recovery_ns;
   real hi_rise_v, hi_fall_v, lo_rise_v, lo_fall_v;
-  real osc_start_ns, divide_ns, latency_fixed_ns, early_min_ns, early_max_ns, release_flop_ns;
+  real divide_ns, latency_fixed_ns, early_min_ns, early_max_ns, release_flop_ns;
   real iq_at_0_deg, iq_at_63_deg;
   real duty_i_at_0, duty_i_at_31, duty_q_at_0, duty_q_at_31;
   real phase_gain_mv, duty_gain_mv, residual_deg;
@@ -86,11 +86,6 @@ module alcove_model #(
   integer clamp;
   integer rail_direction;
   real icp_ma;
-
-  // what the bench reads
-  real last_latency_ns;
-  real t_release;
-  integer releases;
 
   // pending events
   real t_fb, t_early, t_phase, t_divready, t_pfd_reset, t_pfd_live, t_cross, t_tick;
@@ -385,11 +380,8 @@ module alcove_model #(
   task start_division(input real t_from);
     real offset;
     offset = release_flop_ns - own_clock_to_q_ns;
-    last_latency_ns = draw_latency();
-    t_release = t_from;
-    releases = releases + 1;
     t_early = t_from + offset + early_min_ns + (early_max_ns - early_min_ns) * uniform();
-    t_phase = t_from + offset + last_latency_ns;
+    t_phase = t_from + offset + draw_latency();
     phi = 0.0;
     phase_on = 1'b0;
   endtask
@@ -547,19 +539,14 @@ module alcove_model #(
     return input_mv;
   endfunction
 
-  integer decisions, blind_decisions;
-
   always @(trim_iq or trim_duty_i or trim_duty_q or trim_offset or swap or sel) t_codes = $realtime;
 
   always @(posedge clk) begin : decide
     logic bit_out;
     if (en !== 1'b1) bit_out = 1'b0;
     else if (stuck >= 0) bit_out = stuck[0];
-    else if ($realtime - t_codes < IQDET_SETTLE_NS) begin
-      bit_out = uniform() < 0.5;
-      blind_decisions = blind_decisions + 1;
-    end else bit_out = detector_input_mv() > 0.0;
-    decisions = decisions + 1;
+    else if ($realtime - t_codes < IQDET_SETTLE_NS) bit_out = uniform() < 0.5;
+    else bit_out = detector_input_mv() > 0.0;
     iq_out <= #(IQDET_OUT_NS) bit_out;
   end
 
@@ -593,10 +580,6 @@ module alcove_model #(
     still = 1'b0;
     t_armed = NEVER;
     rail_direction = 0;
-    last_latency_ns = 0.0;
-    releases = 0;
-    decisions = 0;
-    blind_decisions = 0;
     last_en = en;
     last_vco_en = 1'b0;
     last_pfd_en = 1'b0;

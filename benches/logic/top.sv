@@ -101,7 +101,6 @@ module logic_top;
   integer exact_intervals = 0;
   integer x_seen, pfd_en_near_edge, release_late, preset_overlap;
   integer false_locks, false_losses, late_losses;
-  real first_x_time;
   string first_problem;
   integer clocks_since_reset = 0;
 
@@ -230,7 +229,6 @@ module logic_top;
 
   integer windows;
   integer window_code [0:15];
-  real window_latency [0:15];
   real window_cycles [0:15];
   real t_window_start;
   bit pfd_seen;
@@ -244,7 +242,6 @@ module logic_top;
   end
 
   always @(negedge fb_rstb) if (run_active && !pfd_seen && window_ends < windows) begin
-    window_latency[window_ends] = model.last_latency_ns;
     window_cycles[window_ends] = ($realtime - t_window_start) / ref_period;
     window_ends = window_ends + 1;
   end
