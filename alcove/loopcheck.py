@@ -1,8 +1,8 @@
-"""Judgement of the lock bench's transistor runs, from edge times in seconds."""
+"""Measurements and judgement of the lock bench, from waveforms and edge times in seconds."""
 
 import numpy
 
-from alcove.measure import MeasureError, _edges, cycle_counts, phase_errors
+from alcove.measure import MeasureError, _edges, _waveform, cycle_counts, phase_errors
 
 
 def steady_edge(edges, period, after=0.0, tolerance=0.01):
@@ -62,3 +62,51 @@ def correction(ref_edges, fb_edges, out_edges, vtune_at_ref, kvco, cycles, ratio
         "last_error": float(errors[-1]),
         "vtune_change": change,
     }
+
+
+def whole_periods(edges, start, end, least=8):
+    """The oscillator edges inside [start, end], so that averages span whole periods."""
+    edges = _edges(edges, "oscillator")
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < least:
+        raise MeasureError(f"{inside.size} oscillator edges between {start:g} and {end:g} s, need {least}")
+    return inside
+
+
+def mean_frequency(inside):
+    """Frequency (Hz) over the whole periods between the first and last edge."""
+    inside = _edges(inside, "oscillator")
+    if inside.size < 2:
+        raise MeasureError("need two edges for a period")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def average(time, value, start, end):
+    """Time average of a waveform over [start, end], which must hold two samples."""
+    time, value = _waveform(time, value)
+    window = (time >= start) & (time <= end)
+    if numpy.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two samples between {start:g} and {end:g} s")
+    return float(numpy.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def start_state(time, vtune, edges, start, end):
+    """vtune (V) averaged over the whole oscillator periods inside [start, end], and their frequency (Hz).
+
+    vtune carries the varactors' ripple at twice the oscillator frequency, so a single sample can be
+    several mV off.
+    """
+    inside = whole_periods(edges, start, end)
+    return average(time, vtune, inside[0], inside[-1]), mean_frequency(inside)
+
+
+def largest_gap(first, second):
+    """The largest difference first - second, with its sign, over two equally long series."""
+    first = numpy.asarray(first, dtype=float)
+    second = numpy.asarray(second, dtype=float)
+    if first.shape != second.shape or first.ndim != 1 or first.size == 0:
+        raise MeasureError(f"series of {first.shape} and {second.shape} can't be compared")
+    if not (numpy.isfinite(first).all() and numpy.isfinite(second).all()):
+        raise MeasureError("series hold NaN or inf")
+    gap = first - second
+    return float(gap[numpy.argmax(numpy.abs(gap))])

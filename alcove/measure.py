@@ -75,13 +75,12 @@ def duty_cycle(time, value, level, start=0.0) -> float:
 
 
 def _nearest(ref, fb):
+    """Index of the fb edge nearest each ref edge; the earlier one on a tie."""
     if fb.size == 0:
         raise MeasureError("no fb edges")
     after = numpy.clip(numpy.searchsorted(fb, ref), 0, fb.size - 1)
     before = numpy.clip(after - 1, 0, fb.size - 1)
-    late = fb[after] - ref
-    early = fb[before] - ref
-    return numpy.where(numpy.abs(late) < numpy.abs(early), late, early)
+    return numpy.where(numpy.abs(fb[after] - ref) < numpy.abs(fb[before] - ref), after, before)
 
 
 def phase_errors(ref_edges, fb_edges) -> numpy.ndarray:
@@ -95,7 +94,7 @@ def phase_errors(ref_edges, fb_edges) -> numpy.ndarray:
         raise MeasureError("need two ref edges for the ref period")
 
     half = numpy.mean(numpy.diff(ref)) / 2
-    errors = _nearest(ref, fb)
+    errors = fb[_nearest(ref, fb)] - ref
     lost = numpy.abs(errors) > half
     if lost.any():
         first = ref[numpy.argmax(lost)]
@@ -112,48 +111,62 @@ def cycle_counts(ref_edges, out_edges) -> numpy.ndarray:
     return numpy.diff(numpy.searchsorted(out, ref, side="left")).astype(int)
 
 
-def lock_report(ref_edges, fb_edges, out_edges, ratio=32, cycles=20, band=2e-12) -> dict:
+def lock_report(ref_edges, fb_edges, out_edges=None, ratio=32, cycles=20, band=2e-12) -> dict:
     """Lock verdict over the last `cycles` ref cycles, from rising edge times in seconds.
 
-    Each cycle runs from one ref edge to the next, its phase error is taken at
-    its opening ref edge and is fb minus ref (positive when fb lags). Keys:
+    Each cycle opens at a ref edge and takes the fb edge nearest to it, and its
+    phase error is fb minus ref (positive when fb lags). Keys:
 
-    locked          1 when every cycle holds `ratio` out edges and the phase
-                    errors span no more than `band`, else 0
+    locked          1 when no cycle slips, no feedback period miscounts and the
+                    phase errors span no more than `band`, else 0
     phase_error_ps  mean phase error (ps)
     band_ps         max minus min phase error (ps)
     settle_ns       time from the first ref edge to the last one whose phase
                     error lies outside the final mean +- band/2 (ns), 0 when none does
-    miscounts       cycles whose out edge count differs from `ratio`
+    slips           cycles whose fb edge is not the one after the previous
+                    cycle's: the error jumped by about a ref period, or an fb
+                    edge was lost or added
+    miscounts       feedback periods, one from each cycle's fb edge, that hold
+                    other than `ratio` out edges or never close; 0 without out_edges
 
     Here a ref edge with no fb edge within half a period takes the nearest fb
     edge anyway, so an unlocked loop is reported rather than raised.
     """
     ref = _edges(ref_edges, "ref")
     fb = _edges(fb_edges, "fb")
-    out = _edges(out_edges, "out")
     if cycles < 1:
         raise MeasureError("cycles must be at least one")
     if ref.size < cycles + 1:
         raise MeasureError(f"{ref.size} ref edges, need {cycles + 1} for {cycles} cycles")
 
+    # Edges are paired with their nearest ref edge and never counted per ref interval, because an
+    # error that crosses zero puts two fb edges into one ref interval and none into the next.
     openings = ref[:-1]
-    errors = _nearest(openings, fb)
+    nearest = _nearest(openings, fb)
+    errors = fb[nearest] - openings
     window = errors[-cycles:]
-    counts = cycle_counts(ref, out)[-cycles:]
+    paired = nearest[-cycles:]
+    slips = int(numpy.count_nonzero(numpy.diff(paired) != 1))
+
+    miscounts = 0
+    if out_edges is not None:
+        out = _edges(out_edges, "out")
+        periods = fb[paired[0]:paired[0] + cycles + 1]
+        counts = cycle_counts(periods, out) if periods.size > 1 else numpy.zeros(0, dtype=int)
+        miscounts = int(numpy.count_nonzero(counts != ratio)) + cycles - counts.size
 
     mean = float(numpy.mean(window))
     spread = float(window.max() - window.min())
-    miscounts = int(numpy.count_nonzero(counts != ratio))
 
     # settling
     outside = numpy.nonzero(numpy.abs(errors - mean) > band / 2)[0]
     settle = openings[outside[-1]] - ref[0] if outside.size else 0.0
 
     return {
-        "locked": int(miscounts == 0 and spread <= band),
+        "locked": int(slips == 0 and miscounts == 0 and spread <= band),
         "phase_error_ps": mean * 1e12,
         "band_ps": spread * 1e12,
         "settle_ns": float(settle) * 1e9,
+        "slips": slips,
         "miscounts": miscounts,
     }

@@ -326,6 +326,47 @@ def test_lock_report_miscount_before_window():
     assert report["miscounts"] == 0
 
 
+def test_lock_report_without_out_edges_counts_nothing():
+    ref, fb, _ = loop(alternating(-0.5, 0.4, 40))
+    report = lock_report(ref, fb)
+
+    assert report["locked"] == 1
+    assert report["miscounts"] == 0
+    assert report["slips"] == 0
+
+
+@pytest.mark.parametrize("mean_ps", [0.3, -0.3])
+def test_lock_report_error_through_zero_counts_per_feedback_period(mean_ps):
+    ref, fb, out = loop(alternating(mean_ps, 0.5, 40))
+    report = lock_report(ref, fb, out)
+
+    assert report["locked"] == 1
+    assert report["miscounts"] == 0
+    assert report["slips"] == 0
+
+
+def test_lock_report_feedback_period_that_never_closes():
+    ref, fb, out = loop(alternating(3.0, 0.4, 40))
+    report = lock_report(ref, fb[:-1], out)
+
+    assert report["locked"] == 0
+    assert report["miscounts"] == 1
+    assert report["slips"] == 0
+
+
+@pytest.mark.parametrize("lost", [False, True], ids=["added", "lost"])
+def test_lock_report_slip(lost):
+    ref, fb, out = loop(alternating(3.0, 0.4, 40))
+    if lost:
+        fb = numpy.delete(fb, 30)
+    else:
+        fb = numpy.sort(numpy.append(fb, ref[30] + T_REF / 2))
+    report = lock_report(ref, fb)
+
+    assert report["locked"] == 0
+    assert report["slips"] == 1
+
+
 @pytest.mark.parametrize("step_ps", [0.2, -0.2])
 def test_lock_report_drift_out_of_band(step_ps):
     errors = numpy.full(40, 3.0)
