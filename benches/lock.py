@@ -2,12 +2,11 @@
 """Closed loop of the whole IP at one corner, started from preset band and vtune with the reference advanced by 100 ps.
 
 The whole 600 ns on transistors takes longer than CI allows, so by default two runs stand in for it:
-a settling run in which the oscillator and feedback dividers are a behavioural model fitted at this
-corner, and ten reference cycles of the whole IP on transistors, started in lock. With --full the
+ten reference cycles of the whole IP on transistors, and a settling run from the same state in which
+the oscillator and feedback dividers are a behavioural model fitted at this corner. With --full the
 600 ns run is made on transistors alone.
 """
 
-import re
 import resource
 import sys
 from pathlib import Path
@@ -45,6 +44,15 @@ WARM_UP = 8e-9
 # steady feedback edge comes at 8.3 to 9.3 ns at the three corners, after the early edge of the release.
 HOLD_OFF = 6e-9
 
+# The oscillator's start leaves charge on vtune that is still spreading into the filter when the ten
+# cycles begin, so the settling run starts from the transistor run's own vtune and filter, taken this
+# long before its detector's release, and holds its own detector in reset for the same time.
+SETTLE_RESET = 0.5e-9
+
+# vtune and the oscillator's frequency before the first reference edge, over the whole periods of this
+# window, which ends at that edge; the detector is released half a period earlier, so the pump is idle
+START_WINDOW = 1.5e-9
+
 # vtune offsets of the long chain run after the warm-up, each held for LEVEL and measured over its
 # last MEASURE; the order puts time and vtune apart, so that a slow drift of the oscillator can be fitted
 LEVELS = (0.05, -0.05, 0.10, -0.10, 0.0)
@@ -61,6 +69,13 @@ FEEDBACK_NODES = ["v(xdut.ip)", "v(xdut.f2p)", "v(xdut.f2cmos)"]
 HOLD = 250e-9
 HOLD_WINDOW = 10e-9
 HOLD_TOLERANCE = 0.2e6
+
+# the held run: the whole IP with its detector held in reset, to see how long the start's charge on
+# vtune takes to spread, and the settling run's chain from its state at HELD_FROM with the detector held
+HELD = 40e-9
+HELD_WINDOW = 2e-9
+HELD_FROM = 8e-9
+HELD_LIMIT = 2e-3
 
 TRIM_IQ = "100000"
 TRIM_DUTY = "10000"
@@ -167,30 +182,13 @@ def tank_edges(table):
     return measure.crossings(table["time"], table["v(xdut.tankp)"] - table["v(xdut.tankn)"], 0.0)
 
 
-def whole_periods(edges, start, end):
-    """The first and last oscillator edge inside [start, end], so that averages span whole periods."""
-    inside = edges[(edges >= start) & (edges <= end)]
-    if inside.size < 8:
-        raise SimulationError(f"{inside.size} oscillator edges between {start:g} and {end:g} s")
-    return inside
-
-
-def mean_frequency(inside):
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
 def frequency_between(edges, start, end):
-    return mean_frequency(whole_periods(edges, start, end))
+    return loopcheck.mean_frequency(loopcheck.whole_periods(edges, start, end))
 
 
 def peak(errors):
     """The error of largest magnitude, with its sign."""
     return float(errors[np.argmax(np.abs(errors))])
-
-
-def average_between(time, value, start, end):
-    window = (time >= start) & (time <= end)
-    return np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0])
 
 
 def band_frequency(corner, band, vtune):
@@ -258,15 +256,15 @@ def fit(corner, band, vtune):
     ends = np.array([WARM_UP + index * LEVEL for index in range(len(levels))])
     frequency, current, middle = [], [], []
     for end in ends:
-        inside = whole_periods(edges, end - MEASURE, end)
-        frequency.append(mean_frequency(inside))
-        current.append(average_between(time, drawn, inside[0], inside[-1]))
+        inside = loopcheck.whole_periods(edges, end - MEASURE, end)
+        frequency.append(loopcheck.mean_frequency(inside))
+        current.append(loopcheck.average(time, drawn, inside[0], inside[-1]))
         middle.append((inside[0] + inside[-1]) / 2)
 
     # charge into vtune beyond the new level's steady current, from the last edge before the step
     charges = []
     for index in range(1, len(levels)):
-        inside = whole_periods(edges, ends[index - 1] - MEASURE, ends[index])
+        inside = loopcheck.whole_periods(edges, ends[index - 1] - MEASURE, ends[index])
         before = inside[inside <= ends[index - 1]][-1]
         window = (time >= before) & (time <= inside[-1])
         moved = np.trapezoid(drawn[window] - current[index], time[window])
@@ -298,17 +296,17 @@ def hold_run(corner, band, vtune):
     starts = np.arange(HOLD_WINDOW, HOLD - HOLD_WINDOW / 2, HOLD_WINDOW)
     frequency = np.array([frequency_between(edges, start, start + HOLD_WINDOW) for start in starts])
     common = (table["v(xdut.ip)"] + table["v(xdut.in)"]) / 2
-    level = np.array([average_between(table["time"], common, start, start + HOLD_WINDOW) for start in starts])
+    level = np.array([loopcheck.average(table["time"], common, start, start + HOLD_WINDOW) for start in starts])
     moving = np.abs(frequency - frequency[-1]) > HOLD_TOLERANCE
     settled = starts[np.nonzero(moving)[0][-1] + 1] if moving.any() else starts[0]
     return starts, frequency, level, settled
 
 
-def settling_run(corner, vtune, found):
+def settling_deck(corner, vtune, found, start, *, first, step, pfd_on, stop):
     """Pump, detector, filter, bias and vtune monitor on transistors around the fitted oscillator and dividers.
 
-    The fitted curves are taken about the fit run's vtune; vtune and the filter start at the lock
-    point of the fitted curve, so the run starts with the phase step alone.
+    The fitted curves are taken about the fit run's vtune. vtune and the filter's inner node start
+    from `start`, and the model's first feedback edge comes `step` after the reference edge at `first`.
     """
     vdd = corner.vdd
     k2, k1, f0 = found["curve"] / RATIO
@@ -318,12 +316,13 @@ def settling_run(corner, vtune, found):
              f'.include "{ROOT / "benches" / "fbchain.spice"}"', "", "vsupply vdd 0 {vdd}"]
     lines += [f"r_{name} {name} {'vdd' if level else '0'} 1k" for name, level in codes.items()]
 
-    # the model's first edge comes half a feedback period after the start, its second one period later;
-    # the detector leaves reset half a reference period ahead of the first reference edge it sees
-    target = 1.5 / f0
-    first = target - STEP
+    # the model's phase also runs with its offset from f0, so the first edge is placed with the
+    # frequency at the start rather than f0 alone
+    away = start["vtune"] - vtune
+    rate = f0 + k1 * away + k2 * away ** 2
+    delay = (rate * (first + step) - 0.5) / f0
     lines += reference(vdd, first)
-    lines += step_source("pfd_en", vdd, first - PERIOD / 2, rising=True)
+    lines += step_source("pfd_en", vdd, pfd_on, rising=True)
     lines += ["xbias en ibias_cp ibias_vtmon ibias_vco ibias_div2 ibias_bufi ibias_bufq ibias_cmldiv ibias_cmldum "
               "ibias_c2c ibias_iqdet vmid vdd 0 bias",
               "xpfd ref fb up upb dn dnb pfd_en vdd 0 pfd",
@@ -331,27 +330,42 @@ def settling_run(corner, vtune, found):
               "xlpf vtune 0 lpf",
               "xvtmon vtune vmid hi lo ibias_vtmon en vdd 0 vtmon",
               f"xchain vtune fb vdd 0 fbchain f0={f0:.6e} v0={vtune:.6f} k1={k1:.6e} k2={k2:.6e} "
-              f"i0={offset:.6e} i1={slope:.6e} cvt={found['capacitance']:.6e}"]
+              f"i0={offset:.6e} i1={slope:.6e} cvt={found['capacitance']:.6e} t0={delay:.6e}"]
 
     # the bias outputs that feed no block here sink into the diodes that the blocks would be
     for name in ("vco", "div2", "bufi", "bufq", "cmldiv", "cmldum", "c2c", "iqdet"):
         lines += [f"xdiode_{name} ibias_{name} ibias_{name} 0 0 sg13_lv_nmos w=2u l=1u"]
     lines += ["xw_vtune vtune 0 cparasitic C=20f", "xw_fb fb 0 cparasitic C=10f",
-              f".ic v(vtune)={found['lock_vtune']:.6f} v(xlpf.mid)={found['lock_vtune']:.6f}",
+              f".ic v(vtune)={start['vtune']:.6f} v(xlpf.mid)={start['mid']:.6f}",
               ".ic v(xchain.ph)=0"]
     probes = ["v(ref)", "v(fb)", "v(vtune)"]
-    folder = corner.folder / "settle"
-    run("\n".join(lines + control(first + SETTLE, probes, SETTLE_STEP, options=SETTLE_OPTIONS)) + "\n", folder, "settle")
-    table = waveform.read_table(folder / "wave.txt")
-    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2)
-    ref = ref[ref > first - PERIOD / 2]
-    fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
+    return "\n".join(lines + control(stop, probes, SETTLE_STEP, options=SETTLE_OPTIONS)) + "\n"
 
-    # the model has no oscillator waveform, so each cycle is counted from its own feedback edge
-    report = measure.lock_report(ref, fb, fb, ratio=1, cycles=20, band=2e-12)
+
+def cycle_means(time, value, ref, cycles):
+    return np.array([loopcheck.average(time, value, ref[index], ref[index + 1]) for index in range(cycles)])
+
+
+def settling_run(corner, vtune, found, start, step):
+    """The settling run from the transistor run's state, with its first phase error as the step."""
+    first = SETTLE_RESET + PERIOD / 2
+    deck = settling_deck(corner, vtune, found, start, first=first, step=step, pfd_on=SETTLE_RESET, stop=first + SETTLE)
+    folder = corner.folder / "settle"
+    run(deck, folder, "settle")
+    table = waveform.read_table(folder / "wave.txt")
+    time = table["time"]
+    ref = measure.crossings(time, table["v(ref)"], corner.vdd / 2)
+    ref = ref[ref > SETTLE_RESET]
+    fb = measure.crossings(time, table["v(fb)"], corner.vdd / 2)
+
+    # the model has no oscillator waveform, so slips are judged from the phase error alone
+    report = measure.lock_report(ref, fb, cycles=20, band=2e-12)
     errors = measure.phase_errors(ref[:-1], fb)
-    after = table["time"] >= first
+    after = time >= first
+    report["errors"] = errors
     report["peak_error_ps"] = peak(errors) * 1e12
+    report["start_vtune_v"] = loopcheck.average(time, table["v(vtune)"], first - START_WINDOW, first)
+    report["cycle_vtune"] = cycle_means(time, table["v(vtune)"], ref, CHECK_CYCLES)
     report["vtune_min_v"] = float(table["v(vtune)"][after].min())
     report["vtune_max_v"] = float(table["v(vtune)"][after].max())
     report["vtune_end_v"] = float(table["v(vtune)"][-1])
@@ -371,16 +385,51 @@ def transistor_run(corner, band, vtune, fb_chain, cycles, label):
         return None
     first = target - STEP
     pfd_on = first - PERIOD / 2
-    probes = ["v(ref)", "v(fb)", "v(xdut.tankp)", "v(xdut.tankn)", "v(vtune)", "i(vsupply)"]
+    probes = ["v(ref)", "v(fb)", "v(xdut.tankp)", "v(xdut.tankn)", "v(vtune)", "v(xdut.xlpf.mid)", "i(vsupply)"]
     folder = corner.folder / label
     stop = first + cycles * PERIOD + PERIOD / 4
+    saved = pfd_on - SETTLE_RESET - START_WINDOW
     run(whole_ip(corner, band, vtune, stop=stop, probes=probes, ref_first=first, pfd_on=pfd_on,
-                 title=f"closed loop on transistors, {label}", start=pfd_on - 1e-9), folder, label)
+                 title=f"closed loop on transistors, {label}", start=saved), folder, label)
     table = waveform.read_table(folder / "wave.txt")
     ref = measure.crossings(table["time"], table["v(ref)"], corner.vdd / 2)
     ref = ref[ref > pfd_on]
     fb = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2)
-    return table, ref, fb, tank_edges(table)
+    return {"table": table, "ref": ref, "fb": fb, "oscillator": tank_edges(table), "first": first, "pfd_on": pfd_on}
+
+
+def filter_state(table, oscillator, at):
+    """vtune over whole oscillator periods and the filter's inner node, both about `at`."""
+    start, end = at - START_WINDOW / 2, at + START_WINDOW / 2
+    level, _ = loopcheck.start_state(table["time"], table["v(vtune)"], oscillator, start, end)
+    return {"vtune": level, "mid": loopcheck.average(table["time"], table["v(xdut.xlpf.mid)"], start, end)}
+
+
+def held_run(corner, band, vtune, found):
+    """The whole IP with its detector held in reset, and the settling run's chain from its state at HELD_FROM."""
+    never = 2 * HELD
+    probes = ["v(xdut.tankp)", "v(xdut.tankn)", "v(vtune)", "v(xdut.xlpf.mid)"]
+    folder = corner.folder / "held"
+    run(whole_ip(corner, band, found["lock_vtune"], stop=HELD, probes=probes, ref_first=never, pfd_on=never,
+                 title="whole IP with the detector held"), folder, "held")
+    table = waveform.read_table(folder / "wave.txt")
+    oscillator = tank_edges(table)
+    starts = np.arange(HELD_WINDOW, HELD - HELD_WINDOW / 2, HELD_WINDOW)
+    states = [loopcheck.start_state(table["time"], table["v(vtune)"], oscillator, start, start + HELD_WINDOW)
+              for start in starts]
+    level = np.array([state[0] for state in states])
+    frequency = np.array([state[1] for state in states])
+
+    # the chain, detector held, over the same windows from HELD_FROM
+    state = filter_state(table, oscillator, HELD_FROM)
+    chain_folder = corner.folder / "held_chain"
+    run(settling_deck(corner, vtune, found, state, first=never, step=0.0, pfd_on=never, stop=HELD - HELD_FROM),
+        chain_folder, "held_chain")
+    chain = waveform.read_table(chain_folder / "wave.txt")
+    later = starts >= HELD_FROM
+    model = [loopcheck.average(chain["time"], chain["v(vtune)"], start - HELD_FROM, start - HELD_FROM + HELD_WINDOW)
+             for start in starts[later]]
+    return starts, level, frequency, loopcheck.largest_gap(level[later], model)
 
 
 def supply_power(corner, table, start, end):
@@ -420,12 +469,25 @@ def main(argv):
         print(f"chain_{label}_high_mv = {high * 1e3:.1f}")
     print(f"fit_cpu_s = {cpu_seconds() - started:.0f}")
 
+    if "--held" in argv:
+        starts, level, frequency, gap = held_run(corner, band, vtune, found)
+        offset = level - found["lock_vtune"]
+        for start, away, value in zip(starts, offset, frequency):
+            print(f"held_{start * 1e9:.0f}ns_vtune_offset_mv = {away * 1e3:.2f}")
+            print(f"held_{start * 1e9:.0f}ns_freq_error_mhz = {(value - F_VCO) / 1e6:.3f}")
+        outside = np.nonzero(np.abs(offset) > HELD_LIMIT)[0]
+        within = starts[outside[-1]] + HELD_WINDOW if outside.size else starts[0]
+        print(f"held_within_2mv_ns = {within * 1e9:.0f}")
+        print(f"held_chain_gap_mv = {gap * 1e3:.2f}")
+        print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
+        return
+
     if "--full" in argv:
         before = cpu_seconds()
         found_run = transistor_run(corner, band, found["lock_vtune"], found["fb"], round(SETTLE / PERIOD), "loop")
         if found_run is None:
             raise SimulationError("the chain run gave no steady feedback edge after the warm-up")
-        table, ref, fb, oscillator = found_run
+        table, ref, fb, oscillator = (found_run[key] for key in ("table", "ref", "fb", "oscillator"))
         report = measure.lock_report(ref, fb, oscillator, ratio=RATIO, cycles=20, band=2e-12)
         errors = measure.phase_errors(ref[:-1], fb)
         print(f"locked = {report['locked']}")
@@ -433,6 +495,7 @@ def main(argv):
         print(f"phase_error_ps = {report['phase_error_ps']:.3f}")
         print(f"band_ps = {report['band_ps']:.3f}")
         print(f"peak_error_ps = {peak(errors) * 1e12:.3f}")
+        print(f"slips = {report['slips']}")
         print(f"miscounts = {report['miscounts']}")
         print(f"power_mw = {supply_power(corner, table, ref[-21], ref[-1]):.3f}")
         print(f"vtune_end_v = {table['v(vtune)'][-1]:.4f}")
@@ -440,20 +503,7 @@ def main(argv):
         print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
         return
 
-    # settling run, fitted oscillator and dividers
-    before = cpu_seconds()
-    settle = settling_run(corner, vtune, found)
-    print(f"settle_locked = {settle['locked']}")
-    print(f"settle_ns = {settle['settle_ns']:.3f}")
-    print(f"phase_error_ps = {settle['phase_error_ps']:.3f}")
-    print(f"band_ps = {settle['band_ps']:.3f}")
-    print(f"peak_error_ps = {settle['peak_error_ps']:.3f}")
-    print(f"settle_vtune_min_v = {settle['vtune_min_v']:.4f}")
-    print(f"settle_vtune_max_v = {settle['vtune_max_v']:.4f}")
-    print(f"settle_vtune_end_v = {settle['vtune_end_v']:.4f}")
-    print(f"settle_cpu_s = {cpu_seconds() - before:.0f}")
-
-    # ten reference cycles on transistors, started in lock with the same step
+    # ten reference cycles on transistors, after the hold-off
     before = cpu_seconds()
     found_run = transistor_run(corner, band, found["lock_vtune"], found["fb"], CHECK_CYCLES, "cycles")
 
@@ -464,7 +514,13 @@ def main(argv):
         print("locked = 0")
         print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
         return
-    table, ref, fb, oscillator = found_run
+    table, ref, fb, oscillator = (found_run[key] for key in ("table", "ref", "fb", "oscillator"))
+    first = found_run["first"]
+    level, frequency = loopcheck.start_state(table["time"], table["v(vtune)"], oscillator, first - START_WINDOW, first)
+    print(f"vtune_offset_mv = {(level - found['lock_vtune']) * 1e3:.2f}")
+    print(f"start_freq_error_mhz = {(frequency - F_VCO) / 1e6:.3f}")
+    print(f"start_freq_fit_mhz = {(np.polyval(found['curve'], level - vtune) - F_VCO) / 1e6:.3f}")
+
     vtune_path = np.interp(ref[:CHECK_CYCLES], table["time"], table["v(vtune)"])
     verdict = loopcheck.correction(ref, fb, oscillator, vtune_path, kvco, CHECK_CYCLES, RATIO)
     print(f"cycles_count_ok = {verdict['count_ok']}")
@@ -474,6 +530,32 @@ def main(argv):
     print(f"cycles_vtune_change_mv = {verdict['vtune_change'] * 1e3:.3f}")
     print(f"cycles_power_mw = {supply_power(corner, table, ref[0], ref[CHECK_CYCLES]):.3f}")
     print(f"cycles_cpu_s = {cpu_seconds() - before:.0f}")
+
+    # settling run from the same vtune, filter and phase error, fitted oscillator and dividers
+    before = cpu_seconds()
+    state = filter_state(table, oscillator, found_run["pfd_on"] - SETTLE_RESET)
+    settle = settling_run(corner, vtune, found, state, verdict["first_error"])
+    print(f"settle_locked = {settle['locked']}")
+    print(f"settle_slips = {settle['slips']}")
+    print(f"settle_ns = {settle['settle_ns']:.3f}")
+    print(f"phase_error_ps = {settle['phase_error_ps']:.3f}")
+    print(f"band_ps = {settle['band_ps']:.3f}")
+    print(f"peak_error_ps = {settle['peak_error_ps']:.3f}")
+    print(f"settle_vtune_offset_mv = {(settle['start_vtune_v'] - found['lock_vtune']) * 1e3:.2f}")
+    print(f"settle_first_error_ps = {settle['errors'][0] * 1e12:.2f}")
+    print(f"settle_tenth_error_ps = {settle['errors'][CHECK_CYCLES - 1] * 1e12:.2f}")
+    print(f"settle_vtune_min_v = {settle['vtune_min_v']:.4f}")
+    print(f"settle_vtune_max_v = {settle['vtune_max_v']:.4f}")
+    print(f"settle_vtune_end_v = {settle['vtune_end_v']:.4f}")
+    print(f"settle_cpu_s = {cpu_seconds() - before:.0f}")
+
+    # the ten cycles against the settling run's first ten
+    errors = measure.phase_errors(ref[:CHECK_CYCLES], fb)
+    gap = loopcheck.largest_gap(errors, settle["errors"][:CHECK_CYCLES])
+    vtune_gap = loopcheck.largest_gap(cycle_means(table["time"], table["v(vtune)"], ref, CHECK_CYCLES),
+                                      settle["cycle_vtune"])
+    print(f"cycles_error_gap_ps = {gap * 1e12:.2f}")
+    print(f"cycles_vtune_gap_mv = {vtune_gap * 1e3:.2f}")
     print(f"locked = {int(settle['locked'] and verdict['count_ok'] and verdict['sign_ok'])}")
     print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
 
