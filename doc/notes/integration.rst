@@ -117,3 +117,107 @@ The lock bench over its share of CPU time
    current and gave a static error of +0.8 ps, against +0.08 µA and -5.8 ps
    with 8 ns in CI run 6, because the oscillator's current is still moving
    then.
+
+Ten cycles not started in lock
+   Before the first reference edge of the ten transistor cycles, vtune sat 5 to
+   11 mV above the fit's lock point, while the settling run started at the lock
+   point (Design review of the architecture, R17). The oscillator's start
+   puts charge on vtune through the varactors. That charge sits on C2 and the
+   oscillator's own capacitance and spreads into C1 through R over tens of ns,
+   so the two runs began from different states.
+
+   The bench's ``--held`` option runs the whole IP with its detector held in
+   reset for 40 ns and prints vtune and the oscillator's frequency in 2 ns
+   windows. It was run with ``signoff sim`` on commit 294cfbf, from a
+   configuration kept outside ``signoff/`` that holds only the lock bench's
+   entry with that option. vtune stayed within 2 mV of the lock point only
+   from 26, 20 and 30 ns at tt, ss and ff, while the first reference edge of
+   the ten cycles comes at 8.4, 9.2 and 8.2 ns (run ``lock_r17`` below). A
+   hold-off that long would add 11 to 22 ns of the whole IP, about 90 to
+   200 CPU seconds a corner at the 8 to 9.5 CPU seconds per ns of these runs.
+   It would not reach lock in frequency either, because the oscillator drifts
+   after its start. At 30 ns the oscillator at ff ran 1.7 MHz slow with vtune
+   1.7 mV high.
+
+   The settling run therefore runs after the ten cycles and starts from their
+   state. vtune, averaged over whole oscillator periods to remove the
+   varactors' ripple, and the filter's inner node are taken 0.5 ns before the
+   detector's release, and the ten cycles' measured first phase error becomes
+   the settling run's step. The settling run holds its own detector in reset
+   for those 0.5 ns. The hold-off and the ten cycles are unchanged, and the
+   settling run is 3.6 ns shorter. The ten cycles print vtune's offset from
+   the lock point and the oscillator's frequency error over the last 1.5 ns
+   before the first reference edge (``vtune_offset_mv``,
+   ``start_freq_error_mhz``), and the bench compares the two runs over the ten
+   cycles (``cycles_error_gap_ps``, ``cycles_vtune_gap_mv``).
+
+   Run ``lock_r17``, ``signoff sim signoff/alcove.toml lock --corner tt,ss,ff
+   -j 3`` on commit 294cfbf. The ten cycles and the fit are transistors, the
+   settling run is the model.
+
+   ================================================================== ============== ============== ==============
+   Figure                                                             tt             ss             ff
+   ================================================================== ============== ============== ==============
+   vtune offset before the first reference edge, ten cycles (mV)      8.60           4.81           10.32
+   vtune offset before the first reference edge, settling run (mV)    9.37           5.06           10.95
+   frequency error before that edge, measured (MHz)                   +2.97          +2.28          +2.59
+   frequency error from the fitted curve at that vtune (MHz)          +2.78          +1.78          +3.25
+   first and tenth phase error, ten cycles (ps)                       113.15, 40.41  121.33, 29.46  104.40, 44.87
+   first and tenth phase error, settling run (ps)                     115.57, 46.00  123.87, 53.98  106.74, 40.99
+   largest gap over the ten cycles, phase error (ps)                  -5.59          -24.52         +3.88
+   largest gap over the ten cycles, vtune per cycle (mV)              +9.77          +15.52         +5.54
+   static phase error, settling run (ps)                              -14.11         -6.18          -10.05
+   band over the last 20 cycles, settling run (ps)                    1.51           1.15           0.83
+   slips in the settling run                                          0              0              0
+   ``lock.locked``                                                    1              1              1
+   CPU seconds: bands and fit, ten cycles, settling run               171, 425, 158  158, 422, 152  168, 432, 166
+   CPU seconds in all                                                 755            732            766
+   ================================================================== ============== ============== ==============
+
+   The gaps are the transistors' figure minus the model's.
+
+   The two runs now start within 0.8 mV of each other. The settling run's
+   first error lies 2.3 to 2.5 ps above the ten cycles', because the model's
+   feedback output reaches the detector through 200 Ω and the step does not
+   allow for that delay. At tt and ff the two runs then stay within 5.6 and
+   3.9 ps of each other over the ten cycles. At ss the transistors still
+   correct 24.5 ps more, and their vtune rises up to 15.5 mV above the
+   model's from nearly the same error, which the start does not explain and
+   which is not traced. The held runs show a second gap in the model. From
+   8 ns on, with the detector held, the settling run's chain kept vtune up to
+   4.8, 0.3 and 3.6 mV above the transistors' at tt, ss and ff
+   (``held_chain_gap_mv``), while the transistors' vtune settled within 1 mV
+   of the filter's inner node. The fitted vtune current, about 0.4 µA into
+   vtune at tt and ff and 0.08 µA out of it at ss, would hold vtune about
+   that far above the inner node through R. Both gaps belong to the model's
+   agreement with the transistors.
+
+   The same three corners of the bench on the commit before this change (the
+   base of the branch), run a few minutes later on the same machine, took
+   780, 765 and 799 CPU seconds, and the first and tenth errors of its ten
+   cycles were the same to the last digit. Its settling run at tt took
+   36431 time points against 36236, so the fix adds no work, and the two
+   totals differ by less than the machine's load moves them. Both runs took
+   about half the CPU time per corner of CI run 7 (23 to 25 minutes), which
+   ran with the machine full.
+
+Settling run judged unlocked at a zero crossing
+   The settling run counted feedback edges in each reference interval, so
+   when its error crossed zero in the last 20 cycles one interval held two
+   feedback edges and the next none. A settled loop (band 1.2 ps, error
+   -0.5 ps) was then reported as miscounting and not locked (Design review of
+   the architecture, R24). ``lock_report`` now pairs every reference edge with
+   its nearest feedback edge and counts a slip where successive cycles are not
+   paired with successive feedback edges, that is, where the error jumps by
+   about a reference period or a feedback edge is lost or added. Given the
+   oscillator's edges, it counts them over each feedback period, as the ten
+   cycles already did, and the 600 ns transistor run (``--full``) is judged
+   that way. The settling run passes no oscillator edges and is judged on
+   slips and band.
+
+   The cases ``tests/cases/lock_settle_*.txt`` (written by
+   ``lock_settle_cases.py``) hold settled loops whose error crosses zero in
+   each direction (mean -0.5 ps, band 1.2 ps), which must be locked, a lost
+   feedback period and an added feedback edge, which must not, and a garbled
+   list, which must fail. The former count judged both crossing cases not
+   locked. In run ``lock_r17`` no slip was found at any corner.
