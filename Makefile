@@ -7,7 +7,7 @@ CORNER ?= tt
 
 cells := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all netlist bench lock lock-full lock-hold vco test plots plot-full clean
+.PHONY: all netlist bench lock lock-full lock-hold lock-held vco test plots plot-full clean
 
 all: netlist
 
@@ -40,6 +40,10 @@ lock-full: netlist
 # the chain with vtune held for 250 ns, about 25 CPU minutes at tt
 lock-hold: netlist
 	signoff sim signoff/alcove.toml lock_hold --corner $(CORNER)
+
+# the whole IP for 40 ns with the detector held in reset, about 10 CPU minutes at tt
+lock-held: netlist
+	signoff sim signoff/alcove.toml lock_held --corner $(CORNER)
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
