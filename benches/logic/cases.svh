@@ -223,7 +223,7 @@ task automatic case_relock();
   integer state_code, used_clk, before_band, before_iq, before_i, before_q, before_offset;
   logic [7:0] value;
   real t_off, t_wake, t_release, t_detector, first_error, t_locked, t_fine, t_hit, t_lost, latency_bound;
-  bit pass, codes_kept, codes_held, dropped;
+  bit pass, codes_kept, codes_held, dropped, moved;
   integer count;
 
   begin_run(7.68);
@@ -237,16 +237,24 @@ task automatic case_relock();
          $sformatf("state=%0d cold_lock_us=%.2f band=%0d trim_iq=%0d duty=%0d,%0d offset=%0d %s",
                    state_code, used_clk / 60.0, band, trim_iq, trim_duty_i, trim_duty_q, trim_offset, monitors_text()));
 
-  // power-down
-  wait_clk(3);
+  // power-down; the slow loop may still step a code until standby has passed its synchroniser
+  read_reg(STATUS, value);
+  moved = value[5];
   t_off = $realtime;
   standby = 1'b1;
   codes_held = 1'b1;
   dropped = 1'b0;
   for (count = 0; count < 150; count = count + 1) begin
     wait_clk(1);
-    if (band != before_band || trim_iq != before_iq || trim_duty_i != before_i || trim_duty_q != before_q
-        || trim_offset != before_offset) codes_held = 1'b0;
+    if (count == 6) begin
+      before_band = band;
+      before_iq = trim_iq;
+      before_i = trim_duty_i;
+      before_q = trim_duty_q;
+      before_offset = trim_offset;
+    end
+    if (count > 6 && (band != before_band || trim_iq != before_iq || trim_duty_i != before_i
+                      || trim_duty_q != before_q || trim_offset != before_offset)) codes_held = 1'b0;
     if (count == 20) dropped = locked === 1'b0 && vco_en === 1'b0 && pfd_en === 1'b0;
   end
   report($sformatf("relock_%s_power_down", corner), codes_held && dropped && vco_en === 1'b0,
@@ -266,6 +274,10 @@ task automatic case_relock();
     if (pfd_en === 1'b1 && t_detector < 0.0) t_detector = $realtime;
     count = count + 1;
   end
+  // a vtune_out seen in lock moves the band one step at the wake-up
+  codes_kept = (band == before_band || (moved && (band == before_band + 1 || band + 1 == before_band)))
+               && trim_iq == before_iq && trim_duty_i == before_i && trim_duty_q == before_q
+               && trim_offset == before_offset;
   // the first interval after the detector's release that holds one fb edge
   count = 0;
   @(negedge ref_clk);
@@ -285,7 +297,6 @@ task automatic case_relock();
     if (t_locked < 0.0 && locked === 1'b1) t_locked = $realtime;
     count = count + 1;
   end
-  codes_kept = band == before_band && trim_iq == before_iq && trim_duty_i == before_i && trim_duty_q == before_q;
   pass = t_wake > 0.0 && t_release - t_wake >= model.divide_ns && first_error < latency_bound
          && first_error > -latency_bound && t_locked > 0.0 && t_locked - t_wake < 3000.0
          && exact_intervals > 0 && codes_kept && monitor_faults() == 0;
@@ -563,12 +574,14 @@ task automatic case_registers();
 
   begin
     integer kept_band, kept_iq, kept_i, kept_q, kept_offset;
+    // codes are taken once standby has passed its synchroniser and stopped the slow loop
+    standby = 1'b1;
+    wait_clk(6);
     kept_band = band;
     kept_iq = trim_iq;
     kept_i = trim_duty_i;
     kept_q = trim_duty_q;
     kept_offset = trim_offset;
-    standby = 1'b1;
     held = 1'b1;
     repeat (100) begin
       wait_clk(1);

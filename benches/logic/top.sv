@@ -5,7 +5,7 @@ module logic_top;
   // register addresses and state codes of rtl/ctrl_pkg.sv
   localparam logic [3:0] CONTROL = 4'h0, STATUS = 4'h1, STATE = 4'h2, BAND = 4'h3, TRIM_IQ = 4'h4,
                          TRIM_DUTY_I = 4'h5, TRIM_DUTY_Q = 4'h6, TRIM_OFFSET = 4'h7, GAIN = 4'h8;
-  localparam integer ST_CLOSE = 4, ST_LOCKED = 8, ST_STANDBY = 10, ST_HALT = 12;
+  localparam integer ST_LOCKED = 8, ST_HALT = 12;
   localparam integer LOCK_WINDOW = 64;
   localparam real RANDOM_LATENCY_NS = 0.521;
   localparam real DECISION_LIMIT_STEPS = 0.3;
