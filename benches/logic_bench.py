@@ -16,7 +16,7 @@ TOOLS = ["yosys", "iverilog", "vvp"]
 # runs the rest, several times faster.
 CASES = [
     ("cold", "tt", "rtl"), ("cold", "ss", "rtl"), ("cold", "ff", "rtl"),
-    ("spot", "tt", "gates"), ("spot", "ss", "gates"), ("spot", "ff", "gates"),
+    ("spot", "ff", "gates"),
     ("decision", "tt", "rtl"), ("decision", "ss", "rtl"), ("decision", "ff", "rtl"),
     ("centre", "ss", "rtl"),
     ("relock", "tt", "gates"), ("relock", "ss", "gates"),

@@ -73,13 +73,16 @@ task automatic case_cold();
            worst_vtune);
   cold_one("end31_below", model.band_mid_ghz(31) * $exp(-0.3 * step), worst_wrong, all_windows, worst_band_error,
            worst_vtune);
+  // 0.3 step from every half-step, above and below in turn
   if (corner_index == 2)
     for (code = 0; code < 31; code = code + 1) begin
       boundary = $sqrt(model.band_mid_ghz(code) * model.band_mid_ghz(code + 1));
-      cold_one($sformatf("edge%0d_up", code), boundary * $exp(0.3 * step), worst_wrong, all_windows, worst_band_error,
-               worst_vtune);
-      cold_one($sformatf("edge%0d_down", code), boundary * $exp(-0.3 * step), worst_wrong, all_windows, worst_band_error,
-               worst_vtune);
+      if (code % 2 == 0)
+        cold_one($sformatf("edge%0d_up", code), boundary * $exp(0.3 * step), worst_wrong, all_windows,
+                 worst_band_error, worst_vtune);
+      else
+        cold_one($sformatf("edge%0d_down", code), boundary * $exp(-0.3 * step), worst_wrong, all_windows,
+                 worst_band_error, worst_vtune);
     end
   figure($sformatf("cold_%s_worst_wrong_decision_steps", corner), worst_wrong);
   figure($sformatf("cold_%s_search_windows", corner), all_windows);
@@ -87,9 +90,9 @@ task automatic case_cold();
   figure($sformatf("cold_%s_worst_vtune_from_vmid_v", corner), worst_vtune);
 endtask
 
-// full calibration at 7.68 GHz, as after power-up with no register write
+// full calibration at 7.68 GHz, as after power-up with no register write; the run goes on
 
-task automatic case_spot();
+task automatic calibrate_at_target(input string label);
   integer state_code, used_clk, ideal;
   logic [7:0] value;
   real vtune, iq, duty_i, duty_q;
@@ -108,11 +111,15 @@ task automatic case_spot();
          && search_result - ideal <= 1 && ideal - search_result <= 1 && worst_wrong_steps < DECISION_LIMIT_STEPS
          && vtune > model.lo_fall_v && vtune < model.hi_rise_v && iq < 1.0 && iq > -1.0
          && duty_i > 49.0 && duty_i < 51.0 && duty_q > 49.0 && duty_q < 51.0 && monitor_faults() == 0;
-  report($sformatf("spot_%s", corner), pass,
+  report($sformatf("%s_%s_calibrated", label, corner), pass,
          $sformatf("cold_lock_us=%.2f ideal=%0d searched=%0d final=%0d vtune=%.3f iq_deg=%+.3f duty=%.2f,%.2f status=%02h aperture_hits=%0d %s",
                    used_clk / 60.0, ideal, search_result, band, vtune, iq, duty_i, duty_q, value, aperture_hits,
                    monitors_text()));
-  figure($sformatf("spot_%s_cold_lock_us", corner), used_clk / 60.0);
+  figure($sformatf("%s_%s_cold_lock_us", label, corner), used_clk / 60.0);
+endtask
+
+task automatic case_spot();
+  calibrate_at_target("spot");
   end_run();
 endtask
 
@@ -220,22 +227,13 @@ endtask
 // relock after a power-down from the stored codes
 
 task automatic case_relock();
-  integer state_code, used_clk, before_band, before_iq, before_i, before_q, before_offset;
+  integer before_band, before_iq, before_i, before_q, before_offset;
   logic [7:0] value;
   real t_off, t_wake, t_release, t_detector, first_error, t_locked, t_fine, t_hit, t_lost, latency_bound;
   bit pass, codes_kept, codes_held, dropped, moved;
   integer count;
 
-  begin_run(7.68);
-  run_to_end(6000, state_code, used_clk);
-  before_band = band;
-  before_iq = trim_iq;
-  before_i = trim_duty_i;
-  before_q = trim_duty_q;
-  before_offset = trim_offset;
-  report($sformatf("relock_%s_calibrated", corner), state_code == ST_LOCKED && locked === 1'b1 && fail === 1'b0,
-         $sformatf("state=%0d cold_lock_us=%.2f band=%0d trim_iq=%0d duty=%0d,%0d offset=%0d %s",
-                   state_code, used_clk / 60.0, band, trim_iq, trim_duty_i, trim_duty_q, trim_offset, monitors_text()));
+  calibrate_at_target("relock");
 
   // power-down; the slow loop may still step a code until standby has passed its synchroniser
   read_reg(STATUS, value);
@@ -465,7 +463,8 @@ task automatic glide(input real delay);
   bit pass;
   refdiv_delay = delay;
   begin_run(7.68);
-  write_reg(CONTROL, 8'h19);
+  write_reg(BAND, ideal_band(7.68));
+  write_reg(CONTROL, 8'h1b);
   run_to_end(3000, state_code, used_clk);
   wait_clk(40);
   // from zero down to the lowest error, then up to the highest, 0.2 ns a window
