@@ -2,7 +2,6 @@
 """The logic's two figures: failed checks of the closed-loop bench, and unknown outputs of the reset test."""
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,11 +12,6 @@ import logic_bench  # noqa: E402
 
 ROOT = logic_bench.ROOT
 RESET_TIMEOUT_S = 600
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def reset_test(work):
@@ -40,7 +34,7 @@ def reset_test(work):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     work.mkdir(parents=True, exist_ok=True)
-    started = cpu_seconds()
+    started = logic_bench.children_cpu()
 
     unknown, reason = reset_test(work / "reset")
     if unknown is None:
@@ -59,12 +53,13 @@ def main():
             print(f"case {result.name} {result.corner} did not report to its end")
         for name, value in result.figures.items():
             print(f"{name} = {value:g}")
-        print(f"case {result.name} {result.corner}: {len(result.checks)} checks, {result.failures} failed")
+        print(f"case {result.name} {result.corner}: {len(result.checks)} checks, {result.failures} failed, "
+              f"{result.cpu_s:.1f} CPU s")
 
     print(f"failures = {failures}")
     if unknown is not None:
         print(f"reset_unknown = {unknown}")
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_s = {logic_bench.children_cpu() - started:.1f}")
     return 0 if unknown is not None else 1
 
 

@@ -1,6 +1,7 @@
 """Closed-loop bench of ctrl: synthesis to flip-flops with an aperture, Icarus runs of each case, and their judgement."""
 
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -49,6 +50,7 @@ class CaseResult:
     problems: list = field(default_factory=list)
     started: bool = False
     ended: bool = False
+    cpu_s: float = 0.0
 
     @property
     def failures(self):
@@ -108,6 +110,11 @@ def reset_figure(text):
     return found[0]
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def missing_tools():
     return [tool for tool in TOOLS if shutil.which(tool) is None]
 
@@ -160,6 +167,7 @@ def run_case(binary, work, name, corner, netlist, seed=SEED):
     if netlist == "gates":
         command.append("+gates")
     log = work / f"{name}_{corner}_{netlist}.log"
+    before = children_cpu()
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=RUN_TIMEOUT_S, cwd=work)
     except subprocess.TimeoutExpired:
@@ -168,6 +176,7 @@ def run_case(binary, work, name, corner, netlist, seed=SEED):
         return result
     log.write_text(done.stdout + done.stderr)
     result = parse(done.stdout, name, corner)
+    result.cpu_s = children_cpu() - before
     if done.returncode != 0:
         result.problems.append(f"vvp exit {done.returncode}")
     for line in done.stderr.splitlines():
