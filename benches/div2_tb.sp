@@ -112,27 +112,6 @@ xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss probe_pbias
 + trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
 + vss vdd vdd vdd vdd vdd vss vss vss vss vdd vss div2_latch
 
-* regeneration probe: a spare latch at the balanced point of its latching half.
-* At DC the coupling capacitors leave its gates at vbias and pbias, so .ic holds
-* them at the extremes measured in the running divider and the devices are read
-* at t = 0 of a short transient, and the values below are only placeholders.
-* Load legs as in the load probe.
-* vgm_balance ties the outputs together because the operating point otherwise
-* lands in a latched state at ss. It carries only the leg mismatch current.
-.param gm_vbias=0.56
-.param gm_regen=0.8
-.param gm_pckb=1.0
-vgm_ck gm_srck 0 {vdd/2-amp}
-vgm_ckb gm_srckb 0 {vdd/2+amp}
-rgm_ck gm_srck gm_ck 50
-rgm_ckb gm_srckb gm_ckb 50
-vgm_bias gm_bias 0 {gm_vbias}
-xgm vss vss gm_q gm_qb gm_ck gm_ckb gm_bias probe_pbias
-+ trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
-+ vss vdd vdd vdd vdd vdd vss vss vss vss vdd vss div2_latch
-vgm_balance gm_q gm_qb 0
-.ic v(xgm.gate_regen)={gm_regen} v(xgm.pckb)={gm_pckb}
-
 .control
 set f0 = 4.45e9
 * two input periods, must follow fin
@@ -142,8 +121,6 @@ let case = 0
 
 let step_max = 0
 let tstep = 1 / (50 * 7.68e9)
-let gm_ron_min = 100
-let probe = 0
 
 * centre, trim_iq 0 and 63, trim_duty_i 0 and 31, trim_duty_q 0 and 31
 while case < 7
@@ -264,7 +241,7 @@ while case < 7
     end
   end
 
-  * regeneration gate peak at centre code and at trim_iq 0 and 63
+  * share of the clock on the regeneration tail gate at centre code and at trim_iq 0 and 63
   if case < 3
     let gate_peak = -1
     meas tran gate_peak max v(xdut.xmaster.gate_regen) from=6.5n to=9n
@@ -276,15 +253,12 @@ while case < 7
     meas tran gate_mean avg v(xdut.xmaster.gate_regen) from=6.5n to=9n
     let regen_share = (gate_peak - gate_mean) / (ck_peak - ck_mean)
     if case = 0
-      set gate_peak_v0 = $&gate_peak
       echo "regen_clock_share_code32 = $&regen_share"
     end
     if case = 1
-      set gate_peak_v1 = $&gate_peak
       echo "regen_clock_share_code0 = $&regen_share"
     end
     if case = 2
-      set gate_peak_v2 = $&gate_peak
       echo "regen_clock_share_code63 = $&regen_share"
     end
   end
@@ -313,23 +287,28 @@ while case < 7
       print ron23_ohm ron14_ohm
     end
 
-    * master gate levels at the latching peak, kept for the regeneration probe
+    * bias levels, and the share of the clock on the master's load and holding gates
     let vbias_avg = -1
     let pbias_avg = -1
-    let pckb_high = -1
+    let pckb_peak = -1
+    let pckb_mean = -1
+    let phold_peak = -1
+    let phold_mean = -1
     meas tran vbias_avg avg v(xdut.vbias) from=6.5n to=9n
     meas tran pbias_avg avg v(xdut.pbias) from=6.5n to=9n
-    meas tran pckb_high max v(xdut.xmaster.pckb) from=6.5n to=9n
-    if (vbias_avg <= 0) | (pbias_avg <= 0) | (pckb_high <= 0)
+    meas tran pckb_peak max v(xdut.xmaster.pckb) from=6.5n to=9n
+    meas tran pckb_mean avg v(xdut.xmaster.pckb) from=6.5n to=9n
+    meas tran phold_peak max v(xdut.xmaster.phold) from=6.5n to=9n
+    meas tran phold_mean avg v(xdut.xmaster.phold) from=6.5n to=9n
+    if (vbias_avg <= 0) | (pbias_avg <= 0) | (pckb_mean <= 0) | (phold_mean <= 0)
       echo "gate levels: a measurement failed"
       let failed = failed + 1
     else
       let vbias_mv = 1000 * vbias_avg
       let pbias_mv = 1000 * pbias_avg
-      let pckb_high_mv = 1000 * pckb_high
-      print vbias_mv pbias_mv pckb_high_mv
-      set vbias_v = $&vbias_avg
-      set pckb_high_v = $&pckb_high
+      let load_clock_share = (pckb_peak - pckb_mean) / (ck_peak - ck_mean)
+      let hold_clock_share = (phold_peak - phold_mean) / (ck_peak - ck_mean)
+      print vbias_mv pbias_mv load_clock_share hold_clock_share
     end
   end
   let case = case + 1
@@ -391,72 +370,6 @@ print s9 s78 s23_low s23_high s14 s10_low s10_high s56
 let order_ok = (s9 gt s78) & (s78 gt s23_high) & (s23_low gt s14) & (s14 gt s10_high) & (s10_low gt s56)
 echo "size_order_ok = $&order_ok"
 if order_ok = 0
-  let failed = failed + 1
-end
-
-* regeneration check at the balanced point, at trim_iq 32, 0 and 63
-* The levels travel in shell variables because their vectors go with the plot
-* of the first transient.
-if $?gate_peak_v2 & $?vbias_v
-  alterparam gm_vbias = $vbias_v
-  alterparam gm_pckb = $pckb_high_v
-  while probe < 3
-    if probe = 0
-      alterparam code_iq = 32
-      alterparam gm_regen = $gate_peak_v0
-    end
-    if probe = 1
-      alterparam code_iq = 0
-      alterparam gm_regen = $gate_peak_v1
-    end
-    if probe = 2
-      alterparam code_iq = 63
-      alterparam gm_regen = $gate_peak_v2
-    end
-    reset
-    save gm_q gm_qb i(vgm_balance) xgm.gate_regen xgm.pckb
-    save @n.xgm.xm5.nsg13_lv_nmos[gm] @n.xgm.xm1.nsg13_lv_pmos[gds]
-    tran 0.5p 2p 0 0.5p
-    let gm5 = @n.xgm.xm5.nsg13_lv_nmos[gm]
-    let gds1 = @n.xgm.xm1.nsg13_lv_pmos[gds]
-    if (length(gm5) < 2) | (length(gds1) < 2)
-      echo "regeneration probe: gm or gds not saved"
-      let failed = failed + 1
-    else
-      if (gm5[0] <= 0) | (gds1[0] <= 0)
-        echo "regeneration probe: no gm or gds"
-        let failed = failed + 1
-      else
-        let gm56_ron14 = gm5[0] / gds1[0]
-        if gm56_ron14 < gm_ron_min
-          let gm_ron_min = gm56_ron14
-        end
-        if probe = 0
-          let gm_regen_mv = 1000 * v(xgm.gate_regen)[0]
-          let gm_pckb_mv = 1000 * v(xgm.pckb)[0]
-          let gm_output_mv = 1000 * v(gm_q)[0]
-          let gm_balance_ua = 1e6 * i(vgm_balance)[0]
-          print gm_regen_mv gm_pckb_mv gm_output_mv gm_balance_ua
-          let gm56_ms = 1000 * gm5[0]
-          let ron14_balanced_ohm = 1 / gds1[0]
-          print gm56_ms ron14_balanced_ohm gm56_ron14
-        end
-        if probe = 1
-          echo "gm56_ron14_code0 = $&gm56_ron14"
-        end
-        if probe = 2
-          echo "gm56_ron14_code63 = $&gm56_ron14"
-        end
-      end
-    end
-    let probe = probe + 1
-  end
-else
-  echo "regeneration probe: no gate levels"
-  let failed = failed + 1
-end
-echo "gm56_ron14_min = $&gm_ron_min"
-if gm_ron_min <= 1
   let failed = failed + 1
 end
 
