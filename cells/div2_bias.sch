@@ -176,7 +176,7 @@ N -500 610 -500 610 {lab=x}
 C {lab_pin.sym} -540 640 0 0 {name=l49 lab=en_b}
 C {lab_pin.sym} -500 670 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} -500 640 2 0 {name=l51 lab=vss}
-T {85 k, 290 fF: hand-over 15 to 24 ns after en,} -760 720 0 0 0.2 0.2 {}
+T {81.4 k, 296 fF: hand-over 15 to 24 ns after en,} -760 720 0 0 0.2 0.2 {}
 T {after the boost has brought vbias up} -760 740 0 0 0.2 0.2 {}
 T {M17 empties C3 with en low} -560 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 560 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -464,7 +464,7 @@ T {holding-gate coupling} -520 -640 0 0 0.4 0.4 {}
 T {C4 14 fF puts half the clock on M1, M4} -520 -605 0 0 0.2 0.2 {}
 T {R4 15.4 kohm to pbias} -520 -589 0 0 0.2 0.2 {}
 T {load-gate coupling} -520 -840 0 0 0.4 0.4 {}
-T {C3 603 fF against 85 fF of load gates} -520 -805 0 0 0.2 0.2 {}
+T {C3 603 fF: 0.93 to 0.95 of the clock on the load gates} -520 -805 0 0 0.2 0.2 {}
 T {R3 5.98 kohm: the load gates follow the} -520 -789 0 0 0.2 0.2 {}
 T {tank common-mode fall at wake-up in ns} -520 -773 0 0 0.2 0.2 {}
 T {tracking tail} -420 130 0 0 0.4 0.4 {}

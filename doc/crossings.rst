@@ -17,7 +17,7 @@ ff, wcs         ``signoff sim crossings/passives.toml DECK --corner ff_wcs``
 Results
 -------
 
-All figures are from the schematic. The pump, detector, filter, vtune monitor, coil, ``cml_buf`` and TSPC rows were run on the design of commit 864bae8, whose blocks are unchanged since. The ``bias_tb`` and ``iqdet_tb`` rows were run on commit d2347a6, whose bias and detector are those of this design (the bias deck with the two changes described below). The ``cml_div2_tb`` row was run on commit f4c996c or later commits with the same blocks, the ``div2_range_tb``, ``div2_kick_tb`` and ``wakeup_tb`` rows on the divide-by-two of commit 833ccbd (3 kΩ load-gate resistors and the boost of both bias levels; ``wakeup_tb`` only at fast-hot-low), the ``cml2cmos_tb`` row on the ``cml2cmos`` of the same design (its deck drives it from a source, so the later change of the feedback divider does not reach it), and the ``vco_tb`` row on the oscillator with its fast start (the passives columns on commit 416f898, whose oscillator is the same).
+All figures are from the schematic. The pump, detector, filter, vtune monitor, coil, ``cml_buf`` and TSPC rows were run on the design of commit 864bae8, whose blocks are unchanged since. The ``bias_tb`` and ``iqdet_tb`` rows were run on commit d2347a6, whose bias and detector are those of this design (the bias deck with the two changes described below). The ``cml_div2_tb`` row was run on commit f4c996c or later commits with the same blocks, the ``div2_range_tb``, ``div2_kick_tb``, ``div2_gm_tb`` and ``wakeup_tb`` rows on the divide-by-two of commit daad93d (holding loads clocked from ``ckb``; ``div2_gm_tb`` and ``wakeup_tb`` at slow-cold and fast-hot-low only), the ``cml2cmos_tb`` row on the ``cml2cmos`` of the same design (its deck drives it from a source, so the later change of the feedback divider does not reach it), and the ``vco_tb`` row on the oscillator with its fast start (the passives columns on commit 416f898, whose oscillator is the same).
 
 ================= =========================== ============ ========== ============ ========== ==========
 Deck              Figure                      Target       slow-cold  fast-hot-low ss, bcs    ff, wcs
@@ -39,9 +39,10 @@ Deck              Figure                      Target       slow-cold  fast-hot-l
 ``cml2cmos_tb``   smallest input (mV)                      150        100          100        100
 ``fbdiv_tb``      output (MHz)                240          240        240          240        240
 ``refdiv_tb``     output (MHz)                60           60         60           60         60
-``div2_range_tb`` period error at 8.9 GHz (%) under 1      0.63       0.22         0.22       0.07
-``div2_kick_tb``  escape from balance (ns)    at most 4    1.35       5.25         3.95       1.09
-``wakeup_tb``     I divides after ``vco_en``  at most 25                15.9
+``div2_range_tb`` period error at 8.9 GHz (%) under 1      0.26       0.06         0.09       0.04
+``div2_kick_tb``  escape from balance (ns)    at most 4    1.35       3.43         2.91       1.09
+``div2_gm_tb``    g_m,56 R_on,14, worst code  at least 1.2 2.64       1.30
+``wakeup_tb``     I divides after ``vco_en``  at most 25   16.1       14.9
                   (ns)
 ``vco_tb``        start after ``vco_en`` (ns)              8.75       4.37         5.46       4.45
 ``iqdet_tb``      decision error (degrees)    under 0.2    0.180      0.032        0.040      0.123
@@ -55,6 +56,6 @@ Where a block fails or misses
 
 ``bias`` misses at fast-hot-low: Icp·R of the filter is 2.020 V, 13% under its target against the ±10% that the plan allows at the crossings. The reference current is Vgs(M3)/R1, and Vgs of fast transistors at 125 °C is the lowest of the range, so the loop bandwidth falls by as much there. The case is listed (``bias_crossings``). The deck first failed at two crossings, as a deck and not in the circuit: at fast-hot-low the compliance sweep ended below 0.7 V on the output, because the diode voltage there is only 0.38 V, and with ff transistors and worst-case passives the trapezoidal integration stopped on a time step too small at the enable node 24 ns after the late enable. The sweep now reaches 0.5 V above the diode voltage, and the deck integrates with Gear's method. Its figures at tt are unchanged to the last digit of the bias notes (2.389 V).
 
-The divide-by-two divides at every crossing in its range deck (rows ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` hold the first two in CI). Started balanced at full swing, it escapes at every crossing, but at fast-hot-low it takes 5.25 ns at the centre code, more than the 4 ns that ``div2_balanced_escape`` allows at the three corners, and 3.95 ns with ss transistors and best-case passives. The case is listed (``div2_escape_fast_hot_low``). From ``vco_en`` at fast-hot-low, I divides with full swing at 15.9 ns (49.9 ns with the 16 kΩ load-gate resistors of the first loop). The pump's static error stays under 5 ps at every crossing, and the detector's reset pulse stays inside its window, with 490 ps the closest to its end.
+The divide-by-two divides at every crossing in its range deck (rows ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` hold the first two in CI). Started balanced at full swing, it escapes at every crossing within the 4 ns that ``div2_balanced_escape`` allows at the three corners, fast-hot-low taking the longest (3.43 ns, 5.25 ns before its holding loads took a clock). At its balanced point g_m,56 R_on,14 is at least 1.30, at fast-hot-low, against the 1.2 of ``div2_regeneration``. From ``vco_en``, I divides with full swing at 16.1 ns at slow-cold and 14.9 ns at fast-hot-low. The pump's static error stays under 5 ps at every crossing, and the detector's reset pulse stays inside its window, with 490 ps the closest to its end.
 
 ``iqdet_tb`` ran to its end at every crossing (about 35 minutes each). Its decision error after swap averaging stays under 0.2° everywhere, but the deck's own checks fail in four places. At slow-cold the trip point of each swap state lies 0.18° from zero, outside the deck's ±0.1° bracket, and with ss transistors and best-case passives the deck finds swap 1's trip point outside that bracket as well, although it lies 0.04° from zero. At fast-hot-low the disabled detector draws 4.41 µA, above the deck's 1 µA for leakage. The detector's offset trim, which the I/Q work brings, moves the trip points, and its power-down is judged with the ``power`` bench. The cases are listed (``iqdet_crossings``).
