@@ -351,6 +351,12 @@ CPU (s)              123    131    139    124       114
 and ff I still divides 9 to 14 ns after the tank has reached 90% of its
 swing, not within a few ns.
 
+The ``lock`` bench (``signoff sim signoff/alcove.toml lock --corner
+tt,ss,ff``) on commit daad93d locked at every corner (``locked`` 1), with the
+settling run ending at -6.7, -10.0 and -7.3 ps and the ten transistor cycles
+correcting from 112, 122 and 105 ps to 39, 31 and 46 ps at tt, ss and ff
+(822, 746 and 818 CPU seconds).
+
 Design notes
 ------------
 
