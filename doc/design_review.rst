@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), and the changes that followed were reviewed again (C1 to C5). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 6 is the clean-clone ``bash .ci/run`` of commit 833ccbd, and CI run 3 that of commit 43326a9; both ended ``SIGNOFF OPEN``. Figures of the divide-by-two and the ``lock`` bench come from CI run 6, the others from CI run 3, whose blocks and decks they share.
+The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), the changes that followed were reviewed again (C1 to C5), and the loop that locked at every corner was reviewed once more (R15 to R24). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 9 is the clean-clone ``bash .ci/run`` of commit 2eff942, CI run 6 that of commit 833ccbd and CI run 3 that of commit 43326a9; each ended ``SIGNOFF OPEN``. Figures of rows come from CI run 9 where the row says so, and otherwise from the run named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - Band search counted ``fb`` in 64-cycle windows with a free start phase. One count is 1.56% (2.2 band steps) and reads ±1, so the search ends up to 3.2 steps off, and at ss that band can't reach 7.68 GHz inside the window.
      - serious
      - Each window starts by releasing the feedback divider on a reference edge, and a Gray-coded count is sampled at its end.
-     - Nothing yet. The logic and its bench are not built (pending ``logic``).
+     - The ``logic`` bench's ``cold`` case searches with the band table of each corner and the target at every band's centre, at every half-step and beyond both end bands (65, 65 and 96 targets at tt, ss and ff, none failed, the searched band within one of the nearest, in CI run 9). The model's cold start at every corner is not built (pending ``model``).
    * - 2
      - An exact search still leaves up to one step (54 MHz at ss) to be reached inside ±0.27 V, where Kvco falls to 0.4 of its mid value. A DC-coupled varactor puts its C-V step outside the window.
      - serious
      - ``vtmon`` flags vtune outside vmid ± 0.15 V and the sequencer steps the band toward vmid. The varactor is AC-coupled with its C-V midpoint at vmid.
-     - ``vco`` bench prints Kvco at vmid and at both window edges at every corner (window average 0.85 to 0.89 of the mid value). The varactor is AC-coupled with its C-V midpoint at vmid. ``vtmon`` trips at vmid +148/-151 mV at tt in its bench. The model run with the lock point a full step off is not built (pending ``model``).
+     - ``vco`` bench prints Kvco at vmid and at both window edges at every corner (window average 0.85 to 0.89 of the mid value). ``vtmon`` trips at vmid +148/-151 mV at tt in its bench. The ``logic`` bench's ``centre`` case at ss moves the lock point a full step from the band's centre, and one centring step brings vtune back inside the window (0.561 and 0.526 V, CI run 9). The model run is not built (pending ``model``).
    * - 3
      - The first loop values gave 6.3 MHz of bandwidth, and 8.3 MHz at 1.3 times the loop gain.
      - serious
@@ -46,7 +46,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - A slow loop stepping on one swap state walks back to that state's trip code, so the comparator offset returns.
      - serious
      - The slow loop alternates ``swap`` on every decision and steps only when both decisions agree.
-     - Nothing yet (pending ``logic`` and ``iq``).
+     - The ``logic`` bench's ``slow`` case runs the slow loop of ``ctrl`` against a detector offset and a later drift, and checks the I/Q error at the mixers (CI run 9). The ``iq`` bench on transistors is not built (pending ``iq``).
    * - 8
      - A 20 ps step was too small to compare model and transistors, and 500 ns too short at 0.7 times the gain.
      - serious
@@ -76,22 +76,22 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - One duty code couldn't correct I and Q apart, and the duty legs moved the trimmed I/Q spacing.
      - minor
      - Separate ``trim_duty_i`` and ``trim_duty_q``, and a second ``trim_iq`` pass.
-     - The divider has both duty trims and its bench shows their range. The second pass is logic (pending ``logic``).
+     - The divider has both duty trims and its bench shows their range. ``ctrl`` runs the searches of ``trim_iq``, ``trim_duty_i``, ``trim_duty_q`` and ``trim_iq`` again, which the ``logic`` bench's full calibrations check (CI run 9). The ``iq`` bench is not built (pending ``iq``).
    * - 14
      - Cold lock would pass 10 µs only with short counting windows.
      - minor
-     - Exact 64-cycle windows, cold lock budgeted at 6 µs.
-     - Nothing yet (stretch row ``cold_lock_time``, pending ``model``).
+     - The windows of the band search are set by the measured release latency (C1, R20), 448 reference cycles at every bit.
+     - A full calibration takes 20.6 µs in the ``logic`` bench at every corner (CI run 9), against the 6 µs of the plan's budget, because each window must hold its decision within 0.3 band step over the whole spread of the release latency (``doc/ctrl.rst``). It stands in ``signoff/pending`` as ``cold_lock_budget``. The stretch row ``cold_lock_time`` is judged by the model (pending ``model``).
    * - S1
      - The running trim ignores any drift smaller than the detector's raw offset. With 3° of raw offset and a 2° drift after the first search, the two swap decisions disagree and the slow loop never steps.
      - serious
      - ``iqdet`` gets an offset trim. When the two sign-corrected decisions disagree the slow loop steps the offset trim toward balance, and when they agree it steps the I/Q code. A logic case has an offset and a later drift.
-     - Nothing yet. ``iqdet`` has no offset trim, and the logic is not built (pending ``iq_offset_trim`` and ``logic``).
+     - ``ctrl`` steps ``trim_offset`` when the two sign-corrected decisions disagree and ``trim_iq`` when they agree. The ``logic`` bench's ``slow`` case has a 3° detector offset and a later 2° drift, and the slow loop brings the I/Q error to -0.08° (CI run 9). ``iqdet`` has no offset trim in transistors yet (pending ``iq_offset_trim``).
    * - S2
      - Lock detection samples the Gray count of ``fb`` on ``clk``, which in lock has its edges near those of ``fb``. Over corners the two clock paths cross the sampling flop's aperture, windows count 63 or 65, and a good loop reports loss of lock.
      - serious
      - Lock detection captures the Gray count on the falling edge of ``ref``, half a period from the ``fb`` edges, with its transfer to ``clk`` constrained. Band search keeps its own sampling.
-     - Nothing yet (pending ``logic``).
+     - ``ctrl`` captures the Gray count on the falling edge of ``ref_clk`` for lock detect. The ``logic`` bench's ``phase`` case glides the static phase error from -1.84 to +1.85 ns at three ``refdiv`` delays on a synthesised netlist whose flip-flops take data inside their aperture as old or new at random, with no false loss of lock (CI run 9), and ``fault_logic``, which moves the capture to the rising edge, is caught by it. The flow's timing of the crossing is not built (pending ``flow``).
    * - S3
      - ``swap`` acted after the sense buffers, so their skew (1.1° for 0.8 ps) shifted both trip codes the same way and survived the averaging.
      - serious
@@ -100,8 +100,8 @@ The architecture was reviewed before design work by reviewers who saw only the r
    * - R1
      - At ss the divide-by-two in the whole IP settled into a balanced state and never divided. Differential kicks of 50 to 243 mV died out, so the state is attracting. The tank's common-mode rise at start-up reached the high-impedance ``pbias`` node of the loads, and the weak loads at ss and 125 °C let the chain lock up in common mode.
      - serious
-     - ``pbias`` comes from a PMOS diode fed by a mirror of the tail reference (about 3 kΩ), so it follows the PMOS threshold and is stiff. The holding loads M1/M4 take no clock and are plain mirrors of ``pbias``, so R_on,14 stays high in the latching half. With the clock on them they were strongest exactly when the latch had to regenerate, and the balanced state escaped too slowly at ss. For 15 to 24 ns after ``en``, a 160 µA boost into a diode of its own brings ``vbias`` up with the oscillator's fast start and legs at four times the current give ``pbias`` five times its g_m, then a timer hands both back to the reference diodes. The load-gate resistors are 3 kΩ, so the load gates recover within a few ns from the tank's common-mode fall at wake-up, which through 16 kΩ had held the division back for 34 to 45 ns. The feedback CML divider and its dummy load I and Q with about 16 fF each, since 16 µm clock pairs (about 33 fF) left the balanced state stable at ss again.
-     - Rows ``div2_wakeup`` (``wakeup_tb``, oscillator and divider from ``vco_en`` with their loads' noise, every corner, at most 25 ns: 15.6, 19.5 and 13.4 ns at tt, ss and ff; 42.8, 51.9 and 37.4 ns with the 16 kΩ load-gate resistors in CI run 3) and ``div2_balanced_escape`` (``div2_kick_tb``, the divider started balanced at full swing, every corner: 1.35, 2.65 and 1.09 ns), and ``lock_every_corner`` (met at tt, ss and ff), all in CI run 6. The disabled state is in ``div2_tb`` (9 to 66 nA with the clock stopped, ``signoff sim`` at each corner).
+     - ``pbias`` comes from a PMOS diode fed by a mirror of the tail reference (about 3 kΩ), so it follows the PMOS threshold and is stiff. The holding loads M1/M4 take their clock from ``ckb``, the load gates' phase, through a coupling capacitor of their own (14 fF) onto a gate node tied to ``pbias`` through 15.4 kΩ, so they are weakest in the latching half (R15). For 15 to 24 ns after ``en``, a 160 µA boost into a diode of its own brings ``vbias`` up with the oscillator's fast start and legs at four times the current give ``pbias`` five times its g_m, then a timer hands both back to the reference diodes. The load-gate resistors are 5.98 kΩ, so the load gates recover within a few ns from the tank's common-mode fall at wake-up, which through 15.4 kΩ had held the division back for 34 to 45 ns. The feedback CML divider and its dummy load I and Q with about 16 fF each, since 16 µm clock pairs (about 33 fF) left the balanced state stable at ss again.
+     - Rows ``div2_wakeup`` (``wakeup_tb``, oscillator and divider from ``vco_en`` with their loads' noise, every corner, at most 25 ns) and ``div2_balanced_escape`` (``div2_kick_tb``, the divider started balanced at full swing, every corner), and ``lock_every_corner``, all in CI run 9 with the README's figures. The disabled state is in ``div2_tb`` (``signoff sim`` at each corner).
    * - R2
      - With ``ref`` and ``fb`` aligned the pump netted +0.84 µA on vtune at tt, a static phase error of -18 ps. The detector's true outputs were 22 ps wider than their complements, and the switches injected charge.
      - serious
@@ -111,7 +111,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - S10 > S56 held only near the centre codes, and the legs loaded the coupling capacitor, so the regeneration tail's clock fell with the code. At ss the duty codes 0 and 31 gave I periods alternating between 274 and 247 ps.
      - serious
      - M10 widened to 2.8 µm, M1/M4 to 4.4 µm, the tail legs lengthened to 1.0 µm, and the coupling capacitors resized, so the size order and g_m,56·R_on,14 > 1 hold at codes 0, centre and full scale at every corner.
-     - ``div2_tb`` at codes 0, centre and full scale of each trim at tt, ss and ff prints the size order, g_m,56·R_on,14 and the largest step between successive periods (0 failed checks at tt, ss and ff, largest period step under 0.01 ps, ``signoff sim signoff/alcove.toml div2_tb`` on the divider of the second round). It has no row yet, because it takes about 4 CPU minutes a corner.
+     - ``div2_tb`` at codes 0, centre and full scale of each trim at tt, ss and ff prints the size order and the largest step between successive periods (0 failed checks at tt, ss and ff, ``signoff sim`` on commit daad93d). It has no row yet, because it takes about 2.5 CPU minutes a corner (pending ``block_rows``). g_m,56·R_on,14 at the running divider's balanced point has the row ``div2_regeneration`` (R16).
    * - R4
      - The varactor gates peaked at 1.47 V at tt and 1.52 V at ff.
      - serious
@@ -126,12 +126,12 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - Fifteen block decks have no row, so ``signoff run`` never runs them, and the README's block table came from a runner of the project's own.
      - serious
      - The runner is removed, and block decks are run with ``signoff sim``. Rows for each block's key figure are not written yet.
-     - Partly: rows ``div2_wakeup``, ``div2_range_slow_cold``, ``div2_range_fast_hot_low``, ``div2_balanced_escape``, ``pump_static_error`` and the four ``feedback_*`` rows of the CML divider and ``cml2cmos`` run in CI. The other block figures have no row yet (pending ``block_rows``).
+     - Partly: rows ``div2_wakeup``, ``div2_range_slow_cold``, ``div2_range_fast_hot_low``, ``div2_balanced_escape``, ``div2_regeneration``, ``pump_static_error``, the four ``feedback_*`` rows of the CML divider and ``cml2cmos``, and the four rows of the feedback divider's release run in CI. The other block figures have no row yet (pending ``block_rows``).
    * - R7
      - At ss the settling run released ``pfd_en`` 0.3 ns before the first reference edge, inside the detector's recovery, so the edge was missed and vtune fell to 0.16 V.
      - serious
-     - Every bench releases ``pfd_en`` half a reference period ahead of the first reference edge it must answer. ``pfd_tb`` shows the recovery after ``en`` (an edge 222 ps after ``en`` is missed at ss, 372 ps is answered, 2.1 ns is answered at every corner). ``ctrl`` will release it the same way.
-     - ``lock`` bench settling run prints its peak error and vtune range at every corner (peak error 109.7, 112.2 and 104.8 ps, vtune 0.614 to 0.680 V, 0.489 to 0.543 V and 0.650 to 0.715 V at tt, ss and ff in CI run 6). The logic bench is not built (pending ``logic``).
+     - Every bench releases ``pfd_en`` half a reference period ahead of the first reference edge it must answer. ``pfd_tb`` shows the recovery after ``en`` (an edge 222 ps after ``en`` is missed at ss, 372 ps is answered, 2.1 ns is answered at every corner). ``ctrl`` changes ``pfd_en`` only on a falling edge of ``ref_clk``.
+     - ``lock`` bench settling run prints its peak error and vtune range at every corner. Every case of the ``logic`` bench checks that ``pfd_en`` never changes within 1 ns of a rising reference edge and is never high with ``preset`` (CI run 9).
    * - R8
      - The lock bench's judgement had no test, figures were quoted from decks that were not committed, the settling run's figures were labelled as schematic, and the 600 ns transistor run had never finished.
      - minor
@@ -141,7 +141,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - At slow-cold and fast-hot-low the divider only followed the clock, because the loads' fixed vdd/2 gate bias and the tails' mirror bias did not track each other.
      - serious
      - The same tracking bias as R1: the PMOS loads' gate is set by a diode fed from the tails' own reference. The feedback CML divider, which also stopped dividing at fast-hot-low and with ss transistors and best-case passives, has a tail per latch and a clock bias from a replica.
-     - Rows ``div2_range_slow_cold`` (ss at -40 °C, 0.63% at 8.9 GHz) and ``div2_range_fast_hot_low`` (ff at 125 °C and 1.14 V, 0.22%) on ``div2_range_tb``, and ``feedback_divider_slow_cold`` and ``feedback_divider_fast_hot_low`` on ``cml_div2_tb`` (415 and 329 mV), all met in CI run 6. ``doc/crossings.rst`` holds every block at the four crossings.
+     - Rows ``div2_range_slow_cold`` (ss at -40 °C) and ``div2_range_fast_hot_low`` (ff at 125 °C and 1.14 V) on ``div2_range_tb``, and ``feedback_divider_slow_cold`` and ``feedback_divider_fast_hot_low`` on ``cml_div2_tb``, all met in CI run 9. ``doc/crossings.rst`` holds every block at the four crossings.
    * - R10
      - The ``cml_buf`` output pair never fully switches, so its swing falls to 371 mV at fast-hot-low and 335 mV at ss.
      - serious
@@ -170,13 +170,13 @@ The architecture was reviewed before design work by reviewers who saw only the r
    * - C1
      - The released feedback divider gives an early edge and a long first period, so each band comparison is biased by about one band step.
      - serious
-     - Reset only the TSPC stages, skip the early edge, and compensate the measured release latency.
-     - Nothing yet (pending ``logic``). The ``lock`` bench already skips the early edge after the release (``alcove.loopcheck.steady_edge``).
+     - Only the TSPC stages are reset, and ``ctrl`` skips the early edge. The release latency measured with the CML divider running free is 202 to 1135 ps at the three corners, not 1.3 to 1.7 ns, which came from a bench that reset the CML divider too. ``ctrl`` takes each count on the falling edge of ``ref_clk`` 448 reference cycles after the release, which holds every decision within 0.3 band step over that spread (``doc/ctrl.rst``).
+     - Rows ``feedback_release_latency_tt``, ``_ss``, ``_ff`` and ``feedback_release_early_edge`` (``fbdiv_release_tb``, 16 release phases at every corner). The ``logic`` bench's ``decision`` case finds where each decision flips with the random latency at 0 and 521 ps (at most 0.18 band step), and its ``cold`` case checks every decision (at most 0.15 step wrong, at ff), both in CI run 9.
    * - C2
      - The duty decision meant the same in both ``swap`` states, so the duty sensor's offset stayed in the mean code.
      - serious
-     - ``swap`` also crosses the duty sensor's lines.
-     - Nothing yet (pending ``iq``).
+     - ``swap`` will also cross the duty sensor's lines, and ``ctrl`` takes every decision, phase or duty, as ``iq_out`` XOR ``swap``.
+     - The ``logic`` bench's detector model changes the sign of the duty decision with ``swap`` and has a duty-sensor offset, and the full calibrations reach 50.03 and 49.95% duty (CI run 9). ``iqdet`` does not cross the duty lines yet, and the ``iq`` bench is not built (pending ``iq``).
    * - C3
      - Starting the ten-cycle transistor run from ``vco_en`` would put the oscillator's start-up inside it and cost 14 to 23 more CPU minutes.
      - serious
@@ -190,5 +190,55 @@ The architecture was reviewed before design work by reviewers who saw only the r
    * - C5
      - During relock the feedback edge is about 1.7 ns late, so lock is declared a window or more late.
      - minor
-     - Follows from C1.
-     - Nothing yet (pending ``logic``).
+     - The latency is measured and compensated (C1), and lock detect counts windows of 64 reference cycles captured on the falling edge.
+     - The ``logic`` bench's ``relock`` case checks that a slip during a relock is reported within one window (after 34 and 50 reference periods at tt and ss, CI run 9).
+   * - R15
+     - The holding loads M1/M4 of ``div2_latch`` sat on ``pbias`` with no clock, so the divider lacked the clocked leakage-compensation devices of its paper's cell.
+     - serious
+     - M1/M4 are clocked from ``ckb`` through their own 14 fF onto a node held at ``pbias`` through 15.4 kΩ, so about half the clock reaches them in the phase that makes them weakest while the latch regenerates, and they are 5.0 µm (6.0 before). An earlier coupling from ``ck`` had made them strongest in that half. At 6.0 µm with the clock the fast-hot-low escape took 4.7 to 5.0 ns, and at 4.0 µm slow-cold failed at 8.9 GHz (1.32%), so 5.0 µm was kept (three attempts, ``doc/notes/div2.rst``).
+     - Rows ``div2_balanced_escape``, ``div2_wakeup``, ``div2_range_slow_cold`` and ``div2_range_fast_hot_low`` in CI run 9. At the crossings, outside CI (``signoff sim`` on commit daad93d): escape 1.35 ns at slow-cold and 3.43 ns at fast-hot-low (5.25 ns with the unclocked loads), wake-up 16.1 and 14.9 ns (``doc/crossings.rst``).
+   * - R16
+     - g_m,56·R_on,14 > 1 was read as 15.4 to 15.7 on a spare latch whose outputs sat at 0.68 V, where M1/M4 saturate; near the running divider's balanced point the product was near 1.
+     - serious
+     - ``div2_gm_tb`` runs the whole divider and holds each latch on its balanced path with its outputs tied, and takes g_m of M5 and V_SD over I_D of M1 over the latching half, at ``trim_iq`` 0, 32 and 63. The clocked holding loads of R15 raised the worst product from 0.80, 0.57 and 0.98 to 2.00, 1.42 and 2.46 at tt, ss and ff.
+     - Row ``div2_regeneration`` (at least 1.2, every corner) in CI run 9. Outside CI: 2.64 at slow-cold and 1.30 at fast-hot-low (``signoff sim`` on commit daad93d).
+   * - R17
+     - The ten transistor cycles began with vtune 5 to 11 mV above the fitted lock point, lifted by the oscillator's start, while the settling run began at the lock point.
+     - serious
+     - The settling run now runs after the ten cycles and starts from their state: their vtune and the filter's inner node just before the detector's release, and their first phase error as its step. A longer hold-off would have needed vtune within 2 mV of the lock point, which the whole IP with its detector held reached only after 26, 20 and 30 ns at tt, ss and ff (``make lock-held``), 11 to 22 ns more of the most costly run.
+     - The ``lock`` bench prints ``vtune_offset_mv`` and ``start_freq_error_mhz`` before the first reference edge and the settling run's own start (CI run 9). The two runs still differ at ss in the ten cycles, where the transistors correct about 24 ps more (``doc/notes/integration.rst``), which the ``model_agreement`` row will judge (pending ``model``).
+   * - R18
+     - The static phase error is 1.6 to 2.3 ps with the pump alone, -13.9 ps in the settling run at tt and -30.6 ps in the 600 ns transistor run, and most of it is not traced.
+     - serious
+     - To be traced with short runs and given to the model.
+     - Nothing yet (pending ``model``).
+   * - R19
+     - The load-gate resistors of the divide-by-two are about 6.0 kΩ, not the 3 kΩ that the notes gave.
+     - minor
+     - Every resistor's value in the notes is computed from its geometry with the kit's sheet and head resistance (rppd 260 Ω per square, heads 35 Ω·µm each, from the kit's ngspice models): R3 is 5.98 kΩ and R1/R2 15.4 kΩ. Other values corrected on the way: the filter resistor's width, the ``vtmon`` ladder, the feedback divider's replica resistor (11.4 kΩ, not 12.5 kΩ) and the oscillator's bank resistors.
+     - The notes themselves (``doc/notes``), each with a table of its resistors.
+   * - R20
+     - The CML feedback divider runs free, so the first TSPC edge after a release comes a random 0 to 521 ps late, up to 0.39 of a band step in a 64-cycle window at ff.
+     - serious
+     - The release deck measures the latency over 16 phases of the free-running divider, and ``ctrl`` uses 448-cycle windows at every bit, which keep each decision within 0.3 band step over that spread, including one late release seen at slow-cold (``doc/ctrl.rst``).
+     - Rows ``feedback_release_latency_*`` and the ``logic`` bench's ``decision`` case with the random part at 0 and 521 ps (CI run 9). The late release at slow-cold has no row or case (pending ``release_slow_cold_late``).
+   * - R21
+     - With ``vco_en`` low the AC-coupled input of ``cml2cmos`` decays to its inverters' trip point, so they draw crowbar current.
+     - minor
+     - The enable of R13 will also pull that node to a rail.
+     - Nothing yet (pending ``power``).
+   * - R22
+     - The PMOS fold sources of the pump's amplifiers sit 40 to 70 mV below vdd, in triode, so the dummy node recovers slowly after a relock's first pulses.
+     - minor
+     - Bias the folds with headroom.
+     - Nothing yet (pending ``pump_fold_headroom``).
+   * - R23
+     - At slow-cold the preset follower's tail has about 20 mV left, so the preset settles slowly.
+     - minor
+     - Give the follower headroom at 1.14 V and -40 °C. ``ctrl`` waits 320 reference cycles for the preset, from the 1206 ns that ``cp_tb`` gives at ss.
+     - Nothing yet (pending ``preset_follower_slow_cold``).
+   * - R24
+     - A settling run whose phase error crossed zero in its last 20 cycles had two feedback edges in one reference interval, and a settled loop was judged not locked.
+     - serious
+     - The settling run is judged on slips, found from the continuity of the phase error (each reference edge paired with its nearest feedback edge, and successive cycles using successive feedback edges), and the transistor run keeps its count per feedback period.
+     - ``tests/test_measure.py`` and ``tests/test_loopcheck.py`` with edge lists in ``tests/cases`` whose error crosses zero in each direction (locked), and with a lost period and an added edge (not locked); the ``lock`` bench prints ``slips``.
