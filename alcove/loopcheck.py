@@ -108,5 +108,12 @@ def largest_gap(first, second):
         raise MeasureError(f"series of {first.shape} and {second.shape} can't be compared")
     if not (numpy.isfinite(first).all() and numpy.isfinite(second).all()):
         raise MeasureError("series hold NaN or inf")
-    gap = first - second
-    return float(gap[numpy.argmax(numpy.abs(gap))])
+    return peak(first - second)
+
+
+def peak(values):
+    """The value of largest magnitude, with its sign."""
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError("need a non-empty series")
+    return float(values[numpy.argmax(numpy.abs(values))])

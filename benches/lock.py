@@ -186,11 +186,6 @@ def frequency_between(edges, start, end):
     return loopcheck.mean_frequency(loopcheck.whole_periods(edges, start, end))
 
 
-def peak(errors):
-    """The error of largest magnitude, with its sign."""
-    return float(errors[np.argmax(np.abs(errors))])
-
-
 def band_frequency(corner, band, vtune):
     """Oscillator frequency in a short chain run, used only to choose the band."""
     label = f"band{band}_v{vtune:.4f}"
@@ -363,7 +358,7 @@ def settling_run(corner, vtune, found, start, step):
     errors = measure.phase_errors(ref[:-1], fb)
     after = time >= first
     report["errors"] = errors
-    report["peak_error_ps"] = peak(errors) * 1e12
+    report["peak_error_ps"] = loopcheck.peak(errors) * 1e12
     report["start_vtune_v"] = loopcheck.average(time, table["v(vtune)"], first - START_WINDOW, first)
     report["cycle_vtune"] = cycle_means(time, table["v(vtune)"], ref, CHECK_CYCLES)
     report["vtune_min_v"] = float(table["v(vtune)"][after].min())
@@ -494,7 +489,7 @@ def main(argv):
         print(f"settle_ns = {report['settle_ns']:.3f}")
         print(f"phase_error_ps = {report['phase_error_ps']:.3f}")
         print(f"band_ps = {report['band_ps']:.3f}")
-        print(f"peak_error_ps = {peak(errors) * 1e12:.3f}")
+        print(f"peak_error_ps = {loopcheck.peak(errors) * 1e12:.3f}")
         print(f"slips = {report['slips']}")
         print(f"miscounts = {report['miscounts']}")
         print(f"power_mw = {supply_power(corner, table, ref[-21], ref[-1]):.3f}")

@@ -8,6 +8,7 @@ from alcove.loopcheck import (
     correction,
     feedback_counts,
     largest_gap,
+    peak,
     mean_frequency,
     start_state,
     steady_edge,
@@ -237,3 +238,14 @@ def test_largest_gap_keeps_its_sign():
 def test_largest_gap_bad_input(first, second):
     with pytest.raises(MeasureError):
         largest_gap(first, second)
+
+
+def test_peak_keeps_its_sign_in_either_order():
+    assert peak([1.0, -4.0, 3.0]) == pytest.approx(-4.0)
+    assert peak([3.0, -4.0, 1.0][::-1]) == pytest.approx(-4.0)
+    assert peak([-1.0, 4.0, -3.0]) == pytest.approx(4.0)
+
+
+def test_peak_bad_input():
+    with pytest.raises(MeasureError):
+        peak([])
