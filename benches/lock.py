@@ -7,7 +7,6 @@ the oscillator and feedback dividers are a behavioural model fitted at this corn
 600 ns run is made on transistors alone.
 """
 
-import resource
 import sys
 from pathlib import Path
 
@@ -17,16 +16,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from alcove import loopcheck, measure, waveform  # noqa: E402
 from alcove.ngspice import ROOT, Corner, SimulationError, run  # noqa: E402
+from benches import loopfit  # noqa: E402
+from benches.loopfit import (  # noqa: E402
+    chain_deck, choose_band, common, control, cpu_seconds, fit, frequency_between, reference, step_source, tank_edges,
+)
 
-F_REF = 240e6
-PERIOD = 1 / F_REF
-RATIO = 32
-F_VCO = F_REF * RATIO
+F_REF = loopfit.F_REF
+PERIOD = loopfit.PERIOD
+RATIO = loopfit.RATIO
+F_VCO = loopfit.F_VCO
 STEP = 100e-12
 SETTLE = 600e-9
 CHECK_CYCLES = 10
-RELEASE = 3e-9
-STEP_MAX = 2.5e-12
+GAIN = loopfit.GAIN
+PORTS = loopfit.PORTS
 
 # The settling run steps at most 20 ps, with the truncation error held tight (trtol 1), so that the
 # steps shrink at the detector's and pump's edges alone. In copies of the tt settling run, run outside
@@ -34,10 +37,6 @@ STEP_MAX = 2.5e-12
 # steps, about as 10 ps steps with the default tolerance did (0.62 and 0.70 ps), for 30% less CPU.
 SETTLE_STEP = 20e-12
 SETTLE_OPTIONS = " trtol=1"
-
-# The fit run holds the preset vtune this long after the oscillator's start before its staircase.
-# Its fitted vtune current is the one at the start of the staircase, which still moves with this time.
-WARM_UP = 8e-9
 
 # In the transistor runs the oscillator starts from its enabled operating point and runs at least this
 # long with the detector held in reset, so the loop sees its running common mode and swing. The first
@@ -53,18 +52,6 @@ SETTLE_RESET = 0.5e-9
 # window, which ends at that edge; the detector is released half a period earlier, so the pump is idle
 START_WINDOW = 1.5e-9
 
-# vtune offsets of the long chain run after the warm-up, each held for LEVEL and measured over its
-# last MEASURE; the order puts time and vtune apart, so that a slow drift of the oscillator can be fitted
-LEVELS = (0.05, -0.05, 0.10, -0.10, 0.0)
-LEVEL = 6e-9
-MEASURE = 3e-9
-# the band runs only choose the band: the tank has its swing by 0.6 ns, and 1.5 ns of it gives the frequency
-BAND_RUN = 2.5e-9
-BAND_WINDOW = 1.5e-9
-
-# the feedback path in the fit run: I, the CML divider and the CMOS buffer's output
-FEEDBACK_NODES = ["v(xdut.ip)", "v(xdut.f2p)", "v(xdut.f2cmos)"]
-
 # the hold run: the chain at a fixed vtune long enough to show how the oscillator settles after its start
 HOLD = 250e-9
 HOLD_WINDOW = 10e-9
@@ -77,95 +64,7 @@ HELD_WINDOW = 2e-9
 HELD_FROM = 8e-9
 HELD_LIMIT = 2e-3
 
-TRIM_IQ = "100000"
-TRIM_DUTY = "10000"
-GAIN = "01"
-
-PORTS = ("ref en vco_en pfd_en preset fb_rst fb_rstb band4 band3 band2 band1 band0 "
-         "trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 "
-         "trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0 "
-         "trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 "
-         "gain1 gain0 swap sel1 sel0 lo_ip lo_in lo_qp lo_qn fb clk hi lo iqout vtune vdd 0")
-
-# the oscillator, the divide-by-two and everything it drives, without detector, pump, filter,
-# vtune monitor, reference divider and I/Q detector
-CHAIN = {"xbias", "xvco", "xdiv2", "xbufi", "xbufq", "xfbcml", "xdumcml", "xc2c", "xfbdiv"}
-CHAIN_UNUSED_BIAS = ("ibias_cp", "ibias_vtmon", "ibias_iqdet")
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
-def pins(prefix, code):
-    return {f"{prefix}{len(code) - 1 - index}": int(bit) for index, bit in enumerate(code)}
-
-
-def static_codes(band):
-    codes = pins("band", format(band, "05b")) | pins("trim_iq", TRIM_IQ) | pins("trim_duty_i", TRIM_DUTY)
-    codes |= pins("trim_duty_q", TRIM_DUTY) | pins("gain", GAIN) | {"swap": 0, "sel1": 0, "sel0": 0, "preset": 0}
-    return codes | {"en": 1, "vco_en": 1}
-
-
-def step_source(name, vdd, at, rising):
-    start, end = (0, vdd) if rising else (vdd, 0)
-    return [f"v{name} {name}_drive 0 pwl(0 {start} {at} {start} {at + 30e-12} {end})", f"r{name} {name}_drive {name} 200"]
-
-
-def reference(vdd, first):
-    """240 MHz through 100 ohm with 30 ps edges, crossing mid-supply rising at first + k periods."""
-    delay = first % PERIOD - 15e-12
-    return [f"vref ref_drive 0 pulse(0 {vdd} {delay} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})", "rref ref_drive ref 100"]
-
-
-def chain_netlist():
-    """The top level cut down to the chain: its own instance lines, and the wire loads of its nets."""
-    text = (ROOT / "blocks" / "alcove.spice").read_text()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    header = next(line for line in lines if line.lower().startswith(".subckt alcove "))
-    instances = [line for line in lines if line[0].lower() == "x"]
-    kept = [line for line in instances if line.split()[0] in CHAIN]
-    nets = {net for line in kept for net in line.split()[1:]}
-    wires = [line for line in instances if line.split()[0].startswith("xw_") and line.split()[1] in nets]
-    diodes = [f"xdiode_{name} {name} {name} vss vss sg13_lv_nmos w=2u l=1u" for name in CHAIN_UNUSED_BIAS]
-    body = [header.replace(".subckt alcove ", ".subckt alcove_chain ", 1)] + kept + wires + diodes + [".ends alcove_chain"]
-    return "\n".join(body) + "\n"
-
-
-def control(stop, probes, step_max=STEP_MAX, start=0.0, options=""):
-    return [f".options method=trap{options}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"save {' '.join(probes)}", f"tran {step_max} {stop} {start} {step_max}",
-            f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end"]
-
-
-def common(corner, band):
-    """Supply, static codes through 1 kohm, divider release, mixer load and the oscillator's start."""
-    vdd = corner.vdd
-    lines = ["vsupply vdd 0 {vdd}"]
-    lines += [f"r_{name} {name} {'vdd' if level else '0'} 1k" for name, level in static_codes(band).items()]
-    lines += step_source("fb_rst", vdd, RELEASE, rising=False) + step_source("fb_rstb", vdd, RELEASE, rising=True)
-    lines += [f"xload_{name} {name} 0 cap_cmim w=10u l=10u" for name in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
-
-    # about 60 fC across the tank breaks the symmetry of the enabled operating point
-    lines += ["ikick xdut.tankn xdut.tankp pulse(0 2m 10p 10p 10p 10p 1)"]
-    return lines
-
-
-def chain_deck(corner, band, vtune_wave, stop, probes, title):
-    chain = corner.folder / "chain.spice"
-    if not chain.exists():
-        chain.write_text(chain_netlist())
-    lines = [title, corner.includes(), f'.include "{chain}"', ""]
-    lines += common(corner, band)
-    lines += ["rpfd_en pfd_en 0 1k", "rref ref 0 1k", f"vtune_source vtune 0 {vtune_wave}"]
-    lines += [f"xdut {PORTS} alcove_chain"]
-    return "\n".join(lines + control(stop, probes)) + "\n"
+FEEDBACK_NODES = loopfit.FEEDBACK_NODES
 
 
 def whole_ip(corner, band, vtune, *, stop, probes, ref_first, pfd_on, title, start=0.0):
@@ -176,109 +75,6 @@ def whole_ip(corner, band, vtune, *, stop, probes, ref_first, pfd_on, title, sta
     lines += reference(corner.vdd, ref_first)
     lines += [f"xdut {PORTS} alcove", f".ic v(vtune)={vtune:.6f} v(xdut.xlpf.mid)={vtune:.6f}"]
     return "\n".join(lines + control(stop, probes, start=start)) + "\n"
-
-
-def tank_edges(table):
-    return measure.crossings(table["time"], table["v(xdut.tankp)"] - table["v(xdut.tankn)"], 0.0)
-
-
-def frequency_between(edges, start, end):
-    return loopcheck.mean_frequency(loopcheck.whole_periods(edges, start, end))
-
-
-def band_frequency(corner, band, vtune):
-    """Oscillator frequency in a short chain run, used only to choose the band."""
-    label = f"band{band}_v{vtune:.4f}"
-    folder = corner.folder / "bands" / label
-    probes = ["v(xdut.tankp)", "v(xdut.tankn)"]
-    run(chain_deck(corner, band, f"dc {vtune:.6f}", BAND_RUN, probes, f"band run {label}"), folder, "band")
-    edges = tank_edges(waveform.read_table(folder / "wave.txt"))
-    return frequency_between(edges, BAND_RUN - BAND_WINDOW, BAND_RUN)
-
-
-def choose_band(corner):
-    """The band nearest 7.68 GHz at vmid, and the vtune that a straight line through two points puts on it."""
-    vmid = corner.vdd / 2
-    found = {band: band_frequency(corner, band, vmid) for band in (0, 31)}
-
-    # the bank adds capacitance in equal steps, so 1/f^2 is nearly linear in the code
-    inverse = {band: frequency ** -2 for band, frequency in found.items()}
-    guess = round(31 * (F_VCO ** -2 - inverse[0]) / (inverse[31] - inverse[0]))
-    band = min(max(guess, 0), 31)
-    for _ in range(32):
-        if band not in found:
-            found[band] = band_frequency(corner, band, vmid)
-        step = 1 if (found[band] > F_VCO) == (found[31] < found[0]) else -1
-        neighbour = band + step
-        if not 0 <= neighbour <= 31:
-            break
-        if neighbour not in found:
-            found[neighbour] = band_frequency(corner, neighbour, vmid)
-        if (found[neighbour] - F_VCO) * (found[band] - F_VCO) <= 0:
-            break
-        band = neighbour
-    low, high = sorted((band, min(max(band + step, 0), 31)))
-    band = min((low, high), key=lambda code: abs(found[code] - F_VCO))
-    upper = band_frequency(corner, band, vmid + 0.05)
-    if upper == found[band]:
-        raise SimulationError("the oscillator does not tune")
-    vtune = vmid + 0.05 * (F_VCO - found[band]) / (upper - found[band])
-    return band, min(max(vtune, 0.3), corner.vdd - 0.3)
-
-
-def fit(corner, band, vtune):
-    """One long chain run: the warm-up at the preset vtune, then a staircase of vtune levels.
-
-    Each level gives the frequency and the oscillator's own current through vtune over whole
-    periods in its last MEASURE, and each step the charge that vtune delivers, from which the
-    capacitance that the oscillator puts on vtune follows. The frequency and current are fitted
-    with a term linear in time as well, because the oscillator is still drifting slowly after the
-    warm-up. The run also gives the feedback edges that the whole-IP run will see after the same start.
-    """
-    levels = [vtune] + [vtune + offset for offset in LEVELS]
-    points = [f"0 {vtune:.6f}"]
-    for index, level in enumerate(levels[1:], 1):
-        at = WARM_UP + (index - 1) * LEVEL
-        points += [f"{at:.4e} {levels[index - 1]:.6f}", f"{at + 50e-12:.4e} {level:.6f}"]
-    stop = WARM_UP + (len(levels) - 1) * LEVEL
-    probes = ["v(xdut.tankp)", "v(xdut.tankn)", "v(fb)", "i(vtune_source)"] + FEEDBACK_NODES
-    folder = corner.folder / "fit"
-    run(chain_deck(corner, band, f"pwl({' '.join(points)})", stop, probes, "fit run"), folder, "fit")
-    table = waveform.read_table(folder / "wave.txt")
-    time, drawn = table["time"], -table["i(vtune_source)"]
-    edges = tank_edges(table)
-
-    ends = np.array([WARM_UP + index * LEVEL for index in range(len(levels))])
-    frequency, current, middle = [], [], []
-    for end in ends:
-        inside = loopcheck.whole_periods(edges, end - MEASURE, end)
-        frequency.append(loopcheck.mean_frequency(inside))
-        current.append(loopcheck.average(time, drawn, inside[0], inside[-1]))
-        middle.append((inside[0] + inside[-1]) / 2)
-
-    # charge into vtune beyond the new level's steady current, from the last edge before the step
-    charges = []
-    for index in range(1, len(levels)):
-        inside = loopcheck.whole_periods(edges, ends[index - 1] - MEASURE, ends[index])
-        before = inside[inside <= ends[index - 1]][-1]
-        window = (time >= before) & (time <= inside[-1])
-        moved = np.trapezoid(drawn[window] - current[index], time[window])
-        charges.append(moved / (levels[index] - levels[index - 1]))
-
-    offset = np.array(levels) - vtune
-    elapsed = np.array(middle) - middle[0]
-    basis = np.column_stack([offset ** 2, offset, np.ones_like(offset), elapsed])
-    quadratic, linear, constant, drift = np.linalg.lstsq(basis, np.array(frequency), rcond=None)[0]
-    leak = np.linalg.lstsq(basis[:, 1:], np.array(current), rcond=None)[0]
-    fb = measure.crossings(time, table["v(fb)"], corner.vdd / 2)
-    roots = np.roots([quadratic, linear, constant - F_VCO]).real
-    lock_offset = roots[np.argmin(np.abs(roots))]
-    last = (time >= ends[-1] - MEASURE) & (time <= ends[-1])
-    swings = {name: (table[name][last].min(), table[name][last].max()) for name in FEEDBACK_NODES}
-    return {"curve": np.array([quadratic, linear, constant]), "drift": drift, "current": leak[:2], "swings": swings,
-            "lock_vtune": vtune + lock_offset,
-            "capacitance": float(np.median(charges)), "fb": fb, "warm_frequency": frequency[0],
-            "levels": np.array(levels), "frequencies": np.array(frequency), "currents": np.array(current)}
 
 
 def hold_run(corner, band, vtune):
@@ -436,14 +232,26 @@ def supply_power(corner, table, start, end):
 def main(argv):
     corner = Corner()
     started = cpu_seconds()
+
+    # every parameter of the loop model with the run that made it; signoff reads "name = number" and
+    # passes over what follows the number, so the source can stand on the same line
+    if "--model" in argv:
+        params, sources, _, runs = loopfit.measure_all(corner)
+        for line in loopfit.model_lines(params, sources):
+            print(line)
+        for name, seconds in runs.items():
+            print(f"fit_{name}_cpu_s = {seconds:.1f}")
+        print(f"fit_cpu_s = {cpu_seconds() - started:.0f}")
+        return
+
     band, vtune = choose_band(corner)
     if "--hold" in argv:
         starts, frequency, level, settled = hold_run(corner, band, vtune)
         print(f"band_code = {band}")
         print(f"vtune_v = {vtune:.4f}")
-        for start, value, common in zip(starts, frequency, level):
+        for start, value, centre in zip(starts, frequency, level):
             print(f"hold_{start * 1e9:.0f}ns_mhz = {(value - F_VCO) / 1e6:.3f}")
-            print(f"hold_{start * 1e9:.0f}ns_i_common_mv = {common * 1e3:.1f}")
+            print(f"hold_{start * 1e9:.0f}ns_i_common_mv = {centre * 1e3:.1f}")
         print(f"hold_settled_ns = {settled * 1e9:.0f}")
         print(f"hold_change_after_settled_mhz = {np.ptp(frequency[starts >= settled]) / 1e6:.3f}")
         print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
