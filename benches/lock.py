@@ -4,7 +4,8 @@
 The whole 600 ns on transistors takes longer than CI allows, so by default two runs stand in for it:
 ten reference cycles of the whole IP on transistors, and a settling run from the same state in which
 the oscillator and feedback dividers are a behavioural model fitted at this corner. With --full the
-600 ns run is made on transistors alone.
+600 ns run is made on transistors alone. With --model it prints the loop model's parameters from the
+block runs of loopfit.py, each with the run that made it.
 """
 
 import sys

@@ -622,7 +622,12 @@ def measure_all(corner):
     slope_current, offset_current = found["current"]
     put("osc_i0", offset_current, fit_source + ", current at the staircase's start, linear with a drift term")
     put("osc_i1", slope_current, sources["osc_i0"])
-    put("osc_cvt", found["capacitance"], fit_source + ", median charge per volt of the steps")
+
+    # the chain carries the top level's wire on vtune, which the model adds on its own
+    wire = blockfit.wire_capacitance((ROOT / "blocks" / "alcove.spice").read_text(), "alcove", "vtune")
+    put("c_vtune_wire", wire, "blocks/alcove.spice: top-level wire load on vtune")
+    put("osc_cvt", found["capacitance"] - wire,
+        fit_source + ", median charge per volt of the steps less the top-level wire on vtune")
     lock = params["lock_vtune"]
 
     # pump, preset and monitor
@@ -659,8 +664,6 @@ def measure_all(corner):
     resistance, c1, c2 = blockfit.filter_elements(table["scale"], table["real(y)"] + 1j * table["imag(y)"])
     for key, value in (("lpf_r", resistance), ("lpf_c1", c1), ("lpf_c2", c2)):
         put(key, value, "AC run 'filter': admittance of lpf 1 kHz to 1 GHz, R-C1 branch across C2 fitted")
-    put("c_vtune_wire", blockfit.wire_capacitance((ROOT / "blocks" / "alcove.spice").read_text(), "alcove", "vtune"),
-        "blocks/alcove.spice: top-level wire load on vtune")
 
     # feedback divider release
     folder = corner.folder / "release"
