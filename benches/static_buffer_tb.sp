@@ -114,8 +114,9 @@ let high = vdd
 let half = vdd/2
 let width = period/2 - 30e-12
 
-* first pass: where each slice's fb port has its edge
-tran 10p 10.5n 0 10p
+* first pass: where each slice's fb port has its edge, in coarse steps because the second pass
+* measures the offset that is left
+tran 20p 10.5n 0 20p
 let edges = vector(3)
 let index = 0
 foreach point fbbuf fbbuf8 bothbuf

@@ -139,7 +139,7 @@ if stop < 30e-9 - 1e-12
 end
 
 * whole oscillator periods of 4 ns windows, to show the start's charge leaving vtune. Each window
-* is moved to a zero of the varactors' current at twice the oscillator frequency, about 1 mA peak,
+* is moved to a zero of the varactors' current at twice the oscillator frequency,
 * because meas avg does not split the end steps and tank zeros left up to 0.1 uA in the average.
 let tank = v(tankp) - v(tankn)
 let trend = vector(6)
