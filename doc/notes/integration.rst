@@ -221,3 +221,107 @@ Settling run judged unlocked at a zero crossing
    feedback period and an added feedback edge, which must not, and a garbled
    list, which must fail. The former count judged both crossing cases not
    locked. In run ``lock_r17`` no slip was found at any corner.
+
+Static phase error
+------------------
+
+In lock the pump must net, over each reference period, the DC current that the
+other loads draw from vtune, and the detector must answer its two input edges
+at the same moment. The static phase error (the fb edge less the ref edge at
+the IP's ports, as the ``lock`` bench reports it) is therefore the sum of the
+pump's own offset, the offsets that the loads' currents stand for at the pump
+current, and the difference in the times at which the detector answers the two
+edges. Each share was run on its own at tt, at the lock point of the ``lock``
+bench's fit in CI run 11 (band 9, vtune 0.5208 V), with ``signoff sim
+signoff/alcove.toml BENCH --corner tt`` on commit 16bdc97. All figures come
+from the schematic. Currents are converted at 257 µA, the pump current of
+``cp_tb`` at tt between its figures at 0.3 V and 0.6 V, and a current drawn
+from vtune gives a positive error.
+
+==================================================  ====================  ================
+Share                                               Bench                 Error (ps)
+==================================================  ====================  ================
+pump with equal edges, aligned, at the lock point   ``static_edges_tb``   +0.29
+the same, other deck                                ``static_ripple_tb``  -0.43
+varactors' ripple at the pump's output              ``static_ripple_tb``  -0.07, ±0.52
+                                                                          with its phase
+oscillator's vtune current with the ripple          ``static_vco_tb``     +0.46 or -0.36
+vtune monitor's input current with the ripple       ``static_vtmon_tb``   +0.16
+detector's input edges, fb from the TSPC stages     ``static_edges_tb``   -29.38
+whole IP, sum with the pump's +0.29                                       -28.5 to -29.4
+==================================================  ====================  ================
+
+The detector, pump, filter, monitor, bias, oscillator core and TSPC stages of
+these runs are those of commits d2347a6, 325163a and ed2a2f4, whose 600 ns
+transistor runs (``make lock-full``) ended at -30.6, -31.0 and -31.2 ps. Those
+figures are means over the last 20 cycles while the error was still rising, as
+in the settling run below, where 1 to 3 ps of its tail was left, so the shares
+and the full runs agree to within about that. Only the divide-by-two and the
+CML stages ahead of the first TSPC stage have changed since, and the whole IP
+has not been run for 600 ns on the present design.
+
+Detector's input edges
+   The third TSPC stage drives fb through its 1 µm PMOS, so fb rises in 70 ps
+   from 20% to 80% at the detector against 18 ps for the reference through 100
+   Ω. With fb crossing mid-supply 1.9 ps before ref, ``dn`` rose 27.9 ps after
+   ``up`` and the pump netted +1.68 µA, so the loop settles with fb 29.1 ps
+   ahead. A gate answers a slow edge late, because its delay grows with the
+   time its input takes to cross, here at the clock input of the detector's
+   flip-flop. The deck runs the TSPC stages from a 1.92 GHz source and moves
+   the reference onto fb's edge after a first pass. It then takes the error at
+   which the pump would net nothing, which removes the 1.9 ps left.
+
+Model's feedback edge
+   The settling run's fb, the model's tanh edge through its 200 Ω, rises in 20
+   ps and gives -2.28 ps in the same deck, -2.57 ps against equal edges.
+
+Oscillator's vtune current
+   The chain of the ``lock`` bench is fed from the lock point through 1 kΩ
+   into the filter, with 40 fF standing in for the pump and the monitor. vtune
+   then carries 19.8 mV peak to peak at twice the oscillator frequency, close
+   to the 10 mV at 15.36 GHz in the spectrum of the 600 ns run. Over whole
+   periods from 14 to 30 ns the oscillator drew +0.028 µA with the window's
+   ends at zeros of its own current and -0.022 µA with its ends at zeros of
+   the tank voltage. With vtune held by the source (``--at feed=1m``) it drew
+   -0.004 and -0.015 µA. Windows of 4 ns from 6 ns scatter by about 0.1 µA in
+   both runs. That is the charge which the drifting amplitude of the
+   varactors' current at twice the frequency leaves in any window, so the
+   oscillator's share lies within about ±0.5 ps with or without the ripple.
+
+Ripple at the pump
+   The slice of ``offset_tb`` at the lock point, with 10 mV at 15.36 GHz on
+   vout through 20 Ω, locked to the reference at three phases 90° apart,
+   netted 0.004 µA more on average than without the ripple, and the part that
+   follows the ripple's phase reached 0.032 µA. The ripple at the pump's
+   output is not a cause, so no filter between vtune and the varactors was
+   tried. The two decks' figures for the pump alone differ by 0.044 µA, the
+   size of the period-to-period spread of the pump's net current after its
+   first cycle (``doc/notes/pump.rst``).
+
+vtune monitor
+   The monitor draws -1.4 pA at its operating point, and 9.65 and 9.60 nA with
+   10 mV of ripple on its input in windows from 8 and 18 ns. A linear 70 fF
+   capacitor on the same feed reads 0.8 nA.
+
+Settling run
+   The settling run's fb is the model's edge (-2.28 ps with the pump), and its
+   oscillator draws the fit's current, -0.0519 µA plus 2.67 µA/V times the
+   offset from the fit's vtune, or -0.12 µA at its final vtune of 0.5206 V
+   (-1.95 ps). Its monitor sees no ripple. The sum, -4.2 ps, compares with the
+   -6.87 ps printed in CI run 11, whose error was still rising by 0.05 ps a
+   cycle over its last 20 cycles. An exponential fitted outside the bench to
+   that run's cycle errors from 350 ns (τ 228 ns, near R1·C1) ends at -3.8 ps,
+   and from 250 ns at -4.9 ps. The model lacks the -29 ps of the TSPC edge.
+   Its fitted vtune current is most likely the start's charge leaving vtune,
+   because it moves with the fit's warm-up (see the lock bench's CPU time
+   above) and the chain runs show no steady current beyond ±0.03 µA from 14
+   ns.
+
+Buffered feedback edge
+   ``static_buffer_tb`` (on commit da28413) puts a kit buffer after the third
+   TSPC stage to drive the fb port, and takes one period where the other decks
+   take two. With ``sg13g2_buf_2`` fb rises in 36 ps and the error is -13.3
+   ps, and with ``sg13g2_buf_8`` in 20 ps and -3.6 ps. A ``sg13g2_buf_2`` at
+   each detector input, with the ports as they are, gives -30.0 ps, because
+   the buffer on fb answers the slow edge late just as the flip-flop did. The
+   feedback divider's output stage is not changed here.
