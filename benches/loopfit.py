@@ -334,17 +334,17 @@ def table(index, values):
     return f"pwl(v({index}), {pairs})"
 
 
-def bridged(points, label, numbers):
+def bridged(points, label, analog):
     """Points with BRIDGE interpolated ones between every two whose label differs, labelled "between".
 
-    A control that jumps between points sends the solver into gmin stepping, a second or more each.
+    An input that jumps between points sends the solver into gmin stepping.
     """
     out = [points[0]]
     for before, after in zip(points, points[1:]):
         if before[label] != after[label]:
             for step in range(1, BRIDGE + 1):
                 share = step / (BRIDGE + 1)
-                middle = {key: before[key] + share * (after[key] - before[key]) for key in numbers}
+                middle = {key: before[key] + share * (after[key] - before[key]) for key in analog}
                 out.append(middle | {label: "between"})
         out.append(after)
     return out
@@ -369,7 +369,6 @@ def sweep_plan(vdd, lock_vtune):
             pump += [setting(side, gain, value) for value in vout]
     offsets = np.arange(-PRESET_SPAN, PRESET_SPAN + PRESET_STEP / 2, PRESET_STEP)
     pump += [setting("preset", 1, value, from_vmid=1) for value in offsets]
-    pump = bridged(pump, "side", ("up", "dn", "gain1", "gain0", "preset", "vout", "from_vmid"))
 
     # each comparator across its ladder tap, up and then down; below the tap less the span its output
     # is set low whatever came before, and above the tap plus the span it is set high
@@ -439,7 +438,7 @@ def static_deck(corner, lock_vtune):
     lines += [f"xw_{name} {name} 0 cparasitic C=3f" for name in ("up", "upb", "dn", "dnb")]
     lines += [f"vout vout 0 {lock_vtune:.6f}", "xcp up upb dn dnb vout ibias_cp en preset vmid gain1 gain0 vdd 0 cp"]
     probes = ["v(ref)", "v(up)", "v(dn)", "i(vout)"]
-    return "\n".join(lines + control(stop, probes, STATIC_STEP)) + "\n", stop
+    return "\n".join(lines + control(stop, probes, STATIC_STEP)) + "\n"
 
 
 def filter_deck(corner, lock_vtune):
@@ -645,8 +644,7 @@ def measure_all(corner):
 
     # detector and pump together
     folder = corner.folder / "static"
-    deck, stop = static_deck(corner, lock)
-    runs("static", run, deck, folder, "static")
+    runs("static", run, static_deck(corner, lock), folder, "static")
     table = waveform.read_table(folder / "wave.txt")
     time = table["time"]
     ref = edges_of.crossings(time, table["v(ref)"], vdd / 2)
@@ -702,9 +700,9 @@ def measure_all(corner):
         "and preset low, en high, vtune held at lock_vtune")
 
     # divide-by-two trims
-    name = corner.name if corner.name in DIVIDER_TABLE else None
-    if name is None:
-        raise SimulationError(f"no divide-by-two table for corner {corner.name!r}")
+    name = corner.name
+    if name not in DIVIDER_TABLE:
+        raise SimulationError(f"no divide-by-two table for corner {name!r}")
     divider = DIVIDER_TABLE[name]
     low, centre, high = divider["iq"]
     assumption = (f"assumption, not run here: div2_tb.sp at {name} in the divide-by-two notes (schematic, commit "
