@@ -493,3 +493,17 @@ cml2cmos edge search
    The first cml2cmos_tb with edge figures gave a fall time of -446 ps at ss,
    because the window opened between the two crossings of one edge. Each
    edge is now searched from the end of the edge before.
+
+Slow fb edge at the detector
+   The loop settled with fb about 29 ps ahead of ref in the 600 ns transistor
+   runs, while the pump alone gives under 2.5 ps. The third TSPC stage drove
+   fb through its 1 um PMOS, so fb rose in 70 ps against 18 ps for the
+   reference, and the detector's flip-flop answered it about 28 ps late
+   (``static_edges_tb`` at tt on commit 16bdc97, -29.38 ps, integration
+   notes). A kit ``sg13g2_buf_8`` now drives fb from the third stage, which
+   gives a 20.7 ps edge and -3.61 ps (``static_edges_tb`` at tt on commit
+   0249433). The buffer adds 46 to 81 ps to the release latency
+   (``fbdiv_release_tb`` on 0249433: 455 to 943, 728 to 1217 and 248 to
+   739 ps at tt, ss and ff) and raises ``fbdiv_tb``'s delay at tt from 297
+   to 369 ps. The figures in the tables above come from the runs named there,
+   before the buffer.

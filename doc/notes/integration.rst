@@ -249,6 +249,7 @@ oscillator's vtune current with the ripple          ``static_vco_tb``     +0.46 
 vtune monitor's input current with the ripple       ``static_vtmon_tb``   +0.16
 detector's input edges, fb from the TSPC stages     ``static_edges_tb``   -29.38
 whole IP, sum with the pump's +0.29                                       -28.5 to -29.4
+input edges with fb buffered (commit 0249433)       ``static_edges_tb``   -3.90
 ==================================================  ====================  ================
 
 The detector, pump, filter, monitor, bias, oscillator core and TSPC stages of
@@ -323,5 +324,15 @@ Buffered feedback edge
    take two. With ``sg13g2_buf_2`` fb rises in 36 ps and the error is -13.3
    ps, and with ``sg13g2_buf_8`` in 20 ps and -3.6 ps. A ``sg13g2_buf_2`` at
    each detector input, with the ports as they are, gives -30.0 ps, because
-   the buffer on fb answers the slow edge late just as the flip-flop did. The
-   feedback divider's output stage is not changed here.
+   the buffer on fb answers the slow edge late just as the flip-flop did.
+
+Feedback divider with its buffer
+   Since commit 0249433 a kit ``sg13g2_buf_8`` behind the third TSPC stage
+   drives fb (``blocks/fbdiv.spice``). ``static_edges_tb`` at tt on that
+   commit gives fb a 20.7 ps edge against 18.3 ps for the reference, an edge
+   share of -3.90 ps and a static error of -3.61 ps with the pump, against
+   -29.38 ps before. ``static_buffer_tb`` was removed with the change, because
+   it put its buffers behind the divider's own. The buffer adds 46 to 81 ps to
+   the release latency (``fbdiv_release_tb`` on 0249433: 455 to 943 ps at tt,
+   728 to 1217 ps at ss and 248 to 739 ps at ff), inside the rows of each
+   corner.
