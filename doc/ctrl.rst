@@ -220,7 +220,10 @@ fast-hot-low    as ff        as ff                0.173           0.080         
 ==============  ===========  ===================  ==============  =============  =======  ============
 
 At every condition the lower end of L sets the bound, and the margin is how far it may fall before e
-reaches 0.3. The upper end may rise by more than 1.5 ns, so a slower logic only shrinks the error. The
+reaches 0.3. The upper end may rise by more than 1.5 ns, so a slower logic only shrinks the error. The kit
+buffer that has driven ``fb`` since commit 0249433 adds 46 to 81 ps to L at tt, ss and ff
+(``fbdiv_release_tb`` on that commit), which only shrinks the error, and the tables keep the runs of
+commit c84ee06. The
 band steps are ``band_step_pct`` of the ``vco`` bench (results table of ``doc/notes/vco.rst``) and K_vco
 is from CI run 6 (README, block testbenches), both schematic. The crossings have no band step or K_vco
 of their own, so those of the nearest corner are used. With c = 0, W = 448 gives e = 0.298 at
