@@ -24,6 +24,58 @@ LOCK_TIMEOUT_WINDOWS = 16
 
 UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
+# parameters of the loop model, as benches/loopfit.py names them
+PARAMETERS = (["vdd", "vmid", "f_ref", "ratio", "band", "band_a", "band_s", "osc_v0", "osc_f0", "osc_k1", "osc_k2",
+               "osc_k3", "lock_vtune", "kvco", "osc_i0", "osc_i1", "osc_i2", "osc_i3", "osc_cvt", "c_vtune_wire"]
+              + [f"cp_{side}_g{gain}_c{power}" for gain in range(4) for side in ("up", "dn") for power in range(3)]
+              + ["icp", "cp_static_current", "static_current_other", "pfd_reset", "lpf_r", "lpf_c1", "lpf_c2",
+                 "release_latency_min", "release_latency_max", "early_edge", "wake_divide", "leak_powerdown",
+                 "vtmon_hi_rise", "vtmon_hi_fall", "vtmon_lo_fall", "vtmon_lo_rise", "vtmon_delay",
+                 "preset_resistance", "iq_centre_deg", "iq_step_deg", "duty_i_step_pct", "duty_q_step_pct"])
+
+FIT_LINE = re.compile(r"^(\w+) = (\S+)(?:\s+# (.+))?$")
+
+
+def check_params(params):
+    """A missing or non-finite parameter raises; extra keys are allowed."""
+    missing = [key for key in PARAMETERS if key not in params]
+    if missing:
+        raise MeasureError(f"loop model parameters missing: {', '.join(missing)}")
+    bad = [key for key in PARAMETERS if not numpy.isfinite(float(params[key]))]
+    if bad:
+        raise MeasureError(f"loop model parameters not finite: {', '.join(bad)}")
+
+
+def read_fit_log(text):
+    """Parameters and their sources from the `NAME = VALUE  # source` lines of a loopfit printout.
+
+    The CPU-time lines (`*_cpu_s`, no source) are skipped; any other line, a value that is not a
+    number, a parameter without a source or one given twice raises.
+    """
+    params, sources = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        found = FIT_LINE.match(line.strip())
+        if not found:
+            raise MeasureError(f"line {number}: unparsed {line.strip()!r}")
+        name, value, source = found.groups()
+        try:
+            value = float(value)
+        except ValueError:
+            raise MeasureError(f"line {number}: {name} = {value!r} is not a number") from None
+        if name.endswith("_cpu_s") and source is None:
+            continue
+        if source is None:
+            raise MeasureError(f"line {number}: {name} has no source")
+        if name in params:
+            raise MeasureError(f"line {number}: {name} given twice")
+        params[name] = value
+        sources[name] = source
+    if not params:
+        raise MeasureError("no parameters in the printout")
+    return params, sources
+
 
 def read_vcd(path):
     """Value changes of an ngspice eprvcd file: {name: [(time_s, level), ...]}, levels as '0', '1', 'x', 'z'."""
@@ -75,6 +127,15 @@ def level_at(changes, name, time):
             break
         level = value
     return level
+
+
+def held(changes, name, level, start, end):
+    """Whether a recorded signal is at `level` from `start` to `end` with no change between."""
+    if not start < end:
+        raise MeasureError(f"empty interval {start:g} to {end:g} s")
+    if level_at(changes, name, start) != level:
+        return False
+    return all(value == level for when, value in changes[name] if start < when <= end)
 
 
 def bus_value(changes, names, time):

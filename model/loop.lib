@@ -125,3 +125,10 @@ adecide [sense] [high] cmp_zero
 aregister high clk null null iq_raw null flop
 aen_gate [iq_raw en] iq_out gate_and
 .ends iqdet
+
+* oscillator start: it runs, divides and loads vtune `delay` after vco_en rises, and stops with it
+.subckt wake vco_en running delay=15n
+astart vco_en started start_delay
+.model start_delay d_buffer(rise_delay={delay} fall_delay=1p)
+abridge [started] [running] bridge_out
+.ends wake

@@ -23,13 +23,15 @@ module alcove_vco(vtune, b4, b3, b2, b1, b0, scale, en, rstb, dev, fbr);
   parameter real band_lock = 9;
   parameter real i0 = 0;
   parameter real i1 = 0;
+  parameter real i2 = 0;
+  parameter real i3 = 0;
   parameter real cvt = 1e-15;
   parameter real tau_clear = 2e-9;
   parameter real near = 20e-12;
-  parameter real shrink = 0.35;
+  parameter real shrink = 0.9;
   parameter real past = 0.05e-12;
 
-  real code, d, clipped, f_lock, slope_clipped, f_osc, running, released, rate, psi, fraction, left, step;
+  real code, d, clipped, f_lock, slope_clipped, f_osc, load, load_slope, running, released, rate, psi, fraction, left, step;
 
   analog begin
     code = 16 * (V(b4) > 0.5) + 8 * (V(b3) > 0.5) + 4 * (V(b2) > 0.5) + 2 * (V(b1) > 0.5) + (V(b0) > 0.5);
@@ -55,18 +57,20 @@ module alcove_vco(vtune, b4, b3, b2, b1, b0, scale, en, rstb, dev, fbr);
       rate = -V(dev) / tau_clear;
     I(dev) <+ 1e-12 * (ddt(V(dev)) - rate);
 
-    // regular edges where the divided phase passes a whole cycle, high for a quarter period
+    // regular edges where the divided phase passes a whole cycle, high for a quarter period, none while stopped
     psi = f_ref * ($abstime - anchor) + released * V(dev) / ratio;
     fraction = psi - floor(psi);
-    V(fbr) <+ fraction < 0.25 ? 1.0 : 0.0;
+    V(fbr) <+ (running && fraction < 0.25) ? 1.0 : 0.0;
 
-    // a time point just past every rising edge, reached in shrinking steps because vtune moves
+    // a time point just past every rising edge, reached in shrinking steps because vtune moves the rate
     left = (1 - fraction) / (f_ref + released * rate / ratio);
     step = left < near ? left + past : shrink * left;
     $bound_step(step);
 
-    // load on vtune while running
-    I(vtune) <+ running * (i0 + i1 * (V(vtune) - v0)) + ddt(cvt * V(vtune));
+    // load on vtune while running, the cubic held straight beyond the window as the curve is
+    load = i0 + clipped * (i1 + clipped * (i2 + clipped * i3));
+    load_slope = i1 + clipped * (2 * i2 + 3 * clipped * i3);
+    I(vtune) <+ running * (load + load_slope * (d - clipped)) + ddt(cvt * V(vtune));
   end
 endmodule
 

@@ -205,10 +205,120 @@ def test_step_gap_broken(model, transistor, step):
         loopsim.step_gap(numpy.array(model, dtype=float), numpy.array(transistor, dtype=float), step)
 
 
+# parameter sets
+
+def test_fit_log_known_answer():
+    params, sources = loopsim.read_fit_log((CASES / "loopsim_fits.log").read_text())
+    assert params == {"vdd": 1.14, "band": 12.0, "osc_k1": 3.77981e8, "osc_i0": -1.16861e-7}
+    assert sources["osc_i0"] == "fit run 'fit': chain in band 12, current at the staircase's start"
+
+
+@pytest.mark.parametrize("name", ["loopsim_fits_garbled.log", "loopsim_fits_no_source.log", "loopsim_fits_twice.log",
+                                  "loopsim_fits_not_number.log"])
+def test_fit_log_broken(name):
+    with pytest.raises(MeasureError):
+        loopsim.read_fit_log((CASES / name).read_text())
+
+
+def test_fit_log_empty():
+    with pytest.raises(MeasureError):
+        loopsim.read_fit_log("\n")
+
+
+def corner_params(corner="tt"):
+    return json.loads((CASES / f"loopsim_params_{corner}.json").read_text())["params"]
+
+
+def test_params_complete_and_missing():
+    params = corner_params()
+    loopsim.check_params(params)
+    del params["wake_divide"]
+    with pytest.raises(MeasureError, match="wake_divide"):
+        loopsim.check_params(params)
+    params = corner_params() | {"osc_i3": float("nan")}
+    with pytest.raises(MeasureError, match="osc_i3"):
+        loopsim.check_params(params)
+
+
+def fit_log_of(params, leave_out=()):
+    return "\n".join(f"{key} = {value!r}  # run of {key}" for key, value in params.items() if key not in leave_out)
+
+
+def test_generator_placeholders():
+    sys.path.insert(0, str(CASES))
+    generator = pytest.importorskip("loopsim_params")
+    params = corner_params()
+    data = generator.parameter_set(fit_log_of(params, ("osc_i2", "osc_i3", "vtmon_delay")), "run 1")
+    assert data["params"]["vtmon_delay"] == 50e-9
+    assert data["params"]["osc_i2"] == 0.0 and data["params"]["osc_i3"] == 0.0
+    assert "not fitted yet" in data["sources"]["osc_i2"]
+    assert data["sources"]["osc_k1"] == "run of osc_k1 (run 1)"
+    assert "osc_i2, osc_i3, vtmon_delay" in data["note"]
+    fitted = generator.parameter_set(fit_log_of(params | {"osc_i2": 2e-6, "vtmon_delay": 30e-9}), "run 2")
+    assert fitted["params"]["osc_i2"] == 2e-6 and fitted["params"]["vtmon_delay"] == 30e-9
+    assert "placeholders" not in fitted["note"]
+    with pytest.raises(MeasureError, match="lpf_r"):
+        generator.parameter_set(fit_log_of(params, ("lpf_r",)), "run 3")
+
+
+# power-down and wake-up
+
+def test_held_known_answer():
+    changes = {"preset": [(0.0, "0"), (1 * US, "1"), (3 * US, "0")]}
+    assert loopsim.held(changes, "preset", "1", 1 * US, 2.9 * US)
+    assert not loopsim.held(changes, "preset", "1", 0.9 * US, 2.9 * US)
+    assert not loopsim.held(changes, "preset", "1", 1.1 * US, 3.1 * US)
+    with pytest.raises(MeasureError):
+        loopsim.held(changes, "preset", "1", 2 * US, 1 * US)
+    with pytest.raises(MeasureError):
+        loopsim.held(changes, "vco_en", "1", 1 * US, 2 * US)
+
+
+def test_floating_droop():
+    bench = pytest.importorskip("loopsim")
+    params = {"lpf_c1": 20e-12, "lpf_c2": 1e-12, "c_vtune_wire": 0.5e-12, "osc_cvt": 0.5e-12, "leak_powerdown": 1e-9}
+    # 1 nA for 2 us on 22 pF
+    assert bench.floating_droop(params, 2 * US) == pytest.approx(2e-15 / 22e-12)
+    assert bench.floating_droop(params | {"leak_powerdown": -3e-9}, 2 * US) == pytest.approx(-3 * 2e-15 / 22e-12)
+
+
+# the lock band's curve
+
+def straight_band(**changes):
+    return {"vdd": 1.2, "osc_v0": 0.6, "osc_f0": 7.68e9, "osc_k1": 300e6, "osc_k2": 0.0, "osc_k3": 0.0,
+            "band": 9, "band_a": 1.5e-20, "band_s": 2e-22} | changes
+
+
+def test_band_vtune_known_answer():
+    bench = pytest.importorskip("loopsim")
+    assert bench.band_vtune(straight_band(), 9, 7.71e9) == pytest.approx(0.7, abs=1e-9)
+    assert bench.band_vtune(straight_band(), 9, 7.62e9) == pytest.approx(0.4, abs=1e-9)
+    # band 8 runs faster, so the same frequency needs a lower vtune
+    slower = bench.band_frequency(straight_band(), 8, 0.6)
+    assert bench.band_vtune(straight_band(), 8, slower) == pytest.approx(0.6, abs=1e-9)
+    assert bench.band_vtune(straight_band(), 8, 7.68e9) < 0.6
+
+
+def test_band_vtune_out_of_reach():
+    bench = pytest.importorskip("loopsim")
+    from alcove.ngspice import SimulationError
+    with pytest.raises(SimulationError):
+        bench.band_vtune(straight_band(), 9, 8.5e9)
+
+
 # the decks themselves
 
 def development_params():
-    return json.loads((CASES / "loopsim_params_tt.json").read_text())["params"]
+    return corner_params("tt")
+
+
+def test_deck_needs_every_parameter(tmp_path):
+    bench = pytest.importorskip("loopsim")
+    params = development_params()
+    del params["vtmon_delay"]
+    with pytest.raises(MeasureError, match="vtmon_delay"):
+        bench.step_run(params, {"vtune": 0.52, "mid": 0.52}, 100 * PS, 20, tmp_path)
+    assert not (tmp_path / "step.sp").exists()
 
 
 @pytest.mark.skipif(shutil.which("openvaf") is None, reason="openvaf missing")
