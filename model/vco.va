@@ -67,7 +67,7 @@ module alcove_vco(vtune, b4, b3, b2, b1, b0, scale, en, rstb, dev, fbr);
     step = left < near ? left + past : shrink * left;
     $bound_step(step);
 
-    // load on vtune while running, the cubic held straight beyond the window as the curve is
+    // load on vtune while running, straight beyond the window like the curve
     load = i0 + clipped * (i1 + clipped * (i2 + clipped * i3));
     load_slope = i1 + clipped * (2 * i2 + 3 * clipped * i3);
     I(vtune) <+ running * (load + load_slope * (d - clipped)) + ddt(cvt * V(vtune));
