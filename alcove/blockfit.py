@@ -302,3 +302,68 @@ def wire_capacitance(text, subcircuit, net):
     if not found:
         raise FitError(f"no wire load on {net} in {subcircuit}")
     return total
+
+
+def alignment_shift(ref_edges, fb_edges, after):
+    """How far ref must move to cross with the first fb edge at or after `after`: that edge less the nearest ref edge."""
+    ref, fb = (numpy.asarray(edges, dtype=float) for edges in (ref_edges, fb_edges))
+    for name, edges in (("ref", ref), ("fb", fb)):
+        if edges.ndim != 1 or not numpy.isfinite(edges).all() or (numpy.diff(edges) <= 0).any():
+            raise FitError(f"{name} edges must be finite and increasing")
+    later = fb[fb >= after]
+    if later.size == 0 or ref.size == 0:
+        raise FitError(f"no fb edge after {after:g} s or no ref edge")
+    target = later[0]
+    return float(target - ref[numpy.argmin(numpy.abs(ref - target))]), float(target)
+
+
+def step_delay(time, output, at, level, rising):
+    """Time from an input step at `at` to the output's first crossing of `level` in the given direction after it."""
+    try:
+        found = crossings(time, output, level, rising=rising)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
+    found = found[found > at]
+    if found.size == 0:
+        raise FitError(f"the output does not {'rise' if rising else 'fall'} through {level:g} after {at:g} s")
+    return float(found[0] - at)
+
+
+def over_bound(rose, cycles, bound):
+    """Cycles beyond the bound for the fail flag, at most 0 when it rose in time; the whole bound when it never rose."""
+    if not bound > 0:
+        raise FitError("the bound must be positive")
+    if not rose:
+        return float(bound)
+    if not 0 <= cycles:
+        raise FitError(f"the fail flag rose at {cycles:g} cycles")
+    return float(cycles - bound)
+
+
+def subcircuits(text, names):
+    """The .subckt ... .ends text of each name, in the order asked; a name not defined in text raises."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            current = words[1] if words[1] in names and words[1] not in found else None
+            if current:
+                found[current] = []
+        if current:
+            found[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"no subcircuit {', '.join(missing)}")
+    unclosed = [name for name in names if found[name][-1].split()[0].lower() != ".ends"]
+    if unclosed:
+        raise FitError(f"subcircuit {', '.join(unclosed)} has no .ends")
+    return "\n".join("\n".join(found[name]) for name in names) + "\n"
+
+
+def placed_kit_cells(text):
+    """Names of the kit's standard cells placed by instances in a netlist's text."""
+    return sorted({word for line in text.splitlines() if line[:1].lower() == "x"
+                   for word in line.split()[1:] if re.fullmatch(r"sg13g2_[a-z0-9_]+", word)})

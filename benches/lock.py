@@ -3,9 +3,11 @@
 
 The whole 600 ns on transistors takes longer than CI allows, so by default two runs stand in for it:
 ten reference cycles of the whole IP on transistors, and a settling run from the same state in which
-the oscillator and feedback dividers are a behavioural model fitted at this corner. With --full the
-600 ns run is made on transistors alone. With --model it prints the loop model's parameters from the
-block runs of loopfit.py, each with the run that made it.
+the oscillator and feedback dividers are a behavioural model fitted at this corner. The block runs of
+loopfit.py come first, and the behavioural loop is run from the ten cycles' state against them. With
+--full the 600 ns run is made on transistors alone. With --model it prints the loop model's
+parameters from the block runs, each with the run that made it, the linear model's figures and those
+of the behavioural loop's runs.
 """
 
 import sys
@@ -15,11 +17,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from alcove import loopcheck, measure, waveform  # noqa: E402
+from alcove import blockfit, loopcheck, loopmodel, loopsim, measure, waveform  # noqa: E402
 from alcove.ngspice import ROOT, Corner, SimulationError, run  # noqa: E402
 from benches import loopfit  # noqa: E402
+from benches import loopsim as behaviour  # noqa: E402
 from benches.loopfit import (  # noqa: E402
-    chain_deck, choose_band, common, control, cpu_seconds, fit, frequency_between, reference, step_source, tank_edges,
+    chain_deck, choose_band, common, control, cpu_seconds, fit, frequency_between, includes, reference, step_source,
+    tank_edges,
 )
 
 F_REF = loopfit.F_REF
@@ -70,7 +74,7 @@ FEEDBACK_NODES = loopfit.FEEDBACK_NODES
 
 def whole_ip(corner, band, vtune, *, stop, probes, ref_first, pfd_on, title, start=0.0):
     """The IP with its mixer load; vtune and the filter's inner node start at the preset."""
-    lines = [title, corner.includes(), ""]
+    lines = [title, includes(corner), ""]
     lines += common(corner, band)
     lines += step_source("pfd_en", corner.vdd, pfd_on, rising=True)
     lines += reference(corner.vdd, ref_first)
@@ -103,8 +107,11 @@ def settling_deck(corner, vtune, found, start, *, first, step, pfd_on, stop):
     vdd = corner.vdd
     k2, k1, f0 = found["curve"] / RATIO
     slope, offset = found["current"]
+
+    # the fitted capacitance holds the chain's own wire on vtune, which this deck places as xw_vtune
+    cvt = found["capacitance"] - loopfit.vtune_wire()
     codes = {"en": 1, "preset": 0, "gain1": int(GAIN[0]), "gain0": int(GAIN[1])}
-    lines = ["settling run, behavioural oscillator and dividers", corner.includes(blocks=[]),
+    lines = ["settling run, behavioural oscillator and dividers", includes(corner, []),
              f'.include "{ROOT / "benches" / "fbchain.spice"}"', "", "vsupply vdd 0 {vdd}"]
     lines += [f"r_{name} {name} {'vdd' if level else '0'} 1k" for name, level in codes.items()]
 
@@ -122,7 +129,7 @@ def settling_deck(corner, vtune, found, start, *, first, step, pfd_on, stop):
               "xlpf vtune 0 lpf",
               "xvtmon vtune vmid hi lo ibias_vtmon en vdd 0 vtmon",
               f"xchain vtune fb vdd 0 fbchain f0={f0:.6e} v0={vtune:.6f} k1={k1:.6e} k2={k2:.6e} "
-              f"i0={offset:.6e} i1={slope:.6e} cvt={found['capacitance']:.6e} t0={delay:.6e}"]
+              f"i0={offset:.6e} i1={slope:.6e} cvt={cvt:.6e} t0={delay:.6e}"]
 
     # the bias outputs that feed no block here sink into the diodes that the blocks would be
     for name in ("vco", "div2", "bufi", "bufq", "cmldiv", "cmldum", "c2c", "iqdet"):
@@ -230,6 +237,79 @@ def supply_power(corner, table, start, end):
     return current * corner.vdd * 1e3
 
 
+BLOCK_RUNS = "the block runs of loopfit.py at this corner"
+
+
+def linear_figures(params):
+    """The linear model's figures, with the oscillator's conductance taken at the lock point."""
+    at_lock = params["lock_vtune"] - params["osc_v0"]
+    conductance = blockfit.slope([params[f"osc_i{power}"] for power in range(4)], at_lock)
+    found = loopmodel.figures(params | {"osc_i1": conductance})
+    return found, conductance
+
+
+def print_figures(figures, source, prefix, kept=()):
+    """NAME = VALUE lines of every finite number in figures, each with its source.
+
+    Names get the prefix unless they start with it or with one of `kept`.
+    """
+    for key, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            continue
+        name = key if key.startswith((prefix, *kept)) else prefix + key
+        print(f"{name} = {value:.6g}  # {source}")
+
+
+def model_bench(corner, started):
+    """Block runs, the linear model and the behavioural loop's runs, each figure with the runs that fed it."""
+    params, sources, _, runs = loopfit.measure_all(corner)
+    for line in loopfit.model_lines(params, sources):
+        print(line)
+    for name, seconds in runs.items():
+        print(f"fit_{name}_cpu_s = {seconds:.1f}")
+    print(f"fit_cpu_s = {cpu_seconds() - started:.0f}")
+
+    linear, conductance = linear_figures(params)
+    source = (f"linear model (alcove/loopmodel.py) from {BLOCK_RUNS}: icp from 'sweeps', kvco and osc_cvt from 'fit', "
+              f"lpf from 'filter', the oscillator's conductance from 'fit' at lock_vtune")
+    print(f"osc_conductance_lock = {conductance:.6g}  # fit run 'fit': slope of the oscillator's vtune current at lock_vtune")
+    for key, value in linear.items():
+        name = key.replace("_hz", "_mhz")
+        print(f"{name} = {value / 1e6 if key.endswith('_hz') else value:.6g}  # {source}")
+
+    folder = corner.folder / "behaviour"
+    before = cpu_seconds()
+    behaviour.build_ctrl(folder / "ctrl")
+    print(f"ctrl_build_cpu_s = {cpu_seconds() - before:.1f}")
+    fed = f"behavioural loop (benches/loopsim.py) with ctrl in Verilator, from {BLOCK_RUNS}"
+
+    cold = behaviour.cold_start(params, folder / "cold", with_relock=True)
+    if not np.isfinite(cold["relock_us"]):
+        # the error never stays within the band to the end of the run, so the run's length after the
+        # wake is printed as a lower bound, which fails the row as the infinite time would
+        cold["relock_us"] = behaviour.AFTER_WAKE * 1e6
+        cold["relock_within_run"] = 0
+    else:
+        cold["relock_within_run"] = 1
+    cold["status_fail"] = int(str(cold["status_fail"]) == "1")
+    print_figures(cold, fed + ", cold start and a relock after a power-down in one run", "cold_", kept=("relock_",))
+
+    fail = behaviour.failing_calibration(params, folder / "fail")
+    fail["fail_bound_cycles"] = fail.pop("bound_cycles")
+    fail["fail_cycles_over_bound"] = blockfit.over_bound(fail["fail_rose"], fail["fail_cycles"],
+                                                         fail["fail_bound_cycles"])
+    print_figures(fail, fed + ", a target above every band", "fail_")
+
+    if corner.name == "ss":
+        centre = behaviour.centring_case(params, folder / "centre")
+        centre["band_changes"] = len(centre.pop("band_steps")) - 1
+        centre["entered"] = int(centre.get("vtune_before_v") is not None)
+        centre["fail"] = int(str(centre["fail"]) == "1")
+        print_figures(centre, fed + ", lock point a band step from the band's centre", "centre_")
+    print(f"behaviour_cpu_s = {cpu_seconds() - before:.0f}")
+    print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
+
+
 def main(argv):
     corner = Corner()
     started = cpu_seconds()
@@ -237,15 +317,19 @@ def main(argv):
     # every parameter of the loop model with the run that made it; signoff reads "name = number" and
     # passes over what follows the number, so the source can stand on the same line
     if "--model" in argv:
-        params, sources, _, runs = loopfit.measure_all(corner)
+        model_bench(corner, started)
+        return
+
+    alone = {"--hold", "--held", "--full"} & set(argv)
+    if alone:
+        band, vtune = choose_band(corner)
+    else:
+        params, sources, found, runs = loopfit.measure_all(corner)
+        band, vtune = int(params["band"]), params["osc_v0"]
         for line in loopfit.model_lines(params, sources):
             print(line)
         for name, seconds in runs.items():
             print(f"fit_{name}_cpu_s = {seconds:.1f}")
-        print(f"fit_cpu_s = {cpu_seconds() - started:.0f}")
-        return
-
-    band, vtune = choose_band(corner)
     if "--hold" in argv:
         starts, frequency, level, settled = hold_run(corner, band, vtune)
         print(f"band_code = {band}")
@@ -257,7 +341,8 @@ def main(argv):
         print(f"hold_change_after_settled_mhz = {np.ptp(frequency[starts >= settled]) / 1e6:.3f}")
         print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
         return
-    found = fit(corner, band, vtune)
+    if alone:
+        found = fit(corner, band, vtune)
     kvco = found["curve"][1]
     print(f"band_code = {band}")
     print(f"vtune_fit_v = {vtune:.4f}")
@@ -360,6 +445,21 @@ def main(argv):
                                       settle["cycle_vtune"])
     print(f"cycles_error_gap_ps = {gap * 1e12:.2f}")
     print(f"cycles_vtune_gap_mv = {vtune_gap * 1e3:.2f}")
+
+    # the behavioural loop from the ten cycles' own state and first error, against their errors
+    before = cpu_seconds()
+    start = state | {"frequency": frequency}
+    model = behaviour.step_run(params, start, verdict["first_error"], CHECK_CYCLES, corner.folder / "step")
+    signed, cycle = loopsim.step_gap(model["errors"], errors, STEP)
+    source = (f"behavioural loop (benches/loopsim.py step_run) from {BLOCK_RUNS}, against the transistor run "
+              f"'cycles', started from its vtune, filter and oscillator frequency")
+    print(f"model_error_pct = {abs(signed):.3f}  # {source}, largest gap of the {CHECK_CYCLES} phase errors in % of the "
+          f"{STEP * 1e12:.0f} ps step")
+    print(f"model_error_signed_pct = {signed:.3f}  # {source}, model less transistors")
+    print(f"model_error_cycle = {cycle}  # {source}, reference cycle of the largest gap, from 0")
+    print(f"model_first_error_ps = {model['errors'][0] * 1e12:.2f}  # {source}")
+    print(f"model_tenth_error_ps = {model['errors'][CHECK_CYCLES - 1] * 1e12:.2f}  # {source}")
+    print(f"model_step_cpu_s = {cpu_seconds() - before:.1f}")
     print(f"locked = {int(settle['locked'] and verdict['count_ok'] and verdict['sign_ok'])}")
     print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
 

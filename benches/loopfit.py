@@ -4,6 +4,7 @@ Every run is a deck of its own in a sub-folder of the corner's folder, named aft
 `measure(corner)` returns the parameters in SI units and, under the same keys, the run that made each.
 """
 
+import os
 import resource
 import sys
 from pathlib import Path
@@ -13,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from alcove import blockfit, loopcheck, measure as edges_of, waveform  # noqa: E402
-from alcove.ngspice import ROOT, SimulationError, measures, run  # noqa: E402
+from alcove.ngspice import BLOCKS, ROOT, SimulationError, measures, run  # noqa: E402
 
 F_REF = 240e6
 PERIOD = 1 / F_REF
@@ -29,13 +30,13 @@ WARM_UP = 8e-9
 # vtune offsets of the long chain run after the warm-up, each held for LEVEL and measured over its
 # last MEASURE; the order puts time and vtune apart, so that a slow drift of the oscillator can be fitted
 LEVELS = (0.05, -0.05, 0.10, -0.10, 0.0)
-LEVEL = 6e-9
-MEASURE = 3e-9
+LEVEL = 4.5e-9
+MEASURE = 2e-9
 
 # The window's ends come after the staircase, so the figures of the levels near the lock point are
 # those of the staircase alone. The tank follows a step within 1 ns, so shorter levels serve here.
 WINDOW_MARGIN = 0.3
-END_LEVEL = 4e-9
+END_LEVEL = 3.5e-9
 END_MEASURE = 2e-9
 
 # the band runs only choose the band: the tank has its swing by 0.6 ns, and 1.5 ns of it gives the frequency
@@ -74,12 +75,24 @@ MONITOR_SPAN = 0.04
 MONITOR_STEP = 0.001
 BRIDGE = 4
 
-# Static error run: ref and fb aligned into detector and pump at gain 01, the output held at the lock
-# point. 10 ps steps give the same average as 2 ps within 2 nA (offset_tb.sp); four whole periods
-# are averaged from a quiet point half a period after the second edge.
-STATIC_FIRST = 4e-9
-STATIC_PERIODS = 4
+# Static error run: ref through 100 ohm with 30 ps edges, and fb from the feedback divider's TSPC
+# stages and buffer clocked at 1.92 GHz, into detector and pump at gain 01 with the output held at the
+# lock point. A first pass without pump and bias (its operating point costs half as much) finds fb's
+# first steady edge after STATIC_FIRST; the second moves ref onto it at the detector's ports. Single
+# periods of the net current scatter by about 20 nA at 10 ps steps, so three whole periods are averaged
+# from the quiet point half a period after the first aligned edge.
+STATIC_RELEASE = 0.3e-9
+STATIC_FIRST = 1.5e-9
+STATIC_PERIODS = 3
 STATIC_STEP = 10e-12
+STATIC_ALIGNED = 1e-12
+
+# Monitor delay run: the monitor's input steps from 20 mV beyond one threshold of a comparator to 20 mV
+# beyond its other, in turn for each edge of hi and lo, with the outputs into kit inverters as ctrl's inputs
+MONITOR_OVERDRIVE = 0.02
+MONITOR_HOLD = 150e-9
+MONITOR_EDGE = 10e-12
+MONITOR_MAX_STEP = 0.5e-9
 
 # Release run: the CML divider runs free on the I output's levels and the TSPC stages are released by
 # a kit flip-flop on the reference. The reference runs slow by a quarter of an input period a cycle,
@@ -97,6 +110,11 @@ WAKE_STOP = 27e-9
 WAKE_STEP = 5e-12
 WAKE_PERIODS = 20
 
+# The feedback path after the CML divider loads no node of the start-up, so the wake-up run leaves out
+# cml2cmos and the TSPC stages, about a fifth of its CPU; cml2cmos's bias sinks into a diode.
+WAKE_CHAIN = CHAIN - {"xc2c", "xfbdiv"}
+WAKE_EXTRA = ("xdiode_ibias_c2c ibias_c2c ibias_c2c vss vss sg13_lv_nmos w=1u l=0.13u", "rfb_open fb vss 1meg")
+
 # I/Q and duty trim: a run of the divide-by-two with its loads costs about 150 CPU seconds a corner
 # (div2_tb.sp), far beyond this bench's share, so the slopes are taken from that deck's corner table
 # in the divide-by-two notes (schematic, signoff sim on commit daad93d): trim_iq 0, 32 and 63 in
@@ -106,6 +124,32 @@ DIVIDER_TABLE = {
     "ss": {"iq": (4.20, -0.03, -4.18), "duty_i": (46.60, 53.19), "duty_q": (46.60, 53.18)},
     "ff": {"iq": (8.10, -0.03, -7.96), "duty_i": (45.44, 54.24), "duty_q": (45.44, 54.21)},
 }
+
+
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def includes(corner, blocks=BLOCKS):
+    """The corner's includes, and the kit cells that the blocks place but the corner's netlist lacks.
+
+    The bench's cell list names the leaf cells, so a kit cell that only a block places (fbdiv's
+    sg13g2_buf_8) is missing from the netlist; it is copied from the kit's library into kit_cells.spice.
+    """
+    placed = set()
+    for name in blocks:
+        placed.update(blockfit.placed_kit_cells((ROOT / "blocks" / f"{name}.spice").read_text()))
+    defined = corner.netlist.read_text().lower()
+    missing = sorted(name for name in placed if f".subckt {name} " not in defined)
+    text = corner.includes(blocks)
+    if missing:
+        cells = corner.folder / "kit_cells.spice"
+        cells.write_text(blockfit.subcircuits(KIT_LIBRARY.read_text(), missing))
+        text = text.replace(f'.include "{corner.netlist}"', f'.include "{corner.netlist}"\n.include "{cells}"', 1)
+    return text
+
+
+def vtune_wire():
+    return blockfit.wire_capacitance((ROOT / "blocks" / "alcove.spice").read_text(), "alcove", "vtune")
 
 
 def cpu_seconds():
@@ -187,15 +231,15 @@ def common(corner, band):
     return lines
 
 
-def chain_file(corner):
-    chain = corner.folder / "chain.spice"
+def chain_file(corner, name="chain"):
+    chain = corner.folder / f"{name}.spice"
     if not chain.exists():
-        chain.write_text(chain_netlist())
+        chain.write_text(chain_netlist() if name == "chain" else chain_netlist(WAKE_CHAIN, "alcove_wake", WAKE_EXTRA))
     return chain
 
 
 def chain_deck(corner, band, vtune_wave, stop, probes, title):
-    lines = [title, corner.includes(), f'.include "{chain_file(corner)}"', ""]
+    lines = [title, includes(corner), f'.include "{chain_file(corner)}"', ""]
     lines += common(corner, band)
     lines += ["rpfd_en pfd_en 0 1k", "rref ref 0 1k", f"vtune_source vtune 0 {vtune_wave}"]
     lines += [f"xdut {PORTS} alcove_chain"]
@@ -314,6 +358,7 @@ def fit(corner, band, vtune):
     swings = {name: (table[name][last].min(), table[name][last].max()) for name in FEEDBACK_NODES}
 
     cubic, cubic_drift = blockfit.curve_with_drift(offset, np.array(frequency), elapsed, 3)
+    current_cubic, current_drift = blockfit.curve_with_drift(offset, np.array(current), elapsed, 3)
     low, high = (level - vtune for level in ends_of_window)
     model_offset = blockfit.crossing_offset(cubic, F_VCO, low, high)
     return {"curve": np.array([quadratic, linear, constant]), "drift": drift, "current": leak[:2], "swings": swings,
@@ -321,7 +366,8 @@ def fit(corner, band, vtune):
             "capacitance": float(np.median(charges)), "fb": fb, "warm_frequency": frequency[0],
             "levels": np.array(levels), "frequencies": np.array(frequency), "currents": np.array(current),
             "cubic": cubic, "cubic_drift": cubic_drift, "model_lock_vtune": vtune + model_offset,
-            "kvco": blockfit.slope(cubic, model_offset)}
+            "kvco": blockfit.slope(cubic, model_offset), "current_cubic": current_cubic,
+            "current_drift": current_drift}
 
 
 def table(index, values):
@@ -363,10 +409,12 @@ def sweep_plan(vdd, lock_vtune):
 
     # the first point holds both at the lock point with the pump idle
     pump = [setting("idle", 1, lock_vtune)]
+    # up runs upwards and dn back down, so each change of setting comes at an unchanged vout; a jump
+    # of 0.6 V in vout with the change stopped the sweep at tt
     vout = np.arange(WINDOW_MARGIN, vdd - WINDOW_MARGIN + SWEEP_STEP / 2, SWEEP_STEP)
     for gain in range(4):
-        for side in ("up", "dn"):
-            pump += [setting(side, gain, value) for value in vout]
+        pump += [setting("up", gain, value) for value in vout]
+        pump += [setting("dn", gain, value) for value in vout[::-1]]
     offsets = np.arange(-PRESET_SPAN, PRESET_SPAN + PRESET_STEP / 2, PRESET_STEP)
     pump += [setting("preset", 1, value, from_vmid=1) for value in offsets]
 
@@ -400,7 +448,7 @@ def sweep_deck(corner, lock_vtune):
     def column(points, key):
         return [point[key] for point in points]
 
-    lines = ["block sweeps: pump currents, preset, vtune monitor", corner.includes(blocks=[]), "",
+    lines = ["block sweeps: pump currents, preset, vtune monitor", includes(corner, []), "",
              f"vsupply vdd 0 {vdd}", "r_en en vdd 1k", "vindex index 0 0"]
     lines += bias_block({"cp", "vtmon"})
     lines += control_line("up", column(pump, "up")) + control_line("upb", [1 - level for level in column(pump, "up")])
@@ -417,32 +465,115 @@ def sweep_deck(corner, lock_vtune):
               "vmonitor monitor monitor_drive 0",
               "xvtmon monitor vmid hi lo ibias_vtmon en vdd 0 vtmon",
               "xload_hi hi_load hi vdd 0 sg13g2_inv_1", "xload_lo lo_load lo vdd 0 sg13g2_inv_1"]
-    steps = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # A comparator's switch is a fold of the DC solution, where Newton can need more than the default
+    # 50 iterations: at ff the sweep stopped there, and 200 let it through.
+    steps = [".options itl2=200", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"dc vindex 0 {count - 1} 1",
              "wrdata sweep.txt i(vout) v(vout) i(vmonitor) v(monitor) v(hi) v(lo) v(vmid)", ".endc", ".end"]
     return "\n".join(lines + steps) + "\n", pump[:count], monitor[:count]
 
 
-def static_deck(corner, lock_vtune):
-    """Detector and pump with ref and fb aligned, each through 100 ohm, the pump's output held at the lock point."""
+def static_deck(corner, lock_vtune, first, enable, stop, pump=True):
+    """Detector and pump with ref through 100 ohm and fb from the feedback divider, the pump's output held at the lock point."""
     vdd = corner.vdd
-    stop = STATIC_FIRST + (STATIC_PERIODS + 2.5) * PERIOD
-    lines = ["static error: ref and fb aligned into detector and pump", corner.includes(blocks=[]), "",
-             f"vsupply vdd 0 {vdd}", "r_en en vdd 1k", "r_gain1 gain1 0 1k", "r_gain0 gain0 vdd 1k",
-             "r_preset preset 0 1k"]
-    lines += bias_block({"cp"})
-    lines += step_source("pfd_en", vdd, STATIC_FIRST - PERIOD / 2, rising=True)
-    lines += reference(vdd, STATIC_FIRST) + reference(vdd, STATIC_FIRST, name="fb")
-    lines += ["xw_ref ref 0 cparasitic C=10f", "xw_fb fb 0 cparasitic C=10f",
+
+    # the TSPC stages divide by eight
+    clock = PERIOD / 8
+    lines = ["static error: ref and the divider's fb into detector and pump", includes(corner, ["fbdiv", "refdiv"]),
+             "", f"vsupply vdd 0 {vdd}", "r_en en vdd 1k"]
+    lines += step_source("pfd_en", vdd, enable, rising=True)
+    lines += step_source("fb_rstb", vdd, STATIC_RELEASE, rising=True)
+    lines += reference(vdd, first)
+    lines += [f"vclock clock_drive 0 pulse(0 {vdd} 0 30p 30p {clock / 2 - 30e-12} {clock})",
+              "rclock clock_drive f2cmos 100", "xw_f2c f2cmos 0 cparasitic C=5f",
+              "xfbdiv f2cmos fb fb_rstb vdd 0 fbdiv", "xrefdiv ref clk en vdd 0 refdiv",
+              "xw_ref ref 0 cparasitic C=10f", "xw_fb fb 0 cparasitic C=10f", "xw_clk clk 0 cparasitic C=20f",
               "xpfd ref fb up upb dn dnb pfd_en vdd 0 pfd"]
     lines += [f"xw_{name} {name} 0 cparasitic C=3f" for name in ("up", "upb", "dn", "dnb")]
-    lines += [f"vout vout 0 {lock_vtune:.6f}", "xcp up upb dn dnb vout ibias_cp en preset vmid gain1 gain0 vdd 0 cp"]
-    probes = ["v(ref)", "v(up)", "v(dn)", "i(vout)"]
+    probes = ["v(ref)", "v(fb)"]
+    if pump:
+        lines += ["r_gain1 gain1 0 1k", "r_gain0 gain0 vdd 1k", "r_preset preset 0 1k"] + bias_block({"cp"})
+        lines += [f"vout vout 0 {lock_vtune:.6f}", "xcp up upb dn dnb vout ibias_cp en preset vmid gain1 gain0 vdd 0 cp"]
+        probes += ["v(up)", "v(dn)", "i(vout)"]
     return "\n".join(lines + control(stop, probes, STATIC_STEP)) + "\n"
 
 
+def static_run(corner, lock_vtune):
+    """Net pump current, reset width and fb's 20-80% edge with ref aligned to the divider's fb at mid-supply."""
+    vdd = corner.vdd
+    folder = corner.folder / "static_edges"
+    never = 2 * STATIC_FIRST + 3 * PERIOD
+    run(static_deck(corner, lock_vtune, STATIC_FIRST, never, STATIC_FIRST + 2.2 * PERIOD, pump=False),
+        folder, "static_edges")
+    table = waveform.read_table(folder / "wave.txt")
+    fb = edges_of.crossings(table["time"], table["v(fb)"], vdd / 2)
+    target = loopcheck.steady_edge(fb, PERIOD, after=STATIC_FIRST)
+    if target is None:
+        raise SimulationError("the feedback divider gives no steady fb edge in the first pass")
+    shift, _ = blockfit.alignment_shift(edges_of.crossings(table["time"], table["v(ref)"], vdd / 2), fb, target)
+
+    folder = corner.folder / "static"
+    enable = target - PERIOD / 2
+    run(static_deck(corner, lock_vtune, STATIC_FIRST + shift, enable, target + (STATIC_PERIODS + 0.6) * PERIOD),
+        folder, "static")
+    table = waveform.read_table(folder / "wave.txt")
+    time = table["time"]
+    offset, _ = blockfit.alignment_shift(edges_of.crossings(time, table["v(ref)"], vdd / 2),
+                                         edges_of.crossings(time, table["v(fb)"], vdd / 2), enable)
+    if abs(offset) > STATIC_ALIGNED:
+        raise SimulationError(f"ref and fb are {offset * 1e12:.2f} ps apart at the detector in the aligned pass")
+    start = target + PERIOD / 2
+    current = loopcheck.average(time, table["i(vout)"], start, start + STATIC_PERIODS * PERIOD)
+    widths = [blockfit.pulse_width(time, table[name], vdd / 2, enable + PERIOD / 4) for name in ("v(up)", "v(dn)")]
+    low, high = (blockfit.step_delay(time, table["v(fb)"], enable, level * vdd, True) for level in (0.2, 0.8))
+    return current, float(np.mean(widths)), high - low
+
+
+def monitor_plan(thresholds):
+    """The input's levels and the output edge that each step must give: (level, output, rising, threshold key)."""
+    over = MONITOR_OVERDRIVE
+    return [(thresholds["vtmon_hi_fall"] - over, None, None, None),
+            (thresholds["vtmon_hi_rise"] + over, "hi", True, "vtmon_hi_rise"),
+            (thresholds["vtmon_hi_fall"] - over, "hi", False, "vtmon_hi_fall"),
+            (thresholds["vtmon_lo_fall"] + over, None, None, None),
+            (thresholds["vtmon_lo_rise"] - over, "lo", True, "vtmon_lo_rise"),
+            (thresholds["vtmon_lo_fall"] + over, "lo", False, "vtmon_lo_fall")]
+
+
+def monitor_deck(corner, plan):
+    points = [f"0 {plan[0][0]:.6f}"]
+    for index, (level, *_) in enumerate(plan[1:], 1):
+        at = index * MONITOR_HOLD
+        points += [f"{at:.6e} {plan[index - 1][0]:.6f}", f"{at + MONITOR_EDGE:.6e} {level:.6f}"]
+    lines = ["vtune monitor delay", includes(corner, []), "", f"vsupply vdd 0 {corner.vdd}", "r_en en vdd 1k"]
+    lines += bias_block({"vtmon"})
+    lines += [f"vmonitor monitor 0 pwl({' '.join(points)})",
+              "xvtmon monitor vmid hi lo ibias_vtmon en vdd 0 vtmon",
+              "xload_hi hi_load hi vdd 0 sg13g2_inv_1", "xload_lo lo_load lo vdd 0 sg13g2_inv_1",
+              "xw_hi hi 0 cparasitic C=10f", "xw_lo lo 0 cparasitic C=10f"]
+    return "\n".join(lines + control(len(plan) * MONITOR_HOLD, ["v(monitor)", "v(hi)", "v(lo)"], MONITOR_MAX_STEP)) + "\n"
+
+
+def monitor_delays(corner, thresholds):
+    """Delay of each edge of hi and lo after a step of MONITOR_OVERDRIVE past its threshold."""
+    plan = monitor_plan(thresholds)
+    folder = corner.folder / "monitor"
+    run(monitor_deck(corner, plan), folder, "monitor")
+    table = waveform.read_table(folder / "wave.txt")
+    delays = {}
+    for index, (_, output, rising, key) in enumerate(plan):
+        if output is None:
+            continue
+        at = index * MONITOR_HOLD + MONITOR_EDGE / 2
+        delay = blockfit.step_delay(table["time"], table[f"v({output})"], at, corner.vdd / 2, rising)
+        if delay > MONITOR_HOLD - MONITOR_EDGE:
+            raise SimulationError(f"{key}: the output moved {delay * 1e9:.1f} ns after the step, past its own step")
+        delays[key] = delay
+    return delays
+
+
 def filter_deck(corner, lock_vtune):
-    lines = ["filter impedance", corner.includes(blocks=[]), "",
+    lines = ["filter impedance", includes(corner, []), "",
              f"vin vtune 0 dc {lock_vtune:.6f} ac 1", "xlpf vtune 0 lpf",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "ac dec 20 1k 1g", "let y = -i(vin)", "wrdata filter.txt real(y) imag(y)", ".endc", ".end"]
@@ -466,7 +597,7 @@ def release_deck(corner):
     clear = first + 2.55 * tref
     stop = first + (2 * RELEASES - 1) * tref + 1.7 * tref
     edge = 50e-12
-    lines = ["feedback divider release", corner.includes(blocks=["cml_div2", "fbdiv"]), "",
+    lines = ["feedback divider release", includes(corner, ["cml_div2", "fbdiv"]), "",
              f"vsupply vdd 0 {vdd}", f"vload vddload 0 {vdd}", "r_en en vdd 1k"]
     lines += bias_block({"cmldiv", "c2c", "bufi"})
     lines += [f"vckp srcp 0 sin({level} {swing / 2} {1 / INPUT_PERIOD} 0 0 0)",
@@ -501,7 +632,7 @@ def wake_deck(corner, band, lock_vtune):
     vdd = corner.vdd
     codes = static_codes(band)
     del codes["vco_en"]
-    lines = ["wake-up run", corner.includes(), f'.include "{chain_file(corner)}"', "", f"vsupply vdd 0 {vdd}"]
+    lines = ["wake-up run", includes(corner), f'.include "{chain_file(corner, "wake_chain")}"', "", f"vsupply vdd 0 {vdd}"]
     lines += tied(codes)
     lines += step_source("vco_en", vdd, WAKE_ENABLE, rising=True)
     lines += step_source("fb_rst", vdd, RELEASE, rising=False) + step_source("fb_rstb", vdd, RELEASE, rising=True)
@@ -514,7 +645,7 @@ def wake_deck(corner, band, lock_vtune):
     lines += ["itank xdut.tankp xdut.tankn dc 0 trrandom(2 20p 0 1.7u 0)",
               "inoise_i xdut.ip xdut.in dc 0 trrandom(2 20p 0 1.4u 0)",
               "inoise_q xdut.qp xdut.qn dc 0 trrandom(2 20p 0 1.4u 0)",
-              f"xdut {PORTS} alcove_chain"]
+              f"xdut {PORTS} alcove_wake"]
     probes = ["v(xdut.tankp)", "v(xdut.tankn)", "v(xdut.ip)", "v(xdut.in)", "v(vco_en)"]
     return "\n".join(lines + control(WAKE_STOP, probes, WAKE_STEP)) + "\n"
 
@@ -527,7 +658,7 @@ def powerdown_deck(corner, band, lock_vtune):
     """
     codes = pins("band", format(band, "05b")) | pins("gain", GAIN) | {"en": 1, "vco_en": 0, "pfd_en": 0, "preset": 0,
                                                                        "ref": 0, "fb": 0}
-    lines = ["power-down current into vtune", corner.includes(blocks=["vco"]), "", f"vsupply vdd 0 {corner.vdd}"]
+    lines = ["power-down current into vtune", includes(corner, ["vco"]), "", f"vsupply vdd 0 {corner.vdd}"]
     lines += tied(codes) + bias_block({"cp", "vtmon", "vco"})
     lines += ["xpfd ref fb up upb dn dnb pfd_en vdd 0 pfd",
               "xcp up upb dn dnb vtune ibias_cp en preset vmid gain1 gain0 vdd 0 cp",
@@ -612,18 +743,19 @@ def measure_all(corner):
     put("band_s", band_s, sources["band_a"])
     fit_source = (f"fit run 'fit': chain in band {band}, vtune held {WARM_UP * 1e9:g} ns at {vtune:.4f} V, then "
                   f"{len(LEVELS)} levels of {LEVEL * 1e9:g} ns within 0.1 V")
-    cubic_source = fit_source + f" and the window's ends for {END_LEVEL * 1e9:g} ns each, cubic with a drift term"
+    ends_source = fit_source + f" and the window's ends for {END_LEVEL * 1e9:g} ns each"
+    cubic_source = ends_source + ", cubic with a drift term"
     put("osc_v0", vtune, fit_source)
     for power, key in enumerate(("osc_f0", "osc_k1", "osc_k2", "osc_k3")):
         put(key, found["cubic"][power], cubic_source)
     put("lock_vtune", found["model_lock_vtune"], cubic_source)
     put("kvco", found["kvco"], cubic_source)
-    slope_current, offset_current = found["current"]
-    put("osc_i0", offset_current, fit_source + ", current at the staircase's start, linear with a drift term")
-    put("osc_i1", slope_current, sources["osc_i0"])
+    current_source = ends_source + ", current out of vtune over whole periods, cubic with a drift term, at the staircase's start"
+    for power in range(4):
+        put(f"osc_i{power}", found["current_cubic"][power], current_source)
 
     # the chain carries the top level's wire on vtune, which the model adds on its own
-    wire = blockfit.wire_capacitance((ROOT / "blocks" / "alcove.spice").read_text(), "alcove", "vtune")
+    wire = vtune_wire()
     put("c_vtune_wire", wire, "blocks/alcove.spice: top-level wire load on vtune")
     put("osc_cvt", found["capacitance"] - wire,
         fit_source + ", median charge per volt of the steps less the top-level wire on vtune")
@@ -638,22 +770,24 @@ def measure_all(corner):
     if table["scale"].size != len(pump):
         raise SimulationError(f"the sweep ended after {table['scale'].size} of {len(pump)} points")
     sweep_figures(table, pump, monitor, vdd, params, sources)
+    delays = runs("monitor", monitor_delays, corner, params)
+    slowest = max(delays, key=delays.get)
+    put("vtmon_delay", delays[slowest],
+        f"transient 'monitor': largest of the four output delays, input stepped in {MONITOR_EDGE * 1e12:g} ps from "
+        f"{MONITOR_OVERDRIVE * 1e3:g} mV beyond one threshold to {MONITOR_OVERDRIVE * 1e3:g} mV beyond the other, "
+        f"outputs into kit inverters; the largest is at {slowest} "
+        f"({', '.join(f'{key[6:]} {value * 1e9:.1f}' for key, value in delays.items())} ns)")
     x = lock - params["vmid"]
     icp = np.mean([sum(params[f"cp_{side}_g1_c{power}"] * x ** power for power in range(3)) for side in ("up", "dn")])
     put("icp", icp, "DC run 'sweeps': mean of the up and dn fits at gain 1 at lock_vtune")
 
-    # detector and pump together
-    folder = corner.folder / "static"
-    runs("static", run, static_deck(corner, lock), folder, "static")
-    table = waveform.read_table(folder / "wave.txt")
-    time = table["time"]
-    ref = edges_of.crossings(time, table["v(ref)"], vdd / 2)
-    start = ref[ref > STATIC_FIRST + PERIOD / 2][0] + PERIOD / 2
-    put("cp_static_current", loopcheck.average(time, table["i(vout)"], start, start + STATIC_PERIODS * PERIOD),
-        f"transient 'static': detector and pump at gain 1, ref and fb aligned through 100 ohm, vout at lock_vtune, "
-        f"{STATIC_PERIODS} whole periods")
-    widths = [blockfit.pulse_width(time, table[name], vdd / 2, STATIC_FIRST - PERIOD / 4) for name in ("v(up)", "v(dn)")]
-    put("pfd_reset", np.mean(widths), "transient 'static': mean width of up and dn at vdd/2 with aligned inputs, pump as load")
+    # detector, pump and their input edges together
+    current, reset, fb_rise = runs("static", static_run, corner, lock)
+    static_source = (f"transients 'static_edges' and 'static': detector and pump at gain 1, vout at lock_vtune, ref "
+                     f"through 100 ohm with 30 ps edges, fb from the feedback divider on a 1.92 GHz clock "
+                     f"({fb_rise * 1e12:.0f} ps 20-80% edge), aligned at vdd/2 at the detector's ports")
+    put("cp_static_current", current, static_source + f", {STATIC_PERIODS} whole periods")
+    put("pfd_reset", reset, static_source + ", mean width of up and dn at vdd/2")
 
     # filter
     folder = corner.folder / "filter"

@@ -5,11 +5,14 @@ import pytest
 
 from alcove.blockfit import (
     FitError,
+    alignment_shift,
     band_law,
     crossing_offset,
     curve_with_drift,
     divide_time,
     filter_elements,
+    over_bound,
+    placed_kit_cells,
     polynomial,
     pulse_width,
     quadratic,
@@ -18,6 +21,8 @@ from alcove.blockfit import (
     release_summary,
     resistance_at,
     slope,
+    step_delay,
+    subcircuits,
     threshold,
     wire_capacitance,
 )
@@ -289,3 +294,81 @@ def test_wire_capacitance():
         wire_capacitance(text, "top", "fb")
     with pytest.raises(FitError, match="no subcircuit"):
         wire_capacitance(text, "alcove", "vtune")
+
+
+# oscillator current over the window
+def test_current_cubic_keeps_the_slope_at_v0():
+    offset, elapsed = staircase()
+    truth = [-0.05e-6, 2.7e-6, 12e-6, -60e-6]
+    current = numpy.polynomial.polynomial.polyval(offset, truth) - 1e1 * elapsed
+    coefficients, drift = curve_with_drift(offset, current, elapsed, 3)
+    assert coefficients == pytest.approx(truth, rel=1e-6, abs=1e-15)
+    assert slope(coefficients, 0.0) == pytest.approx(2.7e-6, rel=1e-6)
+    assert drift == pytest.approx(-10, rel=1e-6)
+
+
+# static run alignment
+@pytest.mark.parametrize("ref_first, expected", [(4.0 * NS, 1.5867 * NS), (6.0 * NS, -0.4133 * NS)])
+def test_alignment_shift_either_side(ref_first, expected):
+    ref = ref_first + numpy.arange(4) * FB_PERIOD
+    fb = 1.42 * NS + numpy.arange(5) * FB_PERIOD
+    shift, target = alignment_shift(ref, fb, 3 * NS)
+    assert target == pytest.approx(1.42 * NS + FB_PERIOD)
+    assert shift == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_alignment_shift_garbled_fails():
+    with pytest.raises(FitError, match="increasing"):
+        alignment_shift([4 * NS, 2 * NS], [1 * NS, 5 * NS], 0)
+    with pytest.raises(FitError, match="no fb edge"):
+        alignment_shift([4 * NS], [1 * NS], 3 * NS)
+
+
+# monitor delay
+def ramp(at, delay, rising, stop=300 * NS, edge=0.5 * NS):
+    time = numpy.arange(0, stop, 0.1 * NS)
+    share = numpy.clip((time - at - delay) / edge + 0.5, 0, 1)
+    return time, 1.2 * (share if rising else 1 - share)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_step_delay(rising):
+    time, output = ramp(100 * NS, 48 * NS, rising)
+    assert step_delay(time, output, 100 * NS, 0.6, rising) == pytest.approx(48 * NS, abs=0.01 * NS)
+
+
+def test_step_delay_wrong_direction_or_none_fails():
+    time, output = ramp(100 * NS, 48 * NS, True)
+    with pytest.raises(FitError, match="does not fall"):
+        step_delay(time, output, 100 * NS, 0.6, False)
+    with pytest.raises(FitError, match="does not rise"):
+        step_delay(time, output, 200 * NS, 0.6, True)
+
+
+# fail flag against its bound
+def test_over_bound():
+    assert over_bound(1, 900.0, 1000) == pytest.approx(-100)
+    assert over_bound(1, 1100.0, 1000) == pytest.approx(100)
+    assert over_bound(0, -1.0, 1000) == pytest.approx(1000)
+    with pytest.raises(FitError, match="rose at"):
+        over_bound(1, -1.0, 1000)
+    with pytest.raises(FitError, match="positive"):
+        over_bound(1, 10.0, 0)
+
+
+# kit cells for the blocks
+def test_kit_cells_of_a_block():
+    text = (CASES / "blockfit_kit.spice").read_text()
+    assert placed_kit_cells(text) == ["sg13g2_buf_8", "sg13g2_inv_1"]
+    cells = subcircuits(text, ["sg13g2_buf_8"])
+    assert cells.startswith(".subckt sg13g2_buf_8 X A VDD VSS")
+    assert cells.rstrip().endswith(".ends")
+    assert "sg13g2_inv_1" not in cells
+
+
+def test_kit_cell_missing_or_unclosed_fails():
+    text = (CASES / "blockfit_kit.spice").read_text()
+    with pytest.raises(FitError, match="no subcircuit sg13g2_buf_16"):
+        subcircuits(text, ["sg13g2_buf_16"])
+    with pytest.raises(FitError, match="no .ends"):
+        subcircuits(text, ["sg13g2_inv_1"])
