@@ -28,10 +28,12 @@ STEP_MAX = 2.5e-12
 WARM_UP = 8e-9
 
 # vtune offsets of the long chain run after the warm-up, each held for LEVEL and measured over its
-# last MEASURE; the order puts time and vtune apart, so that a slow drift of the oscillator can be fitted
+# last MEASURE; the order puts time and vtune apart, so that a slow drift of the oscillator can be fitted.
+# Levels of 4.5 ns measured over 2 ns moved the lock point by 1.1 mV at tt against 6 and 3 ns, and 5 and
+# 2.5 ns by 0.8 mV (signoff sim model at tt, schematic, on eaf7008 and on this setting).
 LEVELS = (0.05, -0.05, 0.10, -0.10, 0.0)
-LEVEL = 4.5e-9
-MEASURE = 2e-9
+LEVEL = 5e-9
+MEASURE = 2.5e-9
 
 # The window's ends come after the staircase, so the figures of the levels near the lock point are
 # those of the staircase alone. The tank follows a step within 1 ns, so shorter levels serve here.
@@ -103,11 +105,12 @@ RELEASE_STEP = 20e-12
 
 # Wake-up run: the chain with its loads and the filter on vtune, enabled from the disabled state.
 # ss divides at about 20 ns (wakeup_tb.sp), and the judgement needs 20 divided periods after that.
-# Steps of at most 5 ps, about 26 an oscillator period, place a divided period's edges within 1 ps,
-# well inside the judgement's 1%. At tt this costs about 100 CPU seconds against 148 at 2.6 ps.
+# Steps of at most 6.25 ps, about 21 an oscillator period, stay well inside the judgement's 1% (2.6 ps
+# of a divided period); at tt they moved wake_divide by 2 ps against 5 ps steps (signoff sim model at
+# tt, schematic, on eaf7008 and on this setting).
 WAKE_ENABLE = 0.5e-9
 WAKE_STOP = 27e-9
-WAKE_STEP = 5e-12
+WAKE_STEP = 6.25e-12
 WAKE_PERIODS = 20
 
 # The feedback path after the CML divider loads no node of the start-up, so the wake-up run leaves out
