@@ -105,12 +105,12 @@ RELEASE_STEP = 20e-12
 
 # Wake-up run: the chain with its loads and the filter on vtune, enabled from the disabled state.
 # ss divides at about 20 ns (wakeup_tb.sp), and the judgement needs 20 divided periods after that.
-# Steps of at most 6.25 ps, about 21 an oscillator period, stay well inside the judgement's 1% (2.6 ps
-# of a divided period); at tt they moved wake_divide by 2 ps against 5 ps steps (signoff sim model at
-# tt, schematic, on eaf7008 and on this setting).
+# Steps of at most 5 ps, about 26 an oscillator period, place a divided period's edges within 1 ps,
+# well inside the judgement's 1%. Steps of 6.25 ps moved wake_divide by 0.5 ns at ff and cost more
+# CPU there (signoff sim model at ff, schematic, on 80c62cb against eaf7008).
 WAKE_ENABLE = 0.5e-9
 WAKE_STOP = 27e-9
-WAKE_STEP = 6.25e-12
+WAKE_STEP = 5e-12
 WAKE_PERIODS = 20
 
 # The feedback path after the CML divider loads no node of the start-up, so the wake-up run leaves out
