@@ -284,13 +284,13 @@ def model_bench(corner, started):
     fed = f"behavioural loop (benches/loopsim.py) with ctrl in Verilator, from {BLOCK_RUNS}"
 
     cold = behaviour.cold_start(params, folder / "cold", with_relock=True)
-    if not np.isfinite(cold["relock_us"]):
-        # the error never stays within the band to the end of the run, so the run's length after the
-        # wake is printed as a lower bound, which fails the row as the infinite time would
-        cold["relock_us"] = behaviour.AFTER_WAKE * 1e6
-        cold["relock_within_run"] = 0
-    else:
-        cold["relock_within_run"] = 1
+
+    # The relock time is judged against the settled phase error, as lock itself is. The static error of
+    # detector, pump and the oscillator's vtune current (settled_error_ps) can lie outside 2 ps, and an
+    # error within 2 ps of zero then never comes; relock_zero_within_run says whether it did.
+    cold["relock_zero_within_run"] = int(np.isfinite(cold["relock_us"]))
+    cold["relock_us"] = cold.pop("relock_to_settled_us")
+    cold["relock_settled_error_ps"] = cold.pop("settled_error_ps")
     cold["status_fail"] = int(str(cold["status_fail"]) == "1")
     print_figures(cold, fed + ", cold start and a relock after a power-down in one run", "cold_", kept=("relock_",))
 
