@@ -7,7 +7,7 @@ CORNER ?= tt
 
 cells := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all netlist bench lock lock-full lock-hold lock-held vco test plots plot-full clean
+.PHONY: all netlist bench lock lock-full lock-hold lock-held model model-recorded vco test plots plot-full clean
 
 all: netlist
 
@@ -32,6 +32,13 @@ vco: netlist
 
 lock: netlist
 	signoff sim signoff/alcove.toml lock --corner $(CORNER)
+
+model: netlist
+	signoff sim signoff/alcove.toml model --corner $(CORNER)
+
+# the model against the figures of the recorded 600 ns transistor run at tt, about 6 CPU minutes
+model-recorded: netlist
+	signoff sim signoff/alcove.toml model_recorded --corner tt
 
 # the whole 600 ns on transistors after the warm-up, about three hours of one core at tt
 lock-full: netlist

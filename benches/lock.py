@@ -310,6 +310,39 @@ def model_bench(corner, started):
     print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
 
 
+# The recorded 600 ns transistor run at tt (make lock-full on commit d2347a6, README) had the
+# unbuffered fb edge, on which the detector and pump netted +1.68 uA with aligned edges
+# (static_edges_tb at tt on commit 16bdc97), so the model takes that static current in its place.
+RECORDED = {"first_error_ps": 118.2, "undershoot_ps": -43.0, "undershoot_ns": 170.0, "final_ps": -30.6,
+            "settle_ns": 491.7, "start_offset_mv": 7.0}
+RECORDED_STATIC_CURRENT = 1.68e-6
+
+
+def recorded_comparison(corner, started):
+    """The model at tt against the figures of the recorded 600 ns transistor run."""
+    params, sources, _, _ = loopfit.measure_all(corner)
+    params = params | {"cp_static_current": RECORDED_STATIC_CURRENT}
+    level = params["lock_vtune"] + RECORDED["start_offset_mv"] * 1e-3
+    cycles = round(SETTLE / PERIOD)
+    model = behaviour.step_run(params, {"vtune": level, "mid": level}, RECORDED["first_error_ps"] * 1e-12, cycles,
+                               corner.folder / "recorded")
+    errors, times = model["errors"] * 1e12, model["times"] - model["times"][0]
+    low = int(np.argmin(errors))
+    final = float(np.mean(errors[-20:]))
+    outside = np.nonzero(np.abs(errors - final) > 1.0)[0]
+    settle = times[outside[-1] + 1] if outside.size and outside[-1] + 1 < times.size else times[0]
+    source = "behavioural loop step run at this corner with the recorded run's static current and start"
+    figures = {"undershoot_ps": errors[low], "undershoot_ns": times[low] * 1e9, "final_ps": final,
+               "settle_ns": settle * 1e9}
+    for name, value in figures.items():
+        print(f"recorded_model_{name} = {value:.3f}  # {source}")
+        print(f"recorded_transistor_{name} = {RECORDED[name]:.3f}  # make lock-full at tt on commit d2347a6, README")
+    for name in ("undershoot_ps", "final_ps"):
+        print(f"recorded_gap_{name.removesuffix('_ps')}_pct = {abs(figures[name] - RECORDED[name]) / STEP * 1e-12 * 100:.2f}"
+              f"  # model less transistors, in % of the 100 ps step")
+    print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
+
+
 def main(argv):
     corner = Corner()
     started = cpu_seconds()
@@ -318,6 +351,9 @@ def main(argv):
     # passes over what follows the number, so the source can stand on the same line
     if "--model" in argv:
         model_bench(corner, started)
+        return
+    if "--recorded" in argv:
+        recorded_comparison(corner, started)
         return
 
     alone = {"--hold", "--held", "--full"} & set(argv)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), the changes that followed were reviewed again (C1 to C5), and the loop that locked at every corner was reviewed once more (R15 to R24). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 9 is the clean-clone ``bash .ci/run`` of commit 2eff942, CI run 6 that of commit 833ccbd and CI run 3 that of commit 43326a9; each ended ``SIGNOFF OPEN``. Figures of rows come from CI run 9 where the row says so, and otherwise from the run named beside them.
+The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), the changes that followed were reviewed again (C1 to C5), and the loop that locked at every corner was reviewed once more (R15 to R24). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 12 is the clean-clone ``bash .ci/run`` of commit d038673, CI run 9 that of commit 2eff942, CI run 6 that of commit 833ccbd and CI run 3 that of commit 43326a9; each ended ``SIGNOFF OPEN``. Figures of rows come from CI run 9 where the row says so, and otherwise from the run named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - Band search counted ``fb`` in 64-cycle windows with a free start phase. One count is 1.56% (2.2 band steps) and reads ±1, so the search ends up to 3.2 steps off, and at ss that band can't reach 7.68 GHz inside the window.
      - serious
      - Each window starts by releasing the feedback divider on a reference edge, and a Gray-coded count is sampled at its end.
-     - The ``logic`` bench's ``cold`` case searches with the band table of each corner and the target at every band's centre, at every half-step and beyond both end bands (65, 65 and 96 targets at tt, ss and ff, none failed, the searched band within one of the nearest, in CI run 9). The model's cold start at every corner is not built (pending ``model``).
+     - The ``logic`` bench's ``cold`` case searches with the band table of each corner and the target at every band's centre, at every half-step and beyond both end bands (65, 65 and 96 targets at tt, ss and ff, none failed, the searched band within one of the nearest, in CI run 9). The ``model`` bench's cold start searches with the band curve fitted at each corner and finds the lock band of the fit at tt, ss and ff (bands 9, 12 and 5, CI run 12).
    * - 2
      - An exact search still leaves up to one step (54 MHz at ss) to be reached inside ±0.27 V, where Kvco falls to 0.4 of its mid value. A DC-coupled varactor puts its C-V step outside the window.
      - serious
      - ``vtmon`` flags vtune outside vmid ± 0.15 V and the sequencer steps the band toward vmid. The varactor is AC-coupled with its C-V midpoint at vmid.
-     - ``vco`` bench prints Kvco at vmid and at both window edges at every corner (window average 0.85 to 0.89 of the mid value). ``vtmon`` trips at vmid +148/-151 mV at tt in its bench. The ``logic`` bench's ``centre`` case at ss moves the lock point a full step from the band's centre, and one centring step brings vtune back inside the window (0.561 and 0.526 V, CI run 9). The model run is not built (pending ``model``).
+     - ``vco`` bench prints Kvco at vmid and at both window edges at every corner (window average 0.85 to 0.89 of the mid value). ``vtmon`` trips at vmid +148/-151 mV at tt in its bench. The ``logic`` bench's ``centre`` case at ss moves the lock point a full step from the band's centre, and one centring step brings vtune back inside the window (0.561 and 0.526 V, CI run 9). In the ``model`` bench at ss (rows ``model_centring_ss``, ``_window_ss``, ``_locked_ss`` and ``_flag_ss``, CI run 12) the curve fitted at ss is shifted after the search so that the lock point lies a full band step above the band's centre, 0.161 V above vmid, where Kvco has fallen to 0.75 of its mid value. vtmon steps the band from 12 to 11, vtune ends 1.5 mV below vmid, and ``ctrl`` ends in LOCKED with no flag. At tt and ff a full step lands inside the window (``doc/model.rst``).
    * - 3
      - The first loop values gave 6.3 MHz of bandwidth, and 8.3 MHz at 1.3 times the loop gain.
      - serious
      - Icp 250 µA, Kvco 300 MHz/V, R 9.3 kΩ, C1 24 pF, C2 1.2 pF give 5.2 MHz, and the rows hold from 0.58 to 1.49 times the gain.
-     - The ``lock`` bench closes the loop with these values on transistors. The model rows and the test at 0.6 and 1.45 times the gain are not built (pending ``model``).
+     - Rows ``loop_bandwidth`` and ``loop_phase_margin`` from the linear model with the parameters fitted at each corner: 5.65, 6.13 and 5.38 MHz and 63.6, 63.2 and 63.3° at tt, ss and ff (CI run 12). ``tests/test_loopmodel.py`` holds the plan's loop at 0.6 and 1.45 times its gain (3.09 and 7.68 MHz, 61.6 and 60.6°). The corners sit 1.1 to 1.2 times above the plan's gain.
    * - 4
      - A 6.8 to 8.6 GHz bank steps 0.80% at ss, so 30% overlap needed a flatter varactor than a MOS varactor gives.
      - serious
@@ -51,7 +51,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - A 20 ps step was too small to compare model and transistors, and 500 ns too short at 0.7 times the gain.
      - serious
      - A 100 ps step, 600 ns of settling, the model started from the transistor run's own state, and lock judged on a band 2 ps wide over the last 20 cycles.
-     - ``lock`` bench (transistor part). The model comparison is not built (pending ``model_agreement``).
+     - Row ``model_agreement``: the behavioural loop, started from the ten transistor cycles' own vtune, filter state and oscillator frequency with their first error (105 to 112 ps), stays within 15.2, 15.6 and 12.0% of the step of the transistors at tt, ss and ff, the largest gap at the tenth cycle, where the model has corrected more (CI run 12). The recorded 600 ns transistor run at tt is compared in ``doc/model.rst``.
    * - 9
      - Two ``cml_buf`` at 7.0 mA can't give 40 ps edges into 150 fF.
      - minor
@@ -81,7 +81,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - Cold lock would pass 10 µs only with short counting windows.
      - minor
      - The windows of the band search are set by the measured release latency (C1, R20), 448 reference cycles at every bit.
-     - A full calibration takes 20.6 µs in the ``logic`` bench at every corner (CI run 9), against the 6 µs of the plan's budget, because each window must hold its decision within 0.3 band step over the whole spread of the release latency (``doc/ctrl.rst``). It stands in ``signoff/pending`` as ``cold_lock_budget``. The stretch row ``cold_lock_time`` is judged by the model (pending ``model``).
+     - A full calibration takes 20.6 µs in the ``logic`` bench at every corner (CI run 9), against the 6 µs of the plan's budget, because each window must hold its decision within 0.3 band step over the whole spread of the release latency (``doc/ctrl.rst``). It stands in ``signoff/pending`` as ``cold_lock_budget``. The stretch row ``cold_lock_time`` reads 15.47 µs in the ``model`` bench at every corner (CI run 12), against 10 µs.
    * - S1
      - The running trim ignores any drift smaller than the detector's raw offset. With 3° of raw offset and a 2° drift after the first search, the two swap decisions disagree and the slow loop never steps.
      - serious
@@ -166,7 +166,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The whole 600 ns loop on transistors at tt did not lock: the phase error was still moving at -47 ps after 592 ns. In oscillation the oscillator drew an average of 3.8 µA through vtune.
      - serious
      - The current was the charge of the varactor following its AC-coupled gate bias back to ``vref`` after the swing built up. The gate resistors and the bias divider were made faster (1 kΩ, 83 µA), and the steady current is under 4 nA. The settling run's oscillator takes the vtune current and capacitance measured in the fit run at its corner, and the fit holds each vtune level long enough to settle and fits the remaining drift.
-     - ``vco`` bench prints ``vtune_current_ua`` at every corner; ``lock`` bench prints the fit's ``vtune_current_ua``, ``vtune_capacitance_ff`` and ``fit_drift_mhz_per_us``; ``make lock-full`` at tt on commit d2347a6 locked (band 1.08 ps, mean -30.6 ps, peak 118.2 ps, 8332 CPU seconds), as it did on commit 325163a (1.17 ps, -31.0 ps, 8173 CPU seconds), and its error followed the settling run's shape about 16 ps below it through the tail. On commit 7f7dbc5 it had not locked (-39.9 ps and still settling after 600 ns). The hold run shows the oscillator within 0.12 MHz after 50 ns.
+     - ``vco`` bench prints ``vtune_current_ua`` at every corner; the block fits of the ``model`` and ``lock`` benches give the oscillator's vtune current as a cubic over the window and its capacitance on vtune from a staircase that holds each level 5 ns after an 8 ns warm-up, with a term for the remaining drift (``osc_i0`` to ``osc_i3``, ``osc_cvt``, CI run 12), and row ``model_agreement`` compares the model with the transistors; ``make lock-full`` at tt on commit d2347a6 locked (band 1.08 ps, mean -30.6 ps, peak 118.2 ps, 8332 CPU seconds), as it did on commit 325163a (1.17 ps, -31.0 ps, 8173 CPU seconds), and its error followed the settling run's shape about 16 ps below it through the tail. On commit 7f7dbc5 it had not locked (-39.9 ps and still settling after 600 ns). The hold run shows the oscillator within 0.12 MHz after 50 ns.
    * - C1
      - The released feedback divider gives an early edge and a long first period, so each band comparison is biased by about one band step.
      - serious
@@ -206,12 +206,12 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The ten transistor cycles began with vtune 5 to 11 mV above the fitted lock point, lifted by the oscillator's start, while the settling run began at the lock point.
      - serious
      - The settling run now runs after the ten cycles and starts from their state: their vtune and the filter's inner node just before the detector's release, and their first phase error as its step. A longer hold-off would have needed vtune within 2 mV of the lock point, which the whole IP with its detector held reached only after 26, 20 and 30 ns at tt, ss and ff (``make lock-held``), 11 to 22 ns more of the most costly run.
-     - The ``lock`` bench prints ``vtune_offset_mv`` and ``start_freq_error_mhz`` before the first reference edge and the settling run's own start (CI run 9). The two runs still differ at ss in the ten cycles, where the transistors correct about 24 ps more (``doc/notes/integration.rst``), which the ``model_agreement`` row will judge (pending ``model``).
+     - The ``lock`` bench prints ``vtune_offset_mv`` and ``start_freq_error_mhz`` before the first reference edge (7.0, 5.3 and 7.6 mV, CI run 12), and its step run of the model starts from that state. Row ``model_agreement`` gives 15.2, 15.6 and 12.0% at tt, ss and ff (CI run 12).
    * - R18
      - The static phase error is 1.6 to 2.3 ps with the pump alone, -13.9 ps in the settling run at tt and -30.6 ps in the 600 ns transistor run, and most of it is not traced.
      - serious
-     - To be traced with short runs and given to the model.
-     - Nothing yet (pending ``model``).
+     - Traced at tt with short runs (``doc/notes/integration.rst``, Static phase error): the pump alone +0.3 ps, the varactors' ripple at the pump 0.07 ps, the oscillator's steady vtune current and vtmon's input current each under 0.5 ps, and -29.4 ps from the detector's answer to the 70 ps fb edge of the third TSPC stage. A kit ``sg13g2_buf_8`` now drives fb (commit 0249433), which leaves -3.6 ps for that share. The model takes the measured total: the static current of detector and pump with the real fb edge, and the fitted vtune current of the oscillator.
+     - ``static_edges_tb`` before and after the buffer (commits 16bdc97 and 0249433, outside CI). The model's settled static error is -8.5, -15.5 and -4.4 ps at tt, ss and ff (``relock_settled_error_ps``, CI run 12), larger than the transistors' would be in a long run, because the fitted vtune current still holds some of the oscillator's start (``doc/model.rst``). No 600 ns transistor run was made on the buffered design.
    * - R19
      - The load-gate resistors of the divide-by-two are about 6.0 kΩ, not the 3 kΩ that the notes gave.
      - minor

@@ -84,22 +84,23 @@ clpf2 vtune 0 {c2}
 cwire vtune 0 {cwire}
 .ends lpf
 
-* vtune monitor: hysteresis on both thresholds, outputs `delay` late, low while en is low
-.subckt vtmon vtune en hi lo hi_rise=0.75 hi_fall=0.73 lo_fall=0.45 lo_rise=0.47 delay=50n
+* vtune monitor: each threshold is the vtune at which its output rises or falls, hysteresis on both,
+* outputs `delay` late, low while en is low
+.subckt vtmon vtune en hi lo hi_rise=0.75 hi_fall=0.73 lo_rise=0.45 lo_fall=0.47 delay=50n
 ahi_set [vtune] [above_rise] cmp_hi_rise
 ahi_keep [vtune] [above_fall] cmp_hi_fall
-alo_set [vtune] [above_lo_fall] cmp_lo_fall
-alo_keep [vtune] [above_lo_rise] cmp_lo_rise
+alo_set [vtune] [above_lo_rise] cmp_lo_rise
+alo_keep [vtune] [above_lo_fall] cmp_lo_fall
 .model cmp_hi_rise adc_bridge(in_low={hi_rise} in_high={hi_rise} rise_delay=1p fall_delay=1p)
 .model cmp_hi_fall adc_bridge(in_low={hi_fall} in_high={hi_fall} rise_delay=1p fall_delay=1p)
-.model cmp_lo_fall adc_bridge(in_low={lo_fall} in_high={lo_fall} rise_delay=1p fall_delay=1p)
 .model cmp_lo_rise adc_bridge(in_low={lo_rise} in_high={lo_rise} rise_delay=1p fall_delay=1p)
+.model cmp_lo_fall adc_bridge(in_low={lo_fall} in_high={lo_fall} rise_delay=1p fall_delay=1p)
 anot_hi above_fall hi_clear gate_not
-anot_lo_set above_lo_fall lo_set gate_not
+anot_lo_set above_lo_rise lo_set gate_not
 aone_source [one_a] [one] bridge_in
 vone one_a 0 1
 ahi_latch above_rise hi_clear one null null hi_state null latch
-alo_latch lo_set above_lo_rise one null null lo_state null latch
+alo_latch lo_set above_lo_fall one null null lo_state null latch
 .model latch d_srlatch(sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 ahi_gate [hi_state en] hi_now gate_and
 alo_gate [lo_state en] lo_now gate_and

@@ -11,15 +11,15 @@ Alcove-IQ is a 3.84 GHz quadrature LO clock IP for the mixers of a wideband radi
  clk 60M = ref/4 ─► ctrl (SystemVerilog) ◄── iqdet (phase, duty I, duty Q) ◄────────────────────────┘
 ```
 
-Every analog block exists as transistors, and the logic `ctrl` that starts the loop, finds its band, detects lock, centres vtune and trims I/Q is written in SystemVerilog under `rtl/`. The divide-by-two has a bias that tracks process, supply and temperature, holding loads clocked so that they are weakest while the latch regenerates, and a balanced state that is unstable at every corner, and it divides 13 to 20 ns after its enable. The feedback CML divider has a tail per latch, so its swing no longer follows the clock's. The detector and pump hold the static phase error under 5 ps. The loop locks on transistors at every corner, and the whole 600 ns on transistors locked at tt on the two designs it was run on, both older than the present divide-by-two. `ctrl` passes its self-checking bench, which closes every loop around a behavioural model of the analog blocks at tt, ss and ff, and its reset test. The loop model, the jitter budget, the spur, I/Q and power benches, the flow of the logic and the drawn divider are not built yet, and `signoff/pending` lists each of them with every row that is not met.
+Every analog block exists as transistors, and the logic `ctrl` that starts the loop, finds its band, detects lock, centres vtune and trims I/Q is written in SystemVerilog under `rtl/`. The divide-by-two has a bias that tracks process, supply and temperature, holding loads clocked so that they are weakest while the latch regenerates, and a balanced state that is unstable at every corner, and it divides 13 to 20 ns after its enable. The feedback CML divider has a tail per latch, so its swing no longer follows the clock's. The detector and pump hold the static phase error under 5 ps, and a kit buffer gives fb an edge as fast as the reference's, so that the detector answers both alike. The loop locks on transistors at every corner, and the whole 600 ns on transistors locked at tt on the two designs it was run on, both older than the present divide-by-two. `ctrl` passes its self-checking bench, which closes every loop around a behavioural model of the analog blocks at tt, ss and ff, and its reset test. The loop model is built at each corner from block runs at that corner: a linear model gives the bandwidth and phase margin, and a behavioural loop with an OpenVAF oscillator and `ctrl` itself in Verilator runs the cold start, the relock, the centring and a calibration that can't succeed, and follows the transistors within 16% of a 100 ps step (`doc/model.rst`). The jitter budget, the spur, I/Q and power benches, the flow of the logic and the drawn divider are not built yet, and `signoff/pending` lists each of them with every row that is not met.
 
 ## Results
 
-Every figure below names the run that made it and comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), except where it says that it comes from a model. No figure comes from an extracted layout yet. CI run 9 is the clean-clone `bash .ci/run` of commit 2eff942 with an empty HOME, which ended `SIGNOFF OPEN` with every failed item on the pending list. CI runs 3 (commit 43326a9) and 6 (commit 833ccbd) made the figures of earlier designs that some notes compare with.
+Every figure below names the run that made it and comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), except where it says that it comes from a model. No figure comes from an extracted layout yet. CI run 12 is the clean-clone `bash .ci/run` of commit d038673 with an empty HOME, which ended `SIGNOFF OPEN` with every failed item on the pending list. CI runs 3 (commit 43326a9), 6 (commit 833ccbd) and 9 (commit 2eff942) made the figures of earlier designs that some notes compare with.
 
 ### Rows of the specification
 
-From the `signoff run` of CI run 9.
+From the `signoff run` of CI run 12. The rows of the loop model come from the model, built at each corner from the block runs of that corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -27,15 +27,20 @@ From the `signoff run` of CI run 9.
 | oscillator margin above 7.68 GHz | at least 2% | 7.46% | 10.47% | 4.28% | `vco` bench |
 | overlap of adjacent bands | at least 30% | 69.1% | 63.9% | 74.1% | `vco` bench |
 | lock on transistors (`lock_typical`, `lock_every_corner`) | locked | locked | locked | locked | `lock` bench, both runs |
+| closed-loop bandwidth (`loop_bandwidth`, MHz) | 3 to 8 | 5.65 | 6.13 | 5.38 | `model` bench, linear model |
+| phase margin (`loop_phase_margin`, degrees) | at least 55 | 63.6 | 63.2 | 63.3 | `model` bench, linear model |
+| relock from `vco_en` after 2 µs of power-down, within 2 ps of the settled error (`relock_time`, µs) | at most 3 | 1.13 | 1.40 | 0.85 | `model` bench, behavioural loop |
+| cold lock with band search and I/Q trim (`cold_lock_time`, stretch, µs) | at most 10 | 15.47 | 15.47 | 15.47 | `model` bench, behavioural loop |
+| largest gap between model and transistors on the 100 ps step (`model_agreement`, % of the step) | at most 20 | 15.2 | 15.6 | 12.0 | `lock` bench, ten cycles against the behavioural loop |
 | failed checks of the logic's bench (`logic_bench`) | 0 | 0 | | | `logic` bench, model |
 | unknown outputs after reset (`logic_reset`) | 0 | 0 | | | `logic` bench, Icarus |
 | every other row | | | | | not built, see `signoff/pending` |
 
-The two logic rows run once, with no corner of the kit, because the bench carries the figures of tt, ss and ff in its own model. The logic fault `fault_logic`, a patch that moves the capture of lock detect to the rising reference edge, was caught in CI run 9.
+The two logic rows run once, with no corner of the kit, because the bench carries the figures of tt, ss and ff in its own model. The relock is judged against the settled phase error, as lock is on transistors, because the model's static error (-8.5, -15.5 and -4.4 ps at tt, ss and ff) keeps the error from ever coming within 2 ps of zero; the model bench prints both. The stretch row `cold_lock_time` is missed and stands as `cold_lock_budget` in `signoff/pending`. Three faults are planted as patches in a copy of the project: `fault_logic` moves the capture of lock detect to the rising reference edge, `fault_circuit_model` wires the pump's first gain leg to the second gain bit, and `fault_circuit_oscillator` puts the gate of bit 1's bank switch on `band0`. Each was caught in CI run 12: `logic_bench` by 14 failed checks, `loop_bandwidth` at 2.88 and 2.85 MHz at tt and ff (3.03 MHz at ss), and `osc_band_overlap` at 19.3 and 7.3% at tt and ss (31.6% at ff).
 
 ### Rows of the project's own
 
-From the same run.
+From the same run. The rows of the model come from the behavioural loop.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -49,8 +54,11 @@ From the same run.
 | `feedback_cmos_duty`: duty of `cml2cmos` after the divider (%) | 45 to 55 | 51.8 | 51.8 | 51.1 | `cml_div2_tb` |
 | `feedback_divider_slow_cold`: swing at ss, -40 °C (mV) | at least 300 | | 415 | | `cml_div2_tb` |
 | `feedback_divider_fast_hot_low`: swing at ff, 125 °C, 1.14 V (mV) | at least 300 | | | 329 | `cml_div2_tb` |
-| `feedback_release_latency_tt`, `_ss`, `_ff`: release latency of the feedback divider, largest of 16 phases (ps) | at most 1401, 1642, 1102 | 881 | 1135 | 692 | `fbdiv_release_tb` |
+| `feedback_release_latency_tt`, `_ss`, `_ff`: release latency of the feedback divider, largest of 16 phases (ps) | at most 1401, 1642, 1102 | 943 | 1217 | 739 | `fbdiv_release_tb` |
 | `feedback_release_early_edge`: releases without the early edge | 0 | 0 | 0 | 0 | `fbdiv_release_tb` |
+| `model_fail_flag`: a calibration with the target above every band ends with `ctrl`'s fail flag | 1 | 1 | 1 | 1 | `model` bench |
+| `model_fail_bound`: the flag rises within the 1118 `clk` periods of `ctrl`'s counts, and `ctrl` halts | 1 | 1 (1109) | 1 (1109) | 1 (1109) | `model` bench |
+| `model_centring_ss`, `_window_ss`, `_locked_ss`, `_flag_ss`: lock point a full band step above the band's centre at ss, centred by vtmon | band toward vmid, vtune within ±0.15 V, LOCKED, no flag | | 12 to 11, -1.5 mV, LOCKED, no flag | | `model` bench |
 
 Every row of the project's own is met, but three figures behind them miss the plan and stand in `signoff/pending`. The divide-by-two divides 9 to 14 ns after the tank has reached 90% of its swing (`div2_wakeup_delay`), where the plan asks for a few ns. In one release of 16 at slow-cold the feedback divider's first stage resolved late and the latency was 1674 ps, one input period more than the others (`release_slow_cold_late`, outside CI). The divide-by-two draws 2.18 mA at tt against its 2.0 mA share (`div2_current`).
 
@@ -85,35 +93,62 @@ The `logic` bench closes every loop of `ctrl` around a behavioural model of the 
 
 A lock point a full band step from the band's centre at ss is centred in one step (vtune 0.561 and 0.526 V). With a 3° detector offset the slow loop holds the I/Q error at 0.04° after calibration and at -0.08° after a 2° drift, with the duty at 50.03 and 49.95%. The static phase error glides over ±1.85 ns at three `refdiv` delays with no false loss of lock. A full calibration takes 20.6 µs against the plan's 6 µs, because of the long search windows (`cold_lock_budget` in `signoff/pending`); the stretch row `cold_lock_time` is the model's to judge. The bench took 73 CPU seconds.
 
+### Loop model
+
+`benches/lock.py --model` (the `model` bench) runs the blocks at its corner and builds the model from those runs alone; `doc/model.rst` gives each run, each parameter with its source, the equations and the behavioural blocks. The figures below are from the model, in CI run 12. The I/Q and duty steps of the divider and the detector's offset are not run by the bench and are named there as assumptions.
+
+| Figure | Source run | tt | ss | ff |
+|---|---|---|---|---|
+| lock band, lock point (V) | bands, fit | 9, 0.521 | 12, 0.531 | 5, 0.566 |
+| Kvco at the lock point (MHz/V) | fit | 330.3 | 372.6 | 324.1 |
+| oscillator's capacitance on vtune (fF), conductance at the lock point (µA/V) | fit | 341, 4.8 | 285, 4.2 | 369, 7.3 |
+| Icp at gain 01 at the lock point (µA) | sweeps | 259.3 | 220.6 | 287.2 |
+| filter R (kΩ), C1 (pF), C2 (pF) | filter | 9.32, 24.0, 0.83 | 10.46, 26.4, 0.92 | 8.31, 21.6, 0.75 |
+| detector reset pulse (ps) | static | 349 | 491 | 254 |
+| net static current of detector and pump, fb through its own divider (nA) | static | 206 | 392 | 103 |
+| release latency of the feedback divider, four phases (ps) | release | 626 to 951 | 769 to 1159 | 289 to 683 |
+| `vco_en` to a dividing I (ns) | wake | 15.4 | 20.8 | 13.3 |
+| vtmon thresholds above and below vmid, rising (mV), slowest output (ns) | sweeps, monitor | +155, -160, 53 | +148, -153, 71 | +163, -166, 39 |
+| crossover (MHz), bandwidth (MHz), phase margin (degrees) | linear model | 3.61, 5.65, 63.6 | 3.82, 6.13, 63.2 | 3.51, 5.38, 63.3 |
+| the same at 0.6 times the corner's gain | linear model | 2.26, 3.34, 63.3 | 2.39, 3.54, 65.2 | 2.22, 3.28, 61.1 |
+| the same at 1.45 times the corner's gain | linear model | 5.06, 8.46, 60.6 | 5.33, 9.07, 58.6 | 4.94, 8.04, 61.9 |
+| cold lock (µs), band and codes found (band, I/Q, duty I, duty Q) | behavioural loop | 15.47; 9, 32, 11, 19 | 15.47; 12, 32, 10, 20 | 15.47; 5, 31, 11, 19 |
+| relock from `vco_en` (µs), first error after the wake (ps), settled error (ps) | behavioural loop | 1.13, 1129, -8.5 | 1.40, 1344, -15.5 | 0.85, 868, -4.4 |
+| failing calibration: fail flag after (`clk` periods), bound | behavioural loop | 1109, 1118 | 1109, 1118 | 1109, 1118 |
+| block runs, behavioural runs, whole bench (CPU seconds) | | 239, 30, 269 | 223, 39, 263 | 247, 30, 277 |
+
+The gain of each corner already sits 1.1 to 1.2 times above the plan's, so the 0.6 and 1.45 times figures stack the plan's spread on it and no row judges them; the plan's own loop holds both rows at 0.6 and 1.45 times its gain (`tests/test_loopmodel.py`). The relock's power-down lasts 2 µs, and `ctrl` presets vtune to vmid throughout it, so the vtune leakage (0.28, 1.35 and 0.82 nA, 0.02 to 0.10 mV over 2 µs if vtune floated) does not enter. The cold lock is the sum of `ctrl`'s waits, 9.8 µs of it in the band search's 448-cycle windows.
+
 ### Lock bench
 
-The fit run and the ten cycles are transistors. The settling run is the model's: the oscillator and feedback dividers are the behavioural chain of `benches/fbchain.spice`, fitted at the corner, around the transistor detector, pump, filter, bias and vtune monitor. It runs after the ten cycles and starts from their state: their vtune and the filter's inner node just before the detector's release, and their first phase error as its step. All figures are from CI run 9.
+The fit run and the ten cycles are transistors. The settling run is the model's: the oscillator and feedback dividers are the behavioural chain of `benches/fbchain.spice`, fitted at the corner, around the transistor detector, pump, filter, bias and vtune monitor. It runs after the ten cycles and starts from their state: their vtune and the filter's inner node just before the detector's release, and their first phase error as its step. The step run is the behavioural loop of the `model` bench from the same state, compared cycle by cycle with the ten cycles (row `model_agreement`). All figures are from CI run 12.
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|
 | band code | fit | 9 | 12 | 5 |
-| vtune of the fit run, lock point of the fit (V) | fit | 0.546, 0.521 | 0.564, 0.531 | 0.576, 0.566 |
-| Kvco at the lock point (MHz/V) | fit | 335.1 | 369.6 | 325.6 |
-| oscillator drift after the 8 ns warm-up (MHz/µs) | fit | -67.8 | -66.6 | -70.2 |
-| oscillator's current through vtune (µA), capacitance on vtune (fF) | fit | -0.05, 366 | -0.12, 307 | -0.20, 401 |
-| I, lowest and highest level (mV) | fit | 451, 1188 | 658, 1101 | 345, 1269 |
+| vtune of the fit run, lock point of the fit (V) | fit | 0.546, 0.520 | 0.564, 0.531 | 0.576, 0.566 |
+| Kvco at the lock point (MHz/V) | fit | 330.3 | 372.6 | 324.1 |
+| oscillator's current through vtune at the staircase's start (µA), capacitance on vtune (fF) | fit | -0.31, 361 | -0.35, 305 | -0.21, 389 |
+| I, lowest and highest level (mV) | fit | 450, 1188 | 655, 1101 | 345, 1269 |
 | CML divider output, lowest and highest level (mV) | fit | 622, 1151 | 675, 1046 | 660, 1241 |
-| `cml2cmos` output, lowest and highest level (mV) | fit | -59, 1278 | -55, 1213 | -61, 1341 |
-| vtune above the lock point before the first reference edge (mV) | ten cycles | 7.0 | 5.4 | 7.7 |
-| oscillator above 7.68 GHz before the first reference edge (MHz), and as the fit gives it at that vtune | ten cycles | 2.51, 2.35 | 2.58, 2.01 | 1.72, 2.50 |
+| `cml2cmos` output, lowest and highest level (mV) | fit | -59, 1278 | -54, 1212 | -60, 1341 |
+| vtune above the lock point before the first reference edge (mV) | ten cycles | 7.0 | 5.3 | 7.6 |
+| oscillator above 7.68 GHz before the first reference edge (MHz), and as the fit gives it at that vtune | ten cycles | 2.22, 2.30 | 2.19, 1.96 | 1.58, 2.45 |
 | every feedback period holds 32 oscillator periods | ten cycles | yes | yes | yes |
-| phase error at the first and tenth cycle (ps), vtune change (mV) | ten cycles | 112.4, 39.5, +29.3 | 121.5, 31.0, +55.0 | 105.1, 45.6, +33.8 |
-| supply power of the analog IP (mW) | ten cycles | 24.0 | 18.2 | 28.9 |
-| phase error at the first and tenth cycle (ps) | settling (model) | 114.8, 48.3 | 124.1, 50.5 | 107.4, 43.5 |
-| largest gap to the ten cycles (ps), in vtune (mV) | settling (model) | -8.9, 11.8 | -19.6, 14.6 | 2.5, 7.0 |
-| band over the last 20 cycles (ps), slips | settling (model) | 0.96, 0 | 1.17, 0 | 0.70, 0 |
-| static phase error (ps) | settling (model) | -6.9 | -10.3 | -7.3 |
-| peak phase error (ps) | settling (model) | 114.8 | 124.1 | 107.4 |
-| vtune range (V) | settling (model) | 0.518 to 0.581 | 0.528 to 0.591 | 0.561 to 0.625 |
-| settling time into ±1 ps of the final error (ns) | settling (model) | 483.3 | 491.7 | 475.0 |
+| phase error at the first and tenth cycle (ps), vtune change (mV) | ten cycles | 105.2, 51.4, +34.0 | 112.0, 48.7, +31.4 | 99.7, 51.9, +34.4 |
+| supply power of the analog IP (mW) | ten cycles | 24.1 | 18.2 | 28.9 |
+| phase error at the first and tenth cycle (ps) | step run (model) | 104.4, 36.2 | 111.1, 33.1 | 99.2, 39.9 |
+| largest gap to the ten cycles (% of the step), at cycle | step run (model) | -15.2, 9 | -15.6, 9 | -12.0, 9 |
+| phase error at the first and tenth cycle (ps) | settling (model) | 107.6, 42.8 | 114.5, 43.9 | 102.0, 41.8 |
+| largest gap to the ten cycles (ps), in vtune (mV) | settling (model) | 8.7, -2.3 | 4.8, -2.2 | 10.1, 2.6 |
+| band over the last 20 cycles (ps), slips | settling (model) | 0.63, 0 | 0.55, 0 | 0.70, 0 |
+| static phase error (ps) | settling (model) | -11.1 | -16.4 | -7.9 |
+| peak phase error (ps) | settling (model) | 107.6 | 114.5 | 102.0 |
+| vtune range (V) | settling (model) | 0.517 to 0.579 | 0.527 to 0.589 | 0.561 to 0.622 |
+| settling time into ±1 ps of the final error (ns) | settling (model) | 479.2 | 437.5 | 479.2 |
 | `lock.locked` | both | 1 | 1 | 1 |
 
-The fit run holds vtune at each level for 6 ns and fits frequency and vtune current with a term linear in time, because the oscillator is still drifting after its start. The levels of I, the CML divider and `cml2cmos` are taken over the fit run's last 3 ns. The ten transistor cycles start after a hold-off of at least 6 ns in which the oscillator, started from its enabled operating point, reaches its running common mode and swing with the detector held in reset. The oscillator's start leaves 5 to 8 mV on vtune by the first reference edge, and the whole IP with its detector held (the lock bench's `--held` run on commit 294cfbf, outside CI, now `make lock-held`) brought vtune within 2 mV of the lock point only after 26, 20 and 30 ns at tt, ss and ff, so the settling run takes the ten cycles' state instead of a longer hold-off (`doc/notes/integration.rst`). The settling run judges a slip from the continuity of the phase error, and the ten cycles count oscillator periods in each feedback period. At ss the transistors still correct about 20 ps more than the model in the ten cycles, a gap that the `model_agreement` row will judge. The settling run steps at most 20 ps with a tight truncation-error tolerance; in copies of its tt deck run outside CI this stayed within 0.66 ps of the static error and 1.1 ps of every cycle's error of a run at 5 ps steps. The detector is released half a reference period before the first reference edge that it must answer, in both runs.
+The fit run holds vtune for 8 ns, then at five levels for 5 ns each and at both ends of the window for 3.5 ns, and fits frequency and vtune current as cubics with a term linear in time, because the oscillator is still drifting after its start. The levels of I, the CML divider and `cml2cmos` are taken over the fit run's last part. The ten transistor cycles start after a hold-off of at least 6 ns in which the oscillator, started from its enabled operating point, reaches its running common mode and swing with the detector held in reset. The oscillator's start leaves 5 to 8 mV on vtune by the first reference edge, and the whole IP with its detector held (the lock bench's `--held` run on commit 294cfbf, outside CI, now `make lock-held`) brought vtune within 2 mV of the lock point only after 26, 20 and 30 ns at tt, ss and ff, so the settling run takes the ten cycles' state instead of a longer hold-off (`doc/notes/integration.rst`). The settling run judges a slip from the continuity of the phase error, and the ten cycles count oscillator periods in each feedback period. In the ten cycles the transistors correct 5 to 10 ps less than the settling run and 12 to 16 ps less than the step run of the behavioural loop. The settling run's static error is larger than the transistors' would be, because its oscillator draws the vtune current fitted at the staircase's start, which still holds some of the oscillator's start (`doc/model.rst`). The settling run steps at most 20 ps with a tight truncation-error tolerance; in copies of its tt deck run outside CI this stayed within 0.66 ps of the static error and 1.1 ps of every cycle's error of a run at 5 ps steps. The detector is released half a reference period before the first reference edge that it must answer, in both runs.
 
 The hold run (`make lock-hold`, the chain with vtune held for 250 ns at tt, on the blocks of commit d2347a6, 1481 CPU seconds) shows where the drift goes: the oscillator ran 4.12 MHz above 7.68 GHz from 10 ns, 2.83 MHz from 50 ns and 2.71 MHz from 240 ns, within 0.12 MHz after 50 ns, while the common mode of I rose from 844 to 865 mV. It is the divide-by-two's load settling on the tank, and it is gone long before the end of the 600 ns run.
 
@@ -147,28 +182,31 @@ The `div2_tb` figures were run on the present divide-by-two (commit daad93d: hol
 
 ### CPU time
 
-Time of each bench run in CI run 9 on this 8-core machine, one ngspice thread a run, in minutes from the first to the last file of its run folder. Nothing else ran on the machine but the editing of documents. The `lock` bench's own CPU count (`total_cpu_s`) is given with it.
+Time of each bench run in CI run 12 on this 8-core machine, one ngspice thread a run, in minutes from the first to the last file of its run folder. Nothing else ran on the machine but the editing of documents. The `lock` and `model` benches' own CPU counts (`total_cpu_s`) are given with them.
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `lock` (bands and fit, ten cycles, settling run) | 11.9 (CPU 11.9) | 11.5 (CPU 11.5) | 12.1 (CPU 12.1) | 35.5 |
-| `vco` | 5.3 | 5.0 | 5.4 | 15.7 |
-| `wakeup_tb` | 2.1 | 2.0 | 1.9 | 6.0 |
-| `div2_kick_tb` | 1.0 | 1.1 | 1.1 | 3.2 |
-| `offset_tb` | 0.6 | 0.7 | 0.6 | 1.9 |
-| `fbdiv_release_tb` | 0.5 | 0.5 | 0.6 | 1.6 |
-| `logic` (no corner) | 1.2 | | | 1.2 |
+| `lock` (block runs, ten cycles, settling run, step run) | 12.1 (CPU 12.1) | 11.6 (CPU 11.5) | 12.1 (CPU 12.1) | 35.8 |
+| `model` (block runs, linear model, behavioural runs) | 4.5 (CPU 4.5) | 4.4 (CPU 4.4) | 4.6 (CPU 4.6) | 13.6 |
+| `vco` | 4.4 | 4.2 | 4.5 | 13.1 |
+| `wakeup_tb` | 1.5 | 1.4 | 1.5 | 4.4 |
+| `div2_kick_tb` | 0.9 | 0.8 | 0.8 | 2.5 |
+| `offset_tb` | 0.6 | 0.6 | 0.6 | 1.8 |
+| `fbdiv_release_tb` | 0.5 | 0.4 | 0.5 | 1.4 |
+| `logic` (no corner) | 1.0 | | | 1.0 |
 | `div2_gm_tb` | 0.2 | 0.2 | 0.2 | 0.6 |
-| `div2_range_tb` | | 0.3 (slow-cold) | 0.3 (fast-hot-low) | 0.6 |
-| `cml_div2_tb` | 0.1 | 0.1, 0.1 (slow-cold) | 0.2, 0.1 (fast-hot-low) | 0.6 |
+| `div2_range_tb` | | 0.3 (slow-cold) | 0.3 (fast-hot-low) | 0.5 |
+| `cml_div2_tb` | 0.1 | 0.1, 0.1 (slow-cold) | 0.1, 0.1 (fast-hot-low) | 0.5 |
+| `fault_circuit_model` (the `model` bench on the patched copy, `loop_bandwidth`) | | | | about 13.5 |
+| `fault_circuit_oscillator` (the `vco` bench on the patched copy, `osc_band_overlap`) | | | | about 13 |
 | `fault_logic` (the `logic` bench on the patched copy) | 1.2 | | | 1.2 |
-| total | | | | 68.1 |
+| total | | | | about 102 |
 
-`bash .ci/run` took 13.7 minutes of wall time and 68.7 CPU minutes (`time`, user and system) in CI run 9, under the 110 that this part may use of the whole 240-minute budget. CI run 7 of commit 833ccbd had taken 135.7 CPU minutes with the machine full of other runs, which slowed every bench by about 1.6 times; the lock bench's work did not change much since (the settling run now starts from the ten cycles, at the same cost). On a 2-core machine the runs share two cores, and CI takes about four times as long.
+The two circuit faults rerun their benches at the three corners side by side, in 10.8 and 10.5 minutes of wall time; their CPU time is taken as that of the same benches in the unpatched run. `bash .ci/run` took 27.4 minutes of wall time and 107.5 CPU minutes (`time`, user and system) in CI run 12, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at. The `lock` bench's three runs, at about 12 minutes each, set the wall time. On a 2-core machine the runs share two cores, and CI takes about 55 minutes.
 
 ## Setting up and running
 
-The project needs the machine's EDA image: ngspice, xschem, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project uses as its sign-off and does not contain. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the machine's EDA image: ngspice, OpenVAF, xschem, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project uses as its sign-off and does not contain. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -176,6 +214,8 @@ The project needs the machine's EDA image: ngspice, xschem, Icarus Verilog, Veri
 | `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` |
 | `make lock` | netlists the schematics and runs the `lock` bench at the typical corner |
 | `make bench B=cp_tb CORNER=ss` | one bench at one corner with `signoff sim` |
+| `make model CORNER=ss` | the block fits and the loop model at one corner |
+| `make model-recorded` | the model at tt against the figures of the recorded 600 ns transistor run |
 | `make lock-full` | the whole loop on transistors for 600 ns after the warm-up, at the typical corner |
 | `make plots` | installs matplotlib and redraws the tuning and settling plots in `doc/` from the typical-corner runs that `make test` leaves |
 | `make plot-full` | redraws `doc/lock_full_tt.png` from the run that `make lock-full` leaves |
@@ -192,9 +232,10 @@ A crossing of the specification's ranges is one `signoff sim` run by hand; `doc/
 | `rtl/` | the logic `ctrl` in SystemVerilog, one module a file, and its `d_cosim` wrapper `ctrl_cosim.v` |
 | `cells/` | leaf cells, xschem schematics |
 | `blocks/` | SPICE levels above the leaf cells, and the top level `alcove` |
-| `benches/` | block testbenches, the sign-off command benches (`vco.py`, `lock.py`, `logic.py`), the behavioural feedback chain of the settling run, and the logic's bench with its model of the analog blocks (`benches/logic/`) and reset test |
-| `alcove/` | measurement code (waveforms, frequency, phase error, cycle counts, tuning tables, the lock bench's judgement) |
+| `model/` | the loop model's OpenVAF oscillator and reference (`vco.va`) and its behavioural blocks (`loop.lib`) |
+| `benches/` | block testbenches, the sign-off command benches (`vco.py`, `lock.py`, `logic.py`), the block fits (`loopfit.py`) and behavioural runs (`loopsim.py`) of the loop model, the behavioural feedback chain of the settling run, and the logic's bench with its model of the analog blocks (`benches/logic/`) and reset test |
+| `alcove/` | measurement code (waveforms, frequency, phase error, cycle counts, tuning tables, the lock bench's judgement, block fits, the behavioural runs' records) and the linear loop model (`loopmodel.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of passives against transistors, which CI does not run |
-| `doc/` | design review, crossings, the logic's reference (`doc/ctrl.rst`), design notes with the failures met on the way, plots and their generator (`doc/plots.py`; `doc/tuning_tt.png` and `doc/lock_tt.png` are drawn from CI run 9, `doc/lock_full_tt.png` from the `make lock-full` run of commit d2347a6) |
-| `tests/` | pytest tests of the measurement code and of the logic's build, cosim wrapper and reset test, with their hand-made cases, and the planted logic fault (`tests/faults/`) |
+| `doc/` | design review, crossings, the logic's reference (`doc/ctrl.rst`), the loop model (`doc/model.rst`), design notes with the failures met on the way, plots and their generator (`doc/plots.py`; `doc/tuning_tt.png` is drawn from CI run 9 and `doc/lock_tt.png` from CI run 12, `doc/lock_full_tt.png` from the `make lock-full` run of commit d2347a6) |
+| `tests/` | pytest tests of the measurement code and of the logic's build, cosim wrapper and reset test, with their hand-made cases, and the planted faults of the logic, the pump and the oscillator (`tests/faults/`) |
