@@ -15,30 +15,40 @@ results, so each makes its own block runs.
 Block fits
 ----------
 
-==============  ======================================================================  =====================================
-Run             Circuit                                                                 Parameters
-==============  ======================================================================  =====================================
-``bands``       the oscillator with its whole load chain at vmid, 2.5 ns, frequency     ``band``, ``band_a``, ``band_s``
-                over 1.5 ns, at bands 0, 31 and the lock band with its neighbour
-``fit``         the same chain in the lock band: vtune held 8 ns at the band's vmid     ``osc_f0``, ``osc_k1`` to ``osc_k3``,
-                point, five levels of 5 ns within 0.1 V, then 3.5 ns at each end of     ``lock_vtune``, ``kvco``, ``osc_i0`` to
-                the window, each level measured over whole periods of its last part     ``osc_i3``, ``osc_cvt``
-``sweeps``      one DC sweep of the pump at its four gain codes with up or dn held on   ``cp_*``, ``icp``, ``preset_resistance``,
-                (0.3 V to vdd - 0.3 V), its preset, and vtmon up and down in 1 mV       ``vtmon_*``, ``vmid``,
-                steps, with the bias block                                              ``static_current_other``
-``monitor``     vtmon stepped from 20 mV beyond one threshold to 20 mV beyond the       ``vtmon_delay``
-                other, into kit inverters
-``static``      detector and pump at gain 01, vout at the lock point, ref through       ``cp_static_current``, ``pfd_reset``
-                100 Ω with 30 ps edges, fb from the feedback divider on a 1.92 GHz
-                clock, aligned at mid-supply at the detector's ports
-``filter``      AC admittance of ``lpf`` from 1 kHz to 1 GHz                           ``lpf_r``, ``lpf_c1``, ``lpf_c2``
-``release``     CML divider free-running on I's levels, TSPC stages released by a kit   ``release_latency_*``, ``early_edge``
-                flip-flop on ref at four phases across one input period
-``wake``        the chain with the filter at the lock point, ``vco_en`` from low,       ``wake_divide``
-                until I has divided for 20 periods
-``powerdown``   detector, pump, filter, vtmon and oscillator, ``vco_en``, ``pfd_en``    ``leak_powerdown``
-                and ``preset`` low, vtune at the lock point
-==============  ======================================================================  =====================================
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - Run
+     - Circuit
+     - Parameters
+   * - ``bands``
+     - the oscillator with its whole load chain at vmid, 2.5 ns, frequency over 1.5 ns, at bands 0, 31 and the lock band with its neighbour
+     - ``band``, ``band_a``, ``band_s``
+   * - ``fit``
+     - the same chain in the lock band: vtune held 8 ns at the band's vmid point, five levels of 5 ns within 0.1 V, then 3.5 ns at each end of the window, each level measured over whole periods of its last part
+     - ``osc_f0``, ``osc_k1`` to ``osc_k3``, ``lock_vtune``, ``kvco``, ``osc_i0`` to ``osc_i3``, ``osc_cvt``
+   * - ``sweeps``
+     - one DC sweep of the pump at its four gain codes with up or dn held on (0.3 V to vdd - 0.3 V), its preset, and vtmon up and down in 1 mV steps, with the bias block
+     - ``cp_*``, ``icp``, ``preset_resistance``, ``vtmon_*``, ``vmid``, ``static_current_other``
+   * - ``monitor``
+     - vtmon stepped from 20 mV beyond one threshold to 20 mV beyond the other, into kit inverters
+     - ``vtmon_delay``
+   * - ``static``
+     - detector and pump at gain 01, vout at the lock point, ref through 100 Ω with 30 ps edges, fb from the feedback divider on a 1.92 GHz clock, aligned at mid-supply at the detector's ports
+     - ``cp_static_current``, ``pfd_reset``
+   * - ``filter``
+     - AC admittance of ``lpf`` from 1 kHz to 1 GHz
+     - ``lpf_r``, ``lpf_c1``, ``lpf_c2``
+   * - ``release``
+     - CML divider free-running on I's levels, TSPC stages released by a kit flip-flop on ref at four phases across one input period
+     - ``release_latency_min``, ``release_latency_max``, ``early_edge``
+   * - ``wake``
+     - the chain with the filter at the lock point, ``vco_en`` from low, until I has divided for 20 periods
+     - ``wake_divide``
+   * - ``powerdown``
+     - detector, pump, filter, vtmon and oscillator, ``vco_en``, ``pfd_en`` and ``preset`` low, vtune at the lock point
+     - ``leak_powerdown``
 
 The frequency and the oscillator's vtune current are fitted as cubics in vtune less the fit's start
 point, with a term linear in time, because the oscillator still drifts by about -70 MHz/µs after its
@@ -48,9 +58,43 @@ per volt of the staircase's steps, less the 20 fF of top-level wire that the mod
 band curve takes 1/f² as linear in the code, since the bank adds equal units, and the model scales the
 lock band's curve by it. The I/Q and duty steps per code are not run by the bench, because a run of the
 divide-by-two with its loads costs about 150 CPU seconds; they are taken from ``div2_tb`` at each corner
-in ``doc/notes/div2.rst`` (commit daad93d), and the bench says so beside each.
+in ``doc/notes/div2.rst`` (commit daad93d), and the bench says so beside each. The release run takes four
+phases of the free-running CML divider, so its latency spans less than the 16 phases of
+``fbdiv_release_tb`` (626 to 951 ps at tt against 455 to 943 ps in CI run 12); the behavioural runs take
+its largest value for the cold start and the relock. The wake-up run ends at 27 ns and needs 20 divided
+periods after the wake-up, so at ss, where I divides at 20.8 ns, about 1 ns is left, and a slower case
+fails the bench rather than give a figure.
 
-PARAMETER_TABLE
+The parameters at each corner, from the ``model`` bench in CI run 12 (schematic):
+
+===========================================================  ==============  ==============  ==============
+Parameter                                                    tt              ss              ff
+===========================================================  ==============  ==============  ==============
+lock band, fit's start point (V)                             9, 0.5463       12, 0.5637      5, 0.5757
+lock point (V), Kvco there (MHz/V)                           0.5208, 330.3   0.5313, 372.6   0.5664, 324.1
+f at the start point (GHz), k1 (MHz/V), k2 (MHz/V²),         7.6885, 336.4,  7.6921, 374.0,  7.6830, 326.6,
+k3 (MHz/V³)                                                  93.3, -694      -25.1, -984     124.4, -639
+band curve: 1/f² of band 0, step per code (1e-22/Hz²)        149.7, 2.131    140.8, 2.438    159.3, 1.901
+oscillator's vtune current at the start point (µA),          -0.229, 4.79    -0.308, 4.25    -0.133, 7.33
+slope at the lock point (µA/V)
+oscillator's capacitance on vtune (fF)                       341             285             369
+Icp at gain 01 at the lock point (µA)                        259.3           220.6           287.2
+net static current of detector and pump (nA)                 205.7           391.8           103.3
+detector reset pulse (ps)                                    349             491             254
+filter R (kΩ), C1 (pF), C2 (pF)                              9.32, 24.0,     10.46, 26.4,    8.31, 21.6,
+                                                             0.833           0.916           0.751
+preset's output resistance (kΩ)                              3.79            5.57            2.70
+vtmon: hi rises, hi falls, lo rises, lo falls (V)            0.755, 0.742,   0.718, 0.703,   0.793, 0.780,
+                                                             0.440, 0.457    0.418, 0.435    0.464, 0.479
+vtmon's slowest output (ns)                                  53.1            71.3            39.1
+release latency, four phases (ps), early edge (ps)           626 to 951,     769 to 1159,    289 to 683,
+                                                             775             1018            547
+``vco_en`` to a dividing I (ns)                              15.4            20.8            13.3
+vtune leakage in power-down (nA)                             0.28            1.35            0.82
+I/Q step per code (°), duty step per code (%), assumed       -0.190, 0.277   -0.133, 0.213   -0.255, 0.284
+CPU of the block runs (s)                                    239             223             247
+===========================================================  ==============  ==============  ==============
+
 
 Linear model
 ------------
@@ -78,7 +122,17 @@ allows (design-review finding 3, ``tests/test_loopmodel.py``). The bench prints 
 1.2 times above the plan's gain, so they are for reading, and no row judges them. The oscillator's
 capacitance on vtune is 30 to 40% of C2', and it costs about 4° of margin.
 
-LINEAR_TABLE
+=============================================  ==================  ==================  ==================
+Figure (``model`` bench, CI run 12)            tt                  ss                  ff
+=============================================  ==================  ==================  ==================
+crossover (MHz)                                3.61                3.82                3.51
+closed-loop bandwidth (MHz), row 3 to 8        5.65                6.13                5.38
+phase margin (°), row at least 55              63.6                63.2                63.3
+peaking (dB)                                   1.22                1.00                1.45
+at 0.6 times the gain: bandwidth, margin       3.34, 63.3          3.54, 65.2          3.28, 61.1
+at 1.45 times the gain: bandwidth, margin      8.46, 60.6          9.07, 58.6          8.04, 61.9
+=============================================  ==================  ==================  ==================
+
 
 Behavioural loop
 ----------------
@@ -156,12 +210,70 @@ Step run
    The model from a given vtune, filter state and oscillator frequency, with the detector released half a
    period before the first reference edge, as in the lock bench's transistor run.
 
-BEHAVIOUR_TABLE
+==================================================  =================  =================  =================
+Figure (``model`` bench, CI run 12)                 tt                 ss                 ff
+==================================================  =================  =================  =================
+cold lock (µs), stretch row at most 10              15.47              15.47              15.47
+band, trim_iq, trim_duty_i, trim_duty_q found       9, 32, 11, 19      12, 32, 10, 20     5, 31, 11, 19
+relock from ``vco_en`` (µs), row at most 3          1.13               1.40               0.85
+first error after the wake-up (ps)                  1129               1344               868
+settled static error (ps)                           -8.5               -15.5              -4.4
+vtune at the wake-up from vmid (mV)                 -0.04              -0.12              0.00
+failing calibration: flag after (clk periods)       1109 of 1118       1109 of 1118       1109 of 1118
+centring: band, vtune after less vmid (mV)                             12 to 11, -1.5
+CPU of the behavioural runs with the build (s)      30                 39                 30
+==================================================  =================  =================  =================
+
+The cold lock is the same at every corner because it is the sum of ``ctrl``'s waits and windows: 1.07
+µs of bias, 1.33 µs of preset, 9.8 µs of search, then the close, the first lock and the 2 µs of trim. It
+stands in ``signoff/pending`` as ``cold_lock_budget``. The logic bench's own model of the analog blocks gives
+20.6 µs for its full calibration (1236 ``clk`` periods against 928 here), and the difference has not been
+traced.
+
 
 Agreement with the transistors
 ------------------------------
 
-AGREEMENT
+The ``lock`` bench runs ten reference cycles of the whole IP on transistors, started with the reference
+100 ps ahead, and then the behavioural loop's step run from their own state: vtune and the filter's inner
+node just before the detector's release, the oscillator's frequency before the first reference edge
+(which scales the model's curve) and the first phase error that the transistors measured. Row
+``model_agreement`` takes the largest gap of the ten phase errors as a share of the 100 ps step.
+
+======================================================  ============  ============  ============
+Figure (``lock`` bench, CI run 12)                      tt            ss            ff
+======================================================  ============  ============  ============
+first error, transistors and model (ps)                 105.2, 104.4  112.0, 111.1  99.7, 99.2
+tenth error, transistors and model (ps)                 51.4, 36.2    48.7, 33.1    51.9, 39.9
+largest gap (% of the step), row at most 20             15.2          15.6          12.0
+======================================================  ============  ============  ============
+
+The largest gap falls at the tenth cycle at every corner, and the model corrects more than the
+transistors. The settling run, whose detector, pump and filter are transistors around the fitted
+oscillator, corrects 5 to 10 ps more than the ten cycles in the same time, so roughly half of the gap
+comes with the behavioural detector and pump and the rest with the fitted oscillator and dividers.
+
+The model was also compared once, outside CI, with the recorded 600 ns transistor run at tt (``make
+lock-full`` on commit d2347a6, whose waveform is no longer kept, so its recorded figures stand in).
+That design had the unbuffered fb edge, so the model takes the +1.68 µA that detector and pump netted
+with it (``static_edges_tb`` at tt on commit 16bdc97) in place of its own static current, and starts
+7 mV above its lock point with a 118.2 ps error, as the recorded run did (``make model-recorded``, bench
+``model_recorded``, on commit e628815, 253 CPU seconds):
+
+=================================================  ===================  ===================
+Figure                                             recorded run         model
+=================================================  ===================  ===================
+undershoot (ps), at (ns)                           -43, about 170       -60.7, 142
+static error over the last 20 cycles (ps)          -30.6                -35.5
+entry into the final ±1 ps (ns)                    491.7                512.5
+=================================================  ===================  ===================
+
+The undershoot differs by 17.7% of the step and the static error by 4.9%. The model rings more and
+sooner than that older loop on transistors, as it corrects more over the ten cycles of the present one.
+Its static error holds the fitted vtune current of the oscillator's start as well. The recorded run's
+divide-by-two and feedback divider were older than the model's blocks, so this comparison bounds the
+model's error only roughly.
+
 
 Static phase error
 ------------------
