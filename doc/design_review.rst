@@ -170,7 +170,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
    * - C1
      - The released feedback divider gives an early edge and a long first period, so each band comparison is biased by about one band step.
      - serious
-     - Only the TSPC stages are reset, and ``ctrl`` skips the early edge. The release latency measured with the CML divider running free is 202 to 1135 ps at the three corners, not 1.3 to 1.7 ns, which came from a bench that reset the CML divider too. ``ctrl`` takes each count on the falling edge of ``ref_clk`` 448 reference cycles after the release, which holds every decision within 0.3 band step over that spread (``doc/ctrl.rst``).
+     - Only the TSPC stages are reset, and ``ctrl`` skips the early edge. The release latency measured with the CML divider running free is 202 to 1135 ps at the three corners (248 to 1217 ps with the fb buffer in CI run 12), not 1.3 to 1.7 ns, which came from a bench that reset the CML divider too. ``ctrl`` takes each count on the falling edge of ``ref_clk`` 448 reference cycles after the release, which holds every decision within 0.3 band step over that spread (``doc/ctrl.rst``).
      - Rows ``feedback_release_latency_tt``, ``_ss``, ``_ff`` and ``feedback_release_early_edge`` (``fbdiv_release_tb``, 16 release phases at every corner). The ``logic`` bench's ``decision`` case finds where each decision flips with the random latency at 0 and 521 ps (at most 0.18 band step), and its ``cold`` case checks every decision (at most 0.15 step wrong, at ff), both in CI run 9.
    * - C2
      - The duty decision meant the same in both ``swap`` states, so the duty sensor's offset stayed in the mean code.

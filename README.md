@@ -64,7 +64,7 @@ Every row of the project's own is met, but three figures behind them miss the pl
 
 ### Logic
 
-`ctrl` (SystemVerilog under `rtl/`, one module a file) runs on `clk`, the reference divided by four, with an asynchronous active-low reset released synchronously in each clock domain. After reset it enables the bias, presets vtune to vmid, finds the band by a binary search on a Gray-coded count of `fb`, closes the loop, waits for four exact windows of 64 reference cycles, centres vtune with `vtmon`, and trims I/Q spacing and the duty of I and of Q with both `swap` settings. In lock a slow loop alternates `swap`, steps `trim_iq` when the two sign-corrected decisions agree and `trim_offset` when they disagree. With `standby` high the oscillator is off and every code is kept, and the wake-up relocks from them. Only the band counter runs on `fb`, lock detect captures its count on the falling edge of the reference, and `pfd_en` changes on that edge too. Each search window is 448 reference cycles, because the release latency of the feedback divider spreads over 202 to 1135 ps (`fbdiv_release_tb`) and each decision must stay within 0.3 band step. `doc/ctrl.rst` gives the ports, the sequence with each wait and the figure it comes from, the decision bound, and the flags with their end states.
+`ctrl` (SystemVerilog under `rtl/`, one module a file) runs on `clk`, the reference divided by four, with an asynchronous active-low reset released synchronously in each clock domain. After reset it enables the bias, presets vtune to vmid, finds the band by a binary search on a Gray-coded count of `fb`, closes the loop, waits for four exact windows of 64 reference cycles, centres vtune with `vtmon`, and trims I/Q spacing and the duty of I and of Q with both `swap` settings. In lock a slow loop alternates `swap`, steps `trim_iq` when the two sign-corrected decisions agree and `trim_offset` when they disagree. With `standby` high the oscillator is off and every code is kept, and the wake-up relocks from them. Only the band counter runs on `fb`, lock detect captures its count on the falling edge of the reference, and `pfd_en` changes on that edge too. Each search window is 448 reference cycles, because the release latency of the feedback divider spread over 202 to 1135 ps (`fbdiv_release_tb` on commit c84ee06; the fb buffer has since added 46 to 81 ps, 248 to 1217 ps in CI run 12) and each decision must stay within 0.3 band step. `doc/ctrl.rst` gives the ports, the sequence with each wait and the figure it comes from, the decision bound, and the flags with their end states.
 
 | Address | Register | Access | Contents |
 |---|---|---|---|
