@@ -202,7 +202,7 @@ Time of each bench run in CI run 12 on this 8-core machine, one ngspice thread a
 | `fault_logic` (the `logic` bench on the patched copy) | 1.2 | | | 1.2 |
 | total | | | | about 102 |
 
-The two circuit faults rerun their benches at the three corners side by side, in 10.8 and 10.5 minutes of wall time; their CPU time is taken as that of the same benches in the unpatched run. `bash .ci/run` took 27.4 minutes of wall time and 107.5 CPU minutes (`time`, user and system) in CI run 12, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at. The `lock` bench's three runs, at about 12 minutes each, set the wall time. On a 2-core machine the runs share two cores, and CI takes about 55 minutes. CI run 13, the clean clone of commit 7bd73d4, gave the same figures to the last digit and ended `SIGNOFF OPEN` in 35.7 minutes of wall time and 134.1 CPU minutes; every bench ran about a quarter slower than in CI run 12 with nothing else on the machine, the `model` bench at 331 to 347 CPU seconds a corner and the `lock` bench at 803 to 993.
+The two circuit faults rerun their benches at the three corners side by side, in 10.8 and 10.5 minutes of wall time; their CPU time is taken as that of the same benches in the unpatched run. `bash .ci/run` took 27.4 minutes of wall time and 107.5 CPU minutes (`time`, user and system) in CI run 12, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at. The `lock` bench's three runs, at about 12 minutes each, set the wall time. On a 2-core machine the runs share two cores, and CI takes about 55 minutes. CI run 13, the clean clone of commit 7bd73d4, gave the same figures to the last digit and ended `SIGNOFF OPEN` in 35.7 minutes of wall time and 134.1 CPU minutes; every bench ran about a quarter slower than in CI run 12, with no other run of the project on the machine, the `model` bench at 331 to 347 CPU seconds a corner and the `lock` bench at 803 to 993.
 
 ## Setting up and running
 
