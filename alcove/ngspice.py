@@ -3,7 +3,11 @@ import re
 import subprocess
 from pathlib import Path
 
+from alcove import blockfit
+
 ROOT = Path(__file__).resolve().parent.parent
+
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # levels above the leaf cells, in the order a deck must read them
 BLOCKS = ["vco", "div2", "cml_div2", "fbdiv", "refdiv", "iqdet", "alcove"]
@@ -34,7 +38,22 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
     def includes(self, blocks=BLOCKS):
+        """The corner's header and netlist, the given block levels, and the kit cells that they place.
+
+        A bench's cell list names leaf cells, so a kit cell that only a block level places (fbdiv's
+        sg13g2_buf_8) is missing from the corner's netlist; it is copied from the kit's library into
+        kit_cells.spice in the run folder.
+        """
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        placed = set()
+        for name in blocks:
+            placed.update(blockfit.placed_kit_cells((ROOT / "blocks" / f"{name}.spice").read_text()))
+        defined = self.netlist.read_text().lower()
+        missing = sorted(name for name in placed if f".subckt {name} " not in defined)
+        if missing:
+            cells = self.folder / "kit_cells.spice"
+            cells.write_text(blockfit.subcircuits(KIT_LIBRARY.read_text(), missing))
+            lines.append(f'.include "{cells}"')
         lines += [f'.include "{ROOT / "blocks" / (name + ".spice")}"' for name in blocks]
         return "\n".join(lines)
 

@@ -22,7 +22,7 @@ from alcove.ngspice import ROOT, Corner, SimulationError, run  # noqa: E402
 from benches import loopfit  # noqa: E402
 from benches import loopsim as behaviour  # noqa: E402
 from benches.loopfit import (  # noqa: E402
-    chain_deck, choose_band, common, control, cpu_seconds, fit, frequency_between, includes, reference, step_source,
+    chain_deck, choose_band, common, control, cpu_seconds, fit, frequency_between, reference, step_source,
     tank_edges,
 )
 
@@ -74,7 +74,7 @@ FEEDBACK_NODES = loopfit.FEEDBACK_NODES
 
 def whole_ip(corner, band, vtune, *, stop, probes, ref_first, pfd_on, title, start=0.0):
     """The IP with its mixer load; vtune and the filter's inner node start at the preset."""
-    lines = [title, includes(corner), ""]
+    lines = [title, corner.includes(), ""]
     lines += common(corner, band)
     lines += step_source("pfd_en", corner.vdd, pfd_on, rising=True)
     lines += reference(corner.vdd, ref_first)
@@ -111,7 +111,7 @@ def settling_deck(corner, vtune, found, start, *, first, step, pfd_on, stop):
     # the fitted capacitance holds the chain's own wire on vtune, which this deck places as xw_vtune
     cvt = found["capacitance"] - loopfit.vtune_wire()
     codes = {"en": 1, "preset": 0, "gain1": int(GAIN[0]), "gain0": int(GAIN[1])}
-    lines = ["settling run, behavioural oscillator and dividers", includes(corner, []),
+    lines = ["settling run, behavioural oscillator and dividers", corner.includes([]),
              f'.include "{ROOT / "benches" / "fbchain.spice"}"', "", "vsupply vdd 0 {vdd}"]
     lines += [f"r_{name} {name} {'vdd' if level else '0'} 1k" for name, level in codes.items()]
 
@@ -329,8 +329,7 @@ def recorded_comparison(corner, started):
     errors, times = model["errors"] * 1e12, model["times"] - model["times"][0]
     low = int(np.argmin(errors))
     final = float(np.mean(errors[-20:]))
-    outside = np.nonzero(np.abs(errors - final) > 1.0)[0]
-    settle = times[outside[-1] + 1] if outside.size and outside[-1] + 1 < times.size else times[0]
+    settle = loopsim.relock_time(times, (errors - final) * 1e-12, times[0], 1e-12)
     source = "behavioural loop step run at this corner with the recorded run's static current and start"
     figures = {"undershoot_ps": errors[low], "undershoot_ns": times[low] * 1e9, "final_ps": final,
                "settle_ns": settle * 1e9}
@@ -338,7 +337,7 @@ def recorded_comparison(corner, started):
         print(f"recorded_model_{name} = {value:.3f}  # {source}")
         print(f"recorded_transistor_{name} = {RECORDED[name]:.3f}  # make lock-full at tt on commit d2347a6, README")
     for name in ("undershoot_ps", "final_ps"):
-        print(f"recorded_gap_{name.removesuffix('_ps')}_pct = {abs(figures[name] - RECORDED[name]) / STEP * 1e-12 * 100:.2f}"
+        print(f"recorded_gap_{name.removesuffix('_ps')}_pct = {abs(figures[name] - RECORDED[name]) / (STEP * 1e12) * 100:.2f}"
               f"  # model less transistors, in % of the 100 ps step")
     print(f"total_cpu_s = {cpu_seconds() - started:.0f}")
 

@@ -4,7 +4,6 @@ Every run is a deck of its own in a sub-folder of the corner's folder, named aft
 `measure(corner)` returns the parameters in SI units and, under the same keys, the run that made each.
 """
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from alcove import blockfit, loopcheck, measure as edges_of, waveform  # noqa: E402
-from alcove.ngspice import BLOCKS, ROOT, SimulationError, measures, run  # noqa: E402
+from alcove.ngspice import ROOT, SimulationError, measures, run  # noqa: E402
 
 F_REF = 240e6
 PERIOD = 1 / F_REF
@@ -129,28 +128,6 @@ DIVIDER_TABLE = {
 }
 
 
-KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-
-def includes(corner, blocks=BLOCKS):
-    """The corner's includes, and the kit cells that the blocks place but the corner's netlist lacks.
-
-    The bench's cell list names the leaf cells, so a kit cell that only a block places (fbdiv's
-    sg13g2_buf_8) is missing from the netlist; it is copied from the kit's library into kit_cells.spice.
-    """
-    placed = set()
-    for name in blocks:
-        placed.update(blockfit.placed_kit_cells((ROOT / "blocks" / f"{name}.spice").read_text()))
-    defined = corner.netlist.read_text().lower()
-    missing = sorted(name for name in placed if f".subckt {name} " not in defined)
-    text = corner.includes(blocks)
-    if missing:
-        cells = corner.folder / "kit_cells.spice"
-        cells.write_text(blockfit.subcircuits(KIT_LIBRARY.read_text(), missing))
-        text = text.replace(f'.include "{corner.netlist}"', f'.include "{corner.netlist}"\n.include "{cells}"', 1)
-    return text
-
-
 def vtune_wire():
     return blockfit.wire_capacitance((ROOT / "blocks" / "alcove.spice").read_text(), "alcove", "vtune")
 
@@ -242,7 +219,7 @@ def chain_file(corner, name="chain"):
 
 
 def chain_deck(corner, band, vtune_wave, stop, probes, title):
-    lines = [title, includes(corner), f'.include "{chain_file(corner)}"', ""]
+    lines = [title, corner.includes(), f'.include "{chain_file(corner)}"', ""]
     lines += common(corner, band)
     lines += ["rpfd_en pfd_en 0 1k", "rref ref 0 1k", f"vtune_source vtune 0 {vtune_wave}"]
     lines += [f"xdut {PORTS} alcove_chain"]
@@ -451,7 +428,7 @@ def sweep_deck(corner, lock_vtune):
     def column(points, key):
         return [point[key] for point in points]
 
-    lines = ["block sweeps: pump currents, preset, vtune monitor", includes(corner, []), "",
+    lines = ["block sweeps: pump currents, preset, vtune monitor", corner.includes([]), "",
              f"vsupply vdd 0 {vdd}", "r_en en vdd 1k", "vindex index 0 0"]
     lines += bias_block({"cp", "vtmon"})
     lines += control_line("up", column(pump, "up")) + control_line("upb", [1 - level for level in column(pump, "up")])
@@ -482,7 +459,7 @@ def static_deck(corner, lock_vtune, first, enable, stop, pump=True):
 
     # the TSPC stages divide by eight
     clock = PERIOD / 8
-    lines = ["static error: ref and the divider's fb into detector and pump", includes(corner, ["fbdiv", "refdiv"]),
+    lines = ["static error: ref and the divider's fb into detector and pump", corner.includes(["fbdiv", "refdiv"]),
              "", f"vsupply vdd 0 {vdd}", "r_en en vdd 1k"]
     lines += step_source("pfd_en", vdd, enable, rising=True)
     lines += step_source("fb_rstb", vdd, STATIC_RELEASE, rising=True)
@@ -548,7 +525,7 @@ def monitor_deck(corner, plan):
     for index, (level, *_) in enumerate(plan[1:], 1):
         at = index * MONITOR_HOLD
         points += [f"{at:.6e} {plan[index - 1][0]:.6f}", f"{at + MONITOR_EDGE:.6e} {level:.6f}"]
-    lines = ["vtune monitor delay", includes(corner, []), "", f"vsupply vdd 0 {corner.vdd}", "r_en en vdd 1k"]
+    lines = ["vtune monitor delay", corner.includes([]), "", f"vsupply vdd 0 {corner.vdd}", "r_en en vdd 1k"]
     lines += bias_block({"vtmon"})
     lines += [f"vmonitor monitor 0 pwl({' '.join(points)})",
               "xvtmon monitor vmid hi lo ibias_vtmon en vdd 0 vtmon",
@@ -576,7 +553,7 @@ def monitor_delays(corner, thresholds):
 
 
 def filter_deck(corner, lock_vtune):
-    lines = ["filter impedance", includes(corner, []), "",
+    lines = ["filter impedance", corner.includes([]), "",
              f"vin vtune 0 dc {lock_vtune:.6f} ac 1", "xlpf vtune 0 lpf",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "ac dec 20 1k 1g", "let y = -i(vin)", "wrdata filter.txt real(y) imag(y)", ".endc", ".end"]
@@ -600,7 +577,7 @@ def release_deck(corner):
     clear = first + 2.55 * tref
     stop = first + (2 * RELEASES - 1) * tref + 1.7 * tref
     edge = 50e-12
-    lines = ["feedback divider release", includes(corner, ["cml_div2", "fbdiv"]), "",
+    lines = ["feedback divider release", corner.includes(["cml_div2", "fbdiv"]), "",
              f"vsupply vdd 0 {vdd}", f"vload vddload 0 {vdd}", "r_en en vdd 1k"]
     lines += bias_block({"cmldiv", "c2c", "bufi"})
     lines += [f"vckp srcp 0 sin({level} {swing / 2} {1 / INPUT_PERIOD} 0 0 0)",
@@ -635,7 +612,7 @@ def wake_deck(corner, band, lock_vtune):
     vdd = corner.vdd
     codes = static_codes(band)
     del codes["vco_en"]
-    lines = ["wake-up run", includes(corner), f'.include "{chain_file(corner, "wake_chain")}"', "", f"vsupply vdd 0 {vdd}"]
+    lines = ["wake-up run", corner.includes(), f'.include "{chain_file(corner, "wake_chain")}"', "", f"vsupply vdd 0 {vdd}"]
     lines += tied(codes)
     lines += step_source("vco_en", vdd, WAKE_ENABLE, rising=True)
     lines += step_source("fb_rst", vdd, RELEASE, rising=False) + step_source("fb_rstb", vdd, RELEASE, rising=True)
@@ -661,7 +638,7 @@ def powerdown_deck(corner, band, lock_vtune):
     """
     codes = pins("band", format(band, "05b")) | pins("gain", GAIN) | {"en": 1, "vco_en": 0, "pfd_en": 0, "preset": 0,
                                                                        "ref": 0, "fb": 0}
-    lines = ["power-down current into vtune", includes(corner, ["vco"]), "", f"vsupply vdd 0 {corner.vdd}"]
+    lines = ["power-down current into vtune", corner.includes(["vco"]), "", f"vsupply vdd 0 {corner.vdd}"]
     lines += tied(codes) + bias_block({"cp", "vtmon", "vco"})
     lines += ["xpfd ref fb up upb dn dnb pfd_en vdd 0 pfd",
               "xcp up upb dn dnb vtune ibias_cp en preset vmid gain1 gain0 vdd 0 cp",

@@ -217,7 +217,7 @@ def analog_blocks(params, up="up_a", dn="dn_a", gains=("g1_a", "g0_a"), en="en_a
 
 def reference_lines(params):
     vdd = params["vdd"]
-    return [f"nref ref alcove_ref",
+    return ["nref ref alcove_ref",
             f".model alcove_ref alcove_ref f_ref={params['f_ref']:.9e} first={REF_FIRST:.6e} rise={REF_EDGE:.3e} "
             f"vdd={vdd:.4f}",
             "aref_in [ref] [ref_d] bridge_ref",

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from alcove.loopsim import level_at, read_vcd
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = Path(__file__).parent / "cases"
@@ -29,36 +31,6 @@ def run(command, cwd, timeout=BUILD_LIMIT_S):
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
     assert result.returncode == 0, f"{command[0]} failed:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}"
     return result.stdout + result.stderr
-
-
-def read_vcd(path):
-    """Value changes of an ngspice eprvcd file: {name: [(time_ps, value), ...]}."""
-    codes, changes, now = {}, {}, None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "$var":
-            codes[words[3]] = words[4]
-            changes[words[4]] = []
-        elif words[0] == "$dumpvars":
-            now = 0
-        elif words[0].startswith("#"):
-            now = int(words[0][1:])
-        elif words[0][0] in "01xz" and words[0][1:] in codes:
-            assert now is not None, f"value before any time in {path}"
-            changes[codes[words[0][1:]]].append((now, words[0][0]))
-    assert changes, f"no signals in {path}"
-    return changes
-
-
-def value_at(changes, name, time_ps):
-    value = "x"
-    for when, level in changes[name]:
-        if when > time_ps:
-            break
-        value = level
-    return value
 
 
 def first_rise(changes, name):
@@ -103,18 +75,18 @@ def test_cosim_library_clocks(tmp_path):
     changes = read_vcd(tmp_path / "ctrl_cosim.vcd")
     release = first_rise(changes, "rst_n")
     enable = first_rise(changes, "en")
-    assert 45_000 < release < 55_000
-    assert release < enable < release + 100_000
-    assert value_at(changes, "preset", enable) == "1"
+    assert 45e-9 < release < 55e-9
+    assert release < enable < release + 100e-9
+    assert level_at(changes, "preset", enable) == "1"
 
-    state = lambda when: int("".join(value_at(changes, bit, when) for bit in ("s3", "s2", "s1", "s0")), 2)
+    state = lambda when: int("".join(level_at(changes, bit, when) for bit in ("s3", "s2", "s1", "s0")), 2)
     assert state(release) == 0
     assert state(enable) == 1
 
     # the oscillator starts with PRESET, 256 reference cycles after BIAS
     oscillator = first_rise(changes, "vco_en")
     assert state(oscillator) == 2
-    assert oscillator - enable == pytest.approx(256 * 4166.67, abs=20_000)
+    assert oscillator - enable == pytest.approx(256 * 4166.67e-12, abs=20e-9)
 
 
 def test_reset_report_known_answer():
