@@ -57,7 +57,8 @@ From the same run. The rows of the model come from the behavioural loop.
 | `feedback_release_latency_tt`, `_ss`, `_ff`: release latency of the feedback divider, largest of 16 phases (ps) | at most 1401, 1642, 1102 | 943 | 1217 | 739 | `fbdiv_release_tb` |
 | `feedback_release_early_edge`: releases without the early edge | 0 | 0 | 0 | 0 | `fbdiv_release_tb` |
 | `model_fail_flag`: a calibration with the target above every band ends with `ctrl`'s fail flag | 1 | 1 | 1 | 1 | `model` bench |
-| `model_fail_bound`: the flag rises within the 1118 `clk` periods of `ctrl`'s counts, and `ctrl` halts | 1 | 1 (1109) | 1 (1109) | 1 (1109) | `model` bench |
+| `model_fail_bound`: the flag rises within the 1118 `clk` periods of `ctrl`'s counts | 1 | 1 (1109) | 1 (1109) | 1 (1109) | `model` bench |
+| `model_fail_halt`: `ctrl` then reaches HALT and stays there (printed as `fail_halted` in CI run 13, gated since) | 1 | 1 | 1 | 1 | `model` bench |
 | `model_centring_ss`, `_window_ss`, `_locked_ss`, `_flag_ss`: lock point a full band step above the band's centre at ss, centred by vtmon | band toward vmid, vtune within ±0.15 V, LOCKED, no flag | | 12 to 11, -1.5 mV, LOCKED, no flag | | `model` bench |
 
 Every row of the project's own is met, but three figures behind them miss the plan and stand in `signoff/pending`. The divide-by-two divides 9 to 14 ns after the tank has reached 90% of its swing (`div2_wakeup_delay`), where the plan asks for a few ns. In one release of 16 at slow-cold the feedback divider's first stage resolved late and the latency was 1674 ps, one input period more than the others (`release_slow_cold_late`, outside CI). The divide-by-two draws 2.18 mA at tt against its 2.0 mA share (`div2_current`).
