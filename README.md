@@ -58,7 +58,7 @@ From the same run. The rows of the model come from the behavioural loop.
 | `feedback_release_early_edge`: releases without the early edge | 0 | 0 | 0 | 0 | `fbdiv_release_tb` |
 | `model_fail_flag`: a calibration with the target above every band ends with `ctrl`'s fail flag | 1 | 1 | 1 | 1 | `model` bench |
 | `model_fail_bound`: the flag rises within the 1118 `clk` periods of `ctrl`'s counts | 1 | 1 (1109) | 1 (1109) | 1 (1109) | `model` bench |
-| `model_fail_halt`: `ctrl` then reaches HALT and stays there (printed as `fail_halted` in CI run 13, gated since) | 1 | 1 | 1 | 1 | `model` bench |
+| `model_fail_halt`: `ctrl` then reaches HALT and stays there (CI run 14) | 1 | 1 | 1 | 1 | `model` bench |
 | `model_centring_ss`, `_window_ss`, `_locked_ss`, `_flag_ss`: lock point a full band step above the band's centre at ss, centred by vtmon | band toward vmid, vtune within ±0.15 V, LOCKED, no flag | | 12 to 11, -1.5 mV, LOCKED, no flag | | `model` bench |
 
 Every row of the project's own is met, but three figures behind them miss the plan and stand in `signoff/pending`. The divide-by-two divides 9 to 14 ns after the tank has reached 90% of its swing (`div2_wakeup_delay`), where the plan asks for a few ns. In one release of 16 at slow-cold the feedback divider's first stage resolved late and the latency was 1674 ps, one input period more than the others (`release_slow_cold_late`, outside CI). The divide-by-two draws 2.18 mA at tt against its 2.0 mA share (`div2_current`).
@@ -203,7 +203,7 @@ Time of each bench run in CI run 12 on this 8-core machine, one ngspice thread a
 | `fault_logic` (the `logic` bench on the patched copy) | 1.2 | | | 1.2 |
 | total | | | | about 102 |
 
-The two circuit faults rerun their benches at the three corners side by side, in 10.8 and 10.5 minutes of wall time; their CPU time is taken as that of the same benches in the unpatched run. `bash .ci/run` took 27.4 minutes of wall time and 107.5 CPU minutes (`time`, user and system) in CI run 12, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at. The `lock` bench's three runs, at about 12 minutes each, set the wall time. On a 2-core machine the runs share two cores, and CI takes about 55 minutes. CI run 13, the clean clone of commit 7bd73d4, gave the same figures to the last digit and ended `SIGNOFF OPEN` in 35.7 minutes of wall time and 134.1 CPU minutes; every bench ran about a quarter slower than in CI run 12, with no other run of the project on the machine, the `model` bench at 331 to 347 CPU seconds a corner and the `lock` bench at 803 to 993.
+The two circuit faults rerun their benches at the three corners side by side, in 10.8 and 10.5 minutes of wall time; their CPU time is taken as that of the same benches in the unpatched run. `bash .ci/run` took 27.4 minutes of wall time and 107.5 CPU minutes (`time`, user and system) in CI run 12, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at. The `lock` bench's three runs, at about 12 minutes each, set the wall time. On a 2-core machine the runs share two cores, and CI takes about 55 minutes. CI run 13, the clean clone of commit 7bd73d4, gave the same figures to the last digit and ended `SIGNOFF OPEN` in 35.7 minutes of wall time and 134.1 CPU minutes; every bench ran about a quarter slower than in CI run 12, with no other run of the project on the machine, the `model` bench at 331 to 347 CPU seconds a corner and the `lock` bench at 803 to 993. CI run 14, the clean clone of commit 97bdd08 (kit cells added by `Corner.includes` for every command bench, and the row `model_fail_halt`), again gave the same figures and ended `SIGNOFF OPEN`, in 25.4 minutes of wall time and 102.4 CPU minutes, with `model_fail_halt` met at every corner.
 
 ## Setting up and running
 
