@@ -4,14 +4,20 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 cells := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all netlist bench lock lock-full lock-hold lock-held model model-recorded vco test plots plot-full clean
+.PHONY: all netlist layout bench lock lock-full lock-hold lock-held model model-recorded vco test plots plot-full clean
 
 all: netlist
 
-netlist: $(cells)
+netlist: $(cells) build/cells/div2.spice
+
+# the drawn divide-by-two's schematic, with the leaf cells that it places, for LVS and the benches
+build/cells/div2.spice: build/cells/div2_latch.spice build/cells/div2_bias.spice build/cells/div2_inv.spice cells/div2.spice
+	cat $^ > $@
 
 # xschem wants a writable HOME with its own folder, and many at once need the undo stack in memory
 build/cells/%.spice: cells/%.sch | build/home/.xschem
@@ -22,6 +28,14 @@ build/cells/%.spice: cells/%.sch | build/home/.xschem
 
 build/home/.xschem:
 	mkdir -p $@
+
+# Magic writes rppd without EXTBlock and pSD, which mark_gds.py adds to the GDS that signoff reads
+layout: build/layout/div2.gds
+
+build/layout/div2.gds: layout/div2.tcl layout/mark_gds.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/div2.tcl </dev/null
+	$(KLAYOUT_PYTHON) layout/mark_gds.py build/layout/div2_magic.gds $@
 
 # one bench at one corner while designing: make bench B=cp_tb CORNER=ss
 bench: netlist
@@ -52,7 +66,7 @@ lock-hold: netlist
 lock-held: netlist
 	signoff sim signoff/alcove.toml lock_held --corner $(CORNER)
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 

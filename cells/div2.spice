@@ -34,13 +34,4 @@ xslave ip in qp qn ckn ckp vbias pbias
 + trim_duty_q_b4 trim_duty_q_b3 trim_duty_q_b2 trim_duty_q_b1 trim_duty_q_b0
 + trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 vdd vss div2_latch
 
-* wire loads
-xw_ip ip vss cparasitic C=2f
-xw_in in vss cparasitic C=2f
-xw_qp qp vss cparasitic C=2f
-xw_qn qn vss cparasitic C=2f
-xw_ckp ckp vss cparasitic C=3f
-xw_ckn ckn vss cparasitic C=3f
-xw_vbias vbias vss cparasitic C=1f
-xw_pbias pbias vss cparasitic C=2f
 .ends div2
