@@ -537,3 +537,158 @@ proc latch {} {
     dict set pins pbias [list 44.7 $lo]
     return $pins
 }
+
+# top cell: master left of the axis, slave its mirror image on the right
+
+set half_gap 0.5
+set out_y 18.0
+
+proc frame {side} {
+    set ::sx [expr {$side eq "master" ? -1 : 1}]
+    set ::ox [expr {$::sx * $::half_gap}]
+    set ::oy 0
+}
+
+# ck on the lower line with c1 under it, ckb on the upper line fed by the strap from c3
+proc latch_place {side} {
+    frame $side
+    set pins [latch]
+    set top [dict get $pins top]
+    set lo1 [expr {$top + 1.0}]
+    set up1 [expr {$top + 4.0}]
+    dict set pins lo [list $lo1 [expr {$lo1 + 2.0}]]
+    dict set pins up [list $up1 [expr {$up1 + 2.0}]]
+    lassign [dict get $pins ck_plate] a b
+    lrect metal5 $a [expr {$top - 0.5}] $b [expr {$lo1 + 2.0}]
+    lrect metal5 2.5 $lo1 $b [expr {$lo1 + 2.0}]
+    lassign [dict get $pins strap] a b c
+    lrect metal5 $a $c $b [expr {$up1 + 2.0}]
+    lrect metal5 3.5 $up1 $b [expr {$up1 + 2.0}]
+
+    # supply rails on metal4, joined across the axis
+    set ::rail_vdd [expr {$top + 0.3}]
+    lhwire 4 $::rail_vdd [expr {-$::half_gap}] 39.4 0.6
+    lhwire 4 -1.0 [expr {-$::half_gap}] 39.4 0.6
+    lhwire 4 -2.0 [expr {-$::half_gap}] 39.4 0.6
+    foreach x $::risers(vdd) {
+        lappend ::reach(vdd) $::rail_vdd -2.0
+        lvia 3 $x $::rail_vdd
+        lvia 3 $x -2.0
+    }
+    foreach x $::risers(vss) {
+        lappend ::reach(vss) -1.0
+        lvia 3 $x -1.0
+    }
+
+    # outputs and inputs meet the cross-over tracks
+    foreach net {q qb d db} {lappend ::reach($net) $::out_y [expr {$::out_y + 3.6}]}
+    foreach net [list {*}$::trim_nets trim_fix] {
+        set top [topnet $side $net]
+        if {$top eq "vss"} {
+            lappend ::reach($net) -1.0
+        } else {
+            lappend ::reach($net) [dict get $::bus_y $top]
+        }
+    }
+    set ::latch_risers($side) [array get ::risers]
+    finish_tracks
+    return $pins
+}
+
+proc gpoint {x y} {return [list [gx $x] [gy $y]]}
+
+proc via_array {n x1 y1 x2 y2} {
+    lrect [lindex $::metal $n] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    lrect [lindex $::metal [expr {$n + 1}]] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    lrect via$n $x1 $y1 $x2 $y2
+}
+
+# ckp stays on metal5 through the twist, ckn dips to metal4 under it
+proc clock_twist {lo up} {
+    set ::ox 0; set ::sx 1; set ::oy 0
+    lassign $lo l1 l2
+    lassign $up u1 u2
+    lrect metal5 -3.5 $l1 1.0 $l2
+    lrect metal5 -1.0 $l1 1.0 $u2
+    lrect metal5 -1.0 $u1 4.5 $u2
+    lrect metal4 -5.8 $u1 5.8 $u2
+    lrect metal4 3.8 $l1 5.8 $u2
+    via_array 4 -5.5 [expr {$u1 + 0.3}] -4.5 [expr {$u2 - 0.3}]
+    via_array 4 4.0 [expr {$l1 + 0.3}] 5.6 [expr {$l2 - 0.3}]
+    set y [expr {($l1 + $u2) / 2.0}]
+    llabel ckp metal5 0 $y
+    llabel ckn metal4 -5.0 [expr {($u1 + $u2) / 2.0}]
+}
+
+# cross-over tracks between the latches, equal in length, with a shield between i and q
+proc crossover {} {
+    set ::ox 0; set ::sx 1; set ::oy 0
+    set hg $::half_gap
+    set ends [dict create \
+        ip [list [expr {-$hg - 1.0}] [expr {$hg + 2.2}]] \
+        in [list [expr {-$hg - 1.6}] [expr {$hg + 2.8}]] \
+        qp [list [expr {$hg + 1.0}] [expr {-$hg - 2.8}]] \
+        qn [list [expr {$hg + 1.6}] [expr {-$hg - 2.2}]] \
+        vss [list [expr {-$hg - 0.4}] [expr {$hg + 0.4}]]]
+    set y $::out_y
+    foreach net {vss ip in vss qp qn vss} {
+        lhwire 4 $y [expr {-$hg - 3.1}] [expr {$hg + 3.1}]
+        foreach x [dict get $ends $net] {lvia 3 $x $y}
+        if {$net ne "vss"} {llabel $net metal4 0 $y}
+        set y [expr {$y + 0.6}]
+    }
+}
+
+# trim lines under the latches, one metal4 level each
+proc topnet {side net} {
+    if {[regexp {^trim(\d)$} $net -> k]} {
+        return [expr {$side eq "master" ? "trim_iq$k" : "trim_iq_b$k"}]
+    }
+    set suffix [expr {$side eq "master" ? "i" : "q"}]
+    if {[regexp {^load_q(\d)$} $net -> k]} {return trim_duty_${suffix}_b$k}
+    if {[regexp {^load_qb(\d)$} $net -> k]} {return trim_duty_${suffix}$k}
+    if {$net eq "trim_fix"} {return [expr {$side eq "master" ? "vss" : "en"}]}
+    return $net
+}
+
+set trim_nets {trim5 trim4 trim3 trim2 trim1 trim0 load_q4 load_q3 load_q2 load_q1 load_q0 \
+    load_qb4 load_qb3 load_qb2 load_qb1 load_qb0}
+set bus_y [dict create]
+set y -4.6
+foreach side {master slave} {
+    foreach net $trim_nets {
+        dict set bus_y [topnet $side $net] $y
+        set y [expr {$y - 0.6}]
+    }
+}
+dict set bus_y en $y
+
+proc riser_of {side net} {
+    return [lindex [dict get $::latch_risers($side) $net] 0]
+}
+
+set bias_y {vbias -3.2 pbias -3.8}
+
+proc latches {} {
+    global pins
+    foreach side {master slave} {
+        set pins($side) [latch_place $side]
+    }
+    clock_twist [dict get $pins(master) lo] [dict get $pins(master) up]
+    crossover
+
+    # bias lines under both latches
+    foreach side {master slave} {
+        frame $side
+        foreach {net y} $::bias_y {
+            lassign [dict get $pins($side) $net] x y0
+            lvwire 3 $x [expr {$y - 0.15}] [expr {$y0 + 0.15}]
+            lvia 3 $x $y
+            lhwire 4 $y [expr {-$::half_gap}] [expr {$x + 0.15}]
+        }
+    }
+
+    # the master's fixed tail leg is off
+    frame master
+    lvia 3 [riser_of master trim_fix] -1.0
+}
