@@ -40,7 +40,7 @@ def mark(layout):
     margin = round(MARGIN_UM / layout.dbu)
     extblock = layer(layout, EXTBLOCK)
     implant = layer(layout, P_IMPLANT)
-    count = 0
+    marked = []
 
     for cell in layout.each_cell():
         bodies = rppd_bodies(layout, cell)
@@ -49,9 +49,9 @@ def mark(layout):
         grown = bodies.sized(margin)
         cell.shapes(extblock).insert(grown)
         cell.shapes(implant).insert(grown)
-        count += bodies.count()
+        marked.append(cell.name)
 
-    return count
+    return marked
 
 
 def main(argv):
@@ -70,9 +70,9 @@ def main(argv):
     if len(tops) != 1:
         sys.exit(f"mark_gds: {source} has {len(tops)} top cells, expected one")
 
-    count = mark(layout)
+    marked = mark(layout)
     layout.write(str(target))
-    print(f"mark_gds: {count} rppd bodies marked in {tops[0].name}, written to {target}")
+    print(f"mark_gds: rppd marked in {len(marked)} cells of {tops[0].name} ({' '.join(marked)}), written to {target}")
 
 
 if __name__ == "__main__":
