@@ -488,3 +488,44 @@ proc bias_draw {x0 y0} {
 
     return [list $width $height]
 }
+
+# The 16 trim inverters in one row, 26.0 by 4.3 um from (x0, y0), in the
+# order trim_iq5..0, trim_duty_i4..0, trim_duty_q4..0.  Rails run the full
+# width at the bottom (vss) and below the top edge (vdd), and the nwell
+# reaches the top edge.  Inputs and outputs are Metal2 pads at y0 + 1.7 to
+# 1.95 + 0.25, the input 0.55 um left of its output.
+proc inverters_draw {x0 y0} {
+    global bias_origin inv_pin
+    set bias_origin [list $x0 $y0]
+    set width 26.0
+    set height 4.3
+
+    set ntop 1.35
+    set pbot 2.6
+    set yin 1.95
+    set vss_y 0.3
+    set vdd_y 3.7
+
+    # rails and ties
+    bias_hwire m1 $vss_y 0 $width 0.6
+    bias_ptap 0.5 [expr {$width - 0.5}] $vss_y
+    bias_hwire m1 $vdd_y 0 $width 0.6
+    bias_ntap 0.5 [expr {$width - 0.5}] $vdd_y
+    bias_rect nwell 0 2.2 $width $height
+
+    # columns with their pads
+    for {set k 0} {$k < 16} {incr k} {
+        set x [expr {0.9 + 1.6 * $k}]
+        bias_column $x $ntop $pbot $yin 0.3 0.6 [expr {$vss_y + 0.2}] [expr {$vdd_y - 0.2}]
+        bias_vwire m2 [expr {$x - 0.55}] [expr {$yin - 0.25}] [expr {$yin + 0.25}] 0.3
+        bias_vwire m2 $x [expr {$yin - 0.25}] [expr {$yin + 0.25}] 0.3
+        set inv_pin(in,$k) [list metal2 [expr {$x0 + $x - 0.7}] [expr {$y0 + $yin - 0.25}] \
+            [expr {$x0 + $x - 0.4}] [expr {$y0 + $yin + 0.25}]]
+        set inv_pin(out,$k) [list metal2 [expr {$x0 + $x - 0.15}] [expr {$y0 + $yin - 0.25}] \
+            [expr {$x0 + $x + 0.15}] [expr {$y0 + $yin + 0.25}]]
+    }
+    set inv_pin(vss) [list metal1 $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + 0.6}]]
+    set inv_pin(vdd) [list metal1 $x0 [expr {$y0 + $vdd_y - 0.3}] [expr {$x0 + $width}] [expr {$y0 + $vdd_y + 0.3}]]
+
+    return [list $width $height]
+}
