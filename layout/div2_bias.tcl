@@ -230,6 +230,8 @@ proc bias_resistor {centre rows} {
 proc bias_draw {x0 y0} {
     global bias_origin bias_pin
     set bias_origin [list $x0 $y0]
+    set saved_units [units]
+    units microns
     set width 46.4
     set height 21.2
 
@@ -486,6 +488,7 @@ proc bias_draw {x0 y0} {
     bias_vwire m3 42.4 13.2 $height
     bias_via 42.4 13.2 3 4
 
+    units {*}$saved_units
     return [list $width $height]
 }
 
@@ -497,6 +500,8 @@ proc bias_draw {x0 y0} {
 proc inverters_draw {x0 y0} {
     global bias_origin inv_pin
     set bias_origin [list $x0 $y0]
+    set saved_units [units]
+    units microns
     set width 26.0
     set height 4.3
 
@@ -527,5 +532,6 @@ proc inverters_draw {x0 y0} {
     set inv_pin(vss) [list metal1 $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + 0.6}]]
     set inv_pin(vdd) [list metal1 $x0 [expr {$y0 + $vdd_y - 0.3}] [expr {$x0 + $width}] [expr {$y0 + $vdd_y + 0.3}]]
 
+    units {*}$saved_units
     return [list $width $height]
 }
