@@ -492,17 +492,19 @@ proc bias_draw {x0 y0} {
     return [list $width $height]
 }
 
-# The 16 trim inverters in one row, 26.0 by 4.3 um from (x0, y0), in the
+# The 16 trim inverters in one row, 29.2 by 4.3 um from (x0, y0), in the
 # order trim_iq5..0, trim_duty_i4..0, trim_duty_q4..0.  Rails run the full
 # width at the bottom (vss) and below the top edge (vdd), and the nwell
-# reaches the top edge.  Inputs and outputs are Metal2 pads at y0 + 1.7 to
-# 1.95 + 0.25, the input 0.55 um left of its output.
+# reaches the top edge.  Inputs and outputs are Metal2 pads from y0 + 1.7 to
+# y0 + 2.2, the input 0.55 um left of its output.  The supply pins are
+# 1.5 um Metal3 pads on the rails, vss at the left end and vdd at the right,
+# so that a riser from either crosses no pad of the other.
 proc inverters_draw {x0 y0} {
     global bias_origin inv_pin
     set bias_origin [list $x0 $y0]
     set saved_units [units]
     units microns
-    set width 26.0
+    set width 29.2
     set height 4.3
 
     set ntop 1.35
@@ -520,7 +522,7 @@ proc inverters_draw {x0 y0} {
 
     # columns with their pads
     for {set k 0} {$k < 16} {incr k} {
-        set x [expr {0.9 + 1.6 * $k}]
+        set x [expr {2.5 + 1.6 * $k}]
         bias_column $x $ntop $pbot $yin 0.3 0.6 [expr {$vss_y + 0.2}] [expr {$vdd_y - 0.2}]
         bias_vwire m2 [expr {$x - 0.55}] [expr {$yin - 0.25}] [expr {$yin + 0.25}] 0.3
         bias_vwire m2 $x [expr {$yin - 0.25}] [expr {$yin + 0.25}] 0.3
@@ -529,8 +531,19 @@ proc inverters_draw {x0 y0} {
         set inv_pin(out,$k) [list metal2 [expr {$x0 + $x - 0.15}] [expr {$y0 + $yin - 0.25}] \
             [expr {$x0 + $x + 0.15}] [expr {$y0 + $yin + 0.25}]]
     }
-    set inv_pin(vss) [list metal1 $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + 0.6}]]
-    set inv_pin(vdd) [list metal1 $x0 [expr {$y0 + $vdd_y - 0.3}] [expr {$x0 + $width}] [expr {$y0 + $vdd_y + 0.3}]]
+
+    # supply pads
+    foreach net {vss vdd} y [list $vss_y $vdd_y] left [list 0 [expr {$width - 1.5}]] {
+        bias_rect m2 [expr {$left + 0.1}] [expr {$y - 0.3}] [expr {$left + 1.4}] [expr {$y + 0.3}]
+        bias_rect m3 $left [expr {$y - 0.3}] [expr {$left + 1.5}] [expr {$y + 0.3}]
+        foreach dx {0.3 0.75 1.2} {
+            set x [expr {$left + $dx}]
+            bias_rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            bias_rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+        set inv_pin($net) [list metal3 [expr {$x0 + $left}] [expr {$y0 + $y - 0.3}] \
+            [expr {$x0 + $left + 1.5}] [expr {$y0 + $y + 0.3}]]
+    }
 
     units {*}$saved_units
     return [list $width $height]
