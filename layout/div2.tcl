@@ -52,8 +52,12 @@ proc lvia {n x y} {
     lrect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# inner pads are 0.6 um tall to meet the minimum metal area
 proc lstack {from to x y} {
     for {set n $from} {$n < $to} {incr n} {lvia $n $x $y}
+    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
+        lvwire $n $x [expr {$y - 0.3}] [expr {$y + 0.3}]
+    }
 }
 
 # vertical and horizontal wires of width w on metal n
@@ -616,8 +620,8 @@ proc clock_twist {lo up} {
     via_array 4 -5.5 [expr {$u1 + 0.3}] -4.5 [expr {$u2 - 0.3}]
     via_array 4 4.0 [expr {$l1 + 0.3}] 5.6 [expr {$l2 - 0.3}]
     set y [expr {($l1 + $u2) / 2.0}]
-    llabel ckp metal5 0 $y
-    llabel ckn metal4 -5.0 [expr {($u1 + $u2) / 2.0}]
+    set ::portpos(ckp) [list metal5 0 $y]
+    set ::portpos(ckn) [list metal4 -5.0 [expr {($u1 + $u2) / 2.0}]]
 }
 
 # cross-over tracks between the latches, equal in length, with a shield between i and q
@@ -634,7 +638,7 @@ proc crossover {} {
     foreach net {vss ip in vss qp qn vss} {
         lhwire 4 $y [expr {-$hg - 3.1}] [expr {$hg + 3.1}]
         foreach x [dict get $ends $net] {lvia 3 $x $y}
-        if {$net ne "vss"} {llabel $net metal4 0 $y}
+        if {$net ne "vss"} {set ::portpos($net) [list metal4 0 $y]}
         set y [expr {$y + 0.6}]
     }
 }
@@ -692,3 +696,138 @@ proc latches {} {
     frame master
     lvia 3 [riser_of master trim_fix] -1.0
 }
+
+# inverter k drives the complement of bit k of the trim bus
+proc inverter_nets {k} {
+    if {$k < 6} {
+        set bit [expr {5 - $k}]
+        return [list trim_iq$bit trim_iq_b$bit]
+    }
+    if {$k < 11} {
+        set bit [expr {10 - $k}]
+        return [list trim_duty_i$bit trim_duty_i_b$bit]
+    }
+    set bit [expr {15 - $k}]
+    return [list trim_duty_q$bit trim_duty_q_b$bit]
+}
+
+# metal3 drop from a metal4 line at y onto a block pin
+proc drop {pin y} {
+    lassign $pin layer x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set yp [expr {($y1 + $y2) / 2.0}]
+    lvwire 3 $x [expr {$yp - 0.15}] [expr {$y + 0.15}]
+    lvia 3 $x $y
+    switch -- $layer {
+        metal2 - m2 {lvia 2 $x $yp}
+        metal3 - m3 {}
+        metal4 - m4 {lvia 3 $x $yp}
+        default {error "pin on $layer"}
+    }
+    return $x
+}
+
+proc line {net y x1 x2} {
+    lhwire 4 $y [expr {min($x1, $x2) - 0.15}] [expr {max($x1, $x2) + 0.15}]
+}
+
+proc periphery {} {
+    set ::ox 0; set ::sx 1; set ::oy 0
+    set bottom [expr {[tcl::mathfunc::min {*}[dict values $::bus_y]] - 1.2}]
+
+    # trim inverters right of the axis and the bias block left of it, both
+    # clear of the latch risers so that no drop meets a riser
+    cellname create scratch
+    load scratch
+    lassign [inverters_draw 0 0] iw ih
+    lassign [bias_draw 0 0] bw bh
+    load div2
+    cellname delete scratch
+    inverters_draw 16.0 [snap [expr {$bottom - $ih}]]
+    bias_draw [snap [expr {-15.0 - $bw}]] [snap [expr {$bottom - $bh}]]
+
+    # trim bus: each line from its latch riser to its inverter pin
+    for {set k 0} {$k < 16} {incr k} {
+        lassign [inverter_nets $k] in out
+        foreach net [list $in $out] dir {in out} {
+            set y [dict get $::bus_y $net]
+            set x [drop $::inv_pin($dir,$k) $y]
+            set ::busx($net) $x
+        }
+    }
+    foreach side {master slave} {
+        foreach net $::trim_nets {
+            set top [topnet $side $net]
+            frame $side
+            set x [gx [riser_of $side $net]]
+            set ::ox 0; set ::sx 1
+            set y [dict get $::bus_y $top]
+            lvia 3 $x $y
+            line $top $y $x $::busx($top)
+            if {![string match *_b* $top]} {set ::portpos($top) [list metal4 $x $y]}
+        }
+    }
+
+    # enable, bias lines and supplies to the bias block
+    frame slave
+    set x [gx [riser_of slave trim_fix]]
+    set ::ox 0; set ::sx 1
+    set y [dict get $::bus_y en]
+    lvia 3 $x $y
+    set xp [drop $::bias_pin(en) $y]
+    line en $y $x $xp
+    set ::portpos(en) [list metal4 $xp $y]
+    foreach {net y} $::bias_y {
+        set xp [drop $::bias_pin($net) $y]
+        line $net $y 0 $xp
+    }
+    foreach {net y} {vss -1.0 vdd -2.0} {
+        set xp [drop $::bias_pin($net) $y]
+        line $net $y 0 $xp
+    }
+    lassign $::bias_pin(ibias) layer x1 y1 x2 y2
+    set ::portpos(ibias) [list $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+
+    # inverter supplies: vdd straight up from its pad, vss around it on metal4
+    lassign $::inv_pin(vdd) layer x1 y1 x2 y2
+    set x [expr {$x1 + 0.75}]
+    lvwire 3 $x [expr {$y1 + 0.15}] -1.85
+    lvia 3 $x -2.0
+    line vdd -2.0 $x 0
+    lassign $::inv_pin(vss) layer x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    set x [expr {$x1 - 1.0}]
+    lvia 3 [expr {$x1 + 0.75}] $y
+    lhwire 4 $y [expr {$x - 0.15}] [expr {$x1 + 0.9}]
+    lvia 3 $x $y
+    lvwire 3 $x [expr {$y - 0.15}] -0.85
+    lvia 3 $x -1.0
+    line vss -1.0 $x 0
+    set ::portpos(vdd) [list metal4 0 -2.0]
+    set ::portpos(vss) [list metal4 0 -1.0]
+}
+
+set port_order {ckp ckn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
+    trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
+    trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias en vdd vss}
+
+proc ports {} {
+    set ::ox 0; set ::sx 1; set ::oy 0
+    set k 0
+    foreach net $::port_order {
+        lassign $::portpos($net) layer x y
+        llabel $net $layer $x $y
+        port make [incr k]
+    }
+}
+
+if {[info exists div2_procs_only]} return
+
+source [file join $here div2_bias.tcl]
+cellname create div2
+load div2
+latches
+periphery
+ports
+gds write div2_magic
+quit -noprompt
