@@ -3,13 +3,10 @@ div2 kick testbench: escape from the balanced state at full swing, 7.68 GHz, cen
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include build/cells/bias.spice
-.include build/cells/div2_latch.spice
-.include build/cells/div2_bias.spice
-.include build/cells/div2_inv.spice
+.include build/cells/div2.spice
 .include build/cells/cml_buf.spice
 .include build/cells/cml_clkin.spice
 .include build/cells/cml_latch.spice
-.include blocks/div2.spice
 .include blocks/cml_div2.spice
 
 .param vdd=1.2

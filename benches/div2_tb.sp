@@ -3,10 +3,7 @@ div2 testbench: 7.68 GHz oscillator drive, trim ranges and sizing checks
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include build/cells/bias.spice
-.include build/cells/div2_latch.spice
-.include build/cells/div2_bias.spice
-.include build/cells/div2_inv.spice
-.include blocks/div2.spice
+.include build/cells/div2.spice
 
 .param vdd=1.2
 .param fin=7.68e9
@@ -338,6 +335,8 @@ echo "off_stopped_ua = $&off_stopped_ua"
 alterparam amp = 0.45
 alterparam en_on = 1
 
+* The device probes below read the schematic's own transistors, which the
+* extraction renumbers, so this deck runs only with --schematic.
 * load capacitance: 30 fF input, 5 fF wire, the slave input gate with overlaps
 reset
 op

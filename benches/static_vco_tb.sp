@@ -5,9 +5,7 @@ static phase error share of the oscillator: its mean vtune current with vtune fe
 .include build/cells/bias.spice
 .include build/cells/vco_core.spice
 .include build/cells/coil.spice
-.include build/cells/div2_latch.spice
-.include build/cells/div2_bias.spice
-.include build/cells/div2_inv.spice
+.include build/cells/div2.spice
 .include build/cells/cml_buf.spice
 .include build/cells/cml_clkin.spice
 .include build/cells/cml_latch.spice
@@ -15,7 +13,6 @@ static phase error share of the oscillator: its mean vtune current with vtune fe
 .include build/cells/tspc_div2.spice
 .include build/cells/lpf.spice
 .include blocks/vco.spice
-.include blocks/div2.spice
 .include blocks/cml_div2.spice
 .include blocks/fbdiv.spice
 

@@ -80,7 +80,7 @@ def circuit(corner, title, step="0"):
     vdd = corner.vdd
     lines = [
         title,
-        corner.includes(blocks=["vco", "div2", "cml_div2"]),
+        corner.includes(blocks=["vco", "cml_div2"]),
         ".options method=trap",
         "",
         "* the oscillator has a supply of its own, so that its current is read alone",

@@ -5,15 +5,12 @@ wake-up testbench: oscillator and divide-by-two enabled together from the disabl
 .include build/cells/bias.spice
 .include build/cells/vco_core.spice
 .include build/cells/coil.spice
-.include build/cells/div2_latch.spice
-.include build/cells/div2_bias.spice
-.include build/cells/div2_inv.spice
+.include build/cells/div2.spice
 .include build/cells/cml_buf.spice
 .include build/cells/cml_clkin.spice
 .include build/cells/cml_latch.spice
 .include build/cells/cml2cmos.spice
 .include blocks/vco.spice
-.include blocks/div2.spice
 .include blocks/cml_div2.spice
 
 .param vdd=1.2
