@@ -183,6 +183,7 @@ proc mos_width {type w l nf} {
 
 set pitch 0.54
 set gap 0.4
+set pairs {{q qb} {d db}}
 
 proc track {net y x} {
     set key [list $net [snap $y]]
@@ -211,19 +212,45 @@ proc row {xc yb devices sdnets gatenets} {
     set total [expr {-$::gap}]
     foreach d $devices {
         lassign $d type w l nf
-        set total [expr {$total + [mos_width $type $w $l $nf] + $::gap}]
+        if {$type eq "space"} {set width $w} else {set width [mos_width $type $w $l $nf]}
+        set total [expr {$total + $width + $::gap}]
     }
     set x [expr {$xc - $total / 2.0}]
+    set left $x
     set placed {}
     set top $yb
     foreach d $devices {
         lassign $d type w l nf even odd gate
+        if {$type eq "space"} {
+            set x [expr {$x + $w + $::gap}]
+            continue
+        }
         set width [mos_width $type $w $l $nf]
         set m [mos $type $w $l $nf [expr {$x + $width / 2.0}] $yb]
         lappend placed [list $m $even $odd $gate]
         set top [expr {max($top, [lindex [dict get $m gate] 1])}]
         set x [expr {$x + $width + $::gap}]
     }
+    set right [expr {$x - $::gap}]
+
+    # a net marked ~ is a shield track along the whole row
+    foreach channel [list $sdnets $gatenets] sign {-1 1} {
+        set i 0
+        foreach entry $channel {
+            if {[string index $entry end] eq "~"} {
+                set net [string range $entry 0 end-1]
+                if {$sign < 0} {
+                    set ty [expr {$yb - 0.5 - $i * $::pitch}]
+                } else {
+                    set ty [expr {$top + 0.5 + $i * $::pitch}]
+                }
+                track $net $ty $left
+                track $net $ty $right
+            }
+            incr i
+        }
+    }
+
     foreach p $placed {
         lassign $p m even odd gate
         set k 0
@@ -249,6 +276,28 @@ proc row {xc yb devices sdnets gatenets} {
             track $gate $ty $xm
         }
     }
+    # complementary nets of one channel are drawn to the same length
+    foreach channel [list $sdnets $gatenets] sign {-1 1} {
+        foreach pair $::pairs {
+            set keys {}
+            foreach net $pair {
+                set i [slot $channel $net]
+                if {$i < 0} break
+                if {$sign < 0} {
+                    set ty [expr {$yb - 0.5 - $i * $::pitch}]
+                } else {
+                    set ty [expr {$top + 0.5 + $i * $::pitch}]
+                }
+                lappend keys [list $net [snap $ty]]
+            }
+            if {[llength $keys] != 2 || [lindex $keys 0 1] == [lindex $keys 1 1]} continue
+            lassign $::tracks([lindex $keys 0]) a1 a2
+            lassign $::tracks([lindex $keys 1]) b1 b2
+            set union [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
+            foreach key $keys {set ::tracks($key) $union}
+        }
+    }
+
     return [list [expr {$yb - 0.5 - ([llength $sdnets] - 1) * $::pitch - 0.15}] \
         [expr {$top + 0.5 + ([llength $gatenets] - 1) * $::pitch + 0.15}]]
 }
@@ -371,21 +420,21 @@ proc latch_devices {} {
     set top [expr {$y + 0.2}]
 
     # regenerative pair m5/m6, common centroid between dummies
-    set sd {regen q qb vss}
+    set sd {vss q regen qb vss~}
     set dummy [list $nmos 1.3 0.13 1 vss vss vss]
     set r [row $xc [stack $top $sd] [list $dummy \
         [list $nmos 1.3 0.13 1 regen qb q] [list $nmos 1.3 0.13 1 q regen qb] \
         [list $nmos 1.3 0.13 1 regen q qb] [list $nmos 1.3 0.13 1 qb regen q] $dummy] \
-        $sd {q qb vss}]
+        $sd {vss qb vss~ q vss~}]
     set top [lindex $r 1]
 
     # input pair m7/m8
-    set sd {tail q qb vss}
+    set sd {vss q tail qb vss~}
     set dummy [list $nmos 2.0 0.13 1 vss vss vss]
     set r [row $xc [stack $top $sd] [list $dummy \
         [list $nmos 2.0 0.13 4 tail qb d] [list $nmos 2.0 0.13 4 tail q db] \
         [list $nmos 2.0 0.13 4 tail q db] [list $nmos 2.0 0.13 4 tail qb d] $dummy] \
-        $sd {d db vss}]
+        $sd {vss d vss~ db vss~}]
     set top [lindex $r 1]
 
     # n-well from here up
@@ -395,7 +444,7 @@ proc latch_devices {} {
     set top [expr {$y + 0.2}]
 
     # loads: m2/m3 tracking, m1/m4 holding, both common centroid
-    set sd {vdd q qb}
+    set sd {vdd qb vdd~ q vdd~}
     set dummy [list $pmos 2.0 0.13 1 vdd vdd vdd]
     set r [row $xc [stack $top $sd] [list $dummy \
         [list $pmos 2.5 0.13 1 vdd qb phold] [list $pmos 2.0 0.13 3 vdd qb pckb] \
@@ -410,14 +459,14 @@ proc latch_devices {} {
     set top [expr {$y + 0.2}]
 
     # duty legs: switch and leg side by side, q on the left, qb mirrored on the right
-    set sd {{pull_q4 pull_qb4} vdd q qb}
+    set sd {{pull_q4 pull_qb4} {q qb} vdd}
     set r [row $xc [stack $top $sd] [list \
         [list $pmos 0.3 0.13 16 vdd pull_q4 load_q4] [list $pmos 0.15 0.13 16 q pull_q4 pckb] \
         [list $pmos 0.15 0.13 16 qb pull_qb4 pckb] [list $pmos 0.3 0.13 16 vdd pull_qb4 load_qb4]] \
         $sd {pckb load_q4 load_qb4}]
     set top [lindex $r 1]
 
-    set sd {{pull_q3 pull_q2 pull_qb3 pull_qb2} vdd q qb}
+    set sd {{pull_q3 pull_q2 pull_qb3 pull_qb2} {q qb} vdd}
     set r [row $xc [stack $top $sd] [list \
         [list $pmos 0.3 0.13 4 vdd pull_q2 load_q2] [list $pmos 0.15 0.13 4 q pull_q2 pckb] \
         [list $pmos 0.3 0.13 8 vdd pull_q3 load_q3] [list $pmos 0.15 0.13 8 q pull_q3 pckb] \
@@ -426,8 +475,9 @@ proc latch_devices {} {
         $sd {pckb load_q3 load_q2 load_qb3 load_qb2}]
     set top [lindex $r 1]
 
-    set sd {{pull_q1 pull_q0 pull_qb1 pull_qb0 load_qb_fix} vdd q qb}
-    set r [row $xc [stack $top $sd] [list \
+    set sd {{pull_q1 pull_q0 pull_qb1 pull_qb0 load_qb_fix} {q qb} vdd}
+    set fix [expr {[mos_width $pmos 0.15 0.13 1] + [mos_width $pmos 0.3 0.13 1] + $::gap}]
+    set r [row $xc [stack $top $sd] [list [list space $fix] \
         [list $pmos 0.3 0.13 1 vdd pull_q0 load_q0] [list $pmos 0.15 0.13 1 pull_q0 q pckb] \
         [list $pmos 0.3 0.13 2 vdd pull_q1 load_q1] [list $pmos 0.15 0.13 2 q pull_q1 pckb] \
         [list $pmos 0.15 0.13 2 qb pull_qb1 pckb] [list $pmos 0.3 0.13 2 vdd pull_qb1 load_qb1] \
@@ -443,16 +493,20 @@ proc latch_devices {} {
     return [list $well [expr {$top + 0.6}]]
 }
 
+# q, qb, d and db rise at the centre line, mirrored about it and split by vss,
+# so both outputs of a latch carry the same wiring
 proc latch_risers {} {
-    set x 0.4
-    foreach net {vss q qb d db vdd trim5 trim4 trim3 trim2 trim1 trim0 trim_fix \
+    riser vss 0.4
+    riser vdd 3.4
+    set x 4.0
+    foreach net {trim5 trim4 trim3 trim2 trim1 trim0 trim_fix \
             load_q4 load_q3 load_q2 load_q1 load_q0 load_qb4 load_qb3 load_qb2 load_qb1 load_qb0} {
         riser $net $x
         set x [expr {$x + 0.6}]
     }
-    riser tail 19.7
-    riser regen 20.3
-    riser leg5 21.5
+    foreach {net x} {tail 17.6 d 18.2 q 18.8 vss 20.0 qb 21.2 db 21.8 regen 22.4 leg5 23.6} {
+        riser $net $x
+    }
     set x 35.8
     foreach net {gate_track gate_regen pckb phold vdd vss} {
         riser $net $x
@@ -627,16 +681,16 @@ proc clock_twist {lo up} {
 # cross-over tracks between the latches, equal in length, with a shield between i and q
 proc crossover {} {
     set ::ox 0; set ::sx 1; set ::oy 0
-    set hg $::half_gap
     set ends [dict create \
-        ip [list [expr {-$hg - 1.0}] [expr {$hg + 2.2}]] \
-        in [list [expr {-$hg - 1.6}] [expr {$hg + 2.8}]] \
-        qp [list [expr {$hg + 1.0}] [expr {-$hg - 2.8}]] \
-        qn [list [expr {$hg + 1.6}] [expr {-$hg - 2.2}]] \
-        vss [list [expr {-$hg - 0.4}] [expr {$hg + 0.4}]]]
+        ip [list [mx master q] [mx slave d]] \
+        in [list [mx master qb] [mx slave db]] \
+        qp [list [mx slave q] [mx master db]] \
+        qn [list [mx slave qb] [mx master d]] \
+        vss [list [mx master vss] [mx slave vss]]]
+    set reach [expr {[mx slave db] + 0.15}]
     set y $::out_y
     foreach net {vss ip in vss qp qn vss} {
-        lhwire 4 $y [expr {-$hg - 3.1}] [expr {$hg + 3.1}]
+        lhwire 4 $y [expr {-$reach}] $reach
         foreach x [dict get $ends $net] {lvia 3 $x $y}
         if {$net ne "vss"} {set ::portpos($net) [list metal4 0 $y]}
         set y [expr {$y + 0.6}]
@@ -669,6 +723,12 @@ dict set bus_y en $y
 
 proc riser_of {side net} {
     return [lindex [dict get $::latch_risers($side) $net] 0]
+}
+
+# global x of a latch riser, the inner one where there are two
+proc mx {side net} {
+    set sign [expr {$side eq "master" ? -1 : 1}]
+    return [expr {$sign * ($::half_gap + [riser_of $side $net])}]
 }
 
 set bias_y {vbias -3.2 pbias -3.8}
