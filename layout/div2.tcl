@@ -380,26 +380,26 @@ proc latch_devices {} {
     set top [expr {$y + 0.2}]
 
     # regeneration tail legs, each an l = 1 um leg in series with its switch
-    foreach {leg sw bit} {
-        {16 leg5} {16 trim5} 5
-        {16 leg5} {16 trim5} 5
-        {16 leg4} {16 trim4} 4
+    foreach {leg sw} {
+        {16 leg5} {16 trim5}
+        {16 leg5} {16 trim5}
+        {16 leg4} {16 trim4}
     } {
         lassign $leg nf net
         lassign $sw nfs gate
         set sd [list $net regen vss]
         set r [row $xc [stack $top $sd] [list \
-            [list $nmos 0.15 1.0 $nf regen $net gate_regen] \
-            [list $nmos 0.3 0.13 $nfs vss $net $gate]] $sd [list gate_regen $gate]]
+            [list $nmos 0.3 0.13 $nfs vss $net $gate] \
+            [list $nmos 0.15 1.0 $nf regen $net gate_regen]] $sd [list gate_regen $gate]]
         set top [lindex $r 1]
     }
     set sd {{leg3 leg2 leg1 leg0 leg_fix} regen vss}
     set r [row $xc [stack $top $sd] [list \
-        [list $nmos 0.15 1.0 8 regen leg3 gate_regen] [list $nmos 0.3 0.13 8 vss leg3 trim3] \
-        [list $nmos 0.15 1.0 4 regen leg2 gate_regen] [list $nmos 0.3 0.13 4 vss leg2 trim2] \
-        [list $nmos 0.15 1.0 2 regen leg1 gate_regen] [list $nmos 0.3 0.13 2 vss leg1 trim1] \
-        [list $nmos 0.15 1.0 1 regen leg0 gate_regen] [list $nmos 0.3 0.13 1 leg0 vss trim0] \
-        [list $nmos 0.15 1.0 1 regen leg_fix gate_regen] [list $nmos 0.3 0.13 1 leg_fix vss trim_fix]] \
+        [list $nmos 0.3 0.13 8 vss leg3 trim3] [list $nmos 0.15 1.0 8 regen leg3 gate_regen] \
+        [list $nmos 0.3 0.13 4 vss leg2 trim2] [list $nmos 0.15 1.0 4 regen leg2 gate_regen] \
+        [list $nmos 0.3 0.13 2 vss leg1 trim1] [list $nmos 0.15 1.0 2 regen leg1 gate_regen] \
+        [list $nmos 0.3 0.13 1 vss leg0 trim0] [list $nmos 0.15 1.0 1 leg0 regen gate_regen] \
+        [list $nmos 0.3 0.13 1 vss leg_fix trim_fix] [list $nmos 0.15 1.0 1 leg_fix regen gate_regen]] \
         $sd {gate_regen trim3 trim2 trim1 trim0 trim_fix}]
     set top [lindex $r 1]
 
@@ -554,14 +554,7 @@ proc mim {side x cy} {
 proc latch {} {
     lassign [latch_devices] well top
     latch_risers
-
-    # bias resistors, their bias ends at the bottom
     set pins [dict create top $top]
-    set heads {}
-    foreach {net l x} {gate_track 30 41.2 gate_regen 30 42.6 pckb 11.5 44.0 phold 30 45.4} {
-        lassign [resistor $l $x [expr {1.0 + $l / 2.0 + 0.45}]] lo hi
-        lappend heads $net $x $lo $hi
-    }
 
     # coupling capacitors: c1 alone on ck, c4, c2 and c3 on one ckb plate
     set x 48.0
@@ -581,18 +574,22 @@ proc latch {} {
     dict set pins strap [list [expr {$x + 18.2}] [expr {$x + 21.2}] [expr {$cy3 + 10.6}]]
     dict set pins ck_plate [list $x [expr {$x + 10.7}]]
 
-    # resistor heads: gate ends up to their lines, bias ends joined in pairs
-    foreach {net x lo hi} $heads {
+    # bias resistors hang from their gate lines, so the clocked nodes stay short
+    # and the long metal3 down to the bias join is on vbias or pbias
+    set join 1.0
+    foreach {net l x} {gate_track 30 41.2 gate_regen 30 42.6 pckb 11.5 44.0 phold 30 45.4} {
+        set head [expr {$l / 2.0 + 0.4}]
+        lassign [resistor $l $x [expr {$line($net) - $head}]] lo hi
         lvia 2 $x $hi
-        lvwire 3 $x [expr {$hi - 0.15}] [expr {$line($net) + 0.15}]
         lvia 3 $x $line($net)
+        lvwire 3 $x [expr {min($hi, $line($net)) - 0.3}] [expr {max($hi, $line($net)) + 0.3}]
         lvia 2 $x $lo
+        lvwire 3 $x [expr {$join - 0.15}] [expr {$lo + 0.15}]
     }
-    set lo [lindex $heads 2]
-    lhwire 3 $lo 41.05 42.75
-    lhwire 3 $lo 43.85 45.55
-    dict set pins vbias [list 41.9 $lo]
-    dict set pins pbias [list 44.7 $lo]
+    lhwire 3 $join 41.05 42.75
+    lhwire 3 $join 43.85 45.55
+    dict set pins vbias [list 41.9 $join]
+    dict set pins pbias [list 44.7 $join]
     return $pins
 }
 
