@@ -1,7 +1,4 @@
-"""Render a GDS to a small PNG with the kit's KLayout layer colours.
-
-    $PYTHON_EXE layout/plot_layout.py GDS PNG [TITLE]
-"""
+"""Render a GDS to a small PNG with the kit's KLayout layer colours."""
 
 import os
 import subprocess
@@ -34,13 +31,24 @@ def fail(message):
     sys.exit(f"plot_layout: {message}")
 
 
+def git(*arguments):
+    folder = Path(__file__).resolve().parent
+    return subprocess.run(["git", *arguments], capture_output=True, text=True, cwd=folder)
+
+
 def revision():
+    """The commit, marked when layout/ differs from it; other folders don't count."""
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                                text=True, check=True, cwd=Path(__file__).resolve().parent)
-    except (OSError, subprocess.CalledProcessError):
+        head = git("rev-parse", "--short", "HEAD")
+        changed = git("status", "--porcelain", "--", ".")
+    except OSError:
         return None
-    return result.stdout.strip() or None
+    if head.returncode != 0 or changed.returncode != 0:
+        return None
+    commit = head.stdout.strip()
+    if changed.stdout.strip():
+        commit += " with uncommitted layout changes"
+    return commit
 
 
 def style_layers(view):
