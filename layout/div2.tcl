@@ -49,14 +49,6 @@ proc lvia {n x y} {
     lrect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# inner pads are 0.6 um tall to meet the minimum metal area
-proc lstack {from to x y} {
-    for {set n $from} {$n < $to} {incr n} {lvia $n $x $y}
-    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
-        lvwire $n $x [expr {$y - 0.3}] [expr {$y + 0.3}]
-    }
-}
-
 # vertical and horizontal wires of width w on metal n
 proc lvwire {n x y1 y2 {w 0.3}} {
     set x [snap $x]
@@ -101,15 +93,16 @@ proc cellgeom {name} {
     return $rects
 }
 
-# place a MOS with its diffusion centred on local x and its bottom edge on local y;
-# returns the contact columns (x, bottom, top) left to right, the gate strap and the outline
+# fingers under 0.3 um get widened contact ends, which a joined gate strap
+# passes closer than M1.b allows, so their gates are contacted one by one
 proc devcell {type w l nf} {
-    # fingers under 0.3 um get a dog-bone contact, too close to a joined gate strap
     set join [expr {$w >= 0.3}]
     return [makecell $type w $w l $l nf $nf topc 1 botc 0 conn_gates $join \
         viasrc 0 viadrn 0 viagate 0 guard 0]
 }
 
+# place a MOS with its diffusion centred on local x and its bottom edge on local y;
+# returns the contact columns (x, bottom, top) left to right and the gate contacts
 proc mos {type w l nf x y} {
     set cell [devcell $type $w $l $nf]
     set diff {}
@@ -159,10 +152,7 @@ proc mos {type w l nf x y} {
             lappend gates [list [expr {$x + $::sx * (($a + $c) / 2.0 - $cx)}] [expr {$b + $doy}]]
         }
     }
-    set g [list $gates [expr {$gy2 + $doy}]]
-    set half [expr {($dx2 - $dx1) / 2.0}]
-    return [dict create stripes $stripes gate $g \
-        box [list [expr {$x - $half}] $y [expr {$x + $half}] [expr {$dy2 + $doy}]]]
+    return [dict create stripes $stripes gate [list $gates [expr {$gy2 + $doy}]]]
 }
 
 proc mos_width {type w l nf} {
@@ -311,10 +301,9 @@ proc tie {kind net x1 x2 y} {
     track $net $y $x2
 }
 
-# risers: metal3 columns joining every track of their net, reaching extra points too
-proc riser {net x args} {
+# risers: metal3 columns joining every track of their net and any heights in reach
+proc riser {net x} {
     lappend ::risers($net) $x
-    foreach y $args {lappend ::reach($net) $y}
 }
 
 proc finish_tracks {} {
@@ -329,7 +318,6 @@ proc finish_tracks {} {
         set mid [expr {($x1 + $x2) / 2.0}]
         set half [expr {max(($x2 - $x1) / 2.0 + 0.15, 0.3)}]
         lhwire 2 $y [expr {$mid - $half}] [expr {$mid + $half}]
-        set ::netpoint($net) [list metal2 $mid $y]
         lappend ys($net) $y
     }
     foreach net [array names ::risers] {
@@ -646,8 +634,6 @@ proc latch_place {side} {
     finish_tracks
     return $pins
 }
-
-proc gpoint {x y} {return [list [gx $x] [gy $y]]}
 
 proc via_array {n x1 y1 x2 y2} {
     lrect [lindex $::metal $n] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
