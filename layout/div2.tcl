@@ -32,8 +32,9 @@ proc llabel {net layer x y} {
 
 set metal {0 metal1 metal2 metal3 metal4 metal5 metal6}
 
-# via from metal n to metal n+1, centred at a local point
-proc lvia {n x y} {
+# via from metal n to metal n+1, centred at a local point; the pads may be
+# oriented along a track (width and height of each)
+proc lvia {n x y {lower_pad {0.3 0.3}} {upper_pad {0.3 0.3}}} {
     set x [snap $x]
     set y [snap $y]
     set lower [lindex $::metal $n]
@@ -44,8 +45,10 @@ proc lvia {n x y} {
         lrect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
         return
     }
-    lrect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    lrect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    lassign $lower_pad w h
+    lrect $lower [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+    lassign $upper_pad w h
+    lrect $upper [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
     lrect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -170,6 +173,10 @@ proc mos_width {type w l nf} {
 
 set pitch 0.54
 set gap 0.4
+
+# tracks and risers at minimum width; their via pads stretch along them
+set track_width 0.2
+set track_pad {0.3 0.2}
 set pairs {{q qb} {d db}}
 
 proc track {net y x} {
@@ -248,7 +255,7 @@ proc row {xc yb devices sdnets gatenets} {
             if {$i < 0} {error "no track for $net below row at $yb"}
             set ty [expr {$yb - 0.5 - $i * $::pitch}]
             lrect metal1 [expr {$sxk - 0.13}] [expr {$ty - 0.15}] [expr {$sxk + 0.13}] $sy2
-            lvia 1 $sxk $ty
+            lvia 1 $sxk $ty {0.26 0.3} $::track_pad
             track $net $ty $sxk
             incr k
         }
@@ -259,7 +266,7 @@ proc row {xc yb devices sdnets gatenets} {
         foreach point $points {
             lassign $point xm gy1
             lrect metal1 [expr {$xm - 0.13}] $gy1 [expr {$xm + 0.13}] [expr {$ty + 0.15}]
-            lvia 1 $xm $ty
+            lvia 1 $xm $ty {0.26 0.3} $::track_pad
             track $gate $ty $xm
         }
     }
@@ -316,8 +323,8 @@ proc finish_tracks {} {
             }
         }
         set mid [expr {($x1 + $x2) / 2.0}]
-        set half [expr {max(($x2 - $x1) / 2.0 + 0.15, 0.3)}]
-        lhwire 2 $y [expr {$mid - $half}] [expr {$mid + $half}]
+        set half [expr {max(($x2 - $x1) / 2.0 + 0.15, 0.4)}]
+        lhwire 2 $y [expr {$mid - $half}] [expr {$mid + $half}] $::track_width
         lappend ys($net) $y
     }
     foreach net [array names ::risers] {
@@ -329,10 +336,10 @@ proc finish_tracks {} {
         set y2 [tcl::mathfunc::max {*}$all]
         foreach x $::risers($net) {
             set mid [expr {($y1 + $y2) / 2.0}]
-            set half [expr {max(($y2 - $y1) / 2.0 + 0.15, 0.3)}]
-            lvwire 3 $x [expr {$mid - $half}] [expr {$mid + $half}]
+            set half [expr {max(($y2 - $y1) / 2.0 + 0.15, 0.4)}]
+            lvwire 3 $x [expr {$mid - $half}] [expr {$mid + $half}] $::track_width
             if {[info exists ys($net)]} {
-                foreach y $ys($net) {lvia 2 $x $y}
+                foreach y $ys($net) {lvia 2 $x $y $::track_pad [lreverse $::track_pad]}
             }
         }
     }
@@ -541,23 +548,24 @@ proc latch {} {
     latch_risers
     set pins [dict create top $top]
 
-    # coupling capacitors: c1 alone on ck, c4, c2 and c3 on one ckb plate
+    # coupling capacitors, each beside the rows it drives: c3, c4 and c2 on one
+    # ckb plate under the lower clock line, c1 at the bottom strapped to ck above
     set x 48.0
-    set cy1 [expr {$top - 5.35}]
-    set cy4 [expr {$cy1 - 5.35 - 0.3 - 2.1}]
+    set cy3 [expr {$top - 10.6}]
+    set cy4 [expr {$cy3 - 10.6 - 0.3 - 2.1}]
     set cy2 [expr {$cy4 - 2.1 - 0.3 - 6.1}]
-    set cy3 [expr {$cy2 - 6.1 - 0.3 - 10.6}]
-    foreach {net side cy} [list gate_track 9.5 $cy1 phold 3 $cy4 gate_regen 11 $cy2 pckb 20 $cy3] {
+    set cy1 [expr {$cy2 - 6.1 - 0.3 - 5.35}]
+    foreach {net side cy} [list pckb 20 $cy3 phold 3 $cy4 gate_regen 11 $cy2 gate_track 9.5 $cy1] {
         set xv [mim $side $x $cy]
         set line($net) $cy
         lhwire 4 $cy [expr {[lindex $::risers($net) 0] - 0.15}] [expr {$xv + 0.15}]
         lappend ::reach($net) $cy
         lvia 3 [lindex $::risers($net) 0] $cy
     }
-    lrect metal5 $x [expr {$cy3 + 10.6}] [expr {$x + 4.2}] [expr {$cy4 - 2.1}]
-    dict set pins plate_top [expr {$cy1 + 5.35}]
-    dict set pins strap [list [expr {$x + 18.2}] [expr {$x + 21.2}] [expr {$cy3 + 10.6}]]
-    dict set pins ck_plate [list $x [expr {$x + 10.7}]]
+    lrect metal5 $x [expr {$cy2 + 6.1}] [expr {$x + 4.2}] [expr {$cy3 - 10.6}]
+    lrect metal5 [expr {$x + 10.7}] [expr {$cy1 - 5.35}] [expr {$x + 24.0}] [expr {$cy1 + 5.35}]
+    dict set pins ckb_plate [list $x [expr {$x + 21.2}]]
+    dict set pins ck_strap [list [expr {$x + 22.0}] [expr {$x + 24.0}] [expr {$cy1 - 5.35}]]
 
     # bias resistors hang from their gate lines, so the clocked nodes stay short
     # and the long metal3 down to the bias join is on vbias or pbias
@@ -582,6 +590,7 @@ proc latch {} {
 
 set half_gap 0.5
 set out_y 18.0
+set out_pitch 1.0
 
 proc frame {side} {
     set ::sx [expr {$side eq "master" ? -1 : 1}]
@@ -589,7 +598,7 @@ proc frame {side} {
     set ::oy 0
 }
 
-# ck on the lower line with c1 under it, ckb on the upper line fed by the strap from c3
+# ckb on the lower line with c3 under it, ck on the upper line fed by the strap from c1
 proc latch_place {side} {
     frame $side
     set pins [latch]
@@ -598,10 +607,10 @@ proc latch_place {side} {
     set up1 [expr {$top + 4.0}]
     dict set pins lo [list $lo1 [expr {$lo1 + 2.0}]]
     dict set pins up [list $up1 [expr {$up1 + 2.0}]]
-    lassign [dict get $pins ck_plate] a b
+    lassign [dict get $pins ckb_plate] a b
     lrect metal5 $a [expr {$top - 0.5}] $b [expr {$lo1 + 2.0}]
     lrect metal5 2.5 $lo1 $b [expr {$lo1 + 2.0}]
-    lassign [dict get $pins strap] a b c
+    lassign [dict get $pins ck_strap] a b c
     lrect metal5 $a $c $b [expr {$up1 + 2.0}]
     lrect metal5 3.5 $up1 $b [expr {$up1 + 2.0}]
 
@@ -621,7 +630,7 @@ proc latch_place {side} {
     }
 
     # outputs and inputs meet the cross-over tracks
-    foreach net {q qb d db} {lappend ::reach($net) $::out_y [expr {$::out_y + 3.6}]}
+    foreach net {q qb d db} {lappend ::reach($net) $::out_y [expr {$::out_y + 6 * $::out_pitch}]}
     foreach net [list {*}$::trim_nets trim_fix] {
         set top [topnet $side $net]
         if {$top eq "vss"} {
@@ -641,7 +650,7 @@ proc via_array {n x1 y1 x2 y2} {
     lrect via$n $x1 $y1 $x2 $y2
 }
 
-# ckp stays on metal5 through the twist, ckn dips to metal4 under it
+# ckn stays on metal5 through the twist, ckp dips to metal4 under it
 proc clock_twist {lo up} {
     set ::ox 0; set ::sx 1; set ::oy 0
     lassign $lo l1 l2
@@ -654,11 +663,11 @@ proc clock_twist {lo up} {
     via_array 4 -5.5 [expr {$u1 + 0.3}] -4.5 [expr {$u2 - 0.3}]
     via_array 4 4.0 [expr {$l1 + 0.3}] 5.6 [expr {$l2 - 0.3}]
     set y [expr {($l1 + $u2) / 2.0}]
-    set ::portpos(ckp) [list metal5 0 $y]
-    set ::portpos(ckn) [list metal4 -5.0 [expr {($u1 + $u2) / 2.0}]]
+    set ::portpos(ckn) [list metal5 0 $y]
+    set ::portpos(ckp) [list metal4 -5.0 [expr {($u1 + $u2) / 2.0}]]
 }
 
-# cross-over tracks between the latches, equal in length, with a shield between i and q
+# cross-over tracks on metal5 between the latches, equal in length, with a shield between i and q
 proc crossover {} {
     set ::ox 0; set ::sx 1; set ::oy 0
     set ends [dict create \
@@ -670,10 +679,14 @@ proc crossover {} {
     set reach [expr {[mx slave db] + 0.15}]
     set y $::out_y
     foreach net {vss ip in vss qp qn vss} {
-        lhwire 4 $y [expr {-$reach}] $reach
-        foreach x [dict get $ends $net] {lvia 3 $x $y}
-        if {$net ne "vss"} {set ::portpos($net) [list metal4 0 $y]}
-        set y [expr {$y + 0.6}]
+        lhwire 5 $y [expr {-$reach}] $reach
+        foreach x [dict get $ends $net] {
+            lvia 3 $x $y
+            lvwire 4 $x [expr {$y - 0.3}] [expr {$y + 0.3}]
+            lvia 4 $x $y
+        }
+        if {$net ne "vss"} {set ::portpos($net) [list metal5 0 $y]}
+        set y [expr {$y + $::out_pitch}]
     }
 }
 
