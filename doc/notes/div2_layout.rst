@@ -4,7 +4,7 @@ Divide-by-two layout
 Floorplan
 ---------
 
-The drawn cell ``div2`` (139.4 x 121.0 um) is written by ``layout/div2.tcl``,
+The drawn cell ``div2`` (145.0 x 121.0 um) is written by ``layout/div2.tcl``,
 which places the kit's own Magic device generators and draws every wire
 itself. ``make layout`` runs it and ``layout/mark_gds.py`` adds the rppd
 markers to the GDS that sign-off reads.
@@ -21,8 +21,14 @@ with the trim lines between them and the latches.
 Every row has its gate contacts on top. The source and drain contacts drop on
 Metal1 to a channel of Metal2 tracks below the row, and the gates rise to a
 channel of tracks above it. Metal3 risers join the tracks of one net across
-rows, and Metal4 carries the lines to the capacitors, the cross-over between
-the latches, the supply rails and the trim lines.
+rows. Tracks and risers are 0.2 um wide on a 0.54 um pitch, with their via
+pads stretched along them. Metal4 carries the lines to the capacitors, the
+supply rails and the trim lines, and Metal5 the clock lines and the
+cross-over between the latches.
+
+The capacitors are stacked so that each sits beside the rows it drives: C3
+(``pckb``) at the top next to the loads and duty legs, then C4 (``phold``),
+C2 (``gate_regen``) and C1 (``gate_track``) at the bottom next to the tails.
 
 The rows of one latch, from the bottom:
 
@@ -56,15 +62,16 @@ Matching
   as wide as that leg and its switch on the q side, so the two halves still
   meet on the centre line.
 * ``ckp`` and ``ckn`` run as two 2 um Metal5 lines above the latches. Each
-  latch takes its own clock (``ck``) from the lower line into C1 and its
-  complement (``ckb``) from the upper line into the joined bottom plate of C4,
-  C2 and C3. The lines cross once on the axis, where ``ckp`` stays on Metal5
-  and ``ckn`` passes under it on Metal4, so each latch has its own clock on
-  the lower line. The dip adds 0.7 fF to ``ckn``.
-* The cross-over tracks ``ip``, ``in``, ``qp`` and ``qn`` on Metal4 all run
-  the same length between the two latches, ordered vss, ``ip``, ``in``, vss,
-  ``qp``, ``qn``, vss, so each has its complement on one side and a vss shield
-  on the other.
+  latch takes its complement clock (``ckb``) from the lower line into the
+  joined bottom plate of C3, C4 and C2, and its own clock (``ck``) from the
+  upper line down a strap on the outer edge into C1. The lines cross once on
+  the axis, where ``ckn`` stays on Metal5 and ``ckp`` passes under it on
+  Metal4, so each latch has the same clock on the same line. The dip adds
+  0.7 fF to ``ckp``.
+* The cross-over tracks ``ip``, ``in``, ``qp`` and ``qn`` on Metal5 all run
+  the same length between the two latches at a 1 um pitch, ordered vss,
+  ``ip``, ``in``, vss, ``qp``, ``qn``, vss, so each has its complement on one
+  side and a vss shield on the other.
 * Each bias resistor hangs from its capacitor's line, so the clocked gate
   nodes stay short and the long Metal3 down to the bias join is on ``vbias``
   or ``pbias``.
@@ -78,33 +85,34 @@ the two halves of M20 are merged back by LVS.
 Wiring capacitance
 ------------------
 
-``signoff extract signoff/div2.toml div2`` on commit 03ceaf9, capacitance
+``signoff extract signoff/div2.toml div2`` on commit 7e56500, capacitance
 only. Each figure is the sum of the extracted wiring capacitors that touch the
 net, couplings counted in full. The whole cell carries ``div2.wiring_fF`` of
-1642.8 fF (``signoff run signoff/div2.toml --only pex``, same commit).
+1411.8 fF (``signoff run signoff/div2.toml --only pex``, same commit).
 
-====================================== ======
-Net                                    fF
-====================================== ======
-``ckp``                                32.0
-``ckn``                                32.7
-``ip``                                 75.6
-``in``                                 77.1
-``qp``                                 75.3
-``qn``                                 77.2
-``ip`` to ``in``, ``qp`` to ``qn``     9.3
-``ckp`` to ``ckn``                     8.9
-``gate_track``, each latch             15.5
-``gate_regen``, each latch             51.0
-``pckb``, each latch                   37.9
-``phold``, each latch                  15.0
-====================================== ======
+================================== ======
+Net                                fF
+================================== ======
+``ckp``                            41.7
+``ckn``                            41.0
+``ip``                             55.1
+``in``                             56.7
+``qp``                             55.1
+``qn``                             56.7
+``ip`` to ``in``, ``qp`` to ``qn`` 5.0
+``ckp`` to ``ckn``                 15.5
+``gate_track``, each latch         8.6
+``gate_regen``, each latch         42.4
+``pckb``, each latch               30.0
+``phold``, each latch              11.2
+================================== ======
 
-The outputs carry far more wire than the 5 fF that the schematic's C_L
-assumed. Most of it is the channel tracks and risers that join the input pair,
-the regenerative pair, the loads and the 31 duty legs of each side, and the
-45 um cross-over. The wire on the gate nodes also takes a share of each
-coupling capacitor's clock (``phold`` has 15 fF against the 14 fF of C4).
+The outputs carry ten times the 5 fF of wire that the schematic's C_L
+assumed. Most of it is the channel tracks and the riser that join the input
+pair, the regenerative pair, the loads and the 31 duty legs of each side, and
+the 45 um cross-over. The wire on the gate nodes also takes a share of each
+coupling capacitor's clock (``phold`` carries 11.2 fF against the 14 fF of
+C4, and ``gate_regen`` 42.4 fF against the 183 fF of C2).
 
 Extracted against schematic
 ---------------------------
@@ -115,10 +123,10 @@ regeneration and wake-up benches on the extracted netlist belong here.
 Sign-off
 --------
 
-``signoff run signoff/div2.toml --only drc,lvs,faults`` on commit 03ceaf9:
+``signoff run signoff/div2.toml --only drc,lvs,faults`` on commit 7e56500:
 zero errors in the kit's KLayout deck, an LVS match with the schematic's port
-order, and ``fault_layout`` caught by LVS. The row ``divider_range`` was not
-run.
+order, and ``fault_layout`` caught by LVS. The row ``divider_range`` fails
+(see the layout notes).
 
 Layout notes
 ------------
@@ -154,5 +162,33 @@ Output asymmetry
   The first full extraction (commit c7e3b69) gave ``ip`` 92.8 fF and ``in``
   105.6 fF with 41.7 fF between them, because the risers sat at the latch
   edge and the qb tracks crossed the q half of the duty rows to reach them.
-  Centring the risers, separating and equalising the tracks brought the
-  figures above.
+  Centring the risers and separating and equalising the tracks brought them
+  to 75.6 and 77.1 fF (commit 01409e8).
+
+Wire on the divider's nodes
+  ``signoff run signoff/div2.toml`` on commit 9bab978 gave ``divider_range``
+  -100% at tt, ss and ff: the extracted cell divided at 6.6 GHz but not at
+  8.455 or 8.9 GHz at any code set, where the schematic divides at 8.9 GHz
+  (``signoff sim ... div2_range --corner tt --schematic``, same commit). That
+  layout carried 75.6 to 77.2 fF on the outputs, 51 fF on ``gate_regen`` and
+  15 fF on ``phold``. Three changes followed (commit 7e56500): the capacitors
+  were restacked beside the rows they drive, the cross-over moved to Metal5 at
+  twice the pitch, and tracks and risers went to minimum width. They gave the
+  figures of the table above.
+
+  The range deck then run at tt (``signoff sim signoff/div2.toml div2_range
+  --corner tt``, the deck not yet committed) still misses, with a margin of
+  -100%:
+
+  ========================== =========== =========== ===========
+  I swing at centre codes    schematic   9bab978     7e56500
+  ========================== =========== =========== ===========
+  8.9 GHz (mV)               579         fails       100
+  8.455 GHz (mV)                         72          153
+  6.6 GHz (mV)               840         292         393
+  ========================== =========== =========== ===========
+
+  At the first code set the extracted cell of 7e56500 fails at 6.6 GHz too
+  (period error 3.6%). The schematic passes with a margin of 5%. The
+  remaining gap needs the latch resized for the extracted loads, or a layout
+  with much shorter output and gate wiring than these rows allow.
