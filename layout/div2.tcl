@@ -97,43 +97,64 @@ proc cellgeom {name} {
 }
 
 # fingers under 0.3 um get widened contact ends, which a joined gate strap
-# passes closer than M1.b allows, so their gates are contacted one by one
-proc devcell {type w l nf} {
+# passes closer than M1.b allows, so their gates are contacted one by one;
+# a flipped device has its gate contacts below the diffusion
+proc devcell {type w l nf {flip 0}} {
     set join [expr {$w >= 0.3}]
-    return [makecell $type w $w l $l nf $nf topc 1 botc 0 conn_gates $join \
-        viasrc 0 viadrn 0 viagate 0 guard 0]
+    return [makecell $type w $w l $l nf $nf topc [expr {$flip ? 0 : 1}] botc $flip \
+        conn_gates $join viasrc 0 viadrn 0 viagate 0 guard 0]
 }
 
-# place a MOS with its diffusion centred on local x and its bottom edge on local y;
-# returns the contact columns (x, bottom, top) left to right and the gate contacts
-proc mos {type w l nf x y} {
-    set cell [devcell $type $w $l $nf]
-    set diff {}
-    set cols {}
-    set gate {}
-    foreach {layer x1 y1 x2 y2} [cellgeom $cell] {
-        switch -- $layer {
-            ndiff - pdiff {lappend diff [list $x1 $y1 $x2 $y2]}
-            ndiffc - pdiffc {dict lappend cols [expr {($x1 + $x2) / 2.0}] $y1 $y2}
-            polycont {lappend gate [list $x1 $y1 $x2 $y2]}
+# diffusion box and gate strap of a generated device, about its origin
+proc devshape {type w l nf flip} {
+    set cell [devcell $type $w $l $nf $flip]
+    if {[info exists ::shape($cell)]} {return $::shape($cell)}
+    set geom [cellgeom $cell]
+    set dx1 1e9; set dx2 -1e9; set dy1 1e9; set dy2 -1e9
+    foreach {layer x1 y1 x2 y2} $geom {
+        if {$layer eq "ndiff" || $layer eq "pdiff"} {
+            set dx1 [expr {min($dx1, $x1)}]; set dy1 [expr {min($dy1, $y1)}]
+            set dx2 [expr {max($dx2, $x2)}]; set dy2 [expr {max($dy2, $y2)}]
         }
     }
-    set dx1 1e9; set dx2 -1e9; set dy1 1e9; set dy2 -1e9
-    foreach r $diff {
-        lassign $r a b c d
-        set dx1 [expr {min($dx1, $a)}]; set dy1 [expr {min($dy1, $b)}]
-        set dx2 [expr {max($dx2, $c)}]; set dy2 [expr {max($dy2, $d)}]
-    }
-    set cx [expr {($dx1 + $dx2) / 2.0}]
-    set doy [expr {$y - $dy1}]
-    # metal1 above the diffusion is the gate strap
-    set gy1 1e9; set gy2 -1e9; set gx1 1e9; set gx2 -1e9
-    foreach {layer x1 y1 x2 y2} [cellgeom $cell] {
-        if {($layer eq "metal1" || $layer eq "polycont") && $y1 >= $dy2} {
+    set gx1 1e9; set gx2 -1e9; set gy1 1e9; set gy2 -1e9
+    foreach {layer x1 y1 x2 y2} $geom {
+        if {$layer ne "metal1" && $layer ne "polycont"} continue
+        if {$flip ? $y2 <= $dy1 : $y1 >= $dy2} {
             set gx1 [expr {min($gx1, $x1)}]; set gx2 [expr {max($gx2, $x2)}]
             set gy1 [expr {min($gy1, $y1)}]; set gy2 [expr {max($gy2, $y2)}]
         }
     }
+    set ::shape($cell) [list $cell $dx1 $dy1 $dx2 $dy2 $gx1 $gy1 $gx2 $gy2]
+    return $::shape($cell)
+}
+
+proc mos_width {type w l nf} {
+    lassign [devshape $type $w $l $nf 0] cell dx1 dy1 dx2 dy2
+    return [expr {$dx2 - $dx1}]
+}
+
+# distance from the aligned diffusion edge to the far edge of the gate strap
+proc gate_reach {type w l nf flip} {
+    lassign [devshape $type $w $l $nf $flip] cell dx1 dy1 dx2 dy2 gx1 gy1 gx2 gy2
+    return [expr {$flip ? $dy2 - $gy1 : $gy2 - $dy1}]
+}
+
+# place a MOS with its diffusion centred on local x; y is its bottom edge, or
+# its top edge when flipped; returns the contact columns (x, bottom, top) left
+# to right and the gate points with the far edge of the gate strap
+proc mos {type w l nf x y {flip 0}} {
+    lassign [devshape $type $w $l $nf $flip] cell dx1 dy1 dx2 dy2 gx1 gy1 gx2 gy2
+    set cols {}
+    set gate {}
+    foreach {layer x1 y1 x2 y2} [cellgeom $cell] {
+        switch -- $layer {
+            ndiffc - pdiffc {dict lappend cols [expr {($x1 + $x2) / 2.0}] $y1 $y2}
+            polycont {lappend gate [list $x1 $y1 $x2 $y2]}
+        }
+    }
+    set cx [expr {($dx1 + $dx2) / 2.0}]
+    set doy [expr {$flip ? $y - $dy2 : $y - $dy1}]
     set px [snap [expr {[gx $x] - $cx}]]
     set py [snap [gy $doy]]
     box values ${px}um ${py}um ${px}um ${py}um
@@ -145,28 +166,18 @@ proc mos {type w l nf x y} {
             [expr {[tcl::mathfunc::min {*}$ys] + $doy}] [expr {[tcl::mathfunc::max {*}$ys] + $doy}]]
     }
     set stripes [lsort -real -index 0 $stripes]
-    # one gate point for a joined strap, else one per contact
     set gates {}
     if {$w >= 0.3 || $nf == 1} {
-        lappend gates [list [expr {$x + $::sx * (($gx1 + $gx2) / 2.0 - $cx)}] [expr {$gy1 + $doy}]]
+        lappend gates [list [expr {$x + $::sx * (($gx1 + $gx2) / 2.0 - $cx)}] \
+            [expr {($flip ? $gy2 : $gy1) + $doy}]]
     } else {
         foreach r $gate {
             lassign $r a b c d
-            lappend gates [list [expr {$x + $::sx * (($a + $c) / 2.0 - $cx)}] [expr {$b + $doy}]]
+            lappend gates [list [expr {$x + $::sx * (($a + $c) / 2.0 - $cx)}] \
+                [expr {($flip ? $d : $b) + $doy}]]
         }
     }
-    return [dict create stripes $stripes gate [list $gates [expr {$gy2 + $doy}]]]
-}
-
-proc mos_width {type w l nf} {
-    set cell [devcell $type $w $l $nf]
-    set x1 1e9; set x2 -1e9
-    foreach {layer a b c d} [cellgeom $cell] {
-        if {$layer eq "ndiff" || $layer eq "pdiff"} {
-            set x1 [expr {min($x1, $a)}]; set x2 [expr {max($x2, $c)}]
-        }
-    }
-    return [expr {$x2 - $x1}]
+    return [dict create stripes $stripes gate [list $gates [expr {($flip ? $gy1 : $gy2) + $doy}]]]
 }
 
 # channel tracks (metal2) and risers (metal3) of the latch being drawn
@@ -178,6 +189,7 @@ set gap 0.4
 set track_width 0.2
 set track_pad {0.3 0.2}
 set pairs {{q qb} {d db}}
+set m1 {}
 
 proc track {net y x} {
     set key [list $net [snap $y]]
@@ -189,30 +201,48 @@ proc track {net y x} {
     }
 }
 
-# a channel entry may list several nets whose segments share one track
+# a channel entry may list several nets whose segments share one track, and a
+# net marked ~ is also drawn along the whole row as a static track
 proc slot {channel net} {
     set i 0
     foreach entry $channel {
-        if {[lsearch -exact $entry $net] >= 0} {return $i}
+        foreach item $entry {
+            if {[string trimright $item ~] eq $net} {return $i}
+        }
         incr i
     }
     return -1
 }
 
-# a row of devices centred on xc, diffusion bottoms on yb; each device is
-# {type w l nf even_net odd_net gate_net}, and the source/drain channel below
-# and the gate channel above hold one track per net, nearest first
-proc row {xc yb devices sdnets gatenets} {
+# metal1 from a contact or gate to its track, kept for the short check
+proc stripe {net x y1 y2} {
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    lrect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    lappend ::m1 [list $net [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2]
+}
+
+proc row_width {devices} {
     set total [expr {-$::gap}]
     foreach d $devices {
         lassign $d type w l nf
         if {$type eq "space"} {set width $w} else {set width [mos_width $type $w $l $nf]}
         set total [expr {$total + $width + $::gap}]
     }
-    set x [expr {$xc - $total / 2.0}]
-    set left $x
+    return $total
+}
+
+# A row of devices centred on x, or starting at x when left is set. Each
+# device is {type w l nf even_net odd_net gate_net} or {space width}. y0 is
+# the diffusion bottom, or the top when flipped; the source/drain channel lies
+# beyond that edge and the gate channel beyond the gates, one track per entry,
+# nearest first. Nets in rails drop on metal1 to their tie strip instead.
+# Returns the lowest and highest extent and the far edge of the gates.
+proc row {x y0 devices sdnets gatenets {flip 0} {rails {}} {left 0}} {
+    set dir [expr {$flip ? 1 : -1}]
+    if {!$left} {set x [expr {$x - [row_width $devices] / 2.0}]}
+    set start $x
     set placed {}
-    set top $yb
+    set edge $y0
     foreach d $devices {
         lassign $d type w l nf even odd gate
         if {$type eq "space"} {
@@ -220,26 +250,23 @@ proc row {xc yb devices sdnets gatenets} {
             continue
         }
         set width [mos_width $type $w $l $nf]
-        set m [mos $type $w $l $nf [expr {$x + $width / 2.0}] $yb]
+        set m [mos $type $w $l $nf [expr {$x + $width / 2.0}] $y0 $flip]
         lappend placed [list $m $even $odd $gate]
-        set top [expr {max($top, [lindex [dict get $m gate] 1])}]
+        set far [lindex [dict get $m gate] 1]
+        set edge [expr {$flip ? min($edge, $far) : max($edge, $far)}]
         set x [expr {$x + $width + $::gap}]
     }
-    set right [expr {$x - $::gap}]
+    set end [expr {$x - $::gap}]
 
-    # a net marked ~ is a shield track along the whole row
-    foreach channel [list $sdnets $gatenets] sign {-1 1} {
+    set sdy [expr {$y0 + $dir * 0.5}]
+    set gy [expr {$edge - $dir * 0.5}]
+    foreach channel [list $sdnets $gatenets] base [list $sdy $gy] sign [list $dir [expr {-$dir}]] {
         set i 0
         foreach entry $channel {
             if {[string index $entry end] eq "~"} {
-                set net [string range $entry 0 end-1]
-                if {$sign < 0} {
-                    set ty [expr {$yb - 0.5 - $i * $::pitch}]
-                } else {
-                    set ty [expr {$top + 0.5 + $i * $::pitch}]
-                }
-                track $net $ty $left
-                track $net $ty $right
+                set ty [expr {$base + $sign * $i * $::pitch}]
+                track [string range $entry 0 end-1] $ty $start
+                track [string range $entry 0 end-1] $ty $end
             }
             incr i
         }
@@ -251,40 +278,42 @@ proc row {xc yb devices sdnets gatenets} {
         foreach s [dict get $m stripes] {
             lassign $s sxk sy1 sy2
             set net [expr {$k % 2 ? $odd : $even}]
+            incr k
+            set from [expr {$flip ? $sy1 : $sy2}]
+            if {[dict exists $rails $net]} {
+                stripe $net $sxk $from [dict get $rails $net]
+                continue
+            }
             set i [slot $sdnets $net]
-            if {$i < 0} {error "no track for $net below row at $yb"}
-            set ty [expr {$yb - 0.5 - $i * $::pitch}]
-            lrect metal1 [expr {$sxk - 0.13}] [expr {$ty - 0.15}] [expr {$sxk + 0.13}] $sy2
+            if {$i < 0} {error "no track for $net at the row at $y0"}
+            set ty [expr {$sdy + $dir * $i * $::pitch}]
+            stripe $net $sxk $from [expr {$ty + $dir * 0.15}]
             lvia 1 $sxk $ty {0.26 0.3} $::track_pad
             track $net $ty $sxk
-            incr k
         }
         lassign [dict get $m gate] points
         set i [slot $gatenets $gate]
-        if {$i < 0} {error "no track for gate $gate above row at $yb"}
-        set ty [expr {$top + 0.5 + $i * $::pitch}]
+        if {$i < 0} {error "no track for gate $gate at the row at $y0"}
+        set ty [expr {$gy - $dir * $i * $::pitch}]
         foreach point $points {
-            lassign $point xm gy1
-            lrect metal1 [expr {$xm - 0.13}] $gy1 [expr {$xm + 0.13}] [expr {$ty + 0.15}]
+            lassign $point xm gp
+            stripe $gate $xm $gp [expr {$ty - $dir * 0.15}]
             lvia 1 $xm $ty {0.26 0.3} $::track_pad
             track $gate $ty $xm
         }
     }
+
     # complementary nets of one channel are drawn to the same length
-    foreach channel [list $sdnets $gatenets] sign {-1 1} {
+    foreach channel [list $sdnets $gatenets] base [list $sdy $gy] sign [list $dir [expr {-$dir}]] {
         foreach pair $::pairs {
             set keys {}
             foreach net $pair {
                 set i [slot $channel $net]
                 if {$i < 0} break
-                if {$sign < 0} {
-                    set ty [expr {$yb - 0.5 - $i * $::pitch}]
-                } else {
-                    set ty [expr {$top + 0.5 + $i * $::pitch}]
-                }
-                lappend keys [list $net [snap $ty]]
+                lappend keys [list $net [snap [expr {$base + $sign * $i * $::pitch}]]]
             }
             if {[llength $keys] != 2 || [lindex $keys 0 1] == [lindex $keys 1 1]} continue
+            if {![info exists ::tracks([lindex $keys 0])] || ![info exists ::tracks([lindex $keys 1])]} continue
             lassign $::tracks([lindex $keys 0]) a1 a2
             lassign $::tracks([lindex $keys 1]) b1 b2
             set union [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
@@ -292,8 +321,42 @@ proc row {xc yb devices sdnets gatenets} {
         }
     }
 
-    return [list [expr {$yb - 0.5 - ([llength $sdnets] - 1) * $::pitch - 0.15}] \
-        [expr {$top + 0.5 + ([llength $gatenets] - 1) * $::pitch + 0.15}]]
+    set nsd [expr {max([llength $sdnets], 1)}]
+    set sdfar [expr {$sdy + $dir * (($nsd - 1) * $::pitch + 0.15)}]
+    set gfar [expr {$gy - $dir * (([llength $gatenets] - 1) * $::pitch + 0.15)}]
+    return [list [expr {min($sdfar, $gfar)}] [expr {max($sdfar, $gfar)}] $edge]
+}
+
+proc reach_of {devices flip} {
+    set r 0
+    foreach d $devices {
+        lassign $d type w l nf
+        if {$type eq "space"} continue
+        set r [expr {max($r, [gate_reach $type $w $l $nf $flip])}]
+    }
+    return $r
+}
+
+# diffusion top of a flipped row sharing a gate channel of n tracks with the
+# row below, whose gates end at edge
+proc over_gates {edge n devices} {
+    return [expr {$edge + 1.0 + ($n - 1) * $::pitch + [reach_of $devices 1]}]
+}
+
+# diffusion bottom of a row sharing a source/drain channel of n tracks with
+# the flipped row below, whose diffusion top is y0
+proc over_channel {y0 n} {
+    return [expr {$y0 + 1.0 + ($n - 1) * $::pitch}]
+}
+
+# tie centre above the source/drain channel of a flipped row
+proc tie_over {y0 n} {
+    return [expr {$y0 + 1.15 + ($n - 1) * $::pitch}]
+}
+
+# diffusion bottom of a row above a tie or row that ends at top
+proc stack {top sdnets} {
+    return [expr {$top + 0.3 + 0.5 + ([llength $sdnets] - 1) * $::pitch + 0.15}]
 }
 
 # substrate or well tie strip from x1 to x2 centred on y, its metal2 a track of net
@@ -304,48 +367,113 @@ proc tie {kind net x1 x2 y} {
     lrect metal1 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
     lrect via1 [expr {$x1 - 0.05}] [expr {$y - 0.1}] [expr {$x2 + 0.05}] [expr {$y + 0.1}]
     lrect metal2 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+    lappend ::m1 [list $net [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]]
     track $net $y $x1
     track $net $y $x2
 }
 
-# risers: metal3 columns joining every track of their net and any heights in reach
-proc riser {net x} {
-    lappend ::risers($net) $x
+# metal1 of different nets closer than 0.18 um means two facing rows clash
+proc check_shorts {} {
+    array set bins {}
+    set i 0
+    foreach r $::m1 {
+        lassign $r net x1 y1 x2 y2
+        for {set b [expr {int(floor($x1 - 0.2))}]} {$b <= int(floor($x2 + 0.2))} {incr b} {
+            lappend bins($b) $i
+        }
+        incr i
+    }
+    set found {}
+    foreach b [array names bins] {
+        set members $bins($b)
+        set n [llength $members]
+        for {set p 0} {$p < $n} {incr p} {
+            lassign [lindex $::m1 [lindex $members $p]] na ax1 ay1 ax2 ay2
+            for {set k [expr {$p + 1}]} {$k < $n} {incr k} {
+                lassign [lindex $::m1 [lindex $members $k]] nb bx1 by1 bx2 by2
+                set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+                set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+                if {$dx >= 0.18 || $dy >= 0.18} continue
+                # pieces of one net may touch but not run side by side close
+                if {$na eq $nb && ($dx <= 0.001 && $dy <= 0.001 || $dx > 0 && $dy > -0.001 || $dy > 0 && $dx > -0.001)} continue
+                lappend found "$na/$nb at [format %.2f $ax1] [format %.2f $ay1]"
+
+            }
+        }
+    }
+    set ::m1 {}
+    if {[llength $found]} {error "metal1 clash: [lsort -unique $found]"}
+}
+
+# risers: metal3 columns joining the tracks of their net between y1 and y2,
+# and any heights in reach there; each track runs on to the nearest riser
+proc riser {net x {y1 -1e9} {y2 1e9}} {
+    lappend ::risers($net) [list $x $y1 $y2]
 }
 
 proc finish_tracks {} {
+    check_shorts
     foreach key [array names ::tracks] {
         lassign $key net y
         lassign $::tracks($key) x1 x2
-        if {[info exists ::risers($net)]} {
-            foreach x $::risers($net) {
-                set x1 [expr {min($x1, $x)}]; set x2 [expr {max($x2, $x)}]
+        if {![info exists ::risers($net)]} continue
+        set best ""
+        foreach r $::risers($net) {
+            lassign $r x ylo yhi
+            if {$y < $ylo || $y > $yhi} continue
+            set d [expr {$x < $x1 ? $x1 - $x : ($x > $x2 ? $x - $x2 : 0)}]
+            if {$best eq "" || $d < $best} {set best $d; set bx $x}
+        }
+        if {$best ne ""} {
+            set ::tracks($key) [list [expr {min($x1, $bx)}] [expr {max($x2, $bx)}]]
+        }
+    }
+
+    # segments sharing a track must stay apart
+    foreach key [array names ::tracks] {
+        lassign $key net y
+        lappend level($y) [list $net {*}$::tracks($key)]
+    }
+    foreach y [array names level] {
+        set segments $level($y)
+        for {set p 0} {$p < [llength $segments]} {incr p} {
+            lassign [lindex $segments $p] na a1 a2
+            for {set k [expr {$p + 1}]} {$k < [llength $segments]} {incr k} {
+                lassign [lindex $segments $k] nb b1 b2
+                if {$a1 < $b2 + 0.6 && $b1 < $a2 + 0.6} {error "tracks $na and $nb overlap at $y"}
             }
         }
+    }
+
+    foreach key [array names ::tracks] {
+        lassign $key net y
+        lassign $::tracks($key) x1 x2
         set mid [expr {($x1 + $x2) / 2.0}]
         set half [expr {max(($x2 - $x1) / 2.0 + 0.15, 0.4)}]
         lhwire 2 $y [expr {$mid - $half}] [expr {$mid + $half}] $::track_width
-        lappend ys($net) $y
     }
     foreach net [array names ::risers] {
-        set all {}
-        if {[info exists ys($net)]} {set all $ys($net)}
-        if {[info exists ::reach($net)]} {lappend all {*}$::reach($net)}
-        if {[llength $all] == 0} continue
-        set y1 [tcl::mathfunc::min {*}$all]
-        set y2 [tcl::mathfunc::max {*}$all]
-        foreach x $::risers($net) {
+        foreach r $::risers($net) {
+            lassign $r x ylo yhi
+            set joined {}
+            foreach key [array names ::tracks [list $net *]] {
+                set y [lindex $key 1]
+                lassign $::tracks($key) x1 x2
+                if {$y >= $ylo && $y <= $yhi && $x >= $x1 - 0.01 && $x <= $x2 + 0.01} {lappend joined $y}
+            }
+            set all $joined
+            if {[info exists ::reach($net)]} {
+                foreach y $::reach($net) {
+                    if {$y >= $ylo && $y <= $yhi} {lappend all $y}
+                }
+            }
+            if {[llength $all] == 0} continue
+            set y1 [tcl::mathfunc::min {*}$all]
+            set y2 [tcl::mathfunc::max {*}$all]
             set mid [expr {($y1 + $y2) / 2.0}]
             set half [expr {max(($y2 - $y1) / 2.0 + 0.15, 0.4)}]
             lvwire 3 $x [expr {$mid - $half}] [expr {$mid + $half}] $::track_width
-            if {[info exists ys($net)]} {
-                foreach y $ys($net) {lvia 2 $x $y $::track_pad [lreverse $::track_pad]}
-            }
-        }
-    }
-    foreach net [array names ys] {
-        if {![info exists ::risers($net)] && [llength $ys($net)] > 1} {
-            puts stderr "warning: $net has [llength $ys($net)] tracks and no riser"
+            foreach y $joined {lvia 2 $x $y $::track_pad [lreverse $::track_pad]}
         }
     }
     array unset ::tracks
@@ -353,154 +481,208 @@ proc finish_tracks {} {
     array unset ::reach
 }
 
-# one div2_latch in the local frame: devices from x = 1 to 39, rows stacked upward from y = 0
+# one div2_latch in the local frame, x away from the clock axis and rows
+# stacked upward from y = 0: tail legs, clocked tails, the core pairs, loads
+# and duty legs, with q on the inner half of every mirrored row
 
 set nmos sg13_lv_nmos
 set pmos sg13_lv_pmos
+set core_x 20.0
+set legs_x 0.5
 
-proc stack {top sdnets} {
-    return [expr {$top + 0.3 + 0.5 + ([llength $sdnets] - 1) * $::pitch + 0.15}]
+# sizes of the schematic; split devices are merged back by LVS
+set size [dict create \
+    input {2.0 4} regen {1.3 1} tail {3.0 6} regen_tail {1.4 1} \
+    track_load {2.0 3} hold_load {2.5 1}]
+
+proc size {name} {return [dict get $::size $name]}
+
+# gates of facing legs either coincide or keep their vias apart
+proc legs_clear {offset pitch} {
+    set offset [expr {fmod($offset, $pitch)}]
+    return [expr {$offset < 0.005 || $pitch - $offset < 0.005 || ($offset > 0.45 && $offset < $pitch - 0.45)}]
+}
+
+# spaces before each l = 1 um leg, so that its gates land on those of the
+# facing row, whose legs start at start, and never beside them
+proc align_legs {devices start} {
+    set pitch [expr {[mos_width $::nmos 0.15 1.0 2] - [mos_width $::nmos 0.15 1.0 1]}]
+    set x $::legs_x
+    set out {}
+    foreach d $devices {
+        lassign $d type w l nf
+        if {$l == 1.0} {
+            # offset of these gates from the facing ones, within one pitch
+            set offset [expr {fmod($x - $start, $pitch)}]
+            if {$offset < 0} {set offset [expr {$offset + $pitch}]}
+            set need 0
+            while {![legs_clear [expr {$offset + $need}] $pitch]} {
+                set need [expr {$need == 0 ? $::gap : $need + 0.005}]
+            }
+            if {$need > 0} {
+                lappend out [list space [expr {$need - $::gap}]]
+                set x [expr {$x + $need}]
+            }
+        }
+        lappend out $d
+        set x [expr {$x + [mos_width $type $w $l $nf] + $::gap}]
+    }
+    return $out
 }
 
 proc latch_devices {} {
-    global nmos pmos
-    set xc 20.0
-    set x1 1.0
-    set x2 39.0
-    set y 0.3
-    tie p vss $x1 $x2 $y
-    set top [expr {$y + 0.2}]
+    global nmos pmos core_x legs_x
+    set xc $core_x
+    set heights [dict create]
 
-    # regeneration tail legs, each an l = 1 um leg in series with its switch
-    foreach {leg sw} {
-        {16 leg5} {16 trim5}
-        {16 leg5} {16 trim5}
-        {16 leg4} {16 trim4}
-    } {
-        lassign $leg nf net
-        lassign $sw nfs gate
-        set sd [list $net regen vss]
-        set r [row $xc [stack $top $sd] [list \
-            [list $nmos 0.3 0.13 $nfs vss $net $gate] \
-            [list $nmos 0.15 1.0 $nf regen $net gate_regen]] $sd [list gate_regen $gate]]
-        set top [lindex $r 1]
-    }
-    set sd {{leg3 leg2 leg1 leg0 leg_fix} regen vss}
-    set r [row $xc [stack $top $sd] [list \
+    # tail legs: l = 1 um legs with their switches at the inner end; facing
+    # rows share one gate channel, so gate_regen is one short track a pair
+    set y 0.3
+    tie p vss $legs_x [expr {$legs_x + 37.0}] $y
+    set legs5 [list [list $nmos 0.3 0.13 16 vss leg5 trim5] [list $nmos 0.15 1.0 16 regen leg5 gate_regen]]
+    set sd {leg5 regen}
+    set r [row $legs_x [stack [expr {$y + 0.2}] $sd] $legs5 $sd {{trim5 gate_regen}} 0 [list vss $y] 1]
+    set y0 [over_gates [lindex $r 2] 1 $legs5]
+    set y [tie_over $y0 [llength $sd]]
+    row $legs_x $y0 $legs5 $sd {{trim5 gate_regen}} 1 [list vss $y] 1
+    tie p vss $legs_x [expr {$legs_x + 37.0}] $y
+
+    set legs4 [list [list $nmos 0.3 0.13 16 vss leg4 trim4] [list $nmos 0.15 1.0 16 regen leg4 gate_regen]]
+    set legs3 [list \
         [list $nmos 0.3 0.13 8 vss leg3 trim3] [list $nmos 0.15 1.0 8 regen leg3 gate_regen] \
         [list $nmos 0.3 0.13 4 vss leg2 trim2] [list $nmos 0.15 1.0 4 regen leg2 gate_regen] \
         [list $nmos 0.3 0.13 2 vss leg1 trim1] [list $nmos 0.15 1.0 2 regen leg1 gate_regen] \
         [list $nmos 0.3 0.13 1 vss leg0 trim0] [list $nmos 0.15 1.0 1 leg0 regen gate_regen] \
-        [list $nmos 0.3 0.13 1 vss leg_fix trim_fix] [list $nmos 0.15 1.0 1 leg_fix regen gate_regen]] \
-        $sd {gate_regen trim3 trim2 trim1 trim0 trim_fix}]
-    set top [lindex $r 1]
-
-    set y [expr {$top + 0.5}]
-    tie p vss $x1 $x2 $y
-    set top [expr {$y + 0.2}]
+        [list $nmos 0.3 0.13 1 vss leg_fix trim_fix] [list $nmos 0.15 1.0 1 leg_fix regen gate_regen]]
+    set legs3 [align_legs $legs3 [expr {$legs_x + [mos_width $nmos 0.3 0.13 16] + $::gap}]]
+    set gates {{trim4 gate_regen} trim3 trim2 trim1 trim0 trim_fix}
+    set sd {leg4 regen}
+    set r [row $legs_x [stack [expr {$y + 0.2}] $sd] $legs4 $sd $gates 0 [list vss $y] 1]
+    set y0 [over_gates [lindex $r 2] [llength $gates] $legs3]
+    set sd {{leg3 leg2 leg1 leg0 leg_fix} regen}
+    set y [tie_over $y0 [llength $sd]]
+    row $legs_x $y0 $legs3 $sd [lreverse $gates] 1 [list vss $y] 1
+    tie p vss $legs_x [expr {$legs_x + 37.0}] $y
 
     # clocked tails, m10 split about m9
-    set sd {regen tail vss}
-    set r [row $xc [stack $top $sd] [list \
-        [list $nmos 1.4 0.13 1 vss regen gate_regen] \
-        [list $nmos 3.0 0.13 6 vss tail gate_track] \
-        [list $nmos 1.4 0.13 1 regen vss gate_regen]] $sd {gate_track gate_regen}]
-    set top [lindex $r 1]
-
-    set y [expr {$top + 0.5}]
-    tie p vss $x1 $x2 $y
-    set top [expr {$y + 0.2}]
+    lassign [size tail] w9 nf9
+    lassign [size regen_tail] w10 nf10
+    set sd {regen tail}
+    set r [row $xc [stack [expr {$y + 0.2}] $sd] [list \
+        [list $nmos $w10 0.13 $nf10 vss regen gate_regen] \
+        [list $nmos $w9 0.13 $nf9 vss tail gate_track] \
+        [list $nmos $w10 0.13 $nf10 regen vss gate_regen]] $sd {gate_track gate_regen} 0 [list vss $y]]
+    set y [expr {[lindex $r 1] + 0.5}]
+    tie p vss [expr {$xc - 7.0}] [expr {$xc + 7.0}] $y
 
     # regenerative pair m5/m6, common centroid between dummies
-    set sd {vss q regen qb vss~}
-    set dummy [list $nmos 1.3 0.13 1 vss vss vss]
-    set r [row $xc [stack $top $sd] [list $dummy \
-        [list $nmos 1.3 0.13 1 regen qb q] [list $nmos 1.3 0.13 1 q regen qb] \
-        [list $nmos 1.3 0.13 1 regen q qb] [list $nmos 1.3 0.13 1 qb regen q] $dummy] \
-        $sd {vss qb vss~ q vss~}]
-    set top [lindex $r 1]
+    lassign [size regen] w nf
+    set dummy [list $nmos $w 0.13 1 vss vss vss]
+    set sd {q vss~ qb regen}
+    set r [row $xc [stack [expr {$y + 0.2}] $sd] [list $dummy \
+        [list $nmos $w 0.13 $nf regen qb q] [list $nmos $w 0.13 $nf q regen qb] \
+        [list $nmos $w 0.13 $nf regen q qb] [list $nmos $w 0.13 $nf qb regen q] $dummy] \
+        $sd {qb vss~ q} 0 [list vss $y]]
 
     # input pair m7/m8
-    set sd {vss q tail qb vss~}
-    set dummy [list $nmos 2.0 0.13 1 vss vss vss]
-    set r [row $xc [stack $top $sd] [list $dummy \
-        [list $nmos 2.0 0.13 4 tail qb d] [list $nmos 2.0 0.13 4 tail q db] \
-        [list $nmos 2.0 0.13 4 tail q db] [list $nmos 2.0 0.13 4 tail qb d] $dummy] \
-        $sd {vss d vss~ db vss~}]
-    set top [lindex $r 1]
+    lassign [size input] w nf
+    set dummy [list $nmos $w 0.13 1 vss vss vss]
+    set sd {qb vss~ q tail}
+    set r [row $xc [stack [lindex $r 1] $sd] [list $dummy \
+        [list $nmos $w 0.13 $nf tail qb d] [list $nmos $w 0.13 $nf tail q db] \
+        [list $nmos $w 0.13 $nf tail q db] [list $nmos $w 0.13 $nf tail qb d] $dummy] \
+        $sd {d vss~ db}]
+    dict set heights d [expr {[lindex $r 2] + 0.5}]
 
     # n-well from here up
-    set well [expr {$top + 1.0}]
+    set well [expr {[lindex $r 1] + 1.0}]
     set y [expr {$well + 0.6}]
-    tie n vdd $x1 $x2 $y
-    set top [expr {$y + 0.2}]
+    tie n vdd [expr {$xc - 14.0}] [expr {$xc + 14.0}] $y
+    dict set heights well $well
 
-    # loads: m2/m3 tracking, m1/m4 holding, both common centroid
-    set sd {vdd qb vdd~ q vdd~}
-    set dummy [list $pmos 2.0 0.13 1 vdd vdd vdd]
-    set r [row $xc [stack $top $sd] [list $dummy \
-        [list $pmos 2.5 0.13 1 vdd qb phold] [list $pmos 2.0 0.13 3 vdd qb pckb] \
-        [list $pmos 2.0 0.13 3 vdd q pckb] [list $pmos 2.5 0.13 1 vdd q phold] \
-        [list $pmos 2.5 0.13 1 q vdd phold] [list $pmos 2.0 0.13 3 q vdd pckb] \
-        [list $pmos 2.0 0.13 3 qb vdd pckb] [list $pmos 2.5 0.13 1 qb vdd phold] $dummy] \
-        $sd {pckb phold vdd}]
-    set top [lindex $r 1]
+    # loads: m2/m3 tracking outside, m1/m4 holding inside, both common centroid;
+    # their gates share a channel with the first duty row above
+    lassign [size track_load] wt nft
+    lassign [size hold_load] wh nfh
+    set dummy [list $pmos $wt 0.13 1 vdd vdd vdd]
+    set loads [list $dummy \
+        [list $pmos $wt 0.13 $nft vdd qb pckb] [list $pmos $wt 0.13 $nft vdd q pckb] \
+        [list $pmos $wh 0.13 $nfh vdd qb phold] [list $pmos $wh 0.13 $nfh vdd q phold] \
+        [list $pmos $wh 0.13 $nfh q vdd phold] [list $pmos $wh 0.13 $nfh qb vdd phold] \
+        [list $pmos $wt 0.13 $nft q vdd pckb] [list $pmos $wt 0.13 $nft qb vdd pckb] $dummy]
+    set sd {q vdd~ qb}
+    set gates {vdd phold pckb {load_q4 load_qb4}}
+    set r [row $xc [stack [expr {$y + 0.2}] $sd] $loads $sd $gates 0 [list vdd $y]]
+    dict set heights pmos [lindex $r 0]
 
-    set y [expr {$top + 0.5}]
-    tie n vdd $x1 $x2 $y
-    set top [expr {$y + 0.2}]
-
-    # duty legs: switch and leg side by side, q on the left, qb mirrored on the right
+    # duty legs: switch outside, series device toward the centre line, q on
+    # the inner half and qb mirrored; the two halves of leg 4 face each other
+    # across one shared source/drain channel
+    set duty4 [list \
+        [list $pmos 0.3 0.13 8 vdd pull_q4 load_q4] [list $pmos 0.15 0.13 8 pull_q4 q pckb] \
+        [list $pmos 0.15 0.13 8 pull_qb4 qb pckb] [list $pmos 0.3 0.13 8 vdd pull_qb4 load_qb4]]
     set sd {{pull_q4 pull_qb4} {q qb} vdd}
-    set r [row $xc [stack $top $sd] [list \
-        [list $pmos 0.3 0.13 16 vdd pull_q4 load_q4] [list $pmos 0.15 0.13 16 q pull_q4 pckb] \
-        [list $pmos 0.15 0.13 16 qb pull_qb4 pckb] [list $pmos 0.3 0.13 16 vdd pull_qb4 load_qb4]] \
-        $sd {pckb load_q4 load_qb4}]
-    set top [lindex $r 1]
+    set y0 [over_gates [lindex $r 2] [llength $gates] $duty4]
+    row $xc $y0 $duty4 $sd [lreverse $gates] 1
+    set y0 [over_channel $y0 [llength $sd]]
+    set gates {{load_q4 load_qb4} pckb {load_q3 load_qb3}}
+    set r [row $xc $y0 $duty4 [lreverse $sd] $gates]
 
-    set sd {{pull_q3 pull_q2 pull_qb3 pull_qb2} {q qb} vdd}
-    set r [row $xc [stack $top $sd] [list \
-        [list $pmos 0.3 0.13 4 vdd pull_q2 load_q2] [list $pmos 0.15 0.13 4 q pull_q2 pckb] \
-        [list $pmos 0.3 0.13 8 vdd pull_q3 load_q3] [list $pmos 0.15 0.13 8 q pull_q3 pckb] \
-        [list $pmos 0.15 0.13 8 qb pull_qb3 pckb] [list $pmos 0.3 0.13 8 vdd pull_qb3 load_qb3] \
-        [list $pmos 0.15 0.13 4 qb pull_qb2 pckb] [list $pmos 0.3 0.13 4 vdd pull_qb2 load_qb2]] \
-        $sd {pckb load_q3 load_q2 load_qb3 load_qb2}]
-    set top [lindex $r 1]
+    set duty3 [list \
+        [list $pmos 0.3 0.13 8 vdd pull_q3 load_q3] [list $pmos 0.15 0.13 8 pull_q3 q pckb] \
+        [list $pmos 0.15 0.13 8 pull_qb3 qb pckb] [list $pmos 0.3 0.13 8 vdd pull_qb3 load_qb3]]
+    set sd {{pull_q3 pull_qb3} {q qb}}
+    set y0 [over_gates [lindex $r 2] [llength $gates] $duty3]
+    set y [tie_over $y0 [llength $sd]]
+    row $xc $y0 $duty3 $sd [lreverse $gates] 1 [list vdd $y]
+    tie n vdd [expr {$xc - 14.0}] [expr {$xc + 14.0}] $y
 
-    set sd {{pull_q1 pull_q0 pull_qb1 pull_qb0 load_qb_fix} {q qb} vdd}
+    # legs 2 to 0; the fixed qb leg is balanced by an empty space on the q side
     set fix [expr {[mos_width $pmos 0.15 0.13 1] + [mos_width $pmos 0.3 0.13 1] + $::gap}]
-    set r [row $xc [stack $top $sd] [list [list space $fix] \
+    set sd {{pull_q2 pull_q1 pull_q0 pull_qb2 pull_qb1 pull_qb0 load_qb_fix} {q qb}}
+    set r [row $xc [stack [expr {$y + 0.2}] $sd] [list [list space $fix] \
+        [list $pmos 0.3 0.13 4 vdd pull_q2 load_q2] [list $pmos 0.15 0.13 4 pull_q2 q pckb] \
+        [list $pmos 0.3 0.13 2 vdd pull_q1 load_q1] [list $pmos 0.15 0.13 2 pull_q1 q pckb] \
         [list $pmos 0.3 0.13 1 vdd pull_q0 load_q0] [list $pmos 0.15 0.13 1 pull_q0 q pckb] \
-        [list $pmos 0.3 0.13 2 vdd pull_q1 load_q1] [list $pmos 0.15 0.13 2 q pull_q1 pckb] \
-        [list $pmos 0.15 0.13 2 qb pull_qb1 pckb] [list $pmos 0.3 0.13 2 vdd pull_qb1 load_qb1] \
         [list $pmos 0.15 0.13 1 qb pull_qb0 pckb] [list $pmos 0.3 0.13 1 pull_qb0 vdd load_qb0] \
+        [list $pmos 0.15 0.13 2 pull_qb1 qb pckb] [list $pmos 0.3 0.13 2 vdd pull_qb1 load_qb1] \
+        [list $pmos 0.15 0.13 4 pull_qb2 qb pckb] [list $pmos 0.3 0.13 4 vdd pull_qb2 load_qb2] \
         [list $pmos 0.15 0.13 1 qb load_qb_fix pckb] [list $pmos 0.3 0.13 1 load_qb_fix vdd vss]] \
-        $sd {pckb load_q1 load_q0 load_qb1 load_qb0 vss}]
-    set top [lindex $r 1]
+        $sd {pckb {load_q2 load_qb2} {load_q1 load_qb1} {load_q0 load_qb0} vss} 0 [list vdd $y]]
 
-    set y [expr {$top + 0.5}]
-    tie n vdd $x1 $x2 $y
-    set top [expr {$y + 0.2}]
-    lrect nwell [expr {$x1 - 0.8}] $well [expr {$x2 + 0.8}] [expr {$top + 0.6}]
-    return [list $well [expr {$top + 0.6}]]
+    set y [expr {[lindex $r 1] + 0.5}]
+    tie n vdd [expr {$xc - 14.0}] [expr {$xc + 14.0}] $y
+    set top [expr {$y + 0.8}]
+    lrect nwell [expr {$xc - 14.8}] $well [expr {$xc + 14.8}] $top
+    dict set heights top $top
+    return $heights
 }
 
-# q, qb, d and db rise at the centre line, mirrored about it and split by vss,
-# so both outputs of a latch carry the same wiring
-proc latch_risers {} {
+# q, qb, d and db rise about the centre line, split by vss under the n-well
+# and by pckb over it; load_q lines rise inside the latch and load_qb lines
+# at the mirrored places outside
+proc latch_risers {heights} {
+    set xc $::core_x
+    set well [dict get $heights well]
     riser vss 0.4
     riser vdd 3.4
     set x 4.0
-    foreach net {trim5 trim4 trim3 trim2 trim1 trim0 trim_fix \
-            load_q4 load_q3 load_q2 load_q1 load_q0 load_qb4 load_qb3 load_qb2 load_qb1 load_qb0} {
+    foreach net {trim5 trim4 trim3 trim2 trim1 trim0 trim_fix load_q4 load_q3 load_q2 load_q1 load_q0} {
         riser $net $x
         set x [expr {$x + 0.6}]
     }
-    foreach {net x} {tail 17.6 d 18.2 q 18.8 vss 20.0 qb 21.2 db 21.8 regen 22.4 leg5 23.6} {
+    set x [expr {2 * $xc - 8.2}]
+    foreach net {load_qb4 load_qb3 load_qb2 load_qb1 load_qb0} {
         riser $net $x
+        set x [expr {$x - 0.6}]
     }
+    foreach {net dx} {tail -2.4 d -1.8 q -1.2 qb 1.2 db 1.8 regen 2.4 leg5 3.6} {
+        riser $net [expr {$xc + $dx}]
+    }
+    riser vss $xc -1e9 $well
+    riser pckb $xc $well 1e9
     set x 35.8
-    foreach net {gate_track gate_regen pckb phold vdd vss} {
+    foreach net {gate_track gate_regen phold vdd vss} {
         riser $net $x
         set x [expr {$x + 0.6}]
     }
@@ -544,9 +726,10 @@ proc mim {side x cy} {
 
 # the whole latch; returns the local pins that the top cell joins
 proc latch {} {
-    lassign [latch_devices] well top
-    latch_risers
-    set pins [dict create top $top]
+    set heights [latch_devices]
+    latch_risers $heights
+    set top [dict get $heights top]
+    set pins [dict create top $top d [dict get $heights d]]
 
     # coupling capacitors, each beside the rows it drives: c3, c4 and c2 on one
     # ckb plate under the lower clock line, c1 at the bottom strapped to ck above
@@ -558,9 +741,10 @@ proc latch {} {
     foreach {net side cy} [list pckb 20 $cy3 phold 3 $cy4 gate_regen 11 $cy2 gate_track 9.5 $cy1] {
         set xv [mim $side $x $cy]
         set line($net) $cy
-        lhwire 4 $cy [expr {[lindex $::risers($net) 0] - 0.15}] [expr {$xv + 0.15}]
+        set xr [lindex $::risers($net) end 0]
+        lhwire 4 $cy [expr {$xr - 0.15}] [expr {$xv + 0.15}]
         lappend ::reach($net) $cy
-        lvia 3 [lindex $::risers($net) 0] $cy
+        lvia 3 $xr $cy
     }
     lrect metal5 $x [expr {$cy2 + 6.1}] [expr {$x + 4.2}] [expr {$cy3 - 10.6}]
     lrect metal5 [expr {$x + 10.7}] [expr {$cy1 - 5.35}] [expr {$x + 24.0}] [expr {$cy1 + 5.35}]
@@ -619,18 +803,30 @@ proc latch_place {side} {
     lhwire 4 $::rail_vdd [expr {-$::half_gap}] 39.4 0.6
     lhwire 4 -1.0 [expr {-$::half_gap}] 39.4 0.6
     lhwire 4 -2.0 [expr {-$::half_gap}] 39.4 0.6
-    foreach x $::risers(vdd) {
-        lappend ::reach(vdd) $::rail_vdd -2.0
-        lvia 3 $x $::rail_vdd
-        lvia 3 $x -2.0
+    lappend ::reach(vdd) $::rail_vdd -2.0
+    lappend ::reach(vss) -1.0
+    foreach r $::risers(vdd) {
+        lvia 3 [lindex $r 0] $::rail_vdd
+        lvia 3 [lindex $r 0] -2.0
     }
-    foreach x $::risers(vss) {
-        lappend ::reach(vss) -1.0
-        lvia 3 $x -1.0
+    foreach r $::risers(vss) {
+        lvia 3 [lindex $r 0] -1.0
     }
 
-    # outputs and inputs meet the cross-over tracks
-    foreach net {q qb d db} {lappend ::reach($net) $::out_y [expr {$::out_y + 6 * $::out_pitch}]}
+    # outputs and inputs meet their own cross-over tracks, which are centred
+    # on the input pair's gate channel
+    set ::out_y [expr {[dict get $pins d] - 3.0 * $::out_pitch}]
+    if {$side eq "master"} {
+        set lines {q 1 qb 2 db 4 d 5}
+    } else {
+        set lines {d 1 db 2 q 4 qb 5}
+    }
+    foreach {net k} $lines {
+        lappend ::reach($net) [expr {$::out_y + $k * $::out_pitch}]
+    }
+    foreach k {0 3 6} {
+        lappend ::reach(vss) [expr {$::out_y + $k * $::out_pitch}]
+    }
     foreach net [list {*}$::trim_nets trim_fix] {
         set top [topnet $side $net]
         if {$top eq "vss"} {
@@ -715,7 +911,7 @@ foreach side {master slave} {
 dict set bus_y en $y
 
 proc riser_of {side net} {
-    return [lindex [dict get $::latch_risers($side) $net] 0]
+    return [lindex [dict get $::latch_risers($side) $net] 0 0]
 }
 
 # global x of a latch riser, the inner one where there are two
@@ -796,7 +992,7 @@ proc periphery {} {
     lassign [bias_draw 0 0] bw bh
     load div2
     cellname delete scratch
-    inverters_draw 16.0 [snap [expr {$bottom - $ih}]]
+    inverters_draw 48.0 [snap [expr {$bottom - $ih}]]
     bias_draw [snap [expr {-15.0 - $bw}]] [snap [expr {$bottom - $bh}]]
 
     # trim bus: each line from its latch riser to its inverter pin
