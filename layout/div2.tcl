@@ -582,13 +582,14 @@ proc latch_devices {} {
     set r [row $xc [stack [expr {$y + 0.2}] $sd] [list $dummy \
         [list $nmos $w 0.13 $nf regen qb q] [list $nmos $w 0.13 $nf q regen qb] \
         [list $nmos $w 0.13 $nf regen q qb] [list $nmos $w 0.13 $nf qb regen q] $dummy] \
-        $sd {qb vss~ q} 0 [list vss $y]]
+        $sd {qb vss~ q tail} 0 [list vss $y]]
 
-    # input pair m7/m8
+    # input pair m7/m8, its drains on the channel of the cross-coupled gates
     lassign [size input] w nf
     set dummy [list $nmos $w 0.13 1 vss vss vss]
-    set sd {qb vss~ q tail}
-    set r [row $xc [stack [lindex $r 1] $sd] [list $dummy \
+    set sd {tail q vss~ qb}
+    set y0 [expr {[lindex $r 2] + 1.0 + ([llength $sd] - 1) * $::pitch}]
+    set r [row $xc $y0 [list $dummy \
         [list $nmos $w 0.13 $nf tail qb d] [list $nmos $w 0.13 $nf tail q db] \
         [list $nmos $w 0.13 $nf tail q db] [list $nmos $w 0.13 $nf tail qb d] $dummy] \
         $sd {d vss~ db}]
@@ -610,7 +611,7 @@ proc latch_devices {} {
         [list $pmos $wh 0.13 $nfh vdd qb phold] [list $pmos $wh 0.13 $nfh vdd q phold] \
         [list $pmos $wh 0.13 $nfh q vdd phold] [list $pmos $wh 0.13 $nfh qb vdd phold] \
         [list $pmos $wt 0.13 $nft q vdd pckb] [list $pmos $wt 0.13 $nft qb vdd pckb] $dummy]
-    set sd {q vdd~ qb}
+    set sd {qb vdd~ q}
     set gates {vdd phold pckb {load_q4 load_qb4}}
     set r [row $xc [stack [expr {$y + 0.2}] $sd] $loads $sd $gates 0 [list vdd $y]]
     dict set heights pmos [lindex $r 0]
