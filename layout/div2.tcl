@@ -488,6 +488,9 @@ proc finish_tracks {} {
 set nmos sg13_lv_nmos
 set pmos sg13_lv_pmos
 set core_x 20.0
+
+# inner edge of the capacitor column; the bias resistors stand under it
+set mim_x 48.0
 set legs_x 0.5
 
 # sizes of the schematic; split devices are merged back by LVS
@@ -571,7 +574,7 @@ proc latch_devices {} {
     set r [row $xc [stack [expr {$y + 0.2}] $sd] [list \
         [list $nmos $w10 0.13 $nf10 vss regen gate_regen] \
         [list $nmos $w9 0.13 $nf9 vss tail gate_track] \
-        [list $nmos $w10 0.13 $nf10 regen vss gate_regen]] $sd {gate_track gate_regen} 0 [list vss $y]]
+        [list $nmos $w10 0.13 $nf10 regen vss gate_regen]] $sd {gate_track vss~ gate_regen} 0 [list vss $y]]
     set y [expr {[lindex $r 1] + 0.5}]
     tie p vss [expr {$xc - 7.0}] [expr {$xc + 7.0}] $y
 
@@ -734,7 +737,7 @@ proc latch {} {
 
     # coupling capacitors, each beside the rows it drives: c3, c4 and c2 on one
     # ckb plate under the lower clock line, c1 at the bottom strapped to ck above
-    set x 48.0
+    set x $::mim_x
     set cy3 [expr {$top - 10.6}]
     set cy4 [expr {$cy3 - 10.6 - 0.3 - 2.1}]
     set cy2 [expr {$cy4 - 2.1 - 0.3 - 6.1}]
@@ -742,6 +745,7 @@ proc latch {} {
     foreach {net side cy} [list pckb 20 $cy3 phold 3 $cy4 gate_regen 11 $cy2 gate_track 9.5 $cy1] {
         set xv [mim $side $x $cy]
         set line($net) $cy
+        set island($net) $xv
         set xr [lindex $::risers($net) end 0]
         lhwire 4 $cy [expr {$xr - 0.15}] [expr {$xv + 0.15}]
         lappend ::reach($net) $cy
@@ -756,6 +760,7 @@ proc latch {} {
     # and the long metal3 down to the bias join is on vbias or pbias
     set join 1.0
     foreach {net l x} {gate_track 30 41.2 gate_regen 30 42.6 pckb 11.5 44.0 phold 30 45.4} {
+        if {$x > $island($net)} {lhwire 4 $line($net) $island($net) [expr {$x + 0.15}]}
         set head [expr {$l / 2.0 + 0.4}]
         lassign [resistor $l $x [expr {$line($net) - $head}]] lo hi
         lvia 2 $x $hi
