@@ -219,7 +219,7 @@ worst of the six as ``gm56_ron14_min``, which the row ``div2_regeneration``
 holds at 1.2 or more at every corner. Code 0 leaves the master with the
 least regeneration current and code 63 the slave. 1/g_ds of M1 over the same
 half, the incremental resistance that a small differential sees, reads 2.4
-to 3.0 times higher, and the deck prints that product too
+to 3.0 times higher, and the bench prints that product too
 (``gm56_over_gds14_min``).
 
 Results
@@ -356,6 +356,95 @@ tt,ss,ff``) on commit daad93d locked at every corner (``locked`` 1), with the
 settling run ending at -6.7, -10.0 and -7.3 ps and the ten transistor cycles
 correcting from 112, 122 and 105 ps to 39, 31 and 46 ps at tt, ss and ff
 (822, 746 and 818 CPU seconds).
+
+Drawn cell
+----------
+
+``div2`` is one leaf cell drawn in Magic (``layout/div2.tcl``), and the
+benches simulate its capacitance-only extraction. The hand-written top in
+``cells/div2.spice`` no longer carries the estimated wiring (2 fF on each
+output, 3 fF on each clock input, 1 fF on ``vbias`` and 2 fF on ``pbias``),
+because the extraction holds it. The wiring between the cell and its next
+stages stays in the benches and in ``blocks/alcove.spice``.
+
+Leaving out the estimates moved the schematic's figures at tt only a little
+(``signoff sim`` at tt, schematic, commit 4091de6 with the estimates against
+commit 0a199bf without them):
+
+=============================== ========= ========
+Figure                          4091de6   0a199bf
+=============================== ========= ========
+``div2_tb`` I swing (mV)        689       705
+``div2_tb`` current (mA)        2.178     2.184
+``gm56_ron14_min``              1.997     2.035
+``div2_kick_tb`` escape (ns)    1.350     1.349
+``wakeup_tb`` divide (ns)       15.50     15.49
+``vco`` highest frequency (GHz) 8.253     8.263
+``vco`` ``osc_margin_high`` (%) 7.46      7.59
+=============================== ========= ========
+
+``div2_gm_tb`` reads g_m of M5 and the current and g_ds of M1 from the
+devices themselves, which the extraction renumbers and splits into fingers.
+It is a Python command bench that flattens the corner's netlist of ``div2``,
+finds M5 of each latch as the NMOS between qb and the latch's ``regen`` net
+with its gate on q, and M1 as the PMOS between qb and ``vdd`` with its gate on
+``phold``, either way round and with every finger. The fingers found must add
+up to the schematic's width within 1%. On the schematic it prints the same
+figures as the deck it replaces. ``div2_tb`` still reads its sizes and the
+slave's input capacitance from the schematic's devices and runs only with
+``--schematic``.
+
+``div2_range`` (in ``signoff/div2.toml``) drives the cell alone as
+``div2_range_tb`` does and looks for the highest and lowest input frequency
+at which it divides, at the all-zero, centre and full-scale codes. A run
+divides when eight I and eight Q periods from 3 ns each lie within 1% of two
+input periods, with 150 mV of single-ended swing on both. Each search runs at
+the limit (8.9 or 6.6 GHz) and once more halfway to 10% beyond it, or 10%
+inside it where the limit fails, so ``margin_pct`` reads 5, 0, -5 or -100%.
+On the schematic it printed 5% at tt, ss and ff, with every code dividing
+from 6.27 to 9.345 GHz (``signoff sim --schematic`` on commit 0a166a9, 94,
+103 and 103 s for the twelve runs).
+
+The rows on the extraction of the layout of commit 7e56500, against the
+schematic of commit 0a199bf (``signoff sim`` of each bench, one corner a run;
+the crossings are slow-cold and fast-hot-low as in the rows):
+
+================================ ====== ====== ====== ====== ====== ======
+Row (figure)                     tt     ss     ff     tt     ss     ff
+                                 sch.   sch.   sch.   ext.   ext.   ext.
+================================ ====== ====== ====== ====== ====== ======
+``div2_regeneration`` (>= 1.2)   2.035  1.447  2.500  1.187  0.979  1.338
+``div2_balanced_escape`` (ns)    1.35   2.39   1.09   never  never  1.49
+``div2_wakeup`` (ns)             15.5   20.0   13.4   15.5   never  13.3
+``divider_range`` (%)            5      5      5      -100   -100   -100
+``div2_range_tb`` failed checks         0      0             2      2
+================================ ====== ====== ====== ====== ====== ======
+
+The extraction of commit 4851475, whose outputs carried 75 to 77 fF,
+gave ``gm56_ron14_min`` 1.146, 0.969 and 1.266, ``divider_range`` -100% at
+every corner, no escape from the balanced state at tt and ``divide_ns``
+16.8 ns at tt.
+
+Case: the drawn cell misses ``div2_regeneration``, ``div2_balanced_escape``
+and ``div2_wakeup`` at ss, the first two at tt as well, ``divider_range`` at
+every corner and both ``div2_range_tb`` crossings. Cause: the extraction puts 55 to 57 fF of
+wiring on each output, against the 2 fF that the schematic assumed and about
+54 fF of load, and 41 to 42 fF on each clock input. ``div2_tb`` at tt on the
+extraction (a run that stops at the device probes) gives an I swing of
+345 mV against 705 mV on the schematic, and the clock at ``ckp`` in
+``div2_kick_tb`` falls from 335 to 255 mV behind the 145 ohm source. At ss
+the cell divides in none of the twelve runs of ``div2_range`` (6.6 to
+8.9 GHz), and at the centre code its outputs follow the clock with about
+60 mV of swing. Fix:
+open, for the layout's output and clock wiring or the latch's sizes.
+
+With the extracted cell the tank of ``wakeup_tb`` runs at 7471 MHz at tt,
+against 7714 MHz with the schematic. The ``vco`` bench was not run on the
+extraction.
+
+On the extraction ``div2_range`` took 353 to 393 CPU seconds a corner, three
+to four times the schematic. The extraction holds 737 transistors, one for
+each finger, where the schematic has 156.
 
 Design notes
 ------------
@@ -569,7 +658,7 @@ Benches
 -------
 
 =================== ===========================================================
-Deck                What it runs
+Bench               What it runs
 =================== ===========================================================
 ``div2_tb``         7.68 GHz sine drive through 50 ohm, ``bias`` block,
                     30 fF + 5 fF loads; centre, trim_iq 0 and 63, each duty
@@ -588,7 +677,11 @@ Deck                What it runs
                     all-zero and full-scale codes, 8 ns each
 ``div2_gm_tb``      the clock, bias and loads of ``div2_kick_tb`` with each
                     latch's outputs tied; g_m,56 R_on,14 of both latches in
-                    their latching half at trim_iq 0, 32 and 63, 2 ns each
+                    their latching half at trim_iq 0, 32 and 63, 2 ns each;
+                    a Python command bench that finds M5 and M1 by their nets
+``div2_range``      the bias, clock and loads of ``div2_range_tb``; highest
+                    and lowest input frequency that divides at the all-zero,
+                    centre and full-scale codes, twelve runs
 ``wakeup_tb``       ``bias``, ``vco`` in band 9 with vtune at ``vmid``, the
                     divider and all its loads with ``cml2cmos``; ``vco_en``
                     rises at 0.5 ns from the disabled state and the tank starts
