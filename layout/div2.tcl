@@ -489,7 +489,7 @@ set nmos sg13_lv_nmos
 set pmos sg13_lv_pmos
 set core_x 20.0
 
-# inner edge of the capacitor column; the bias resistors stand under it
+# inner edge of the capacitor column
 set mim_x 48.0
 set legs_x 0.5
 
@@ -745,7 +745,6 @@ proc latch {} {
     foreach {net side cy} [list pckb 20 $cy3 phold 3 $cy4 gate_regen 11 $cy2 gate_track 9.5 $cy1] {
         set xv [mim $side $x $cy]
         set line($net) $cy
-        set island($net) $xv
         set xr [lindex $::risers($net) end 0]
         lhwire 4 $cy [expr {$xr - 0.15}] [expr {$xv + 0.15}]
         lappend ::reach($net) $cy
@@ -760,7 +759,6 @@ proc latch {} {
     # and the long metal3 down to the bias join is on vbias or pbias
     set join 1.0
     foreach {net l x} {gate_track 30 41.2 gate_regen 30 42.6 pckb 11.5 44.0 phold 30 45.4} {
-        if {$x > $island($net)} {lhwire 4 $line($net) $island($net) [expr {$x + 0.15}]}
         set head [expr {$l / 2.0 + 0.4}]
         lassign [resistor $l $x [expr {$line($net) - $head}]] lo hi
         lvia 2 $x $hi
