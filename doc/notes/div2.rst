@@ -427,19 +427,32 @@ every corner, no escape from the balanced state at tt and ``divide_ns``
 
 Case: the drawn cell misses ``div2_regeneration``, ``div2_balanced_escape``
 and ``div2_wakeup`` at ss, the first two at tt as well, ``divider_range`` at
-every corner and both ``div2_range_tb`` crossings. Cause: the extraction puts 55 to 57 fF of
-wiring on each output, against the 2 fF that the schematic assumed and about
-54 fF of load, and 41 to 42 fF on each clock input. ``div2_tb`` at tt on the
-extraction (a run that stops at the device probes) gives an I swing of
-345 mV against 705 mV on the schematic, and the clock at ``ckp`` in
-``div2_kick_tb`` falls from 335 to 255 mV behind the 145 ohm source. At ss
-the cell divides in none of the twelve runs of ``div2_range`` (6.6 to
-8.9 GHz), and at the centre code its outputs follow the clock with about
-60 mV of swing. Fix:
-open, for the layout's output and clock wiring or the latch's sizes.
+every corner and both ``div2_range_tb`` crossings.
 
-With the extracted cell the tank of ``wakeup_tb`` runs at 7471 MHz at tt,
-against 7714 MHz with the schematic. The ``vco`` bench was not run on the
+Cause, in part: the extraction puts 55 to 57 fF of wiring on each output,
+against the 2 fF that the schematic assumed and about 54 fF of load, and
+41 to 42 fF on each clock input. ``div2_tb`` at tt on the extraction (a run
+that stops at the device probes) gives an I swing of 345 mV against 705 mV
+on the schematic, and the clock at ``ckp`` in ``div2_kick_tb`` falls from
+335 to 255 mV behind the 145 ohm source. At ss the cell divides in none of
+the twelve runs of ``div2_range`` (6.6 to 8.9 GHz), and at the centre code
+its outputs follow the clock with about 60 mV of swing. The regeneration
+product does not follow the output wiring (commit 41aa029 below). On
+7e56500 g_m,56 at code 32 falls from 0.560 to 0.514 mS and the balanced level
+rises from 1006 to 1036 mV, and ``div2_tb`` puts 0.62 of the clock on the
+regeneration tail's gate against 0.74 on the schematic, with 42 fF of wiring
+on ``gate_regen`` beside C2.
+
+Fix: open, for the layout's wiring or the latch's sizes.
+
+The extraction of commit 41aa029, with 40 to 41 fF on each output, gave
+``gm56_ron14_min`` 1.177, 0.964 and 1.341 at tt, ss and ff, an escape of
+3.70 ns at tt and none at ss, and ``divider_range`` -100% at tt, where the
+centre code divided at neither 8.455 nor 8.9 GHz. The other rows were not run
+on that layout.
+
+With the extraction of 7e56500 the tank of ``wakeup_tb`` runs at 7471 MHz
+at tt, against 7714 MHz with the schematic. The ``vco`` bench was not run on the
 extraction.
 
 On the extraction ``div2_range`` took 353 to 393 CPU seconds a corner, three
