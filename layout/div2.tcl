@@ -496,7 +496,8 @@ set legs_x 0.5
 # sizes of the schematic; split devices are merged back by LVS
 set size [dict create \
     input {2.0 4} regen {1.3 1} tail {3.0 6} regen_tail {1.4 1} \
-    track_load {2.0 3} hold_load {2.5 1}]
+    track_load {2.0 3} hold_load {2.5 1} \
+    c1 9.5 c2 11 c3 20 c4 3 r1 30 r2 30 r3 11.5 r4 30]
 
 proc size {name} {return [dict get $::size $name]}
 
@@ -738,27 +739,30 @@ proc latch {} {
     # coupling capacitors, each beside the rows it drives: c3, c4 and c2 on one
     # ckb plate under the lower clock line, c1 at the bottom strapped to ck above
     set x $::mim_x
-    set cy3 [expr {$top - 10.6}]
-    set cy4 [expr {$cy3 - 10.6 - 0.3 - 2.1}]
-    set cy2 [expr {$cy4 - 2.1 - 0.3 - 6.1}]
-    set cy1 [expr {$cy2 - 6.1 - 0.3 - 5.35}]
-    foreach {net side cy} [list pckb 20 $cy3 phold 3 $cy4 gate_regen 11 $cy2 gate_track 9.5 $cy1] {
-        set xv [mim $side $x $cy]
+    foreach cap {c1 c2 c3 c4} {set half($cap) [expr {[size $cap] / 2.0 + 0.6}]}
+    set cy3 [expr {$top - $half(c3)}]
+    set cy4 [expr {$cy3 - $half(c3) - 0.3 - $half(c4)}]
+    set cy2 [expr {$cy4 - $half(c4) - 0.3 - $half(c2)}]
+    set cy1 [expr {$cy2 - $half(c2) - 0.3 - $half(c1)}]
+    foreach {net cap cy} [list pckb c3 $cy3 phold c4 $cy4 gate_regen c2 $cy2 gate_track c1 $cy1] {
+        set xv [mim [size $cap] $x $cy]
         set line($net) $cy
         set xr [lindex $::risers($net) end 0]
         lhwire 4 $cy [expr {$xr - 0.15}] [expr {$xv + 0.15}]
         lappend ::reach($net) $cy
         lvia 3 $xr $cy
     }
-    lrect metal5 $x [expr {$cy2 + 6.1}] [expr {$x + 4.2}] [expr {$cy3 - 10.6}]
-    lrect metal5 [expr {$x + 10.7}] [expr {$cy1 - 5.35}] [expr {$x + 24.0}] [expr {$cy1 + 5.35}]
-    dict set pins ckb_plate [list $x [expr {$x + 21.2}]]
-    dict set pins ck_strap [list [expr {$x + 22.0}] [expr {$x + 24.0}] [expr {$cy1 - 5.35}]]
+    lrect metal5 $x [expr {$cy2 + $half(c2)}] [expr {$x + 4.2}] [expr {$cy3 - $half(c3)}]
+    set edge [expr {$x + [size c3] + 1.2}]
+    lrect metal5 [expr {$x + [size c1] + 1.2}] [expr {$cy1 - $half(c1)}] [expr {$edge + 2.8}] [expr {$cy1 + $half(c1)}]
+    dict set pins ckb_plate [list $x $edge]
+    dict set pins ck_strap [list [expr {$edge + 0.8}] [expr {$edge + 2.8}] [expr {$cy1 - $half(c1)}]]
 
     # bias resistors hang from their gate lines, so the clocked nodes stay short
     # and the long metal3 down to the bias join is on vbias or pbias
     set join 1.0
-    foreach {net l x} {gate_track 30 41.2 gate_regen 30 42.6 pckb 11.5 44.0 phold 30 45.4} {
+    foreach {net part x} {gate_track r1 41.2 gate_regen r2 42.6 pckb r3 44.0 phold r4 45.4} {
+        set l [size $part]
         set head [expr {$l / 2.0 + 0.4}]
         lassign [resistor $l $x [expr {$line($net) - $head}]] lo hi
         lvia 2 $x $hi
