@@ -58,9 +58,10 @@ Substrate ties run below the first leg row, between the leg pairs, above the
 last leg row and on both sides of the clocked tails. Well ties run below the
 loads, between the third and the last duty row and at the top of the well.
 
-The sizes of the output cluster (input pair, regenerative pair, both tails and
-both loads) are one dictionary, ``size``, near the top of the latch
-procedures.
+The sizes of the input pair, the regenerative pair, both tails, both loads,
+the four capacitors and the four bias resistors are one table, ``size``, near
+the top of the latch procedures, and the capacitor stack follows from it. The
+binary tail and duty legs are written out in their rows.
 
 Matching
 --------
