@@ -462,6 +462,54 @@ each finger, where the schematic has 156.
 Design notes
 ------------
 
+Latch sizes for the drawn cell's wiring
+  The schematic was sized with 2 fF of wire on each output and none on the
+  clocked gates. The range deck was run on copies of the schematic netlist of
+  commit 61f5a55 with wire capacitors added (``signoff sim ... div2_range
+  --schematic``, the deck not yet committed), so every figure here comes from
+  the schematic with modelled wire, not from an extraction. The wire is the
+  aim of the compacted layout: 30 fF on each output (5 fF of it between the
+  pair), 41 fF on ``ckp`` and ``ckn`` (15.5 fF between them), 20 fF on
+  ``gate_regen``, 15 fF on ``pckb``, 8 fF on ``gate_track`` and 5 fF on
+  ``phold``. ``regen`` and ``tail`` carry the 43 and 21 fF of the extraction
+  of commit 7e56500.
+
+  ================================================ ====== ====== ======
+  ``divider_range`` (%)                            tt     ss     ff
+  ================================================ ====== ====== ======
+  present sizes, no added wire                     5      5      5
+  present sizes                                    -100   -100
+  M2/M3 22 um, M7/M8 26 um, M9 27 um               5      -100   -5
+  the same with C1 12 x 12 um                      0      -100   0
+  the same with the wire of 7e56500                -100
+  ================================================ ====== ====== ======
+
+  The first row is the schematic alone (tt and ff from the runs above), and a
+  blank was not run. The last row carries 55 fF on each output, 42 fF on
+  ``gate_regen``, 30 fF on ``pckb`` and 11.2 fF on ``phold``.
+
+  Two effects set the limit. At tt and ff, with every code at 0, successive I
+  periods alternate by 1 to 4% and the alternation is not damped (8.9 GHz,
+  10 ns). The unequal duty legs excite it and the wire on ``regen`` sustains it.
+  With M2/M3 at 16 um, M7/M8 at 20 um and M9 at 24 um, tt gives 5% with no
+  wire on ``regen`` and -100% with 10, 20 or 43 fF. Wider loads lower the
+  legs' share of the output and damp it. At ss, 25 fF more on each output
+  alone stops the division at 8.455 and 8.9 GHz. With the wider sizes the
+  divider follows the clock for about 2.5 ns after the start, and its periods
+  come within 1% only near 5 ns, while the deck measures from 3 ns. With the
+  clock wire the clock at ``ckp`` in ``div2_kick_tb`` at ss falls from 337 to
+  254 mV, and the balanced state does not escape within 8 ns, with the present
+  sizes and with the last ones.
+
+  Tried at ss without a gain: more clock on M1/M4 and M10 (C4 3.5 x 3.5 um,
+  C2 12.6 x 12.6 um), which also made tt worse; M5/M6 at 3.0 um with M10 at
+  3.2 um; stronger loads from the bias (M8 of ``div2_bias`` at 2.0 and
+  1.6 um); a wider tracking tail alone (M9 at 27 um). More clock on M9
+  (C1 12 x 12 um) helped most. With the last sizes the divider draws 2.86 mA
+  at tt (``div2_tb`` on the same copy), against 2.18 mA. The schematic is
+  unchanged, because no sizing met ``divider_range`` at all three corners with
+  this wire.
+
 Holding loads without a clock (R15)
   The latch had M1/M4 on ``pbias`` with no clock, so it lacked the clocked
   leakage-compensation devices of the paper's cell, and at fast-hot-low the
