@@ -173,13 +173,65 @@ swing 280 mV), and divide at 6.6 and 6.27 GHz. The all-zero and full-scale
 codes divide at 8.455 GHz but not at 8.9 GHz, and the all-zero codes fail at
 6.6 GHz (period error 4.0% on I). ``margin_pct`` is -100%.
 
+At every corner
+~~~~~~~~~~~~~~~
+
+The divider's own figures on the extraction of the same GDS (commit 41aa029,
+unchanged up to 1482771) against the schematic without wire loads (commit
+0a199bf, ``--schematic``). Every run is ``signoff sim`` at one corner; the
+extracted ``div2_gm_tb`` and the tt escape are runs of probe configurations
+that froze that GDS, and the rest ran signoff/alcove.toml with the layout key
+and signoff/div2.toml.
+
+=========================================== ================= =====================
+Figure (tt / ss / ff)                       schematic         extraction
+=========================================== ================= =====================
+``divider_range`` margin (%)                5 / 5 / 5         -100 / -100 / -100
+highest division, all-zero codes (GHz)      9.345, the cap    8.455 / none / none
+highest division, centre codes (GHz)        9.345, the cap    none / none / 8.9
+highest division, full-scale codes (GHz)    9.345, the cap    8.455 / none / 9.345
+lowest division, centre codes (GHz)         6.27, the cap     6.27 / none / 6.27
+``div2_regeneration``, g_m,56 R_on,14       2.035 / 1.447 /   1.177 / 0.964 / 1.341
+                                            2.500
+``div2_balanced_escape`` (ns)               1.35 / 2.39 /     3.70 / none / 1.88
+                                            1.09
+``div2_wakeup`` (ns)                        15.5 / 20.0 /     15.7 / 28.0 / 13.6
+                                            13.4
+=========================================== ================= =====================
+
+At tt, centre codes, ``div2_tb`` gives an I/Q error of -0.036 degrees on the
+schematic and +0.049 degrees on the extraction, duty of I and Q of 50.02 and
+50.01% against 49.93 and 49.85%, an I swing of 705 against 410 mV and a
+current of 2.18 against 1.97 mA. The trim still spans +6.04 to -5.97 degrees
+(schematic) and +6.32 to -6.05 degrees (extraction) from code 0 to 63, and the
+duty of I 45.6 to 54.1% against 46.2 to 53.4%. ``div2_tb`` reads its size
+probes from the schematic's devices, so on the extraction it stops after these
+figures. ``div2_range_tb`` at slow-cold fails one check (the period error at
+8.9 GHz is 1.07% with 151 mV of swing) and at fast-hot-low two (2.13% at 6.6 GHz, and no division at 8.9 GHz).
+
+In the lock bench the extraction locked at tt (1291 CPU s against about 800 on
+the schematic, because Magic writes every finger as a transistor: 737 in the
+cell against 156). At ss the divider stopped dividing during the ten
+transistor cycles, and at ff the wake-up run stopped on a singular matrix at a
+node between two of the bias block's rppd segments. The loop's benches
+therefore still simulate the schematic, and the extraction's failures stand
+in ``signoff/pending``.
+
+The cause is the wiring, not a fault of the drawing: the outputs carry about
+41 fF, the clock inputs 41 fF and ``regen`` and ``gate_regen`` about 40 fF
+each, where the schematic was sized with 2 to 3 fF. The output and regen
+wiring slow the latch and keep an alternation of the I periods alive, and the
+clock wiring takes about a quarter of the clock amplitude behind the tank's
+145 ohm. A resize of the latch with this wiring modelled on the schematic
+(doc/notes/div2.rst, Drawn cell) met the range at tt and ff but not at ss.
+
 Sign-off
 --------
 
 ``signoff run signoff/div2.toml --only drc,lvs,faults`` on commit 41aa029:
 zero errors in the kit's KLayout deck, an LVS match with the schematic's port
 order, and ``fault_layout`` caught by LVS. The row ``divider_range`` fails at
-tt (see above). The corners ss and ff were not run on this layout.
+tt, ss and ff (see above) and stands in ``signoff/pending``.
 
 Layout notes
 ------------

@@ -11,11 +11,11 @@ Alcove-IQ is a 3.84 GHz quadrature LO clock IP for the mixers of a wideband radi
  clk 60M = ref/4 ─► ctrl (SystemVerilog) ◄── iqdet (phase, duty I, duty Q) ◄────────────────────────┘
 ```
 
-Every analog block exists as transistors, and the logic `ctrl` that starts the loop, finds its band, detects lock, centres vtune and trims I/Q is written in SystemVerilog under `rtl/`. The divide-by-two has a bias that tracks process, supply and temperature, holding loads clocked so that they are weakest while the latch regenerates, and a balanced state that is unstable at every corner, and it divides 13 to 20 ns after its enable. The feedback CML divider has a tail per latch, so its swing no longer follows the clock's. The detector and pump hold the static phase error under 5 ps, and a kit buffer gives fb an edge as fast as the reference's, so that the detector answers both alike. The loop locks on transistors at every corner, and the whole 600 ns on transistors locked at tt on the two designs it was run on, both older than the present divide-by-two. `ctrl` passes its self-checking bench, which closes every loop around a behavioural model of the analog blocks at tt, ss and ff, and its reset test. The loop model is built at each corner from block runs at that corner: a linear model gives the bandwidth and phase margin, and a behavioural loop with an OpenVAF oscillator and `ctrl` itself in Verilator runs the cold start, the relock, the centring and a calibration that can't succeed, and follows the transistors within 16% of a 100 ps step (`doc/model.rst`). The jitter budget, the spur, I/Q and power benches, the flow of the logic and the drawn divider are not built yet, and `signoff/pending` lists each of them with every row that is not met.
+Every analog block exists as transistors, and the logic `ctrl` that starts the loop, finds its band, detects lock, centres vtune and trims I/Q is written in SystemVerilog under `rtl/`. The divide-by-two has a bias that tracks process, supply and temperature, holding loads clocked so that they are weakest while the latch regenerates, and a balanced state that is unstable at every corner, and it divides 13 to 20 ns after its enable. The feedback CML divider has a tail per latch, so its swing no longer follows the clock's. The detector and pump hold the static phase error under 5 ps, and a kit buffer gives fb an edge as fast as the reference's, so that the detector answers both alike. The loop locks on transistors at every corner, and the whole 600 ns on transistors locked at tt on the two designs it was run on, both older than the present divide-by-two. `ctrl` passes its self-checking bench, which closes every loop around a behavioural model of the analog blocks at tt, ss and ff, and its reset test. The loop model is built at each corner from block runs at that corner: a linear model gives the bandwidth and phase margin, and a behavioural loop with an OpenVAF oscillator and `ctrl` itself in Verilator runs the cold start, the relock, the centring and a calibration that can't succeed, and follows the transistors within 16% of a 100 ps step (`doc/model.rst`). The divide-by-two is drawn in Magic by one script and signs off clean in DRC and LVS, but its extraction carries about 40 fF of wiring on each output, clock input and regeneration node, against the 2 to 3 fF its schematic was sized with, and it misses its division range at every corner and stops dividing in the lock bench at ss. The loop's benches therefore still simulate its schematic, and the cell needs a redesign for that wiring. The jitter budget, the spur, I/Q and power benches and the flow of the logic are not built yet, and `signoff/pending` lists each of them with every row that is not met.
 
 ## Results
 
-Every figure below names the run that made it and comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), except where it says that it comes from a model. No figure comes from an extracted layout yet. CI run 12 is the clean-clone `bash .ci/run` of commit d038673 with an empty HOME, which ended `SIGNOFF OPEN` with every failed item on the pending list. CI runs 3 (commit 43326a9), 6 (commit 833ccbd) and 9 (commit 2eff942) made the figures of earlier designs that some notes compare with.
+Every figure below names the run that made it and comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), except where it says that it comes from a model. Only the figures of the drawn divide-by-two in its own section come from an extracted layout; every bench of the loop simulates the divider's schematic, now without any estimated wire load on the cell (`div2_extracted_loop` in `signoff/pending`). CI run 12 is the clean-clone `bash .ci/run` of commit d038673 with an empty HOME, which ended `SIGNOFF OPEN` with every failed item on the pending list. CI runs 3 (commit 43326a9), 6 (commit 833ccbd) and 9 (commit 2eff942) made the figures of earlier designs that some notes compare with.
 
 ### Rows of the specification
 
@@ -62,6 +62,19 @@ From the same run. The rows of the model come from the behavioural loop.
 | `model_centring_ss`, `_window_ss`, `_locked_ss`, `_flag_ss`: lock point a full band step above the band's centre at ss, centred by vtmon | band toward vmid, vtune within ±0.15 V, LOCKED, no flag | | 12 to 11, -1.5 mV, LOCKED, no flag | | `model` bench |
 
 Every row of the project's own is met, but three figures behind them miss the plan and stand in `signoff/pending`. The divide-by-two divides 9 to 14 ns after the tank has reached 90% of its swing (`div2_wakeup_delay`), where the plan asks for a few ns. In one release of 16 at slow-cold the feedback divider's first stage resolved late and the latency was 1674 ps, one input period more than the others (`release_slow_cold_late`, outside CI). The divide-by-two draws 2.18 mA at tt against its 2.0 mA share (`div2_current`).
+
+### Drawn divide-by-two
+
+The whole divide-by-two (both latches with their trim legs, its bias and the 16 trim inverters) is one Magic cell, 149.7 by 107.9 µm, written by `layout/div2.tcl` from the kit's own device generators and drawn for matching (`doc/notes/div2_layout.rst`, `doc/div2_layout.png`). `signoff/div2.toml` judges it alone with the locked limits of the drawn block, on its capacitance-only extraction.
+
+| Check or row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| DRC, the kit's KLayout deck | no error | pass | | | CI_RUN |
+| LVS, 176 devices and 26 ports | match | match | | | CI_RUN |
+| `divider_range`: margin of the extraction beyond 8.9 and 6.6 GHz (%) | at least 0 | -100 | -100 | -100 | CI_RUN, `div2_range` |
+| `fault_layout`: the slave's `trim2` riser left without its via to `trim_iq_b2` | caught | caught by LVS | | | CI_RUN |
+
+The extraction misses the range because of its wiring: about 41 fF on each output and each clock input, and about 40 fF on `regen` and `gate_regen` of each latch. Against the schematic, at tt, its I swing falls from 705 to 410 mV at 7.68 GHz, g_m,56·R_on,14 from 2.04 to 1.18, and the escape from the balanced state slows from 1.35 to 3.70 ns; at ss the balanced state never escapes and the divider stops dividing in the lock bench (`doc/notes/div2_layout.rst`). Its I/Q error at the centre codes is 0.049° and its duty 49.9%. Two floorplans and a resize of the latch with the wiring modelled on its schematic were tried; the row stays in `signoff/pending` with these figures.
 
 ### Logic
 
@@ -207,12 +220,13 @@ The two circuit faults rerun their benches at the three corners side by side, in
 
 ## Setting up and running
 
-The project needs the machine's EDA image: ngspice, OpenVAF, xschem, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project uses as its sign-off and does not contain. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the machine's EDA image: ngspice, OpenVAF, xschem, Magic, Netgen, KLayout with its Python module (`PYTHON_EXE`), Icarus Verilog, Verilator, Yosys, the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project uses as its sign-off and does not contain. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the Python packages, checks for the tools, prints `signoff/pending`, then runs `make test` |
 | `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the divide-by-two in Magic and writes `build/layout/div2.gds` |
 | `make lock` | netlists the schematics and runs the `lock` bench at the typical corner |
 | `make bench B=cp_tb CORNER=ss` | one bench at one corner with `signoff sim` |
 | `make model CORNER=ss` | the block fits and the loop model at one corner |
@@ -231,12 +245,13 @@ A crossing of the specification's ranges is one `signoff sim` run by hand; `doc/
 | Folder | Contents |
 |---|---|
 | `rtl/` | the logic `ctrl` in SystemVerilog, one module a file, and its `d_cosim` wrapper `ctrl_cosim.v` |
-| `cells/` | leaf cells, xschem schematics |
+| `cells/` | leaf cells, xschem schematics, and the hand-written top of the drawn divide-by-two (`div2.spice`) |
+| `layout/` | the script that draws the divide-by-two in Magic (`div2.tcl`), the marker layers that Magic's GDS of an rppd lacks (`mark_gds.py`) and the layout plot (`plot_layout.py`) |
 | `blocks/` | SPICE levels above the leaf cells, and the top level `alcove` |
 | `model/` | the loop model's OpenVAF oscillator and reference (`vco.va`) and its behavioural blocks (`loop.lib`) |
 | `benches/` | block testbenches, the sign-off command benches (`vco.py`, `lock.py`, `logic.py`), the block fits (`loopfit.py`) and behavioural runs (`loopsim.py`) of the loop model, the behavioural feedback chain of the settling run, and the logic's bench with its model of the analog blocks (`benches/logic/`) and reset test |
 | `alcove/` | measurement code (waveforms, frequency, phase error, cycle counts, tuning tables, the lock bench's judgement, block fits, the behavioural runs' records) and the linear loop model (`loopmodel.py`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`alcove.toml` for the IP, `div2.toml` for the drawn divide-by-two), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of passives against transistors, which CI does not run |
-| `doc/` | design review, crossings, the logic's reference (`doc/ctrl.rst`), the loop model (`doc/model.rst`), design notes with the failures met on the way, plots and their generator (`doc/plots.py`; `doc/tuning_tt.png` is drawn from CI run 9 and `doc/lock_tt.png` from CI run 12, `doc/lock_full_tt.png` from the `make lock-full` run of commit d2347a6) |
-| `tests/` | pytest tests of the measurement code and of the logic's build, cosim wrapper and reset test, with their hand-made cases, and the planted faults of the logic, the pump and the oscillator (`tests/faults/`) |
+| `doc/` | design review, crossings, the logic's reference (`doc/ctrl.rst`), the loop model (`doc/model.rst`), design notes with the failures met on the way, plots and their generator (`doc/plots.py`; `doc/tuning_tt.png` is drawn from CI run 9 and `doc/lock_tt.png` from CI run 12, `doc/lock_full_tt.png` from the `make lock-full` run of commit d2347a6, `doc/div2_layout.png` by `layout/plot_layout.py` from the GDS of commit 41aa029) |
+| `tests/` | pytest tests of the measurement code and of the logic's build, cosim wrapper and reset test, with their hand-made cases, and the planted faults of the logic, the pump, the oscillator and the divider's layout (`tests/faults/`) |
