@@ -13,11 +13,16 @@ cells := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
 all: netlist
 
-netlist: $(cells) build/cells/div2.spice
+netlist: $(cells) build/cells/div2.spice build/cells/div2_wired.spice
 
 # the drawn divide-by-two's schematic, with the leaf cells that it places, for LVS and the benches
 build/cells/div2.spice: build/cells/div2_latch.spice build/cells/div2_bias.spice build/cells/div2_inv.spice cells/div2.spice
 	cat $^ > $@
+
+# the same with its pre-layout wire loads, which the loop simulates until the extraction takes its place
+build/cells/div2_wired.spice: build/cells/div2.spice cells/div2_wires.spice
+	awk '/^\.ends div2/ { while ((getline line < "cells/div2_wires.spice") > 0) print line } { print }' $< > $@
+	grep -q xw_pbias $@
 
 # xschem wants a writable HOME with its own folder, and many at once need the undo stack in memory
 build/cells/%.spice: cells/%.sch | build/home/.xschem
