@@ -61,7 +61,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The runs came to about 45 minutes of CI, and 68 with faults rerunning long rows.
      - minor
      - Faults aimed at short benches. The ``lock`` run is timed first, and the two-run form is used past 30 minutes a corner.
-     - The ``lock`` bench prints its CPU time. CI time is recorded in the README. The layout fault ``fault_layout`` of ``signoff/div2.toml`` is caught by LVS, which reruns no bench (CI_RUN).
+     - The ``lock`` bench prints its CPU time. CI time is recorded in the README. The layout fault ``fault_layout`` of ``signoff/div2.toml`` is caught by LVS, which reruns no bench (CI run 15, the clean clone of commit e08148a).
    * - 11
      - A reset pulse of 120 to 200 ps can't come from kit flip-flops.
      - minor

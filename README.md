@@ -15,7 +15,7 @@ Every analog block exists as transistors, and the logic `ctrl` that starts the l
 
 ## Results
 
-Every figure below names the run that made it and comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), except where it says that it comes from a model. Only the figures of the drawn divide-by-two in its own section come from an extracted layout; every bench of the loop simulates the divider's schematic with its pre-layout wire loads of 2 to 3 fF a net, where the extraction has about 40 fF (`div2_extracted_loop` in `signoff/pending`). CI run 12 is the clean-clone `bash .ci/run` of commit d038673 with an empty HOME, which ended `SIGNOFF OPEN` with every failed item on the pending list. CI runs 3 (commit 43326a9), 6 (commit 833ccbd) and 9 (commit 2eff942) made the figures of earlier designs that some notes compare with.
+Every figure below names the run that made it and comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), except where it says that it comes from a model. Only the figures of the drawn divide-by-two in its own section come from an extracted layout; every bench of the loop simulates the divider's schematic with its pre-layout wire loads of 2 to 3 fF a net, where the extraction has about 40 fF (`div2_extracted_loop` in `signoff/pending`). CI run 12 is the clean-clone `bash .ci/run` of commit d038673 with an empty HOME, which ended `SIGNOFF OPEN` with every failed item on the pending list. CI runs 3 (commit 43326a9), 6 (commit 833ccbd) and 9 (commit 2eff942) made the figures of earlier designs that some notes compare with. CI run 15, the clean clone of commit e08148a with the drawn divide-by-two and its own configuration, gave the same figures as CI run 12 for every row of `signoff/alcove.toml` and ended `SIGNOFF OPEN` for both configurations.
 
 ### Rows of the specification
 
@@ -69,10 +69,10 @@ The whole divide-by-two (both latches with their trim legs, its bias and the 16 
 
 | Check or row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| DRC, the kit's KLayout deck | no error | pass | | | CI_RUN |
-| LVS, 176 devices and 26 ports | match | match | | | CI_RUN |
-| `divider_range`: margin of the extraction beyond 8.9 and 6.6 GHz (%) | at least 0 | -100 | -100 | -100 | CI_RUN, `div2_range` |
-| `fault_layout`: the slave's `trim2` riser left without its via to `trim_iq_b2` | caught | caught by LVS | | | CI_RUN |
+| DRC, the kit's KLayout deck | no error | pass | | | CI run 15 |
+| LVS, 176 devices and 26 ports | match | match | | | CI run 15 |
+| `divider_range`: margin of the extraction beyond 8.9 and 6.6 GHz (%) | at least 0 | -100 | -100 | -100 | CI run 15, `div2_range` |
+| `fault_layout`: the slave's `trim2` riser left without its via to `trim_iq_b2` | caught | caught by LVS | | | CI run 15 |
 
 The extraction misses the range because of its wiring: about 41 fF on each output and each clock input, and about 40 fF on `regen` and `gate_regen` of each latch. Against the schematic, at tt, its I swing falls from 705 to 410 mV at 7.68 GHz, g_m,56·R_on,14 from 2.04 to 1.18, and the escape from the balanced state slows from 1.35 to 3.70 ns; at ss the balanced state never escapes and the divider stops dividing in the lock bench (`doc/notes/div2_layout.rst`). Its I/Q error at the centre codes is 0.049° and its duty 49.9%. Two floorplans and a resize of the latch with the wiring modelled on its schematic were tried; the row stays in `signoff/pending` with these figures.
 
@@ -216,7 +216,7 @@ Time of each bench run in CI run 12 on this 8-core machine, one ngspice thread a
 | `fault_logic` (the `logic` bench on the patched copy) | 1.2 | | | 1.2 |
 | total | | | | about 102 |
 
-The two circuit faults rerun their benches at the three corners side by side, in 10.8 and 10.5 minutes of wall time; their CPU time is taken as that of the same benches in the unpatched run. `bash .ci/run` took 27.4 minutes of wall time and 107.5 CPU minutes (`time`, user and system) in CI run 12, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at. The `lock` bench's three runs, at about 12 minutes each, set the wall time. On a 2-core machine the runs share two cores, and CI takes about 55 minutes. CI run 13, the clean clone of commit 7bd73d4, gave the same figures to the last digit and ended `SIGNOFF OPEN` in 35.7 minutes of wall time and 134.1 CPU minutes; every bench ran about a quarter slower than in CI run 12, with no other run of the project on the machine, the `model` bench at 331 to 347 CPU seconds a corner and the `lock` bench at 803 to 993. CI run 14, the clean clone of commit 97bdd08 (kit cells added by `Corner.includes` for every command bench, and the row `model_fail_halt`), again gave the same figures and ended `SIGNOFF OPEN`, in 25.4 minutes of wall time and 102.4 CPU minutes, with `model_fail_halt` met at every corner.
+The two circuit faults rerun their benches at the three corners side by side, in 10.8 and 10.5 minutes of wall time; their CPU time is taken as that of the same benches in the unpatched run. `bash .ci/run` took 27.4 minutes of wall time and 107.5 CPU minutes (`time`, user and system) in CI run 12, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at. The `lock` bench's three runs, at about 12 minutes each, set the wall time. On a 2-core machine the runs share two cores, and CI takes about 55 minutes. CI run 13, the clean clone of commit 7bd73d4, gave the same figures to the last digit and ended `SIGNOFF OPEN` in 35.7 minutes of wall time and 134.1 CPU minutes; every bench ran about a quarter slower than in CI run 12, with no other run of the project on the machine, the `model` bench at 331 to 347 CPU seconds a corner and the `lock` bench at 803 to 993. CI run 14, the clean clone of commit 97bdd08 (kit cells added by `Corner.includes` for every command bench, and the row `model_fail_halt`), again gave the same figures and ended `SIGNOFF OPEN`, in 25.4 minutes of wall time and 102.4 CPU minutes, with `model_fail_halt` met at every corner. CI run 15, the clean clone of commit e08148a, ended `SIGNOFF OPEN` for `signoff/alcove.toml` and `signoff/div2.toml` in 34.1 minutes of wall time and 126.4 CPU minutes. The `lock` bench took 762, 676 and 730 CPU seconds at tt, ss and ff and the `model` bench 268, 252 and 256. `signoff/div2.toml` ran after the IP's configuration and took about 8 minutes of wall time, most of it the three `div2_range` runs on the extraction side by side. Its `fault_layout` is caught by LVS alone in 6 s. The extraction holds 737 transistors where the schematic has 156, one for each finger, so once the loop simulates it the `lock` bench runs about 1.6 times as long (1291 CPU seconds at tt on the extraction, `signoff sim` outside CI).
 
 ## Setting up and running
 
