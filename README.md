@@ -245,7 +245,7 @@ A crossing of the specification's ranges is one `signoff sim` run by hand; `doc/
 | Folder | Contents |
 |---|---|
 | `rtl/` | the logic `ctrl` in SystemVerilog, one module a file, and its `d_cosim` wrapper `ctrl_cosim.v` |
-| `cells/` | leaf cells, xschem schematics, and the hand-written top of the drawn divide-by-two (`div2.spice`) |
+| `cells/` | leaf cells, xschem schematics, the hand-written top of the drawn divide-by-two (`div2.spice`) and the pre-layout wire loads that the loop adds to it (`div2_wires.spice`) |
 | `layout/` | the script that draws the divide-by-two in Magic (`div2.tcl`), the marker layers that Magic's GDS of an rppd lacks (`mark_gds.py`) and the layout plot (`plot_layout.py`) |
 | `blocks/` | SPICE levels above the leaf cells, and the top level `alcove` |
 | `model/` | the loop model's OpenVAF oscillator and reference (`vco.va`) and its behavioural blocks (`loop.lib`) |
