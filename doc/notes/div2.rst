@@ -360,14 +360,18 @@ correcting from 112, 122 and 105 ps to 39, 31 and 46 ps at tt, ss and ff
 Drawn cell
 ----------
 
-``div2`` is one leaf cell drawn in Magic (``layout/div2.tcl``), and the
-benches simulate its capacitance-only extraction. The hand-written top in
-``cells/div2.spice`` no longer carries the estimated wiring (2 fF on each
-output, 3 fF on each clock input, 1 fF on ``vbias`` and 2 fF on ``pbias``),
-because the extraction holds it. The wiring between the cell and its next
-stages stays in the benches and in ``blocks/alcove.spice``.
+``div2`` is one leaf cell drawn in Magic (``layout/div2.tcl``), and
+``signoff/div2.toml`` simulates its capacitance-only extraction. The
+hand-written top in ``cells/div2.spice``, its LVS schematic, carries no
+estimated wiring. The loop's benches in ``signoff/alcove.toml`` still simulate
+the schematic, because the extraction misses the rows below, and for them
+``make netlist`` adds the pre-layout estimates of ``cells/div2_wires.spice``
+(2 fF on each output, 3 fF on each clock input, 1 fF on ``vbias`` and 2 fF on
+``pbias``) in ``build/cells/div2_wired.spice``. The wiring between the cell
+and its next stages stays in the benches and in ``blocks/alcove.spice``.
 
-Leaving out the estimates moved the schematic's figures at tt only a little
+Leaving out the estimates, as the drawn cell's schematic does, moved the
+schematic's figures at tt only a little
 (``signoff sim`` at tt, schematic, commit 4091de6 with the estimates against
 commit 0a199bf without them):
 

@@ -74,7 +74,7 @@ The whole divide-by-two (both latches with their trim legs, its bias and the 16 
 | `divider_range`: margin of the extraction beyond 8.9 and 6.6 GHz (%) | at least 0 | -100 | -100 | -100 | CI run 15, `div2_range` |
 | `fault_layout`: the slave's `trim2` riser left without its via to `trim_iq_b2` | caught | caught by LVS | | | CI run 15 |
 
-The extraction misses the range because of its wiring: about 41 fF on each output and each clock input, and about 40 fF on `regen` and `gate_regen` of each latch. Against the schematic, at tt, its I swing falls from 705 to 410 mV at 7.68 GHz, g_m,56·R_on,14 from 2.04 to 1.18, and the escape from the balanced state slows from 1.35 to 3.70 ns; at ss the balanced state never escapes and the divider stops dividing in the lock bench (`doc/notes/div2_layout.rst`). Its I/Q error at the centre codes is 0.049° and its duty 49.9%. Two floorplans and a resize of the latch with the wiring modelled on its schematic were tried; the row stays in `signoff/pending` with these figures.
+The extraction misses the range because of its wiring: about 41 fF on each output and each clock input, and about 40 fF on `regen` and `gate_regen` of each latch. Against the schematic, at tt, its I swing falls from 705 to 410 mV at 7.68 GHz, g_m,56·R_on,14 from 2.04 to 1.18, and the escape from the balanced state slows from 1.35 to 3.70 ns; at ss the balanced state never escapes and the divider stops dividing in the lock bench (`doc/notes/div2_layout.rst`). Its I/Q error at the centre codes is 0.049° and its duty 49.9% (`div2_tb` at tt, `signoff sim` on the extraction, a deck that no row uses). Two floorplans and a resize of the latch with the wiring modelled on its schematic were tried; the row stays in `signoff/pending` with these figures.
 
 ### Logic
 
