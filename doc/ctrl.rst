@@ -56,8 +56,8 @@ fb_rstb       out    1      reset of the TSPC stages, active low, released on a 
 band          out    5      oscillator band, code 0 is the highest frequency
 gain          out    2      pump gain
 trim_iq       out    6      I/Q spacing, centre 32, a higher code lowers the I/Q error
-trim_duty_i   out    5      duty of I, centre 16, a higher code raises the duty
-trim_duty_q   out    5      duty of Q, as ``trim_duty_i``
+trim_duty_i   out    4      duty of I, centre 8, a higher code raises the duty
+trim_duty_q   out    4      duty of Q, as ``trim_duty_i``
 trim_offset   out    7      ``iqdet`` offset trim, centre 64
 swap          out    1      ``iqdet`` swap
 sel           out    2      ``iqdet`` selection: 00 phase, 01 duty of I, 10 duty of Q
@@ -81,8 +81,8 @@ Address  Name             Access  Contents
 0x2      STATE            ro      [3:0] sequencer state
 0x3      BAND             rw      [4:0] band in use; a write sets the forced band. Reset of the forced band 16
 0x4      TRIM_IQ          rw      [5:0] code in use; a write sets the forced code. Reset 32
-0x5      TRIM_DUTY_I      rw      [4:0] as TRIM_IQ. Reset 16
-0x6      TRIM_DUTY_Q      rw      [4:0] as TRIM_IQ. Reset 16
+0x5      TRIM_DUTY_I      rw      [3:0] as TRIM_IQ. Reset 8
+0x6      TRIM_DUTY_Q      rw      [3:0] as TRIM_IQ. Reset 8
 0x7      TRIM_OFFSET      rw      [6:0] as TRIM_IQ. Reset 64
 0x8      GAIN             rw      [1:0] pump gain. Reset 01
 =======  ===============  ======  =========================================================================
@@ -113,7 +113,7 @@ Code   State        en      vco_en  preset    fb_rstb  Wait in reference cycles
 4      CLOSE        1       1       1         0        8, then the release
 5      LOCK_WAIT    1       1       0         1        4 exact windows of 64 at least, 16 windows at most
 6      CENTRE       1       1       0         1        16, then a band step and LOCK_WAIT again
-7      TRIM         1       1       0         1        about 488 (2.0 µs)
+7      TRIM         1       1       0         1        about 456 (1.9 µs)
 8      LOCKED       1       1       0         1        until ``standby`` or a miscount
 9      RELOCK       1       1       0         1        4 exact windows of 64 at least, 16 windows at most
 10     STANDBY      1       0       1         0        until ``standby`` falls
@@ -293,8 +293,8 @@ The trim runs four binary searches, each once with ``swap`` low and once with ``
 Pass  Code             sel    Bits  The bit is kept when the corrected decision
 ====  ===============  =====  ====  ===========================================
 1     ``trim_iq``      00     6     is high (I/Q error still positive)
-2     ``trim_duty_i``  01     5     is low (duty of I still below 50%)
-3     ``trim_duty_q``  10     5     is low
+2     ``trim_duty_i``  01     4     is low (duty of I still below 50%)
+3     ``trim_duty_q``  10     4     is low
 4     ``trim_iq``      00     6     is high
 ====  ===============  =====  ====  ===========================================
 
@@ -380,7 +380,7 @@ Co-simulation wrapper
 
 ``ctrl_cosim`` has one input vector and two output vectors, because Verilator reorders separate ports and
 because the Verilator shim of ngspice builds its bit masks with ``1 << i`` in an int and loses every bit
-above 31. The outputs are split into ``dout`` (17 bits) and ``dcode`` (31 bits), which Verilator emits in
+above 31. The outputs are split into ``dout`` (17 bits) and ``dcode`` (29 bits), which Verilator emits in
 that order. A ``d_cosim`` instance lists the input nodes of ``din`` and then the output nodes of ``dout``
 and ``dcode``, each most significant bit first:
 
@@ -389,7 +389,7 @@ Vector     Bits, most significant first
 =========  =======================================================================================
 din        clk, rst_n, ref_clk, fb, hi, lo, iq_out, standby, reg_write, reg_addr[3:0], reg_wdata[7:0]
 dout       en, vco_en, pfd_en, preset, fb_rstb, band[4:0], gain[1:0], swap, sel[1:0], locked, fail
-dcode      trim_iq[5:0], trim_duty_i[4:0], trim_duty_q[4:0], trim_offset[6:0], reg_rdata[7:0]
+dcode      trim_iq[5:0], trim_duty_i[3:0], trim_duty_q[3:0], trim_offset[6:0], reg_rdata[7:0]
 =========  =======================================================================================
 
 The library is built from the shell with

@@ -49,8 +49,8 @@ module ctrl
   output logic [4:0] band,
   output logic [1:0] gain,
   output logic [5:0] trim_iq,
-  output logic [4:0] trim_duty_i,
-  output logic [4:0] trim_duty_q,
+  output logic [3:0] trim_duty_i,
+  output logic [3:0] trim_duty_q,
   output logic [6:0] trim_offset,
   output logic       swap,
   output logic [1:0] sel,
@@ -75,8 +75,8 @@ module ctrl
   logic       recalibrate;
   logic [4:0] band_forced;
   logic [5:0] trim_iq_forced;
-  logic [4:0] trim_duty_i_forced;
-  logic [4:0] trim_duty_q_forced;
+  logic [3:0] trim_duty_i_forced;
+  logic [3:0] trim_duty_q_forced;
   logic [6:0] trim_offset_forced;
   logic [7:0] status;
 
@@ -113,8 +113,8 @@ module ctrl
   logic [COUNT_BITS-1:0] held_fall;
 
   logic [5:0] trim_iq_cal;
-  logic [4:0] trim_duty_i_cal;
-  logic [4:0] trim_duty_q_cal;
+  logic [3:0] trim_duty_i_cal;
+  logic [3:0] trim_duty_q_cal;
   logic [6:0] trim_offset_cal;
   logic       trim_done;
   logic       trim_end;

@@ -7,7 +7,7 @@
 module ctrl_cosim (
   input  wire [20:0] din,
   output wire [16:0] dout,
-  output wire [30:0] dcode
+  output wire [28:0] dcode
 );
 
   wire [7:0] reg_rdata;
@@ -19,8 +19,8 @@ module ctrl_cosim (
   wire [4:0] band;
   wire [1:0] gain;
   wire [5:0] trim_iq;
-  wire [4:0] trim_duty_i;
-  wire [4:0] trim_duty_q;
+  wire [3:0] trim_duty_i;
+  wire [3:0] trim_duty_q;
   wire [6:0] trim_offset;
   wire       swap;
   wire [1:0] sel;

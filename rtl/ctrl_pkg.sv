@@ -35,7 +35,7 @@ package ctrl_pkg;
   // code centres
   localparam logic [4:0] BAND_START  = 5'd16;
   localparam logic [5:0] IQ_CENTRE   = 6'd32;
-  localparam logic [4:0] DUTY_CENTRE = 5'd16;
+  localparam logic [3:0] DUTY_CENTRE = 4'd8;
   localparam logic [6:0] OFFSET_CENTRE = 7'd64;
 
   function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);

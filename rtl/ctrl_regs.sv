@@ -18,8 +18,8 @@ module ctrl_regs
   output logic       recalibrate,
   output logic [4:0] band_forced,
   output logic [5:0] trim_iq_forced,
-  output logic [4:0] trim_duty_i_forced,
-  output logic [4:0] trim_duty_q_forced,
+  output logic [3:0] trim_duty_i_forced,
+  output logic [3:0] trim_duty_q_forced,
   output logic [6:0] trim_offset_forced,
   output logic [1:0] gain,
 
@@ -27,8 +27,8 @@ module ctrl_regs
   input  state_t     state,
   input  logic [4:0] band,
   input  logic [5:0] trim_iq,
-  input  logic [4:0] trim_duty_i,
-  input  logic [4:0] trim_duty_q,
+  input  logic [3:0] trim_duty_i,
+  input  logic [3:0] trim_duty_q,
   input  logic [6:0] trim_offset
 );
 
@@ -60,8 +60,8 @@ module ctrl_regs
           end
           ADDR_BAND:        band_forced        <= reg_wdata[4:0];
           ADDR_TRIM_IQ:     trim_iq_forced     <= reg_wdata[5:0];
-          ADDR_TRIM_DUTY_I: trim_duty_i_forced <= reg_wdata[4:0];
-          ADDR_TRIM_DUTY_Q: trim_duty_q_forced <= reg_wdata[4:0];
+          ADDR_TRIM_DUTY_I: trim_duty_i_forced <= reg_wdata[3:0];
+          ADDR_TRIM_DUTY_Q: trim_duty_q_forced <= reg_wdata[3:0];
           ADDR_TRIM_OFFSET: trim_offset_forced <= reg_wdata[6:0];
           ADDR_GAIN:        gain               <= reg_wdata[1:0];
           default: ;
@@ -76,8 +76,8 @@ module ctrl_regs
       ADDR_STATE:       reg_rdata = {4'b0000, state};
       ADDR_BAND:        reg_rdata = {3'b000, band};
       ADDR_TRIM_IQ:     reg_rdata = {2'b00, trim_iq};
-      ADDR_TRIM_DUTY_I: reg_rdata = {3'b000, trim_duty_i};
-      ADDR_TRIM_DUTY_Q: reg_rdata = {3'b000, trim_duty_q};
+      ADDR_TRIM_DUTY_I: reg_rdata = {4'b0000, trim_duty_i};
+      ADDR_TRIM_DUTY_Q: reg_rdata = {4'b0000, trim_duty_q};
       ADDR_TRIM_OFFSET: reg_rdata = {1'b0, trim_offset};
       ADDR_GAIN:        reg_rdata = {6'b000000, gain};
       default:          reg_rdata = 8'h00;

@@ -16,8 +16,8 @@ module iq_trim
   input  logic       slow_enable,
   input  logic       iq_out,
   output logic [5:0] trim_iq,
-  output logic [4:0] trim_duty_i,
-  output logic [4:0] trim_duty_q,
+  output logic [3:0] trim_duty_i,
+  output logic [3:0] trim_duty_q,
   output logic [6:0] trim_offset,
   output logic       swap,
   output logic [1:0] sel,
@@ -76,7 +76,7 @@ module iq_trim
   logic       low_now;
 
   assign duty_pass  = pass == 2'd1 || pass == 2'd2;
-  assign code_max   = duty_pass ? 6'd31 : 6'd63;
+  assign code_max   = duty_pass ? 6'd15 : 6'd63;
   assign votes      = (mode == SLOW || checking_zero || bit_index < NEAR_TOP) ? NEAR_VOTES : FAR_VOTES;
   assign voting     = timer >= IDLE_TIME;
   assign last_vote  = voting && timer == IDLE_TIME + 4'(votes) - 4'd1;
@@ -93,8 +93,8 @@ module iq_trim
 
   task automatic write_code(input logic [1:0] target, input logic [5:0] value);
     case (target)
-      2'd1:    trim_duty_i <= value[4:0];
-      2'd2:    trim_duty_q <= value[4:0];
+      2'd1:    trim_duty_i <= value[3:0];
+      2'd2:    trim_duty_q <= value[3:0];
       default: trim_iq     <= value;
     endcase
     if (target == pass) trial <= value;
@@ -102,17 +102,17 @@ module iq_trim
 
   task automatic begin_half(input logic [1:0] target, input logic which_half);
     logic [5:0] first_trial;
-    first_trial = (target == 2'd1 || target == 2'd2) ? 6'd16 : 6'd32;
+    first_trial = (target == 2'd1 || target == 2'd2) ? 6'd8 : 6'd32;
     half          <= which_half;
     swap          <= which_half;
     sel           <= (target == 2'd1) ? 2'b01 : (target == 2'd2) ? 2'b10 : 2'b00;
-    bit_index     <= (target == 2'd1 || target == 2'd2) ? 3'd4 : 3'd5;
+    bit_index     <= (target == 2'd1 || target == 2'd2) ? 3'd3 : 3'd5;
     found         <= '0;
     checking_zero <= 1'b0;
     trial         <= first_trial;
     case (target)
-      2'd1:    trim_duty_i <= first_trial[4:0];
-      2'd2:    trim_duty_q <= first_trial[4:0];
+      2'd1:    trim_duty_i <= first_trial[3:0];
+      2'd2:    trim_duty_q <= first_trial[3:0];
       default: trim_iq     <= first_trial;
     endcase
     timer <= '0;

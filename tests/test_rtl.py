@@ -65,7 +65,7 @@ def test_cosim_library_clocks(tmp_path):
 
     # the deck lists the output nodes in the order that Verilator gives the two vectors
     ports = (tmp_path / "ctrl_cosim_obj_dir" / "outputs.h").read_text()
-    assert ports.index("dout,16,0") < ports.index("dcode,30,0")
+    assert ports.index("dout,16,0") < ports.index("dcode,28,0")
 
     shutil.copy(CASES / "ctrl_cosim.sp", tmp_path)
     log = run([ngspice, "-b", "ctrl_cosim.sp"], tmp_path)

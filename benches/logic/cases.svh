@@ -533,13 +533,15 @@ task automatic case_registers();
   write_reg(BAND, 8'd5);
   write_reg(TRIM_IQ, 8'd10);
   write_reg(TRIM_DUTY_I, 8'd3);
-  write_reg(TRIM_DUTY_Q, 8'd28);
+  write_reg(TRIM_DUTY_Q, 8'd12);
   write_reg(TRIM_OFFSET, 8'd100);
   write_reg(CONTROL, 8'h17);
   wait_clk(2);
-  pass = band == 5 && trim_iq == 10 && trim_duty_i == 3 && trim_duty_q == 28 && trim_offset == 100;
+  pass = band == 5 && trim_iq == 10 && trim_duty_i == 3 && trim_duty_q == 12 && trim_offset == 100;
   read_reg(BAND, value);
   pass = pass && value == 8'd5;
+  read_reg(TRIM_DUTY_Q, value);
+  pass = pass && value == 8'd12;
   read_reg(TRIM_OFFSET, value);
   pass = pass && value == 8'd100;
   read_reg(CONTROL, control);
@@ -548,7 +550,7 @@ task automatic case_registers();
   held = 1'b1;
   repeat (200) begin
     wait_clk(1);
-    if (band != 5 || trim_iq != 10 || trim_duty_i != 3 || trim_duty_q != 28 || trim_offset != 100) held = 1'b0;
+    if (band != 5 || trim_iq != 10 || trim_duty_i != 3 || trim_duty_q != 12 || trim_offset != 100) held = 1'b0;
   end
   report("registers_forced", pass && held && state_code == ST_LOCKED && locked === 1'b1 && monitor_faults() == 0,
          $sformatf("codes=%0d,%0d,%0d,%0d,%0d control=%02h state=%0d held=%0d %s", band, trim_iq, trim_duty_i, trim_duty_q,

@@ -14,8 +14,8 @@ module alcove_model #(
   input  logic [4:0] band,
   input  logic [1:0] gain,
   input  logic [5:0] trim_iq,
-  input  logic [4:0] trim_duty_i,
-  input  logic [4:0] trim_duty_q,
+  input  logic [3:0] trim_duty_i,
+  input  logic [3:0] trim_duty_q,
   input  logic [6:0] trim_offset,
   input  logic       swap,
   input  logic [1:0] sel,
@@ -54,7 +54,7 @@ module alcove_model #(
   real hi_rise_v, hi_fall_v, lo_rise_v, lo_fall_v;
   real divide_ns, latency_fixed_ns, early_min_ns, early_max_ns, release_flop_ns;
   real iq_at_0_deg, iq_at_63_deg;
-  real duty_i_at_0, duty_i_at_31, duty_q_at_0, duty_q_at_31;
+  real duty_i_at_0, duty_i_at_15, duty_q_at_0, duty_q_at_15;
   real phase_gain_mv, duty_gain_mv, residual_deg;
 
   `include "corners.svh"
@@ -515,11 +515,11 @@ module alcove_model #(
   endfunction
 
   function real duty_i_pct();
-    return duty_i_at_0 + (duty_i_at_31 - duty_i_at_0) * trim_duty_i / 31.0 + duty_i_error_pct;
+    return duty_i_at_0 + (duty_i_at_15 - duty_i_at_0) * trim_duty_i / 15.0 + duty_i_error_pct;
   endfunction
 
   function real duty_q_pct();
-    return duty_q_at_0 + (duty_q_at_31 - duty_q_at_0) * trim_duty_q / 31.0 + duty_q_error_pct;
+    return duty_q_at_0 + (duty_q_at_15 - duty_q_at_0) * trim_duty_q / 15.0 + duty_q_error_pct;
   endfunction
 
   function real offset_step_mv();

@@ -22,16 +22,16 @@ module reset_tb;
   logic [4:0] band;
   logic [1:0] gain;
   logic [5:0] trim_iq;
-  logic [4:0] trim_duty_i;
-  logic [4:0] trim_duty_q;
+  logic [3:0] trim_duty_i;
+  logic [3:0] trim_duty_q;
   logic [6:0] trim_offset;
   logic       swap;
   logic [1:0] sel;
   logic       locked;
   logic       fail;
 
-  logic [47:0] outputs;
-  logic [47:0] unknown_seen;
+  logic [45:0] outputs;
+  logic [45:0] unknown_seen;
   string       inputs_value;
   string       clocks_mode;
   logic        level;
@@ -89,12 +89,12 @@ module reset_tb;
     unknown_seen = '0;
     repeat (40) begin
       #5;
-      for (int i = 0; i < 48; i++)
+      for (int i = 0; i < 46; i++)
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_seen[i] = 1'b1;
     end
 
     unknown = 0;
-    for (int i = 0; i < 48; i++) unknown += unknown_seen[i];
+    for (int i = 0; i < 46; i++) unknown += unknown_seen[i];
     $display("reset_tb inputs=%s clocks=%s unknown=%0d", inputs_value, clocks_mode, unknown);
     $display("reset_tb done");
     $finish(0);
