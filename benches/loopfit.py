@@ -48,13 +48,13 @@ BAND_WINDOW = 1.5e-9
 FEEDBACK_NODES = ["v(xdut.ip)", "v(xdut.f2p)", "v(xdut.f2cmos)"]
 
 TRIM_IQ = "100000"
-TRIM_DUTY = "10000"
+TRIM_DUTY = "1000"
 GAIN = "01"
 
 PORTS = ("ref en vco_en pfd_en preset fb_rst fb_rstb band4 band3 band2 band1 band0 "
          "trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 "
-         "trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0 "
-         "trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 "
+         "trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0 "
+         "trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 "
          "gain1 gain0 swap sel1 sel0 lo_ip lo_in lo_qp lo_qn fb clk hi lo iqout vtune vdd 0")
 
 # the oscillator, the divide-by-two and everything it drives, without detector, pump, filter,
@@ -118,13 +118,14 @@ WAKE_CHAIN = CHAIN - {"xc2c", "xfbdiv"}
 WAKE_EXTRA = ("xdiode_ibias_c2c ibias_c2c ibias_c2c vss vss sg13_lv_nmos w=1u l=0.13u", "rfb_open fb vss 1meg")
 
 # I/Q and duty trim: a run of the divide-by-two with its loads costs about 150 CPU seconds a corner
-# (div2_tb.sp), far beyond this bench's share, so the slopes are taken from that deck's corner table
-# in the divide-by-two notes (schematic, signoff sim on commit daad93d): trim_iq 0, 32 and 63 in
-# degrees, and duty of I and Q at codes 0 and 31 in percent.
+# (div2_tb.sp), far beyond this bench's share, so the I/Q slope is taken from that deck's corner table
+# in the divide-by-two notes (schematic, signoff sim on commit daad93d) at trim_iq 0, 32 and 63 in
+# degrees. The four-bit duty legs have no div2_tb figures yet, so the duty step (% a code) is the
+# resized cell's design step until they do.
 DIVIDER_TABLE = {
-    "tt": {"iq": (6.03, -0.05, -5.96), "duty_i": (45.57, 54.15), "duty_q": (45.58, 54.11)},
-    "ss": {"iq": (4.20, -0.03, -4.18), "duty_i": (46.60, 53.19), "duty_q": (46.60, 53.18)},
-    "ff": {"iq": (8.10, -0.03, -7.96), "duty_i": (45.44, 54.24), "duty_q": (45.44, 54.21)},
+    "tt": {"iq": (6.03, -0.05, -5.96), "duty_step": 0.40},
+    "ss": {"iq": (4.20, -0.03, -4.18), "duty_step": 0.32},
+    "ff": {"iq": (8.10, -0.03, -7.96), "duty_step": 0.42},
 }
 
 
@@ -824,8 +825,9 @@ def measure_all(corner):
     put("iq_centre_deg", centre, assumption + ", I/Q error at trim_iq 32")
     put("iq_step_deg", (high - low) / 63, assumption + ", straight line through trim_iq 0 and 63")
     for side in ("i", "q"):
-        first, last = divider[f"duty_{side}"]
-        put(f"duty_{side}_step_pct", (last - first) / 31, assumption + f", straight line through trim_duty_{side} 0 and 31")
+        put(f"duty_{side}_step_pct", divider["duty_step"],
+            f"assumption, not run here: design step of the resized divide-by-two's four-bit duty legs at {name}, "
+            f"code 8 at 50%, to be replaced by div2_tb figures")
     return params, sources, found, runs.cpu
 
 

@@ -76,10 +76,10 @@ GAIN_CODE = 1
 # ctrl_cosim's output vectors, most significant bit first
 DOUT = ["en", "vco_en", "pfd_en", "preset", "fb_rstb", "b4", "b3", "b2", "b1", "b0", "g1", "g0",
         "swap", "sel1", "sel0", "locked", "fail"]
-DCODE = ([f"i{bit}" for bit in range(5, -1, -1)] + [f"di{bit}" for bit in range(4, -1, -1)]
-         + [f"dq{bit}" for bit in range(4, -1, -1)] + [f"o{bit}" for bit in range(6, -1, -1)]
+DCODE = ([f"i{bit}" for bit in range(5, -1, -1)] + [f"di{bit}" for bit in range(3, -1, -1)]
+         + [f"dq{bit}" for bit in range(3, -1, -1)] + [f"o{bit}" for bit in range(6, -1, -1)]
          + [f"r{bit}" for bit in range(7, -1, -1)])
-CODES = DCODE[:23]
+CODES = DCODE[:21]
 # reg_addr held at STATE, so reg_rdata[3:0] shows the sequencer state
 REG_ADDR = "0010"
 
@@ -112,7 +112,7 @@ def build_ctrl(folder):
     if done.returncode != 0 or not library.is_file():
         raise SimulationError(f"vlnggen failed in {folder}: {done.stderr.strip()[-500:]}")
     ports = (folder / "ctrl_cosim_obj_dir" / "outputs.h").read_text()
-    if not ports.index("dout,16,0") < ports.index("dcode,30,0"):
+    if not ports.index("dout,16,0") < ports.index("dcode,28,0"):
         raise SimulationError("Verilator put dcode before dout")
     _built[rtl_stamp()] = library
     return library
@@ -301,7 +301,7 @@ def first_time(digital, name, level="1", after=0.0):
 def codes_at(digital, time):
     value = {}
     for group, names in (("band", ["b4", "b3", "b2", "b1", "b0"]), ("trim_iq", CODES[0:6]),
-                         ("trim_duty_i", CODES[6:11]), ("trim_duty_q", CODES[11:16])):
+                         ("trim_duty_i", CODES[6:10]), ("trim_duty_q", CODES[10:14])):
         value[group] = loopsim.bus_value(digital, names, time)
     return value
 

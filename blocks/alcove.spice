@@ -3,8 +3,8 @@
 .subckt alcove ref en vco_en pfd_en preset fb_rst fb_rstb
 + band4 band3 band2 band1 band0
 + trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
-+ trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0
++ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
++ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0
 + gain1 gain0 swap sel1 sel0
 + lo_ip lo_in lo_qp lo_qn fb clk hi lo iqout vtune vdd vss
 
@@ -36,8 +36,8 @@ xvtmon vtune vmid hi lo ibias_vtmon en vdd vss vtmon
 * oscillator and divide-by-two
 xvco vtune band4 band3 band2 band1 band0 tankp tankn ibias_vco vco_en vdd vss vco
 xdiv2 tankp tankn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
-+ trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 vco_en vdd vss div2
++ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
++ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 vco_en vdd vss div2
 xw_ip ip vss cparasitic C=5f
 xw_in in vss cparasitic C=5f
 xw_qp qp vss cparasitic C=5f

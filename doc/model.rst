@@ -57,9 +57,12 @@ transistor runs, so its state is theirs (R17). The oscillator's capacitance on v
 per volt of the staircase's steps, less the 20 fF of top-level wire that the model adds on its own. The
 band curve takes 1/f² as linear in the code, since the bank adds equal units, and the model scales the
 lock band's curve by it. The I/Q and duty steps per code are not run by the bench, because a run of the
-divide-by-two with its loads costs about 150 CPU seconds; they are taken from ``div2_tb`` at each corner
-in ``doc/notes/div2.rst`` (commit daad93d), and the bench says so beside each. The release run takes four
-phases of the free-running CML divider, so its latency spans less than the 16 phases of
+divide-by-two with its loads costs about 150 CPU seconds. The I/Q step is taken from ``div2_tb`` at each
+corner in ``doc/notes/div2.rst`` (commit daad93d). The duty trims are four bits with code 8 at 50%, and
+until ``div2_tb`` has measured the resized divider's four-bit legs the duty step is its design step of
+0.40, 0.32 and 0.42% a code at tt, ss and ff (the table below gives the five-bit legs' steps of CI
+run 12). The bench says beside each where it comes from. The release run takes four phases of the
+free-running CML divider, so its latency spans less than the 16 phases of
 ``fbdiv_release_tb`` (626 to 951 ps at tt against 455 to 943 ps in CI run 12); the behavioural runs take
 its largest value for the cold start and the relock. The wake-up run ends at 27 ns and needs 20 divided
 periods after the wake-up, so at ss, where I divides at 20.8 ns, about 1 ns is left, and a slower case

@@ -111,13 +111,13 @@ alo_delay lo_now lo late
 
 * I/Q detector: the selected error in degrees against the offset, sign turned by swap, registered
 * on clk; codes arrive as 0/1 analog levels
-.subckt iqdet clk en i5 i4 i3 i2 i1 i0 di4 di3 di2 di1 di0 dq4 dq3 dq2 dq1 dq0
+.subckt iqdet clk en i5 i4 i3 i2 i1 i0 di3 di2 di1 di0 dq3 dq2 dq1 dq0
 + o6 o5 o4 o3 o2 o1 o0 swap sel1 sel0 iq_out
-+ iq_centre=1p iq_step=-0.19 duty_i_step=0.29 duty_q_step=0.29 duty_i_error=1p duty_q_error=0
++ iq_centre=1p iq_step=-0.19 duty_i_step=0.40 duty_q_step=0.40 duty_i_error=1p duty_q_error=0
 + offset=1p offset_step=0.06 duty_gain=2.2
 biq iq 0 v={iq_centre}+{iq_step}*(32*v(i5)+16*v(i4)+8*v(i3)+4*v(i2)+2*v(i1)+v(i0)-32)
-bdi dutyi 0 v={duty_i_error}+{duty_i_step}*(16*v(di4)+8*v(di3)+4*v(di2)+2*v(di1)+v(di0)-16)
-bdq dutyq 0 v={duty_q_error}+{duty_q_step}*(16*v(dq4)+8*v(dq3)+4*v(dq2)+2*v(dq1)+v(dq0)-16)
+bdi dutyi 0 v={duty_i_error}+{duty_i_step}*(8*v(di3)+4*v(di2)+2*v(di1)+v(di0)-8)
+bdq dutyq 0 v={duty_q_error}+{duty_q_step}*(8*v(dq3)+4*v(dq2)+2*v(dq1)+v(dq0)-8)
 boff trim 0 v={offset}+{offset_step}*(64*v(o6)+32*v(o5)+16*v(o4)+8*v(o3)+4*v(o2)+2*v(o1)+v(o0)-64)
 bsense sense 0 v=(1-2*v(swap))*(v(sel0)>0.5 ? {duty_gain}*v(dutyi) : v(sel1)>0.5 ? {duty_gain}*v(dutyq) : v(iq))
 + +v(trim)
