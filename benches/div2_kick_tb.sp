@@ -8,16 +8,17 @@ div2 kick testbench: escape from the balanced state at full swing, 7.68 GHz, cen
 .include build/cells/cml_clkin.spice
 .include build/cells/cml_latch.spice
 .include blocks/cml_div2.spice
+.include build/cells/coil.spice
+.include benches/div2_tank.spice
 
 .param vdd=1.2
 .param fin=7.68e9
-.param amp=0.465
-.param rtank=145
+.param ihold=20m
 .param vcm=0.70
 .param vbal=0.9
 .param code_iq=32
-.param code_i=16
-.param code_q=16
+.param code_i=8
+.param code_q=8
 .options method=trap
 
 vdd vdd 0 {vdd}
@@ -39,14 +40,14 @@ xw_bbq ibias_bufq vss cparasitic C=15f
 xw_bcd ibias_cmldiv vss cparasitic C=15f
 xw_bcm ibias_cmldum vss cparasitic C=15f
 
-* Full swing from the first cycle, through the coil's loss resistance per
-* side. amp gives 0.34 V at the divider's input, below the 0.37 V that the
-* tank reaches at ss in wakeup_tb. The sine starts at its zero crossing, so
-* the operating point sees both clock inputs equal.
-vckp srcp 0 sin({vcm} {amp} {fin} 0 0 0)
-vckn srcn 0 sin({vcm} {amp} {fin} 0 0 180)
-rckp srcp ckp {rtank}
-rckn srcn ckn {rtank}
+* Full swing from the first cycle. At the operating point ihold carries the
+* coil's peak current, and when it is released at time zero the tank starts
+* from the zero crossing of its swing as in steady state, in phase with the
+* drive. The clock pins then differ only by the coil's resistive drop, which
+* the divider's coupling capacitors take up.
+vct vcm_tap 0 {vcm}
+itank ckn ckp sin(0 {iamp} {fin} 0 0 0)
+ihold ckp ckn pwl(0 {ihold} 1p 0)
 
 * trim codes
 vt_iq5 s_iq5 0 {vdd*(floor(code_iq/32)%2)}
@@ -55,12 +56,10 @@ vt_iq3 s_iq3 0 {vdd*(floor(code_iq/8)%2)}
 vt_iq2 s_iq2 0 {vdd*(floor(code_iq/4)%2)}
 vt_iq1 s_iq1 0 {vdd*(floor(code_iq/2)%2)}
 vt_iq0 s_iq0 0 {vdd*(code_iq%2)}
-vt_i4 s_i4 0 {vdd*(floor(code_i/16)%2)}
 vt_i3 s_i3 0 {vdd*(floor(code_i/8)%2)}
 vt_i2 s_i2 0 {vdd*(floor(code_i/4)%2)}
 vt_i1 s_i1 0 {vdd*(floor(code_i/2)%2)}
 vt_i0 s_i0 0 {vdd*(code_i%2)}
-vt_q4 s_q4 0 {vdd*(floor(code_q/16)%2)}
 vt_q3 s_q3 0 {vdd*(floor(code_q/8)%2)}
 vt_q2 s_q2 0 {vdd*(floor(code_q/4)%2)}
 vt_q1 s_q1 0 {vdd*(floor(code_q/2)%2)}
@@ -71,20 +70,18 @@ rt_iq3 s_iq3 trim_iq3 1k
 rt_iq2 s_iq2 trim_iq2 1k
 rt_iq1 s_iq1 trim_iq1 1k
 rt_iq0 s_iq0 trim_iq0 1k
-rt_i4 s_i4 trim_duty_i4 1k
 rt_i3 s_i3 trim_duty_i3 1k
 rt_i2 s_i2 trim_duty_i2 1k
 rt_i1 s_i1 trim_duty_i1 1k
 rt_i0 s_i0 trim_duty_i0 1k
-rt_q4 s_q4 trim_duty_q4 1k
 rt_q3 s_q3 trim_duty_q3 1k
 rt_q2 s_q2 trim_duty_q2 1k
 rt_q1 s_q1 trim_duty_q1 1k
 rt_q0 s_q0 trim_duty_q0 1k
 
-xdut ckp ckn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
-+ trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 en vdd_dut vss div2
+xdut ck_dut_p ck_dut_n ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
++ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
++ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 en vdd_dut vss div2
 xw_ip ip vss cparasitic C=5f
 xw_in in vss cparasitic C=5f
 xw_qp qp vss cparasitic C=5f
@@ -118,8 +115,12 @@ xw_d2p d2p vss cparasitic C=9f
 xw_d2n d2n vss cparasitic C=9f
 
 .control
-set num_threads=1
-save ip in qp qn ckp
+save ip in qp qn ckp ckn vpin_p#branch vpin_n#branch vcoil#branch
+
+* the coil's current at the peak of the target swing, from the tank's retune at 7.68 GHz
+let ihold = -swing_target * coil_b
+alterparam ihold = $&ihold
+
 let tstep = 1 / (50 * 7.68e9)
 let tin = 1 / 7.68e9
 let tstop = 8e-9
@@ -136,9 +137,10 @@ while case < 3
   end
   if case = 2
     alterparam code_iq = 63
-    alterparam code_i = 31
-    alterparam code_q = 31
+    alterparam code_i = 15
+    alterparam code_q = 15
   end
+.include benches/div2_retune.spice
 
   * balanced level: the mean of the four outputs at the operating point
   alterparam vbal = 0.9

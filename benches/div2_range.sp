@@ -7,17 +7,17 @@ div2 range: highest and lowest input frequency at which the drawn divide-by-two 
 .include build/cells/cml_clkin.spice
 .include build/cells/cml_latch.spice
 .include blocks/cml_div2.spice
+.include build/cells/coil.spice
+.include benches/div2_tank.spice
 
 .param vdd=1.2
 .param fin=8.9e9
-.param amp=0.54
-.param rtank=145
 .param vcm_start=0.64
 .param vcm_run=0.70
 .param tau_start=0.5n
 .param code_iq=32
-.param code_i=16
-.param code_q=16
+.param code_i=8
+.param code_q=8
 .options method=trap
 
 vdd vdd 0 {vdd}
@@ -38,12 +38,10 @@ xw_bbq ibias_bufq vss cparasitic C=15f
 xw_bcd ibias_cmldiv vss cparasitic C=15f
 xw_bcm ibias_cmldum vss cparasitic C=15f
 
-* oscillator start of div2_range_tb: swing and common mode rise with the start-up
-* time constant, behind the coil's parallel loss resistance per side
-bckp srcp 0 v = {vcm_start} + ({vcm_run} - {vcm_start}) * (1 - exp(-time / {tau_start})) + {amp} * (1 - exp(-time / {tau_start})) * sin(2 * pi * {fin} * time)
-bckn srcn 0 v = {vcm_start} + ({vcm_run} - {vcm_start}) * (1 - exp(-time / {tau_start})) - {amp} * (1 - exp(-time / {tau_start})) * sin(2 * pi * {fin} * time)
-rckp srcp ckp {rtank}
-rckn srcn ckn {rtank}
+* oscillator start of div2_range_tb: the tank's current and common mode rise with the
+* start-up time constant
+bct vcm_tap 0 v = {vcm_start} + ({vcm_run} - {vcm_start}) * (1 - exp(-time / {tau_start}))
+btank ckn ckp i = {iamp} * (1 - exp(-time / {tau_start})) * sin(2 * pi * {fin} * time)
 
 * trim codes
 vt_iq5 s_iq5 0 {vdd*(floor(code_iq/32)%2)}
@@ -52,12 +50,10 @@ vt_iq3 s_iq3 0 {vdd*(floor(code_iq/8)%2)}
 vt_iq2 s_iq2 0 {vdd*(floor(code_iq/4)%2)}
 vt_iq1 s_iq1 0 {vdd*(floor(code_iq/2)%2)}
 vt_iq0 s_iq0 0 {vdd*(code_iq%2)}
-vt_i4 s_i4 0 {vdd*(floor(code_i/16)%2)}
 vt_i3 s_i3 0 {vdd*(floor(code_i/8)%2)}
 vt_i2 s_i2 0 {vdd*(floor(code_i/4)%2)}
 vt_i1 s_i1 0 {vdd*(floor(code_i/2)%2)}
 vt_i0 s_i0 0 {vdd*(code_i%2)}
-vt_q4 s_q4 0 {vdd*(floor(code_q/16)%2)}
 vt_q3 s_q3 0 {vdd*(floor(code_q/8)%2)}
 vt_q2 s_q2 0 {vdd*(floor(code_q/4)%2)}
 vt_q1 s_q1 0 {vdd*(floor(code_q/2)%2)}
@@ -68,20 +64,18 @@ rt_iq3 s_iq3 trim_iq3 1k
 rt_iq2 s_iq2 trim_iq2 1k
 rt_iq1 s_iq1 trim_iq1 1k
 rt_iq0 s_iq0 trim_iq0 1k
-rt_i4 s_i4 trim_duty_i4 1k
 rt_i3 s_i3 trim_duty_i3 1k
 rt_i2 s_i2 trim_duty_i2 1k
 rt_i1 s_i1 trim_duty_i1 1k
 rt_i0 s_i0 trim_duty_i0 1k
-rt_q4 s_q4 trim_duty_q4 1k
 rt_q3 s_q3 trim_duty_q3 1k
 rt_q2 s_q2 trim_duty_q2 1k
 rt_q1 s_q1 trim_duty_q1 1k
 rt_q0 s_q0 trim_duty_q0 1k
 
-xdut ckp ckn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
-+ trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 en vdd vss div2
+xdut ck_dut_p ck_dut_n ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
++ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
++ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 en vdd vss div2
 xw_ip ip vss cparasitic C=5f
 xw_in in vss cparasitic C=5f
 xw_qp qp vss cparasitic C=5f
@@ -109,8 +103,7 @@ xw_d2p d2p vss cparasitic C=9f
 xw_d2n d2n vss cparasitic C=9f
 
 .control
-set num_threads=1
-save ip in qp qn
+save ip in qp qn ckp ckn vpin_p#branch vpin_n#branch vcoil#branch
 let limit_high = 8.9e9
 let limit_low = 6.6e9
 
@@ -143,8 +136,12 @@ let side_margin = 0
 let high_ghz = 0
 let low_ghz = 0
 let side = 0
+let ck_amp = 0
+let ck_good = 0
+let ck_high = 0
+let ck_low = 0
 
-* codes: all zero, centre (trim_iq 100000, duty 10000), full scale
+* codes: all zero, centre (trim_iq 100000, duty 1000), full scale
 let code = 0
 while code < 3
   if code = 0
@@ -154,13 +151,13 @@ while code < 3
   end
   if code = 1
     alterparam code_iq = 32
-    alterparam code_i = 16
-    alterparam code_q = 16
+    alterparam code_i = 8
+    alterparam code_q = 8
   end
   if code = 2
     alterparam code_iq = 63
-    alterparam code_i = 31
-    alterparam code_q = 31
+    alterparam code_i = 15
+    alterparam code_q = 15
   end
 
   * side 0 looks for the highest frequency, side 1 for the lowest
@@ -188,7 +185,7 @@ while code < 3
       let tstep = 1 / (50 * f)
       let tstop = settle + 19 / f
       alterparam fin = $&f
-      reset
+.include benches/div2_retune.spice
       tran $&tstep $&tstop 0 $&tstep
       let runs = runs + 1
 
@@ -245,10 +242,17 @@ while code < 3
         end
       end
 
-      echo "code set $&code, side $&side: $&f Hz, divides $&divides, rises $&rises_i $&rises_q, period error $&error_i $&error_q, swing $&swing_i $&swing_q V"
+      let cmax = -1
+      let cmin = -1
+      meas tran cmax max v(ckp) from=$&settle to=$&tstop
+      meas tran cmin min v(ckp) from=$&settle to=$&tstop
+      let ck_amp = 500 * (cmax - cmin)
+
+      echo "code set $&code, side $&side: $&f Hz, divides $&divides, rises $&rises_i $&rises_q, period error $&error_i $&error_q, swing $&swing_i $&swing_q V, clock $&ck_amp mV, tuning $&tune_c F"
       if divides
         let found = 1
         let good = f
+        let ck_good = ck_amp
       else
         let bad = f
       end
@@ -259,14 +263,18 @@ while code < 3
     let side_margin = -100
     if side = 0
       let f_high = 0
+      let ck_high = 0
       if found
         let f_high = good
+        let ck_high = ck_good
         let side_margin = 100 * (f_high / limit_high - 1)
       end
     else
       let f_low = 0
+      let ck_low = 0
       if found
         let f_low = good
+        let ck_low = ck_good
         let side_margin = 100 * (1 - f_low / limit_low)
       end
     end
@@ -281,14 +289,20 @@ while code < 3
   if code = 0
     echo "f_high_ghz_code0 = $&high_ghz"
     echo "f_low_ghz_code0 = $&low_ghz"
+    echo "ck_amp_high_mv_code0 = $&ck_high"
+    echo "ck_amp_low_mv_code0 = $&ck_low"
   end
   if code = 1
     echo "f_high_ghz_centre = $&high_ghz"
     echo "f_low_ghz_centre = $&low_ghz"
+    echo "ck_amp_high_mv_centre = $&ck_high"
+    echo "ck_amp_low_mv_centre = $&ck_low"
   end
   if code = 2
     echo "f_high_ghz_full = $&high_ghz"
     echo "f_low_ghz_full = $&low_ghz"
+    echo "ck_amp_high_mv_full = $&ck_high"
+    echo "ck_amp_low_mv_full = $&ck_low"
   end
   let code = code + 1
 end

@@ -8,11 +8,11 @@ div2 range testbench: division at 6.6 GHz and 8.9 GHz with the oscillator's star
 .include build/cells/cml_clkin.spice
 .include build/cells/cml_latch.spice
 .include blocks/cml_div2.spice
+.include build/cells/coil.spice
+.include benches/div2_tank.spice
 
 .param vdd=1.2
 .param fin=6.6e9
-.param amp=0.54
-.param rtank=145
 .param vcm_start=0.64
 .param vcm_run=0.70
 .param tau_start=0.5n
@@ -37,24 +37,20 @@ xw_bbq ibias_bufq vss cparasitic C=15f
 xw_bcd ibias_cmldiv vss cparasitic C=15f
 xw_bcm ibias_cmldum vss cparasitic C=15f
 
-* Oscillator start: the swing grows and the tank's common mode rises from
+* Oscillator start: the tank's current grows and its common mode rises from
 * 0.64 V to 0.70 V with the oscillator's start-up time constant, as the
-* complementary tank does at ss. rtank is the coil's parallel loss
-* resistance per side (Q 10, 0.6 nH at 7.68 GHz), and amp gives 0.43 V at
-* the divider's input at 7.68 GHz, the smallest swing of the vco bench.
-bckp srcp 0 v = {vcm_start} + ({vcm_run} - {vcm_start}) * (1 - exp(-time / {tau_start})) + {amp} * (1 - exp(-time / {tau_start})) * sin(2 * pi * {fin} * time)
-bckn srcn 0 v = {vcm_start} + ({vcm_run} - {vcm_start}) * (1 - exp(-time / {tau_start})) - {amp} * (1 - exp(-time / {tau_start})) * sin(2 * pi * {fin} * time)
-rckp srcp ckp {rtank}
-rckn srcn ckn {rtank}
+* complementary tank does at ss.
+bct vcm_tap 0 v = {vcm_start} + ({vcm_run} - {vcm_start}) * (1 - exp(-time / {tau_start}))
+btank ckn ckp i = {iamp} * (1 - exp(-time / {tau_start})) * sin(2 * pi * {fin} * time)
 
-* centre codes: trim_iq 100000, trim_duty 10000
+* centre codes: trim_iq 100000, trim_duty 1000
 vhigh high 0 {vdd}
 rhigh high code_high 1k
 rlow vss code_low 1k
 
-xdut ckp ckn ip in qp qn code_high code_low code_low code_low code_low code_low
-+ code_high code_low code_low code_low code_low
-+ code_high code_low code_low code_low code_low ibias_div2 en vdd_dut vss div2
+xdut ck_dut_p ck_dut_n ip in qp qn code_high code_low code_low code_low code_low code_low
++ code_high code_low code_low code_low
++ code_high code_low code_low code_low ibias_div2 en vdd_dut vss div2
 xw_ip ip vss cparasitic C=5f
 xw_in in vss cparasitic C=5f
 xw_qp qp vss cparasitic C=5f
@@ -82,8 +78,8 @@ xw_d2p d2p vss cparasitic C=9f
 xw_d2n d2n vss cparasitic C=9f
 
 .control
-set num_threads=1
-save ip in qp qn ckp ckn
+save ip in qp qn ckp ckn vpin_p#branch vpin_n#branch vcoil#branch
+
 let failed = 0
 let case = 0
 let fin_case = vector(2)
@@ -95,7 +91,7 @@ while case < 2
   let tstep = 1 / (50 * f)
   let tstop = 3e-9 + 19 / f
   alterparam fin = $&f
-  reset
+.include benches/div2_retune.spice
   tran $&tstep $&tstop 0 $&tstep
 
   * eight I and Q periods from 3 ns must each hold two input periods

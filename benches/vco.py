@@ -41,7 +41,7 @@ SINKS = [
 ]
 
 LOADS = [
-    "xdiv2 outp outn ip in qp qn vdd 0 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 ibias_div2 en vdd 0 div2",
+    "xdiv2 outp outn ip in qp qn vdd 0 0 0 0 0 vdd 0 0 0 vdd 0 0 0 ibias_div2 en vdd 0 div2",
     "xw_ip ip 0 cparasitic C=5f",
     "xw_in in 0 cparasitic C=5f",
     "xw_qp qp 0 cparasitic C=5f",
@@ -119,11 +119,13 @@ def record(name, step_max, stop):
     return [
         f"tran {step_max:g} {stop:g} 0 {step_max:g}",
         "let vdiff = v(outp) - v(outn)",
+        "let sidep = v(outp)",
+        "let siden = v(outn)",
         "let isup = -i(vsup)",
         "let itune = -i(vtune)",
         f"let gatep = {GATES[0]}",
         f"let gaten = {GATES[1]}",
-        f"wrdata {name} vdiff isup itune gatep gaten",
+        f"wrdata {name} vdiff sidep siden isup itune gatep gaten",
         "destroy all",
     ]
 
@@ -189,6 +191,27 @@ def gate_peaks(table, late, channel):
     return gates.max(), numpy.abs(gates - numpy.concatenate([channel, channel])).max()
 
 
+def amplitude(time, value, start):
+    """Half the peak-to-peak of each whole period at or after start, averaged (V).
+
+    Periods run between rising crossings of the mean over the stretch.
+    """
+    time, value = numpy.asarray(time, dtype=float), numpy.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise measure.MeasureError(f"time {time.shape} and value {value.shape} must be 1-D of equal length")
+    late = time >= start
+    if not late.any():
+        raise measure.MeasureError(f"no samples at or after {start:g} s")
+    edges = measure.crossings(time[late], value[late], value[late].mean())
+    if edges.size < 3:
+        raise measure.MeasureError(f"{max(edges.size - 1, 0)} whole periods after {start:g} s, need two")
+    halves = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = value[(time >= first) & (time <= last)]
+        halves.append((inside.max() - inside.min()) / 2)
+    return float(numpy.mean(halves))
+
+
 def point(path, vtune):
     table = load(path, STOP)
     time, vdiff = table["time"], table["vdiff"]
@@ -198,7 +221,8 @@ def point(path, vtune):
     frequency = measure.frequency(time, vdiff, 0.0, start)
     late = time >= start
     current = numpy.trapezoid(table["isup"][late], time[late]) / (time[late][-1] - time[late][0])
-    return frequency, current, *gate_peaks(table, late, vtune)
+    swing = min(amplitude(time, table[side], STOP - FINAL) for side in ("sidep", "siden"))
+    return frequency, current, *gate_peaks(table, late, vtune), swing
 
 
 def charge_at(table, instants):
@@ -251,12 +275,14 @@ def main():
     run(table_deck(corner, vtune), corner.folder, "tuning")
 
     freq = numpy.empty((BANDS, POINTS))
+    swing = numpy.empty((BANDS, POINTS))
     peak_gb = peak_gc = 0.0
     for band in range(BANDS):
         for index in range(POINTS):
             found = point(corner.folder / wave_name(band, index), vtune[index])
             freq[band, index] = found[0]
             peak_gb, peak_gc = max(peak_gb, found[2]), max(peak_gc, found[3])
+            swing[band, index] = found[4]
 
     path = corner.folder / "tuning.csv"
     tuning.write_table(path, range(BANDS), vtune, freq)
@@ -285,6 +311,7 @@ def main():
     figures["vtune_cap_down_ff"] = down * 1e15
     figures["varactor_peak_gc_v"] = peak_gc
     figures["varactor_peak_gb_v"] = peak_gb
+    figures["swing_min_mv"] = swing.min() * 1e3
 
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
