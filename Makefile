@@ -19,10 +19,13 @@ netlist: $(cells) build/cells/div2.spice build/cells/div2_wired.spice
 build/cells/div2.spice: build/cells/div2_latch.spice build/cells/div2_bias.spice build/cells/div2_inv.spice cells/div2.spice
 	cat $^ > $@
 
-# the same with its pre-layout wire loads, which the loop simulates until the extraction takes its place
+# the same with the drawn cell's wiring targets, each block of cells/div2_wires.spice ahead of the .ends
+# of the subcircuit that it names; the loop simulates it until the extraction takes its place
 build/cells/div2_wired.spice: build/cells/div2.spice cells/div2_wires.spice
-	awk '/^\.ends div2/ { while ((getline line < "cells/div2_wires.spice") > 0) print line } { print }' $< > $@
-	grep -q xw_pbias $@
+	awk 'FNR == NR { if ($$1 == "*" && NF == 2) block = $$2; else if (/^x/) wires[block] = wires[block] $$0 "\n"; next } \
+	  tolower($$1) == ".subckt" { current = $$2 } tolower($$1) == ".ends" { printf "%s", wires[current] } { print }' \
+	  cells/div2_wires.spice $< > $@
+	grep -q xw_gate_regen $@ && grep -q xw_dref $@ && grep -q xw_ckp $@
 
 # xschem wants a writable HOME with its own folder, and many at once need the undo stack in memory
 build/cells/%.spice: cells/%.sch | build/home/.xschem

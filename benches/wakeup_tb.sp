@@ -64,8 +64,8 @@ vhigh high 0 {vdd}
 rhigh high code_high 1k
 rlow vss code_low 1k
 xdiv2 tankp tankn ip in qp qn code_high code_low code_low code_low code_low code_low
-+ code_high code_low code_low code_low code_low
-+ code_high code_low code_low code_low code_low ibias_div2 vco_en vdd vss div2
++ code_high code_low code_low code_low
++ code_high code_low code_low code_low ibias_div2 vco_en vdd vss div2
 xw_ip ip vss cparasitic C=5f
 xw_in in vss cparasitic C=5f
 xw_qp qp vss cparasitic C=5f

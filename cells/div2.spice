@@ -1,8 +1,11 @@
 .subckt div2 ckp ckn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
-+ trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias en vdd vss
++ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
++ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias en vdd vss
 
-xbias ibias en vbias pbias vdd vss div2_bias
+* bias, with the I/Q trim in the regeneration bias of each latch
+xbias ibias en trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
++ trim_iq_b5 trim_iq_b4 trim_iq_b3 trim_iq_b2 trim_iq_b1 trim_iq_b0
++ vbias pbias vregen_m vregen_s vdd vss div2_bias
 
 * trim complements
 xinv_iq5 trim_iq5 trim_iq_b5 vdd vss div2_inv
@@ -11,27 +14,21 @@ xinv_iq3 trim_iq3 trim_iq_b3 vdd vss div2_inv
 xinv_iq2 trim_iq2 trim_iq_b2 vdd vss div2_inv
 xinv_iq1 trim_iq1 trim_iq_b1 vdd vss div2_inv
 xinv_iq0 trim_iq0 trim_iq_b0 vdd vss div2_inv
-xinv_i4 trim_duty_i4 trim_duty_i_b4 vdd vss div2_inv
 xinv_i3 trim_duty_i3 trim_duty_i_b3 vdd vss div2_inv
 xinv_i2 trim_duty_i2 trim_duty_i_b2 vdd vss div2_inv
 xinv_i1 trim_duty_i1 trim_duty_i_b1 vdd vss div2_inv
 xinv_i0 trim_duty_i0 trim_duty_i_b0 vdd vss div2_inv
-xinv_q4 trim_duty_q4 trim_duty_q_b4 vdd vss div2_inv
 xinv_q3 trim_duty_q3 trim_duty_q_b3 vdd vss div2_inv
 xinv_q2 trim_duty_q2 trim_duty_q_b2 vdd vss div2_inv
 xinv_q1 trim_duty_q1 trim_duty_q_b1 vdd vss div2_inv
 xinv_q0 trim_duty_q0 trim_duty_q_b0 vdd vss div2_inv
 
 * The master tracks while ckp is high and drives I, the slave drives Q.
-* trim_iq widens the master's regeneration tail and narrows the slave's
-* by the same legs, and the slave's fixed unit leg puts code 32 at the centre.
-xmaster qn qp ip in ckp ckn vbias pbias
-+ trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
-+ trim_duty_i_b4 trim_duty_i_b3 trim_duty_i_b2 trim_duty_i_b1 trim_duty_i_b0
-+ trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0 vdd vss div2_latch
-xslave ip in qp qn ckn ckp vbias pbias
-+ trim_iq_b5 trim_iq_b4 trim_iq_b3 trim_iq_b2 trim_iq_b1 trim_iq_b0 en
-+ trim_duty_q_b4 trim_duty_q_b3 trim_duty_q_b2 trim_duty_q_b1 trim_duty_q_b0
-+ trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 vdd vss div2_latch
+xmaster qn qp ip in ckp ckn vbias vregen_m pbias
++ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
++ trim_duty_i_b3 trim_duty_i_b2 trim_duty_i_b1 trim_duty_i_b0 vdd vss div2_latch
+xslave ip in qp qn ckn ckp vbias vregen_s pbias
++ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0
++ trim_duty_q_b3 trim_duty_q_b2 trim_duty_q_b1 trim_duty_q_b0 vdd vss div2_latch
 
 .ends div2
