@@ -1,16 +1,22 @@
-div2 testbench: 7.68 GHz oscillator drive, trim ranges and sizing checks
+div2 testbench: 7.68 GHz tank drive, trim ranges and steps, duty, current and sizing checks
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include build/cells/bias.spice
 .include build/cells/div2.spice
+.include build/cells/cml_buf.spice
+.include build/cells/cml_clkin.spice
+.include build/cells/cml_latch.spice
+.include blocks/cml_div2.spice
+.include build/cells/coil.spice
+.include benches/div2_tank.spice
 
 .param vdd=1.2
 .param fin=7.68e9
-.param amp=0.45
+.param vcm=0.70
 .param code_iq=32
-.param code_i=16
-.param code_q=16
+.param code_i=8
+.param code_q=8
 .param en_on=1
 .options method=trap
 
@@ -18,29 +24,29 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vdut vdd vdd_dut 0
 
-* bias block; the divider takes ibias_div2, the load probe's bias takes ibias_c2c,
-* and the outputs without a load here sink into diodes of their loads' size
+* bias block, kept on while the divider is disabled
 ven_bias en_bias_src 0 {vdd}
 ren_bias en_bias_src en_bias 1k
-xbias en_bias ibias_cp ibias_vtmon ibias_vco ibias ibias_bufi ibias_bufq ibias_cmldiv ibias_cmldum ibias_probe ibias_iqdet vmid vdd vss bias
+xbias en_bias ibias_cp ibias_vtmon ibias_vco ibias_div2 ibias_bufi ibias_bufq ibias_cmldiv ibias_cmldum ibias_probe ibias_iqdet vmid vdd vss bias
 xd_cp ibias_cp ibias_cp vss vss sg13_lv_nmos w=2u l=1u
 xd_vtmon ibias_vtmon ibias_vtmon vss vss sg13_lv_nmos w=2u l=1u
 xd_vco ibias_vco ibias_vco vss vss sg13_lv_nmos w=1u l=0.26u
-xd_bufi ibias_bufi ibias_bufi vss vss sg13_lv_nmos w=1u l=0.13u
-xd_bufq ibias_bufq ibias_bufq vss vss sg13_lv_nmos w=1u l=0.13u
-xd_cmldiv ibias_cmldiv ibias_cmldiv vss vss sg13_lv_nmos w=1u l=0.13u
-xd_cmldum ibias_cmldum ibias_cmldum vss vss sg13_lv_nmos w=1u l=0.13u
 xd_iqdet ibias_iqdet ibias_iqdet vss vss sg13_lv_nmos w=2u l=0.5u ng=2
 xw_vmid vmid vss cparasitic C=20f
-xw_bdiv ibias vss cparasitic C=15f
+xw_bdiv ibias_div2 vss cparasitic C=15f
+xw_bbi ibias_bufi vss cparasitic C=15f
+xw_bbq ibias_bufq vss cparasitic C=15f
+xw_bcd ibias_cmldiv vss cparasitic C=15f
+xw_bcm ibias_cmldum vss cparasitic C=15f
 xw_bprobe ibias_probe vss cparasitic C=15f
 ven en 0 {vdd*en_on}
 
-* oscillator drive, 50 ohm per side stands for the tank
-vckp srcp 0 sin({vdd/2} {amp} {fin} 0 0 0)
-vckn srcn 0 sin({vdd/2} {amp} {fin} 0 0 180)
-rckp srcp ckp 50
-rckn srcn ckn 50
+* The tank starts from rest. Starting it at full swing with the coil's current
+* held at the operating point, as div2_kick_tb does, leaves the coil's resistive
+* drop on the load gates' coupling capacitors, and that offset took R3 C3 to
+* leak away and moved I/Q by 3 deg at 2 ns and 0.5 deg at 6 ns (tt).
+vct vcm_tap 0 {vcm}
+itank ckn ckp sin(0 {iamp} {fin} 0 0 0)
 
 * trim codes
 vt_iq5 s_iq5 0 {vdd*(floor(code_iq/32)%2)}
@@ -49,12 +55,10 @@ vt_iq3 s_iq3 0 {vdd*(floor(code_iq/8)%2)}
 vt_iq2 s_iq2 0 {vdd*(floor(code_iq/4)%2)}
 vt_iq1 s_iq1 0 {vdd*(floor(code_iq/2)%2)}
 vt_iq0 s_iq0 0 {vdd*(code_iq%2)}
-vt_i4 s_i4 0 {vdd*(floor(code_i/16)%2)}
 vt_i3 s_i3 0 {vdd*(floor(code_i/8)%2)}
 vt_i2 s_i2 0 {vdd*(floor(code_i/4)%2)}
 vt_i1 s_i1 0 {vdd*(floor(code_i/2)%2)}
 vt_i0 s_i0 0 {vdd*(code_i%2)}
-vt_q4 s_q4 0 {vdd*(floor(code_q/16)%2)}
 vt_q3 s_q3 0 {vdd*(floor(code_q/8)%2)}
 vt_q2 s_q2 0 {vdd*(floor(code_q/4)%2)}
 vt_q1 s_q1 0 {vdd*(floor(code_q/2)%2)}
@@ -65,216 +69,242 @@ rt_iq3 s_iq3 trim_iq3 1k
 rt_iq2 s_iq2 trim_iq2 1k
 rt_iq1 s_iq1 trim_iq1 1k
 rt_iq0 s_iq0 trim_iq0 1k
-rt_i4 s_i4 trim_duty_i4 1k
 rt_i3 s_i3 trim_duty_i3 1k
 rt_i2 s_i2 trim_duty_i2 1k
 rt_i1 s_i1 trim_duty_i1 1k
 rt_i0 s_i0 trim_duty_i0 1k
-rt_q4 s_q4 trim_duty_q4 1k
 rt_q3 s_q3 trim_duty_q3 1k
 rt_q2 s_q2 trim_duty_q2 1k
 rt_q1 s_q1 trim_duty_q1 1k
 rt_q0 s_q0 trim_duty_q0 1k
 
-xdut ckp ckn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ trim_duty_i4 trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
-+ trim_duty_q4 trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias en vdd_dut vss div2
+xdut ck_dut_p ck_dut_n ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
++ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
++ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 en vdd_dut vss div2
 
-* I feeds one cml_buf and the cml_div2 clock input, Q one cml_buf and the
-* dummy cml_div2. Each output is loaded with an estimated 30 fF input
-* capacitance (MIM, 4.42 um square) and 5 fF of wire.
-xload_ip ip vss cap_cmim w=4.42u l=4.42u
-xload_in in vss cap_cmim w=4.42u l=4.42u
-xload_qp qp vss cap_cmim w=4.42u l=4.42u
-xload_qn qn vss cap_cmim w=4.42u l=4.42u
-xwire_ip ip vss cparasitic C=5f
-xwire_in in vss cparasitic C=5f
-xwire_qp qp vss cparasitic C=5f
-xwire_qn qn vss cparasitic C=5f
+* The sources between I and its loads carry no current in the transient. In the
+* load run they apply a differential test voltage, which gives C_L.
+vload_ip ip ip_load dc 0 ac 0
+vload_in in in_load dc 0 ac 0 180
+xw_ip ip_load vss cparasitic C=5f
+xw_in in_load vss cparasitic C=5f
+xw_qp qp vss cparasitic C=5f
+xw_qn qn vss cparasitic C=5f
 
-* load resistance probe: a spare latch with both tails off (vbias at vss), its
-* load gates biased from a div2_bias of its own and both outputs held 0.1 V below vdd, so that
-* the hold source carries only the load current. Its clocks come from their
-* own copy of the drive, and its load legs are wired at the centre code
-* (16 on each side).
-xprobe_bias ibias_probe vdd probe_vbias probe_pbias vdd vss div2_bias
-vprobep probe_srcp 0 sin({vdd/2} {amp} {fin} 0 0 0)
-vproben probe_srcn 0 sin({vdd/2} {amp} {fin} 0 0 180)
-rprobep probe_srcp probe_ck 50
-rproben probe_srcn probe_ckb 50
+* mixer-load buffers, 150 fF of mixer and 10 fF of wire per output
+xbufi ip_load in_load lo_ip lo_in ibias_bufi vdd vss cml_buf
+xbufq qp qn lo_qp lo_qn ibias_bufq vdd vss cml_buf
+xmix_ip lo_ip vss cap_cmim w=10u l=10u
+xmix_in lo_in vss cap_cmim w=10u l=10u
+xmix_qp lo_qp vss cap_cmim w=10u l=10u
+xmix_qn lo_qn vss cap_cmim w=10u l=10u
+xw_loip lo_ip vss cparasitic C=10f
+xw_loin lo_in vss cparasitic C=10f
+xw_loqp lo_qp vss cparasitic C=10f
+xw_loqn lo_qn vss cparasitic C=10f
+
+* feedback divider on I, its dummy on Q, both outputs with a cml2cmos input's load
+rrst vss rst 1k
+xfbcml ip_load in_load f2p f2n ibias_cmldiv rst vdd vss cml_div2
+xdumcml qp qn d2p d2n ibias_cmldum rst vdd vss cml_div2
+xw_f2p f2p vss cparasitic C=9f
+xw_f2n f2n vss cparasitic C=9f
+xw_d2p d2p vss cparasitic C=9f
+xw_d2n d2n vss cparasitic C=9f
+
+* Load resistance probe: a spare latch with both tails off, its load gates
+* biased from a div2_bias of its own and both outputs held 0.1 V below vdd, so
+* that the hold source carries only the load current. Its clocks copy the
+* tank's without loading it, and its duty legs sit at the centre code.
+xprobe_bias ibias_probe vdd vdd vss vss vss vss vss vss vdd vdd vdd vdd vdd
++ probe_vbias probe_pbias probe_vregen_m probe_vregen_s vdd vss div2_bias
+bprobe_ck probe_ck 0 v = v(ckp)
+bprobe_ckb probe_ckb 0 v = v(ckn)
 vhold_q vdd_hold probe_q 0
 vhold_qb vdd_hold probe_qb 0
 vhold vdd_hold 0 {vdd-0.1}
-xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss probe_pbias
-+ trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 vss
-+ vss vdd vdd vdd vdd vdd vss vss vss vss vdd vss div2_latch
+xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss vss probe_pbias
++ vdd vss vss vss vss vdd vdd vdd vdd vss div2_latch
 
 .control
-set f0 = 4.45e9
-* two input periods, must follow fin
-let period_expected = 2 / 7.68e9
+save ip in qp qn ckp ckn ip_load in_load probe_ck probe_ckb
++ vdut#branch vhold_q#branch vpin_p#branch vpin_n#branch vcoil#branch vload_ip#branch vload_in#branch
++ xdut.xmaster.gate_regen xdut.xslave.gate_regen xdut.xmaster.pckb xdut.xmaster.phold
++ xdut.vbias xdut.pbias xdut.vregen_m xdut.vregen_s
+
+let tin = 1 / 7.68e9
+let tout = 2 * tin
+let tstep = tin / 50
+* at ss and trim_iq 0 the first Q period after 4 ns was still 1.2% long
+let t0 = 5e-9
+let periods = 5
+let t1 = t0 + periods * tout
+let tstop = t1 + tout / 2
+let f0 = 4.45e9
+
+* case list: centre, trim_iq 0 1 31 33 62 63, trim_duty_i 0 1 7 9 14 15, trim_duty_q 0 15
+compose case_iq values 32 0 1 31 33 62 63 32 32 32 32 32 32 32 32
+compose case_i values 8 8 8 8 8 8 8 0 1 7 9 14 15 8 8
+compose case_q values 8 8 8 8 8 8 8 8 8 8 8 8 8 0 15
+let cases = length(case_iq)
+let iq_error = vector(cases)
+let duty_i = vector(cases)
+let duty_q = vector(cases)
+let regen_share_m = vector(cases)
+let regen_share_s = vector(cases)
+let vregen_m = vector(cases)
+let vregen_s = vector(cases)
+let step_max = 0
 let failed = 0
 let case = 0
 
-let step_max = 0
-let tstep = 1 / (50 * 7.68e9)
+while case < cases
+  let code_iq = case_iq[case]
+  let code_i = case_i[case]
+  let code_q = case_q[case]
+  alterparam code_iq = $&code_iq
+  alterparam code_i = $&code_i
+  alterparam code_q = $&code_q
+.include benches/div2_retune.spice
+  tran $&tstep $&tstop 0 $&tstep
 
-* centre, trim_iq 0 and 63, trim_duty_i 0 and 31, trim_duty_q 0 and 31
-while case < 7
-  if case = 1
-    alterparam code_iq = 0
-  end
-  if case = 2
-    alterparam code_iq = 63
-  end
-  if case = 3
-    alterparam code_iq = 32
-    alterparam code_i = 0
-  end
-  if case = 4
-    alterparam code_i = 31
-  end
-  if case = 5
-    alterparam code_i = 16
-    alterparam code_q = 0
-  end
-  if case = 6
-    alterparam code_q = 31
-  end
-  reset
-  tran $&tstep 9n 0 $&tstep
-
+  * rising and falling zero crossings over the window
   let vi = v(ip) - v(in)
   let vq = v(qp) - v(qn)
-  let tr1 = -1
-  let tf1 = -1
-  let tr2 = -1
-  let tq1 = -1
-  let tqf = -1
-  let tq2 = -1
-  let isup = -1
-  let vmax = -1
-  let vmin = -1
-  meas tran tr1 when vi=0 rise=1 td=6.5n
-  meas tran tf1 when vi=0 fall=1 td=tr1
-  meas tran tr2 when vi=0 rise=1 td=tf1
-  meas tran tq1 when vq=0 rise=1 td=tr1
-  meas tran tqf when vq=0 fall=1 td=tq1
-  meas tran tq2 when vq=0 rise=1 td=tqf
-  meas tran isup avg i(vdut) from=6.5n to=9n
-  meas tran vmax max v(ip) from=6.5n to=9n
-  meas tran vmin min v(ip) from=6.5n to=9n
-  * largest step between successive I and Q periods over six periods
-  let ti = vector(7)
-  let tq = vector(7)
+  let ri = vector(periods)
+  let fi = vector(periods - 1)
+  let rq = vector(periods)
+  let fq = vector(periods - 1)
   let k = 0
   let missing = 0
-  while k < 7
+  while k < periods
     let kk = k + 1
     let tx = -1
     let ty = -1
-    meas tran tx when vi=0 rise=$&kk td=6.5n
-    meas tran ty when vq=0 rise=$&kk td=6.5n
+    meas tran tx when vi=0 rise=$&kk td=$&t0
+    meas tran ty when vq=0 rise=$&kk td=$&t0
     if (tx < 0) | (ty < 0)
       let missing = 1
     end
-    let ti[k] = tx
-    let tq[k] = ty
+    let ri[k] = tx
+    let rq[k] = ty
+    if k < periods - 1
+      let tx = -1
+      let ty = -1
+      let rise_i = ri[k]
+      let rise_q = rq[k]
+      meas tran tx when vi=0 fall=1 td=$&rise_i
+      meas tran ty when vq=0 fall=1 td=$&rise_q
+      if (tx < 0) | (ty < 0)
+        let missing = 1
+      end
+      let fi[k] = tx
+      let fq[k] = ty
+    end
     let k = k + 1
   end
-  if missing = 0
-    let pi_all = ti[1,6] - ti[0,5]
-    let pq_all = tq[1,6] - tq[0,5]
-    let step_case = maximum(abs(pi_all[1,5] - pi_all[0,4]))
-    let step_q = maximum(abs(pq_all[1,5] - pq_all[0,4]))
+  if missing = 1
+    echo "case $&case: no division after t0"
+    let failed = failed + 1
+    let iq_error[case] = 1000
+    let duty_i[case] = 1000
+    let duty_q[case] = 1000
+  else
+    let last = periods - 1
+    let period_i = ri[1,last] - ri[0,last - 1]
+    let period_q = rq[1,last] - rq[0,last - 1]
+    if (maximum(abs(period_i / tout - 1)) > 0.005) | (maximum(abs(period_q / tout - 1)) > 0.005)
+      echo "case $&case: output period off by more than 0.5%"
+      let failed = failed + 1
+    end
+    let step_case = maximum(abs(period_i[1,last - 1] - period_i[0,last - 2]))
+    let step_q = maximum(abs(period_q[1,last - 1] - period_q[0,last - 2]))
     if step_q > step_case
       let step_case = step_q
     end
     if step_case > step_max
       let step_max = step_case
     end
-  else
-    let step_max = 1
-  end
-  if (tr1 < 0) | (tf1 < 0) | (tr2 < 0) | (tq1 < 0) | (tqf < 0) | (tq2 < 0) | (isup < 0) | (vmin < 0)
-    echo "case $&case: a measurement failed"
-    let failed = failed + 1
-  else
-    let period = tr2 - tr1
-    let fout_mhz = 1e-6 / period
-    let iq_error_deg = 360 * (tq1 - tr1) / period - 90
-    let duty_i_pct = 100 * (tf1 - tr1) / period
-    let duty_q_pct = 100 * (tqf - tq1) / (tq2 - tq1)
-    let swing_mv = 1000 * (vmax - vmin)
-    let current_ma = 1000 * isup
-    if (abs(period / period_expected - 1) > 0.005) | (abs((tq2 - tq1) / period_expected - 1) > 0.005)
-      echo "case $&case: output period off by more than 0.5%"
+    let duty_i[case] = 100 * mean(fi - ri[0,last - 1]) / mean(period_i)
+    let duty_q[case] = 100 * mean(fq - rq[0,last - 1]) / mean(period_q)
+
+    * I/Q error from the phase of the 3.84 GHz fundamentals over the window, not from rising edges
+    let wout = 2 * pi / tout
+    let ci = vi * cos(wout * time)
+    let si = vi * sin(wout * time)
+    let cq = vq * cos(wout * time)
+    let sq = vq * sin(wout * time)
+    let ci_int = 0
+    let si_int = 0
+    let cq_int = 0
+    let sq_int = 0
+    meas tran ci_int integ ci from=$&t0 to=$&t1
+    meas tran si_int integ si from=$&t0 to=$&t1
+    meas tran cq_int integ cq from=$&t0 to=$&t1
+    meas tran sq_int integ sq from=$&t0 to=$&t1
+    * I times the conjugate of Q, whose angle is the lag of Q behind I
+    let lag_re = ci_int * cq_int + si_int * sq_int
+    let lag_im = ci_int * sq_int - si_int * cq_int
+    if lag_im <= 0
+      echo "case $&case: Q does not lag I by 0 to 180 degrees"
       let failed = failed + 1
-    end
-    if case = 0
-      print fout_mhz iq_error_deg duty_i_pct duty_q_pct swing_mv current_ma
-      let common_mode_mv = 500 * (vmax + vmin)
-      print common_mode_mv
-    end
-    if case = 1
-      echo "iq_error_deg_code0 = $&iq_error_deg"
-    end
-    if case = 2
-      echo "iq_error_deg_code63 = $&iq_error_deg"
-    end
-    if case = 3
-      echo "duty_i_pct_code0 = $&duty_i_pct"
-      echo "iq_error_deg_duty_code0 = $&iq_error_deg"
-    end
-    if case = 4
-      echo "duty_i_pct_code31 = $&duty_i_pct"
-      echo "iq_error_deg_duty_code31 = $&iq_error_deg"
-    end
-    if case = 5
-      echo "duty_q_pct_code0 = $&duty_q_pct"
-    end
-    if case = 6
-      echo "duty_q_pct_code31 = $&duty_q_pct"
+      let iq_error[case] = 1000
+    else
+      let iq_error[case] = 180 / pi * atan(-lag_re / lag_im)
     end
   end
 
-  * share of the clock on the regeneration tail gate at centre code and at trim_iq 0 and 63
-  if case < 3
-    let gate_peak = -1
-    meas tran gate_peak max v(xdut.xmaster.gate_regen) from=6.5n to=9n
-    let ck_peak = -1
-    meas tran ck_peak max v(ckp) from=6.5n to=9n
-    let ck_mean = -1
-    meas tran ck_mean avg v(ckp) from=6.5n to=9n
-    let gate_mean = -1
-    meas tran gate_mean avg v(xdut.xmaster.gate_regen) from=6.5n to=9n
-    let regen_share = (gate_peak - gate_mean) / (ck_peak - ck_mean)
-    if case = 0
-      echo "regen_clock_share_code32 = $&regen_share"
-    end
-    if case = 1
-      echo "regen_clock_share_code0 = $&regen_share"
-    end
-    if case = 2
-      echo "regen_clock_share_code63 = $&regen_share"
-    end
-  end
+  * share of the clock on each regeneration tail gate, and the regeneration bias
+  let ck_peak = -1
+  let ck_mean = -1
+  let gate_peak = -1
+  let gate_mean = -1
+  let slave_peak = -1
+  let slave_mean = -1
+  let level_m = -1
+  let level_s = -1
+  meas tran ck_peak max v(ckp) from=$&t0 to=$&t1
+  meas tran ck_mean avg v(ckp) from=$&t0 to=$&t1
+  meas tran gate_peak max v(xdut.xmaster.gate_regen) from=$&t0 to=$&t1
+  meas tran gate_mean avg v(xdut.xmaster.gate_regen) from=$&t0 to=$&t1
+  meas tran slave_peak max v(xdut.xslave.gate_regen) from=$&t0 to=$&t1
+  meas tran slave_mean avg v(xdut.xslave.gate_regen) from=$&t0 to=$&t1
+  meas tran level_m avg v(xdut.vregen_m) from=$&t0 to=$&t1
+  meas tran level_s avg v(xdut.vregen_s) from=$&t0 to=$&t1
+  let regen_share_m[case] = (gate_peak - gate_mean) / (ck_peak - ck_mean)
+  let regen_share_s[case] = (slave_peak - slave_mean) / (ck_peak - ck_mean)
+  let vregen_m[case] = 1000 * level_m
+  let vregen_s[case] = 1000 * level_s
 
-  * load on-resistance over each half period, from the probe latch
   if case = 0
-    let half = v(vdd) / 2
-    let track = v(probe_ckb) lt half
-    let hold = v(probe_ck) lt half
-    let itrack = -i(vhold_q) * track
-    let ihold = -i(vhold_q) * hold
+    let isup = -1
+    let vmax = -1
+    let vmin = -1
+    let ck_min = -1
+    meas tran isup avg i(vdut) from=$&t0 to=$&t1
+    meas tran vmax max v(ip) from=$&t0 to=$&t1
+    meas tran vmin min v(ip) from=$&t0 to=$&t1
+    meas tran ck_min min v(ckp) from=$&t0 to=$&t1
+    let fout_mhz = 1e-6 / mean(period_i)
+    let swing_mv = 1000 * (vmax - vmin)
+    let common_mode_mv = 500 * (vmax + vmin)
+    let current_ma = 1000 * isup
+    let ck_amp_mv = 500 * (ck_peak - ck_min)
+    print fout_mhz swing_mv common_mode_mv current_ma ck_amp_mv
+
+    * load on-resistance over each half period, from the probe latch
+    let track = v(probe_ck) gt v(probe_ckb)
+    let hold = v(probe_ck) le v(probe_ckb)
+    let load_track = -i(vhold_q) * track
+    let load_hold = -i(vhold_q) * hold
     let qtrack = -1
     let ttrack = -1
     let qhold = -1
     let thold = -1
-    meas tran qtrack integ itrack from=6.5n to=9n
-    meas tran ttrack integ track from=6.5n to=9n
-    meas tran qhold integ ihold from=6.5n to=9n
-    meas tran thold integ hold from=6.5n to=9n
+    meas tran qtrack integ load_track from=$&t0 to=$&t1
+    meas tran ttrack integ track from=$&t0 to=$&t1
+    meas tran qhold integ load_hold from=$&t0 to=$&t1
+    meas tran thold integ hold from=$&t0 to=$&t1
     if (qtrack <= 0) | (ttrack <= 0) | (qhold <= 0) | (thold <= 0)
       echo "load probe: a measurement failed"
       let failed = failed + 1
@@ -291,12 +321,12 @@ while case < 7
     let pckb_mean = -1
     let phold_peak = -1
     let phold_mean = -1
-    meas tran vbias_avg avg v(xdut.vbias) from=6.5n to=9n
-    meas tran pbias_avg avg v(xdut.pbias) from=6.5n to=9n
-    meas tran pckb_peak max v(xdut.xmaster.pckb) from=6.5n to=9n
-    meas tran pckb_mean avg v(xdut.xmaster.pckb) from=6.5n to=9n
-    meas tran phold_peak max v(xdut.xmaster.phold) from=6.5n to=9n
-    meas tran phold_mean avg v(xdut.xmaster.phold) from=6.5n to=9n
+    meas tran vbias_avg avg v(xdut.vbias) from=$&t0 to=$&t1
+    meas tran pbias_avg avg v(xdut.pbias) from=$&t0 to=$&t1
+    meas tran pckb_peak max v(xdut.xmaster.pckb) from=$&t0 to=$&t1
+    meas tran pckb_mean avg v(xdut.xmaster.pckb) from=$&t0 to=$&t1
+    meas tran phold_peak max v(xdut.xmaster.phold) from=$&t0 to=$&t1
+    meas tran phold_mean avg v(xdut.xmaster.phold) from=$&t0 to=$&t1
     if (vbias_avg <= 0) | (pbias_avg <= 0) | (pckb_mean <= 0) | (phold_mean <= 0)
       echo "gate levels: a measurement failed"
       let failed = failed + 1
@@ -311,6 +341,73 @@ while case < 7
   let case = case + 1
 end
 
+* I/Q trim: trim_iq 0 1 31 32 33 62 63 are cases 1 2 3 0 4 5 6
+let iq_error_deg = iq_error[0]
+let iq_error_deg_code0 = iq_error[1]
+let iq_error_deg_code1 = iq_error[2]
+let iq_error_deg_code31 = iq_error[3]
+let iq_error_deg_code32 = iq_error[0]
+let iq_error_deg_code33 = iq_error[4]
+let iq_error_deg_code62 = iq_error[5]
+let iq_error_deg_code63 = iq_error[6]
+print iq_error_deg iq_error_deg_code0 iq_error_deg_code1 iq_error_deg_code31 iq_error_deg_code32
+print iq_error_deg_code33 iq_error_deg_code62 iq_error_deg_code63
+let iq_steps = vector(4)
+let iq_steps[0] = abs(iq_error[2] - iq_error[1])
+let iq_steps[1] = abs(iq_error[0] - iq_error[3])
+let iq_steps[2] = abs(iq_error[4] - iq_error[0])
+let iq_steps[3] = abs(iq_error[6] - iq_error[5])
+let iq_step_max_deg = maximum(iq_steps)
+let iq_range_low_deg = minimum(iq_error[0,6])
+let iq_range_high_deg = maximum(iq_error[0,6])
+print iq_step_max_deg iq_range_low_deg iq_range_high_deg
+
+* duty trim of I: codes 0 1 7 8 9 14 15 are cases 7 8 9 0 10 11 12
+let duty_i_pct = duty_i[0]
+let duty_q_pct = duty_q[0]
+let duty_i_pct_code0 = duty_i[7]
+let duty_i_pct_code1 = duty_i[8]
+let duty_i_pct_code7 = duty_i[9]
+let duty_i_pct_code8 = duty_i[0]
+let duty_i_pct_code9 = duty_i[10]
+let duty_i_pct_code14 = duty_i[11]
+let duty_i_pct_code15 = duty_i[12]
+let duty_q_pct_code0 = duty_q[13]
+let duty_q_pct_code15 = duty_q[14]
+print duty_i_pct duty_q_pct duty_i_pct_code0 duty_i_pct_code1 duty_i_pct_code7 duty_i_pct_code8
+print duty_i_pct_code9 duty_i_pct_code14 duty_i_pct_code15 duty_q_pct_code0 duty_q_pct_code15
+let duty_steps = vector(4)
+let duty_steps[0] = abs(duty_i[8] - duty_i[7])
+let duty_steps[1] = abs(duty_i[0] - duty_i[9])
+let duty_steps[2] = abs(duty_i[10] - duty_i[0])
+let duty_steps[3] = abs(duty_i[12] - duty_i[11])
+let duty_step_max_pct = maximum(duty_steps)
+let duty_range_low_pct = minimum(duty_i[7,12])
+let duty_range_high_pct = maximum(duty_i[7,12])
+print duty_step_max_pct duty_range_low_pct duty_range_high_pct
+let iq_error_deg_duty_i0 = iq_error[7]
+let iq_error_deg_duty_i15 = iq_error[12]
+let iq_error_deg_duty_q0 = iq_error[13]
+let iq_error_deg_duty_q15 = iq_error[14]
+print iq_error_deg_duty_i0 iq_error_deg_duty_i15 iq_error_deg_duty_q0 iq_error_deg_duty_q15
+
+* regeneration bias and M10's clock share at trim_iq 0, 32 and 63
+let vregen_m_mv_code0 = vregen_m[1]
+let vregen_m_mv_code32 = vregen_m[0]
+let vregen_m_mv_code63 = vregen_m[6]
+let vregen_s_mv_code0 = vregen_s[1]
+let vregen_s_mv_code32 = vregen_s[0]
+let vregen_s_mv_code63 = vregen_s[6]
+let regen_share_master_code0 = regen_share_m[1]
+let regen_share_master_code32 = regen_share_m[0]
+let regen_share_master_code63 = regen_share_m[6]
+let regen_share_slave_code0 = regen_share_s[1]
+let regen_share_slave_code32 = regen_share_s[0]
+let regen_share_slave_code63 = regen_share_s[6]
+print vregen_m_mv_code0 vregen_m_mv_code32 vregen_m_mv_code63 vregen_s_mv_code0 vregen_s_mv_code32 vregen_s_mv_code63
+print regen_share_master_code0 regen_share_master_code32 regen_share_master_code63
+print regen_share_slave_code0 regen_share_slave_code32 regen_share_slave_code63
+
 let period_step_max_ps = 1e12 * step_max
 print period_step_max_ps
 * every output period within 1 ps of the one before, at every code
@@ -318,8 +415,30 @@ if step_max > 1e-12
   let failed = failed + 1
 end
 
+* C_L: the next stages and their wire, seen through the sources on I at f0
+* with a differential test voltage, plus the slave's input gate and the
+* cell's own wire on ip, at the centre codes
+alterparam code_iq = 32
+alterparam code_i = 8
+alterparam code_q = 8
+reset
+alter iac acmag = 0
+alter vload_ip acmag = 0.5
+alter vload_in acmag = 0.5
+ac lin 1 $&f0 $&f0
+let load_y = (i(vload_ip) - i(vload_in)) / (v(ip_load) - v(in_load))
+let cnext_ff = 1e15 * imag(load_y) / (2 * pi * f0)
+let cgate = @n.xdut.xslave.xm7.nsg13_lv_nmos[cgg] + @n.xdut.xslave.xm7.nsg13_lv_nmos[cgsol] + @n.xdut.xslave.xm7.nsg13_lv_nmos[cgdol]
+let cwire_ff = 1e15 * @c.xdut.xw_ip.c1[capacitance]
+let cload_ff = cnext_ff + cwire_ff + 1e15 * cgate
+let ron23_limit_ohm = 1 / (2 * pi * f0 * cload_ff * 1e-15)
+print cnext_ff cwire_ff cload_ff ron23_limit_ohm
+if (cnext_ff <= 0) | (cload_ff <= 0)
+  echo "load capacitance: a measurement failed"
+  let failed = failed + 1
+end
+
 * disabled, clock running, then clock stopped
-alterparam code_q = 16
 alterparam en_on = 0
 reset
 tran $&tstep 3n 0 $&tstep
@@ -327,48 +446,32 @@ let ioff = -1
 meas tran ioff avg i(vdut) from=1n to=3n
 let off_running_ua = 1e6 * ioff
 echo "off_running_ua = $&off_running_ua"
-alterparam amp = 0
+alterparam iamp = 0
 reset
 op
 let off_stopped_ua = 1e6 * i(vdut)
 echo "off_stopped_ua = $&off_stopped_ua"
-alterparam amp = 0.45
-alterparam en_on = 1
 
-* The device probes below read the schematic's own transistors, which the
-* extraction renumbers, so this deck runs only with --schematic.
-* load capacitance: 30 fF input, 5 fF wire, the slave input gate with overlaps
-reset
-op
-let cgate = @n.xdut.xslave.xm7.nsg13_lv_nmos[cgg] + @n.xdut.xslave.xm7.nsg13_lv_nmos[cgsol] + @n.xdut.xslave.xm7.nsg13_lv_nmos[cgdol]
-let cload_ff = 35 + 1e15 * cgate
-let ron23_limit_ohm = 1 / (2 * 3.14159265 * $f0 * cload_ff * 1e-15)
-print cload_ff ron23_limit_ohm
-let w9 = @n.xdut.xmaster.xm9.nsg13_lv_nmos[w]
-let w78 = @n.xdut.xmaster.xm7.nsg13_lv_nmos[w]
-let w23 = @n.xdut.xmaster.xm2.nsg13_lv_pmos[w]
-let w14 = @n.xdut.xmaster.xm1.nsg13_lv_pmos[w]
-let w56 = @n.xdut.xmaster.xm5.nsg13_lv_nmos[w]
-let w10 = @n.xdut.xmaster.xm10.nsg13_lv_nmos[w]
+* size order of the large-signal method, S = W/L. S23 counts every duty leg
+* that can be on at once on one output (all of qb's at code 0 with its fixed
+* leg, or all of q's at code 15).
 let l_min = @n.xdut.xmaster.xm9.nsg13_lv_nmos[l]
-let l_tail_leg = @n.xdut.xmaster.xm20.nsg13_lv_nmos[l]
-
-* size order of the large-signal method at every code, S = W/L, a leg and its
-* switch in series counted as 1 / (1/S_leg + 1/S_switch)
-let s9 = w9 / l_min
-let s78 = w78 / l_min
-let s14 = w14 / l_min
-let s56 = w56 / l_min
-let unit_tail = 1 / (l_tail_leg / 0.15e-6 + l_min / 0.3e-6)
-let unit_load = 1 / (l_min / 0.15e-6 + l_min / 0.3e-6)
-let s10_low = w10 / l_min
-let s10_high = w10 / l_min + 64 * unit_tail
-let s23_low = w23 / l_min
-let s23_high = w23 / l_min + 32 * unit_load
-print s9 s78 s23_low s23_high s14 s10_low s10_high s56
-let order_ok = (s9 gt s78) & (s78 gt s23_high) & (s23_low gt s14) & (s14 gt s10_high) & (s10_low gt s56)
-echo "size_order_ok = $&order_ok"
-if order_ok = 0
+let s9 = @n.xdut.xmaster.xm9.nsg13_lv_nmos[w] / l_min
+let s78 = @n.xdut.xmaster.xm7.nsg13_lv_nmos[w] / l_min
+let s23_low = @n.xdut.xmaster.xm2.nsg13_lv_pmos[w] / l_min
+let s14 = @n.xdut.xmaster.xm1.nsg13_lv_pmos[w] / l_min
+let s10 = @n.xdut.xmaster.xm10.nsg13_lv_nmos[w] / l_min
+let s56 = @n.xdut.xmaster.xm5.nsg13_lv_nmos[w] / l_min
+let legs_q = @n.xdut.xmaster.xq0.nsg13_lv_pmos[w] + @n.xdut.xmaster.xq1.nsg13_lv_pmos[w] + @n.xdut.xmaster.xq2.nsg13_lv_pmos[w] + @n.xdut.xmaster.xq3.nsg13_lv_pmos[w]
+let legs_qb = @n.xdut.xmaster.xb0.nsg13_lv_pmos[w] + @n.xdut.xmaster.xb1.nsg13_lv_pmos[w] + @n.xdut.xmaster.xb2.nsg13_lv_pmos[w] + @n.xdut.xmaster.xb3.nsg13_lv_pmos[w] + @n.xdut.xmaster.xbf.nsg13_lv_pmos[w]
+let s23_high = s23_low + legs_q / l_min
+if legs_qb > legs_q
+  let s23_high = s23_low + legs_qb / l_min
+end
+print s9 s78 s23_low s23_high s14 s10 s56
+let size_order_ok = (s9 gt s78) & (s78 gt s23_high) & (s23_low gt s14) & (s14 gt s10) & (s10 gt s56)
+print size_order_ok
+if size_order_ok = 0
   let failed = failed + 1
 end
 
