@@ -95,41 +95,41 @@ C {lab_pin.sym} 2100 130 3 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -200 0 1 {name=M41 l=0.26u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 -230 1 0 {name=l37 lab=vdd}
 C {lab_wire.sym} 2180 -300 0 0 {name=w9 sig_type=std_logic lab=dref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -200 0 0 {name=M42 l=0.26u w=3.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -200 0 0 {name=M42 l=0.26u w=8.45u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -230 1 0 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -200 0 0 {name=M50 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -200 0 0 {name=M50 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 -230 1 0 {name=l39 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -60 0 0 {name=M60 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -60 0 0 {name=l40 lab=trimb0}
 C {lab_pin.sym} 2460 -60 2 0 {name=l41 lab=vdd}
 C {lab_wire.sym} 2460 -130 0 0 {name=w10 sig_type=std_logic lab=legm0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -200 0 0 {name=M51 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -200 0 0 {name=M51 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 -230 1 0 {name=l42 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -60 0 0 {name=M61 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -60 0 0 {name=l43 lab=trimb1}
 C {lab_pin.sym} 2660 -60 2 0 {name=l44 lab=vdd}
 C {lab_wire.sym} 2660 -130 0 0 {name=w11 sig_type=std_logic lab=legm1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -200 0 0 {name=M52 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -200 0 0 {name=M52 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 -230 1 0 {name=l45 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -60 0 0 {name=M62 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -60 0 0 {name=l46 lab=trimb2}
 C {lab_pin.sym} 2860 -60 2 0 {name=l47 lab=vdd}
 C {lab_wire.sym} 2860 -130 0 0 {name=w12 sig_type=std_logic lab=legm2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -200 0 0 {name=M53 l=0.26u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -200 0 0 {name=M53 l=0.26u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3060 -230 1 0 {name=l48 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -60 0 0 {name=M63 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -60 0 0 {name=l49 lab=trimb3}
 C {lab_pin.sym} 3060 -60 2 0 {name=l50 lab=vdd}
 C {lab_wire.sym} 3060 -130 0 0 {name=w13 sig_type=std_logic lab=legm3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -200 0 0 {name=M54 l=0.26u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -200 0 0 {name=M54 l=0.26u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3260 -230 1 0 {name=l51 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -60 0 0 {name=M64 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -60 0 0 {name=M64 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -60 0 0 {name=l52 lab=trimb4}
 C {lab_pin.sym} 3260 -60 2 0 {name=l53 lab=vdd}
 C {lab_wire.sym} 3260 -130 0 0 {name=w14 sig_type=std_logic lab=legm4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3440 -200 0 0 {name=M55 l=0.26u w=9.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 -200 0 0 {name=M55 l=0.26u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3460 -230 1 0 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3440 -60 0 0 {name=M65 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 -60 0 0 {name=M65 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -60 0 0 {name=l55 lab=trimb5}
 C {lab_pin.sym} 3460 -60 2 0 {name=l56 lab=vdd}
 C {lab_wire.sym} 3460 -130 0 0 {name=w15 sig_type=std_logic lab=legm5}
@@ -143,41 +143,41 @@ C {lab_pin.sym} 3840 80 3 0 {name=l59 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3980 80 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4000 110 3 0 {name=l60 lab=vss}
 C {lab_pin.sym} 3960 80 0 0 {name=l61 lab=en_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4280 -200 0 0 {name=M43 l=0.26u w=4.05u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4280 -200 0 0 {name=M43 l=0.26u w=8.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 -230 1 0 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4480 -200 0 0 {name=M70 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4480 -200 0 0 {name=M70 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 -230 1 0 {name=l63 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4480 -60 0 0 {name=M80 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4460 -60 0 0 {name=l64 lab=trim0}
 C {lab_pin.sym} 4500 -60 2 0 {name=l65 lab=vdd}
 C {lab_wire.sym} 4500 -130 0 0 {name=w17 sig_type=std_logic lab=legs0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4680 -200 0 0 {name=M71 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4680 -200 0 0 {name=M71 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4700 -230 1 0 {name=l66 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4680 -60 0 0 {name=M81 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4660 -60 0 0 {name=l67 lab=trim1}
 C {lab_pin.sym} 4700 -60 2 0 {name=l68 lab=vdd}
 C {lab_wire.sym} 4700 -130 0 0 {name=w18 sig_type=std_logic lab=legs1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4880 -200 0 0 {name=M72 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4880 -200 0 0 {name=M72 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4900 -230 1 0 {name=l69 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4880 -60 0 0 {name=M82 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4860 -60 0 0 {name=l70 lab=trim2}
 C {lab_pin.sym} 4900 -60 2 0 {name=l71 lab=vdd}
 C {lab_wire.sym} 4900 -130 0 0 {name=w19 sig_type=std_logic lab=legs2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5080 -200 0 0 {name=M73 l=0.26u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5080 -200 0 0 {name=M73 l=0.26u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5100 -230 1 0 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5080 -60 0 0 {name=M83 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5060 -60 0 0 {name=l73 lab=trim3}
 C {lab_pin.sym} 5100 -60 2 0 {name=l74 lab=vdd}
 C {lab_wire.sym} 5100 -130 0 0 {name=w20 sig_type=std_logic lab=legs3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5280 -200 0 0 {name=M74 l=0.26u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 -200 0 0 {name=M74 l=0.26u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5300 -230 1 0 {name=l75 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5280 -60 0 0 {name=M84 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 -60 0 0 {name=M84 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5260 -60 0 0 {name=l76 lab=trim4}
 C {lab_pin.sym} 5300 -60 2 0 {name=l77 lab=vdd}
 C {lab_wire.sym} 5300 -130 0 0 {name=w21 sig_type=std_logic lab=legs4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5480 -200 0 0 {name=M75 l=0.26u w=9.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5480 -200 0 0 {name=M75 l=0.26u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5500 -230 1 0 {name=l78 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5480 -60 0 0 {name=M85 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5480 -60 0 0 {name=M85 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5460 -60 0 0 {name=l79 lab=trim5}
 C {lab_pin.sym} 5500 -60 2 0 {name=l80 lab=vdd}
 C {lab_wire.sym} 5500 -130 0 0 {name=w22 sig_type=std_logic lab=legs5}
@@ -510,16 +510,16 @@ T {M17 empties C3 with en low} -420 940 0 0 0.25 0.25 {}
 T {the inverters square the ramp, boost is high while C3 charges} -420 960 0 0 0.25 0.25 {}
 T {regeneration bias} 2180 -480 0 0 0.4 0.4 {}
 T {M40 1.2u: a copy of M1, 20 uA into the diode M41} 2180 -435 0 0 0.25 0.25 {}
-T {M41 5u/0.26u: 1.2 uA a unit of 0.3u, 20 uA reference} 2180 -415 0 0 0.25 0.25 {}
-T {master: M42 12.5 units, M50 to M55 1 to 32 units, on with trimK high} 2360 80 0 0 0.25 0.25 {}
-T {switches 0.6u} 2360 100 0 0 0.25 0.25 {}
-T {slave: M43 13.5 units, M70 to M75 1 to 32 units, on with trimK low} 4400 80 0 0 0.25 0.25 {}
-T {44.5 units in each at code 32, 53 uA} 4400 100 0 0 0.25 0.25 {}
+T {M41 5u/0.26u: 0.6 uA a unit of 0.15u, 20 uA reference} 2180 -415 0 0 0.25 0.25 {}
+T {master: M42 56.3 units, M50 to M55 1 to 32 units, on with trimK high} 2360 80 0 0 0.25 0.25 {}
+T {switches half their leg's width, 0.6u at least} 2360 100 0 0 0.25 0.25 {}
+T {slave: M43 57.3 units, M70 to M75 1 to 32 units, on with trimK low} 4400 80 0 0 0.25 0.25 {}
+T {88.3 units in each at code 32, 53 uA} 4400 100 0 0 0.25 0.25 {}
 T {tail replica} 3600 240 0 0 0.4 0.4 {}
-T {M44 5.1u as M10, degenerated to straighten the trim} 3600 280 0 0 0.25 0.25 {}
+T {M44 5.1u, M10 is 1.53 times it; degenerated to straighten the trim} 3600 280 0 0 0.25 0.25 {}
 T {R2 841 ohm, C4 97 fF} 3600 300 0 0 0.25 0.25 {}
 T {M46 grounds vregen_m with en low} 3600 320 0 0 0.25 0.25 {}
 T {tail replica} 5640 240 0 0 0.4 0.4 {}
-T {M45 5.1u as M10, degenerated to straighten the trim} 5640 280 0 0 0.25 0.25 {}
+T {M45 5.1u, M10 is 1.53 times it; degenerated to straighten the trim} 5640 280 0 0 0.25 0.25 {}
 T {R3 841 ohm, C5 97 fF} 5640 300 0 0 0.25 0.25 {}
 T {M47 grounds vregen_s with en low} 5640 320 0 0 0.25 0.25 {}

@@ -24,14 +24,14 @@ C {ipin.sym} -2320 -900 0 0 {name=p17 lab=dutyb0}
 C {iopin.sym} -2180 -1040 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -2180 -1020 0 0 {name=p19 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -400 0 0 {name=M2 l=0.13u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -400 0 1 {name=M1 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -400 0 1 {name=M1 l=0.13u w=9.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -440 -430 1 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -200 -430 1 0 {name=l2 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -400 0 1 {name=M3 l=0.13u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -400 0 0 {name=M4 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -400 0 0 {name=M4 l=0.13u w=9.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -430 1 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -430 1 0 {name=l4 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} -60 -480 2 1 {name=C4 model=cap_cmim w=3.67e-6 l=3.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -60 -480 2 1 {name=C4 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 60 -480 2 1 {name=R4 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -60 -510 1 0 {name=l5 lab=ckb}
 C {lab_pin.sym} 60 -510 1 0 {name=l6 lab=pbias}
@@ -44,14 +44,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -460 -200 0 0 {name=M7 l=0.13u w=26u ng=13 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 1 {name=M8 l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -440 -200 2 0 {name=l9 lab=vss}
 C {lab_pin.sym} 440 -200 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -200 0 1 {name=M5 l=0.13u w=3.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -200 0 0 {name=M6 l=0.13u w=3.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -200 0 1 {name=M5 l=0.13u w=5.1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -200 0 0 {name=M6 l=0.13u w=5.1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 -200 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 200 -200 2 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -100 0 0 {name=M10 l=0.13u w=5.1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -100 0 0 {name=M10 l=0.13u w=7.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -70 3 0 {name=l13 lab=vss}
 C {lab_wire.sym} 100 -130 0 0 {name=w2 sig_type=std_logic lab=regen}
-C {sg13g2_pr/cap_cmim.sym} -100 -40 0 0 {name=C2 model=cap_cmim w=7.35e-6 l=7.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -40 0 0 {name=C2 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -240 -40 0 0 {name=R2 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -10 3 0 {name=l14 lab=ckb}
 C {lab_pin.sym} -240 -10 3 0 {name=l15 lab=vregen}
@@ -64,9 +64,9 @@ C {sg13g2_pr/rppd.sym} -240 170 0 0 {name=R1 w=0.5u l=30u model=rppd body=vss sp
 C {lab_pin.sym} -100 200 3 0 {name=l17 lab=ck}
 C {lab_pin.sym} -240 200 3 0 {name=l18 lab=vbias}
 C {lab_wire.sym} -170 110 0 0 {name=w5 sig_type=std_logic lab=gate_track}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -400 0 0 {name=Q3 l=0.13u w=3.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -580 0 0 {name=TNQ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -580 2 1 {name=TPQ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -400 0 0 {name=Q3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -580 0 0 {name=TNQ3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -580 2 1 {name=TPQ3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -460 2 1 {name=UPQ3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -430 1 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 880 -430 3 0 {name=l20 lab=vdd}
@@ -76,9 +76,9 @@ C {lab_pin.sym} 660 -580 2 0 {name=l22 lab=vss}
 C {lab_pin.sym} 840 -580 0 0 {name=l23 lab=dutyb3}
 C {lab_pin.sym} 880 -580 2 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 840 -460 0 0 {name=l25 lab=duty3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -400 0 0 {name=Q2 l=0.13u w=1.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -580 0 0 {name=TNQ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -580 2 1 {name=TPQ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -400 0 0 {name=Q2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -580 0 0 {name=TNQ2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -580 2 1 {name=TPQ2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -460 2 1 {name=UPQ2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -430 1 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1320 -430 3 0 {name=l27 lab=vdd}
@@ -88,9 +88,9 @@ C {lab_pin.sym} 1100 -580 2 0 {name=l29 lab=vss}
 C {lab_pin.sym} 1280 -580 0 0 {name=l30 lab=dutyb2}
 C {lab_pin.sym} 1320 -580 2 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1280 -460 0 0 {name=l32 lab=duty2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -400 0 0 {name=Q1 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -580 0 0 {name=TNQ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -580 2 1 {name=TPQ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -400 0 0 {name=Q1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -580 0 0 {name=TNQ1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -580 2 1 {name=TPQ1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -460 2 1 {name=UPQ1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -430 1 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1760 -430 3 0 {name=l34 lab=vdd}
@@ -100,9 +100,9 @@ C {lab_pin.sym} 1540 -580 2 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1720 -580 0 0 {name=l37 lab=dutyb1}
 C {lab_pin.sym} 1760 -580 2 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 1720 -460 0 0 {name=l39 lab=duty1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=Q0 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -580 0 0 {name=TNQ0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -580 2 1 {name=TPQ0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=Q0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -580 0 0 {name=TNQ0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -580 2 1 {name=TPQ0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -460 2 1 {name=UPQ0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -430 1 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 2200 -430 3 0 {name=l41 lab=vdd}
@@ -112,9 +112,9 @@ C {lab_pin.sym} 1980 -580 2 0 {name=l43 lab=vss}
 C {lab_pin.sym} 2160 -580 0 0 {name=l44 lab=dutyb0}
 C {lab_pin.sym} 2200 -580 2 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 2160 -460 0 0 {name=l46 lab=duty0}
-C {sg13g2_pr/sg13_lv_pmos.sym} -680 -400 0 1 {name=B3 l=0.13u w=3.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -640 -580 0 1 {name=TNB3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -860 -580 2 0 {name=TPB3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -680 -400 0 1 {name=B3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 -580 0 1 {name=TNB3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 -580 2 0 {name=TPB3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -860 -460 2 0 {name=UPB3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -700 -430 1 0 {name=l47 lab=vdd}
 C {lab_pin.sym} -880 -430 3 0 {name=l48 lab=vdd}
@@ -124,9 +124,9 @@ C {lab_pin.sym} -660 -580 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} -840 -580 2 0 {name=l51 lab=duty3}
 C {lab_pin.sym} -880 -580 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} -840 -460 2 0 {name=l53 lab=dutyb3}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1120 -400 0 1 {name=B2 l=0.13u w=1.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1080 -580 0 1 {name=TNB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -580 2 0 {name=TPB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1120 -400 0 1 {name=B2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 -580 0 1 {name=TNB2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -580 2 0 {name=TPB2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -460 2 0 {name=UPB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1140 -430 1 0 {name=l54 lab=vdd}
 C {lab_pin.sym} -1320 -430 3 0 {name=l55 lab=vdd}
@@ -136,9 +136,9 @@ C {lab_pin.sym} -1100 -580 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} -1280 -580 2 0 {name=l58 lab=duty2}
 C {lab_pin.sym} -1320 -580 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} -1280 -460 2 0 {name=l60 lab=dutyb2}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -400 0 1 {name=B1 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1520 -580 0 1 {name=TNB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1740 -580 2 0 {name=TPB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -400 0 1 {name=B1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1520 -580 0 1 {name=TNB1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1740 -580 2 0 {name=TPB1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1740 -460 2 0 {name=UPB1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1580 -430 1 0 {name=l61 lab=vdd}
 C {lab_pin.sym} -1760 -430 3 0 {name=l62 lab=vdd}
@@ -148,9 +148,9 @@ C {lab_pin.sym} -1540 -580 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} -1720 -580 2 0 {name=l65 lab=duty1}
 C {lab_pin.sym} -1760 -580 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} -1720 -460 2 0 {name=l67 lab=dutyb1}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2000 -400 0 1 {name=B0 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1960 -580 0 1 {name=TNB0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2180 -580 2 0 {name=TPB0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2000 -400 0 1 {name=B0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1960 -580 0 1 {name=TNB0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2180 -580 2 0 {name=TPB0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2180 -460 2 0 {name=UPB0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2020 -430 1 0 {name=l68 lab=vdd}
 C {lab_pin.sym} -2200 -430 3 0 {name=l69 lab=vdd}
@@ -160,7 +160,7 @@ C {lab_pin.sym} -1980 -580 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} -2160 -580 2 0 {name=l72 lab=duty0}
 C {lab_pin.sym} -2200 -580 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} -2160 -460 2 0 {name=l74 lab=dutyb0}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2440 -400 0 1 {name=BF l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2440 -400 0 1 {name=BF l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2460 -430 1 0 {name=l75 lab=vdd}
 C {lab_wire.sym} 300 -640 0 0 {name=w14 sig_type=std_logic lab=pckb}
 N -440 -400 -440 -430 {lab=vdd}
@@ -341,29 +341,29 @@ N -60 -640 60 -640 {lab=pckb}
 N 1540 -640 1760 -640 {lab=pckb}
 N 1760 -640 1980 -640 {lab=pckb}
 T {loads} -420 -610 0 0 0.4 0.4 {}
-T {M2, M3 18u: S23 138 to 194 with} -420 -565 0 0 0.25 0.25 {}
-T {the duty legs, 166 at code 8} -420 -545 0 0 0.25 0.25 {}
+T {M2, M3 18u: S23 138 to 185 with} -420 -565 0 0 0.25 0.25 {}
+T {the duty legs, 163 at code 8} -420 -545 0 0 0.25 0.25 {}
 T {holding loads} 220 -610 0 0 0.4 0.4 {}
-T {M1, M4 7.5u: S14 58} 220 -565 0 0 0.25 0.25 {}
-T {C4 21 fF from ckb, R4 15.4 kohm to pbias} 220 -545 0 0 0.25 0.25 {}
+T {M1, M4 9.6u: S14 74, above S10} 220 -565 0 0 0.25 0.25 {}
+T {C4 31 fF from ckb, R4 15.4 kohm to pbias} 220 -545 0 0 0.25 0.25 {}
 T {load-gate coupling} -600 -840 0 0 0.4 0.4 {}
 T {C3 441 fF from ckb, R3 5.98 kohm to pbias} -600 -795 0 0 0.25 0.25 {}
 T {input pair} -900 -170 0 0 0.4 0.4 {}
 T {M7, M8 26u: S78 200} -900 -125 0 0 0.25 0.25 {}
 T {cross pair} -60 -250 0 0 0.4 0.4 {}
-T {M5, M6 3.9u: S56 30,} -60 -210 0 0 0.25 0.25 {}
+T {M5, M6 5.1u: S56 39,} -60 -210 0 0 0.25 0.25 {}
 T {the smallest} -60 -190 0 0 0.25 0.25 {}
 T {regeneration tail} 120 -110 0 0 0.4 0.4 {}
-T {M10 5.1u: S10 39} 120 -70 0 0 0.25 0.25 {}
+T {M10 7.8u: S10 60, 1.53 times its replica} 120 -70 0 0 0.25 0.25 {}
 T {gate from vregen through R2, 15.4 kohm} 120 -50 0 0 0.25 0.25 {}
-T {C2 82 fF from ckb} 120 -30 0 0 0.25 0.25 {}
+T {C2 110 fF from ckb} 120 -30 0 0 0.25 0.25 {}
 T {tracking tail} 120 95 0 0 0.4 0.4 {}
 T {M9 27u: S9 208, the largest} 120 135 0 0 0.25 0.25 {}
 T {C1 204 fF from ck, R1 15.4 kohm to vbias} 120 155 0 0 0.25 0.25 {}
 T {S9 > S78 > S23 > S14 > S10 > S56 at every duty code} -240 250 0 0 0.25 0.25 {}
 T {duty legs on q} 620 -840 0 0 0.4 0.4 {}
-T {Q3 to Q0 3.6u, 1.8u, 0.9u, 0.45u, on when dutyK is high} 620 -795 0 0 0.25 0.25 {}
-T {TNQ, TPQ pass pckb to a leg's gate, UPQ holds it at vdd} 620 -775 0 0 0.25 0.25 {}
+T {Q3 to Q0 3.2u, 1.6u, 0.8u, 0.4u, on when dutyK is high} 620 -795 0 0 0.25 0.25 {}
+T {TNQ, TPQ as wide as their leg pass pckb to its gate, UPQ holds it at vdd} 620 -775 0 0 0.25 0.25 {}
 T {duty legs on qb} -2460 -840 0 0 0.4 0.4 {}
 T {B3 to B0 on when dutyK is low, the unit BF always on} -2460 -795 0 0 0.25 0.25 {}
-T {3.6u on each output at code 8} -2460 -775 0 0 0.25 0.25 {}
+T {3.2u on each output at code 8} -2460 -775 0 0 0.25 0.25 {}
