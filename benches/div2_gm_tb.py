@@ -23,9 +23,8 @@ FIN_FAST = 8.9e9
 STOP = 10e-9
 WIDTH_TOLERANCE = 0.01
 
-# Smallest single-ended swing of the oscillator (V) at each supply, where its swing follows the supply.
-# These are placeholders until the oscillator's own smallest swings are measured.
-OSCILLATOR_SWING = {1.2: 0.430, 1.14: 0.370, 1.26: 0.480}
+# Smallest single-ended swing of the oscillator at each supply, where its swing follows the supply: the tank swing of the vco bench (swing_min_mv, V) at each supply, as in div2_tank.spice
+OSCILLATOR_SWING = {1.2: 0.393, 1.14: 0.290, 1.26: 0.439}
 SWING_TOLERANCE = 0.01
 CALIBRATION_RUNS = 4
 SETTLED_TOLERANCE = 0.01

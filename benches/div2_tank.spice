@@ -17,10 +17,10 @@ vpin_n ckn ck_dut_n 0
 set num_threads=1
 
 * smallest tank swing of the vco bench (its swing_min_mv, here in V) at tt, ss and ff,
-* signoff sim with the divider of commit e782422
-let swing_tt = 0.396
-let swing_ss = 0.294
-let swing_ff = 0.443
+* signoff sim with the resized divider of commit 6c7f418
+let swing_tt = 0.393
+let swing_ss = 0.290
+let swing_ff = 0.439
 
 * The complementary oscillator's swing follows its supply, so the target is keyed on vdd.
 let supply = @vdd[dc]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), the changes that followed were reviewed again (C1 to C5), and the loop that locked at every corner was reviewed once more (R15 to R24). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 12 is the clean-clone ``bash .ci/run`` of commit d038673, CI run 9 that of commit 2eff942, CI run 6 that of commit 833ccbd and CI run 3 that of commit 43326a9; each ended ``SIGNOFF OPEN``. Figures of rows come from CI run 9 where the row says so, and otherwise from the run named beside them.
+The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), the changes that followed were reviewed again (C1 to C5), and the loop that locked at every corner was reviewed once more (R15 to R24). The drawn divide-by-two was reviewed last (R25 to R32). Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 12 is the clean-clone ``bash .ci/run`` of commit d038673, CI run 9 that of commit 2eff942, CI run 6 that of commit 833ccbd and CI run 3 that of commit 43326a9; each ended ``SIGNOFF OPEN``. Figures of rows come from CI run 9 where the row says so, and otherwise from the run named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,43 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - serious
      - The settling run is judged on slips, found from the continuity of the phase error (each reference edge paired with its nearest feedback edge, and successive cycles using successive feedback edges), and the transistor run keeps its count per feedback period.
      - ``tests/test_measure.py`` and ``tests/test_loopcheck.py`` with edge lists in ``tests/cases`` whose error crosses zero in each direction (locked), and with a lost period and an added edge (not locked); the ``lock`` bench prints ``slips``.
+   * - R25
+     - The I/Q trim's legs put 9.6 µm² of long fingers on the AC-coupled regeneration gate and 64 drains on the regeneration node, so the clock's share on M10 fell and the extraction's balanced state never escaped at ss.
+     - serious
+     - The I/Q trim sits in ``div2_bias``: binary PMOS legs of 0.6 µA a unit set the current of a degenerated replica of each latch's regeneration tail, and each latch's R2 takes its gate bias from its own replica. The regeneration gate carries only M10, C2, R2 and its wiring.
+     - Rows ``div2_regeneration``, ``div2_regeneration_speed``, ``div2_range_margin`` and ``div2_balanced_escape`` on the schematic with the drawn cell's wiring targets; ``div2_tb`` prints the trim's range and largest step (``doc/notes/div2.rst``, Resize). ``divider_range`` on the extraction waits for the redraw (pending ``div2:spec:divider_range``).
+   * - R26
+     - The sizing rules had no speed term, so a cell whose outputs carry about 120 fF passed them.
+     - serious
+     - A fourth rule, (g_m,56 − 1/R_on,14)·(T/2)/C_out ≥ 0.5 at 8.9 GHz, with C_out measured at the balanced point with every next stage and the wiring targets.
+     - Row ``div2_regeneration_speed`` from ``div2_gm_tb`` at every corner; met at tt and ff, missed at ss after three recorded attempts (pending ``alcove:spec:div2_regeneration_speed``).
+   * - R27
+     - The floorplan set the wiring: duty legs with series devices on every output, a 603 fF C3 and eight MIMs in outer columns stretched the clock and output lines.
+     - serious
+     - Four single-finger duty legs a side switched at the gate by transmission gates as wide as their legs, C3 441 fF and C2 110 fF, and wiring targets for the redraw: 20 fF on each output, 30 fF on each clock input, 10 fF on the regeneration node, its gate, the tail, the tracking gate and the holding gate, 15 fF on the load gate.
+     - ``cells/div2_wires.spice`` holds the targets, which the loop's schematic carries; the extracted wiring against them waits for the redraw (pending ``div2:lvs``).
+   * - R28
+     - The range, kick and product benches drove the clock through 145 Ω a side, which no tank does and which took about a quarter of the extraction's clock.
+     - serious
+     - A Norton tank: the coil with its centre tap at the common mode, a tuning capacitor retuned from an AC run with the divider attached at every frequency, and a current set at 7.68 GHz for the oscillator bench's smallest swing (``swing_min_mv``) at the corner's supply.
+     - ``div2_range``, ``div2_range_tb``, ``div2_kick_tb``, ``div2_gm_tb`` and ``div2_tb``, which print the clock swing at the pins and the divider's input capacitance.
+   * - R29
+     - The loop ran on wire estimates of 2 to 3 fF, 13 to 20 times below any drawn floorplan, so the oscillator's margin with the drawn clock load was not known.
+     - serious
+     - The schematic carries the wiring targets on every node (``make netlist`` puts each block of ``cells/div2_wires.spice`` into its subcircuit), and the ``vco``, ``model`` and ``lock`` benches run with it.
+     - Oscillator rows, ``lock_every_corner`` and the model's rows in ``signoff run``.
+   * - R30
+     - The sequencer stays in its trim state when lock is lost, so a slip during the I/Q trim keeps codes chosen in an unlocked loop.
+     - minor
+     - A loss of lock during the trim is to relock and restart the pass.
+     - Nothing yet (pending ``trim_relock``).
+   * - R31
+     - When one swap state's search stops at an end stop, the mean code is replaced by that end.
+     - minor
+     - Apply the offset trim before the first search where the raw offset can exceed the range, and keep the mean with the flag.
+     - Nothing yet (pending ``trim_end_stop``).
+   * - R32
+     - The I/Q trim's searches take one decision for each far bit, so one upset moves a half's code by 8, and the duty codes are never tracked after calibration.
+     - serious
+     - Vote on every bit of the search and let the slow loop track the duty codes.
+     - Nothing yet (pending ``trim_vote``).

@@ -198,9 +198,9 @@ def test_tuning_and_drive():
 
 
 def test_oscillator_swing_by_supply():
-    assert div2_gm_tb.oscillator_swing(1.2) == pytest.approx(0.43)
-    assert div2_gm_tb.oscillator_swing(1.14) == pytest.approx(0.37)
-    assert div2_gm_tb.oscillator_swing(1.26) == pytest.approx(0.48)
+    assert div2_gm_tb.oscillator_swing(1.2) == pytest.approx(0.393)
+    assert div2_gm_tb.oscillator_swing(1.14) == pytest.approx(0.290)
+    assert div2_gm_tb.oscillator_swing(1.26) == pytest.approx(0.439)
     with pytest.raises(div2_gm_tb.RegenerationError, match="1.3 V"):
         div2_gm_tb.oscillator_swing(1.3)
 

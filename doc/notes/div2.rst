@@ -125,8 +125,8 @@ Port                            Dir    Function
 ``ip``, ``in``                  out    I, master latch
 ``qp``, ``qn``                  out    Q, slave latch
 ``trim_iq5`` .. ``trim_iq0``    in     I/Q spacing, 32 is the centre
-``trim_duty_i4`` .. ``_i0``     in     duty cycle of I, 16 is the centre
-``trim_duty_q4`` .. ``_q0``     in     duty cycle of Q, 16 is the centre
+``trim_duty_i3`` .. ``_i0``     in     duty cycle of I, 8 is the centre
+``trim_duty_q3`` .. ``_q0``     in     duty cycle of Q, 8 is the centre
 ``ibias``                       in     20 uA from ``bias``
 ``en``                          in     high enables the divider
 ``vdd``, ``vss``                supply
@@ -135,69 +135,109 @@ Port                            Dir    Function
 ============== ================================================================
 Cell           Ports
 ============== ================================================================
-``div2_latch`` d db q qb ck ckb vbias pbias trim5 .. trim0 trim_fix
-               load_q4 .. load_q0 load_qb4 .. load_qb0 vdd vss
-``div2_bias``  ibias en vbias pbias vdd vss
+``div2_latch`` d db q qb ck ckb vbias vregen pbias duty3 .. duty0
+               dutyb3 .. dutyb0 vdd vss
+``div2_bias``  ibias en trim5 .. trim0 trimb5 .. trimb0 vbias pbias
+               vregen_m vregen_s vdd vss
 ============== ================================================================
 
 Trim
 ----
 
-Each latch carries six binary-weighted legs on its regeneration tail, each a
-0.15 um / 1.0 um finger in series with a 0.3 um switch per unit. The master's
-legs follow ``trim_iq`` and the slave's follow its complement. The slave also
-has one fixed unit leg, so both tails hold 32 units at code 32. A higher code
-strengthens the master's regeneration, which delays I and narrows the I-to-Q
-spacing.
+No trim structure loads a clocked or regenerating node.
 
-The tracking loads carry five binary-weighted PMOS legs on each output (unit
-0.15 um, switch 0.3 um). ``trim_duty_i`` switches legs onto ``ip`` and its
-complement onto ``in``, with one fixed unit on ``in``, so both sides hold 16
-units at code 16. A higher code lowers the load on ``ip`` and lengthens the
-time that I spends high. ``trim_duty_q`` works the same way on Q. A duty code
-also moves the I/Q spacing measured at rising edges.
+The I/Q trim sits in ``div2_bias``. A copy of M1 (M40) feeds 20 uA into the
+PMOS diode M41 (5 um / 0.26 um), whose binary legs give 0.6 uA a unit. Each
+latch has a degenerated replica of its regeneration tail (M44 and M45, 5.1 um
+over 841 ohm of rppd, 97 fF to vss) on ``vregen_m`` or ``vregen_s``, and each
+latch's R2 takes its gate bias from its own replica, so M10 carries 1.53 times
+the replica's current plus the clock's share. The master's replica takes a
+fixed 56.3 units and the legs of ``trim_iq``, the slave's a fixed 57.3 units
+and the legs of its complement, so both hold 88.3 units (53 uA) at code 32. A
+higher code strengthens the master's regeneration, which delays I and
+narrows the I-to-Q spacing. Each leg's switch is half its leg's width, so the
+code is monotonic across 31 to 32.
+
+The duty trim has four single-finger PMOS legs on each output of each latch
+(0.4, 0.8, 1.6 and 3.2 um) and a fixed 0.4 um leg on qb. A transmission gate
+as wide as its leg passes ``pckb`` to the leg's gate when the leg is on, and a
+pull-up holds the gate at vdd when it is off, so an off leg adds only its
+drain to the output and an on leg follows the load gate at 8.9 GHz.
+``trim_duty_i`` puts legs on ``ip`` and its complement on ``in``, so both hold
+8.5 units at code 8. A higher code lengthens the time that I spends high.
+``trim_duty_q`` works the same way on Q. The duty codes are four bits with
+centre 8.
 
 Sizing
 ------
 
-Every device has L = 0.13 um except the tail trim legs. S is W/L. A leg and its
-switch count as 1 / (1/S_leg + 1/S_switch), 0.141 a unit on the tail and 0.769
-a unit on the loads.
+Every device has L = 0.13 um except the bias block's mirrors. S is W/L.
 
-====== ======== ============ ==============================================
-Device W (um)   S            Reason
-====== ======== ============ ==============================================
-M9     18       138          largest, tracking tail
-M7, M8 16       123          above S23 with every duty leg on
-M2, M3 12       92 to 117    R_on,23 below 1/(2 pi f0 C_L); 117 with 32 legs
-M1, M4 5.0      38.5         above S10 at code 63; escape against ringing
-M10    2.8      21.5 to 30.5 above S56 at code 0, below S14 at code 63
-M5, M6 2.6      20           smallest
-C1     9.5x9.5  137 fF       clock on M9, tracking gain at 8.9 GHz, 125 C
-C2     11 x 11  183 fF       keeps 0.59 to 0.87 of the clock on M10
-C3     20 x 20  603 fF       0.93 to 0.95 of the clock on the load gates
-C4     3 x 3    14 fF        half the clock on M1/M4
-====== ======== ============ ==============================================
+====== ======== ======== ======= ================================================
+Device Before   Now      S       Reason
+====== ======== ======== ======= ================================================
+M9     18 um    27 um    208     tracking gain at 9.345 GHz at ss with 20 fF of output wiring
+M7, M8 16 um    26 um    200     above S23 with every duty leg on (24 um)
+M2, M3 12 um    18 um    138-185 R_on,23 146 to 204 ohm against a limit of about 400 ohm
+M1, M4 5.0 um   9.6 um   74      above S10
+M10    2.8 um   7.8 um   60      one device, the trim now in its bias; above S56
+M5, M6 2.6 um   5.1 um   39      regeneration at the low clock of ss, smallest
+C1     137 fF   204 fF           share on the larger M9
+C2     183 fF   110 fF           only M10 and its wiring to drive
+C3     603 fF   441 fF           0.85 to 0.88 of the clock on the load gates
+C4     14 fF    31 fF            weaker holding loads while the latch regenerates
+====== ======== ======== ======= ================================================
 
-The order S9 > S78 > S23 > S14 > S10 > S56 of section 3.2 of the same paper
-holds at every code, with f0 = 4.45 GHz, half the highest input frequency.
-``div2_tb`` computes it from the instance sizes and prints ``size_order_ok``.
+The order S9 > S78 > S23 > S14 > S10 > S56 of section 3.2 of the paper holds at
+every duty code. The divider with its bias block draws 3.20 mA at tt, within
+the 3.5 mA that the budget allows it when its range needs it (the loop's other
+blocks draw 24 mW of 36 mW); the current row of the budget is 3.5 mA.
 
-M1/M4 and C4 are set against two limits. Weaker holding loads raise
-g_m,56 R_on,14 and the loop gain of the balanced state, which must escape
-within 4 ns at fast-hot-low; stronger ones restore the high level within the
-56 ps half period at 8.9 GHz and slow-cold, where too weak a load leaves the
-I periods ringing. More clock on M1/M4 helps the second and, by lowering the
-tracking gain, hurts the first. The design notes list the runs that set
-them.
+Resize for the drawn cell's wiring
+----------------------------------
 
-C_L is the 30 fF estimated for the next stage, 5 fF of wire and the input gate
-of the other latch. R_on,23 comes from a spare latch driven by the 0.45 V sine
-through 50 ohm, with both tails off, its load gates biased by a ``div2_bias``
-of its own and both outputs held 0.1 V below vdd. It is the hold voltage
-divided by the mean load current over the tracking half, so it includes
-M1/M4, which conduct hardest in that half. The same probe gives R_on,14 in
-hold over the latching half.
+The first drawing carried about 40 fF of wiring on each output, clock input
+and regeneration node against the 2 to 3 fF that the schematic was sized
+with, and it stopped dividing. The schematic now carries the drawn cell's
+targets on every node (``cells/div2_wires.spice``), and the divider's benches
+take their clock from a Norton tank whose current gives, at 7.68 GHz, the
+oscillator bench's smallest swing at that corner's supply (396, 294 and 443 mV
+at tt, ss and ff). Because the current is held, the clock at 6.27 GHz is only
+about 210 mV at ss.
+
+The cell was first scaled by 1.5 with the trims moved off the clocked nodes.
+It divided from 6.27 to 9.345 GHz at tt and ff, but at ss it failed the low
+side at 225 mV of clock, and the regeneration speed read 0.08 at ss at
+``trim_iq`` 0, where the two-sided trim had taken most of the master's
+regeneration current (``div2_gm_tb``, scratch configuration on commit bd5ec94).
+A stronger regeneration (M10 10.2 um, M5/M6 7.8 um) with a trim that only
+ever adds current read 0.44 at ss but stopped dividing at the all-zero and
+full-scale codes at 8.9 GHz, and so did duty legs of 0.45 and 0.55 um a unit.
+The present cell keeps a moderate regeneration and a two-sided trim of half
+the first one's range. With a 0.3 um transmission gate on every leg the larger
+legs' gates followed ``pckb`` with about 50 ps of lag, which made the duty step
+uneven (0.96% at tt); gates as wide as their legs removed it.
+
+``div2_tb`` on commit 6c7073b's deck, scratch configuration of the present
+sizes:
+
+============================== ====== ====== ======
+Figure                         tt     ss     ff
+============================== ====== ====== ======
+I/Q range (deg)                -4.56  -5.84  -3.05
+                               +4.69  +6.00  +3.12
+Largest I/Q step (deg)         0.17   0.22   0.16
+Duty of I, codes 0 and 15 (%)  47.33  47.83  48.00
+                               52.52  52.03  51.84
+Largest duty step (%)          0.36   0.31   0.30
+Current (mA)                   3.20   2.04   4.11
+============================== ====== ====== ======
+
+The I/Q trim meets its range of at least 4 degrees at ss and its step under
+0.25 degrees. The duty trim's step is under 0.6%, but its range is about
+2.1 to 2.6% against the 3% aimed at (pending ``div2_duty_range``). A duty code
+of I moves the duty of Q as well, so the two duty searches interact; the I/Q
+bench with the logic is to show whether the trim converges.
 
 Regeneration at the balanced point
 ----------------------------------
@@ -225,8 +265,9 @@ to 3.0 times higher, and the bench prints that product too
 Results
 -------
 
-All figures come from the schematic, from one run of each deck with
-``signoff sim`` on commit daad93d. The crossings are slow-cold (``--corner ss
+The figures of this section are of the cell before its resize, from the
+schematic, from one run of each deck with ``signoff sim`` on commit daad93d;
+those of the resized cell are in the section above and in ``signoff run``. The crossings are slow-cold (``--corner ss
 --at temp=-40``) and fast-hot-low (``--corner ff --at temp=125 --at
 vdd=1.14``). ``div2_range_tb`` carries the ``at`` of its two rows, so at the
 plain corners it was run with ``--at temp=27``, ``125`` and ``-40``.
