@@ -12,6 +12,8 @@ import logic_bench  # noqa: E402
 
 ROOT = logic_bench.ROOT
 RESET_TIMEOUT_S = 600
+# the cases that calibrate from reset as the IP does after power-up
+CALIBRATING = ("spot", "relock")
 
 
 def reset_test(work):
@@ -57,6 +59,14 @@ def main():
               f"{result.cpu_s:.1f} CPU s")
 
     print(f"failures = {failures}")
+
+    # trim_end and detector_stuck at the end of each full calibration from reset
+    flags = [value for result in results for name, value in result.figures.items() if name.endswith("_trim_flags")]
+    calibrating = sum(1 for name, _, _ in logic_bench.CASES if name in CALIBRATING)
+    if len(flags) == calibrating:
+        print(f"calibration_trim_flags = {sum(flags):g}")
+    else:
+        print(f"{len(flags)} of {calibrating} full calibrations reported their trim flags", file=sys.stderr)
     if unknown is not None:
         print(f"reset_unknown = {unknown}")
     print(f"cpu_s = {logic_bench.children_cpu() - started:.1f}")

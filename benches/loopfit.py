@@ -188,7 +188,9 @@ def chain_netlist(chain=CHAIN, name="alcove_chain", extra=()):
     kept = [line for line in instances if line.split()[0] in chain]
     nets = {net for line in kept for net in line.split()[1:]}
     wires = [line for line in instances if line.split()[0].startswith("xw_") and line.split()[1] in nets]
-    diodes = [f"xdiode_{name} {name} {name} vss vss sg13_lv_nmos w=2u l=1u" for name in CHAIN_UNUSED_BIAS]
+    fed = {net for line in kept if line.split()[0] != "xbias" for net in line.split()[1:]}
+    diodes = [f"xdiode_{name} {name} {name} vss vss sg13_lv_nmos w=2u l=1u" for name in CHAIN_UNUSED_BIAS
+              if name not in fed]
     body = [header.replace(".subckt alcove ", f".subckt {name} ", 1)] + kept + wires + diodes + list(extra) + [f".ends {name}"]
     return "\n".join(body) + "\n"
 
@@ -199,11 +201,11 @@ def control(stop, probes, step_max=STEP_MAX, start=0.0, options=""):
             f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end"]
 
 
-def common(corner, band):
+def common(corner, band, codes=None):
     """Supply, static codes through 1 kohm, divider release, mixer load and the oscillator's start."""
     vdd = corner.vdd
     lines = ["vsupply vdd 0 {vdd}"]
-    lines += tied(static_codes(band))
+    lines += tied(static_codes(band) | (codes or {}))
     lines += step_source("fb_rst", vdd, RELEASE, rising=False) + step_source("fb_rstb", vdd, RELEASE, rising=True)
     lines += [f"xload_{name} {name} 0 cap_cmim w=10u l=10u" for name in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
 

@@ -116,6 +116,7 @@ task automatic calibrate_at_target(input string label);
                    used_clk / 60.0, ideal, search_result, band, vtune, iq, duty_i, duty_q, value, aperture_hits,
                    monitors_text()));
   figure($sformatf("%s_%s_cold_lock_us", label, corner), used_clk / 60.0);
+  figure($sformatf("%s_%s_trim_flags", label, corner), value[3] + value[4]);
 endtask
 
 task automatic case_spot();
