@@ -72,6 +72,8 @@ meas tran supply avg i(vdd) from=$&start to=$&stop
 meas tran cm avg v(outp) from=$&start to=$&stop
 meas tran inhigh max v(inp) from=$&start to=$&stop
 meas tran inlow min v(inp) from=$&start to=$&stop
+meas tran tail1 avg v(xdut.tail1) from=$&start to=$&stop
+meas tran tail2 avg v(xdut.tail2) from=$&start to=$&stop
 
 let swing_mv = 1000 * (high - low)
 let in_swing_mv = 1000 * (inhigh - inlow)
@@ -80,6 +82,8 @@ let fall_ps = 1e12 * fall
 let delay_ps = 0.5e12 * (delay_up + delay_down)
 let current_ma = -1000 * supply
 let out_cm_mv = 1000 * cm
-print swing_mv in_swing_mv rise_ps fall_ps delay_ps current_ma out_cm_mv
+let tail1_mv = 1000 * tail1
+let tail2_mv = 1000 * tail2
+print swing_mv in_swing_mv rise_ps fall_ps delay_ps current_ma out_cm_mv tail1_mv tail2_mv
 .endc
 .end
