@@ -120,12 +120,12 @@ WAKE_EXTRA = ("xdiode_ibias_c2c ibias_c2c ibias_c2c vss vss sg13_lv_nmos w=1u l=
 # I/Q and duty trim: a run of the divide-by-two with its loads costs about 150 CPU seconds a corner
 # (div2_tb.sp), far beyond this bench's share, so the I/Q slope is taken from that deck's corner table
 # in the divide-by-two notes (schematic, signoff sim on commit daad93d) at trim_iq 0, 32 and 63 in
-# degrees. The four-bit duty legs have no div2_tb figures yet, so the duty step (% a code) is the
-# resized cell's design step until they do.
+# degrees. The duty step (% a code) is that of the duty at the mixer load between codes 0 and 15,
+# the mean of I and Q, from the iq_duty bench at each corner (signoff sim on commit 4bfd514).
 DIVIDER_TABLE = {
-    "tt": {"iq": (6.03, -0.05, -5.96), "duty_step": 0.40},
-    "ss": {"iq": (4.20, -0.03, -4.18), "duty_step": 0.32},
-    "ff": {"iq": (8.10, -0.03, -7.96), "duty_step": 0.42},
+    "tt": {"iq": (6.03, -0.05, -5.96), "duty_step": 0.536},
+    "ss": {"iq": (4.20, -0.03, -4.18), "duty_step": 0.697},
+    "ff": {"iq": (8.10, -0.03, -7.96), "duty_step": 0.297},
 }
 
 
@@ -828,8 +828,8 @@ def measure_all(corner):
     put("iq_step_deg", (high - low) / 63, assumption + ", straight line through trim_iq 0 and 63")
     for side in ("i", "q"):
         put(f"duty_{side}_step_pct", divider["duty_step"],
-            f"assumption, not run here: design step of the resized divide-by-two's four-bit duty legs at {name}, "
-            f"code 8 at 50%, to be replaced by div2_tb figures")
+            f"assumption, not run here: iq_duty at {name} (schematic, commit 4bfd514), duty at the mixer "
+            f"load between codes 0 and 15, code 8 at 50%")
     return params, sources, found, runs.cpu
 
 

@@ -59,9 +59,9 @@ band curve takes 1/f² as linear in the code, since the bank adds equal units, a
 lock band's curve by it. The I/Q and duty steps per code are not run by the bench, because a run of the
 divide-by-two with its loads costs about 150 CPU seconds. The I/Q step is taken from ``div2_tb`` at each
 corner in ``doc/notes/div2.rst`` (commit daad93d). The duty trims are four bits with code 8 at 50%, and
-until ``div2_tb`` has measured the resized divider's four-bit legs the duty step is its design step of
-0.40, 0.32 and 0.42% a code at tt, ss and ff (the table below gives the five-bit legs' steps of CI
-run 12). The bench says beside each where it comes from. The release run takes four phases of the
+the duty step is that of the duty at the mixer load between codes 0 and 15 in the ``iq_duty`` bench,
+0.536, 0.697 and 0.297% a code at tt, ss and ff, the mean of I and Q (the table below gives the
+five-bit legs' steps of CI run 12). The bench says beside each where it comes from. The release run takes four phases of the
 free-running CML divider, so its latency spans less than the 16 phases of
 ``fbdiv_release_tb`` (626 to 951 ps at tt against 455 to 943 ps in CI run 12); the behavioural runs take
 its largest value for the cold start and the relock. The wake-up run ends at 27 ns and needs 20 divided

@@ -60,11 +60,11 @@ TYPED = {
     "iq_at_0_deg": {"tt": 6.08, "ss": 4.22, "ff": 8.26},
     "iq_at_63_deg": {"tt": -6.02, "ss": -4.20, "ff": -8.10},
     # iq_duty, duty of the buffer outputs at the mixer load at each end of the duty trim,
-    # signoff sim at each corner on the circuit of commit 8f5a7ef
-    "duty_i_at_0": {"tt": 50.647, "ss": 50.614, "ff": 50.231},
-    "duty_i_at_15": {"tt": 49.437, "ss": 49.494, "ff": 49.808},
-    "duty_q_at_0": {"tt": 50.600, "ss": 50.505, "ff": 50.214},
-    "duty_q_at_15": {"tt": 49.402, "ss": 49.377, "ff": 49.798},
+    # signoff sim at each corner on commit 4bfd514
+    "duty_i_at_0": {"tt": 45.824, "ss": 44.473, "ff": 47.663},
+    "duty_i_at_15": {"tt": 53.873, "ss": 54.954, "ff": 52.131},
+    "duty_q_at_0": {"tt": 45.896, "ss": 44.968, "ff": 47.659},
+    "duty_q_at_15": {"tt": 53.928, "ss": 55.407, "ff": 52.113},
     # iqdet_tb (doc/notes/iqdet.rst): gains and the decision error left after swap averaging
     "phase_gain_mv": {"tt": 2.73, "ss": 2.02, "ff": 2.96},
     "duty_gain_mv": {"tt": 6.06, "ss": 7.17, "ff": 5.37},

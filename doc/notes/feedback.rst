@@ -57,10 +57,16 @@ input. Close to that jump the first stage decides slowly, and the early edge
 comes up to about 270 ps later than elsewhere on the same side of it
 (slow-cold).
 
-``cml_buf`` has two CML stages. The input is AC-coupled and biased near 0.9 V
-by a rhigh divider, so it takes any input common mode from 0.5 V to 0.9 V
-(both ends simulated at tt with identical results). The first stage (1 mA,
-378 ohm) drives the output stage (3.6 mA mirror ratio, 141 ohm loads).
+``cml_buf`` has two CML stages. Each input reaches the gate of its pair
+through an 8 um by 8 um ``cap_cmim`` (about 100 fF) with a 13 kohm ``rhigh``
+resistor across it. The capacitor carries the 3.84 GHz signal, at about 0.85
+of the divider's swing, and the resistor carries the divider's DC, which
+includes the differential mean that the duty trim moves. The mean arrives
+whole while the signal is scaled down, so the duty at the mixer load moves
+1.6 to 2.2 times as far as the divider's own (``iq_duty``, table below), in
+the same direction. The pair's common mode is the divider's own, about
+0.82 V at every corner. The first stage (1 mA, 378 ohm) drives the output
+stage (3.6 mA mirror ratio, 141 ohm loads).
 
 The resistor values are computed from the geometry as in the bias notes
 (section Resistor values), at the typical corner and 27 °C. The TSPC stages
@@ -73,11 +79,9 @@ cml_latch R1, R2   rppd   1 × 7.2       7.2      1.920         loads
 cml_clkin R5       rppd   1 × 44        44       11.37         clock bias replica
 cml_clkin R3, R4   rhigh  0.5 × 4       8        13.27         clock gate bias
 cml2cmos R1        rhigh  0.5 × 20      40       65.08         inverter feedback
-cml_buf R1         rhigh  0.5 × 5       10       16.51         input bias divider, top
-cml_buf R2         rhigh  0.5 × 15      30       48.89         input bias divider, bottom
-cml_buf R3, R4     rhigh  0.5 × 4       8        13.27         input coupling
-cml_buf R5, R6     rppd   1 × 1.2       1.2      0.378         first stage loads
-cml_buf R7, R8     rppd   4 × 1.9       0.475    0.141         output stage loads
+cml_buf R1, R2     rhigh  0.5 × 4       8        13.27         DC path across the input capacitors
+cml_buf R3, R4     rppd   1 × 1.2       1.2      0.378         first stage loads
+cml_buf R5, R6     rppd   4 × 1.9       0.475    0.141         output stage loads
 =================  =====  ============  =======  ============  ==========================
 
 Results
@@ -85,13 +89,14 @@ Results
 
 All figures come from the schematics. The ``cml_buf`` figures come from one
 run of its deck per corner with ``signoff sim signoff/alcove.toml cml_buf_tb
---corner C``. Each deck takes its bias from the ``bias`` block, whose other
+--corner C`` on commit 4bfd514, and those at the crossings from the commands of
+``doc/crossings.rst``. Each deck takes its bias from the ``bias`` block, whose other
 outputs sink into diodes of the size of their own blocks. The ``cml_buf``
 source is a pulse at the divide-by-two's own I swing and common mode at each
 corner (541 mV at 854 mV, 360 mV at 787 mV, 529 mV at 1004 mV, from an
 earlier div2_tb), chosen by the supply, behind R_on,23 of the divider's loads
 (266, 377 and 179 ohm). A crossing at 1.14 V takes the ss values. Swings are
-single-ended peak-to-peak, edges 20 to 80%.
+single-ended peak-to-peak, edges 20 to 80%, and the tail voltages are averages.
 
 .. list-table:: cml_buf_tb.sp (3.84 GHz, mixer MIM, 10 fF wire and sense load per output)
    :header-rows: 1
@@ -101,37 +106,114 @@ single-ended peak-to-peak, edges 20 to 80%.
      - tt
      - ss
      - ff
+     - ss, -40 °C
      - ff, 125 °C, 1.14 V
    * - in_swing_mv (at the buffer input)
      -
-     - 532
-     - 351
-     - 523
-     - 348
+     - 540
+     - 359
+     - 528
+     - 359
+     - 359
    * - swing_mv
      - 500
-     - 493
-     - 299
-     - 532
-     - 285
+     - 486
+     - 286
+     - 541
+     - 372
+     - 286
    * - rise_ps / fall_ps
      - < 40
-     - 47.6 / 47.0
-     - 52.1 / 51.7
-     - 43.8 / 43.2
-     - 44.2 / 43.6
+     - 48.2 / 48.1
+     - 52.8 / 52.6
+     - 44.2 / 43.8
+     - 53.4 / 53.5
+     - 46.1 / 46.0
    * - delay_ps
      -
-     - 40
-     - 45
-     - 36
-     - 36
+     - 41
+     - 47
+     - 37
+     - 47
+     - 38
    * - current_ma
      - 4.75
-     - 5.22
-     - 4.26
-     - 5.81
-     - 4.90
+     - 5.16
+     - 4.20
+     - 5.80
+     - 4.34
+     - 4.84
+   * - tail1_mv / tail2_mv
+     -
+     - 191 / 269
+     - 114 / 237
+     - 318 / 327
+     - 76 / 195
+     - 185 / 316
+
+With the divider's common mode on its gates the first tail sits at 76 mV at
+slow-cold, where M2 is in triode. The pair still switches the whole current,
+and the output swings 372 mV there.
+
+``iq_duty`` runs the oscillator at the band nearest 7.68 GHz with vtune held on
+it, the divide-by-two, both buffers into their mixer load, the feedback and
+dummy dividers with ``cml2cmos``, and ``iqdet`` on the buffer outputs, clocked
+by ``refdiv`` from the 240 MHz reference through 50 ohm. Each case sets one duty
+code to an end with the other at 8 and selects that output's duty. The duty is
+averaged from 5 ns to the end of the 11.5 ns run, and ``iqdet`` decides on the
+clk edge at 10.2 ns. Figures from ``signoff sim signoff/alcove.toml iq_duty
+--corner tt,ss,ff`` on commit 4bfd514:
+
+.. list-table:: iq_duty (mixer load, other duty code at 8)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, vtune (V)
+     - 6, 0.606
+     - 8, 0.508
+     - 2, 0.635
+   * - duty of I at ``trim_duty_i`` 0 / 15 (%)
+     - 45.82 / 53.87
+     - 44.47 / 54.95
+     - 47.66 / 52.13
+   * - the same at the divider's outputs
+     - 47.55 / 52.36
+     - 47.60 / 52.28
+     - 48.55 / 51.36
+   * - duty of Q at ``trim_duty_q`` 0 / 15 (%)
+     - 45.90 / 53.93
+     - 44.97 / 55.41
+     - 47.66 / 52.11
+   * - the same at the divider's outputs
+     - 47.58 / 52.39
+     - 47.83 / 52.47
+     - 48.54 / 51.34
+   * - duty of Q at ``trim_duty_i`` 0 / 15 (%)
+     - 47.72 / 52.34
+     - 43.52 / 56.74
+     - 49.62 / 50.49
+   * - duty of I at ``trim_duty_q`` 0 / 15 (%)
+     - 52.67 / 48.04
+     - 57.09 / 43.86
+     - 50.58 / 49.69
+   * - ``iqdet`` decision at code 0 / 15, I and Q
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+   * - ``duty_reach_pct`` (row ``iq_duty_reach``, at least 1.5)
+     - 3.87
+     - 4.95
+     - 2.11
+   * - CPU (s)
+     - 372
+     - 354
+     - 385
+
+Each duty code moves the other output's duty too, at ss by more than its
+own. The logic bench's model leaves that out (pending ``div2_duty_range``).
 
 ``cml_div2_tb`` drives the divider with a sine at 3.84 GHz behind R_on,23
 of the divide-by-two's loads (266, 377 and 179 ohm at 1.2, 1.14 and 1.26 V),
@@ -311,8 +393,8 @@ with ff transistors and wcs passives, close to the 55% limit, because the AC
 coupling is still recovering from the reset.
 
 ``cml_buf`` misses its edge target at every corner and its current budget at
-tt and ff. Driven at the divider's own swing, it gives 299 mV at ss and
-285 mV at ff, 125 °C and 1.14 V. The output time constant alone is
+tt and ff. Driven at the divider's own swing, it gives 286 mV at ss and
+at ff, 125 °C and 1.14 V. The output time constant alone is
 close to the limit: 140 ohm with about 184 fF (151.6 fF mixer MIM and
 10.6 fF sense load from an AC run, 17 fF of output pair drain scaled from
 25 fF measured on 48 um, 5 fF of wire) gives 25.8 ps, or 36 ps from 20 to
@@ -350,6 +432,25 @@ Release bench with the counter's buffer reversed
    the band counter had its output on ``fb`` and its input open, and at ss
    it held ``fb`` at 0.68 V through the reset. The buffer now takes ``fb`` on
    its input, and the figures above come from the corrected deck.
+
+Duty trim against the detector
+   With each input AC-coupled to a 0.9 V bias divider, the duty at the mixer
+   load moved against the duty code, from 50.65% at ``trim_duty_i`` 0 to
+   49.44% at 15 at tt while the divider's own duty went from 47.5 to 52.4%
+   (``iq_duty`` at tt, ss and ff on commit 893d2de). The coupling removed the
+   differential mean that carries the divider's duty and left a residue of
+   the opposite sign, so ``iqdet`` decided the wrong way at both ends and
+   every full calibration of the logic bench ended with ``trim_end``. The
+   bias divider was removed and a resistor across each capacitor now carries
+   the divider's DC. Direct coupling of the pair (8 um) reached 3.3 and 1.8%
+   from 50% at tt and ff against 4.0 and 2.2% now, and loaded the divider
+   with 1.7 fF more at ss (``div2_gm_tb``, scratch configurations). With
+   either input ``div2_range`` at ss reads 0% where it read 5%: the
+   divide-by-two divides at 9.345 GHz with all codes at 0, but the
+   alternating period that the end duty codes excite at start-up is still
+   above 1% at 3 ns. The AC-coupled buffer passed by where its start fell,
+   because the same check on it failed at 8.9, 9.05 and 9.2 GHz in longer
+   copies of the deck (pending ``div2_range_margin``).
 
 cml_buf bench measurements
    The first run of ``cml_buf_tb.sp`` at tt produced no figures. ``.param``

@@ -79,7 +79,8 @@ release latency after fb_rstb, least (ps)         146          301          27  
 early edge after fb_rstb (ps)                     339 to 616   480 to 766   248 to 512   ``fbdiv_release_tb`` on c84ee06
 kit flip-flop, ref edge to fb_rstb (ps)           247          346          174          ``fbdiv_release_tb`` on c84ee06
 I/Q error at trim_iq 0, 63 (degrees)              +6.08, -6.02 +4.22, -4.20 +8.26, -8.10 ``div2_tb``, signoff sim
-duty of I and Q at trim_duty 0, 15 (%)            46.80, 52.80 47.44, 52.24 46.64, 52.94 design step of the resized divider, not a run
+duty of I at trim_duty_i 0, 15 (%)                45.82, 53.87 44.47, 54.95 47.66, 52.13 ``iq_duty``, at the mixer load
+duty of Q at trim_duty_q 0, 15 (%)                45.90, 53.93 44.97, 55.41 47.66, 52.11 ``iq_duty``, at the mixer load
 detector gain, phase (mV/degree), duty (mV/%)     2.73, 6.06   2.02, 7.17   2.96, 5.37   ``iqdet_tb``
 detector decision error after swap (degrees)      0.074        0.164        0.032        ``iqdet_tb``
 ================================================  ===========  ===========  ===========  ==========================================
@@ -117,9 +118,10 @@ estimate of the ``iqdet`` notes). A decision taken within 10 ns of a change of a
 figures are not from a run: the offset step is 0.3 of the trim_iq step (the offset trim is not
 designed yet), and each code of trim_duty_q less trim_duty_i moves the I/Q error by 0.02 degree.
 
-The duty trims are four bits with code 8 at 50%. Until ``div2_tb`` has measured the resized divider's
-four-bit duty legs, the duty of I and Q follows its design step of 0.40, 0.32 and 0.42% a code at tt,
-ss and ff, so code 0 is 50% less eight steps and code 15 is 50% plus seven.
+The duty trims are four bits with code 8 at 50%. The duty of I and Q is a line in its own code through
+the duty that ``iq_duty`` measures at the mixer load at codes 0 and 15, where ``iqdet`` senses it (the
+other code at 8). The bench also shows each code moving the other output's duty (at ss, ``trim_duty_i``
+0 and 15 put Q at 43.5 and 56.7%), which the model leaves out (pending ``div2_duty_range``).
 
 Not modelled: the oscillator's drift after its start and its current through vtune, any static
 error of the preset follower, the detector's dead zone and pump mismatch, and the oscillator's
@@ -233,15 +235,13 @@ vtune at 0.561 and 0.526 V. The glide kept lock at every refdiv delay with no fl
 vtune leaves the window for longer than the sequencer's four-clk filter while the loop pulls the
 phase back, so the band will move at the next wake-up.
 
-With the four-bit duty codes, ``signoff sim signoff/alcove.toml logic`` on the working tree of
-2026-12-22 (duty figures from the design step above) again gave ``failures`` = 0 and ``reset_unknown`` = 0
-in 267 checks. The ``cold``, ``decision`` and ``centre`` figures and the relock's lock after ``vco_en``
-are those of the table. The full calibration takes 20.4 µs, because each duty search decides one bit
-fewer. After calibration the I/Q error was +0.11, -0.08 and +0.19 degrees at tt, ss and ff, with the duty
-of I at 50.00% and of Q at 49.60, 49.68 and 49.58%. The relock's first phase error was +0.89 and +1.28 ns,
-it came within 2 ps after 1.10 and 1.38 µs, and the slip was reported after 34 and 54 reference periods.
-The slow case reached -0.003 degree with 50.00 and 49.90% duty after calibration, and +0.08 degree after
-the drift.
+With the duty of I and Q at the mixer load from ``iq_duty``, ``signoff sim signoff/alcove.toml logic``
+on commit 4bfd514 gave ``failures`` = 0, ``reset_unknown`` = 0 and ``calibration_trim_flags`` = 0 in
+267 checks. The ``cold``, ``decision`` and ``centre`` figures are those of the table. After calibration
+the I/Q error was +0.13, -0.08 and +0.19 degrees at tt, ss and ff, with the duty of I at 49.58, 50.06
+and 50.05% and of Q at 49.64, 49.84 and 49.74%, and no flag. The relock's first phase error was +0.89
+and +1.28 ns and lock followed 1.19 µs after ``vco_en``. The slow case reached -0.02 degree with 49.71
+and 49.82% duty after calibration, and +0.06 degree after the drift.
 
 The full calibration takes 20.4 µs at every corner in the model, set by the logic's waits and
 448-cycle search windows, against the 6 µs of cold lock in the plan's budget and the 10 µs stretch

@@ -1,6 +1,6 @@
 # Alcove-IQ
 
-Alcove-IQ is a 3.84 GHz quadrature LO clock IP for the mixers of a wideband radio transceiver, on IHP SG13G2 at 1.2 V ±5% from -40 to 125 °C. A 240 MHz reference drives an integer-N charge-pump loop whose complementary LC oscillator runs at 7.68 GHz. A dynamic-load divide-by-two makes the four phases at 3.84 GHz, and two CML buffers drive them into the mixer load. Feedback is taken from I through a CML divide-by-two, a CML-to-CMOS buffer and three TSPC stages (÷32 in all), and Q carries a matched dummy CML divider. An I/Q detector at the mixer load lets the logic trim I/Q spacing and duty cycle through binary-weighted legs in the divider.
+Alcove-IQ is a 3.84 GHz quadrature LO clock IP for the mixers of a wideband radio transceiver, on IHP SG13G2 at 1.2 V ±5% from -40 to 125 °C. A 240 MHz reference drives an integer-N charge-pump loop whose complementary LC oscillator runs at 7.68 GHz. A dynamic-load divide-by-two makes the four phases at 3.84 GHz, and two CML buffers drive them into the mixer load. Feedback is taken from I through a CML divide-by-two, a CML-to-CMOS buffer and three TSPC stages (÷32 in all), and Q carries a matched dummy CML divider. An I/Q detector at the mixer load lets the logic trim I/Q spacing and duty cycle through binary-weighted legs in the divider. The buffers take the divider's DC through a resistor across each coupling capacitor, so the duty that the legs set reaches the mixer load and moves there in the sense that the logic assumes.
 
 ```
  ref 240M ──► pfd ──up/dn──► cp ──► lpf ──vtune──► vco 7.68G ──► div2 ──I──► cml_buf ──► mixer I ──┐
@@ -60,8 +60,13 @@ From the same run. The rows of the model come from the behavioural loop.
 | `model_fail_bound`: the flag rises within the 1118 `clk` periods of `ctrl`'s counts | 1 | 1 (1109) | 1 (1109) | 1 (1109) | `model` bench |
 | `model_fail_halt`: `ctrl` then reaches HALT and stays there (CI run 14) | 1 | 1 | 1 | 1 | `model` bench |
 | `model_centring_ss`, `_window_ss`, `_locked_ss`, `_flag_ss`: lock point a full band step above the band's centre at ss, centred by vtmon | band toward vmid, vtune within ±0.15 V, LOCKED, no flag | | 12 to 11, -1.5 mV, LOCKED, no flag | | `model` bench |
+| `iq_duty_reach`: duty at the mixer load at duty codes 0 and 15, least distance from 50% on its own side (%), signoff sim on commit 4bfd514 | at least 1.5 | 3.87 | 4.95 | 2.11 | `iq_duty` |
+| `iq_duty_decisions`: `iqdet` duty decisions at codes 0 and 15 that `ctrl` would read the wrong way, the same run | 0 | 0 | 0 | 0 | `iq_duty` |
+| `logic_calibration_flags`: `trim_end` or `detector_stuck` after the full calibrations from reset (spot at ff, relock at tt and ss), signoff sim on commit 4bfd514 | 0 | 0 | | | `logic` bench, model |
+| `div2_range_margin`: margin of the loop's divider beyond 8.9 and 6.6 GHz at the end and centre codes (%), signoff sim on commit 4bfd514 | at least 5 | 5 | 0 | 5 | `div2_range` |
+| `div2_regeneration_speed`: (g_m,56 - 1/R_on,14)(T/2)/C_out at 8.9 GHz, worst of trim_iq 0, 32 and 63 (scratch runs of commit 4bfd514's circuit) | at least 0.5 | 0.55 | 0.25 | 0.76 | `div2_gm_tb` |
 
-Every row of the project's own is met, but three figures behind them miss the plan and stand in `signoff/pending`. The divide-by-two divides 9 to 14 ns after the tank has reached 90% of its swing (`div2_wakeup_delay`), where the plan asks for a few ns. In one release of 16 at slow-cold the feedback divider's first stage resolved late and the latency was 1674 ps, one input period more than the others (`release_slow_cold_late`, outside CI). The divide-by-two draws 2.18 mA at tt against its 2.0 mA share (`div2_current`).
+Two rows of the project's own are missed at ss and stand in `signoff/pending` with their attempts: `div2_range_margin`, where the divider at the all-zero codes still carries an alternating period from its start at 3 ns, and `div2_regeneration_speed`, whose shortfall is the cause of that slow decay. Three figures behind the met rows miss the plan and stand in `signoff/pending` too. The divide-by-two divides 9 to 14 ns after the tank has reached 90% of its swing (`div2_wakeup_delay`), where the plan asks for a few ns. In one release of 16 at slow-cold the feedback divider's first stage resolved late and the latency was 1674 ps, one input period more than the others (`release_slow_cold_late`, outside CI). The divide-by-two draws 2.18 mA at tt against its 2.0 mA share (`div2_current`).
 
 ### Drawn divide-by-two
 
@@ -105,7 +110,7 @@ The `logic` bench closes every loop of `ctrl` around a behavioural model of the 
 | full calibration from reset, with the I/Q trim (µs) | 20.6 | 20.6 | 20.6 |
 | relock after `standby`: lock after `vco_en` (µs), first phase error (ns) | 1.19, 0.83 | 1.19, 1.09 | |
 
-A lock point a full band step from the band's centre at ss is centred in one step (vtune 0.561 and 0.526 V). With a 3° detector offset the slow loop holds the I/Q error at 0.04° after calibration and at -0.08° after a 2° drift, with the duty at 50.03 and 49.95%. The static phase error glides over ±1.85 ns at three `refdiv` delays with no false loss of lock. A full calibration takes 20.6 µs against the plan's 6 µs, because of the long search windows (`cold_lock_budget` in `signoff/pending`); the stretch row `cold_lock_time` is the model's to judge. The bench took 73 CPU seconds.
+A lock point a full band step from the band's centre at ss is centred in one step (vtune 0.561 and 0.526 V). With a 3° detector offset the slow loop holds the I/Q error at -0.02° after calibration and at 0.06° after a 2° drift, with the duty at 49.71 and 49.82% (`signoff sim` of the `logic` bench on commit 4bfd514, with the duty at the mixer load from `iq_duty`). The static phase error glides over ±1.85 ns at three `refdiv` delays with no false loss of lock. A full calibration takes 20.6 µs against the plan's 6 µs, because of the long search windows (`cold_lock_budget` in `signoff/pending`); the stretch row `cold_lock_time` is the model's to judge. The bench took 73 CPU seconds.
 
 ### Loop model
 
@@ -186,8 +191,8 @@ One `signoff sim signoff/alcove.toml DECK --corner C` run of each deck, on the s
 | `vco_tb` | swing at 90% after `vco_en` (ns) | | 4.64 | 6.15 | 3.72 |
 | `div2_tb` | I/Q trim range (degrees), with the `bias` block | | ±6.0 | ±4.2 | ±8.0 |
 | `div2_tb` | current (mA), with the `bias` block | under 2.0 at tt | 2.18 | 1.66 | 2.59 |
-| `cml_buf` | single-ended swing (mV) | 500 | 493 | 299 | 532 |
-| `cml_buf` | 20 to 80% edges (ps) | under 40 | 47.6 | 52.1 | 43.8 |
+| `cml_buf` | single-ended swing (mV), commit 4bfd514 | 500 | 486 | 286 | 541 |
+| `cml_buf` | 20 to 80% edges (ps), commit 4bfd514 | under 40 | 48.2 | 52.8 | 44.2 |
 | `cml_div2` | current (mA), CI run 9 | 1.2 | 0.69 | 0.56 | 0.75 |
 | `cml2cmos` | smallest input swing for a rail-to-rail output (mV) | | 100 | 100 | 100 |
 | `cml2cmos` | duty (%) | 45 to 55 | 50.4 | 50.2 | 50.1 |
