@@ -233,6 +233,16 @@ Largest duty step (%)          0.36   0.31   0.30
 Current (mA)                   3.20   2.04   4.11
 ============================== ====== ====== ======
 
+These figures were run with the clock at the smallest swing of the tuning
+table. At the swing of the band nearest 7.68 GHz in the same tuning runs
+(455, 385 and 494 mV) the range is smaller, most of all at ff, where it is a
+fraction of the figures above: -3.17 to +3.25, -4.17 to +4.28 and -1.18 to
++1.21 degrees at tt, ss and ff (``div2_tb`` copies with that tank swing, on
+commit 6721832, whose divider is this one and whose buffers pass the
+divider's DC; the same deck at the smallest swing gave -4.60 to +4.73, -5.91
+to +6.08 and -2.99 to +3.06 degrees there). The ``iq`` bench, with the
+oscillator itself, gives the figure that counts.
+
 The I/Q trim meets its range of at least 4 degrees at ss and its step under
 0.25 degrees. The duty trim's step is under 0.6%, but its range is about
 2.1 to 2.6% against the 3% aimed at (pending ``div2_duty_range``). A duty code

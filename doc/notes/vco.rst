@@ -161,35 +161,39 @@ Results
 
 All figures come from the schematic (pre-layout, kit models, no extracted parasitics).
 
-Sign-off bench, ``signoff sim signoff/alcove.toml vco --corner tt`` (and ``--corner ss``,
-``--corner ff``), with the bias block and the divider's real load, two points per band:
+Sign-off bench in CI run 16 of the README (the ``signoff run`` of the clean clone of commit 6721832,
+with the resized divide-by-two and its wiring targets as the tank's load), with the bias block and the
+divider's real load, two points per band:
 
 =========================  ======================  =======  =======  =======
 Figure                     Target                  tt       ss       ff
 =========================  ======================  =======  =======  =======
-margin_low_pct             at least 2              12.02    11.88    12.61
-margin_high_pct            at least 2              7.64     10.77    4.27
-band_overlap_pct           at least 30             69.0     64.1     74.1
-kvco_mid_mhz_per_v         300                     299.3    331.7    297.9
-kvco_avg_ratio             at least 0.7            0.938    0.936    0.906
-band_step_pct              0.59 at tt              0.582    0.669    0.500
-band_width_steps           at least 2.3            3.19     2.82     3.75
-f_min_ghz                                          6.757    6.768    6.712
-f_max_ghz                                          8.267    8.507    8.008
-current_ma                 3.5 at tt               3.60     2.91     4.17
-reference_band                                     10       12       5
+margin_low_pct             at least 2              13.72    13.93    13.99
+margin_high_pct            at least 2              4.85     7.28     2.15
+band_overlap_pct           at least 30             69.1     63.7     73.9
+kvco_mid_mhz_per_v         300                     311.1    342.3    309.6
+kvco_avg_ratio             at least 0.7            0.910    0.899    0.869
+band_step_pct              0.59 at tt              0.562    0.644    0.487
+band_width_steps           at least 2.3            3.21     2.84     3.76
+f_min_ghz                                          6.626    6.610    6.605
+f_max_ghz                                          8.053    8.239    7.845
+current_ma                 3.5 at tt               3.61     2.91     4.20
+reference_band                                     6        8        2
 reference_monotonic        1                       1        1        1
-vtune_current_ua           small against 0.3       0.91     1.23     0.50
-vtune_current_max_ua       small against 0.3       3.70     2.52     4.83
-vtune_cap_up_ff                                    323      296      324
-vtune_cap_down_ff                                  290      267      335
-varactor_peak_gc_v         at most 1.65            1.171    1.099    1.214
-varactor_peak_gb_v         at most 1.65            1.520    1.441    1.590
-CPU time (min)             about 8                 10.0     10.2     9.9
+vtune_current_ua           small against 0.3       0.83     1.23     0.47
+vtune_current_max_ua       small against 0.3       3.68     2.49     5.16
+vtune_cap_up_ff                                    308      308      336
+vtune_cap_down_ff                                  287      270      328
+varactor_peak_gc_v         at most 1.65            1.163    1.089    1.207
+varactor_peak_gb_v         at most 1.65            1.513    1.432    1.583
+swing_min_mv                                       393      290      439
+run time (min)             about 8                 17.4     17.0     17.4
 =========================  ======================  =======  =======  =======
 
-The three rows hold at every corner. The CPU times are from runs made while the machine's load average
-was about 7 on its 8 cores, and the bench misses its aim of about 8 minutes. The first round's sign-off
+The three rows hold at every corner. With the resized divider's larger clock devices and 30 fF of clock
+wiring on the tank, the margin above 7.68 GHz at ff is 2.15% against its limit of 2%. Before that resize
+(CI run 12) the margins were 12.24, 12.24 and 12.71% below and 7.46, 10.47 and 4.28% above. The run times
+are those of CI run 16, in which other runs shared the machine (README, CPU time). The first round's sign-off
 figures (three points a band, 2 ns points, a 32 ns held run, before the second round's changes to the
 tail, the bank and the varactor bias) were margins of 12.07, 11.88 and 12.47 % below and 7.17, 10.29 and
 4.14 % above, and overlaps of 72.0, 66.8 and 76.8 % at tt, ss and ff, in 17.7, 17.6 and 19.4 CPU minutes.
