@@ -25,6 +25,7 @@ EXTRA = ("rfb_open fb vss 1meg",)
 CENTRE = 8
 CASES = (("i", 0), ("i", 15), ("q", 0), ("q", 15))
 SELECT = {"i": "01", "q": "10"}
+OTHER = {"i": "q", "q": "i"}
 
 # The reference comes from 50 ohm with 50 ps edges and first rises at REF_FIRST, where refdiv's clk
 # rises and iqdet decides. The divider divides within 2 ns of the start and iqdet's averaging settles
@@ -49,9 +50,8 @@ def chain_file(corner):
 
 
 def deck(corner, band, vtune, output, code):
-    other = "q" if output == "i" else "i"
     codes = loopfit.pins(f"trim_duty_{output}", format(code, "04b"))
-    codes |= loopfit.pins(f"trim_duty_{other}", format(CENTRE, "04b"))
+    codes |= loopfit.pins(f"trim_duty_{OTHER[output]}", format(CENTRE, "04b"))
     codes |= loopfit.pins("sel", SELECT[output])
     vdd = corner.vdd
     period = loopfit.PERIOD
@@ -98,10 +98,9 @@ def main():
         folder = corner.folder / label
         run(deck(corner, band, vtune, output, code), folder, "duty")
         table = waveform.read_table(folder / "wave.txt")
-        positive, negative = (f"v(lo_{output}p)", f"v(lo_{output}n)")
-        duty[output, code] = duty_pct(table, positive, negative)
+        duty[output, code] = duty_pct(table, f"v(lo_{output}p)", f"v(lo_{output}n)")
         divided = duty_pct(table, f"v(xdut.{output}p)", f"v(xdut.{output}n)")
-        other = "q" if output == "i" else "i"
+        other = OTHER[output]
         centred = duty_pct(table, f"v(lo_{other}p)", f"v(lo_{other}n)")
         decided = decisions(table, corner.vdd)
         # a higher duty code must raise the duty, so the low end reads below 50% and the high end above
