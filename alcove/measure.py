@@ -170,3 +170,29 @@ def lock_report(ref_edges, fb_edges, out_edges=None, ratio=32, cycles=20, band=2
         "slips": slips,
         "miscounts": miscounts,
     }
+
+
+def quadrature_error(time, i_value, q_value, start=0.0) -> float:
+    """Lag of Q's fundamental behind I's, less 90 degrees, over whole periods of I from start.
+
+    Both waveforms are differential (centred on zero). The fundamental is I's own frequency,
+    from its rising zero crossings; each is projected onto cos and sin over the same whole
+    periods, so the result is the phase of the fundamentals and not of single edges.
+    """
+    time, i_value = _waveform(time, i_value)
+    _, q_value = _waveform(time, q_value)
+    rises = _rising_after(time, i_value, 0.0, start)
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    if inside.sum() < 8 * (rises.size - 1):
+        raise MeasureError("fewer than eight samples a period between the first and last rise of I")
+    t = time[inside]
+    omega = 2 * numpy.pi * (rises.size - 1) / (rises[-1] - rises[0])
+    cos, sin = numpy.cos(omega * t), numpy.sin(omega * t)
+    i_phasor = numpy.trapezoid(i_value[inside] * cos, t) - 1j * numpy.trapezoid(i_value[inside] * sin, t)
+    q_phasor = numpy.trapezoid(q_value[inside] * cos, t) - 1j * numpy.trapezoid(q_value[inside] * sin, t)
+    if abs(i_phasor) == 0 or abs(q_phasor) == 0:
+        raise MeasureError("no fundamental in I or Q")
+    lag = numpy.degrees(numpy.angle(i_phasor / q_phasor))
+    if not 0 < lag < 180:
+        raise MeasureError(f"Q lags I by {lag:.1f} degrees, not by 0 to 180")
+    return float(lag - 90.0)
