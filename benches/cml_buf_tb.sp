@@ -42,7 +42,10 @@ rsn srcn inn {rsource}
 xw_inp inp vss cparasitic C=5f
 xw_inn inn vss cparasitic C=5f
 
-xdut inp inn outp outn ibias vdd vss cml_buf
+* duty code at its centre, 8
+rduty_high vdd duty_high 1k
+rduty_low vss duty_low 1k
+xdut inp inn outp outn duty_high duty_low duty_low duty_low ibias vdd vss cml_buf
 
 * mixer input, 10 um x 10 um MIM (about 150 fF), its wire, and one iqdet sense buffer per output (about 10 fF)
 xmixp outp vss cap_cmim w=10u l=10u

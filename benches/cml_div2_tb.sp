@@ -50,7 +50,9 @@ rsp srcp ckp {rsource}
 rsn srcn ckn {rsource}
 xw_ckp ckp vss cparasitic C=5f
 xw_ckn ckn vss cparasitic C=5f
-xbufi ckp ckn lo_ip lo_in ibias_bufi vddload vss cml_buf
+rduty_high vddload duty_high 1k
+rduty_low vss duty_low 1k
+xbufi ckp ckn lo_ip lo_in duty_high duty_low duty_low duty_low ibias_bufi vddload vss cml_buf
 xmixp lo_ip vss cap_cmim w=10u l=10u
 xmixn lo_in vss cap_cmim w=10u l=10u
 

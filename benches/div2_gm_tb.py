@@ -87,8 +87,7 @@ rhigh high code_high 1k
 rlow vss code_low 1k
 
 xdut ckp ckn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ code_high code_low code_low code_low
-+ code_high code_low code_low code_low ibias_div2 en vdd vss div2
++ ibias_div2 en vdd vss div2
 xw_ip ip vss cparasitic C=5f
 xw_in in vss cparasitic C=5f
 xw_qp qp vss cparasitic C=5f
@@ -102,8 +101,8 @@ vtie_i ip in dc 0 ac {ac_master}
 vtie_q qp qn dc 0 ac {ac_slave}
 
 * the loads of div2_kick_tb
-xbufi ip in lo_ip lo_in ibias_bufi vdd vss cml_buf
-xbufq qp qn lo_qp lo_qn ibias_bufq vdd vss cml_buf
+xbufi ip in lo_ip lo_in code_high code_low code_low code_low ibias_bufi vdd vss cml_buf
+xbufq qp qn lo_qp lo_qn code_high code_low code_low code_low ibias_bufq vdd vss cml_buf
 xmix_ip lo_ip vss cap_cmim w=10u l=10u
 xmix_in lo_in vss cap_cmim w=10u l=10u
 xmix_qp lo_qp vss cap_cmim w=10u l=10u

@@ -80,8 +80,7 @@ rt_q1 s_q1 trim_duty_q1 1k
 rt_q0 s_q0 trim_duty_q0 1k
 
 xdut ck_dut_p ck_dut_n ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
-+ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 en vdd_dut vss div2
++ ibias_div2 en vdd_dut vss div2
 xw_ip ip vss cparasitic C=5f
 xw_in in vss cparasitic C=5f
 xw_qp qp vss cparasitic C=5f
@@ -94,8 +93,8 @@ inoise_i ip in dc 0 trrandom(2 20p 0 1.4u 0)
 inoise_q qp qn dc 0 trrandom(2 20p 0 1.4u 0)
 
 * mixer-load buffers, 150 fF of mixer and 10 fF of wire per output
-xbufi ip in lo_ip lo_in ibias_bufi vdd vss cml_buf
-xbufq qp qn lo_qp lo_qn ibias_bufq vdd vss cml_buf
+xbufi ip in lo_ip lo_in trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0 ibias_bufi vdd vss cml_buf
+xbufq qp qn lo_qp lo_qn trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_bufq vdd vss cml_buf
 xmix_ip lo_ip vss cap_cmim w=10u l=10u
 xmix_in lo_in vss cap_cmim w=10u l=10u
 xmix_qp lo_qp vss cap_cmim w=10u l=10u

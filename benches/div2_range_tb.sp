@@ -49,16 +49,15 @@ rhigh high code_high 1k
 rlow vss code_low 1k
 
 xdut ck_dut_p ck_dut_n ip in qp qn code_high code_low code_low code_low code_low code_low
-+ code_high code_low code_low code_low
-+ code_high code_low code_low code_low ibias_div2 en vdd_dut vss div2
++ ibias_div2 en vdd_dut vss div2
 xw_ip ip vss cparasitic C=5f
 xw_in in vss cparasitic C=5f
 xw_qp qp vss cparasitic C=5f
 xw_qn qn vss cparasitic C=5f
 
 * mixer-load buffers, 150 fF of mixer and 10 fF of wire per output
-xbufi ip in lo_ip lo_in ibias_bufi vdd vss cml_buf
-xbufq qp qn lo_qp lo_qn ibias_bufq vdd vss cml_buf
+xbufi ip in lo_ip lo_in code_high code_low code_low code_low ibias_bufi vdd vss cml_buf
+xbufq qp qn lo_qp lo_qn code_high code_low code_low code_low ibias_bufq vdd vss cml_buf
 xmix_ip lo_ip vss cap_cmim w=10u l=10u
 xmix_in lo_in vss cap_cmim w=10u l=10u
 xmix_qp lo_qp vss cap_cmim w=10u l=10u

@@ -1,4 +1,4 @@
-div2 testbench: 7.68 GHz tank drive, trim ranges and steps, duty, current and sizing checks
+div2 testbench: 7.68 GHz tank drive, I/Q trim range and steps, duty, current and sizing checks
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -15,8 +15,6 @@ div2 testbench: 7.68 GHz tank drive, trim ranges and steps, duty, current and si
 .param fin=7.68e9
 .param vcm=0.70
 .param code_iq=32
-.param code_i=8
-.param code_q=8
 .param en_on=1
 .options method=trap
 
@@ -55,32 +53,18 @@ vt_iq3 s_iq3 0 {vdd*(floor(code_iq/8)%2)}
 vt_iq2 s_iq2 0 {vdd*(floor(code_iq/4)%2)}
 vt_iq1 s_iq1 0 {vdd*(floor(code_iq/2)%2)}
 vt_iq0 s_iq0 0 {vdd*(code_iq%2)}
-vt_i3 s_i3 0 {vdd*(floor(code_i/8)%2)}
-vt_i2 s_i2 0 {vdd*(floor(code_i/4)%2)}
-vt_i1 s_i1 0 {vdd*(floor(code_i/2)%2)}
-vt_i0 s_i0 0 {vdd*(code_i%2)}
-vt_q3 s_q3 0 {vdd*(floor(code_q/8)%2)}
-vt_q2 s_q2 0 {vdd*(floor(code_q/4)%2)}
-vt_q1 s_q1 0 {vdd*(floor(code_q/2)%2)}
-vt_q0 s_q0 0 {vdd*(code_q%2)}
 rt_iq5 s_iq5 trim_iq5 1k
 rt_iq4 s_iq4 trim_iq4 1k
 rt_iq3 s_iq3 trim_iq3 1k
 rt_iq2 s_iq2 trim_iq2 1k
 rt_iq1 s_iq1 trim_iq1 1k
 rt_iq0 s_iq0 trim_iq0 1k
-rt_i3 s_i3 trim_duty_i3 1k
-rt_i2 s_i2 trim_duty_i2 1k
-rt_i1 s_i1 trim_duty_i1 1k
-rt_i0 s_i0 trim_duty_i0 1k
-rt_q3 s_q3 trim_duty_q3 1k
-rt_q2 s_q2 trim_duty_q2 1k
-rt_q1 s_q1 trim_duty_q1 1k
-rt_q0 s_q0 trim_duty_q0 1k
+* buffers' duty codes at their centre, 8
+rduty_high vdd duty_high 1k
+rduty_low vss duty_low 1k
 
 xdut ck_dut_p ck_dut_n ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
-+ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 en vdd_dut vss div2
++ ibias_div2 en vdd_dut vss div2
 
 * The sources between I and its loads carry no current in the transient. In the
 * load run they apply a differential test voltage, which gives C_L.
@@ -92,8 +76,8 @@ xw_qp qp vss cparasitic C=5f
 xw_qn qn vss cparasitic C=5f
 
 * mixer-load buffers, 150 fF of mixer and 10 fF of wire per output
-xbufi ip_load in_load lo_ip lo_in ibias_bufi vdd vss cml_buf
-xbufq qp qn lo_qp lo_qn ibias_bufq vdd vss cml_buf
+xbufi ip_load in_load lo_ip lo_in duty_high duty_low duty_low duty_low ibias_bufi vdd vss cml_buf
+xbufq qp qn lo_qp lo_qn duty_high duty_low duty_low duty_low ibias_bufq vdd vss cml_buf
 xmix_ip lo_ip vss cap_cmim w=10u l=10u
 xmix_in lo_in vss cap_cmim w=10u l=10u
 xmix_qp lo_qp vss cap_cmim w=10u l=10u
@@ -115,16 +99,16 @@ xw_d2n d2n vss cparasitic C=9f
 * Load resistance probe: a spare latch with both tails off, its load gates
 * biased from a div2_bias of its own and both outputs held 0.1 V below vdd, so
 * that the hold source carries only the load current. Its clocks copy the
-* tank's without loading it, and its duty legs sit at the centre code.
+* tank's without loading it, and its load legs sit at the slave's centre code.
 xprobe_bias ibias_probe vdd vdd vss vss vss vss vss vss vdd vdd vdd vdd vdd
-+ probe_vbias probe_pbias probe_vregen_m probe_vregen_s vdd vss div2_bias
++ probe_vbias probe_pbias probe_vregen_m probe_vregen_s probe_itrack_m probe_itrack_s vdd vss div2_bias
 bprobe_ck probe_ck 0 v = v(ckp)
 bprobe_ckb probe_ckb 0 v = v(ckn)
 vhold_q vdd_hold probe_q 0
 vhold_qb vdd_hold probe_qb 0
 vhold vdd_hold 0 {vdd-0.1}
 xprobe vss vss probe_q probe_qb probe_ck probe_ckb vss vss probe_pbias
-+ vdd vss vss vss vss vdd vdd vdd vdd vss div2_latch
++ vdd vss vss vss vss vdd vdd vdd vss vdd vss div2_latch
 
 .control
 save ip in qp qn ckp ckn ip_load in_load probe_ck probe_ckb
@@ -142,10 +126,8 @@ let t1 = t0 + periods * tout
 let tstop = t1 + tout / 2
 let f0 = 4.45e9
 
-* case list: centre, trim_iq 0 1 31 33 62 63, trim_duty_i 0 1 7 9 14 15, trim_duty_q 0 15
-compose case_iq values 32 0 1 31 33 62 63 32 32 32 32 32 32 32 32
-compose case_i values 8 8 8 8 8 8 8 0 1 7 9 14 15 8 8
-compose case_q values 8 8 8 8 8 8 8 8 8 8 8 8 8 0 15
+* case list: centre, trim_iq 0 1 31 33 62 63
+compose case_iq values 32 0 1 31 33 62 63
 let cases = length(case_iq)
 let iq_error = vector(cases)
 let duty_i = vector(cases)
@@ -160,11 +142,7 @@ let case = 0
 
 while case < cases
   let code_iq = case_iq[case]
-  let code_i = case_i[case]
-  let code_q = case_q[case]
   alterparam code_iq = $&code_iq
-  alterparam code_i = $&code_i
-  alterparam code_q = $&code_q
 .include benches/div2_retune.spice
   tran $&tstep $&tstop 0 $&tstep
 
@@ -362,34 +340,10 @@ let iq_range_low_deg = minimum(iq_error[0,6])
 let iq_range_high_deg = maximum(iq_error[0,6])
 print iq_step_max_deg iq_range_low_deg iq_range_high_deg
 
-* duty trim of I: codes 0 1 7 8 9 14 15 are cases 7 8 9 0 10 11 12
+* the divider's own duty at the centre code
 let duty_i_pct = duty_i[0]
 let duty_q_pct = duty_q[0]
-let duty_i_pct_code0 = duty_i[7]
-let duty_i_pct_code1 = duty_i[8]
-let duty_i_pct_code7 = duty_i[9]
-let duty_i_pct_code8 = duty_i[0]
-let duty_i_pct_code9 = duty_i[10]
-let duty_i_pct_code14 = duty_i[11]
-let duty_i_pct_code15 = duty_i[12]
-let duty_q_pct_code0 = duty_q[13]
-let duty_q_pct_code15 = duty_q[14]
-print duty_i_pct duty_q_pct duty_i_pct_code0 duty_i_pct_code1 duty_i_pct_code7 duty_i_pct_code8
-print duty_i_pct_code9 duty_i_pct_code14 duty_i_pct_code15 duty_q_pct_code0 duty_q_pct_code15
-let duty_steps = vector(4)
-let duty_steps[0] = abs(duty_i[8] - duty_i[7])
-let duty_steps[1] = abs(duty_i[0] - duty_i[9])
-let duty_steps[2] = abs(duty_i[10] - duty_i[0])
-let duty_steps[3] = abs(duty_i[12] - duty_i[11])
-let duty_step_max_pct = maximum(duty_steps)
-let duty_range_low_pct = minimum(duty_i[7,12])
-let duty_range_high_pct = maximum(duty_i[7,12])
-print duty_step_max_pct duty_range_low_pct duty_range_high_pct
-let iq_error_deg_duty_i0 = iq_error[7]
-let iq_error_deg_duty_i15 = iq_error[12]
-let iq_error_deg_duty_q0 = iq_error[13]
-let iq_error_deg_duty_q15 = iq_error[14]
-print iq_error_deg_duty_i0 iq_error_deg_duty_i15 iq_error_deg_duty_q0 iq_error_deg_duty_q15
+print duty_i_pct duty_q_pct
 
 * regeneration bias and M10's clock share at trim_iq 0, 32 and 63
 let vregen_m_mv_code0 = vregen_m[1]
@@ -419,8 +373,6 @@ end
 * with a differential test voltage, plus the slave's input gate and the
 * cell's own wire on ip, at the centre codes
 alterparam code_iq = 32
-alterparam code_i = 8
-alterparam code_q = 8
 reset
 alter iac acmag = 0
 alter vload_ip acmag = 0.5
@@ -452,9 +404,8 @@ op
 let off_stopped_ua = 1e6 * i(vdut)
 echo "off_stopped_ua = $&off_stopped_ua"
 
-* size order of the large-signal method, S = W/L. S23 counts every duty leg
-* that can be on at once on one output (all of qb's at code 0 with its fixed
-* leg, or all of q's at code 15).
+* size order of the large-signal method, S = W/L. S23 counts every load leg
+* of one output, all of which are on at the master's code 0.
 let l_min = @n.xdut.xmaster.xm9.nsg13_lv_nmos[l]
 let s9 = @n.xdut.xmaster.xm9.nsg13_lv_nmos[w] / l_min
 let s78 = @n.xdut.xmaster.xm7.nsg13_lv_nmos[w] / l_min
@@ -463,11 +414,7 @@ let s14 = @n.xdut.xmaster.xm1.nsg13_lv_pmos[w] / l_min
 let s10 = @n.xdut.xmaster.xm10.nsg13_lv_nmos[w] / l_min
 let s56 = @n.xdut.xmaster.xm5.nsg13_lv_nmos[w] / l_min
 let legs_q = @n.xdut.xmaster.xq0.nsg13_lv_pmos[w] + @n.xdut.xmaster.xq1.nsg13_lv_pmos[w] + @n.xdut.xmaster.xq2.nsg13_lv_pmos[w] + @n.xdut.xmaster.xq3.nsg13_lv_pmos[w]
-let legs_qb = @n.xdut.xmaster.xb0.nsg13_lv_pmos[w] + @n.xdut.xmaster.xb1.nsg13_lv_pmos[w] + @n.xdut.xmaster.xb2.nsg13_lv_pmos[w] + @n.xdut.xmaster.xb3.nsg13_lv_pmos[w] + @n.xdut.xmaster.xbf.nsg13_lv_pmos[w]
 let s23_high = s23_low + legs_q / l_min
-if legs_qb > legs_q
-  let s23_high = s23_low + legs_qb / l_min
-end
 print s9 s78 s23_low s23_high s14 s10 s56
 let size_order_ok = (s9 gt s78) & (s78 gt s23_high) & (s23_low gt s14) & (s14 gt s10) & (s10 gt s56)
 print size_order_ok

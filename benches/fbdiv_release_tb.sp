@@ -58,7 +58,9 @@ rsp srcp ip {rsource}
 rsn srcn in {rsource}
 xw_ip ip vss cparasitic C=5f
 xw_in in vss cparasitic C=5f
-xbufi ip in lo_ip lo_in ibias_bufi vddload vss cml_buf
+rduty_high vddload duty_high 1k
+rduty_low vss duty_low 1k
+xbufi ip in lo_ip lo_in duty_high duty_low duty_low duty_low ibias_bufi vddload vss cml_buf
 xw_loip lo_ip vss cparasitic C=10f
 xw_loin lo_in vss cparasitic C=10f
 xmixp lo_ip vss cap_cmim w=10u l=10u

@@ -4,7 +4,10 @@
 The oscillator runs at the band nearest 7.68 GHz with vtune held on it. The divide-by-two drives both
 CML buffers into their mixer load, the feedback CML divider with cml2cmos and the dummy divider, and
 iqdet reads the buffer outputs, clocked by refdiv from the 240 MHz reference. Each case sets one duty
-code to an end, the other to its centre, and selects that output's duty in iqdet.
+code to an end, the other to its centre, and selects that output's duty in iqdet. The same runs put
+trim_iq at the end of the same side (0 with duty code 0, 63 with 15), which gives the I/Q trim's reach
+at the mixer load. An end duty code moves the I/Q error by up to about 1.2 degrees, with opposite signs
+for I and for Q, so the reach is taken from the mean of the I and Q cases at each end of trim_iq.
 """
 
 import sys
@@ -24,6 +27,7 @@ EXTRA = ("rfb_open fb vss 1meg",)
 
 CENTRE = 8
 CASES = (("i", 0), ("i", 15), ("q", 0), ("q", 15))
+TRIM_IQ = {0: 0, 15: 63}
 SELECT = {"i": "01", "q": "10"}
 OTHER = {"i": "q", "q": "i"}
 
@@ -53,6 +57,7 @@ def deck(corner, band, vtune, output, code):
     codes = loopfit.pins(f"trim_duty_{output}", format(code, "04b"))
     codes |= loopfit.pins(f"trim_duty_{OTHER[output]}", format(CENTRE, "04b"))
     codes |= loopfit.pins("sel", SELECT[output])
+    codes |= loopfit.pins("trim_iq", format(TRIM_IQ[code], "06b"))
     vdd = corner.vdd
     period = loopfit.PERIOD
     lines = [f"duty of {output} at code {code}", corner.includes(), f'.include "{chain_file(corner)}"', ""]
@@ -92,6 +97,7 @@ def main():
     print(f"vtune_v = {vtune:.4f}")
 
     duty = {}
+    iq_error = {0: [], 63: []}
     wrong = 0
     for output, code in CASES:
         label = f"{output}_code{code}"
@@ -103,6 +109,10 @@ def main():
         other = OTHER[output]
         centred = duty_pct(table, f"v(lo_{other}p)", f"v(lo_{other}n)")
         decided = decisions(table, corner.vdd)
+        time = table["time"]
+        error = measure.quadrature_error(time, table["v(lo_ip)"] - table["v(lo_in)"],
+                                         table["v(lo_qp)"] - table["v(lo_qn)"], AVERAGE_FROM)
+        iq_error[TRIM_IQ[code]].append(error)
         # a higher duty code must raise the duty, so the low end reads below 50% and the high end above
         expected = int(code > CENTRE)
         wrong += sum(level != expected for level in decided)
@@ -111,10 +121,15 @@ def main():
         print(f"duty_{other}_centre_with_{label}_pct = {centred:.3f}")
         print(f"decisions_{label} = {len(decided)}")
         print(f"decision_{label} = {decided[-1]}")
+        print(f"iq_error_{label}_trim_iq{TRIM_IQ[code]}_deg = {error:.3f}")
 
     reach = min(min(50 - duty[output, 0], duty[output, 15] - 50) for output in ("i", "q"))
     print(f"duty_reach_pct = {reach:.3f}")
     print(f"wrong_decisions = {wrong}")
+    low, high = (float(np.mean(iq_error[code])) for code in (0, 63))
+    print(f"iq_error_trim_iq0_deg = {low:.3f}")
+    print(f"iq_error_trim_iq63_deg = {high:.3f}")
+    print(f"iq_reach_deg = {min(low, -high):.3f}")
     print(f"total_cpu_s = {loopfit.cpu_seconds() - started:.0f}")
 
 

@@ -123,9 +123,9 @@ WAKE_EXTRA = ("xdiode_ibias_c2c ibias_c2c ibias_c2c vss vss sg13_lv_nmos w=1u l=
 # degrees. The duty step (% a code) is that of the duty at the mixer load between codes 0 and 15,
 # the mean of I and Q, from the iq_duty bench at each corner (signoff sim on commit 4bfd514).
 DIVIDER_TABLE = {
-    "tt": {"iq": (6.03, -0.05, -5.96), "duty_step": 0.536},
-    "ss": {"iq": (4.20, -0.03, -4.18), "duty_step": 0.697},
-    "ff": {"iq": (8.10, -0.03, -7.96), "duty_step": 0.297},
+    "tt": {"iq": (5.23, 0.06, -5.11), "duty_step": 0.587},
+    "ss": {"iq": (5.73, 0.10, -5.54), "duty_step": 0.841},
+    "ff": {"iq": (7.55, 0.01, -7.53), "duty_step": 0.494},
 }
 
 
@@ -587,7 +587,7 @@ def release_deck(corner):
               f"vckn srcn 0 sin({level} {swing / 2} {1 / INPUT_PERIOD} 0 0 180)",
               f"rsp srcp ip {source}", f"rsn srcn in {source}",
               "xw_ip ip 0 cparasitic C=5f", "xw_in in 0 cparasitic C=5f",
-              "xbufi ip in lo_ip lo_in ibias_bufi vddload 0 cml_buf",
+              "xbufi ip in lo_ip lo_in vddload 0 0 0 ibias_bufi vddload 0 cml_buf",
               "xw_loip lo_ip 0 cparasitic C=10f", "xw_loin lo_in 0 cparasitic C=10f",
               "xmixp lo_ip 0 cap_cmim w=10u l=10u", "xmixn lo_in 0 cap_cmim w=10u l=10u",
               "rfbrst fb_rst 0 1k",
@@ -822,14 +822,14 @@ def measure_all(corner):
         raise SimulationError(f"no divide-by-two table for corner {name!r}")
     divider = DIVIDER_TABLE[name]
     low, centre, high = divider["iq"]
-    assumption = (f"assumption, not run here: div2_tb.sp at {name} in the divide-by-two notes (schematic, commit "
-                  "daad93d), because a run with its loads costs about 150 CPU seconds")
-    put("iq_centre_deg", centre, assumption + ", I/Q error at trim_iq 32")
+    assumption = (f"assumption, not run here: iq_duty at {name} (schematic, the commit that moved the duty legs into "
+                  "the buffers), I/Q error at the mixer load at trim_iq 0 and 63")
+    put("iq_centre_deg", centre, assumption + ", midway between them")
     put("iq_step_deg", (high - low) / 63, assumption + ", straight line through trim_iq 0 and 63")
     for side in ("i", "q"):
         put(f"duty_{side}_step_pct", divider["duty_step"],
-            f"assumption, not run here: iq_duty at {name} (schematic, commit 4bfd514), duty at the mixer "
-            f"load between codes 0 and 15, code 8 at 50%")
+            f"assumption, not run here: iq_duty at {name} (schematic, the commit that moved the duty legs into "
+            f"the buffers), duty at the mixer load between codes 0 and 15, mean of I and Q, code 8 at 50%")
     return params, sources, found, runs.cpu
 
 

@@ -73,10 +73,9 @@ vosc vtune vtosc 0
 xbias en ibias_cp ibias_vtmon ibias_vco ibias_div2 ibias_bufi ibias_bufq ibias_cmldiv ibias_cmldum ibias_c2c ibias_iqdet vmid vdd vss bias
 xvco vtosc band4 band3 band2 band1 band0 tankp tankn ibias_vco vco_en vdd vss vco
 xdiv2 tankp tankn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
-+ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 vco_en vdd vss div2
-xbufi ip in lo_ip lo_in ibias_bufi vdd vss cml_buf
-xbufq qp qn lo_qp lo_qn ibias_bufq vdd vss cml_buf
++ ibias_div2 vco_en vdd vss div2
+xbufi ip in lo_ip lo_in trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0 ibias_bufi vdd vss cml_buf
+xbufq qp qn lo_qp lo_qn trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_bufq vdd vss cml_buf
 xfbcml ip in f2p f2n ibias_cmldiv fb_rst vdd vss cml_div2
 xdumcml qp qn d2p d2n ibias_cmldum fb_rst vdd vss cml_div2
 xc2c f2p f2n f2cmos ibias_c2c vdd vss cml2cmos

@@ -41,13 +41,13 @@ SINKS = [
 ]
 
 LOADS = [
-    "xdiv2 outp outn ip in qp qn vdd 0 0 0 0 0 vdd 0 0 0 vdd 0 0 0 ibias_div2 en vdd 0 div2",
+    "xdiv2 outp outn ip in qp qn vdd 0 0 0 0 0 ibias_div2 en vdd 0 div2",
     "xw_ip ip 0 cparasitic C=5f",
     "xw_in in 0 cparasitic C=5f",
     "xw_qp qp 0 cparasitic C=5f",
     "xw_qn qn 0 cparasitic C=5f",
-    "xbufi ip in lo_ip lo_in ibias_bufi vdd 0 cml_buf",
-    "xbufq qp qn lo_qp lo_qn ibias_bufq vdd 0 cml_buf",
+    "xbufi ip in lo_ip lo_in vdd 0 0 0 ibias_bufi vdd 0 cml_buf",
+    "xbufq qp qn lo_qp lo_qn vdd 0 0 0 ibias_bufq vdd 0 cml_buf",
     "xw_loip lo_ip 0 cparasitic C=10f",
     "xw_loin lo_in 0 cparasitic C=10f",
     "xw_loqp lo_qp 0 cparasitic C=10f",

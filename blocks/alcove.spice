@@ -35,17 +35,15 @@ xvtmon vtune vmid hi lo ibias_vtmon en vdd vss vtmon
 
 * oscillator and divide-by-two
 xvco vtune band4 band3 band2 band1 band0 tankp tankn ibias_vco vco_en vdd vss vco
-xdiv2 tankp tankn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0
-+ trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0
-+ trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_div2 vco_en vdd vss div2
+xdiv2 tankp tankn ip in qp qn trim_iq5 trim_iq4 trim_iq3 trim_iq2 trim_iq1 trim_iq0 ibias_div2 vco_en vdd vss div2
 xw_ip ip vss cparasitic C=5f
 xw_in in vss cparasitic C=5f
 xw_qp qp vss cparasitic C=5f
 xw_qn qn vss cparasitic C=5f
 
 * mixer-load buffers
-xbufi ip in lo_ip lo_in ibias_bufi vdd vss cml_buf
-xbufq qp qn lo_qp lo_qn ibias_bufq vdd vss cml_buf
+xbufi ip in lo_ip lo_in trim_duty_i3 trim_duty_i2 trim_duty_i1 trim_duty_i0 ibias_bufi vdd vss cml_buf
+xbufq qp qn lo_qp lo_qn trim_duty_q3 trim_duty_q2 trim_duty_q1 trim_duty_q0 ibias_bufq vdd vss cml_buf
 xw_loip lo_ip vss cparasitic C=10f
 xw_loin lo_in vss cparasitic C=10f
 xw_loqp lo_qp vss cparasitic C=10f

@@ -22,6 +22,8 @@ C {opin.sym} 2160 340 0 0 {name=p15 lab=vbias}
 C {opin.sym} 1900 0 0 0 {name=p16 lab=pbias}
 C {opin.sym} 4080 20 0 0 {name=p17 lab=vregen_m}
 C {opin.sym} 6120 20 0 0 {name=p18 lab=vregen_s}
+C {opin.sym} 4720 820 0 0 {name=p21 lab=itrack_m}
+C {opin.sym} 4720 880 0 0 {name=p22 lab=itrack_s}
 C {iopin.sym} -180 -700 0 0 {name=p19 lab=vdd}
 C {iopin.sym} -180 -680 0 0 {name=p20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -223,6 +225,74 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 960 790 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 mod
 C {lab_pin.sym} 980 660 1 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 980 820 3 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1080 740 2 0 {name=l100 lab=settled}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 560 0 1 {name=M91 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 530 1 0 {name=l101 lab=vdd}
+C {lab_wire.sym} 2180 460 0 0 {name=w28 sig_type=std_logic lab=dtrack}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 740 0 0 {name=M90 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 770 3 0 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 560 0 0 {name=M92 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 530 1 0 {name=l103 lab=vdd}
+C {lab_wire.sym} 2520 640 0 0 {name=w29 sig_type=std_logic lab=track_leg0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 720 0 0 {name=M100 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 720 0 0 {name=l104 lab=trim0}
+C {lab_pin.sym} 2420 720 2 0 {name=l105 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 720 0 0 {name=M110 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 720 0 0 {name=l106 lab=trimb0}
+C {lab_pin.sym} 2620 720 2 0 {name=l107 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 560 0 0 {name=M93 l=1u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 530 1 0 {name=l108 lab=vdd}
+C {lab_wire.sym} 2920 640 0 0 {name=w30 sig_type=std_logic lab=track_leg1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 720 0 0 {name=M101 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 720 0 0 {name=l109 lab=trim1}
+C {lab_pin.sym} 2820 720 2 0 {name=l110 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 720 0 0 {name=M111 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 720 0 0 {name=l111 lab=trimb1}
+C {lab_pin.sym} 3020 720 2 0 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 560 0 0 {name=M94 l=1u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 530 1 0 {name=l113 lab=vdd}
+C {lab_wire.sym} 3320 640 0 0 {name=w31 sig_type=std_logic lab=track_leg2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 720 0 0 {name=M102 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 720 0 0 {name=l114 lab=trim2}
+C {lab_pin.sym} 3220 720 2 0 {name=l115 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 720 0 0 {name=M112 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 720 0 0 {name=l116 lab=trimb2}
+C {lab_pin.sym} 3420 720 2 0 {name=l117 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 560 0 0 {name=M95 l=1u w=1.20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 530 1 0 {name=l118 lab=vdd}
+C {lab_wire.sym} 3720 640 0 0 {name=w32 sig_type=std_logic lab=track_leg3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 720 0 0 {name=M103 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3580 720 0 0 {name=l119 lab=trim3}
+C {lab_pin.sym} 3620 720 2 0 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 720 0 0 {name=M113 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3780 720 0 0 {name=l121 lab=trimb3}
+C {lab_pin.sym} 3820 720 2 0 {name=l122 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 560 0 0 {name=M96 l=1u w=2.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 530 1 0 {name=l123 lab=vdd}
+C {lab_wire.sym} 4120 640 0 0 {name=w33 sig_type=std_logic lab=track_leg4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 720 0 0 {name=M104 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 720 0 0 {name=l124 lab=trim4}
+C {lab_pin.sym} 4020 720 2 0 {name=l125 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 720 0 0 {name=M114 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 720 0 0 {name=l126 lab=trimb4}
+C {lab_pin.sym} 4220 720 2 0 {name=l127 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 560 0 0 {name=M97 l=1u w=4.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 530 1 0 {name=l128 lab=vdd}
+C {lab_wire.sym} 4520 640 0 0 {name=w34 sig_type=std_logic lab=track_leg5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 720 0 0 {name=M105 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4380 720 0 0 {name=l129 lab=trim5}
+C {lab_pin.sym} 4420 720 2 0 {name=l130 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 720 0 0 {name=M115 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4580 720 0 0 {name=l131 lab=trimb5}
+C {lab_pin.sym} 4620 720 2 0 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 560 0 0 {name=M98 l=1u w=9.45u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 530 1 0 {name=l133 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1000 0 0 {name=M120 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 1030 3 0 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1000 0 0 {name=M121 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 1030 3 0 {name=l135 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 1000 0 0 {name=M122 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4660 1030 3 0 {name=l136 lab=vss}
+C {lab_wire.sym} 4780 1100 0 0 {name=w35 sig_type=std_logic lab=track_total}
 N 120 100 120 130 {lab=vss}
 N -120 40 0 40 {lab=ibias}
 N 0 40 80 40 {lab=ibias}
@@ -290,7 +360,8 @@ N 1720 100 1760 100 {lab=vbias}
 N 1760 100 1760 340 {lab=vbias}
 N 1160 100 1160 340 {lab=vbias}
 N 1160 340 1760 340 {lab=vbias}
-N 1760 340 2020 340 {lab=vbias}
+N 1760 340 1960 340 {lab=vbias}
+N 1960 340 2020 340 {lab=vbias}
 N 2020 340 2160 340 {lab=vbias}
 N 2100 100 2100 130 {lab=vss}
 N 2020 340 2020 100 {lab=vbias}
@@ -479,6 +550,106 @@ N 2180 -300 2220 -300 {lab=dref}
 N 2220 -300 2420 -300 {lab=dref}
 N 2420 -300 2620 -300 {lab=dref}
 N 2620 -300 2820 -300 {lab=dref}
+N 2100 560 2100 530 {lab=vdd}
+N 2100 590 2100 610 {lab=dtrack}
+N 2100 610 2140 610 {lab=dtrack}
+N 2140 610 2140 560 {lab=dtrack}
+N 2140 560 2140 460 {lab=dtrack}
+N 2100 610 2100 710 {lab=dtrack}
+N 2100 740 2100 770 {lab=vss}
+N 1960 340 1960 740 {lab=vbias}
+N 1960 740 2060 740 {lab=vbias}
+N 2420 560 2420 530 {lab=vdd}
+N 2380 460 2380 560 {lab=dtrack}
+N 2420 590 2420 640 {lab=track_leg0}
+N 2420 640 2520 640 {lab=track_leg0}
+N 2520 640 2620 640 {lab=track_leg0}
+N 2420 640 2420 690 {lab=track_leg0}
+N 2620 640 2620 690 {lab=track_leg0}
+N 2420 750 2420 820 {lab=itrack_m}
+N 2620 750 2620 880 {lab=itrack_s}
+N 2820 560 2820 530 {lab=vdd}
+N 2780 460 2780 560 {lab=dtrack}
+N 2820 590 2820 640 {lab=track_leg1}
+N 2820 640 2920 640 {lab=track_leg1}
+N 2920 640 3020 640 {lab=track_leg1}
+N 2820 640 2820 690 {lab=track_leg1}
+N 3020 640 3020 690 {lab=track_leg1}
+N 2820 750 2820 820 {lab=itrack_m}
+N 3020 750 3020 880 {lab=itrack_s}
+N 3220 560 3220 530 {lab=vdd}
+N 3180 460 3180 560 {lab=dtrack}
+N 3220 590 3220 640 {lab=track_leg2}
+N 3220 640 3320 640 {lab=track_leg2}
+N 3320 640 3420 640 {lab=track_leg2}
+N 3220 640 3220 690 {lab=track_leg2}
+N 3420 640 3420 690 {lab=track_leg2}
+N 3220 750 3220 820 {lab=itrack_m}
+N 3420 750 3420 880 {lab=itrack_s}
+N 3620 560 3620 530 {lab=vdd}
+N 3580 460 3580 560 {lab=dtrack}
+N 3620 590 3620 640 {lab=track_leg3}
+N 3620 640 3720 640 {lab=track_leg3}
+N 3720 640 3820 640 {lab=track_leg3}
+N 3620 640 3620 690 {lab=track_leg3}
+N 3820 640 3820 690 {lab=track_leg3}
+N 3620 750 3620 820 {lab=itrack_m}
+N 3820 750 3820 880 {lab=itrack_s}
+N 4020 560 4020 530 {lab=vdd}
+N 3980 460 3980 560 {lab=dtrack}
+N 4020 590 4020 640 {lab=track_leg4}
+N 4020 640 4120 640 {lab=track_leg4}
+N 4120 640 4220 640 {lab=track_leg4}
+N 4020 640 4020 690 {lab=track_leg4}
+N 4220 640 4220 690 {lab=track_leg4}
+N 4020 750 4020 820 {lab=itrack_m}
+N 4220 750 4220 880 {lab=itrack_s}
+N 4420 560 4420 530 {lab=vdd}
+N 4380 460 4380 560 {lab=dtrack}
+N 4420 590 4420 640 {lab=track_leg5}
+N 4420 640 4520 640 {lab=track_leg5}
+N 4520 640 4620 640 {lab=track_leg5}
+N 4420 640 4420 690 {lab=track_leg5}
+N 4620 640 4620 690 {lab=track_leg5}
+N 4420 750 4420 820 {lab=itrack_m}
+N 4620 750 4620 880 {lab=itrack_s}
+N 2140 460 2380 460 {lab=dtrack}
+N 2380 460 2780 460 {lab=dtrack}
+N 2780 460 3180 460 {lab=dtrack}
+N 3180 460 3580 460 {lab=dtrack}
+N 3580 460 3980 460 {lab=dtrack}
+N 3980 460 4380 460 {lab=dtrack}
+N 2420 820 2820 820 {lab=itrack_m}
+N 2820 820 3220 820 {lab=itrack_m}
+N 3220 820 3620 820 {lab=itrack_m}
+N 3620 820 4020 820 {lab=itrack_m}
+N 4020 820 4420 820 {lab=itrack_m}
+N 4420 820 4520 820 {lab=itrack_m}
+N 4520 820 4720 820 {lab=itrack_m}
+N 2620 880 3020 880 {lab=itrack_s}
+N 3020 880 3420 880 {lab=itrack_s}
+N 3420 880 3820 880 {lab=itrack_s}
+N 3820 880 4220 880 {lab=itrack_s}
+N 4220 880 4620 880 {lab=itrack_s}
+N 4620 880 4660 880 {lab=itrack_s}
+N 4660 880 4720 880 {lab=itrack_s}
+N 4380 460 4880 460 {lab=dtrack}
+N 4880 460 4880 560 {lab=dtrack}
+N 4920 560 4920 530 {lab=vdd}
+N 4920 590 4920 940 {lab=track_total}
+N 4920 940 4920 970 {lab=track_total}
+N 4920 940 4880 940 {lab=track_total}
+N 4880 940 4880 1000 {lab=track_total}
+N 4880 1000 4880 1100 {lab=track_total}
+N 4920 1000 4920 1030 {lab=vss}
+N 4520 820 4520 970 {lab=itrack_m}
+N 4520 1000 4520 1030 {lab=vss}
+N 4660 880 4660 970 {lab=itrack_s}
+N 4660 1000 4660 1030 {lab=vss}
+N 4480 1000 4480 1100 {lab=track_total}
+N 4620 1000 4620 1100 {lab=track_total}
+N 4480 1100 4620 1100 {lab=track_total}
+N 4620 1100 4880 1100 {lab=track_total}
 T {tail reference} 20 180 0 0 0.4 0.4 {}
 T {M1 1.2u: 20 uA from ibias,} 20 220 0 0 0.25 0.25 {}
 T {vbias is its Vgs once settled} 20 240 0 0 0.25 0.25 {}
@@ -523,3 +694,15 @@ T {tail replica} 5640 240 0 0 0.4 0.4 {}
 T {M45 5.1u, M10 is 1.53 times it; degenerated to straighten the trim} 5640 280 0 0 0.25 0.25 {}
 T {R3 841 ohm, C5 97 fF} 5640 300 0 0 0.25 0.25 {}
 T {M47 grounds vregen_s with en low} 5640 320 0 0 0.25 0.25 {}
+T {tracking-tail trim} 2360 940 0 0 0.4 0.4 {}
+T {M90 0.15u mirrors about 2.5 uA of vbias into the diode M91, 16u/1u} 2360 985 0 0 0.25 0.25 {}
+T {M92 to M97 0.15u to 4.8u at 1 um length, 1 to 32 units} 2360 1005 0 0 0.25 0.25 {}
+T {one unit is about 34, 48 and 74 nA at ss, tt and ff, with 0.45 V on the outputs} 2360 1025 0 0 0.25 0.25 {}
+T {a leg goes to itrack_m with its bit low and to itrack_s with it high} 2360 1045 0 0 0.25 0.25 {}
+T {itrack_m minus itrack_s spans about ±2.1, ±3.0 and ±4.7 uA, a higher code strengthens the slave's tail} 2360 1065 0 0 0.25 0.25 {}
+T {M98 9.45u/1u: 63 units, the sum of the six legs, into the diode M120, 2u/1u} 2360 1085 0 0 0.25 0.25 {}
+T {M121, M122 half of M120: each sinks 31.5 units, from itrack_m and from itrack_s} 2360 1105 0 0 0.25 0.25 {}
+T {each latch receives -31.5 to +31.5 units, so the centre code leaves the tails at their untrimmed bias} 2360 1125 0 0 0.25 0.25 {}
+T {without M98 the 63 units raised both tail gates by 10 to 24 mV and stopped the divider at the low end of its range} 2360 1145 0 0 0.25 0.25 {}
+T {switches are minimum size because they carry under 3 uA and sit on a clocked gate net} 2360 1165 0 0 0.25 0.25 {}
+T {with en low vbias is grounded and the legs carry nothing} 2360 1185 0 0 0.25 0.25 {}

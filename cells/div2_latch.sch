@@ -13,14 +13,15 @@ C {ipin.sym} -2480 -1020 0 0 {name=p6 lab=ckb}
 C {ipin.sym} -2480 -1000 0 0 {name=p7 lab=vbias}
 C {ipin.sym} -2480 -980 0 0 {name=p8 lab=vregen}
 C {ipin.sym} -2480 -960 0 0 {name=p9 lab=pbias}
-C {ipin.sym} -2320 -1040 0 0 {name=p10 lab=duty3}
-C {ipin.sym} -2320 -1020 0 0 {name=p11 lab=duty2}
-C {ipin.sym} -2320 -1000 0 0 {name=p12 lab=duty1}
-C {ipin.sym} -2320 -980 0 0 {name=p13 lab=duty0}
-C {ipin.sym} -2320 -960 0 0 {name=p14 lab=dutyb3}
-C {ipin.sym} -2320 -940 0 0 {name=p15 lab=dutyb2}
-C {ipin.sym} -2320 -920 0 0 {name=p16 lab=dutyb1}
-C {ipin.sym} -2320 -900 0 0 {name=p17 lab=dutyb0}
+C {ipin.sym} -2320 -1040 0 0 {name=p10 lab=trim3}
+C {ipin.sym} -2320 -1020 0 0 {name=p11 lab=trim2}
+C {ipin.sym} -2320 -1000 0 0 {name=p12 lab=trim1}
+C {ipin.sym} -2320 -980 0 0 {name=p13 lab=trim0}
+C {ipin.sym} -2320 -960 0 0 {name=p14 lab=trimb3}
+C {ipin.sym} -2320 -940 0 0 {name=p15 lab=trimb2}
+C {ipin.sym} -2320 -920 0 0 {name=p16 lab=trimb1}
+C {ipin.sym} -2320 -900 0 0 {name=p17 lab=trimb0}
+C {ipin.sym} -2480 -940 0 0 {name=p20 lab=itrack}
 C {iopin.sym} -2180 -1040 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -2180 -1020 0 0 {name=p19 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -400 0 0 {name=M2 l=0.13u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -63,105 +64,63 @@ C {sg13g2_pr/cap_cmim.sym} -100 170 0 0 {name=C1 model=cap_cmim w=11.6e-6 l=11.6
 C {sg13g2_pr/rppd.sym} -240 170 0 0 {name=R1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 200 3 0 {name=l17 lab=ck}
 C {lab_pin.sym} -240 200 3 0 {name=l18 lab=vbias}
-C {lab_wire.sym} -170 110 0 0 {name=w5 sig_type=std_logic lab=gate_track}
+C {lab_wire.sym} -170 110 0 0 {name=w5 sig_type=std_logic lab=itrack}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -400 0 0 {name=Q3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -580 0 0 {name=TNQ3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -580 2 1 {name=TPQ3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -580 0 0 {name=TNQ3 l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -580 2 1 {name=TPQ3 l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -460 2 1 {name=UPQ3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -430 1 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 880 -430 3 0 {name=l20 lab=vdd}
-C {lab_wire.sym} 660 -460 0 0 {name=w6 sig_type=std_logic lab=gq3}
-C {lab_pin.sym} 620 -580 0 0 {name=l21 lab=duty3}
+C {lab_wire.sym} 660 -460 0 0 {name=w6 sig_type=std_logic lab=gleg3}
+C {lab_pin.sym} 620 -580 0 0 {name=l21 lab=trim3}
 C {lab_pin.sym} 660 -580 2 0 {name=l22 lab=vss}
-C {lab_pin.sym} 840 -580 0 0 {name=l23 lab=dutyb3}
+C {lab_pin.sym} 840 -580 0 0 {name=l23 lab=trimb3}
 C {lab_pin.sym} 880 -580 2 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 840 -460 0 0 {name=l25 lab=duty3}
+C {lab_pin.sym} 840 -460 0 0 {name=l25 lab=trim3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -400 0 0 {name=Q2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -580 0 0 {name=TNQ2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -580 2 1 {name=TPQ2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -580 0 0 {name=TNQ2 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -580 2 1 {name=TPQ2 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -460 2 1 {name=UPQ2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -430 1 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1320 -430 3 0 {name=l27 lab=vdd}
-C {lab_wire.sym} 1100 -460 0 0 {name=w7 sig_type=std_logic lab=gq2}
-C {lab_pin.sym} 1060 -580 0 0 {name=l28 lab=duty2}
+C {lab_wire.sym} 1100 -460 0 0 {name=w7 sig_type=std_logic lab=gleg2}
+C {lab_pin.sym} 1060 -580 0 0 {name=l28 lab=trim2}
 C {lab_pin.sym} 1100 -580 2 0 {name=l29 lab=vss}
-C {lab_pin.sym} 1280 -580 0 0 {name=l30 lab=dutyb2}
+C {lab_pin.sym} 1280 -580 0 0 {name=l30 lab=trimb2}
 C {lab_pin.sym} 1320 -580 2 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1280 -460 0 0 {name=l32 lab=duty2}
+C {lab_pin.sym} 1280 -460 0 0 {name=l32 lab=trim2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -400 0 0 {name=Q1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -580 0 0 {name=TNQ1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -580 2 1 {name=TPQ1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -580 0 0 {name=TNQ1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -580 2 1 {name=TPQ1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -460 2 1 {name=UPQ1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -430 1 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1760 -430 3 0 {name=l34 lab=vdd}
-C {lab_wire.sym} 1540 -460 0 0 {name=w8 sig_type=std_logic lab=gq1}
-C {lab_pin.sym} 1500 -580 0 0 {name=l35 lab=duty1}
+C {lab_wire.sym} 1540 -460 0 0 {name=w8 sig_type=std_logic lab=gleg1}
+C {lab_pin.sym} 1500 -580 0 0 {name=l35 lab=trim1}
 C {lab_pin.sym} 1540 -580 2 0 {name=l36 lab=vss}
-C {lab_pin.sym} 1720 -580 0 0 {name=l37 lab=dutyb1}
+C {lab_pin.sym} 1720 -580 0 0 {name=l37 lab=trimb1}
 C {lab_pin.sym} 1760 -580 2 0 {name=l38 lab=vdd}
-C {lab_pin.sym} 1720 -460 0 0 {name=l39 lab=duty1}
+C {lab_pin.sym} 1720 -460 0 0 {name=l39 lab=trim1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=Q0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -580 0 0 {name=TNQ0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -580 2 1 {name=TPQ0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -580 0 0 {name=TNQ0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -580 2 1 {name=TPQ0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -460 2 1 {name=UPQ0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -430 1 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 2200 -430 3 0 {name=l41 lab=vdd}
-C {lab_wire.sym} 1980 -460 0 0 {name=w9 sig_type=std_logic lab=gq0}
-C {lab_pin.sym} 1940 -580 0 0 {name=l42 lab=duty0}
+C {lab_wire.sym} 1980 -460 0 0 {name=w9 sig_type=std_logic lab=gleg0}
+C {lab_pin.sym} 1940 -580 0 0 {name=l42 lab=trim0}
 C {lab_pin.sym} 1980 -580 2 0 {name=l43 lab=vss}
-C {lab_pin.sym} 2160 -580 0 0 {name=l44 lab=dutyb0}
+C {lab_pin.sym} 2160 -580 0 0 {name=l44 lab=trimb0}
 C {lab_pin.sym} 2200 -580 2 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 2160 -460 0 0 {name=l46 lab=duty0}
+C {lab_pin.sym} 2160 -460 0 0 {name=l46 lab=trim0}
 C {sg13g2_pr/sg13_lv_pmos.sym} -680 -400 0 1 {name=B3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -640 -580 0 1 {name=TNB3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -860 -580 2 0 {name=TPB3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -860 -460 2 0 {name=UPB3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -700 -430 1 0 {name=l47 lab=vdd}
-C {lab_pin.sym} -880 -430 3 0 {name=l48 lab=vdd}
-C {lab_wire.sym} -660 -460 0 1 {name=w10 sig_type=std_logic lab=gb3}
-C {lab_pin.sym} -620 -580 2 0 {name=l49 lab=dutyb3}
-C {lab_pin.sym} -660 -580 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} -840 -580 2 0 {name=l51 lab=duty3}
-C {lab_pin.sym} -880 -580 0 0 {name=l52 lab=vdd}
-C {lab_pin.sym} -840 -460 2 0 {name=l53 lab=dutyb3}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1120 -400 0 1 {name=B2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1080 -580 0 1 {name=TNB2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -580 2 0 {name=TPB2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -460 2 0 {name=UPB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1140 -430 1 0 {name=l54 lab=vdd}
-C {lab_pin.sym} -1320 -430 3 0 {name=l55 lab=vdd}
-C {lab_wire.sym} -1100 -460 0 1 {name=w11 sig_type=std_logic lab=gb2}
-C {lab_pin.sym} -1060 -580 2 0 {name=l56 lab=dutyb2}
-C {lab_pin.sym} -1100 -580 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} -1280 -580 2 0 {name=l58 lab=duty2}
-C {lab_pin.sym} -1320 -580 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} -1280 -460 2 0 {name=l60 lab=dutyb2}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -400 0 1 {name=B1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1520 -580 0 1 {name=TNB1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1740 -580 2 0 {name=TPB1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1740 -460 2 0 {name=UPB1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1580 -430 1 0 {name=l61 lab=vdd}
-C {lab_pin.sym} -1760 -430 3 0 {name=l62 lab=vdd}
-C {lab_wire.sym} -1540 -460 0 1 {name=w12 sig_type=std_logic lab=gb1}
-C {lab_pin.sym} -1500 -580 2 0 {name=l63 lab=dutyb1}
-C {lab_pin.sym} -1540 -580 0 0 {name=l64 lab=vss}
-C {lab_pin.sym} -1720 -580 2 0 {name=l65 lab=duty1}
-C {lab_pin.sym} -1760 -580 0 0 {name=l66 lab=vdd}
-C {lab_pin.sym} -1720 -460 2 0 {name=l67 lab=dutyb1}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2000 -400 0 1 {name=B0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1960 -580 0 1 {name=TNB0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2180 -580 2 0 {name=TPB0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2180 -460 2 0 {name=UPB0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2020 -430 1 0 {name=l68 lab=vdd}
-C {lab_pin.sym} -2200 -430 3 0 {name=l69 lab=vdd}
-C {lab_wire.sym} -1980 -460 0 1 {name=w13 sig_type=std_logic lab=gb0}
-C {lab_pin.sym} -1940 -580 2 0 {name=l70 lab=dutyb0}
-C {lab_pin.sym} -1980 -580 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} -2160 -580 2 0 {name=l72 lab=duty0}
-C {lab_pin.sym} -2200 -580 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} -2160 -460 2 0 {name=l74 lab=dutyb0}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2440 -400 0 1 {name=BF l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -2460 -430 1 0 {name=l75 lab=vdd}
 C {lab_wire.sym} 300 -640 0 0 {name=w14 sig_type=std_logic lab=pckb}
 N -440 -400 -440 -430 {lab=vdd}
 N -200 -400 -200 -430 {lab=vdd}
@@ -202,84 +161,57 @@ N -440 -170 -440 80 {lab=tail}
 N 0 80 440 80 {lab=tail}
 N 440 80 440 -170 {lab=tail}
 N 0 110 0 140 {lab=vss}
-N -40 110 -100 110 {lab=gate_track}
-N -100 110 -100 140 {lab=gate_track}
-N -240 110 -240 140 {lab=gate_track}
+N -40 110 -100 110 {lab=itrack}
+N -100 110 -100 140 {lab=itrack}
+N -240 110 -240 140 {lab=itrack}
 N 700 -400 700 -430 {lab=vdd}
 N 700 -370 700 -320 {lab=q}
 N 880 -460 880 -430 {lab=vdd}
-N 660 -520 660 -550 {lab=gq3}
-N 660 -520 880 -520 {lab=gq3}
-N 880 -550 880 -520 {lab=gq3}
-N 880 -520 880 -490 {lab=gq3}
+N 660 -520 660 -550 {lab=gleg3}
+N 660 -520 740 -520 {lab=gleg3}
+N 740 -520 880 -520 {lab=gleg3}
+N 880 -550 880 -520 {lab=gleg3}
+N 880 -520 880 -490 {lab=gleg3}
 N 660 -610 660 -640 {lab=pckb}
 N 880 -610 880 -640 {lab=pckb}
 N 1140 -400 1140 -430 {lab=vdd}
 N 1140 -370 1140 -320 {lab=q}
 N 1320 -460 1320 -430 {lab=vdd}
-N 1100 -520 1100 -550 {lab=gq2}
-N 1100 -520 1320 -520 {lab=gq2}
-N 1320 -550 1320 -520 {lab=gq2}
-N 1320 -520 1320 -490 {lab=gq2}
+N 1100 -520 1100 -550 {lab=gleg2}
+N 1100 -520 1180 -520 {lab=gleg2}
+N 1180 -520 1320 -520 {lab=gleg2}
+N 1320 -550 1320 -520 {lab=gleg2}
+N 1320 -520 1320 -490 {lab=gleg2}
 N 1100 -610 1100 -640 {lab=pckb}
 N 1320 -610 1320 -640 {lab=pckb}
 N 1580 -400 1580 -430 {lab=vdd}
 N 1580 -370 1580 -320 {lab=q}
 N 1760 -460 1760 -430 {lab=vdd}
-N 1540 -520 1540 -550 {lab=gq1}
-N 1540 -520 1760 -520 {lab=gq1}
-N 1760 -550 1760 -520 {lab=gq1}
-N 1760 -520 1760 -490 {lab=gq1}
+N 1540 -520 1540 -550 {lab=gleg1}
+N 1540 -520 1620 -520 {lab=gleg1}
+N 1620 -520 1760 -520 {lab=gleg1}
+N 1760 -550 1760 -520 {lab=gleg1}
+N 1760 -520 1760 -490 {lab=gleg1}
 N 1540 -610 1540 -640 {lab=pckb}
 N 1760 -610 1760 -640 {lab=pckb}
 N 2020 -400 2020 -430 {lab=vdd}
 N 2020 -370 2020 -320 {lab=q}
 N 2200 -460 2200 -430 {lab=vdd}
-N 1980 -520 1980 -550 {lab=gq0}
-N 1980 -520 2200 -520 {lab=gq0}
-N 2200 -550 2200 -520 {lab=gq0}
-N 2200 -520 2200 -490 {lab=gq0}
+N 1980 -520 1980 -550 {lab=gleg0}
+N 1980 -520 2060 -520 {lab=gleg0}
+N 2060 -520 2200 -520 {lab=gleg0}
+N 2200 -550 2200 -520 {lab=gleg0}
+N 2200 -520 2200 -490 {lab=gleg0}
 N 1980 -610 1980 -640 {lab=pckb}
 N 2200 -610 2200 -640 {lab=pckb}
 N -700 -400 -700 -430 {lab=vdd}
 N -700 -370 -700 -320 {lab=qb}
-N -880 -460 -880 -430 {lab=vdd}
-N -660 -520 -660 -550 {lab=gb3}
-N -660 -520 -880 -520 {lab=gb3}
-N -880 -550 -880 -520 {lab=gb3}
-N -880 -520 -880 -490 {lab=gb3}
-N -660 -610 -660 -640 {lab=pckb}
-N -880 -610 -880 -640 {lab=pckb}
 N -1140 -400 -1140 -430 {lab=vdd}
 N -1140 -370 -1140 -320 {lab=qb}
-N -1320 -460 -1320 -430 {lab=vdd}
-N -1100 -520 -1100 -550 {lab=gb2}
-N -1100 -520 -1320 -520 {lab=gb2}
-N -1320 -550 -1320 -520 {lab=gb2}
-N -1320 -520 -1320 -490 {lab=gb2}
-N -1100 -610 -1100 -640 {lab=pckb}
-N -1320 -610 -1320 -640 {lab=pckb}
 N -1580 -400 -1580 -430 {lab=vdd}
 N -1580 -370 -1580 -320 {lab=qb}
-N -1760 -460 -1760 -430 {lab=vdd}
-N -1540 -520 -1540 -550 {lab=gb1}
-N -1540 -520 -1760 -520 {lab=gb1}
-N -1760 -550 -1760 -520 {lab=gb1}
-N -1760 -520 -1760 -490 {lab=gb1}
-N -1540 -610 -1540 -640 {lab=pckb}
-N -1760 -610 -1760 -640 {lab=pckb}
 N -2020 -400 -2020 -430 {lab=vdd}
 N -2020 -370 -2020 -320 {lab=qb}
-N -2200 -460 -2200 -430 {lab=vdd}
-N -1980 -520 -1980 -550 {lab=gb0}
-N -1980 -520 -2200 -520 {lab=gb0}
-N -2200 -550 -2200 -520 {lab=gb0}
-N -2200 -520 -2200 -490 {lab=gb0}
-N -1980 -610 -1980 -640 {lab=pckb}
-N -2200 -610 -2200 -640 {lab=pckb}
-N -2460 -400 -2460 -430 {lab=vdd}
-N -2460 -370 -2460 -320 {lab=qb}
-N -2420 -400 -2420 -640 {lab=pckb}
 N -200 -320 -200 -280 {lab=qb}
 N -200 -280 -200 -230 {lab=qb}
 N 200 -320 200 -260 {lab=q}
@@ -290,43 +222,27 @@ N -100 -100 -170 -100 {lab=gate_regen}
 N -170 -100 -240 -100 {lab=gate_regen}
 N -440 80 -300 80 {lab=tail}
 N -300 80 0 80 {lab=tail}
-N -100 110 -170 110 {lab=gate_track}
-N -170 110 -240 110 {lab=gate_track}
-N 660 -400 660 -460 {lab=gq3}
-N 660 -460 660 -520 {lab=gq3}
-N 1100 -400 1100 -460 {lab=gq2}
-N 1100 -460 1100 -520 {lab=gq2}
-N 1540 -400 1540 -460 {lab=gq1}
-N 1540 -460 1540 -520 {lab=gq1}
-N 1980 -400 1980 -460 {lab=gq0}
-N 1980 -460 1980 -520 {lab=gq0}
-N -660 -400 -660 -460 {lab=gb3}
-N -660 -460 -660 -520 {lab=gb3}
-N -1100 -400 -1100 -460 {lab=gb2}
-N -1100 -460 -1100 -520 {lab=gb2}
-N -1540 -400 -1540 -460 {lab=gb1}
-N -1540 -460 -1540 -520 {lab=gb1}
-N -1980 -400 -1980 -460 {lab=gb0}
-N -1980 -460 -1980 -520 {lab=gb0}
+N -100 110 -170 110 {lab=itrack}
+N -170 110 -240 110 {lab=itrack}
+N 660 -400 660 -460 {lab=gleg3}
+N 660 -460 660 -520 {lab=gleg3}
+N 1100 -400 1100 -460 {lab=gleg2}
+N 1100 -460 1100 -520 {lab=gleg2}
+N 1540 -400 1540 -460 {lab=gleg1}
+N 1540 -460 1540 -520 {lab=gleg1}
+N 1980 -400 1980 -460 {lab=gleg0}
+N 1980 -460 1980 -520 {lab=gleg0}
 N 440 -320 700 -320 {lab=q}
 N 700 -320 1140 -320 {lab=q}
 N 2020 -320 2540 -320 {lab=q}
 N -440 -320 -700 -320 {lab=qb}
 N -700 -320 -1140 -320 {lab=qb}
-N -2420 -640 -2200 -640 {lab=pckb}
-N -2200 -640 -1980 -640 {lab=pckb}
-N -1980 -640 -1760 -640 {lab=pckb}
-N -1760 -640 -1540 -640 {lab=pckb}
 N 1140 -320 1580 -320 {lab=q}
 N 1580 -320 2020 -320 {lab=q}
 N -1140 -320 -1580 -320 {lab=qb}
 N -1580 -320 -2020 -320 {lab=qb}
-N -2020 -320 -2460 -320 {lab=qb}
-N -2460 -320 -2540 -320 {lab=qb}
-N -880 -640 -660 -640 {lab=pckb}
+N -2020 -320 -2540 -320 {lab=qb}
 N 60 -640 300 -640 {lab=pckb}
-N -1540 -640 -1320 -640 {lab=pckb}
-N -660 -640 -480 -640 {lab=pckb}
 N 300 -640 480 -640 {lab=pckb}
 N 480 -640 660 -640 {lab=pckb}
 N 660 -640 880 -640 {lab=pckb}
@@ -334,15 +250,27 @@ N 880 -640 1100 -640 {lab=pckb}
 N 1100 -640 1320 -640 {lab=pckb}
 N 1320 -640 1540 -640 {lab=pckb}
 N 1980 -640 2200 -640 {lab=pckb}
-N -1320 -640 -1100 -640 {lab=pckb}
-N -1100 -640 -880 -640 {lab=pckb}
 N -480 -640 -60 -640 {lab=pckb}
 N -60 -640 60 -640 {lab=pckb}
 N 1540 -640 1760 -640 {lab=pckb}
 N 1760 -640 1980 -640 {lab=pckb}
+N 740 -520 740 -900 {lab=gleg3}
+N 740 -900 -660 -900 {lab=gleg3}
+N -660 -900 -660 -400 {lab=gleg3}
+N 1180 -520 1180 -940 {lab=gleg2}
+N 1180 -940 -1100 -940 {lab=gleg2}
+N -1100 -940 -1100 -400 {lab=gleg2}
+N 1620 -520 1620 -980 {lab=gleg1}
+N 1620 -980 -1540 -980 {lab=gleg1}
+N -1540 -980 -1540 -400 {lab=gleg1}
+N 2060 -520 2060 -1020 {lab=gleg0}
+N 2060 -1020 -1980 -1020 {lab=gleg0}
+N -1980 -1020 -1980 -400 {lab=gleg0}
 T {loads} -420 -610 0 0 0.4 0.4 {}
 T {M2, M3 18u: S23 138 to 185 with} -420 -565 0 0 0.25 0.25 {}
-T {the duty legs, 163 at code 8} -420 -545 0 0 0.25 0.25 {}
+T {the I/Q legs, 18u to 24u a side} -420 -545 0 0 0.25 0.25 {}
+T {at code 32 the master has 2.8u} -420 -525 0 0 0.25 0.25 {}
+T {of legs on and the slave 3.2u} -420 -505 0 0 0.25 0.25 {}
 T {holding loads} 220 -610 0 0 0.4 0.4 {}
 T {M1, M4 9.6u: S14 74, above S10} 220 -565 0 0 0.25 0.25 {}
 T {C4 31 fF from ckb, R4 15.4 kohm to pbias} 220 -545 0 0 0.25 0.25 {}
@@ -360,10 +288,12 @@ T {C2 110 fF from ckb} 120 -30 0 0 0.25 0.25 {}
 T {tracking tail} 120 95 0 0 0.4 0.4 {}
 T {M9 27u: S9 208, the largest} 120 135 0 0 0.25 0.25 {}
 T {C1 204 fF from ck, R1 15.4 kohm to vbias} 120 155 0 0 0.25 0.25 {}
-T {S9 > S78 > S23 > S14 > S10 > S56 at every duty code} -240 250 0 0 0.25 0.25 {}
-T {duty legs on q} 620 -840 0 0 0.4 0.4 {}
-T {Q3 to Q0 3.2u, 1.6u, 0.8u, 0.4u, on when dutyK is high} 620 -795 0 0 0.25 0.25 {}
-T {TNQ, TPQ as wide as their leg pass pckb to its gate, UPQ holds it at vdd} 620 -775 0 0 0.25 0.25 {}
-T {duty legs on qb} -2460 -840 0 0 0.4 0.4 {}
-T {B3 to B0 on when dutyK is low, the unit BF always on} -2460 -795 0 0 0.25 0.25 {}
-T {3.2u on each output at code 8} -2460 -775 0 0 0.25 0.25 {}
+T {itrack takes a trim current from div2_bias, ±17 to ±36 mV across R1 at the end codes} 120 175 0 0 0.25 0.25 {}
+T {S9 > S78 > S23 > S14 > S10 > S56 at every trim code} -240 250 0 0 0.25 0.25 {}
+T {I/Q load legs} -600 -1220 0 0 0.4 0.4 {}
+T {Q3 to Q0 on q and B3 to B0 on qb, 3.2u, 1.6u, 0.8u, 0.4u, on when trimK is high} -600 -1175 0 0 0.25 0.25 {}
+T {one pass gate and one pull-up serve both legs of a bit because the two switch together} -600 -1155 0 0 0.25 0.25 {}
+T {TNQ, TPQ at twice the leg width pass pckb to gleg, UPQ holds it at vdd} -600 -1135 0 0 0.25 0.25 {}
+T {an on leg follows the load gate, an off leg adds only its drain to each output} -600 -1115 0 0 0.25 0.25 {}
+T {q and qb carry the same load at every code} -600 -1095 0 0 0.25 0.25 {}
+T {the master takes the complement bits because a stronger master load raises the I/Q error} -600 -1075 0 0 0.25 0.25 {}

@@ -7,16 +7,12 @@ xw_regen regen vss cparasitic C=10f
 xw_gate_regen gate_regen vss cparasitic C=10f
 xw_tail tail vss cparasitic C=10f
 xw_pckb pckb vss cparasitic C=15f
-xw_gate_track gate_track vss cparasitic C=10f
+xw_itrack itrack vss cparasitic C=10f
 xw_phold phold vss cparasitic C=10f
-xw_gq3 gq3 vss cparasitic C=1f
-xw_gq2 gq2 vss cparasitic C=1f
-xw_gq1 gq1 vss cparasitic C=1f
-xw_gq0 gq0 vss cparasitic C=1f
-xw_gb3 gb3 vss cparasitic C=1f
-xw_gb2 gb2 vss cparasitic C=1f
-xw_gb1 gb1 vss cparasitic C=1f
-xw_gb0 gb0 vss cparasitic C=1f
+xw_gleg3 gleg3 vss cparasitic C=2f
+xw_gleg2 gleg2 vss cparasitic C=2f
+xw_gleg1 gleg1 vss cparasitic C=2f
+xw_gleg0 gleg0 vss cparasitic C=2f
 
 * div2_bias
 xw_dref dref vss cparasitic C=5f
@@ -36,6 +32,14 @@ xw_load_boost_sink load_boost_sink vss cparasitic C=2f
 xw_en_b en_b vss cparasitic C=2f
 xw_repm repm vss cparasitic C=1f
 xw_reps reps vss cparasitic C=1f
+xw_dtrack dtrack vss cparasitic C=3f
+xw_track_total track_total vss cparasitic C=2f
+xw_track_leg0 track_leg0 vss cparasitic C=1f
+xw_track_leg1 track_leg1 vss cparasitic C=1f
+xw_track_leg2 track_leg2 vss cparasitic C=1f
+xw_track_leg3 track_leg3 vss cparasitic C=1f
+xw_track_leg4 track_leg4 vss cparasitic C=1f
+xw_track_leg5 track_leg5 vss cparasitic C=1f
 
 * div2
 xw_ip ip vss cparasitic C=20f
@@ -48,3 +52,5 @@ xw_vbias vbias vss cparasitic C=10f
 xw_pbias pbias vss cparasitic C=10f
 xw_vregen_m vregen_m vss cparasitic C=5f
 xw_vregen_s vregen_s vss cparasitic C=5f
+xw_itrack_m itrack_m vss cparasitic C=5f
+xw_itrack_s itrack_s vss cparasitic C=5f

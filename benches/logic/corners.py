@@ -56,15 +56,15 @@ TYPED = {
     "early_min_ns": {"tt": 0.339, "ss": 0.480, "ff": 0.248},
     "early_max_ns": {"tt": 0.616, "ss": 0.766, "ff": 0.512},
     "release_flop_ns": {"tt": 0.247, "ss": 0.346, "ff": 0.174},
-    # div2_tb with the bias block, signoff sim at each corner (doc/notes/div2.rst)
-    "iq_at_0_deg": {"tt": 6.08, "ss": 4.22, "ff": 8.26},
-    "iq_at_63_deg": {"tt": -6.02, "ss": -4.20, "ff": -8.10},
-    # iq_duty, duty of the buffer outputs at the mixer load at each end of the duty trim,
-    # signoff sim at each corner on commit 4bfd514
-    "duty_i_at_0": {"tt": 45.824, "ss": 44.473, "ff": 47.663},
-    "duty_i_at_15": {"tt": 53.873, "ss": 54.954, "ff": 52.131},
-    "duty_q_at_0": {"tt": 45.896, "ss": 44.968, "ff": 47.659},
-    "duty_q_at_15": {"tt": 53.928, "ss": 55.407, "ff": 52.113},
+    # iq_duty, I/Q error and duty of the buffer outputs at the mixer load at each end of the trims
+    # (trim_iq 0 with duty code 0, 63 with 15), signoff sim at each corner on the commit that moved the
+    # duty legs into the buffers
+    "iq_at_0_deg": {"tt": 5.234, "ss": 5.732, "ff": 7.554},
+    "iq_at_63_deg": {"tt": -5.113, "ss": -5.541, "ff": -7.531},
+    "duty_i_at_0": {"tt": 45.334, "ss": 43.664, "ff": 45.905},
+    "duty_i_at_15": {"tt": 54.05, "ss": 56.094, "ff": 53.297},
+    "duty_q_at_0": {"tt": 44.805, "ss": 42.65, "ff": 45.688},
+    "duty_q_at_15": {"tt": 53.697, "ss": 55.461, "ff": 53.104},
     # iqdet_tb (doc/notes/iqdet.rst): gains and the decision error left after swap averaging
     "phase_gain_mv": {"tt": 2.73, "ss": 2.02, "ff": 2.96},
     "duty_gain_mv": {"tt": 6.06, "ss": 7.17, "ff": 5.37},
