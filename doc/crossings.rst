@@ -17,7 +17,7 @@ ff, wcs         ``signoff sim crossings/passives.toml DECK --corner ff_wcs``
 Results
 -------
 
-All figures are from the schematic. The pump, detector, filter, vtune monitor, coil and TSPC rows were run on the design of commit 864bae8, whose blocks are unchanged since, and the ``cml_buf_tb`` rows on commit 4bfd514. The ``bias_tb`` and ``iqdet_tb`` rows were run on commit d2347a6, whose bias and detector are those of this design (the bias deck with the two changes described below). The ``cml_div2_tb`` row was run on commit f4c996c or later commits with the same blocks, the ``div2_range_tb``, ``div2_kick_tb``, ``div2_gm_tb`` and ``wakeup_tb`` rows on the divide-by-two of commit daad93d (holding loads clocked from ``ckb``; ``div2_gm_tb`` and ``wakeup_tb`` at slow-cold and fast-hot-low only), the ``cml2cmos_tb`` row on the ``cml2cmos`` of the same design (its deck drives it from a source, so the later change of the feedback divider does not reach it), and the ``vco_tb`` row on the oscillator with its fast start (the passives columns on commit 416f898, whose oscillator is the same).
+All figures are from the schematic. The pump, detector, filter, vtune monitor, coil and TSPC rows were run on the design of commit 864bae8, whose blocks are unchanged since, and the ``cml_buf_tb`` rows on commit 29edf27. The ``bias_tb`` and ``iqdet_tb`` rows were run on commit d2347a6, whose bias and detector are those of this design (the bias deck with the two changes described below). The ``cml_div2_tb`` row was run on commit f4c996c or later commits with the same blocks, the ``div2_range_tb``, ``div2_kick_tb``, ``div2_gm_tb`` and ``wakeup_tb`` rows on the divide-by-two of commit daad93d (holding loads clocked from ``ckb``; ``div2_gm_tb`` and ``wakeup_tb`` at slow-cold and fast-hot-low only), the ``cml2cmos_tb`` row on the ``cml2cmos`` of the same design (its deck drives it from a source, so the later change of the feedback divider does not reach it), and the ``vco_tb`` row on the oscillator with its fast start (the passives columns on commit 416f898, whose oscillator is the same).
 
 ================= =========================== ============ ========== ============ ========== ==========
 Deck              Figure                      Target       slow-cold  fast-hot-low ss, bcs    ff, wcs
@@ -31,8 +31,8 @@ Deck              Figure                      Target       slow-cold  fast-hot-l
 ``vtmon_tb``      thresholds about vmid (mV)  ±150         +141, -144 +141, -144   +140, -144 +156, -158
 ``bias_tb``       Icp·R of the filter (V)     2.325 ±10%   2.347      2.020        2.251      2.151
 ``coil_tb``       Q at 7.68 GHz               10           9.98       9.98         9.98       9.98
-``cml_buf_tb``    output swing (mV)           500          372        286          263        497
-``cml_buf_tb``    20 to 80% rise (ps)         under 40     53         46           46         53
+``cml_buf_tb``    output swing (mV)           500          357        279          254        485
+``cml_buf_tb``    20 to 80% rise (ps)         under 40     55         48           47         54
 ``cml_div2_tb``   output (MHz)                1920         1920       1920         1920       1920
 ``cml_div2_tb``   swing (mV)                  at least 300 415        329          352        476
 ``cml2cmos_tb``   duty (%)                    45 to 55     50.5       49.6         49.9       50.1
@@ -52,7 +52,7 @@ Deck              Figure                      Target       slow-cold  fast-hot-l
 Where a block fails or misses
 -----------------------------
 
-``cml_div2`` first divided neither at fast-hot-low nor with ss transistors and best-case passives, with 41 to 45 mV at the input frequency on its output. It now has a mirrored tail per latch and a replica bias for its clock pairs, and it divides with at least 329 mV at every crossing. Rows of the project's own hold slow-cold and fast-hot-low in CI (``feedback_divider_slow_cold``, ``feedback_divider_fast_hot_low``). ``cml_buf`` still swings 263 and 286 mV against 500 mV at ss with best-case passives and at fast-hot-low, and is listed (``cml_buf_swing``). With the divider's common mode on its input pair, its first tail sits at 76 mV at slow-cold, where the pair still switches its whole current. Its redesign is not done yet.
+``cml_div2`` first divided neither at fast-hot-low nor with ss transistors and best-case passives, with 41 to 45 mV at the input frequency on its output. It now has a mirrored tail per latch and a replica bias for its clock pairs, and it divides with at least 329 mV at every crossing. Rows of the project's own hold slow-cold and fast-hot-low in CI (``feedback_divider_slow_cold``, ``feedback_divider_fast_hot_low``). ``cml_buf`` still swings 254 and 279 mV against 500 mV at ss with best-case passives and at fast-hot-low, and is listed (``cml_buf_swing``). With the divider's common mode on its input pair, its first tail sits at 75 mV at slow-cold, where the pair still switches its whole current. Its redesign is not done yet.
 
 ``bias`` misses at fast-hot-low: Icp·R of the filter is 2.020 V, 13% under its target against the ±10% that the plan allows at the crossings. The reference current is Vgs(M3)/R1, and Vgs of fast transistors at 125 °C is the lowest of the range, so the loop bandwidth falls by as much there. The case is listed (``bias_crossings``). The deck first failed at two crossings, as a deck and not in the circuit: at fast-hot-low the compliance sweep ended below 0.7 V on the output, because the diode voltage there is only 0.38 V, and with ff transistors and worst-case passives the trapezoidal integration stopped on a time step too small at the enable node 24 ns after the late enable. The sweep now reaches 0.5 V above the diode voltage, and the deck integrates with Gear's method. Its figures at tt are unchanged to the last digit of the bias notes (2.389 V).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), the changes that followed were reviewed again (C1 to C5), and the loop that locked at every corner was reviewed once more (R15 to R24). The drawn divide-by-two was reviewed last (R25 to R32), and R33 is a fault of the duty trim found after it. Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 12 is the clean-clone ``bash .ci/run`` of commit d038673, CI run 9 that of commit 2eff942, CI run 6 that of commit 833ccbd and CI run 3 that of commit 43326a9; each ended ``SIGNOFF OPEN``. Figures of rows come from CI run 9 where the row says so, and otherwise from the run named beside them.
+The architecture was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it at the worst corner and reported the faults they could show. A second review of the plan added three cases (S1 to S3). The first loop on transistors was then reviewed as netlists, benches and waveforms (R1 to R14), the changes that followed were reviewed again (C1 to C5), and the loop that locked at every corner was reviewed once more (R15 to R24). The drawn divide-by-two was reviewed last (R25 to R32), and R33 and R34 are faults of the I/Q trim found after it. Each fault below is fixed in the plan or the circuit, and the last column names the test or run that covers it now. Where nothing covers it yet, the row says so, and the part stands in ``signoff/pending``. CI run 12 is the clean-clone ``bash .ci/run`` of commit d038673, CI run 9 that of commit 2eff942, CI run 6 that of commit 833ccbd and CI run 3 that of commit 43326a9; each ended ``SIGNOFF OPEN``. Figures of rows come from CI run 9 where the row says so, and otherwise from the run named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +287,8 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - serious
      - A resistor across each coupling capacitor passes the divider's DC.
      - Rows ``iq_duty_reach``, ``iq_duty_decisions``, ``logic_calibration_flags``.
+   * - R34
+     - With mismatch at ss each divider duty code moved the other phase's duty more than its own, and trim_iq barely moved the error at ff.
+     - serious
+     - Duty legs moved into the buffers, and trim_iq also shifts each tracking tail's bias.
+     - Rows ``iq_trim_duty``, ``iq_trim_error``, ``iq_trim_ends``, ``iq_trim_reach``.

@@ -57,11 +57,11 @@ transistor runs, so its state is theirs (R17). The oscillator's capacitance on v
 per volt of the staircase's steps, less the 20 fF of top-level wire that the model adds on its own. The
 band curve takes 1/f² as linear in the code, since the bank adds equal units, and the model scales the
 lock band's curve by it. The I/Q and duty steps per code are not run by the bench, because a run of the
-divide-by-two with its loads costs about 150 CPU seconds. The I/Q step is taken from ``div2_tb`` at each
-corner in ``doc/notes/div2.rst`` (commit daad93d). The duty trims are four bits with code 8 at 50%, and
-the duty step is that of the duty at the mixer load between codes 0 and 15 in the ``iq_duty`` bench,
-0.536, 0.697 and 0.297% a code at tt, ss and ff, the mean of I and Q (the table below gives the
-five-bit legs' steps of CI run 12). The bench says beside each where it comes from. The release run takes four phases of the
+chain with its loads costs about 100 CPU seconds. Both come from the ``iq_duty`` bench at the mixer
+load on commit 29edf27: the I/Q step is the straight line through the error at trim_iq 0 and 63, -0.164,
+-0.179 and -0.239° a code at tt, ss and ff, with its centre midway between them, and the duty trims are
+four bits with code 8 at 50%, whose step is that of the duty between codes 0 and 15, 0.587, 0.841 and
+0.494% a code, the mean of I and Q (the table below gives the five-bit legs' steps of CI run 12). The bench says beside each where it comes from. The release run takes four phases of the
 free-running CML divider, so its latency spans less than the 16 phases of
 ``fbdiv_release_tb`` (626 to 951 ps at tt against 455 to 943 ps in CI run 12); the behavioural runs take
 its largest value for the cold start and the relock. The wake-up run ends at 27 ns and needs 20 divided

@@ -21,9 +21,11 @@ off while the latch tracks. The three clocked devices that the paper adds to
 the conventional cell (M1/M4 and M10) all take a clock.
 
 Every clocked gate is AC-coupled to the oscillator through a MIM capacitor and
-biased through an rppd resistor. The tails M9 and M10 take their DC level from
-``vbias``, the tracking loads M2/M3, the duty legs and the holding loads
-M1/M4 from ``pbias``. The oscillator's common mode (0.64 to 0.75 V, depending
+biased through an rppd resistor. The tracking tail M9 takes its DC level from
+``vbias``, shifted by the trim current on ``itrack``, and the regeneration
+tail M10 from its latch's replica on ``vregen_m`` or ``vregen_s``. The
+tracking loads M2/M3, the load legs and the holding loads M1/M4 take theirs
+from ``pbias``. The oscillator's common mode (0.64 to 0.75 V, depending
 on the corner and on the start-up) therefore never sets a device's operating
 point.
 
@@ -45,7 +47,7 @@ the loads follow one reference.
   has settled. M9, M10 and the tail legs of the latches are mirrors of M1
   with the clock on their gates.
 * M7 (2.4 um, twice M1) mirrors 40 uA into the PMOS diode M8 (2.5 um), whose
-  gate is ``pbias``. The tracking loads, the duty legs and the holding loads
+  gate is ``pbias``. The tracking loads, the load legs and the holding loads
   are PMOS mirrors of M8 with the clock on their gates. ``pbias`` follows the
   PMOS threshold over process, supply and temperature, and it is a
   low-impedance node (1/g_m of M8, about 3 kohm, with C2 of 600 fF).
@@ -125,8 +127,6 @@ Port                            Dir    Function
 ``ip``, ``in``                  out    I, master latch
 ``qp``, ``qn``                  out    Q, slave latch
 ``trim_iq5`` .. ``trim_iq0``    in     I/Q spacing, 32 is the centre
-``trim_duty_i3`` .. ``_i0``     in     duty cycle of I, 8 is the centre
-``trim_duty_q3`` .. ``_q0``     in     duty cycle of Q, 8 is the centre
 ``ibias``                       in     20 uA from ``bias``
 ``en``                          in     high enables the divider
 ``vdd``, ``vss``                supply
@@ -135,38 +135,56 @@ Port                            Dir    Function
 ============== ================================================================
 Cell           Ports
 ============== ================================================================
-``div2_latch`` d db q qb ck ckb vbias vregen pbias duty3 .. duty0
-               dutyb3 .. dutyb0 vdd vss
+``div2_latch`` d db q qb ck ckb vbias vregen pbias trim3 .. trim0
+               trimb3 .. trimb0 itrack vdd vss
 ``div2_bias``  ibias en trim5 .. trim0 trimb5 .. trimb0 vbias pbias
-               vregen_m vregen_s vdd vss
+               vregen_m vregen_s itrack_m itrack_s vdd vss
 ============== ================================================================
 
 Trim
 ----
 
-No trim structure loads a clocked or regenerating node.
+The divider carries the I/Q spacing trim only. The duty trim sits in the
+buffers (``cml_buf``), outside the divider's loop, because a duty leg inside
+the loop moved the other phase's duty more than its own at ss. Of the trim
+structures only the six minimum switches of the tracking-tail legs and their
+wire (about 6 fF) reach a clocked node, the gate of M9, which carries the
+204 fF of C1.
 
-The I/Q trim sits in ``div2_bias``. A copy of M1 (M40) feeds 20 uA into the
-PMOS diode M41 (5 um / 0.26 um), whose binary legs give 0.6 uA a unit. Each
-latch has a degenerated replica of its regeneration tail (M44 and M45, 5.1 um
-over 841 ohm of rppd, 97 fF to vss) on ``vregen_m`` or ``vregen_s``, and each
-latch's R2 takes its gate bias from its own replica, so M10 carries 1.53 times
-the replica's current plus the clock's share. The master's replica takes a
-fixed 56.3 units and the legs of ``trim_iq``, the slave's a fixed 57.3 units
-and the legs of its complement, so both hold 88.3 units (53 uA) at code 32. A
-higher code strengthens the master's regeneration, which delays I and
-narrows the I-to-Q spacing. Each leg's switch is half its leg's width, so the
-code is monotonic across 31 to 32.
+``trim_iq`` acts in three places, all in the same sense: a higher code
+strengthens the slave against the master and lowers the I/Q error.
 
-The duty trim has four single-finger PMOS legs on each output of each latch
-(0.4, 0.8, 1.6 and 3.2 um) and a fixed 0.4 um leg on qb. A transmission gate
-as wide as its leg passes ``pckb`` to the leg's gate when the leg is on, and a
-pull-up holds the gate at vdd when it is off, so an off leg adds only its
-drain to the output and an on leg follows the load gate at 8.9 GHz.
-``trim_duty_i`` puts legs on ``ip`` and its complement on ``in``, so both hold
-8.5 units at code 8. A higher code lengthens the time that I spends high.
-``trim_duty_q`` works the same way on Q. The duty codes are four bits with
-centre 8.
+* Regeneration bias. A copy of M1 (M40) feeds 20 uA into the PMOS diode M41
+  (5 um / 0.26 um), whose binary legs give 0.6 uA a unit. Each latch has a
+  degenerated replica of its regeneration tail (M44 and M45, 5.1 um over
+  841 ohm of rppd, 97 fF to vss) on ``vregen_m`` or ``vregen_s``, and each
+  latch's R2 takes its gate bias from its own replica, so M10 carries 1.53
+  times the replica's current plus the clock's share. The master's replica
+  takes a fixed 56.3 units and the legs of ``trim_iq``, the slave's a fixed
+  57.3 units and the legs of its complement, so both hold 88.3 units (53 uA)
+  at code 32. Each leg's switch is half its leg's width, so the code is
+  monotonic across 31 to 32. This part acts mostly at ss and tt, where the
+  regeneration sets the latches' timing.
+* Tracking-tail current. M90 (0.15 um) mirrors about 2.5 uA of ``vbias`` into
+  the diode M91 (16 um / 1 um). Six legs of 0.15 to 4.8 um at 1 um length
+  (M92 to M97) give 1 to 32 units of 34, 48 and 74 nA at ss, tt and ff, each steered by a pair of minimum switches to ``itrack_m`` with its
+  bit low or to ``itrack_s`` with it high. ``itrack`` is the gate of M9, so
+  the current raises that latch's tail bias across R1 (15.4 kohm) and moves
+  the point on the clock where its tail turns on. The master-minus-slave
+  current spans about ±2.1, ±3.0 and ±4.7 uA at ss, tt and ff. M98 (63
+  units) feeds the diode M120, and its half-width mirrors M121 and M122 sink
+  31.5 units from each latch's ``itrack``, so each latch gets -31.5 to +31.5
+  units and the centre code leaves both tails at their untrimmed bias. This
+  part sets the range at ff, where the regeneration bias has no say.
+* Load legs. Each latch has four single-finger PMOS legs on each output
+  (0.4, 0.8, 1.6 and 3.2 um), both legs of a bit on when the bit is high, so
+  the outputs stay balanced at every code. One transmission gate twice the
+  leg's width passes ``pckb`` to both legs' gates, and a pull-up holds them
+  at vdd when the bit is low, so an off leg adds only its drain to each
+  output and an on leg follows the load gate at 8.9 GHz. The legs take the
+  top four bits of the code, the master's inverted, because a stronger master
+  load raises the error. At code 32 the master has 2.8 um of legs on and the
+  slave 3.2 um.
 
 Sizing
 ------
@@ -177,7 +195,7 @@ Every device has L = 0.13 um except the bias block's mirrors. S is W/L.
 Device Before   Now      S       Reason
 ====== ======== ======== ======= ================================================
 M9     18 um    27 um    208     tracking gain at 9.345 GHz at ss with 20 fF of output wiring
-M7, M8 16 um    26 um    200     above S23 with every duty leg on (24 um)
+M7, M8 16 um    26 um    200     above S23 with every load leg on (24 um)
 M2, M3 12 um    18 um    138-185 R_on,23 146 to 204 ohm against a limit of about 400 ohm
 M1, M4 5.0 um   9.6 um   74      above S10
 M10    2.8 um   7.8 um   60      one device, the trim now in its bias; above S56
@@ -189,7 +207,7 @@ C4     14 fF    31 fF            weaker holding loads while the latch regenerate
 ====== ======== ======== ======= ================================================
 
 The order S9 > S78 > S23 > S14 > S10 > S56 of section 3.2 of the paper holds at
-every duty code. The divider with its bias block draws 3.20 mA at tt, within
+every trim code. The divider with its bias block draws 3.20 mA at tt, within
 the 3.5 mA that the budget allows it when its range needs it (the loop's other
 blocks draw 24 mW of 36 mW); the current row of the budget is 3.5 mA.
 
@@ -218,36 +236,27 @@ the first one's range. With a 0.3 um transmission gate on every leg the larger
 legs' gates followed ``pckb`` with about 50 ps of lag, which made the duty step
 uneven (0.96% at tt); gates as wide as their legs removed it.
 
-``div2_tb`` on commit 6c7073b's deck, scratch configuration of the present
-sizes:
+``div2_tb`` on commit 29edf27:
 
 ============================== ====== ====== ======
 Figure                         tt     ss     ff
 ============================== ====== ====== ======
-I/Q range (deg)                -4.56  -5.84  -3.05
-                               +4.69  +6.00  +3.12
-Largest I/Q step (deg)         0.17   0.22   0.16
-Duty of I, codes 0 and 15 (%)  47.33  47.83  48.00
-                               52.52  52.03  51.84
-Largest duty step (%)          0.36   0.31   0.30
-Current (mA)                   3.20   2.04   4.11
+I/Q range (deg)                -7.74  -9.53  -7.76
+                               +7.82  +9.60  +7.84
+Largest I/Q step (deg)         0.24   0.18   0.69
+Duty of I, centre code (%)     50.01  50.00  50.00
+Current (mA)                   3.11   1.97   3.99
 ============================== ====== ====== ======
 
 These figures were run with the clock at the smallest swing of the tuning
-table. At the swing of the band nearest 7.68 GHz in the same tuning runs
-(455, 385 and 494 mV) the range is smaller, most of all at ff, where it is a
-fraction of the figures above: -3.17 to +3.25, -4.17 to +4.28 and -1.18 to
-+1.21 degrees at tt, ss and ff (``div2_tb`` copies with that tank swing, on
-commit 6721832, whose divider is this one and whose buffers pass the
-divider's DC; the same deck at the smallest swing gave -4.60 to +4.73, -5.91
-to +6.08 and -2.99 to +3.06 degrees there). The ``iq`` bench, with the
-oscillator itself, gives the figure that counts.
-
-The I/Q trim meets its range of at least 4 degrees at ss and its step under
-0.25 degrees. The duty trim's step is under 0.6%, but its range is about
-2.1 to 2.6% against the 3% aimed at (pending ``div2_duty_range``). A duty code
-of I moves the duty of Q as well, so the two duty searches interact; the I/Q
-bench with the logic is to show whether the trim converges.
+table. With the oscillator itself at the band nearest 7.68 GHz, ``iq_duty``
+gives at least ±5.1, ±5.5 and ±7.5 degrees at the mixer load at tt, ss and
+ff (its table is in the feedback and buffer notes), and that is the range
+that the trim works with. At ff the error rises by 0.69 degrees from code 31
+to 32 instead of falling, where every leg of the three trims hands over to
+the top bit's, so the binary search can end up to about 0.4 degrees from zero
+there (``iq_trim``, feedback and buffer notes). The duty trim is in the
+buffers, and the divider's own duty stays at 50%.
 
 Regeneration at the balanced point
 ----------------------------------
@@ -698,6 +707,46 @@ Alternating I period at ss with end duty codes
   between successive I and Q periods over six periods at every code
   (``period_step_max_ps``) and fails any step above 1 ps.
 
+Duty legs inside the divider's loop
+  ``iq_trim`` at ss with eight mismatch samples (commit 5471eb6) ended three
+  samples with the duty of I at 53.72, 58.39 and 47.47%, one of them with
+  ``trim_duty_q`` at its end stop. Each latch's duty legs set a DC offset on
+  its output, and the next latch carries that offset round the loop, so at
+  ss a step of ``trim_duty_i`` moved Q by 0.86% and I by 0.68%, and in one
+  sample each code moved the other output about ten times as far as its own.
+  The pass for Q then undid the pass for I. Static legs and legs gated from
+  ``phold`` coupled the same way (scratch runs at ss, three samples). The
+  duty legs moved into the buffers, where a code moves its own output alone,
+  and the divider's load legs now carry the I/Q trim, both legs of a bit
+  switching together.
+
+I/Q trim without reach at ff
+  The same chain gave -0.03 and +0.09 degrees at ``trim_iq`` 0 and 63 at ff,
+  because the regeneration bias that the trim moved has no say over the
+  latches' timing there. A DC current into one latch's tracking-tail gate
+  moves the point on the clock where that tail turns on, and 2 uA into
+  either latch moved the I/Q error by 3.6, 1.8 and 0.8 degrees at ff, tt and
+  ss (scratch runs with ideal sources; unlike the earlier legs beside M9, it
+  shifts the turn-on rather than the current). Binary legs steering such a
+  current between the two latches, with the regeneration bias and the load
+  legs, now give at least ±5.1, ±5.5 and ±7.5 degrees at tt, ss and ff at the
+  mixer load (``iq_duty`` on commit 29edf27).
+
+Tracking-tail trim at the low end of the range
+  With units of 41, 58 and 87 nA (M91 12 um / 5 um) and no returned mean,
+  ``div2_range`` read -100% at every corner: at 6.6 GHz the I and Q periods
+  erred by 5 to 9% at every code (tt), because the legs' 63 units raised both
+  tail gates by 28 to 43 mV. Without the current the same deck read 5% at
+  tt. Half the units (M91 24 um / 1 um, which also settles faster) read 5, 0
+  and 5% at tt, ss and ff, and with the mean returned (M98, M120 to M122) ss
+  divided at 6.27 GHz at the centre code again, but the reach at tt fell to
+  4.2 degrees, under the 4.5 that the logic bench's slow case needs (its
+  slow case ended at trim_iq 63). The present units (M91 16 um / 1 um) read
+  5, -5 and 5%: at ss the full-scale code leaves a Q period 1.05% off at
+  3 ns at 6.6 GHz against the deck's 1% (pending ``div2_range_margin``).
+  Each figure is from ``signoff sim`` of ``div2_range`` or ``iq_duty`` on
+  that version of the schematic.
+
 Disabled divider with the clock running
   With ``en`` low and the clock still running, the tail gates swing around
   vss and conduct near the clock peaks while the loads are on, so the divider
@@ -777,8 +826,8 @@ Benches
 Bench               What it runs
 =================== ===========================================================
 ``div2_tb``         7.68 GHz sine drive through 50 ohm, ``bias`` block,
-                    30 fF + 5 fF loads; centre, trim_iq 0 and 63, each duty
-                    trim 0 and 31; period steps, clock shares, load
+                    30 fF + 5 fF loads; centre, trim_iq 0, 1, 31, 33, 62
+                    and 63; period steps, clock shares, load
                     on-resistance, size order, current with ``en`` low
 ``div2_range_tb``   ``bias`` block, both ``cml_buf`` with 150 fF mixer load,
                     ``cml_div2`` on I and its dummy on Q; 6.6 and 8.9 GHz from

@@ -60,13 +60,26 @@ comes up to about 270 ps later than elsewhere on the same side of it
 ``cml_buf`` has two CML stages. Each input reaches the gate of its pair
 through an 8 um by 8 um ``cap_cmim`` (about 100 fF) with a 13 kohm ``rhigh``
 resistor across it. The capacitor carries the 3.84 GHz signal, at about 0.85
-of the divider's swing, and the resistor carries the divider's DC, which
-includes the differential mean that the duty trim moves. The mean arrives
-whole while the signal is scaled down, so the duty at the mixer load moves
-1.6 to 2.2 times as far as the divider's own (``iq_duty``, table below), in
-the same direction. The pair's common mode is the divider's own, about
-0.82 V at every corner. The first stage (1 mA, 378 ohm) drives the output
-stage (3.6 mA mirror ratio, 141 ohm loads).
+of the divider's swing, and the resistor carries the divider's DC, so the
+pair's common mode is the divider's own, about 0.82 V at every corner. The
+first stage (1 mA, 378 ohm) drives the output stage (3.6 mA mirror ratio,
+141 ohm loads).
+
+Each buffer carries the duty trim of its output. Four binary legs (M8 to
+M11, 0.4 to 3.2 um, mirrors of the 1 um bias diode at 8 to 64 uA) are each
+steered into ``midn`` by an NMOS switch when their bit is high and into
+``midp`` by a PMOS switch when it is low, so one signal steers a leg and the
+first-stage loads carry the same common-mode current at every code. The
+steered difference spans ±120 uA, about ±45 mV across the first-stage loads,
+and a higher code raises the duty of the output. The NMOS switch works as a
+cascode on its leg (source near 0.6 V), and the PMOS switch conducts with its
+source at the first stage's output, near 0.9 to 1 V, where an NMOS with its
+gate at the supply would barely conduct. The trim sits here, outside the
+divide-by-two's loop, because the same legs in the divider's loads moved the
+other phase's duty more than their own at ss (design notes of the
+divide-by-two, Duty legs inside the divider's loop). A code of one buffer
+moves no other output, and it moves the I/Q error by at most about 1 degree
+between the end codes at ff, which the last I/Q pass of the trim takes out.
 
 The resistor values are computed from the geometry as in the bias notes
 (section Resistor values), at the typical corner and 27 °C. The TSPC stages
@@ -89,7 +102,7 @@ Results
 
 All figures come from the schematics. The ``cml_buf`` figures come from one
 run of its deck per corner with ``signoff sim signoff/alcove.toml cml_buf_tb
---corner C`` on commit 4bfd514, and those at the crossings from the commands of
+--corner C`` on commit 29edf27, and those at the crossings from the commands of
 ``doc/crossings.rst``. Each deck takes its bias from the ``bias`` block, whose other
 outputs sink into diodes of the size of their own blocks. The ``cml_buf``
 source is a pulse at the divide-by-two's own I swing and common mode at each
@@ -117,52 +130,56 @@ single-ended peak-to-peak, edges 20 to 80%, and the tail voltages are averages.
      - 359
    * - swing_mv
      - 500
-     - 486
-     - 286
-     - 541
-     - 372
-     - 286
+     - 472
+     - 275
+     - 529
+     - 357
+     - 279
    * - rise_ps / fall_ps
      - < 40
-     - 48.2 / 48.1
-     - 52.8 / 52.6
-     - 44.2 / 43.8
-     - 53.4 / 53.5
-     - 46.1 / 46.0
+     - 49.8 / 48.8
+     - 54.0 / 53.4
+     - 46.0 / 44.7
+     - 54.6 / 54.1
+     - 47.6 / 47.0
    * - delay_ps
      -
-     - 41
-     - 47
-     - 37
-     - 47
-     - 38
+     - 43
+     - 49
+     - 39
+     - 49
+     - 40
    * - current_ma
      - 4.75
-     - 5.16
-     - 4.20
-     - 5.80
-     - 4.34
-     - 4.84
+     - 5.22
+     - 4.24
+     - 5.88
+     - 4.37
+     - 4.91
    * - tail1_mv / tail2_mv
      -
-     - 191 / 269
-     - 114 / 237
-     - 318 / 327
-     - 76 / 195
-     - 185 / 316
+     - 190 / 248
+     - 113 / 219
+     - 317 / 305
+     - 75 / 176
+     - 184 / 298
 
-With the divider's common mode on its gates the first tail sits at 76 mV at
+With the divider's common mode on its gates the first tail sits at 75 mV at
 slow-cold, where M2 is in triode. The pair still switches the whole current,
-and the output swings 372 mV there.
+and the output swings 357 mV there. The duty legs' 120 uA through the
+first-stage loads lowers their common mode by about 45 mV, which takes about
+3% off the swing and adds about 1.5 ps to each edge against the buffer
+without them.
 
 ``iq_duty`` runs the oscillator at the band nearest 7.68 GHz with vtune held on
 it, the divide-by-two, both buffers into their mixer load, the feedback and
 dummy dividers with ``cml2cmos``, and ``iqdet`` on the buffer outputs, clocked
 by ``refdiv`` from the 240 MHz reference through 50 ohm. Each case sets one duty
-code to an end with the other at 8 and selects that output's duty. The duty is
-averaged from 5 ns to the end of the 11.5 ns run, and ``iqdet`` decides on the
-clk edge at 10.2 ns. Figures from ``signoff sim signoff/alcove.toml iq_duty
---corner tt,ss,ff`` on commit 4bfd514:
+code to an end with the other at 8 and selects that output's duty, and puts
+``trim_iq`` at the end of the same side (0 with duty code 0, 63 with 15). The
+duty and the I/Q error are averaged from 5 ns to the end of the 11.5 ns run,
+and ``iqdet`` decides on the clk edge at 10.2 ns. Figures from ``signoff sim
+signoff/alcove.toml iq_duty --corner tt,ss,ff`` on commit 29edf27:
 
 .. list-table:: iq_duty (mixer load, other duty code at 8)
    :header-rows: 1
@@ -172,48 +189,224 @@ clk edge at 10.2 ns. Figures from ``signoff sim signoff/alcove.toml iq_duty
      - ss
      - ff
    * - band, vtune (V)
-     - 6, 0.606
-     - 8, 0.508
-     - 2, 0.635
+     - 6, 0.668
+     - 8, 0.567
+     - 2, 0.694
    * - duty of I at ``trim_duty_i`` 0 / 15 (%)
-     - 45.82 / 53.87
-     - 44.47 / 54.95
-     - 47.66 / 52.13
-   * - the same at the divider's outputs
-     - 47.55 / 52.36
-     - 47.60 / 52.28
-     - 48.55 / 51.36
+     - 45.33 / 54.05
+     - 43.66 / 56.09
+     - 45.91 / 53.30
    * - duty of Q at ``trim_duty_q`` 0 / 15 (%)
-     - 45.90 / 53.93
-     - 44.97 / 55.41
-     - 47.66 / 52.11
-   * - the same at the divider's outputs
-     - 47.58 / 52.39
-     - 47.83 / 52.47
-     - 48.54 / 51.34
-   * - duty of Q at ``trim_duty_i`` 0 / 15 (%)
-     - 47.72 / 52.34
-     - 43.52 / 56.74
-     - 49.62 / 50.49
-   * - duty of I at ``trim_duty_q`` 0 / 15 (%)
-     - 52.67 / 48.04
-     - 57.09 / 43.86
-     - 50.58 / 49.69
+     - 44.81 / 53.70
+     - 42.65 / 55.46
+     - 45.69 / 53.10
+   * - the other output's duty over the same codes (%)
+     - 49.95 to 50.05
+     - 50.09 to 50.20
+     - 50.01 to 50.06
+   * - the divider's own duty (%)
+     - 49.97 to 50.03
+     - 49.99 to 50.04
+     - 49.98 to 50.00
    * - ``iqdet`` decision at code 0 / 15, I and Q
      - 0 / 1
      - 0 / 1
      - 0 / 1
    * - ``duty_reach_pct`` (row ``iq_duty_reach``, at least 1.5)
-     - 3.87
-     - 4.95
-     - 2.11
+     - 3.70
+     - 5.46
+     - 3.10
+   * - I/Q error at ``trim_iq`` 0 / 63, mean of the I and Q cases (degrees)
+     - +5.23 / -5.11
+     - +5.73 / -5.54
+     - +7.55 / -7.53
+   * - ``iq_reach_deg`` (row ``iq_trim_reach``, at least 4.5)
+     - 5.11
+     - 5.54
+     - 7.53
    * - CPU (s)
-     - 372
-     - 354
-     - 385
+     - 495
+     - 451
+     - 487
 
-Each duty code moves the other output's duty too, at ss by more than its
-own. The logic bench's model leaves that out (pending ``div2_duty_range``).
+A duty code moves its own output alone, and the divider's duty stays at 50%.
+An end duty code moves the I/Q error by up to about 1.2 degrees (at ff,
+-6.30 degrees with ``trim_duty_i`` at 15 against -8.76 with ``trim_duty_q``
+at 15), with opposite signs for I and Q, which the last I/Q pass of the trim
+takes out.
+
+``iq_trim`` closes passes 2 to 4 of ``ctrl``'s trim (``trim_duty_i``,
+``trim_duty_q``, then ``trim_iq``, each a binary search from its centre, with
+``trim_iq`` at 32 until its pass) around the chain of ``iq_duty`` without
+``iqdet`` and ``refdiv``. Each decision is taken from one run of the chain at
+the trial codes as an ideal detector would take it (a duty bit kept while
+that duty is below 50%, a ``trim_iq`` bit while the I/Q error is positive),
+and ``ctrl``'s end checks set ``trim_end``. Duty and I/Q error are averaged
+over whole periods from 6 to 9 ns, within about 0.25% and 0.03 degrees of
+their values over the last 4 ns of a 30 ns run (ss, a scratch run of the chain
+of commit 5471eb6). An ideal detector has no offset, so one search stands
+for the mean of both swap states. CI runs it at ss with two mismatch samples
+(rows ``iq_trim_error``, ``iq_trim_duty`` and ``iq_trim_ends``). The table
+gives ``signoff sim signoff/alcove.toml iq_trim --corner C --samples N`` on
+commit 29edf27, eight samples at ss and ff and four at tt:
+
+.. list-table:: iq_trim (mixer load, fixed mismatch samples)
+   :header-rows: 1
+
+   * - Corner, sample
+     - I/Q error before (degrees)
+     - duty of I / Q before (%)
+     - codes found (duty I, duty Q, I/Q)
+     - I/Q error after (degrees)
+     - duty of I / Q after (%)
+     - ``trim_end``
+   * - tt, 1
+     - +0.14
+     - 49.80 / 50.57
+     - 8, 7, 22
+     - +0.010
+     - 49.65 / 49.11
+     - 0
+   * - tt, 2
+     - +0.73
+     - 50.85 / 50.57
+     - 7, 7, 38
+     - +0.083
+     - 49.89 / 49.41
+     - 0
+   * - tt, 3
+     - +1.01
+     - 51.24 / 50.96
+     - 6, 6, 50
+     - +0.084
+     - 50.10 / 50.05
+     - 0
+   * - tt, 4
+     - +0.85
+     - 50.26 / 49.24
+     - 7, 9, 41
+     - +0.059
+     - 49.32 / 49.57
+     - 0
+   * - ss, 1
+     - -0.06
+     - 49.49 / 51.34
+     - 9, 7, 23
+     - +0.058
+     - 49.71 / 49.37
+     - 0
+   * - ss, 2
+     - +0.65
+     - 51.08 / 50.83
+     - 7, 7, 35
+     - +0.274
+     - 49.83 / 49.25
+     - 0
+   * - ss, 3
+     - +1.35
+     - 51.45 / 50.99
+     - 6, 6, 49
+     - +0.085
+     - 49.40 / 49.14
+     - 0
+   * - ss, 4
+     - +0.54
+     - 50.31 / 48.88
+     - 7, 9, 41
+     - +0.011
+     - 49.16 / 49.30
+     - 0
+   * - ss, 5
+     - +0.49
+     - 50.34 / 51.21
+     - 7, 5, 36
+     - +0.080
+     - 49.49 / 49.13
+     - 0
+   * - ss, 6
+     - +0.65
+     - 51.44 / 49.44
+     - 5, 8, 44
+     - +0.025
+     - 50.01 / 49.65
+     - 0
+   * - ss, 7
+     - -1.17
+     - 50.50 / 50.23
+     - 7, 7, 24
+     - +0.150
+     - 48.18 / 49.17
+     - 0
+   * - ss, 8
+     - +0.60
+     - 53.37 / 49.60
+     - 6, 8, 57
+     - +0.001
+     - 48.70 / 49.73
+     - 0
+   * - ff, 1
+     - +1.19
+     - 49.77 / 50.41
+     - 8, 7, 32
+     - +0.411
+     - 49.77 / 49.02
+     - 0
+   * - ff, 2
+     - +1.52
+     - 50.74 / 50.54
+     - 7, 7, 40
+     - +0.063
+     - 49.77 / 49.35
+     - 0
+   * - ff, 3
+     - +0.82
+     - 51.60 / 50.22
+     - 5, 7, 33
+     - +0.134
+     - 49.99 / 49.73
+     - 0
+   * - ff, 4
+     - +2.14
+     - 50.20 / 49.41
+     - 7, 9, 41
+     - +0.168
+     - 49.28 / 49.69
+     - 0
+   * - ff, 5
+     - +2.03
+     - 50.65 / 50.89
+     - 7, 5, 41
+     - +0.066
+     - 49.93 / 49.55
+     - 0
+   * - ff, 6
+     - +0.40
+     - 50.54 / 49.42
+     - 6, 9, 33
+     - +0.308
+     - 49.87 / 49.85
+     - 0
+   * - ff, 7
+     - -0.14
+     - 50.56 / 50.10
+     - 7, 7, 26
+     - +0.159
+     - 48.87 / 49.26
+     - 0
+   * - ff, 8
+     - +1.93
+     - 51.44 / 48.43
+     - 7, 10, 50
+     - +0.095
+     - 49.67 / 49.66
+     - 0
+
+Every sample ends within 0.41 degrees and with both duties between 48.18
+and 50.10%, without ``trim_end``. The duty error left after a pass is set by
+the largest step of the buffer's duty trim, up to 2.3% at the step from code
+7 to 8 with mismatch (ss, sample 7, against 0.84% a code on average), because
+the four legs are minimum-length mirrors. One sample takes 590 to 740 CPU
+seconds, twelve to thirteen runs of the chain.
 
 ``cml_div2_tb`` drives the divider with a sine at 3.84 GHz behind R_on,23
 of the divide-by-two's loads (266, 377 and 179 ohm at 1.2, 1.14 and 1.26 V),

@@ -78,9 +78,9 @@ divider divides after vco_en (ns)                 15.6         19.5         13.4
 release latency after fb_rstb, least (ps)         146          301          27           ``fbdiv_release_tb`` on c84ee06
 early edge after fb_rstb (ps)                     339 to 616   480 to 766   248 to 512   ``fbdiv_release_tb`` on c84ee06
 kit flip-flop, ref edge to fb_rstb (ps)           247          346          174          ``fbdiv_release_tb`` on c84ee06
-I/Q error at trim_iq 0, 63 (degrees)              +6.08, -6.02 +4.22, -4.20 +8.26, -8.10 ``div2_tb``, signoff sim
-duty of I at trim_duty_i 0, 15 (%)                45.82, 53.87 44.47, 54.95 47.66, 52.13 ``iq_duty``, at the mixer load
-duty of Q at trim_duty_q 0, 15 (%)                45.90, 53.93 44.97, 55.41 47.66, 52.11 ``iq_duty``, at the mixer load
+I/Q error at trim_iq 0, 63 (degrees)              +5.23, -5.11 +5.73, -5.54 +7.55, -7.53 ``iq_duty``, at the mixer load
+duty of I at trim_duty_i 0, 15 (%)                45.33, 54.05 43.66, 56.09 45.91, 53.30 ``iq_duty``, at the mixer load
+duty of Q at trim_duty_q 0, 15 (%)                44.81, 53.70 42.65, 55.46 45.69, 53.10 ``iq_duty``, at the mixer load
 detector gain, phase (mV/degree), duty (mV/%)     2.73, 6.06   2.02, 7.17   2.96, 5.37   ``iqdet_tb``
 detector decision error after swap (degrees)      0.074        0.164        0.032        ``iqdet_tb``
 ================================================  ===========  ===========  ===========  ==========================================
@@ -117,11 +117,14 @@ estimate of the ``iqdet`` notes). A decision taken within 10 ns of a change of a
 ``sel`` is random, because the detector was simulated to decide 10 ns after its inputs change. Two
 figures are not from a run: the offset step is 0.3 of the trim_iq step (the offset trim is not
 designed yet), and each code of trim_duty_q less trim_duty_i moves the I/Q error by 0.02 degree.
+``iq_duty`` shows an end duty code moving the I/Q error by up to about 1.2 degrees, not on a line in
+the codes, which the last I/Q pass of the trim takes out.
 
-The duty trims are four bits with code 8 at 50%. The duty of I and Q is a line in its own code through
-the duty that ``iq_duty`` measures at the mixer load at codes 0 and 15, where ``iqdet`` senses it (the
-other code at 8). The bench also shows each code moving the other output's duty (at ss, ``trim_duty_i``
-0 and 15 put Q at 43.5 and 56.7%), which the model leaves out (pending ``div2_duty_range``).
+The duty trims are four bits with code 8 at 50%, in the buffers. The duty of I and Q is a line in its
+own code through the duty that ``iq_duty`` measures at the mixer load at codes 0 and 15, where
+``iqdet`` senses it (the other code at 8), and the I/Q error a line in trim_iq through the error that
+the same runs give at codes 0 and 63. A duty code moves the other output's duty by under 0.2% there,
+which the model leaves out.
 
 Not modelled: the oscillator's drift after its start and its current through vtune, any static
 error of the preset follower, the detector's dead zone and pump mismatch, and the oscillator's

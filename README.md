@@ -1,6 +1,6 @@
 # Alcove-IQ
 
-Alcove-IQ is a 3.84 GHz quadrature LO clock IP for the mixers of a wideband radio transceiver, on IHP SG13G2 at 1.2 V ±5% from -40 to 125 °C. A 240 MHz reference drives an integer-N charge-pump loop whose complementary LC oscillator runs at 7.68 GHz. A dynamic-load divide-by-two makes the four phases at 3.84 GHz, and two CML buffers drive them into the mixer load, a 10 µm by 10 µm `cap_cmim` (151.6 fF) on each output, as the benches use. Feedback is taken from I through a CML divide-by-two, a CML-to-CMOS buffer and three TSPC stages (÷32 in all), and Q carries a matched dummy CML divider. An I/Q detector at the mixer load lets the logic trim I/Q spacing and duty cycle through binary-weighted legs in the divider. The buffers take the divider's DC through a resistor across each coupling capacitor, so the duty that the legs set reaches the mixer load and moves there in the sense that the logic assumes.
+Alcove-IQ is a 3.84 GHz quadrature LO clock IP for the mixers of a wideband radio transceiver, on IHP SG13G2 at 1.2 V ±5% from -40 to 125 °C. A 240 MHz reference drives an integer-N charge-pump loop whose complementary LC oscillator runs at 7.68 GHz. A dynamic-load divide-by-two makes the four phases at 3.84 GHz, and two CML buffers drive them into the mixer load, a 10 µm by 10 µm `cap_cmim` (151.6 fF) on each output, as the benches use. Feedback is taken from I through a CML divide-by-two, a CML-to-CMOS buffer and three TSPC stages (÷32 in all), and Q carries a matched dummy CML divider. An I/Q detector at the mixer load lets the logic trim the I/Q spacing through binary-weighted legs in the divider's tails and loads, and the duty cycle of each output through binary-weighted legs in its buffer, outside the divider's loop, so that a duty code moves its own output alone.
 
 ```
  ref 240M ──► pfd ──up/dn──► cp ──► lpf ──vtune──► vco 7.68G ──► div2 ──I──► cml_buf ──► mixer I ──┐
@@ -189,16 +189,17 @@ One `signoff sim signoff/alcove.toml DECK --corner C` run of each deck, on the s
 | `vco` | varactor peak gate to bulk (V), CI run 9 | at most 1.65 | 1.52 | 1.44 | 1.58 |
 | `vco` | supply current (mA), CI run 9 | 3.5 at tt | 3.62 | 2.92 | 4.20 |
 | `vco_tb` | swing at 90% after `vco_en` (ns) | | 4.64 | 6.15 | 3.72 |
-| `div2_tb` | I/Q trim range (degrees), clock at the smallest swing of the tuning table | at least 4 at ss | -4.60, +4.73 | -5.91, +6.08 | -2.99, +3.06 |
-| `div2_tb` | the same, clock at the swing of the band nearest 7.68 GHz | | -3.17, +3.25 | -4.17, +4.28 | -1.18, +1.21 |
-| `div2_tb` | current (mA), with the `bias` block | 3.5 at tt | 3.19 | 2.03 | 4.09 |
-| `cml_buf` | single-ended swing (mV), commit 4bfd514 | 500 | 486 | 286 | 541 |
-| `cml_buf` | 20 to 80% edges (ps), commit 4bfd514 | under 40 | 48.2 | 52.8 | 44.2 |
+| `div2_tb` | I/Q trim range (degrees), clock at the smallest swing of the tuning table | at least 4 at ss | -7.74, +7.82 | -9.53, +9.60 | -7.76, +7.84 |
+| `iq_duty` | I/Q trim range at the mixer load, oscillator at the band nearest 7.68 GHz (degrees) | | -5.11, +5.23 | -5.54, +5.73 | -7.53, +7.55 |
+| `iq_duty` | duty of I at the mixer load at `trim_duty_i` 0 and 15 (%) | | 45.33, 54.05 | 43.66, 56.09 | 45.91, 53.30 |
+| `div2_tb` | current (mA), with the `bias` block | 3.5 at tt | 3.11 | 1.97 | 3.99 |
+| `cml_buf` | single-ended swing (mV), commit 29edf27 | 500 | 472 | 275 | 529 |
+| `cml_buf` | 20 to 80% edges (ps), commit 29edf27 | under 40 | 49.8 | 54.0 | 46.0 |
 | `cml_div2` | current (mA), CI run 9 | 1.2 | 0.69 | 0.56 | 0.75 |
 | `cml2cmos` | smallest input swing for a rail-to-rail output (mV) | | 100 | 100 | 100 |
 | `cml2cmos` | duty (%) | 45 to 55 | 50.4 | 50.2 | 50.1 |
 
-The `div2_tb` figures were run on commit 6721832, whose divide-by-two is that of commit 6c7f418, with the `bias` block, both buffers into their mixer load and the feedback and dummy dividers as its loads, and its clock from the Norton tank. The deck's tank gives the smallest swing of the `vco` bench's tuning table (393, 290 and 439 mV at tt, ss and ff); copies of the deck set it to the swing of the band nearest 7.68 GHz in the same tuning runs (455, 385 and 494 mV). At the oscillator's own swing the I/Q range is smaller, most of all at ff, where it is about 0.4 of the figure at the smallest swing, so the `iq` bench, not yet built, gives the figure that counts. The `lpf`, `vtmon`, `bias`, `fbdiv`, `refdiv` and `iqdet` decks were not rerun at the three corners in this round; their figures in `doc/notes` come from the first loop, and `doc/crossings.rst` holds their figures at the crossings. Every resistor value in the notes is computed from its geometry and the kit's sheet and head resistance. At fast-hot-low the bias gives Icp·R of the filter 13% under its target, against 10% allowed at the crossings. The `cml_buf` swing and edges and the bias at fast-hot-low miss and are listed in `signoff/pending`.
+The `div2_tb`, `iq_duty` and `cml_buf` figures were run on commit 29edf27. `div2_tb` has the `bias` block, both buffers into their mixer load and the feedback and dummy dividers as its loads, and its clock from a Norton tank at the smallest swing of the `vco` bench's tuning table (393, 290 and 439 mV at tt, ss and ff). `iq_duty` runs the oscillator itself at the band nearest 7.68 GHz, with its smaller swing there, so its I/Q range at the mixer load is the one that the trim works with. The `lpf`, `vtmon`, `bias`, `fbdiv`, `refdiv` and `iqdet` decks were not rerun at the three corners in this round; their figures in `doc/notes` come from the first loop, and `doc/crossings.rst` holds their figures at the crossings. Every resistor value in the notes is computed from its geometry and the kit's sheet and head resistance. At fast-hot-low the bias gives Icp·R of the filter 13% under its target, against 10% allowed at the crossings. The `cml_buf` swing and edges and the bias at fast-hot-low miss and are listed in `signoff/pending`.
 
 ### CPU time
 
