@@ -4,6 +4,11 @@ Divide-by-two layout
 Floorplan
 ---------
 
+The drawing described here is of the divide-by-two before its resize for the
+drawn cell's wiring, with five-bit duty legs in the latches' loads, which have
+since moved into the buffers, and without the tracking-tail trim, so it does
+not match the present schematic and is to be redrawn (pending ``div2:lvs``).
+
 The drawn cell ``div2`` (149.7 x 107.9 um) is written by ``layout/div2.tcl``,
 which places the kit's own Magic device generators and draws every wire
 itself. ``make layout`` runs it and ``layout/mark_gds.py`` adds the rppd
