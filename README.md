@@ -92,8 +92,8 @@ The extraction misses the range because of its wiring: about 41 fF on each outpu
 | 0x2 | STATE | ro | [3:0] sequencer state |
 | 0x3 | BAND | rw | [4:0] band in use; a write sets the forced band (reset 16) |
 | 0x4 | TRIM_IQ | rw | [5:0] code in use; a write sets the forced code (reset 32) |
-| 0x5 | TRIM_DUTY_I | rw | [4:0] as TRIM_IQ (reset 16) |
-| 0x6 | TRIM_DUTY_Q | rw | [4:0] as TRIM_IQ (reset 16) |
+| 0x5 | TRIM_DUTY_I | rw | [3:0] as TRIM_IQ (reset 8) |
+| 0x6 | TRIM_DUTY_Q | rw | [3:0] as TRIM_IQ (reset 8) |
 | 0x7 | TRIM_OFFSET | rw | [6:0] as TRIM_IQ (reset 64) |
 | 0x8 | GAIN | rw | [1:0] pump gain (reset 01) |
 
