@@ -698,6 +698,33 @@ Alternating I period at ss with end duty codes
   between successive I and Q periods over six periods at every code
   (``period_step_max_ps``) and fails any step above 1 ps.
 
+Duty legs inside the divider's loop
+  ``iq_trim`` at ss with eight mismatch samples (commit 5471eb6) ended three
+  samples with the duty of I at 53.72, 58.39 and 47.47%, one of them with
+  ``trim_duty_q`` at its end stop. Each latch's duty legs set a DC offset on
+  its output and the next latch carries it round the loop: at ss a step of
+  ``trim_duty_i`` moves Q by 0.86% and I by 0.68%, and in one sample each
+  code moved the other output about ten times as far as its own, so the pass
+  for Q undoes the pass for I. Static legs and legs gated from ``phold``
+  coupled the same way (scratch runs at ss, three samples). ``trim_iq`` moves
+  the I/Q error at the mixer load by -0.03 and +0.09 degrees at its end codes
+  at ff, because the regeneration bias has no say over the latches' timing
+  there; 2 uA into one latch's tracking-tail gate moved it by 3.6, 1.8 and
+  0.8 degrees at ff, tt and ss (scratch runs with ideal sources).
+
+  First recorded attempt, not landed: duty legs in the buffers (four binary
+  legs steered into the first stage's loads), the divider's load legs on the
+  top four bits of ``trim_iq``, and binary tracking-tail legs with their mean
+  returned. ``iq_trim`` then ended every one of eight samples at ss and ff
+  and four at tt within 0.41 degrees and 48.18 to 50.10% without
+  ``trim_end`` (``signoff sim``), but the clean-clone CI run of that design
+  missed three locked rows: the oscillator's margin above 7.68 GHz at ff
+  (1.91% against 2%, from the few fF that the trim switches, sinks and wire
+  add to each tail gate behind C1), and lock and the model's agreement at tt
+  (the ten cycles started one oscillator period, 130 ps, further from lock
+  than the fit run predicted, cause not traced). The same design read -5% in
+  ``div2_range`` at ss. The fault stands (pending ``iq_trim_duty``).
+
 Disabled divider with the clock running
   With ``en`` low and the clock still running, the tail gates swing around
   vss and conduct near the clock peaks while the loads are on, so the divider
