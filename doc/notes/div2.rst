@@ -718,9 +718,10 @@ Duty legs inside the divider's loop
   returned. ``iq_trim`` then ended every one of eight samples at ss and ff
   and four at tt within 0.41 degrees and 48.18 to 50.10% without
   ``trim_end`` (``signoff sim``), but the clean-clone CI run of that design
-  missed three locked rows: the oscillator's margin above 7.68 GHz at ff
-  (1.91% against 2%, from the few fF that the trim switches, sinks and wire
-  add to each tail gate behind C1), and lock and the model's agreement at tt
+  missed four locked rows: the oscillator's margin above 7.68 GHz at ff
+  (1.91% against 2%, likely from the few fF that the trim switches, sinks and
+  wire add to each tail gate behind C1), and both lock rows and the model's
+  agreement (21.9%) at tt
   (the ten cycles started one oscillator period, 130 ps, further from lock
   than the fit run predicted, cause not traced). The same design read -5% in
   ``div2_range`` at ss. The fault stands (pending ``iq_trim_duty``).
