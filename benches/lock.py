@@ -79,6 +79,7 @@ def whole_ip(corner, band, vtune, *, stop, probes, ref_first, pfd_on, title, sta
     lines += step_source("pfd_en", corner.vdd, pfd_on, rising=True)
     lines += reference(corner.vdd, ref_first)
     lines += [f"xdut {PORTS} alcove", f".ic v(vtune)={vtune:.6f} v(xdut.xlpf.mid)={vtune:.6f}"]
+    lines += loopfit.divider_start(corner.vdd)
     return "\n".join(lines + control(stop, probes, start=start)) + "\n"
 
 

@@ -221,9 +221,21 @@ def chain_file(corner, name="chain"):
     return chain
 
 
+def divider_start(vdd):
+    """The divide-by-two's state at the operating point: I high, Q high.
+
+    With the clock at rest the divider's two latches start from a balanced state and the tank's
+    kick alone leaves either phase of I against the tank, one oscillator period apart. A chain run
+    and a run of the whole IP can fall into different phases, so the feedback edge that the chain
+    run finds is a period away from the whole IP's. Both start from this state instead.
+    """
+    high, low = vdd - 0.1, vdd - 0.6
+    return [f".ic v(xdut.ip)={high:.3f} v(xdut.in)={low:.3f} v(xdut.qp)={high:.3f} v(xdut.qn)={low:.3f}"]
+
+
 def chain_deck(corner, band, vtune_wave, stop, probes, title):
     lines = [title, corner.includes(), f'.include "{chain_file(corner)}"', ""]
-    lines += common(corner, band)
+    lines += common(corner, band) + divider_start(corner.vdd)
     lines += ["rpfd_en pfd_en 0 1k", "rref ref 0 1k", f"vtune_source vtune 0 {vtune_wave}"]
     lines += [f"xdut {PORTS} alcove_chain"]
     return "\n".join(lines + control(stop, probes)) + "\n"

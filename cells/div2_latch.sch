@@ -66,8 +66,8 @@ C {lab_pin.sym} -100 200 3 0 {name=l17 lab=ck}
 C {lab_pin.sym} -240 200 3 0 {name=l18 lab=vbias}
 C {lab_wire.sym} -170 110 0 0 {name=w5 sig_type=std_logic lab=itrack}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -400 0 0 {name=Q3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -580 0 0 {name=TNQ3 l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -580 2 1 {name=TPQ3 l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -580 0 0 {name=TNQ3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -580 2 1 {name=TPQ3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -460 2 1 {name=UPQ3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -430 1 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 880 -430 3 0 {name=l20 lab=vdd}
@@ -78,8 +78,8 @@ C {lab_pin.sym} 840 -580 0 0 {name=l23 lab=trimb3}
 C {lab_pin.sym} 880 -580 2 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 840 -460 0 0 {name=l25 lab=trim3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -400 0 0 {name=Q2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -580 0 0 {name=TNQ2 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -580 2 1 {name=TPQ2 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -580 0 0 {name=TNQ2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -580 2 1 {name=TPQ2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -460 2 1 {name=UPQ2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -430 1 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1320 -430 3 0 {name=l27 lab=vdd}
@@ -90,8 +90,8 @@ C {lab_pin.sym} 1280 -580 0 0 {name=l30 lab=trimb2}
 C {lab_pin.sym} 1320 -580 2 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1280 -460 0 0 {name=l32 lab=trim2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -400 0 0 {name=Q1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -580 0 0 {name=TNQ1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -580 2 1 {name=TPQ1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -580 0 0 {name=TNQ1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -580 2 1 {name=TPQ1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -460 2 1 {name=UPQ1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -430 1 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1760 -430 3 0 {name=l34 lab=vdd}
@@ -102,8 +102,8 @@ C {lab_pin.sym} 1720 -580 0 0 {name=l37 lab=trimb1}
 C {lab_pin.sym} 1760 -580 2 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 1720 -460 0 0 {name=l39 lab=trim1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=Q0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -580 0 0 {name=TNQ0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -580 2 1 {name=TPQ0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -580 0 0 {name=TNQ0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -580 2 1 {name=TPQ0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -460 2 1 {name=UPQ0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -430 1 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 2200 -430 3 0 {name=l41 lab=vdd}
@@ -293,7 +293,7 @@ T {S9 > S78 > S23 > S14 > S10 > S56 at every trim code} -240 250 0 0 0.25 0.25 {
 T {I/Q load legs} -600 -1220 0 0 0.4 0.4 {}
 T {Q3 to Q0 on q and B3 to B0 on qb, 3.2u, 1.6u, 0.8u, 0.4u, on when trimK is high} -600 -1175 0 0 0.25 0.25 {}
 T {one pass gate and one pull-up serve both legs of a bit because the two switch together} -600 -1155 0 0 0.25 0.25 {}
-T {TNQ, TPQ at twice the leg width pass pckb to gleg, UPQ holds it at vdd} -600 -1135 0 0 0.25 0.25 {}
+T {TNQ, TPQ at the leg width pass pckb to gleg, UPQ holds it at vdd; at twice it they loaded the tank through C3} -600 -1135 0 0 0.25 0.25 {}
 T {an on leg follows the load gate, an off leg adds only its drain to each output} -600 -1115 0 0 0.25 0.25 {}
 T {q and qb carry the same load at every code} -600 -1095 0 0 0.25 0.25 {}
 T {the master takes the complement bits because a stronger master load raises the I/Q error} -600 -1075 0 0 0.25 0.25 {}
