@@ -117,15 +117,14 @@ WAKE_PERIODS = 20
 WAKE_CHAIN = CHAIN - {"xc2c", "xfbdiv"}
 WAKE_EXTRA = ("xdiode_ibias_c2c ibias_c2c ibias_c2c vss vss sg13_lv_nmos w=1u l=0.13u", "rfb_open fb vss 1meg")
 
-# I/Q and duty trim: a run of the divide-by-two with its loads costs about 150 CPU seconds a corner
-# (div2_tb.sp), far beyond this bench's share, so the I/Q slope is taken from that deck's corner table
-# in the divide-by-two notes (schematic, signoff sim on commit daad93d) at trim_iq 0, 32 and 63 in
-# degrees. The duty step (% a code) is that of the duty at the mixer load between codes 0 and 15,
-# the mean of I and Q, from the iq_duty bench at each corner (signoff sim on commit 4bfd514).
+# I/Q and duty trim: a run of the divide-by-two with its loads costs about 150 CPU seconds a corner,
+# far beyond this bench's share, so both come from the iq_duty bench at each corner (schematic, signoff
+# sim on commit 4bf4769): the I/Q error at the mixer load at trim_iq 0, midway and 63 in degrees, and the
+# duty step (% a code) at the mixer load between duty codes 0 and 15, the mean of I and Q.
 DIVIDER_TABLE = {
-    "tt": {"iq": (5.23, 0.06, -5.11), "duty_step": 0.587},
-    "ss": {"iq": (5.73, 0.10, -5.54), "duty_step": 0.841},
-    "ff": {"iq": (7.55, 0.01, -7.53), "duty_step": 0.494},
+    "tt": {"iq": (5.33, 0.03, -5.27), "duty_step": 0.584},
+    "ss": {"iq": (6.16, 0.04, -6.08), "duty_step": 0.840},
+    "ff": {"iq": (7.03, 0.04, -6.95), "duty_step": 0.493},
 }
 
 
@@ -834,14 +833,14 @@ def measure_all(corner):
         raise SimulationError(f"no divide-by-two table for corner {name!r}")
     divider = DIVIDER_TABLE[name]
     low, centre, high = divider["iq"]
-    assumption = (f"assumption, not run here: iq_duty at {name} (schematic, the commit that moved the duty legs into "
-                  "the buffers), I/Q error at the mixer load at trim_iq 0 and 63")
+    assumption = (f"assumption, not run here: iq_duty at {name} (schematic, signoff sim on commit 4bf4769), "
+                  "I/Q error at the mixer load at trim_iq 0 and 63")
     put("iq_centre_deg", centre, assumption + ", midway between them")
     put("iq_step_deg", (high - low) / 63, assumption + ", straight line through trim_iq 0 and 63")
     for side in ("i", "q"):
         put(f"duty_{side}_step_pct", divider["duty_step"],
-            f"assumption, not run here: iq_duty at {name} (schematic, the commit that moved the duty legs into "
-            f"the buffers), duty at the mixer load between codes 0 and 15, mean of I and Q, code 8 at 50%")
+            f"assumption, not run here: iq_duty at {name} (schematic, signoff sim on commit 4bf4769), "
+            f"duty at the mixer load between codes 0 and 15, mean of I and Q, code 8 at 50%")
     return params, sources, found, runs.cpu
 
 

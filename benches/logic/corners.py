@@ -57,14 +57,14 @@ TYPED = {
     "early_max_ns": {"tt": 0.616, "ss": 0.766, "ff": 0.512},
     "release_flop_ns": {"tt": 0.247, "ss": 0.346, "ff": 0.174},
     # iq_duty, I/Q error and duty of the buffer outputs at the mixer load at each end of the trims
-    # (trim_iq 0 with duty code 0, 63 with 15), signoff sim at each corner on the commit that moved the
-    # duty legs into the buffers
-    "iq_at_0_deg": {"tt": 5.234, "ss": 5.732, "ff": 7.554},
-    "iq_at_63_deg": {"tt": -5.113, "ss": -5.541, "ff": -7.531},
-    "duty_i_at_0": {"tt": 45.334, "ss": 43.664, "ff": 45.905},
-    "duty_i_at_15": {"tt": 54.05, "ss": 56.094, "ff": 53.297},
-    "duty_q_at_0": {"tt": 44.805, "ss": 42.65, "ff": 45.688},
-    "duty_q_at_15": {"tt": 53.697, "ss": 55.461, "ff": 53.104},
+    # (trim_iq 0 with duty code 0, 63 with 15), signoff sim at each corner on commit
+    # 4bf4769
+    "iq_at_0_deg": {"tt": 5.330, "ss": 6.161, "ff": 7.027},
+    "iq_at_63_deg": {"tt": -5.265, "ss": -6.080, "ff": -6.946},
+    "duty_i_at_0": {"tt": 45.344, "ss": 43.647, "ff": 45.903},
+    "duty_i_at_15": {"tt": 54.017, "ss": 56.059, "ff": 53.287},
+    "duty_q_at_0": {"tt": 44.844, "ss": 42.691, "ff": 45.703},
+    "duty_q_at_15": {"tt": 53.697, "ss": 55.492, "ff": 53.110},
     # iqdet_tb (doc/notes/iqdet.rst): gains and the decision error left after swap averaging
     "phase_gain_mv": {"tt": 2.73, "ss": 2.02, "ff": 2.96},
     "duty_gain_mv": {"tt": 6.06, "ss": 7.17, "ff": 5.37},

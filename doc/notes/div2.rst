@@ -729,8 +729,20 @@ I/Q trim without reach at ff
   ss (scratch runs with ideal sources; unlike the earlier legs beside M9, it
   shifts the turn-on rather than the current). Binary legs steering such a
   current between the two latches, with the regeneration bias and the load
-  legs, now give at least ±5.1, ±5.5 and ±7.5 degrees at tt, ss and ff at the
-  mixer load (``iq_duty`` on commit 29edf27).
+  legs, now give +5.33/-5.27, +6.16/-6.08 and +7.03/-6.95 degrees at tt, ss
+  and ff at the mixer load at ``trim_iq`` 0 and 63 (``iq_duty``, ``signoff
+  sim`` on commit 4bf4769).
+
+Load legs' pass gates on the tank
+  With the pass gates TNQ/TPQ at twice their leg's width, the clean-clone CI
+  run of commit ccf39f4 read the oscillator's margin above 7.68 GHz at ff as
+  1.91% against 2%. A copy of the ``vco`` bench that runs band 0 alone at ff
+  put the top of the window at 7.827 GHz, against 7.845 GHz on the design
+  before the legs moved (commit 343bcc9). The gates' diffusion sits on pckb,
+  which C3 (441 fF) couples to the clock, so it loads the tank. At the leg's
+  width the same copy read 7.860 GHz (2.34%), and ``iq_duty`` read the reach
+  above, up at tt and ss and down from +7.55/-7.53 degrees at ff (commit
+  4bf4769).
 
 Tracking-tail trim at the low end of the range
   With units of 41, 58 and 87 nA (M91 12 um / 5 um) and no returned mean,

@@ -222,6 +222,22 @@ Settling run judged unlocked at a zero crossing
    list, which must fail. The former count judged both crossing cases not
    locked. In run ``lock_r17`` no slip was found at any corner.
 
+Divider in the other phase at the ten cycles' start
+   In the clean-clone CI run of commit ccf39f4 the ten cycles at tt began at
+   234.7 ps of phase error where the bench places 100 ps, and neither lock
+   row nor the model's agreement (21.9%) held there. The fit run's feedback
+   edge, which sets the reference, came at 8.491 ns, and the whole IP's at
+   8.627 ns, one oscillator period later, with the tank's edges of the two
+   runs within 6 ps of each other. With its clock at rest the divide-by-two
+   starts from a balanced state, and the tank's kick leaves either phase of I
+   against the tank; the chain and the whole IP fell into opposite ones.
+   Both decks now start the divider from one state (``divider_start`` in
+   ``benches/loopfit.py``: I and Q high at the operating point). Copies of
+   the two decks cut to 10 ns at tt put the feedback edge at 8.491 and
+   8.627 ns without it and at 8.621 and 8.627 ns with it. In the IP the
+   divider still takes either phase at random; either gives 32 oscillator
+   periods a feedback period.
+
 Static phase error
 ------------------
 
