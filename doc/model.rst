@@ -58,10 +58,10 @@ per volt of the staircase's steps, less the 20 fF of top-level wire that the mod
 band curve takes 1/f² as linear in the code, since the bank adds equal units, and the model scales the
 lock band's curve by it. The I/Q and duty steps per code are not run by the bench, because a run of the
 chain with its loads costs about 100 CPU seconds. Both come from the ``iq_duty`` bench at the mixer
-load on commit 29edf27: the I/Q step is the straight line through the error at trim_iq 0 and 63, -0.164,
--0.179 and -0.239° a code at tt, ss and ff, with its centre midway between them, and the duty trims are
-four bits with code 8 at 50%, whose step is that of the duty between codes 0 and 15, 0.587, 0.841 and
-0.494% a code, the mean of I and Q (the table below gives the five-bit legs' steps of CI run 12). The bench says beside each where it comes from. The release run takes four phases of the
+load on commit 4bf4769: the I/Q step is the straight line through the error at trim_iq 0 and 63, -0.168,
+-0.194 and -0.222° a code at tt, ss and ff, with its centre midway between them, and the duty trims are
+four bits with code 8 at 50%, whose step is that of the duty between codes 0 and 15, 0.584, 0.840 and
+0.493% a code, the mean of I and Q (the table below gives the five-bit legs' steps of CI run 12). The bench says beside each where it comes from. The release run takes four phases of the
 free-running CML divider, so its latency spans less than the 16 phases of
 ``fbdiv_release_tb`` (626 to 951 ps at tt against 455 to 943 ps in CI run 12); the behavioural runs take
 its largest value for the cold start and the relock. The wake-up run ends at 27 ns and needs 20 divided

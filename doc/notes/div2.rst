@@ -236,14 +236,14 @@ the first one's range. With a 0.3 um transmission gate on every leg the larger
 legs' gates followed ``pckb`` with about 50 ps of lag, which made the duty step
 uneven (0.96% at tt); gates as wide as their legs removed it.
 
-``div2_tb`` on commit 29edf27:
+``div2_tb`` on commit 4bf4769:
 
 ============================== ====== ====== ======
 Figure                         tt     ss     ff
 ============================== ====== ====== ======
-I/Q range (deg)                -7.74  -9.53  -7.76
-                               +7.82  +9.60  +7.84
-Largest I/Q step (deg)         0.24   0.18   0.69
+I/Q range (deg)                -8.64  -10.47 -8.25
+                               +8.61  +10.41 +8.30
+Largest I/Q step (deg)         0.24   0.19   0.82
 Duty of I, centre code (%)     50.01  50.00  50.00
 Current (mA)                   3.11   1.97   3.99
 ============================== ====== ====== ======

@@ -179,7 +179,7 @@ code to an end with the other at 8 and selects that output's duty, and puts
 ``trim_iq`` at the end of the same side (0 with duty code 0, 63 with 15). The
 duty and the I/Q error are averaged from 5 ns to the end of the 11.5 ns run,
 and ``iqdet`` decides on the clk edge at 10.2 ns. Figures from ``signoff sim
-signoff/alcove.toml iq_duty --corner tt,ss,ff`` on commit 29edf27:
+signoff/alcove.toml iq_duty --corner tt,ss,ff`` on commit 4bf4769:
 
 .. list-table:: iq_duty (mixer load, other duty code at 8)
    :header-rows: 1
@@ -189,20 +189,20 @@ signoff/alcove.toml iq_duty --corner tt,ss,ff`` on commit 29edf27:
      - ss
      - ff
    * - band, vtune (V)
-     - 6, 0.668
-     - 8, 0.567
-     - 2, 0.694
+     - 6, 0.577
+     - 9, 0.624
+     - 2, 0.604
    * - duty of I at ``trim_duty_i`` 0 / 15 (%)
-     - 45.33 / 54.05
-     - 43.66 / 56.09
-     - 45.91 / 53.30
+     - 45.34 / 54.02
+     - 43.65 / 56.06
+     - 45.90 / 53.29
    * - duty of Q at ``trim_duty_q`` 0 / 15 (%)
-     - 44.81 / 53.70
-     - 42.65 / 55.46
-     - 45.69 / 53.10
+     - 44.84 / 53.70
+     - 42.69 / 55.49
+     - 45.70 / 53.11
    * - the other output's duty over the same codes (%)
      - 49.95 to 50.05
-     - 50.09 to 50.20
+     - 50.10 to 50.19
      - 50.01 to 50.06
    * - the divider's own duty (%)
      - 49.97 to 50.03
@@ -214,24 +214,24 @@ signoff/alcove.toml iq_duty --corner tt,ss,ff`` on commit 29edf27:
      - 0 / 1
    * - ``duty_reach_pct`` (row ``iq_duty_reach``, at least 1.5)
      - 3.70
-     - 5.46
-     - 3.10
+     - 5.49
+     - 3.11
    * - I/Q error at ``trim_iq`` 0 / 63, mean of the I and Q cases (degrees)
-     - +5.23 / -5.11
-     - +5.73 / -5.54
-     - +7.55 / -7.53
+     - +5.33 / -5.27
+     - +6.16 / -6.08
+     - +7.03 / -6.95
    * - ``iq_reach_deg`` (row ``iq_trim_reach``, at least 4.5)
-     - 5.11
-     - 5.54
-     - 7.53
+     - 5.27
+     - 6.08
+     - 6.95
    * - CPU (s)
-     - 495
-     - 451
-     - 487
+     - 575
+     - 530
+     - 571
 
 A duty code moves its own output alone, and the divider's duty stays at 50%.
 An end duty code moves the I/Q error by up to about 1.2 degrees (at ff,
--6.30 degrees with ``trim_duty_i`` at 15 against -8.76 with ``trim_duty_q``
+-5.71 degrees with ``trim_duty_i`` at 15 against -8.18 with ``trim_duty_q``
 at 15), with opposite signs for I and Q, which the last I/Q pass of the trim
 takes out.
 
@@ -247,8 +247,8 @@ their values over the last 4 ns of a 30 ns run (ss, a scratch run of the chain
 of commit 5471eb6). An ideal detector has no offset, so one search stands
 for the mean of both swap states. CI runs it at ss with two mismatch samples
 (rows ``iq_trim_error``, ``iq_trim_duty`` and ``iq_trim_ends``). The table
-gives ``signoff sim signoff/alcove.toml iq_trim --corner C --samples N`` on
-commit 29edf27, eight samples at ss and ff and four at tt:
+gives ``signoff sim signoff/alcove.toml iq_trim --corner tt,ss,ff --samples 4``
+on commit 4bf4769:
 
 .. list-table:: iq_trim (mixer load, fixed mismatch samples)
    :header-rows: 1
@@ -261,152 +261,99 @@ commit 29edf27, eight samples at ss and ff and four at tt:
      - duty of I / Q after (%)
      - ``trim_end``
    * - tt, 1
-     - +0.14
-     - 49.80 / 50.57
+     - +0.13
+     - 49.77 / 50.56
      - 8, 7, 22
-     - +0.010
-     - 49.65 / 49.11
+     - +0.048
+     - 49.64 / 49.11
      - 0
    * - tt, 2
-     - +0.73
-     - 50.85 / 50.57
+     - +0.70
+     - 50.85 / 50.56
      - 7, 7, 38
-     - +0.083
-     - 49.89 / 49.41
+     - +0.019
+     - 49.90 / 49.41
      - 0
    * - tt, 3
-     - +1.01
-     - 51.24 / 50.96
-     - 6, 6, 50
-     - +0.084
-     - 50.10 / 50.05
+     - +1.03
+     - 51.35 / 50.88
+     - 6, 6, 52
+     - +0.049
+     - 50.40 / 50.15
      - 0
    * - tt, 4
-     - +0.85
-     - 50.26 / 49.24
-     - 7, 9, 41
-     - +0.059
-     - 49.32 / 49.57
+     - +0.88
+     - 50.24 / 49.25
+     - 7, 9, 40
+     - +0.161
+     - 49.31 / 49.57
      - 0
    * - ss, 1
-     - -0.06
-     - 49.49 / 51.34
+     - -0.04
+     - 49.51 / 51.29
      - 9, 7, 23
-     - +0.058
-     - 49.71 / 49.37
+     - +0.138
+     - 49.73 / 49.36
      - 0
    * - ss, 2
-     - +0.65
-     - 51.08 / 50.83
+     - +0.67
+     - 51.07 / 50.83
      - 7, 7, 35
-     - +0.274
-     - 49.83 / 49.25
+     - +0.281
+     - 49.85 / 49.27
      - 0
    * - ss, 3
-     - +1.35
-     - 51.45 / 50.99
-     - 6, 6, 49
-     - +0.085
-     - 49.40 / 49.14
+     - +1.37
+     - 51.50 / 51.02
+     - 6, 6, 48
+     - +0.021
+     - 49.56 / 49.16
      - 0
    * - ss, 4
-     - +0.54
-     - 50.31 / 48.88
-     - 7, 9, 41
-     - +0.011
-     - 49.16 / 49.30
-     - 0
-   * - ss, 5
-     - +0.49
-     - 50.34 / 51.21
-     - 7, 5, 36
-     - +0.080
-     - 49.49 / 49.13
-     - 0
-   * - ss, 6
-     - +0.65
-     - 51.44 / 49.44
-     - 5, 8, 44
-     - +0.025
-     - 50.01 / 49.65
-     - 0
-   * - ss, 7
-     - -1.17
-     - 50.50 / 50.23
-     - 7, 7, 24
-     - +0.150
-     - 48.18 / 49.17
-     - 0
-   * - ss, 8
-     - +0.60
-     - 53.37 / 49.60
-     - 6, 8, 57
-     - +0.001
-     - 48.70 / 49.73
+     - +0.58
+     - 50.29 / 48.89
+     - 7, 9, 39
+     - +0.419
+     - 49.14 / 49.36
      - 0
    * - ff, 1
-     - +1.19
-     - 49.77 / 50.41
+     - +1.09
+     - 49.76 / 50.41
      - 8, 7, 32
-     - +0.411
-     - 49.77 / 49.02
+     - +0.311
+     - 49.76 / 49.02
      - 0
    * - ff, 2
-     - +1.52
-     - 50.74 / 50.54
+     - +1.41
+     - 50.74 / 50.53
      - 7, 7, 40
-     - +0.063
-     - 49.77 / 49.35
+     - +0.189
+     - 49.78 / 49.35
      - 0
    * - ff, 3
      - +0.82
-     - 51.60 / 50.22
-     - 5, 7, 33
-     - +0.134
-     - 49.99 / 49.73
+     - 51.56 / 50.14
+     - 5, 7, 34
+     - +0.012
+     - 50.01 / 49.64
      - 0
    * - ff, 4
-     - +2.14
-     - 50.20 / 49.41
-     - 7, 9, 41
-     - +0.168
-     - 49.28 / 49.69
-     - 0
-   * - ff, 5
      - +2.03
-     - 50.65 / 50.89
-     - 7, 5, 41
-     - +0.066
-     - 49.93 / 49.55
-     - 0
-   * - ff, 6
-     - +0.40
-     - 50.54 / 49.42
-     - 6, 9, 33
-     - +0.308
-     - 49.87 / 49.85
-     - 0
-   * - ff, 7
-     - -0.14
-     - 50.56 / 50.10
-     - 7, 7, 26
-     - +0.159
-     - 48.87 / 49.26
-     - 0
-   * - ff, 8
-     - +1.93
-     - 51.44 / 48.43
-     - 7, 10, 50
-     - +0.095
-     - 49.67 / 49.66
+     - 50.19 / 49.42
+     - 7, 9, 41
+     - +0.207
+     - 49.28 / 49.70
      - 0
 
-Every sample ends within 0.41 degrees and with both duties between 48.18
-and 50.10%, without ``trim_end``. The duty error left after a pass is set by
-the largest step of the buffer's duty trim, up to 2.3% at the step from code
-7 to 8 with mismatch (ss, sample 7, against 0.84% a code on average), because
-the four legs are minimum-length mirrors. One sample takes 590 to 740 CPU
-seconds, twelve to thirteen runs of the chain.
+Every sample ends within 0.42 degrees and with both duties between 49.02
+and 50.40%, without ``trim_end``. On commit 29edf27, whose load legs' pass
+gates were twice as wide, eight samples at ss and ff and four at tt ended
+within 0.41 degrees and 48.18 to 50.10%. The duty error left after a pass is
+set by the largest step of the buffer's duty trim, up to 2.3% at the step
+from code 7 to 8 with mismatch in that run (ss, sample 7, against 0.84% a
+code on average), because the four legs are minimum-length mirrors. One
+sample takes 667 to 822 CPU seconds, twelve runs of the chain, with other
+runs on the machine.
 
 ``cml_div2_tb`` drives the divider with a sine at 3.84 GHz behind R_on,23
 of the divide-by-two's loads (266, 377 and 179 ohm at 1.2, 1.14 and 1.26 V),

@@ -238,13 +238,14 @@ vtune at 0.561 and 0.526 V. The glide kept lock at every refdiv delay with no fl
 vtune leaves the window for longer than the sequencer's four-clk filter while the loop pulls the
 phase back, so the band will move at the next wake-up.
 
-With the duty of I and Q at the mixer load from ``iq_duty``, ``signoff sim signoff/alcove.toml logic``
-on commit 4bfd514 gave ``failures`` = 0, ``reset_unknown`` = 0 and ``calibration_trim_flags`` = 0 in
-267 checks. The ``cold``, ``decision`` and ``centre`` figures are those of the table. After calibration
-the I/Q error was +0.13, -0.08 and +0.19 degrees at tt, ss and ff, with the duty of I at 49.58, 50.06
-and 50.05% and of Q at 49.64, 49.84 and 49.74%, and no flag. The relock's first phase error was +0.89
-and +1.28 ns and lock followed 1.19 µs after ``vco_en``. The slow case reached -0.02 degree with 49.71
-and 49.82% duty after calibration, and +0.06 degree after the drift.
+With the I/Q error and the duty of I and Q at the mixer load from ``iq_duty``, ``signoff sim
+signoff/alcove.toml logic`` on commit f6c6090 gave ``failures`` = 0, ``reset_unknown`` = 0 and
+``calibration_trim_flags`` = 0. The ``cold``, ``decision`` and ``centre`` figures are those of the table.
+After calibration the I/Q error was +0.12 and -0.04 degrees in the relock cases at tt and ss and +0.15
+degrees in the spot case at ff, with the duty of I at 49.97, 49.44 and 49.84% and of Q at 49.57, 49.52
+and 49.65%, and no flag. The relock's first phase error was +0.89 and +1.28 ns and lock followed
+1.19 µs after ``vco_en``. The slow case reached +0.01 degree with 50.01 and 49.85% duty after
+calibration, and -0.17 degree 6400 clk periods after the 2 degree drift.
 
 The full calibration takes 20.4 µs at every corner in the model, set by the logic's waits and
 448-cycle search windows, against the 6 µs of cold lock in the plan's budget and the 10 µs stretch

@@ -110,7 +110,7 @@ The `logic` bench closes every loop of `ctrl` around a behavioural model of the 
 | full calibration from reset, with the I/Q trim (µs) | 20.6 | 20.6 | 20.6 |
 | relock after `standby`: lock after `vco_en` (µs), first phase error (ns) | 1.19, 0.83 | 1.19, 1.09 | |
 
-A lock point a full band step from the band's centre at ss is centred in one step (vtune 0.561 and 0.526 V). With a 3° detector offset the slow loop holds the I/Q error at -0.02° after calibration and at 0.06° after a 2° drift, with the duty at 49.71 and 49.82% (`signoff sim` of the `logic` bench on commit 4bfd514, with the duty at the mixer load from `iq_duty`). The static phase error glides over ±1.85 ns at three `refdiv` delays with no false loss of lock. A full calibration takes 20.6 µs against the plan's 6 µs, because of the long search windows (`cold_lock_budget` in `signoff/pending`); the stretch row `cold_lock_time` is the model's to judge. The bench took 73 CPU seconds.
+A lock point a full band step from the band's centre at ss is centred in one step (vtune 0.561 and 0.526 V). With a 3° detector offset the slow loop holds the I/Q error at +0.01° after calibration and at -0.17° after a 2° drift, with the duty at 50.01 and 49.85% (`signoff sim` of the `logic` bench on commit f6c6090, with the I/Q error and duty at the mixer load from `iq_duty`). The static phase error glides over ±1.85 ns at three `refdiv` delays with no false loss of lock. A full calibration takes 20.4 µs against the plan's 6 µs, because of the long search windows (`cold_lock_budget` in `signoff/pending`); the stretch row `cold_lock_time` is the model's to judge. The bench took 147 CPU seconds, with other runs on the machine.
 
 ### Loop model
 
@@ -189,9 +189,9 @@ One `signoff sim signoff/alcove.toml DECK --corner C` run of each deck, on the s
 | `vco` | varactor peak gate to bulk (V), CI run 9 | at most 1.65 | 1.52 | 1.44 | 1.58 |
 | `vco` | supply current (mA), CI run 9 | 3.5 at tt | 3.62 | 2.92 | 4.20 |
 | `vco_tb` | swing at 90% after `vco_en` (ns) | | 4.64 | 6.15 | 3.72 |
-| `div2_tb` | I/Q trim range (degrees), clock at the smallest swing of the tuning table | at least 4 at ss | -7.74, +7.82 | -9.53, +9.60 | -7.76, +7.84 |
-| `iq_duty` | I/Q trim range at the mixer load, oscillator at the band nearest 7.68 GHz (degrees) | | -5.11, +5.23 | -5.54, +5.73 | -7.53, +7.55 |
-| `iq_duty` | duty of I at the mixer load at `trim_duty_i` 0 and 15 (%) | | 45.33, 54.05 | 43.66, 56.09 | 45.91, 53.30 |
+| `div2_tb` | I/Q trim range (degrees), clock at the smallest swing of the tuning table | at least 4 at ss | -8.64, +8.61 | -10.47, +10.41 | -8.25, +8.30 |
+| `iq_duty` | I/Q trim range at the mixer load, oscillator at the band nearest 7.68 GHz (degrees) | | -5.27, +5.33 | -6.08, +6.16 | -6.95, +7.03 |
+| `iq_duty` | duty of I at the mixer load at `trim_duty_i` 0 and 15 (%) | | 45.34, 54.02 | 43.65, 56.06 | 45.90, 53.29 |
 | `div2_tb` | current (mA), with the `bias` block | 3.5 at tt | 3.11 | 1.97 | 3.99 |
 | `cml_buf` | single-ended swing (mV), commit 29edf27 | 500 | 472 | 275 | 529 |
 | `cml_buf` | 20 to 80% edges (ps), commit 29edf27 | under 40 | 49.8 | 54.0 | 46.0 |
@@ -199,7 +199,7 @@ One `signoff sim signoff/alcove.toml DECK --corner C` run of each deck, on the s
 | `cml2cmos` | smallest input swing for a rail-to-rail output (mV) | | 100 | 100 | 100 |
 | `cml2cmos` | duty (%) | 45 to 55 | 50.4 | 50.2 | 50.1 |
 
-The `div2_tb`, `iq_duty` and `cml_buf` figures were run on commit 29edf27. `div2_tb` has the `bias` block, both buffers into their mixer load and the feedback and dummy dividers as its loads, and its clock from a Norton tank at the smallest swing of the `vco` bench's tuning table (393, 290 and 439 mV at tt, ss and ff). `iq_duty` runs the oscillator itself at the band nearest 7.68 GHz, with its smaller swing there, so its I/Q range at the mixer load is the one that the trim works with. The `lpf`, `vtmon`, `bias`, `fbdiv`, `refdiv` and `iqdet` decks were not rerun at the three corners in this round; their figures in `doc/notes` come from the first loop, and `doc/crossings.rst` holds their figures at the crossings. Every resistor value in the notes is computed from its geometry and the kit's sheet and head resistance. At fast-hot-low the bias gives Icp·R of the filter 13% under its target, against 10% allowed at the crossings. The `cml_buf` swing and edges and the bias at fast-hot-low miss and are listed in `signoff/pending`.
+The `div2_tb` and `iq_duty` figures were run on commit 4bf4769 and the `cml_buf` figures on commit 29edf27, whose buffers are the same. `div2_tb` has the `bias` block, both buffers into their mixer load and the feedback and dummy dividers as its loads, and its clock from a Norton tank at the smallest swing of the `vco` bench's tuning table (393, 290 and 439 mV at tt, ss and ff). `iq_duty` runs the oscillator itself at the band nearest 7.68 GHz, with its smaller swing there, so its I/Q range at the mixer load is the one that the trim works with. The `lpf`, `vtmon`, `bias`, `fbdiv`, `refdiv` and `iqdet` decks were not rerun at the three corners in this round; their figures in `doc/notes` come from the first loop, and `doc/crossings.rst` holds their figures at the crossings. Every resistor value in the notes is computed from its geometry and the kit's sheet and head resistance. At fast-hot-low the bias gives Icp·R of the filter 13% under its target, against 10% allowed at the crossings. The `cml_buf` swing and edges and the bias at fast-hot-low miss and are listed in `signoff/pending`.
 
 ### CPU time
 
