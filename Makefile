@@ -74,13 +74,9 @@ lock-hold: netlist
 lock-held: netlist
 	signoff sim signoff/alcove.toml lock_held --corner $(CORNER)
 
-# signoff run takes at most four cores: with eight runs side by side a bench took 1.4 to 1.7 times the
-# CPU time it takes alone (the model bench at tt: 411 CPU seconds alone, 598 and 689 in CI runs 16 and 17)
-SIGNOFF_CORES := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
-
 test: netlist layout
 	$(PYTHON) -m pytest -q tests
-	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run -j $(SIGNOFF_CORES) $$config || exit 1;; esac; done
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 # the committed plots, from the typical-corner runs that make test leaves in build/signoff
 plots:

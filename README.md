@@ -15,38 +15,38 @@ Every analog block exists as transistors, and the logic `ctrl` that starts the l
 
 ## Results
 
-Every figure below names the run that made it and comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), except where it says that it comes from a model. Only the figures of the drawn divide-by-two in its own section come from an extracted layout; every bench of the loop simulates the divider's schematic with its pre-layout wire loads of 2 to 3 fF a net, where the extraction has about 40 fF (`div2_extracted_loop` in `signoff/pending`). CI run 12 is the clean-clone `bash .ci/run` of commit d038673 with an empty HOME, which ended `SIGNOFF OPEN` with every failed item on the pending list. CI runs 3 (commit 43326a9), 6 (commit 833ccbd) and 9 (commit 2eff942) made the figures of earlier designs that some notes compare with. CI run 15, the clean clone of commit e08148a with the drawn divide-by-two and its own configuration, gave the same figures as CI run 12 for every row of `signoff/alcove.toml` and ended `SIGNOFF OPEN` for both configurations. CI run 16 is the clean-clone `bash .ci/run` of commit 6721832 with an empty HOME, the present design (the divide-by-two resized for its drawn cell's wiring, with its wiring targets, and buffers that pass the divider's DC), which ended `SIGNOFF OPEN` for both configurations with every failed item on the pending list.
+Every figure below names the run that made it and comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), except where it says that it comes from a model. Only the figures of the drawn divide-by-two in its own section come from an extracted layout; every bench of the loop simulates the divider's schematic with its pre-layout wire loads of 2 to 3 fF a net, where the extraction has about 40 fF (`div2_extracted_loop` in `signoff/pending`). CI run 12 is the clean-clone `bash .ci/run` of commit d038673 with an empty HOME, which ended `SIGNOFF OPEN` with every failed item on the pending list. CI runs 3 (commit 43326a9), 6 (commit 833ccbd) and 9 (commit 2eff942) made the figures of earlier designs that some notes compare with. CI run 15, the clean clone of commit e08148a with the drawn divide-by-two and its own configuration, gave the same figures as CI run 12 for every row of `signoff/alcove.toml` and ended `SIGNOFF OPEN` for both configurations. CI run 16 is the clean-clone `bash .ci/run` of commit 6721832 with an empty HOME (the divide-by-two resized for its drawn cell's wiring, with its wiring targets, and buffers that pass the divider's DC), which ended `SIGNOFF OPEN` for both configurations with every failed item on the pending list. CI run 17, the clean clone of commit ccf39f4 (the duty legs moved into the buffers), ended `SIGNOFF FAIL`; its faults are in the design notes. CI run 18 is the clean-clone `bash .ci/run` of commit adb3248 with an empty HOME, the present design (the duty trim in the buffers, the I/Q trim in the divider's tracking tails, regeneration bias and load legs), which ended `SIGNOFF OPEN` for both configurations with every failed item on the pending list.
 
 ### Rows of the specification
 
-From the `signoff run` of CI run 16. The rows of the loop model come from the model, built at each corner from the block runs of that corner.
+From the `signoff run` of CI run 18. The rows of the loop model come from the model, built at each corner from the block runs of that corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| oscillator margin below 7.68 GHz | at least 2% | 13.72% | 13.93% | 13.99% | `vco` bench |
-| oscillator margin above 7.68 GHz | at least 2% | 4.85% | 7.28% | 2.15% | `vco` bench |
-| overlap of adjacent bands | at least 30% | 69.1% | 63.7% | 73.9% | `vco` bench |
+| oscillator margin below 7.68 GHz | at least 2% | 13.58% | 13.80% | 13.86% | `vco` bench |
+| oscillator margin above 7.68 GHz | at least 2% | 5.03% | 7.44% | 2.34% | `vco` bench |
+| overlap of adjacent bands | at least 30% | 69.0% | 63.8% | 73.9% | `vco` bench |
 | lock on transistors (`lock_typical`, `lock_every_corner`) | locked | locked | locked | locked | `lock` bench, both runs |
-| closed-loop bandwidth (`loop_bandwidth`, MHz) | 3 to 8 | 5.69 | 5.93 | 5.79 | `model` bench, linear model |
-| phase margin (`loop_phase_margin`, degrees) | at least 55 | 63.9 | 62.7 | 62.0 | `model` bench, linear model |
-| relock from `vco_en` after 2 µs of power-down, within 2 ps of the settled error (`relock_time`, µs) | at most 3 | 1.11 | 1.44 | 0.83 | `model` bench, behavioural loop |
+| closed-loop bandwidth (`loop_bandwidth`, MHz) | 3 to 8 | 5.73 | 5.76 | 5.52 | `model` bench, linear model |
+| phase margin (`loop_phase_margin`, degrees) | at least 55 | 63.3 | 64.0 | 62.7 | `model` bench, linear model |
+| relock from `vco_en` after 2 µs of power-down, within 2 ps of the settled error (`relock_time`, µs) | at most 3 | 1.12 | 1.45 | 0.84 | `model` bench, behavioural loop |
 | cold lock with band search and I/Q trim (`cold_lock_time`, stretch, µs) | at most 10 | 15.33 | 15.33 | 15.33 | `model` bench, behavioural loop |
-| largest gap between model and transistors on the 100 ps step (`model_agreement`, % of the step) | at most 20 | 11.3 | 10.7 | 11.7 | `lock` bench, ten cycles against the behavioural loop |
+| largest gap between model and transistors on the 100 ps step (`model_agreement`, % of the step) | at most 20 | 13.4 | 13.8 | 11.8 | `lock` bench, ten cycles against the behavioural loop |
 | failed checks of the logic's bench (`logic_bench`) | 0 | 0 | | | `logic` bench, model |
 | unknown outputs after reset (`logic_reset`) | 0 | 0 | | | `logic` bench, Icarus |
 | every other row | | | | | not built, see `signoff/pending` |
 
-The two logic rows run once, with no corner of the kit, because the bench carries the figures of tt, ss and ff in its own model. The relock is judged against the settled phase error, as lock is on transistors, because the model's static error (-8.6, -12.1 and -5.1 ps at tt, ss and ff) keeps the error from ever coming within 2 ps of zero; the model bench prints both. The stretch row `cold_lock_time` is missed and stands as `cold_lock_budget` in `signoff/pending`. Three faults are planted as patches in a copy of the project: `fault_logic` moves the capture of lock detect to the rising reference edge, `fault_circuit_model` wires the pump's first gain leg to the second gain bit, and `fault_circuit_oscillator` puts the gate of bit 1's bank switch on `band0`. Each was caught in CI run 16: `logic_bench` by 14 failed checks, `loop_bandwidth` at 2.90 and 2.94 MHz at tt and ss (3.04 MHz at ff), and `osc_band_overlap` at 19.5 and 7.4% at tt and ss (31.4% at ff).
+The two logic rows run once, with no corner of the kit, because the bench carries the figures of tt, ss and ff in its own model. The relock is judged against the settled phase error, as lock is on transistors, because the model's static error (-8.6, -12.1 and -5.1 ps at tt, ss and ff) keeps the error from ever coming within 2 ps of zero; the model bench prints both. The stretch row `cold_lock_time` is missed and stands as `cold_lock_budget` in `signoff/pending`. Three faults are planted as patches in a copy of the project: `fault_logic` moves the capture of lock detect to the rising reference edge, `fault_circuit_model` wires the pump's first gain leg to the second gain bit, and `fault_circuit_oscillator` puts the gate of bit 1's bank switch on `band0`. The two circuit faults are aimed at copies of their rows at tt alone, `loop_bandwidth_tt` and `osc_band_overlap_tt` (same limits), so that each reruns one corner of its bench. Each was caught in CI run 18: `logic_bench` by 14 failed checks, `loop_bandwidth_tt` at 2.92 MHz and `osc_band_overlap_tt` at 19.4%. In CI run 16, which reran all three corners, the model fault read 2.90, 2.94 and 3.04 MHz and the oscillator fault 19.5, 7.4 and 31.4% at tt, ss and ff.
 
 ### Rows of the project's own
 
-From the same run. The rows of the model come from the behavioural loop.
+From the same run, CI run 18. The rows of the model come from the behavioural loop.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| `div2_wakeup`: I divides with full swing after `vco_en` (ns) | at most 25 | 15.8 | 20.9 | 12.2 | `wakeup_tb` |
-| `div2_balanced_escape`: divider started balanced at full swing (ns) | at most 4 | 0.95 | 1.60 | 0.81 | `div2_kick_tb` |
-| `div2_regeneration`: g_m,56·R_on,14 at the running divider's balanced point, worst of trim_iq 0, 32 and 63 | at least 1.2 | 5.07 | 2.13 | 7.72 | `div2_gm_tb` |
+| `div2_wakeup`: I divides with full swing after `vco_en` (ns) | at most 25 | 15.6 | 21.3 | 12.4 | `wakeup_tb` |
+| `div2_balanced_escape`: divider started balanced at full swing (ns) | at most 4 | 0.82 | 1.60 | 0.82 | `div2_kick_tb` |
+| `div2_regeneration`: g_m,56·R_on,14 at the running divider's balanced point, worst of trim_iq 0, 32 and 63 | at least 1.2 | 4.84 | 2.00 | 7.73 | `div2_gm_tb` |
 | `div2_range_slow_cold`: failed range checks at ss, -40 °C | 0 | | 0 | | `div2_range_tb` |
 | `div2_range_fast_hot_low`: failed range checks at ff, 125 °C, 1.14 V | 0 | | | 0 | `div2_range_tb` |
 | `pump_static_error`: largest static phase error, ref and fb both through 100 Ω with 30 ps edges (ps) | at most 5 | 1.64 | 2.35 | 1.47 | `offset_tb` |
@@ -60,13 +60,18 @@ From the same run. The rows of the model come from the behavioural loop.
 | `model_fail_bound`: the flag rises within the 1118 `clk` periods of `ctrl`'s counts | 1 | 1 (1109) | 1 (1109) | 1 (1109) | `model` bench |
 | `model_fail_halt`: `ctrl` then reaches HALT and stays there | 1 | 1 | 1 | 1 | `model` bench |
 | `model_centring_ss`, `_window_ss`, `_locked_ss`, `_flag_ss`: lock point a full band step above the band's centre at ss, centred by vtmon | band toward vmid, vtune within ±0.15 V, LOCKED, no flag | | 8 to 7, -1.6 mV, LOCKED, no flag | | `model` bench |
-| `iq_duty_reach`: duty at the mixer load at duty codes 0 and 15, least distance from 50% on its own side (%) | at least 1.5 | 3.87 | 4.95 | 2.11 | `iq_duty` |
+| `iq_duty_reach`: duty at the mixer load at duty codes 0 and 15, least distance from 50% on its own side (%) | at least 1.5 | 3.70 | 5.49 | 3.11 | `iq_duty` |
 | `iq_duty_decisions`: `iqdet` duty decisions at codes 0 and 15 that `ctrl` would read the wrong way | 0 | 0 | 0 | 0 | `iq_duty` |
+| `iq_trim_reach`: the smaller of the I/Q error at the mixer load at `trim_iq` 0 and minus the error at 63, without mismatch (degrees) | at least 4.5 | 5.27 | 6.08 | 6.95 | `iq_duty` |
+| `iq_trim_error`: I/Q error at the mixer load after passes 2 to 4 of the trim, two fixed mismatch samples (degrees) | at most 1.0 | | 0.14, 0.28 | | `iq_trim` |
+| `iq_trim_duty`: the larger distance of either duty from 50% after them, the same samples (%) | at most 2 | | 0.64, 0.73 | | `iq_trim` |
+| `iq_trim_ends`: `trim_end` after the passes, the same samples | 0 | | 0, 0 | | `iq_trim` |
+| `loop_bandwidth_tt`, `osc_band_overlap_tt`: copies of the specification's rows at tt, which the circuit faults are aimed at | 3 to 8 MHz, at least 30% | 5.73, 69.0 | | | `model`, `vco` |
 | `logic_calibration_flags`: `trim_end` or `detector_stuck` after the full calibrations from reset (spot at ff, relock at tt and ss) | 0 | 0 | | | `logic` bench, model |
-| `div2_range_margin`: margin of the loop's divider beyond 8.9 and 6.6 GHz at the end and centre codes (%) | at least 5 | 5 | 0 | 5 | `div2_range` |
-| `div2_regeneration_speed`: (g_m,56 - 1/R_on,14)(T/2)/C_out at 8.9 GHz, worst of trim_iq 0, 32 and 63 | at least 0.5 | 0.55 | 0.25 | 0.76 | `div2_gm_tb` |
+| `div2_range_margin`: margin of the loop's divider beyond 8.9 and 6.6 GHz at the end and centre codes (%) | at least 5 | 5 | -5 | 5 | `div2_range` |
+| `div2_regeneration_speed`: (g_m,56 - 1/R_on,14)(T/2)/C_out at 8.9 GHz, worst of trim_iq 0, 32 and 63 | at least 0.5 | 0.58 | 0.25 | 0.81 | `div2_gm_tb` |
 
-Two rows of the project's own are missed at ss and stand in `signoff/pending` with their attempts: `div2_range_margin`, where the divider at the all-zero codes still carries an alternating period from its start at 3 ns, and `div2_regeneration_speed`, whose shortfall is the cause of that slow decay. Two figures behind the met rows miss the plan and stand in `signoff/pending` too. The divide-by-two divides 9 to 14 ns after the tank has reached 90% of its swing (`div2_wakeup_delay`), where the plan asks for a few ns. In one release of 16 at slow-cold the feedback divider's first stage resolved late and the latency was 1674 ps, one input period more than the others (`release_slow_cold_late`, outside CI).
+Two rows of the project's own are missed at ss and stand in `signoff/pending` with their attempts: `div2_range_margin`, where at the full-scale code a Q period is still 1.05% off at 3 ns at 6.6 GHz against the deck's 1%, and `div2_regeneration_speed`, whose shortfall at ss is the root of it. Two figures behind the met rows miss the plan and stand in `signoff/pending` too. The divide-by-two divides 9 to 14 ns after the tank has reached 90% of its swing (`div2_wakeup_delay`), where the plan asks for a few ns. In one release of 16 at slow-cold the feedback divider's first stage resolved late and the latency was 1674 ps, one input period more than the others (`release_slow_cold_late`, outside CI).
 
 ### Drawn divide-by-two
 
@@ -203,29 +208,32 @@ The `div2_tb` and `iq_duty` figures were run on commit 4bf4769 and the `cml_buf`
 
 ### CPU time
 
-Time of each bench run in CI run 16 on this 8-core machine, one ngspice thread a run, in minutes from the first to the last file of its run folder. Copies of `div2_tb` and `offset_tb` (about 15 runs in all) ran on the same machine during its first half, so every bench ran slower than it does alone. Run alone at tt, the `model` bench took 411 CPU seconds against 598 in CI run 16 and the `lock` bench 1090 against 1557 (`signoff sim` on commit 6721832), about 0.7 of their CI figures. The same `model` run on commit 8f5a7ef, before the buffers took the divider's DC, took 419 CPU seconds, so the growth since CI run 15 comes from the divide-by-two's resize and its wiring targets, not from the buffers. The `lock`, `model` and `iq_duty` benches' own CPU counts (`total_cpu_s`) are given with them.
+Time of each bench run in CI run 18 on this 8-core machine, one ngspice thread a run, in minutes from the first to the last file of its run folder. That run gave `signoff run` four cores (`-j 4`), and a run took about as long as with eight side by side in CI run 17 (the `lock` bench 29.5 against 30.6 CPU minutes at tt, the `model` bench 12.3 against 11.5), so the Makefile leaves the cores to `signoff` again. The `lock`, `model`, `iq_duty` and `iq_trim` benches' own CPU counts (`total_cpu_s`) are given with them.
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `lock` (block runs, ten cycles, settling run, step run) | 33.6 (CPU 26.0) | 33.0 (CPU 25.3) | 24.6 (CPU 24.4) | 91.2 |
-| `model` (block runs, linear model, behavioural runs) | 17.7 (CPU 10.0) | 17.1 (CPU 9.7) | 17.9 (CPU 10.3) | 52.7 |
-| `vco` | 17.4 | 17.0 | 17.4 | 51.8 |
-| `iq_duty` | 8.1 (CPU 8.1) | 8.0 (CPU 8.0) | 7.1 (CPU 7.1) | 23.2 |
-| `div2_gm_tb` | 5.2 | 4.9 | 5.6 | 15.7 |
-| `div2_range` | 5.2 | 5.3 | 5.2 | 15.7 |
-| `wakeup_tb` | 4.5 | 4.1 | 4.2 | 12.8 |
-| `div2_kick_tb` | 2.9 | 3.0 | 2.9 | 8.8 |
-| `offset_tb` | 1.3 | 1.3 | 1.2 | 3.8 |
-| `logic` (no corner) | 3.1 | | | 3.1 |
-| `fbdiv_release_tb` | 1.0 | 0.9 | 0.9 | 2.8 |
-| `div2_range_tb` | | 0.9 (slow-cold) | 1.0 (fast-hot-low) | 1.9 |
-| `cml_div2_tb` | 0.3 | 0.2, 0.2 (slow-cold) | 0.2, 0.2 (fast-hot-low) | 1.1 |
-| `fault_circuit_model` (the `model` bench on the patched copy, three corners side by side) | | | | 15.3 of wall time |
-| `fault_circuit_oscillator` (the `vco` bench on the patched copy, three corners side by side) | | | | 14.6 of wall time |
-| `fault_logic` (the `logic` bench on the patched copy) | 2.4 | | | 2.4 |
-| `signoff/div2.toml` (DRC, LVS, extraction, three `div2_range` runs on the extraction) | | | | 16.0 of wall time |
+| `lock` (block runs, ten cycles, settling run, step run) | 29.6 (CPU 29.5) | 28.2 (CPU 28.1) | 28.0 (CPU 27.9) | 85.8 |
+| `model` (block runs, linear model, behavioural runs) | 12.3 (CPU 12.3) | 13.1 (CPU 13.1) | 13.6 (CPU 13.5) | 39.0 |
+| `vco` | 12.0 | 11.8 | 11.8 | 35.6 |
+| `iq_duty` | 10.5 (CPU 10.4) | 9.5 (CPU 9.4) | 9.5 (CPU 9.5) | 29.5 |
+| `iq_trim` (two mismatch samples) | | 11.7, 12.0 (CPU 11.7, 11.9) | | 23.7 |
+| `div2_gm_tb` | 5.2 | 5.3 | 5.8 | 16.3 |
+| `wakeup_tb` | 4.4 | 4.4 | 4.5 | 13.3 |
+| `div2_range` | 4.6 | 4.1 | 4.1 | 12.9 |
+| `div2_kick_tb` | 2.7 | 2.6 | 2.4 | 7.7 |
+| `fbdiv_release_tb` | 1.1 | 1.2 | 1.2 | 3.5 |
+| `offset_tb` | 1.1 | 0.9 | 1.0 | 2.9 |
+| `logic` (no corner) | 2.0 | | | 2.0 |
+| `div2_range_tb` | | 0.8 (slow-cold) | 0.9 (fast-hot-low) | 1.7 |
+| `cml_div2_tb` | 0.2 | 0.3, 0.3 (slow-cold) | 0.3, 0.3 (fast-hot-low) | 1.3 |
+| `fault_circuit_model` (the `model` bench on the patched copy at tt) | 10.2 | | | 10.2 |
+| `fault_circuit_oscillator` (the `vco` bench on the patched copy at tt) | 10.2 | | | 10.2 |
+| `fault_logic` (the `logic` bench on the patched copy) | 3.1 | | | 3.1 |
+| `signoff/div2.toml` (DRC, LVS, extraction, three `div2_range` runs on the extraction) | | | | 31 of wall time, 18 to 27 a `div2_range` run |
 
-`bash .ci/run` took 73.5 minutes of wall time and 316.4 CPU minutes (`time`, user and system) in CI run 16, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at. Scaled by the 0.7 of the benches run alone, it would take about 220 CPU minutes on an otherwise idle machine, under the limit and above the aim; a clean-clone run with nothing else on the machine was not made. The `iq_duty` bench adds about 19 of those minutes.
+`signoff run` of `signoff/alcove.toml` with its faults thus took about 299 CPU minutes and the three `div2_range` runs on the stale extraction about 70, and `bash .ci/run` took 115.7 minutes of wall time and 372.8 CPU minutes (`time`, user and system) in CI run 18, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at: the limit is missed (`ci_cpu_time` in `signoff/pending`). With four cores the wall time came within 5 minutes of CI's 120. Aiming the two circuit faults at rows of tt alone took about 50 CPU minutes off the 70 that they took at three corners in CI run 17. The `lock` bench at its three corners is the largest share; its block runs repeat those of the `model` bench at each corner, because each bench runs in its own folder.
+
+CI run 16 (commit 6721832): `bash .ci/run` took 73.5 minutes of wall time and 316.4 CPU minutes, with copies of `div2_tb` and `offset_tb` on the machine during its first half; run alone at tt, the `model` bench of that commit took 411 CPU seconds against 598 in CI run 16 and the `lock` bench 1090 against 1557. CI run 17 (commit ccf39f4) took 65 minutes of wall time and 362 CPU minutes.
 
 Earlier runs, for comparison: in CI run 12 the two circuit faults reran their benches at the three corners side by side, in 10.8 and 10.5 minutes of wall time; their CPU time is taken as that of the same benches in the unpatched run. `bash .ci/run` took 27.4 minutes of wall time and 107.5 CPU minutes (`time`, user and system) in CI run 12, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at. The `lock` bench's three runs, at about 12 minutes each, set the wall time. On a 2-core machine the runs share two cores, and CI takes about 55 minutes. CI run 13, the clean clone of commit 7bd73d4, gave the same figures to the last digit and ended `SIGNOFF OPEN` in 35.7 minutes of wall time and 134.1 CPU minutes; every bench ran about a quarter slower than in CI run 12, with no other run of the project on the machine, the `model` bench at 331 to 347 CPU seconds a corner and the `lock` bench at 803 to 993. CI run 14, the clean clone of commit 97bdd08 (kit cells added by `Corner.includes` for every command bench, and the row `model_fail_halt`), again gave the same figures and ended `SIGNOFF OPEN`, in 25.4 minutes of wall time and 102.4 CPU minutes, with `model_fail_halt` met at every corner. CI run 15, the clean clone of commit e08148a, ended `SIGNOFF OPEN` for `signoff/alcove.toml` and `signoff/div2.toml` in 34.1 minutes of wall time and 126.4 CPU minutes. The `lock` bench took 762, 676 and 730 CPU seconds at tt, ss and ff and the `model` bench 268, 252 and 256. `signoff/div2.toml` ran after the IP's configuration and took about 8 minutes of wall time, most of it the three `div2_range` runs on the extraction side by side. Its `fault_layout` is caught by LVS alone in 6 s. The extraction holds 737 transistors where the schematic has 156, one for each finger, so once the loop simulates it the `lock` bench runs about 1.6 times as long (1291 CPU seconds at tt on the extraction, `signoff sim` outside CI).
 
