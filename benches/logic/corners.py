@@ -57,8 +57,7 @@ TYPED = {
     "early_max_ns": {"tt": 0.616, "ss": 0.766, "ff": 0.512},
     "release_flop_ns": {"tt": 0.247, "ss": 0.346, "ff": 0.174},
     # iq_duty, I/Q error and duty of the buffer outputs at the mixer load at each end of the trims
-    # (trim_iq 0 with duty code 0, 63 with 15), signoff sim at each corner on commit
-    # 4bf4769
+    # (trim_iq 0 with duty code 0, 63 with 15), signoff sim at each corner on commit 4bf4769
     "iq_at_0_deg": {"tt": 5.330, "ss": 6.161, "ff": 7.027},
     "iq_at_63_deg": {"tt": -5.265, "ss": -6.080, "ff": -6.946},
     "duty_i_at_0": {"tt": 45.344, "ss": 43.647, "ff": 45.903},

@@ -738,7 +738,7 @@ Load legs' pass gates on the tank
   run of commit ccf39f4 read the oscillator's margin above 7.68 GHz at ff as
   1.91% against 2%. A copy of the ``vco`` bench that runs band 0 alone at ff
   put the top of the window at 7.827 GHz, against 7.845 GHz on the design
-  before the legs moved (commit 343bcc9). The gates' diffusion sits on pckb,
+  before the duty legs moved into the buffers (commit 343bcc9). The gates' diffusion sits on pckb,
   which C3 (441 fF) couples to the clock, so it loads the tank. At the leg's
   width the same copy read 7.860 GHz (2.34%), and ``iq_duty`` read the reach
   above, up at tt and ss and down from +7.55/-7.53 degrees at ff (commit
