@@ -743,7 +743,9 @@ proc latch {} {
     set cy3 [expr {$top - $half(c3)}]
     set cy4 [expr {$cy3 - $half(c3) - 0.3 - $half(c4)}]
     set cy2 [expr {$cy4 - $half(c4) - 0.3 - $half(c2)}]
-    set cy1 [expr {$cy2 - $half(c2) - 0.3 - $half(c1)}]
+    # c2's and c1's plates are both wider than 10 um and face each other over
+    # more than 10 um, on different nets, so they keep M5.f's 0.6 um
+    set cy1 [expr {$cy2 - $half(c2) - 0.6 - $half(c1)}]
     foreach {net cap cy} [list pckb c3 $cy3 phold c4 $cy4 gate_regen c2 $cy2 gate_track c1 $cy1] {
         set xv [mim [size $cap] $x $cy]
         set line($net) $cy

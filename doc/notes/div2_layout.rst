@@ -100,6 +100,9 @@ Matching
   upper line down a strap on the outer edge into C1. The lines cross once on
   the axis, where ``ckn`` stays on Metal5 and ``ckp`` passes under it on
   Metal4, so each latch has the same clock on the same line.
+* The bottom plates in the capacitor column keep 0.3 um between them, except
+  between C2 (``ckb``) and C1 (``ck``): both plates are wider than 10 um and
+  face each other over 12.2 um, so they keep the 0.6 um of M5.f.
 * The cross-over tracks ``ip``, ``in``, ``qp`` and ``qn`` on Metal5 all run
   the same length between the two latches at a 1 um pitch, ordered vss,
   ``ip``, ``in``, vss, ``qp``, ``qn``, vss, so each has its complement on one
@@ -240,6 +243,17 @@ tt, ss and ff (see above) and stands in ``signoff/pending``.
 
 Layout notes
 ------------
+
+Wide plates facing each other
+  The kit's KLayout deck takes Mn.e and Mn.f as the separation of each metal
+  from its own wide parts in shielded mode, where a wide part's own edge
+  shields it from a facing wide line, so it reports no error for two wide
+  plates 0.3 um apart. ``layout/wide_space.drc``, which
+  ``tests/test_layout_space.py`` runs on the GDS of ``make layout``, takes the
+  space on each merged metal from Metal1 to Metal5 with the kit's rule values
+  and finds no pair on the present drawing; it finds the two pairs of C2 and C1
+  (0.3 um over 12.2 um, one in each latch) when their plates stand 0.3 um
+  apart. ``signoff/pending`` keeps the deck's gap as ``drc_wide_space``.
 
 Via without a cut
   A via whose centre fell between two 5 nm grid points had its edges rounded

@@ -79,7 +79,8 @@ The whole divide-by-two (both latches with their trim legs, its bias and the 16 
 
 | Check or row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| DRC, the kit's KLayout deck | no error | pass | | | CI run 15 |
+| DRC, the kit's KLayout deck | no error | pass | | | CI run 19 |
+| Mn.e and Mn.f beside wide lines, Metal1 to Metal5 (`tests/test_layout_space.py`; the kit's deck misses two wide lines facing each other, pending `drc_wide_space`) | no pair | none | | | CI run 19 |
 | LVS, 176 devices and 26 ports | match | match | | | CI run 15 |
 | `divider_range`: margin of the extraction beyond 8.9 and 6.6 GHz (%) | at least 0 | -100 | -100 | -100 | CI run 15, `div2_range` |
 | `fault_layout`: the slave's `trim2` riser left without its via to `trim_iq_b2` | caught | caught by LVS | | | CI run 15 |
@@ -265,7 +266,7 @@ A crossing of the specification's ranges is one `signoff sim` run by hand; `doc/
 |---|---|
 | `rtl/` | the logic `ctrl` in SystemVerilog, one module a file, and its `d_cosim` wrapper `ctrl_cosim.v` |
 | `cells/` | leaf cells, xschem schematics, the hand-written top of the drawn divide-by-two (`div2.spice`) and the pre-layout wire loads that the loop adds to it (`div2_wires.spice`) |
-| `layout/` | the script that draws the divide-by-two in Magic (`div2.tcl`), the marker layers that Magic's GDS of an rppd lacks (`mark_gds.py`) and the layout plot (`plot_layout.py`) |
+| `layout/` | the script that draws the divide-by-two in Magic (`div2.tcl`), the marker layers that Magic's GDS of an rppd lacks (`mark_gds.py`), the space check beside wide lines that stands in for the kit deck's Mn.e and Mn.f (`wide_space.drc`) and the layout plot (`plot_layout.py`) |
 | `blocks/` | SPICE levels above the leaf cells, and the top level `alcove` |
 | `model/` | the loop model's OpenVAF oscillator and reference (`vco.va`) and its behavioural blocks (`loop.lib`) |
 | `benches/` | block testbenches, the sign-off command benches (`vco.py`, `lock.py`, `logic.py`, `iq_duty.py`), the block fits (`loopfit.py`) and behavioural runs (`loopsim.py`) of the loop model, the behavioural feedback chain of the settling run, and the logic's bench with its model of the analog blocks (`benches/logic/`) and reset test |
@@ -273,4 +274,4 @@ A crossing of the specification's ranges is one `signoff sim` run by hand; `doc/
 | `signoff/` | the sign-off configurations (`alcove.toml` for the IP, `div2.toml` for the drawn divide-by-two), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of passives against transistors, which CI does not run |
 | `doc/` | design review, crossings, the logic's reference (`doc/ctrl.rst`), the loop model (`doc/model.rst`), design notes with the failures met on the way, plots and their generator (`doc/plots.py`; `doc/tuning_tt.png` is drawn from CI run 9 and `doc/lock_tt.png` from CI run 12, `doc/lock_full_tt.png` from the `make lock-full` run of commit d2347a6, `doc/div2_layout.png` by `layout/plot_layout.py` from the GDS of commit 41aa029) |
-| `tests/` | pytest tests of the measurement code and of the logic's build, cosim wrapper and reset test, with their hand-made cases, and the planted faults of the logic, the pump, the oscillator and the divider's layout (`tests/faults/`) |
+| `tests/` | pytest tests of the measurement code, of the logic's build, cosim wrapper and reset test and of the drawn divide-by-two's space beside wide lines, with their hand-made cases, and the planted faults of the logic, the pump, the oscillator and the divider's layout (`tests/faults/`) |
