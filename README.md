@@ -15,7 +15,7 @@ Every analog block exists as transistors, and the logic `ctrl` that starts the l
 
 ## Results
 
-Every figure below names the run that made it and comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), except where it says that it comes from a model. Only the figures of the drawn divide-by-two in its own section come from an extracted layout; every bench of the loop simulates the divider's schematic with its pre-layout wire loads of 2 to 3 fF a net, where the extraction has about 40 fF (`div2_extracted_loop` in `signoff/pending`). CI run 12 is the clean-clone `bash .ci/run` of commit d038673 with an empty HOME, which ended `SIGNOFF OPEN` with every failed item on the pending list. CI runs 3 (commit 43326a9), 6 (commit 833ccbd) and 9 (commit 2eff942) made the figures of earlier designs that some notes compare with. CI run 15, the clean clone of commit e08148a with the drawn divide-by-two and its own configuration, gave the same figures as CI run 12 for every row of `signoff/alcove.toml` and ended `SIGNOFF OPEN` for both configurations. CI run 16 is the clean-clone `bash .ci/run` of commit 6721832 with an empty HOME (the divide-by-two resized for its drawn cell's wiring, with its wiring targets, and buffers that pass the divider's DC), which ended `SIGNOFF OPEN` for both configurations with every failed item on the pending list. CI run 17, the clean clone of commit ccf39f4 (the duty legs moved into the buffers), ended `SIGNOFF FAIL`; its faults are in the design notes. CI run 18 is the clean-clone `bash .ci/run` of commit adb3248 with an empty HOME, the present design (the duty trim in the buffers, the I/Q trim in the divider's tracking tails, regeneration bias and load legs), which ended `SIGNOFF OPEN` for both configurations with every failed item on the pending list.
+Every figure below names the run that made it and comes from the schematic (kit models, junction areas from the kit's pre-layout defaults, estimated wire loads), except where it says that it comes from a model. Only the figures of the drawn divide-by-two in its own section come from an extracted layout; every bench of the loop simulates the divider's schematic with its pre-layout wire loads of 2 to 3 fF a net, where the extraction has about 40 fF (`div2_extracted_loop` in `signoff/pending`). CI run 12 is the clean-clone `bash .ci/run` of commit d038673 with an empty HOME, which ended `SIGNOFF OPEN` with every failed item on the pending list. CI runs 3 (commit 43326a9), 6 (commit 833ccbd) and 9 (commit 2eff942) made the figures of earlier designs that some notes compare with. CI run 15, the clean clone of commit e08148a with the drawn divide-by-two and its own configuration, gave the same figures as CI run 12 for every row of `signoff/alcove.toml` and ended `SIGNOFF OPEN` for both configurations. CI run 16 is the clean-clone `bash .ci/run` of commit 6721832 with an empty HOME (the divide-by-two resized for its drawn cell's wiring, with its wiring targets, and buffers that pass the divider's DC), which ended `SIGNOFF OPEN` for both configurations with every failed item on the pending list. CI run 17, the clean clone of commit ccf39f4 (the duty legs moved into the buffers), ended `SIGNOFF FAIL`; its faults are in the design notes. CI run 18 is the clean-clone `bash .ci/run` of commit adb3248 with an empty HOME, the present design (the duty trim in the buffers, the I/Q trim in the divider's tracking tails, regeneration bias and load legs), which ended `SIGNOFF OPEN` for both configurations with every failed item on the pending list. CI run 19 is the clean-clone `bash .ci/run` of commit fa7cf2d with an empty HOME, which differs from commit adb3248 only in the drawing of the divide-by-two (0.6 µm between the plates of C2 and C1), the wide-line space test and documents; it ended `SIGNOFF OPEN` for both configurations, and the rows of `signoff/alcove.toml` read as in CI run 18 (`osc_margin_high` 2.34% at ff, `model_agreement` 13.8% and `iq_trim_reach` 5.27°, each at its worst corner).
 
 ### Rows of the specification
 
@@ -233,6 +233,8 @@ Time of each bench run in CI run 18 on this 8-core machine, one ngspice thread a
 | `signoff/div2.toml` (DRC, LVS, extraction, three `div2_range` runs on the extraction) | | | | 31 of wall time, 18 to 27 a `div2_range` run |
 
 `signoff run` of `signoff/alcove.toml` with its faults thus took about 299 CPU minutes and the three `div2_range` runs on the stale extraction about 70, and `bash .ci/run` took 115.7 minutes of wall time and 372.8 CPU minutes (`time`, user and system) in CI run 18, against the 240 CPU minutes that the whole of `signoff run` with its faults may take and the 200 it aims at: the limit is missed (`ci_cpu_time` in `signoff/pending`). With four cores the wall time came within 5 minutes of CI's 120. Aiming the two circuit faults at rows of tt alone took about 50 CPU minutes off the 70 that they took at three corners in CI run 17. The `lock` bench at its three corners is the largest share; its block runs repeat those of the `model` bench at each corner, because each bench runs in its own folder.
+
+CI run 19 (commit fa7cf2d, the same benches) took 43.9 minutes of wall time and 207.7 CPU minutes, every bench run shorter than in CI run 18 (the `lock` bench 1017, 984 and 1016 CPU seconds at tt, ss and ff against 1770, 1686 and 1674, the `model` bench 430, 410 and 452 against 738, 786 and 810): the CPU time of one run of a bench varies between CI runs on this machine by up to two times, so 207.7 is under the 240 but over the 200 aimed at, while CI run 18's 372.8 is over both; the benches have not been shortened, and `ci_cpu_time` stays.
 
 CI run 16 (commit 6721832): `bash .ci/run` took 73.5 minutes of wall time and 316.4 CPU minutes, with copies of `div2_tb` and `offset_tb` on the machine during its first half; run alone at tt, the `model` bench of that commit took 411 CPU seconds against 598 in CI run 16 and the `lock` bench 1090 against 1557. CI run 17 (commit ccf39f4) took 65 minutes of wall time and 362 CPU minutes.
 
