@@ -252,8 +252,8 @@ Wide plates facing each other
   ``tests/test_layout_space.py`` runs on the GDS of ``make layout``, takes the
   space on each merged metal from Metal1 to Metal5 with the kit's rule values
   and finds no pair on the present drawing; it finds the two pairs of C2 and C1
-  (0.3 um over 12.2 um, one in each latch) when their plates stand 0.3 um
-  apart. ``signoff/pending`` keeps the deck's gap as ``drc_wide_space``.
+  (0.3 um over 12.2 um, one in each latch) on the drawing of commit b7069df,
+  where their plates stand 0.3 um apart. ``signoff/pending`` keeps the deck's gap as ``drc_wide_space``.
 
 Via without a cut
   A via whose centre fell between two 5 nm grid points had its edges rounded
