@@ -11,7 +11,7 @@ Alcove-IQ is a 3.84 GHz quadrature LO clock IP for the mixers of a wideband radi
  clk 60M = ref/4 ─► ctrl (SystemVerilog) ◄── iqdet (phase, duty I, duty Q) ◄────────────────────────┘
 ```
 
-Every analog block exists as transistors, and the logic `ctrl` that starts the loop, finds its band, detects lock, centres vtune and trims I/Q is written in SystemVerilog under `rtl/`. The divide-by-two has a bias that tracks process, supply and temperature, holding loads clocked so that they are weakest while the latch regenerates, and a balanced state that is unstable at every corner, and it divides 12 to 21 ns after its enable (CI run 16). The feedback CML divider has a tail per latch, so its swing no longer follows the clock's. With both inputs driven alike, through 100 Ω with 30 ps edges as in `offset_tb`, the detector and pump hold the static phase error under 5 ps, and a kit buffer gives fb an edge as fast as the reference's. The detector's answer depends on the edge at each input, so slower or unequal edges move the error: with the reference from 50 Ω with 50 ps edges against that fb it is 6.2 ps at ss, and with both inputs through the kit buffer 2.4 ps (copies of `offset_tb` at ss on commit 6721832, outside CI). In the loop model the settled error is -8.6, -12.1 and -5.1 ps at tt, ss and ff (CI run 16). The loop locks on transistors at every corner, and the whole 600 ns on transistors locked at tt on the two designs it was run on, both older than the present divide-by-two. `ctrl` passes its self-checking bench, which closes every loop around a behavioural model of the analog blocks at tt, ss and ff, and its reset test. The loop model is built at each corner from block runs at that corner: a linear model gives the bandwidth and phase margin, and a behavioural loop with an OpenVAF oscillator and `ctrl` itself in Verilator runs the cold start, the relock, the centring and a calibration that can't succeed, and follows the transistors within 12% of a 100 ps step (CI run 16, `doc/model.rst`). The divide-by-two is drawn in Magic by one script and signs off clean in DRC and LVS, but its extraction carries about 40 fF of wiring on each output, clock input and regeneration node, against the 2 to 3 fF its schematic was sized with, and it misses its division range at every corner and stops dividing in the lock bench at ss. The loop's benches therefore still simulate its schematic, and the cell needs a redesign for that wiring. The jitter budget, the spur, I/Q and power benches and the flow of the logic are not built yet, and `signoff/pending` lists each of them with every row that is not met.
+Every analog block exists as transistors, and the logic `ctrl` that starts the loop, finds its band, detects lock, centres vtune and trims I/Q is written in SystemVerilog under `rtl/`. The divide-by-two has a bias that tracks process, supply and temperature, holding loads clocked so that they are weakest while the latch regenerates, and a balanced state that is unstable at every corner, and it divides 12 to 21 ns after its enable (CI run 16). The feedback CML divider has a tail per latch, so its swing no longer follows the clock's. With both inputs driven alike, through 100 Ω with 30 ps edges as in `offset_tb`, the detector and pump hold the static phase error under 5 ps, and a kit buffer gives fb an edge as fast as the reference's. The detector's answer depends on the edge at each input, so slower or unequal edges move the error: with the reference from 50 Ω with 50 ps edges against that fb it is 6.2 ps at ss, and with both inputs through the kit buffer 2.4 ps (copies of `offset_tb` at ss on commit 6721832, outside CI). In the loop model the settled error is -8.6, -12.1 and -5.1 ps at tt, ss and ff (CI run 16). The loop locks on transistors at every corner, and the whole 600 ns on transistors locked at tt on the two designs it was run on, both older than the present divide-by-two. `ctrl` passes its self-checking bench, which closes every loop around a behavioural model of the analog blocks at tt, ss and ff, and its reset test. The loop model is built at each corner from block runs at that corner: a linear model gives the bandwidth and phase margin, and a behavioural loop with an OpenVAF oscillator and `ctrl` itself in Verilator runs the cold start, the relock, the centring and a calibration that can't succeed, and follows the transistors within 12% of a 100 ps step (CI run 16, `doc/model.rst`). The divide-by-two is drawn in Magic by one script, which passes the kit's DRC and the space test beside wide lines (CI run 19). That drawing is of the cell before its resize: it matched its schematic of then in LVS (CI run 15), but its extraction carried about 40 fF of wiring on each output, clock input and regeneration node, against the 2 to 3 fF that schematic was sized with, and missed its division range at every corner. The cell was resized with those wiring targets on its schematic, which the loop's benches simulate; the drawing does not match the resized schematic in LVS (`div2:lvs`) and is redrawn to those targets next. The jitter budget, the spur, I/Q and power benches and the flow of the logic are not built yet, and `signoff/pending` lists each of them with every row that is not met.
 
 ## Results
 
